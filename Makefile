@@ -1,0 +1,56 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+
+CORNERS := tt ss ff
+MODES := sta fallback
+CORNER ?= tt
+MODE ?= sta
+FCW ?= 24.3
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+VERILOGA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
+
+.PHONY: all netlist rtl osdi loop check-loop-args test signoff clean
+
+all: netlist rtl osdi
+
+netlist: $(NETLISTS)
+
+# an unknown symbol or an unlabelled pin leaves a netlist that still simulates
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $< > /dev/null
+	@if grep -n 'IS MISSING\|\bnet[0-9]\+\b' $@; then echo "$<: missing symbol or unconnected pin"; rm -f $@; exit 1; fi
+
+rtl: build/rtl/logic.vvp
+
+build/rtl/logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s atrova_logic $(RTL)
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+check-loop-args:
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)"; exit 2; fi
+	@if ! echo " $(MODES) " | grep -q " $(MODE) "; then echo "MODE=$(MODE) is not a mode; use one of: $(MODES)"; exit 2; fi
+	@$(PYTHON) -m bench.fcw --mode $(MODE) $(FCW)
+
+loop: check-loop-args all
+	$(PYTHON) -m bench.loop --corner $(CORNER) --mode $(MODE) --fcw $(FCW)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	@echo "pending rows:"; cat signoff/pending
+	signoff run signoff/atrova.toml
+
+clean:
+	rm -rf build

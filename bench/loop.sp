@@ -1,0 +1,52 @@
+atrova closed loop, every analog block on transistors
+.include header.spice
+.include cells.spice
+.include root/spice/bias.spice
+.include root/spice/vpfd.spice
+.include root/spice/vcp.spice
+.include root/spice/vco.spice
+.include root/spice/mmd.spice
+.include root/spice/atrova.spice
+.include root/spice/logic.spice
+.include loop_setup.spice
+
+.global sub!
+vsub sub! 0 0
+
+* supplies: analog rails apart from the logic's, so power counts the analog blocks alone
+vddh vddh 0 {vddh}
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+
+* reference: 50 ohm source, 100 ps edges
+vref refsrc 0 pulse(0 {vdd} ${tref} 100p 100p 4.9n 10n)
+rref refsrc ref 50
+
+vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
+
+* pump hold until just before the first reference edge, through a logic-like driver
+vpfdhold pfd_hold_in 0 pwl(0 {vdd} ${hold_end} {vdd} ${hold_fall} 0)
+xpfdhold pfd_hold pfd_hold_in vddl 0 sg13g2_buf_2
+
+xtop ref en hold pfd_hold band0 band1 band2 code0 code1 ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3
++ lag div16 bias_ok clk_out vctrl vtune vddh vdda 0 atrova_analog
+xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddl 0 logic
+
+* tile load
+xload clk_out 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
+
+.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+
+.control
+set num_threads=1
+tran ${tmax} ${tstop} 0 ${tmax}
+rusage traniter tranpoints
+meas tran idd_h avg i(vddh) from=${tpower} to=${tstop}
+meas tran idd_a avg i(vdda) from=${tpower} to=${tstop}
+meas tran vdd_h avg v(vddh) from=${tpower} to=${tstop}
+meas tran vdd_a avg v(vdda) from=${tpower} to=${tstop}
+let power_w = -(idd_h * vdd_h + idd_a * vdd_a)
+print power_w
+wrdata ${waves} ${probes}
+.endc
+.end

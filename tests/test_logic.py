@@ -1,0 +1,251 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import timing  # noqa: E402
+from model import lag_bench, lag_domain, logic_boundary, loop_analysis, run_model  # noqa: E402
+from model.lag_domain import AVERAGING, FALLBACK  # noqa: E402
+
+BUILD = ROOT / "build" / "rtl-tests"
+CYCLES = 20000
+
+WORDS = [(24.3, AVERAGING), (24.3001, AVERAGING), (18.0, AVERAGING), (29.9, AVERAGING),
+         (30.0, AVERAGING), (19.3, FALLBACK), (24.3, FALLBACK), (27.7, FALLBACK)]
+
+
+def bench(top, name, fcw, mode, cycles):
+    fcw_int, fcw_frac = lag_domain.word(fcw)
+    parameters = {"FCW_INT": fcw_int, "FCW_FRAC": fcw_frac, "MODE": mode, "CYCLES": cycles}
+    vvp = lag_bench.compile_bench(top, BUILD / f"{name}.vvp", parameters)
+    return lag_bench.parse(lag_bench.run(vvp)), fcw_int, fcw_frac
+
+
+# reference known answers
+def test_reference_quarter_word():
+    cycles = lag_domain.sequence(24, 1 << 20, AVERAGING, 8)
+    assert [cycle.quarters for cycle in cycles] == [97] * 8
+    assert [cycle.sel for cycle in cycles[:4]] == [(1, 0, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0), (0, 0, 0, 0)]
+    assert [cycle.divide for cycle in cycles[:4]] == [24, 24, 24, 25]
+
+
+def test_reference_modulator_start():
+    # half a step from zero state: floor of 0.5, 2.0, -1.0, 1.0
+    cycles = lag_domain.sequence(20, 1 << 19, AVERAGING, 4)
+    assert [cycle.quarters - 80 for cycle in cycles] == [0, 2, -1, 1]
+    cycles = lag_domain.sequence(20, 1 << 21, FALLBACK, 4)
+    assert [cycle.divide for cycle in cycles] == [20, 22, 19, 21]
+
+
+@pytest.mark.parametrize("fcw, mode", WORDS)
+def test_word(fcw, mode):
+    name = f"word_{fcw}_{'fallback' if mode else 'averaging'}"
+    result, fcw_int, fcw_frac = bench("tb_logic", name, fcw, mode, CYCLES)
+    assert result.failures == 0, result.fails[:5]
+    assert result.assertions == []
+    assert result.resets == [(str(fcw_int - 16), "0000")]
+    assert len(result.cycles) == CYCLES
+
+    reference = lag_domain.sequence(fcw_int, fcw_frac, mode, CYCLES)
+    assert result.cycles == [(cycle.ratio, cycle.sel) for cycle in reference]
+
+    ratios = [ratio + 16 for ratio, _ in result.cycles]
+    assert min(ratios) >= (16 if mode == FALLBACK else 17)
+    assert max(ratios) <= 31
+    assert all(bit in (0, 1) for _, sel in result.cycles for bit in sel)
+
+    # four-element ratio of each cycle, then its mean against the word
+    previous = 0.0
+    vector = []
+    for ratio, sel in result.cycles:
+        vector.append(ratio + 16 + sum(sel) / 4 - previous)
+        previous = sum(sel) / 4
+    assert vector == [cycle.quarters / (4 if mode == AVERAGING else 1) for cycle in reference]
+    assert abs(sum(vector) / CYCLES - fcw) < 1e-4
+
+    # each element's count is the lead's count plus its lag bit
+    lead = 0
+    counts = [0, 0, 0, 0]
+    for (ratio, sel), cycle in zip(result.cycles, reference):
+        lead += ratio + 16
+        base = cycle.quarters // 4 if mode == AVERAGING else cycle.divide
+        counts = [count + base + bit for count, bit in zip(counts, cycle.fill)]
+        assert counts == [lead + bit for bit in sel]
+
+
+def test_saturation_asserts():
+    result, _, _ = bench("tb_lag_domain", "saturation_30.7", 30.7, AVERAGING, 2000)
+    reference = lag_domain.sequence(30, lag_domain.word(30.7)[1], AVERAGING, 2000)
+    high = [index for index, cycle in enumerate(reference) if cycle.divide > 31]
+    assert high, "the word never asked for more than 31"
+    assert len(result.assertions) == len(high)
+    assert all("saturated to 31" in line for line in result.assertions)
+    assert all(result.cycles[index][0] == 15 for index in high)
+    assert result.resets == [("14", "0000"), ("14", "0000")]
+    assert [line.split(" at ")[0] for line in result.fails] == ["fail mean ratio off the word"]
+
+
+def test_fallback_floor_saturation():
+    result, _, _ = bench("tb_lag_domain", "saturation_16.5_fallback", 16.5, FALLBACK, 200)
+    reference = lag_domain.sequence(16, 1 << 21, FALLBACK, 200)
+    low = [index for index, cycle in enumerate(reference) if cycle.divide < 16]
+    assert low and len(result.assertions) == len(low)
+    assert all("saturated to 16" in line for line in result.assertions)
+    assert all(result.cycles[index][0] == 0 for index in low)
+
+
+def test_garbled_line_fails():
+    good = "reset ratio=8 sel=0000\ncycle 1 ratio=8 sel=0001\nmean 24.25 word 24.25\nfailures = 0\n"
+    assert lag_bench.parse(good).cycles == [(8, (1, 0, 0, 0))]
+    with pytest.raises(lag_bench.BenchError):
+        lag_bench.parse(good.replace("cycle 1 ratio=8 sel=0001", "cycle 1 ratio=8 sel=00x1"))
+    with pytest.raises(lag_bench.BenchError):
+        lag_bench.parse(good.replace("failures = 0\n", ""))
+    with pytest.raises(lag_bench.BenchError):
+        lag_bench.parse(good.replace("failures = 0", "failures = 1"))
+
+
+def test_missing_vvp_fails(tmp_path):
+    with pytest.raises(lag_bench.BenchError):
+        lag_bench.run(tmp_path / "absent.vvp")
+    with pytest.raises(lag_bench.BenchError):
+        lag_bench.compile_top("tb_logic", [tmp_path / "absent.sv"], tmp_path / "absent.vvp")
+
+
+def test_synthesis():
+    sources = " ".join(str(path.relative_to(ROOT)) for path in lag_bench.RTL)
+    done = subprocess.run([lag_bench.tool("yosys"), "-p",
+                           f"read_slang {sources}; synth -top atrova_lag_domain; stat"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "$_DFF_NN0_" in done.stdout
+
+
+# loop model measurements
+PERIOD = 1 / 2.43e9
+
+
+def test_model_edges_of_a_sine():
+    time = np.arange(0, 20e-9, PERIOD / 40)
+    found = timing.crossings(time, np.sin(2 * np.pi * 2.43e9 * time + 0.3), 0.0)
+    expected = (np.arange(1, len(found) + 1) - 0.3 / (2 * np.pi)) * PERIOD
+    assert np.max(np.abs(found - expected)) < 1e-14
+    inverted = timing.crossings(time, -np.sin(2 * np.pi * 2.43e9 * time + 0.3), 0.0)
+    assert abs((inverted[0] - found[0]) % PERIOD - PERIOD / 2) < 1e-14
+
+
+def decaying(amplitude, tau=100e-9, stop=2e-6):
+    count = np.arange(int(stop / PERIOD))
+    return count * PERIOD + amplitude * np.exp(-count * PERIOD / tau)
+
+
+@pytest.mark.parametrize("amplitude, expected", [(0.5e-9, 321.9e-9), (-0.5e-9, 321.9e-9), (1e-9, 391.2e-9)])
+def test_model_settling_of_a_decay(amplitude, expected):
+    crossings = decaying(amplitude)
+    error = timing.time_error(crossings, 2.43e9)
+    settled, offset, locked = timing.lock_time(crossings, error, 20e-12, 200e-9)
+    assert locked
+    assert abs(error[0] - offset - amplitude) < 1e-15
+    assert abs(settled - expected) < PERIOD
+
+
+def test_model_settling_fails_on_wrong_frequency_or_lost_edge():
+    crossings = decaying(0.5e-9)
+    error = timing.time_error(crossings, 2.43e9 * 1.001)
+    assert not timing.lock_time(crossings, error, 20e-12, 200e-9)[2]
+    with pytest.raises(timing.MeasurementError):
+        timing.time_error(np.delete(crossings, 500), 2.43e9)
+    with pytest.raises(timing.MeasurementError):
+        timing.lock_time(crossings[:100], timing.time_error(crossings[:100], 2.43e9), 20e-12, 200e-9)
+
+
+def test_peak_to_peak_in_both_orders():
+    time = np.linspace(0, 1, 101)
+    rising = np.where(time < 0.5, -2.0, 3.0)
+    assert loop_analysis.peak_to_peak(time, rising, 0, 1) == 5.0
+    assert loop_analysis.peak_to_peak(time, rising[::-1], 0, 1) == 5.0
+    assert loop_analysis.peak_to_peak(time, rising, 0, 0.4) == 0.0
+
+
+def test_wrdata_and_vcd_readers_refuse_garbage(tmp_path):
+    good = "time vi\n0 1\n1e-9 2\n2e-9 3\n"
+    assert list(loop_analysis.read_wrdata(good)["vi"]) == [1, 2, 3]
+    with pytest.raises(loop_analysis.AnalysisError):
+        loop_analysis.read_wrdata(good.replace("1e-9 2", "1e-9 nan?"))
+    with pytest.raises(loop_analysis.AnalysisError):
+        loop_analysis.read_wrdata(good.replace("1e-9 2", "1e-9 2 4"))
+    with pytest.raises(loop_analysis.AnalysisError):
+        loop_analysis.read_text(tmp_path / "absent.txt")
+    vcd = vcd_text({"lag": [(1e-9, 1), (2e-9, 0)]})
+    assert list(loop_analysis.read_vcd(vcd)["lag"]["fall"]) == pytest.approx([2e-9])
+    with pytest.raises(loop_analysis.AnalysisError):
+        loop_analysis.read_vcd(vcd.replace("#2000000", "#2000000\n1?"))
+    with pytest.raises(loop_analysis.AnalysisError):
+        loop_analysis.read_vcd(vcd.replace("$timescale 1 fs $end", ""))
+
+
+def vcd_text(wires):
+    """An eprvcd-like dump of 1-bit wires, each a list of (time, value)."""
+    codes = {name: chr(33 + index) for index, name in enumerate(wires)}
+    lines = ["$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {code} {name} $end" for name, code in codes.items()]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{code}" for code in codes.values()] + ["$end"]
+    events = sorted((time, codes[name], value) for name, changes in wires.items() for time, value in changes)
+    for time, code, value in events:
+        lines += [f"#{round(time * 1e15)}", f"{value}{code}"]
+    return "\n".join(lines) + "\n"
+
+
+def synthetic_loop(fcw, mode, cycles=40, start=5e-9, slip=0):
+    """Open-loop edges as the model makes them, with sel taken `slip` cycles late."""
+    fcw_int, fcw_frac = lag_domain.word(fcw)
+    reference = lag_domain.sequence(fcw_int, fcw_frac, mode, cycles + slip + 1)
+    period = 1 / (fcw * 1e8)
+    wires = {"rst_n": [(2e-9, 1)], "lead": [], "lag": [], "ref": []}
+    wires.update({f"fb{index}": [] for index in range(4)})
+    lead = start
+    for cycle in range(cycles):
+        sel = reference[cycle - 1 + slip].sel if cycle else (0, 0, 0, 0)
+        wires["lead"] += [(lead, 1), (lead + 2 * period, 0)]
+        wires["lag"] += [(lead + period, 1), (lead + 3 * period, 0)]
+        for index, bit in enumerate(sel):
+            wires[f"fb{index}"] += [(lead + bit * period, 1), (lead + (bit + 2) * period, 0)]
+        lead += period * reference[cycle].divide
+    return vcd_text(wires), period
+
+
+@pytest.mark.parametrize("mode", [AVERAGING, FALLBACK])
+def test_calibration_known_answer(tmp_path, mode):
+    text, period = synthetic_loop(24.3, mode)
+    (tmp_path / "loop_model.vcd").write_text(text)
+    ref_start, spread = run_model.calibrate(tmp_path, 24.3, mode, period, 0.5e-9)
+    assert spread < 1e-13
+    assert abs(ref_start - (5e-9 + 3 * 10e-9 - 0.5e-9)) < 1e-12
+
+
+def test_calibration_refuses_a_slipped_selection(tmp_path):
+    text, period = synthetic_loop(24.3, AVERAGING, slip=1)
+    (tmp_path / "loop_model.vcd").write_text(text)
+    with pytest.raises(loop_analysis.AnalysisError, match="asked for"):
+        run_model.calibrate(tmp_path, 24.3, AVERAGING, period, 0.5e-9)
+
+
+@pytest.mark.parametrize("start", [[], ["--low-start"]])
+def test_logic_boundary_deck(start):
+    folder = ROOT / "build" / "run" / "model-logic-test"
+    assert logic_boundary.main(["--folder", str(folder)] + start) == 0
+
+
+def test_model_locks_in_averaging():
+    folder = ROOT / "build" / "run" / "model-test"
+    assert run_model.main(["--folder", str(folder)]) == 0
+    figures = json.loads((folder / "figures.json").read_text())
+    assert figures["lock_ns"] < 1000
+    assert abs(figures["initial_error_ps"] - 500) < 20
+    assert figures["cycles_checked"] > 100
