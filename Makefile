@@ -7,6 +7,7 @@ MODES := sta fallback
 CORNER ?= tt
 MODE ?= sta
 FCW ?= 24.3
+RUN_NS ?= 1500
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -43,14 +44,17 @@ check-loop-args:
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)"; exit 2; fi
 	@if ! echo " $(MODES) " | grep -q " $(MODE) "; then echo "MODE=$(MODE) is not a mode; use one of: $(MODES)"; exit 2; fi
 	@$(PYTHON) -m bench.fcw --mode $(MODE) $(FCW)
+	@if ! [[ "$(RUN_NS)" =~ ^[0-9]+$$ ]] || [ "$(RUN_NS)" -lt 500 ]; then echo "RUN_NS=$(RUN_NS) is not a run length; use a whole number of ns from 500 up (default 1500)"; exit 2; fi
 
 loop: check-loop-args all
-	$(PYTHON) -m bench.loop --corner $(CORNER) --mode $(MODE) --fcw $(FCW)
+	$(PYTHON) -m bench.loop --corner $(CORNER) --mode $(MODE) --fcw $(FCW) --run-ns $(RUN_NS)
 
 test: all
 	$(PYTHON) -m pytest -q tests
 	@echo "pending rows:"; cat signoff/pending
-	signoff run signoff/atrova.toml
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

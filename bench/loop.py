@@ -1,6 +1,7 @@
 """The closed loop on transistors: preset, a 0.5 ns phase error, lock time and power."""
 
 import argparse
+import re
 import resource
 import shutil
 import string
@@ -12,14 +13,35 @@ from bench import fcw, osc, spicerun, timing
 from model import lag_domain, loop_analysis
 
 DECK = Path(__file__).with_name("loop.sp")
+BIAS_DECK = Path(__file__).with_name("loop_bias.sp")
 STEPS_PER_CYCLE = 50
 RUN_S = 1.5e-6
 PHASE_ERROR_S = 0.5e-9
 LOCK_WINDOW_S = 20e-12
 TAIL_S = 200e-9
-CALIBRATION_S = 150e-9
+CALIBRATION_S = 90e-9
+CALIBRATION_CYCLES = 5
 PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3"]
 CODE = 1
+# under signoff the loop runs at these corners only; by hand `make loop CORNER=ss` runs anywhere
+SIGNED_CORNERS = ("tt",)
+# the CPU time of one transistor run at tt, as measured by the run the datasheet names
+RUN_CPU_MINUTES = 150
+# the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
+RAMP = "pwl(0 0 1n {%s})"
+SNAPSHOT_S = 3e-9
+# nets the snapshot leaves to others: the bias (its own operating point), the filter and
+# control nets (the preset), the ring (its operating point and the kick), and the sources
+OWN_START = ("xtop.xbias.", "xtop.xfilter.", "xtop.xvco.")
+NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb",
+              "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
+              "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
+# the ring in its place: a short run with the PFDs held reads its frequency, because the
+# oscillator bench's load models put it some 20% slower than the divider, selector and buffer do
+RING_RUN_S = 6e-9
+RING_SETTLED_S = 2e-9
+RING_TOLERANCE = 5e-4
+RING_RUNS = 4
 
 
 def compile_logic(folder, integer, fraction, mode):
@@ -51,11 +73,72 @@ def setup_text(band, vtune):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(folder, **values):
+def write_deck(folder, name="loop.sp", **values):
+    values.setdefault("supply_h", "{vddh}")
+    values.setdefault("supply_a", "{vdd}")
+    values.setdefault("initial", ".include start_ic.spice")
     text = string.Template(DECK.read_text()).substitute({key: str(value) for key, value in values.items()})
-    path = Path(folder) / "loop.sp"
+    path = Path(folder) / name
     path.write_text(text)
     return path
+
+
+def bias_state(text):
+    """Initial conditions for the bias's own nets from the `print all` of its operating point."""
+    lines = []
+    for name, number in re.findall(rf"(?m)^\s*(xbias\.[\w.]+)\s*=\s*({spicerun.NUMBER})\s*$", text):
+        lines.append(f".ic v(xtop.{name})={float(number):.6g}")
+    if len(lines) < 10:
+        raise spicerun.SimulationError("the bias operating point printed too few nets")
+    return lines
+
+
+def raw_last_point(path):
+    """Names and values of the last point of an ASCII raw file, node voltages only."""
+    text = Path(path).read_text().split("\n")
+    try:
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split()[-1])
+        start = text.index("Variables:")
+        values_at = text.index("Values:")
+    except (StopIteration, ValueError) as error:
+        raise spicerun.SimulationError(f"{Path(path).name} is not an ASCII raw file") from error
+    fields = [text[start + 1 + k].split() for k in range(count)]
+    numbers = " ".join(text[values_at + 1:]).split()
+    if len(numbers) < count + 1 or len(numbers) % (count + 1):
+        raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
+    last = numbers[-(count + 1):][1:]
+    return {field[1][2:-1]: float(value) for field, value in zip(fields, last)
+            if field[2] == "voltage" and field[1].startswith("v(")}
+
+
+def seeded(state):
+    """Initial conditions for every net the snapshot may set (device-internal nets excluded)."""
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())
+            if "#" not in name and name not in NOT_SEEDED and not name.startswith(OWN_START)]
+
+
+def start_state(folder, header, netlist, logic, setup):
+    """The loop runs' initial conditions: the bias at its operating point, the rest from a ramp.
+
+    The whole deck has no operating point that ngspice finds (the divider latches see a
+    balanced clock from the ring's), and its bias needs some 200 ns to start from zero. So
+    the latches, gates and mirrors take their state from a 3 ns run after a supply ramp, and
+    the bias's nets take its operating point.
+    """
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    text = spicerun.ngspice(BIAS_DECK, folder, log="bias.log")
+    lines = bias_state(text)
+    shutil.copyfile(logic, folder / "logic.vvp")
+    (folder / "loop_setup.spice").write_text(setup)
+    step = SNAPSHOT_S / 400
+    control = (f"set filetype=ascii\ntran {step:.4e} {SNAPSHOT_S:.4e} {SNAPSHOT_S - 2 * step:.4e} {step:.4e} uic\n"
+               "write snapshot.raw")
+    deck = write_deck(folder, "snapshot.sp", supply_h=RAMP % "vddh", supply_a=RAMP % "vdd", initial="",
+                      tref=1, hold_end=1, hold_fall=1.1, control=control)
+    spicerun.ngspice(deck, folder, log="snapshot.log")
+    lines += seeded(raw_last_point(folder / "snapshot.raw"))
+    return "\n".join(lines) + "\n"
 
 
 def cpu_seconds():
@@ -63,11 +146,25 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder, header, netlist, logic, setup, **values):
+RUN_CONTROL = """tran $tmax $tstop 0 $tmax
+rusage traniter tranpoints
+meas tran idd_h avg i(vddh) from=$tpower to=$tstop
+meas tran idd_a avg i(vdda) from=$tpower to=$tstop
+meas tran vdd_h avg v(vddh) from=$tpower to=$tstop
+meas tran vdd_a avg v(vdda) from=$tpower to=$tstop
+let power_w = -(idd_h * vdd_h + idd_a * vdd_a)
+print power_w
+wrdata $waves $probes"""
+
+
+def simulate(folder, header, netlist, logic, setup, start, **values):
     spicerun.prepare(folder, header, netlist)
     shutil.copyfile(logic, Path(folder) / "logic.vvp")
     (Path(folder) / "loop_setup.spice").write_text(setup)
-    deck = write_deck(folder, **values)
+    (Path(folder) / "start_ic.spice").write_text(start)
+    control = string.Template(RUN_CONTROL).substitute(
+        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes")})
+    deck = write_deck(folder, control=control, **values)
     before = cpu_seconds()
     text = spicerun.ngspice(deck, folder)
     return text, cpu_seconds() - before
@@ -88,8 +185,54 @@ def reference_start(folder, word, mode, frequency, vdd):
     """First reference edge, 0.5 ns ahead of where the free-running feedback puts it."""
     edges = analog_edges(folder, vdd)
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
-    start, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S)
+    start, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
+                                             CALIBRATION_CYCLES)
     return start
+
+
+def ring_in_place(folder, header, netlist, logic, band, vtune, step):
+    """Frequency of the ring with every block around it, from a short run with the PFDs held."""
+    setup = setup_text(band, vtune)
+    start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup)
+    _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
+                      tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
+                      waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)")
+    time, (positive, negative) = timing.read_columns(Path(folder) / "ring.txt", 2)
+    edges = timing.crossings(time, positive - negative, 0.0)
+    edges = edges[edges > RING_SETTLED_S]
+    if len(edges) < 4:
+        raise spicerun.SimulationError(f"the ring gave {len(edges)} edges in {folder}")
+    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
+
+
+def tune_in_place(folder, header, netlist, logic, frequency, step):
+    """Band and control voltage that put the ring on frequency inside the whole deck.
+
+    The oscillator bench's table is taken as the shape, scaled by what the ring runs at in place;
+    the control voltage is then corrected along the bench's gain until within RING_TOLERANCE.
+    """
+    folder = Path(folder)
+    band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune0")
+    found, cpu = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
+    log = [(band, vtune, found)]
+    if abs(found / frequency - 1) > 0.05:
+        scale = found / frequency
+        band, vtune, kvco = osc.tune(frequency / scale, header, netlist, folder / "tune1")
+        kvco *= scale
+        found, more = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step)
+        cpu += more
+        log.append((band, vtune, found))
+    for index in range(2, 2 + RING_RUNS):
+        if abs(found / frequency - 1) <= RING_TOLERANCE:
+            break
+        vtune += (frequency - found) / kvco
+        found, more = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step)
+        cpu += more
+        log.append((band, vtune, found))
+    else:
+        if abs(found / frequency - 1) > RING_TOLERANCE:
+            raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.3f}% off in place")
+    return band, vtune, kvco, log, cpu
 
 
 def analyse(folder, frequency, reference_start, vdd):
@@ -101,26 +244,27 @@ def analyse(folder, frequency, reference_start, vdd):
     return locked_at - reference_start, locked
 
 
-def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2):
+def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     integer, fraction, exact = fcw.fields(word, mode)
     frequency = exact * fcw.REFERENCE_HZ
     logic = compile_logic(folder, integer, fraction, mode)
-    band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune")
-    setup = setup_text(band, vtune)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
+    band, vtune, kvco, tuning, tune_cpu = tune_in_place(folder / "tune", header, netlist, logic, frequency, step)
+    setup = setup_text(band, vtune)
+    start_ic = start_state(folder / "start", header, netlist, logic, setup)
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
-    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, tref=1,
+    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic, tref=1,
                                   hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
                                   tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
     start = reference_start(folder / "calibration", word, mode, frequency, vdd)
 
-    text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, tref=f"{start:.6e}",
+    text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, start_ic, tref=f"{start:.6e}",
                               hold_end=f"{start - 2e-9:.6e}", hold_fall=f"{start - 1.95e-9:.6e}",
-                              tmax=f"{step:.4e}", tstop=f"{RUN_S:.4e}", tpower=f"{RUN_S - TAIL_S:.4e}",
+                              tmax=f"{step:.4e}", tstop=f"{run_s:.4e}", tpower=f"{run_s - TAIL_S:.4e}",
                               waves="out.txt", probes="v(clk_out) v(vctrl)")
     found = spicerun.values(text)
     if "power_w" not in found:
@@ -128,6 +272,8 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2):
     points = found.get("tranpoints")
     lock_s, locked = analyse(folder / "run", frequency, start, vdd)
 
+    for index, (tried_band, tried_vtune, found) in enumerate(tuning):
+        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {found / 1e9:.5f} GHz")
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
@@ -137,6 +283,9 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2):
     print(f"power_mw = {found['power_w'] * 1e3:.3f}")
     print(f"cpu_s = {loop_cpu:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.0f}")
+    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"reference_start_ns = {start * 1e9:.4f}")
+    print(f"run_ns = {run_s * 1e9:.0f}")
     if points:
         print(f"tranpoints = {points:.0f}")
         print(f"ms_per_step = {loop_cpu / points * 1e3:.2f}")
@@ -148,18 +297,27 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--mode", default="sta")
     parser.add_argument("--fcw", default="24.3")
+    parser.add_argument("--run-ns", type=float, default=RUN_S * 1e9,
+                        help="length of the loop run; the signed-off bench runs 1500 ns")
     args = parser.parse_args(argv)
     try:
         inputs = spicerun.signoff_inputs()
         if inputs:
+            corner = spicerun.os.environ.get("SIGNOFF_CORNER", "")
+            if corner not in SIGNED_CORNERS:
+                print(f"loop: not run at {corner or 'an unnamed corner'}: the transistor loop is signed off at "
+                      f"{', '.join(SIGNED_CORNERS)} first, and one run takes about {RUN_CPU_MINUTES} CPU minutes "
+                      "(design review R5); the row lock stays open for the other corners", file=sys.stderr)
+                return 1
             header, netlist, folder = inputs
             vdd = float(spicerun.os.environ["SIGNOFF_VDD"])
         else:
             header = spicerun.corner_header(args.corner)
             netlist = spicerun.built_cells()
-            folder = spicerun.ROOT / "build" / "run" / f"loop-{args.corner}-{args.mode}-{args.fcw}"
+            length = "" if args.run_ns == RUN_S * 1e9 else f"-{args.run_ns:g}ns"
+            folder = spicerun.ROOT / "build" / "run" / f"loop-{args.corner}-{args.mode}-{args.fcw}{length}"
             vdd = spicerun.corners()[args.corner]["vdd"]
-        run(header, netlist, folder, args.fcw, args.mode, vdd)
+        run(header, netlist, folder, args.fcw, args.mode, vdd, args.run_ns * 1e-9)
     except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 atrova closed loop, every analog block on transistors
+* a template: bench/loop.py fills in its fields and writes the deck into its run folder
 .include header.spice
 .include cells.spice
 .include root/spice/bias.spice
@@ -9,14 +10,15 @@ atrova closed loop, every analog block on transistors
 .include root/spice/atrova.spice
 .include root/spice/logic.spice
 .include loop_setup.spice
+$initial
 
 .global sub!
 vsub sub! 0 0
 
 * supplies: analog rails apart from the logic's, so power counts the analog blocks alone
-vddh vddh 0 {vddh}
-vdda vdda 0 {vdd}
-vddl vddl 0 {vdd}
+vddh vddh 0 $supply_h
+vdda vdda 0 $supply_a
+vddl vddl 0 $supply_a
 
 * reference: 50 ohm source, 100 ps edges
 vref refsrc 0 pulse(0 {vdd} ${tref} 100p 100p 4.9n 10n)
@@ -35,18 +37,13 @@ xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddl 0 logic
 * tile load
 xload clk_out 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
-.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* a 1 Tohm shunt on every node lets the divider latches find an operating point
+.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12
 
 .control
 set num_threads=1
-tran ${tmax} ${tstop} 0 ${tmax}
-rusage traniter tranpoints
-meas tran idd_h avg i(vddh) from=${tpower} to=${tstop}
-meas tran idd_a avg i(vdda) from=${tpower} to=${tstop}
-meas tran vdd_h avg v(vddh) from=${tpower} to=${tstop}
-meas tran vdd_a avg v(vdda) from=${tpower} to=${tstop}
-let power_w = -(idd_h * vdd_h + idd_a * vdd_a)
-print power_w
-wrdata ${waves} ${probes}
+* the d_cosim bridges would cut trtol to 1 for the whole deck; keep the default of 7
+set xtrtol=7
+$control
 .endc
 .end

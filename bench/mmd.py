@@ -17,6 +17,7 @@ PARAMS = re.compile(r"(?m)^\.param freq=\S+ tchange=\S+ tstop=\S+$")
 RATIO_PINS = ("v(ratio0)", "v(ratio1)", "v(ratio2)", "v(ratio3)")
 
 STATIC = list(range(16, 32))
+SETTLE = 20e-9
 SEQUENCE = [16, 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26, 22, 25, 23, 24, 31, 31, 16, 16, 24, 17, 23]
 
 
@@ -110,8 +111,11 @@ def ratio_at(wave, when, vdd):
     return ratios
 
 
-def analyse(wave, vdd, skip=2):
-    """Figures of one run: counted against requested ratios, modulus timing, ratio change timing."""
+def analyse(wave, vdd, skip=2, settle=0.0):
+    """Figures of one run: counted against requested ratios, modulus timing, ratio change timing.
+
+    Modulus edges before settle (the bias start-up) and the first skip cycles after it are not counted.
+    """
     for name in ("time", "v(clkp)", "v(clkn)", "v(modp)", "v(modn)", "v(div16)") + RATIO_PINS:
         if name not in wave:
             raise MeasureError(f"waveform lacks {name}")
@@ -121,6 +125,7 @@ def analyse(wave, vdd, skip=2):
     clock_rises = crossings(time, clock, 0.0, True)
     clock_falls = crossings(time, clock, 0.0, False)
     mod_rises = crossings(time, modulus, 0.0, True)
+    mod_rises = mod_rises[mod_rises > settle]
     mod_falls = crossings(time, modulus, 0.0, False)
     if len(clock_rises) < 20:
         raise MeasureError("clock did not run")
@@ -202,7 +207,7 @@ def supply(text, name):
 def simulate(corner, freq, ratios, folder, tchange=20e-12, cycles=None, passives=None, crossing=None):
     """One transient at one corner; returns its figures, errors and CPU seconds."""
     cycles = cycles or len(ratios) + 3
-    tstop = (sum(ratios[cycle % len(ratios)] for cycle in range(cycles)) + 40) / freq
+    tstop = SETTLE + (sum(ratios[cycle % len(ratios)] for cycle in range(cycles)) + 20) / freq
     head = header(corner, passives, crossing)
     folder = spicerun.prepare(folder, head, spicerun.built_cells())
     (folder / STATES).write_text(state_table(ratios))
@@ -215,7 +220,7 @@ def simulate(corner, freq, ratios, folder, tchange=20e-12, cycles=None, passives
     text = spicerun.ngspice(deck, folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    figures, errors, counts, asked = analyse(read_wave(wave), supply(head, "vdd"))
+    figures, errors, counts, asked = analyse(read_wave(wave), supply(head, "vdd"), settle=SETTLE)
     measured = spicerun.values(text)
     for name, rail in (("vddh_ma", "ivddh"), ("vdd_ma", "ivdd")):
         if rail not in measured:

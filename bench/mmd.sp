@@ -26,7 +26,7 @@ rpos pos bpos 50
 rneg neg bneg 50
 xqdp clkn bpos edrv 0 npn13G2 Nx=2
 xqdn clkp bneg edrv 0 npn13G2 Nx=2
-idrv edrv 0 dc 0.8m
+idrv edrv 0 pwl(0 0 1n 0.8m)
 xrdp vddhd clkp sub! rppd w=2u l=3.12u m=1 b=0
 xrdn vddhd clkn sub! rppd w=2u l=3.12u m=1 b=0
 xcclkp clkp 0 cparasitic C=10f
@@ -37,7 +37,7 @@ xmmd clkp clkn ratio0 ratio1 ratio2 ratio3 modp modn div16 ibias vddh vdd 0 mmd
 * modulus load: one cml flop data input and its wire
 xqlp colp modp elod 0 npn13G2 Nx=1
 xqln coln modn elod 0 npn13G2 Nx=1
-ilod elod 0 dc 0.3m
+ilod elod 0 pwl(0 0 1n 0.3m)
 xrlp vddhl colp sub! rppd w=0.5u l=2.25u m=1 b=0
 xrln vddhl coln sub! rppd w=0.5u l=2.25u m=1 b=0
 xcmodp modp 0 cparasitic C=20f

@@ -1,20 +1,19 @@
-mmd testbench: unbiased state, clock running and ibias held at zero
+mmd testbench: operating point with ibias held at zero
 .include header.spice
 .include cells.spice
 .include root/spice/mmd.spice
 .include sg13g2_stdcell.spice
 .global sub!
 
-.param freq=3e9 tstop=20n
+.param freq=3e9
 
-* supplies ramp from zero, so no operating point of the latches is needed
-* bench parts have their own sources so the divider's power is read alone
+* supplies
 vsub sub! 0 0
-vvddh vddh 0 pwl(0 0 1n {vddh})
-vvdd vdd 0 pwl(0 0 1n {vdd})
-vdrv vddhd 0 pwl(0 0 1n {vddh})
-vload vddhl 0 pwl(0 0 1n {vddh})
-vbench vddb 0 pwl(0 0 1n {vdd})
+vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
+vdrv vddhd 0 {vddh}
+vload vddhl 0 {vddh}
+vbench vddb 0 {vdd}
 
 * the bias block has not started
 bibias 0 ibias i=0
@@ -52,47 +51,42 @@ xinv1 ratio1 vddb vddb 0 sg13g2_inv_1
 xinv2 ratio2 vddb vddb 0 sg13g2_inv_1
 xinv3 ratio3 vddb vddb 0 sg13g2_inv_1
 
-.options method=trap
-.tran {1/(50*freq)} {tstop} 0 {1/(50*freq)} uic
-
-* highest node on any thin-oxide tail switch or its gate once the supplies have settled
-.meas tran vnode_1p1ed max v(xmmd.xcell1.p1_ed) from={tstop/2} to={tstop}
-.meas tran vnode_1p1eh max v(xmmd.xcell1.p1_eh) from={tstop/2} to={tstop}
-.meas tran vnode_1p1s max v(xmmd.xcell1.p1_s) from={tstop/2} to={tstop}
-.meas tran vnode_1p2ed max v(xmmd.xcell1.p2_ed) from={tstop/2} to={tstop}
-.meas tran vnode_1p2eh max v(xmmd.xcell1.p2_eh) from={tstop/2} to={tstop}
-.meas tran vnode_1p2s max v(xmmd.xcell1.p2_s) from={tstop/2} to={tstop}
-.meas tran vnode_1e1ed max v(xmmd.xcell1.e1_ed) from={tstop/2} to={tstop}
-.meas tran vnode_1e1eh max v(xmmd.xcell1.e1_eh) from={tstop/2} to={tstop}
-.meas tran vnode_1e1s max v(xmmd.xcell1.e1_s) from={tstop/2} to={tstop}
-.meas tran vnode_1e2ed max v(xmmd.xcell1.e2_ed) from={tstop/2} to={tstop}
-.meas tran vnode_1e2eh max v(xmmd.xcell1.e2_eh) from={tstop/2} to={tstop}
-.meas tran vnode_1e2s max v(xmmd.xcell1.e2_s) from={tstop/2} to={tstop}
-.meas tran vnode_1xed max v(xmmd.xcell1.x_ed) from={tstop/2} to={tstop}
-.meas tran vnode_1xeh max v(xmmd.xcell1.x_eh) from={tstop/2} to={tstop}
-.meas tran vnode_1xs max v(xmmd.xcell1.x_s) from={tstop/2} to={tstop}
-.meas tran vgate_1ckp max v(xmmd.xcell1.ckp) from={tstop/2} to={tstop}
-.meas tran vgate_1ckn max v(xmmd.xcell1.ckn) from={tstop/2} to={tstop}
-.meas tran vnode_2p1ed max v(xmmd.xcell2.p1_ed) from={tstop/2} to={tstop}
-.meas tran vnode_2p1eh max v(xmmd.xcell2.p1_eh) from={tstop/2} to={tstop}
-.meas tran vnode_2p1s max v(xmmd.xcell2.p1_s) from={tstop/2} to={tstop}
-.meas tran vnode_2p2ed max v(xmmd.xcell2.p2_ed) from={tstop/2} to={tstop}
-.meas tran vnode_2p2eh max v(xmmd.xcell2.p2_eh) from={tstop/2} to={tstop}
-.meas tran vnode_2p2s max v(xmmd.xcell2.p2_s) from={tstop/2} to={tstop}
-.meas tran vnode_2e1ed max v(xmmd.xcell2.e1_ed) from={tstop/2} to={tstop}
-.meas tran vnode_2e1eh max v(xmmd.xcell2.e1_eh) from={tstop/2} to={tstop}
-.meas tran vnode_2e1s max v(xmmd.xcell2.e1_s) from={tstop/2} to={tstop}
-.meas tran vnode_2e2ed max v(xmmd.xcell2.e2_ed) from={tstop/2} to={tstop}
-.meas tran vnode_2e2eh max v(xmmd.xcell2.e2_eh) from={tstop/2} to={tstop}
-.meas tran vnode_2e2s max v(xmmd.xcell2.e2_s) from={tstop/2} to={tstop}
-.meas tran vnode_2xed max v(xmmd.xcell2.x_ed) from={tstop/2} to={tstop}
-.meas tran vnode_2xeh max v(xmmd.xcell2.x_eh) from={tstop/2} to={tstop}
-.meas tran vnode_2xs max v(xmmd.xcell2.x_s) from={tstop/2} to={tstop}
-.meas tran vgate_2ckp max v(xmmd.xcell2.ckp) from={tstop/2} to={tstop}
-.meas tran vgate_2ckn max v(xmmd.xcell2.ckn) from={tstop/2} to={tstop}
-
 .control
 set num_threads=1
-run
+op
+echo "unbiased_c1_p1_ed = $&v(xmmd.xcell1.p1_ed)"
+echo "unbiased_c1_p1_eh = $&v(xmmd.xcell1.p1_eh)"
+echo "unbiased_c1_p1_s = $&v(xmmd.xcell1.p1_s)"
+echo "unbiased_c1_p2_ed = $&v(xmmd.xcell1.p2_ed)"
+echo "unbiased_c1_p2_eh = $&v(xmmd.xcell1.p2_eh)"
+echo "unbiased_c1_p2_s = $&v(xmmd.xcell1.p2_s)"
+echo "unbiased_c1_e1_ed = $&v(xmmd.xcell1.e1_ed)"
+echo "unbiased_c1_e1_eh = $&v(xmmd.xcell1.e1_eh)"
+echo "unbiased_c1_e1_s = $&v(xmmd.xcell1.e1_s)"
+echo "unbiased_c1_e2_ed = $&v(xmmd.xcell1.e2_ed)"
+echo "unbiased_c1_e2_eh = $&v(xmmd.xcell1.e2_eh)"
+echo "unbiased_c1_e2_s = $&v(xmmd.xcell1.e2_s)"
+echo "unbiased_c1_x_ed = $&v(xmmd.xcell1.x_ed)"
+echo "unbiased_c1_x_eh = $&v(xmmd.xcell1.x_eh)"
+echo "unbiased_c1_x_s = $&v(xmmd.xcell1.x_s)"
+echo "unbiased_c1_ckp = $&v(xmmd.xcell1.ckp)"
+echo "unbiased_c1_ckn = $&v(xmmd.xcell1.ckn)"
+echo "unbiased_c2_p1_ed = $&v(xmmd.xcell2.p1_ed)"
+echo "unbiased_c2_p1_eh = $&v(xmmd.xcell2.p1_eh)"
+echo "unbiased_c2_p1_s = $&v(xmmd.xcell2.p1_s)"
+echo "unbiased_c2_p2_ed = $&v(xmmd.xcell2.p2_ed)"
+echo "unbiased_c2_p2_eh = $&v(xmmd.xcell2.p2_eh)"
+echo "unbiased_c2_p2_s = $&v(xmmd.xcell2.p2_s)"
+echo "unbiased_c2_e1_ed = $&v(xmmd.xcell2.e1_ed)"
+echo "unbiased_c2_e1_eh = $&v(xmmd.xcell2.e1_eh)"
+echo "unbiased_c2_e1_s = $&v(xmmd.xcell2.e1_s)"
+echo "unbiased_c2_e2_ed = $&v(xmmd.xcell2.e2_ed)"
+echo "unbiased_c2_e2_eh = $&v(xmmd.xcell2.e2_eh)"
+echo "unbiased_c2_e2_s = $&v(xmmd.xcell2.e2_s)"
+echo "unbiased_c2_x_ed = $&v(xmmd.xcell2.x_ed)"
+echo "unbiased_c2_x_eh = $&v(xmmd.xcell2.x_eh)"
+echo "unbiased_c2_x_s = $&v(xmmd.xcell2.x_s)"
+echo "unbiased_c2_ckp = $&v(xmmd.xcell2.ckp)"
+echo "unbiased_c2_ckn = $&v(xmmd.xcell2.ckn)"
 .endc
 .end

@@ -134,12 +134,12 @@ def checked_cycles(edges, period, fcw, mode):
     return checked, reference
 
 
-def calibrate(edges, fcw, mode, period, early):
+def calibrate(edges, fcw, mode, period, early, min_cycles=12):
     """First reference edge: `early` ahead of the mean feedback edge with the modulator's pattern removed."""
     fcw_int, fcw_frac = lag_domain.word(fcw)
     exact = fcw_int + fcw_frac / lag_domain.ONE
     checked, reference = checked_cycles(edges, period, fcw, mode)
-    if len(checked) < 12:
+    if len(checked) < min_cycles:
         raise AnalysisError("calibration run holds too few divider cycles")
 
     vector = [cycle.quarters / 4 if mode == lag_domain.AVERAGING else cycle.divide for cycle in reference]

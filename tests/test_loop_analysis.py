@@ -86,3 +86,64 @@ def test_reference_start_refuses_a_slipped_selection(tmp_path):
 def test_reference_start_needs_its_waveforms(tmp_path):
     with pytest.raises(timing.MeasurementError):
         loop.reference_start(tmp_path, 24.3, "sta", 2.43e9, 1.2)
+
+
+RAW = """Title: snapshot
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xtop.modp)\tvoltage
+\t2\tv(xtop.xmmd.q#internal)\tvoltage
+\t3\ti(vddh)\tcurrent
+Values:
+ 0\t2.99e-09
+\t1.7
+\t0.3
+\t-0.001
+ 1\t3.0e-09
+\t1.75
+\t0.31
+\t-0.002
+"""
+
+
+def test_snapshot_takes_the_last_point_of_node_voltages(tmp_path):
+    (tmp_path / "s.raw").write_text(RAW)
+    state = loop.raw_last_point(tmp_path / "s.raw")
+    assert state["xtop.modp"] == pytest.approx(1.75)
+    assert "vddh" not in state and len(state) == 2
+    lines = loop.seeded(state)
+    assert lines == [".ic v(xtop.modp)=1.75"]
+
+
+def test_snapshot_leaves_bias_filter_ring_and_sources_out():
+    state = {"xtop.xbias.xcore.pg": 0.7, "xtop.xfilter.zero": 0.5, "xtop.xvco.a1p": 1.7,
+             "vctrl": 0.5, "vddh": 1.8, "xtop.xsel.q": 0.2}
+    assert loop.seeded(state) == [".ic v(xtop.xsel.q)=0.2"]
+
+
+def test_a_cut_raw_file_fails(tmp_path):
+    (tmp_path / "s.raw").write_text(RAW[: RAW.rindex("1.75")])
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.raw_last_point(tmp_path / "s.raw")
+
+
+def test_a_log_that_is_not_a_raw_file_fails(tmp_path):
+    (tmp_path / "s.raw").write_text("ngspice stopped\n")
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.raw_last_point(tmp_path / "s.raw")
+
+
+def test_bias_state_reads_the_operating_point():
+    text = "\n".join(f"xbias.n{k} = {0.1 * k:.6e}" for k in range(12)) + "\nvddh#branch = -1e-4\n"
+    lines = loop.bias_state(text)
+    assert len(lines) == 12 and lines[3] == ".ic v(xtop.xbias.n3)=0.3"
+
+
+def test_bias_state_without_the_bias_fails():
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.bias_state("op failed\n")

@@ -49,6 +49,16 @@ def test_counts_a_correct_divider():
     assert figures["period_ps"] == pytest.approx(333, abs=0.5)
 
 
+def test_start_up_edges_are_not_counted():
+    lengths = [37, 4, 16, 16, 16, 16, 16]
+    asked = [16] * 7
+    figures, errors, _, _ = mmd.analyse(synthetic(lengths, asked=asked), VDD, skip=1)
+    assert figures["ratio_errors"] == 1
+    settled, errors, _, _ = mmd.analyse(synthetic(lengths, asked=asked), VDD, skip=1, settle=(20 + 41.5) * PERIOD)
+    assert settled["ratio_errors"] == 0
+    assert settled["cycles"] == 4
+
+
 def test_catches_a_wrong_count():
     lengths = [16, 16, 31, 16, 17, 30, 24]
     wrong = [16, 16, 31, 17, 17, 30, 24]

@@ -1,0 +1,107 @@
+The closed loop on transistors
+==============================
+
+``bench/loop.py`` closes the loop with every analog block on transistors (the cells in
+``xschem/``, joined by ``spice/atrova.spice``) and the logic in ``rtl/`` through d_cosim, clocked
+by ``lag``. It runs at one corner, averaging mode and FCW 24.3 unless told otherwise.
+
+What one run does
+-----------------
+
+1. Compiles the logic with the word and mode as parameters, for d_cosim.
+2. Tunes the ring in place. The oscillator bench (``bench/osc.py``, ``tune()``) gives a band and a
+   control voltage for FCW x 100 MHz with its load models. A 6 ns run of the whole deck with the
+   PFDs held then reads the ring's frequency among its real loads. If that is more than 5% off,
+   the bench is tuned again for the target divided by the ratio found, and the control voltage is
+   then corrected along the bench's gain until the ring is within 0.05% in place (at most four
+   more short runs). Each try is printed as a note.
+3. Finds a starting state (below).
+4. Calibration run, 90 ns with the PFDs held in reset: the edges of ``lag``, ``lead`` and
+   ``fb0`` to ``fb3`` give, with the modulator's pattern taken out, the time at which an ideal
+   reference edge would meet the feedback (at least five divider cycles). The reference of the
+   loop run starts 0.5 ns before it.
+5. Loop run, 1.5 us at 50 steps a ring cycle (trap), from the same starting state: the PFDs are
+   released 2 ns before the first reference edge. ``lock_ns`` is the time from the first reference
+   edge until the output's time error against an ideal clock at exactly FCW x 100 MHz stays within
+   +-20 ps to the end of the run (at least 200 ns). ``power_mw`` is the mean power of both analog
+   rails over the last 200 ns; the logic has its own rail, ``vddl``, which is not counted.
+
+Static controls (band, pump code, enable, hold) are kit tie cells. The reference comes through
+50 ohm with 100 ps edges, and the output drives a 100 fF cap_cmim as the tile's clock load.
+
+Starting state
+--------------
+
+The whole deck has no operating point that ngspice finds, and a start from zero with the supplies
+ramped takes about 200 ns before the bias runs (its start-up pulls ``pg`` down slowly against
+0.5 pF, and ``z`` settles over some 500 ns). The run therefore starts from a composed state:
+
+* the bias's own nets from the operating point of ``ptat_bias`` alone (``bench/loop_bias.sp``),
+* the divider, selector, PFD, pump and logic nets from a 3 ns run after a 1 ns supply ramp
+  (``snapshot.sp``): latches and gates hold a definite state there even though the bias is off,
+* the filter and control nets at the preset voltage,
+* the ring and its clock nets left to the operating point, with the 200 uA kick of the oscillator
+  bench to start it.
+
+These values are ``.ic`` without ``uic``: ngspice holds the named nets for the operating point
+and solves every device-internal net, so no HBT starts with its internal collector at 0 V.
+
+Failures met and their fixes
+----------------------------
+
+* **No operating point.** Gmin and source stepping and ngspice's transient operating point all
+  failed, with "The temperature limiting function received NaN" from the HBTs' self-heating
+  model. Bias and ring alone converge; adding the divider does not, because its CML latches see
+  the ring's balanced clock (``clkp`` = ``clkn``) at the operating point and have no unique
+  solution. A DC kick current of 200 uA or 1 mA into the ring did not help, nor did nodesets from
+  the bias's operating point, nor switching the HBTs' self-heating off (tried in a scratch copy,
+  not kept). Fix: the composed starting state above.
+* **uic with the bias preset.** With ``uic`` and the bias nets set, the first time point failed
+  at an HBT of the bias core and, with more iterations allowed, at the output buffer's emitter
+  follower: ``uic`` leaves the HBTs' internal nets at 0 V while their terminals are not. Fix:
+  ``.ic`` without ``uic``.
+* **Start from zero.** A 1 ns supply ramp with ``uic`` simulates, but the bias has not started
+  after 100 ns of the whole deck (some 12,000 steps). Not used for the loop run; used for the
+  3 ns snapshot only.
+* **Ring 20% fast in place.** With the band and control voltage from the oscillator bench the
+  ring ran at 2.93 GHz in the whole deck against 2.45 GHz in the bench (band 3, vtune near
+  0.59 V, both read from ``clkp`` - ``clkn``), so the first calibration run found divider cycles of
+  19.5 to 20.4 periods of 2.43 GHz where the logic asked for 24 and 25. The bench's load models
+  of the divider, selector and buffer are heavier than the blocks. Fix: the loop bench tunes the
+  ring in place (step 2). The oscillator bench's loads are still to be matched to the blocks.
+* **Time steps.** d_cosim's bridges make ngspice cut ``trtol`` from 7 to 1 for the whole deck,
+  which took 1,172 points and 4,147 iterations for the first 6 ns instead of 771 points and 2,900
+  iterations with ``set xtrtol=7`` (same deck, scratch runs). The loop deck keeps ``trtol`` at 7.
+  A tighter ``chgtol`` of 1e-15 was dropped for the default.
+
+The one-at-a-time swap of behavioural blocks for transistors was not run: the behavioural loop
+(``model/``, see the model's description) and the whole transistor deck are the two ends, and
+the transistor deck was closed with every block at once. Each block was first run in its own
+bench with its real neighbours as loads (see the block descriptions).
+
+CPU time
+--------
+
+The deck holds about 870 PSP transistors and 115 HBTs. The PSP model's evaluation takes about
+55% of the CPU time (perf over a 4 ns scratch run of the whole deck), and the d_cosim logic with
+its bridges about 15% (the same 10 ns scratch run took 59 s with the logic and 50 s without).
+
+The design review's budget (R5) is 45 minutes a corner for the 1.5 us run. Attempts to meet it,
+each on the whole deck in a scratch folder:
+
+1. KLU in place of the default sparse solver: 10 ns took 59.7 s against 60.2 s, the same 1,308
+   points and 3,443 iterations. The matrix solution is not where the time goes.
+2. ``trtol`` kept at 7 against the 1 that the d_cosim bridges impose: 771 points and 2,900
+   iterations in the first 6 ns against 1,172 and 4,147, and 96 s against 147 s. Kept.
+3. The tighter ``chgtol`` of the first deck (1e-15) dropped for the default (1e-14), with
+   attempt 2.
+
+What is left needs fewer transistors: the four PFDs hold 312 of them (78 each, built from the
+kit's flip-flop structure), the phase selector 144 and the static band decoder 34. A PFD of about
+30 transistors and a selector of about 80 would take out about a quarter of the devices. That is
+not done yet; the figures below are from the blocks as they stand.
+
+Results
+-------
+
+No transistor loop run has finished yet.
