@@ -136,4 +136,4 @@ Second review
      - minor
      - Band 0's centre at most 1.91 GHz and band 7's at least 2.81 GHz at every corner.
      - oscillator bench, band0_centre_ghz and band7_centre_ghz
-     - rows band0_centre and band7_centre: 1.53 and 4.02 GHz at tt, met
+     - still open: band 0's centre is 1.53, 1.21 and 1.94 GHz at tt, ss and ff, so the row band0_centre misses at ff and is listed; band 7's is 4.02, 3.01 and 5.30 GHz, met

@@ -36,11 +36,12 @@ xschem cells on transistors with estimated wire loads; nothing has been drawn or
 | Figure | Value | Run | From |
 |---|---|---|---|
 | Lock time, transistor loop, tt, FCW 24.3 | not measured yet | `make loop` | schematic |
-| Lowest output, band 0 | 1.33 GHz at tt | `signoff sim signoff/atrova.toml osc --corner tt` | schematic |
-| Highest output, band 7 | 4.40 GHz at tt | same run | schematic |
-| Smallest band overlap | 38.1 % at tt | same run | schematic |
-| Band 0 and band 7 centres | 1.53 and 4.02 GHz at tt | same run | schematic |
-| Drift room, band set at one temperature extreme and run at the other | -8.7 % at tt (unmet) | same run | schematic |
+| Lowest output, band 0 | 1.33, 1.09, 1.65 GHz at tt, ss, ff | `signoff sim signoff/atrova.toml osc --corner tt` (and ss, ff) | schematic |
+| Highest output, band 7 | 4.40, 3.27, 5.83 GHz | same runs | schematic |
+| Smallest band overlap | 38.1, 24.4, 43.9 % | same runs | schematic |
+| Band 0 centre | 1.53, 1.21, 1.94 GHz (ff unmet, at most 1.91) | same runs | schematic |
+| Band 7 centre | 4.02, 3.01, 5.30 GHz | same runs | schematic |
+| Drift room, band set at one temperature extreme and run at the other | -8.7, -8.4, -8.4 % (unmet) | same runs | schematic |
 | Lock time, behavioural loop | 694 ns averaging, 999 ns fallback, tt, FCW 24.3 | `python3 model/run_model.py` (and `--mode fallback`) | model |
 
 The signoff run in CI measures the oscillator rows at tt, ss and ff; its table is in
