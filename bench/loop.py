@@ -14,6 +14,11 @@ from model import lag_domain, loop_analysis
 
 DECK = Path(__file__).with_name("loop.sp")
 BIAS_DECK = Path(__file__).with_name("loop_bias.sp")
+RING_DECK = Path(__file__).with_name("loop_ring.sp")
+# the V-to-I's capacitors settle over some 100 ns once the ring runs; the ring alone is run that
+# long and its slow nets seed the loop runs
+RING_SETTLE_S = 150e-9
+RING_SLOW = ("xvtoi.", "vmain", "vlatch", "vcas", "unit")
 STEPS_PER_CYCLE = 50
 RUN_S = 1.5e-6
 PHASE_ERROR_S = 0.5e-9
@@ -26,13 +31,14 @@ CODE = 1
 # under signoff the loop runs at these corners only; by hand `make loop CORNER=ss` runs anywhere
 SIGNED_CORNERS = ("tt",)
 # the CPU time of one transistor run at tt, as measured by the run the datasheet names
-RUN_CPU_MINUTES = 210
+RUN_CPU_MINUTES = 230
 # the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
 RAMP = "pwl(0 0 1n {%s})"
 SNAPSHOT_S = 3e-9
-# nets the snapshot leaves to others: the bias (its own operating point), the filter and
-# control nets (the preset), the ring (its operating point and the kick), and the sources
-OWN_START = ("xtop.xbias.", "xtop.xfilter.", "xtop.xvco.")
+# nets the snapshot leaves to others: the bias and its output nets (its own operating point;
+# the snapshot's are those of a bias that has not started), the filter and control nets (the
+# preset), the ring (its operating point, the kick and the ring alone's V-to-I), and the sources
+OWN_START = ("xtop.xbias.", "xtop.xfilter.", "xtop.xvco.", "xtop.ibias_", "xtop.vref_mid")
 NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb",
               "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
               "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
@@ -117,7 +123,26 @@ def seeded(state):
             if "#" not in name and name not in NOT_SEEDED and not name.startswith(OWN_START)]
 
 
-def start_state(folder, header, netlist, logic, setup):
+def ring_state(folder, header, netlist, band, vtune):
+    """Initial conditions for the V-to-I and band nets, from the ring alone after RING_SETTLE_S."""
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    step = 8e-12
+    values = {"vtune": f"{vtune:.6f}", "step": f"{step:.4e}", "stop": f"{RING_SETTLE_S:.4e}",
+              "keep": f"{RING_SETTLE_S - 2 * step:.4e}"}
+    values.update({f"band{bit}": "{vdd}" if band >> bit & 1 else "0" for bit in range(3)})
+    deck = folder / "loop_ring.sp"
+    deck.write_text(string.Template(RING_DECK.read_text()).substitute(values))
+    spicerun.ngspice(deck, folder, log="ring.log")
+    state = raw_last_point(folder / "ring.raw")
+    lines = [f".ic v(xtop.{name})={value:.6g}" for name, value in sorted(state.items())
+             if name.startswith("xvco.") and name[5:].startswith(RING_SLOW) and "#" not in name]
+    if not any("xvtoi" in line for line in lines):
+        raise spicerun.SimulationError("the ring alone gave no V-to-I nets")
+    return lines
+
+
+def start_state(folder, header, netlist, logic, setup, band, vtune):
     """The loop runs' initial conditions: the bias at its operating point, the rest from a ramp.
 
     The whole deck has no operating point that ngspice finds (the divider latches see a
@@ -138,6 +163,7 @@ def start_state(folder, header, netlist, logic, setup):
                       tref=1, hold_end=1, hold_fall=1.1, control=control)
     spicerun.ngspice(deck, folder, log="snapshot.log")
     lines += seeded(raw_last_point(folder / "snapshot.raw"))
+    lines += ring_state(folder / "ring", header, netlist, band, vtune)
     return "\n".join(lines) + "\n"
 
 
@@ -181,9 +207,15 @@ def analog_edges(folder, vdd):
     return edges
 
 
-def reference_start(folder, word, mode, frequency, vdd):
-    """First reference edge, 0.5 ns ahead of where the free-running feedback puts it."""
+def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
+    """First reference edge, 0.5 ns ahead of where the free-running feedback puts it.
+
+    A lead edge within two ring periods of the run's end has its feedback edges cut off, so
+    it is left out.
+    """
     edges = analog_edges(folder, vdd)
+    leads = edges["lead"]["rise"]
+    edges["lead"]["rise"] = leads[leads < stop - 2.0 / frequency]
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
     start, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
                                              CALIBRATION_CYCLES)
@@ -193,7 +225,7 @@ def reference_start(folder, word, mode, frequency, vdd):
 def ring_in_place(folder, header, netlist, logic, band, vtune, step):
     """Frequency of the ring with every block around it, from a short run with the PFDs held."""
     setup = setup_text(band, vtune)
-    start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup)
+    start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
                       tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
                       waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)")
@@ -235,6 +267,17 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
     return band, vtune, kvco, log, cpu
 
 
+def effort(text):
+    """Accepted time points and Newton iterations that ngspice's rusage reported for the run."""
+    found = {}
+    for name in ("timepoints", "iterations"):
+        counts = re.findall(rf"(?m)^Transient {name} = (\d+)\s*$", text)
+        if not counts or int(counts[-1]) <= 0:
+            raise spicerun.SimulationError(f"the loop run reported no transient {name}")
+        found[name] = int(counts[-1])
+    return found["timepoints"], found["iterations"]
+
+
 def analyse(folder, frequency, reference_start, vdd):
     time, (clock, _control) = timing.read_columns(Path(folder) / "out.txt", 2)
     edges = timing.crossings(time, clock, vdd / 2)
@@ -253,7 +296,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
     band, vtune, kvco, tuning, tune_cpu = tune_in_place(folder / "tune", header, netlist, logic, frequency, step)
     setup = setup_text(band, vtune)
-    start_ic = start_state(folder / "start", header, netlist, logic, setup)
+    start_ic = start_state(folder / "start", header, netlist, logic, setup, band, vtune)
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
@@ -269,7 +312,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     found = spicerun.values(text)
     if "power_w" not in found:
         raise spicerun.SimulationError("the loop run printed no power")
-    points = found.get("tranpoints")
+    points, iterations = effort(text)
     lock_s, locked = analyse(folder / "run", frequency, start, vdd)
 
     for index, (tried_band, tried_vtune, found) in enumerate(tuning):
@@ -286,9 +329,9 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     print(f"tune_cpu_s = {tune_cpu:.0f}")
     print(f"reference_start_ns = {start * 1e9:.4f}")
     print(f"run_ns = {run_s * 1e9:.0f}")
-    if points:
-        print(f"tranpoints = {points:.0f}")
-        print(f"ms_per_step = {loop_cpu / points * 1e3:.2f}")
+    print(f"tranpoints = {points}")
+    print(f"iterations_per_step = {iterations / points:.2f}")
+    print(f"ms_per_step = {loop_cpu / points * 1e3:.2f}")
     return lock_s, found["power_w"]
 
 

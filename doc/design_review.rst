@@ -27,7 +27,7 @@ First review
      - Eight bands in equal ratios of about 1.125 from seven graded capacitor units under a
        thermometer decoder, each band at least +-7% wide.
      - oscillator bench at every corner
-     - met on the schematic: lowest 1.33, 1.09 and 1.65 GHz, highest 4.40, 3.27 and 5.83 GHz at tt, ss and ff, overlap at least 24%
+     - met on the schematic: lowest 1.33, 1.09 and 1.65 GHz, highest 4.40, 3.27 and 5.83 GHz at tt, ss and ff, overlap at least 24%, with the bench's load models, which are heavier than the blocks (the ring runs about 23% faster in the loop; listed)
    * - R2
      - A lock counter whose window closes where the lag edges fall counts 0 or 2 in ordinary lock.
      - blocker

@@ -40,8 +40,13 @@ ramped takes about 200 ns before the bias runs (its start-up pulls ``pg`` down s
 * the divider, selector, PFD, pump and logic nets from a 3 ns run after a 1 ns supply ramp
   (``snapshot.sp``): latches and gates hold a definite state there even though the bias is off,
 * the filter and control nets at the preset voltage,
-* the ring and its clock nets left to the operating point, with the 200 uA kick of the oscillator
-  bench to start it.
+* the V-to-I's and band decoder's nets from the ring alone (``bench/loop_ring.sp``, the oscillator
+  bench's loads and ideal PTAT bias) after 150 ns at the same band and control voltage, since the
+  V-to-I's capacitors settle over tens of ns once the ring runs,
+* the ring's stages and clock nets left to the operating point, with the 200 uA kick of the
+  oscillator bench to start it,
+* the bias's output nets (``ibias_*``, ``vref_mid``) left to the operating point, from the bias's
+  own nets.
 
 These values are ``.ic`` without ``uic``: ngspice holds the named nets for the operating point
 and solves every device-internal net, so no HBT starts with its internal collector at 0 V.
@@ -66,9 +71,32 @@ Failures met and their fixes
 * **Ring 20% fast in place.** With the band and control voltage from the oscillator bench the
   ring ran at 2.93 GHz in the whole deck against 2.45 GHz in the bench (band 3, vtune near
   0.59 V, both read from ``clkp`` - ``clkn``), so the first calibration run found divider cycles of
-  19.5 to 20.4 periods of 2.43 GHz where the logic asked for 24 and 25. The bench's load models
-  of the divider, selector and buffer are heavier than the blocks. Fix: the loop bench tunes the
-  ring in place (step 2). The oscillator bench's loads are still to be matched to the blocks.
+  19.5 to 20.4 periods of 2.43 GHz where the logic asked for 24 and 25. With the V-to-I settled
+  (below) the ring runs at 3.00 GHz in place at that point, 23% above the bench. The bench's load
+  models of the divider, selector and buffer are heavier than the blocks. Fix: the loop bench
+  tunes the ring in place (step 2). The oscillator bench's loads are not matched to the blocks
+  yet, so its rows are read with heavier loads than the ring has in the loop; this stands in the
+  pending list.
+* **Ring drifting 2% during the calibration run.** The first run with the ring tuned in place
+  found divider cycles of 24 where the logic asked for 25, and its feedback edges drifted 0.9 ns
+  off the modulator's pattern. A 40 ns probe run showed the ring rising from 2.425 to 2.470 GHz,
+  with the V-to-I's amplifier output moving from 0.978 to 1.043 V and ``vset`` from 0.525 to
+  0.575 V. Cause: the snapshot also seeded the bias output nets, at the values of a bias that had
+  not started (``ibias_ring`` 0.30 V against 0.49 V), so the V-to-I's operating point was solved
+  with too little tail current and settled again after release. Fix: the bias output nets are
+  left to the operating point, and the V-to-I's nets come from the ring alone after 150 ns.
+* **A feedback edge cut off by the end of the calibration run.** The last lead edge came 0.5 ns
+  before the end of the run, and the calibration stopped on its missing element edges. Fix: lead
+  edges within two ring periods of the end are left out.
+* **The divider miscounts when ratio1 changes.** With the ring tuned in place and settled, the
+  calibration run's first six divider cycles are exact (24, 24, 25, 24, 24, 25 periods, as the
+  logic asked), but the seventh and eighth come as 21 and 27 where the logic asked for 23 and 25:
+  ratio1 (weight 2) acts one cycle late, and it is the first change of that bit in the run. In the
+  loop ``lag`` falls 0.85 ns (2.1 ring periods) after ``lead`` rises, and the logic's outputs
+  follow about 0.3 ns later (200 ps of modelled logic delay in d_cosim, the bridge's 50 ps edge and
+  a kit buffer). The divider's own bench changed the ratio 3.0 periods after ``modp`` and counted
+  correctly; here the change comes later than the second CML cell samples ratio1. Not fixed yet:
+  the logic must write earlier, or the cell sample later. The loop bench stops at this check.
 * **Time steps.** d_cosim's bridges make ngspice cut ``trtol`` from 7 to 1 for the whole deck,
   which took 1,172 points and 4,147 iterations for the first 6 ns instead of 771 points and 2,900
   iterations with ``set xtrtol=7`` (same deck, scratch runs). The loop deck keeps ``trtol`` at 7.

@@ -121,7 +121,7 @@ def test_snapshot_takes_the_last_point_of_node_voltages(tmp_path):
 
 
 def test_snapshot_leaves_bias_filter_ring_and_sources_out():
-    state = {"xtop.xbias.xcore.pg": 0.7, "xtop.xfilter.zero": 0.5, "xtop.xvco.a1p": 1.7,
+    state = {"xtop.xbias.xcore.pg": 0.7, "xtop.xfilter.zero": 0.5, "xtop.xvco.a1p": 1.7, "xtop.ibias_mmd": 0.3,
              "vctrl": 0.5, "vddh": 1.8, "xtop.xsel.q": 0.2}
     assert loop.seeded(state) == [".ic v(xtop.xsel.q)=0.2"]
 
@@ -147,3 +147,13 @@ def test_bias_state_reads_the_operating_point():
 def test_bias_state_without_the_bias_fails():
     with pytest.raises(loop.spicerun.SimulationError):
         loop.bias_state("op failed\n")
+
+
+def test_effort_reads_points_and_iterations():
+    text = "Transient iterations = 2900\n\nTransient timepoints = 771\npower_w = 1e-2\n"
+    assert loop.effort(text) == (771, 2900)
+
+
+def test_effort_without_rusage_fails():
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.effort("power_w = 1e-2\n")

@@ -44,7 +44,9 @@ xschem cells on transistors with estimated wire loads; nothing has been drawn or
 | Drift room, band set at one temperature extreme and run at the other | -8.7, -8.4, -8.4 % (unmet) | same runs | schematic |
 | Lock time, behavioural loop | 694 ns averaging, 999 ns fallback, tt, FCW 24.3 | `python3 model/run_model.py` (and `--mode fallback`) | model |
 
-The signoff run in CI measures the oscillator rows at tt, ss and ff; its table is in
+The oscillator rows are read with the oscillator bench's load models, under which the ring runs
+about 23% slower than among the real divider, selector and buffer (see `doc/loop.rst`); this
+stands in the pending list. The signoff run in CI measures the oscillator rows at tt, ss and ff; its table is in
 `build/signoff/atrova/`. Rows that are not met yet, and parts that are not built, stand in
 `signoff/pending` with their reasons. Further block figures are in `doc/blocks/`, the loop's
 start, failures and CPU time in `doc/loop.rst`, and the review findings in
