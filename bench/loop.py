@@ -217,8 +217,10 @@ def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
     leads = edges["lead"]["rise"]
     edges["lead"]["rise"] = leads[leads < stop - 2.0 / frequency]
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
+    # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
+    spread = max(0.05 / frequency, RING_TOLERANCE * stop)
     start, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
-                                             CALIBRATION_CYCLES)
+                                             CALIBRATION_CYCLES, spread)
     return start
 
 

@@ -95,8 +95,15 @@ Failures met and their fixes
   loop ``lag`` falls 0.85 ns (2.1 ring periods) after ``lead`` rises, and the logic's outputs
   follow about 0.3 ns later (200 ps of modelled logic delay in d_cosim, the bridge's 50 ps edge and
   a kit buffer). The divider's own bench changed the ratio 3.0 periods after ``modp`` and counted
-  correctly; here the change comes later than the second CML cell samples ratio1. Not fixed yet:
-  the logic must write earlier, or the cell sample later. The loop bench stops at this check.
+  correctly; here the change comes later than the second CML cell samples ratio1. A logic delay
+  of 150 ps instead of 200 ps left the same miscount, and 100 ps moved it to the next change of
+  ratio1 (scratch calibration runs). Fix: the logic takes its ratio register on the rising edge
+  of ``lag``, which writes the same values one ``lag`` pulse (about 0.33 ns) sooner (see the
+  logic's description). The calibration run then counts every cycle as asked.
+* **Calibration spread.** With every cycle right, the feedback edges stood 21 ps off the
+  modulator's pattern over the 90 ns, against a limit of 5% of a period (20.6 ps): the ring is
+  tuned to within 0.05%, which lets its edges walk up to 45 ps in 90 ns. The limit is now the
+  larger of the two.
 * **Time steps.** d_cosim's bridges make ngspice cut ``trtol`` from 7 to 1 for the whole deck,
   which took 1,172 points and 4,147 iterations for the first 6 ns instead of 771 points and 2,900
   iterations with ``set xtrtol=7`` (same deck, scratch runs). The loop deck keeps ``trtol`` at 7.

@@ -134,7 +134,7 @@ def checked_cycles(edges, period, fcw, mode):
     return checked, reference
 
 
-def calibrate(edges, fcw, mode, period, early, min_cycles=12):
+def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
     """First reference edge: `early` ahead of the mean feedback edge with the modulator's pattern removed."""
     fcw_int, fcw_frac = lag_domain.word(fcw)
     exact = fcw_int + fcw_frac / lag_domain.ONE
@@ -148,7 +148,7 @@ def calibrate(edges, fcw, mode, period, early, min_cycles=12):
     means = np.array([mean for _, mean in checked])
     offsets = means - period * pattern[counts] - counts * REFERENCE_PERIOD
     spread = float(np.ptp(offsets))
-    if spread > 0.05 * period:
+    if spread > (0.05 * period if max_spread is None else max_spread):
         raise AnalysisError(f"mean feedback edge off its pattern by {spread:g} s")
     first = int(counts[np.nonzero(means > 3 * REFERENCE_PERIOD)[0][0]])
     return float(np.mean(offsets)) + first * REFERENCE_PERIOD - early, spread

@@ -59,8 +59,11 @@ module atrova_lag_domain (
   assign ratio_next = saturate(divide);
   assign ratio_word = saturate(divide_word);
 
-  // the word's integer part holds the divider until the first lag edge
-  always_ff @(negedge lag or negedge rst_n) begin
+  // the word's integer part holds the divider until the first lag edge. The ratio is taken on the
+  // rising edge of lag: its value (from the state of the last falling edge) is the one the falling
+  // edge would take, and it reaches the divider's CML cells a lag pulse sooner (the select still
+  // moves on the falling edge, while lead and lag are low)
+  always_ff @(posedge lag or negedge rst_n) begin
     if (!rst_n) begin
       running   <= 1'b0;
       ratio_run <= '0;

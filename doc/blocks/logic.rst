@@ -2,7 +2,7 @@ Logic: lag domain
 =================
 
 The lag domain holds the third-order modulator, the DWA pointer, the phase-selection accumulator
-and the divider ratio. Every register is clocked by the falling edge of ``lag``, the one-period
+and the divider ratio. Every register but the ratio's is clocked by the falling edge of ``lag``, the one-period
 delayed copy of the divider output that the phase selector makes once a reference cycle. Because
 ``lag`` falls after ``lead`` has fallen, ``sel[3:0]`` changes only while both are low, which is the
 window in which the selector's muxes may switch (the architecture, Blocks, Phase selector). The
@@ -142,9 +142,15 @@ the space-time averaging requires (the paper, Section III, equation (6)). Taking
 update earlier or later than ``ratio`` would give each element the wrong extra period in every
 cycle that moves the pointer, which turns the averaging into noise.
 
-The divider must read ``ratio`` after the update and before the end of cycle k. The update comes
-about three ring periods plus the clock-to-output delay after lead edge k-1, and a Vaucher chain
-reads its bits near the end of its cycle, which is at least 16 periods later.
+The divider must read ``ratio`` after the update and before it samples each bit in cycle k. The
+divider built here samples its CML cells' bits early, about 4.5 ring periods after ``modp`` rises
+(its early modulus copy, see the divider's description). On the falling edge of ``lag`` the
+update came 0.85 ns after lead edge k-1 in the transistor loop, and the ratio reached the
+divider's second cell after that cell had sampled ratio1: the cycles came as 21 and 27 where 23
+and 25 were asked. The ratio register is therefore clocked on the rising edge of ``lag``. Its
+input is then already the value that the falling edge would take (the modulator and pointer state
+of the last falling edge), so the outputs are the same, one ``lag`` pulse (about 0.33 ns) sooner.
+``sel`` stays on the falling edge.
 
 Ratio and saturation
 --------------------
@@ -161,7 +167,7 @@ Reset
 
 ``rst_n`` is asynchronous and active low. During and after reset the residues, the pointer and
 ``sel`` are 0, and ``ratio`` shows the word's integer part, saturated, until the first ``lag``
-falling edge. The word's value is taken through a mux behind a ``running`` flop, because the reset
+rising edge. The word's value is taken through a mux behind a ``running`` flop, because the reset
 values of the registers are constants.
 
 d_cosim boundary
