@@ -31,7 +31,7 @@ CODE = 1
 # under signoff the loop runs at these corners only; by hand `make loop CORNER=ss` runs anywhere
 SIGNED_CORNERS = ("tt",)
 # the CPU time of one transistor run at tt, as measured by the run the datasheet names
-RUN_CPU_MINUTES = 230
+RUN_CPU_MINUTES = 210
 # the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
 RAMP = "pwl(0 0 1n {%s})"
 SNAPSHOT_S = 3e-9

@@ -39,7 +39,7 @@ First review
      - blocker
      - lock_ns from the output's time error against an ideal clock, in a 1.5 us run.
      - loop bench
-     - built; the transistor run at tt is not finished yet
+     - built: 346 ns at tt from a 750 ns transistor run outside signoff; under signoff the bench times out (R5)
    * - R4
      - Ripple at 150 MHz/V supply gain pushes deterministic jitter past 20 ps.
      - major
@@ -52,7 +52,7 @@ First review
      - Separate settling and ripple benches of 45 minutes each, and the time of one step
        measured at tt.
      - loop bench (ms_per_step, cpu_s)
-     - open: the 1.5 us run does not fit 45 minutes (see the loop description)
+     - open: 57.6 ms a step at tt, about 210 CPU minutes for the 1.5 us bench against 45; three attempts recorded in the loop's description
    * - R6
      - Words that the divider cannot divide by are accepted.
      - major

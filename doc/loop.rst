@@ -139,4 +139,30 @@ not done yet; the figures below are from the blocks as they stand.
 Results
 -------
 
-No transistor loop run has finished yet.
+One loop run at tt, averaging mode, FCW 24.3, every analog block on transistors (schematic with
+estimated wire loads), logic in d_cosim with the ratio taken on the rising edge of ``lag``:
+
+* Made with the functions of ``bench/loop.py`` in a session script: band 2 and vtune 0.5172 V from
+  the bench's tuning in place (``python3 -m bench.loop --run-ns 1000``, ring within 0.007% of
+  2.43 GHz), the reference start of 34.952 ns from that run's calibration (its first six divider
+  cycles, which the falling-edge logic counted right; a calibration run with the final logic gives
+  34.950 ns), and a loop run of 750 ns instead of 1.5 us, to fit the session's time. The
+  signed-off bench runs 1.5 us and times out under signoff (below).
+* ``lock_ns`` = 346 ns: after that the output's time error stays within +-20 ps of its mean over
+  the last 200 ns (-400 ps against the output's first edge, i.e. the phase the loop settled at).
+  The figure is from a run shorter than the bench's; in the last 350 ns the error still creeps by
+  about 20 ps, the V-to-I's ``vmid`` settling.
+* ``power_mw`` = 12.58 mW, both analog rails, the last 200 ns; the logic's rail is not counted.
+* CPU: 5,318 s for the 750 ns, 92,375 time points and 342,040 iterations: 57.6 ms a step, 3.70
+  iterations a step, one thread. Tuning in place took about 20 minutes (four short runs and two
+  oscillator-bench tunings) and a 90 ns calibration about 13 minutes. A 1.5 us run would take
+  about 178 minutes, so the whole bench about 210 minutes against its 45.
+* The first response has the wrong sign: ``vctrl`` falls by about 45 mV within 1 ns of each of the
+  first reference edges, the output falls behind by up to 570 ps over the first 60 ns, and only
+  then does the loop pull it forward and settle (``doc/plots/lock_tt.png``). With the reference
+  0.5 ns ahead the pumps should first raise ``vctrl``. Only ``clk_out`` and ``vctrl`` were saved,
+  so the PFD and pump signals of those cycles were not seen; the cause is not known yet and stands
+  in the pending list.
+
+The behavioural model locks in 694 ns from the same 0.5 ns error (``model/``); the two were not
+compared edge by edge (the row agreement is not built).

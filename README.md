@@ -35,7 +35,9 @@ xschem cells on transistors with estimated wire loads; nothing has been drawn or
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| Lock time, transistor loop, tt, FCW 24.3 | not measured yet | `make loop` | schematic |
+| Lock time, transistor loop, tt, FCW 24.3, 0.5 ns phase error | 346 ns (750 ns run; the first correction has the wrong sign, see `doc/loop.rst`) | loop run from `bench/loop.py`'s functions, build/run/loop-posedge | schematic |
+| Power of the analog blocks, locked, tt | 12.58 mW | same run | schematic |
+| CPU time of the transistor loop run, tt | 5,318 s for 750 ns; 57.6 ms a step (3.70 iterations); about 210 min projected for the 1.5 us bench | same run | schematic |
 | Lowest output, band 0 | 1.33, 1.09, 1.65 GHz at tt, ss, ff | `signoff sim signoff/atrova.toml osc --corner tt` (and ss, ff) | schematic |
 | Highest output, band 7 | 4.40, 3.27, 5.83 GHz | same runs | schematic |
 | Smallest band overlap | 38.1, 24.4, 43.9 % | same runs | schematic |
