@@ -225,7 +225,8 @@ def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
 
 
 def ring_in_place(folder, header, netlist, logic, band, vtune, step):
-    """Frequency of the ring with every block around it, from a short run with the PFDs held."""
+    """Frequency of the ring with every block around it, from a short run with the PFDs held,
+    with the starting state that run used."""
     setup = setup_text(band, vtune)
     start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
@@ -236,7 +237,7 @@ def ring_in_place(folder, header, netlist, logic, band, vtune, step):
     edges = edges[edges > RING_SETTLED_S]
     if len(edges) < 4:
         raise spicerun.SimulationError(f"the ring gave {len(edges)} edges in {folder}")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
+    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu, start_ic
 
 
 def tune_in_place(folder, header, netlist, logic, frequency, step):
@@ -244,29 +245,30 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
 
     The oscillator bench's table is taken as the shape, scaled by what the ring runs at in place;
     the control voltage is then corrected along the bench's gain until within RING_TOLERANCE.
+    Returns the band, control voltage and gain, the tries, their CPU time and the starting state
+    of the last try, which the loop runs reuse.
     """
     folder = Path(folder)
     band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune0")
-    found, cpu = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
+    found, cpu, start_ic = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
     log = [(band, vtune, found)]
     if abs(found / frequency - 1) > 0.05:
         scale = found / frequency
         band, vtune, kvco = osc.tune(frequency / scale, header, netlist, folder / "tune1")
         kvco *= scale
-        found, more = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step)
+        found, more, start_ic = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step)
         cpu += more
         log.append((band, vtune, found))
     for index in range(2, 2 + RING_RUNS):
         if abs(found / frequency - 1) <= RING_TOLERANCE:
             break
         vtune += (frequency - found) / kvco
-        found, more = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step)
+        found, more, start_ic = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step)
         cpu += more
         log.append((band, vtune, found))
-    else:
-        if abs(found / frequency - 1) > RING_TOLERANCE:
-            raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.3f}% off in place")
-    return band, vtune, kvco, log, cpu
+    if abs(found / frequency - 1) > RING_TOLERANCE:
+        raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.3f}% off in place")
+    return band, vtune, kvco, log, cpu, start_ic
 
 
 def effort(text):
@@ -296,9 +298,9 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     frequency = exact * fcw.REFERENCE_HZ
     logic = compile_logic(folder, integer, fraction, mode)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
-    band, vtune, kvco, tuning, tune_cpu = tune_in_place(folder / "tune", header, netlist, logic, frequency, step)
+    band, vtune, kvco, tuning, tune_cpu, start_ic = tune_in_place(folder / "tune", header, netlist, logic,
+                                                                  frequency, step)
     setup = setup_text(band, vtune)
-    start_ic = start_state(folder / "start", header, netlist, logic, setup, band, vtune)
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
@@ -317,8 +319,8 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     points, iterations = effort(text)
     lock_s, locked = analyse(folder / "run", frequency, start, vdd)
 
-    for index, (tried_band, tried_vtune, found) in enumerate(tuning):
-        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {found / 1e9:.5f} GHz")
+    for tried_band, tried_vtune, ran_at in tuning:
+        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.5f} GHz")
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")

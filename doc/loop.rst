@@ -15,7 +15,8 @@ What one run does
    the bench is tuned again for the target divided by the ratio found, and the control voltage is
    then corrected along the bench's gain until the ring is within 0.05% in place (at most four
    more short runs). Each try is printed as a note.
-3. Finds a starting state (below).
+3. Takes the starting state (below) of the last short run in place, which has the final band and
+   control voltage.
 4. Calibration run, 90 ns with the PFDs held in reset: the edges of ``lag``, ``lead`` and
    ``fb0`` to ``fb3`` give, with the modulator's pattern taken out, the time at which an ideal
    reference edge would meet the feedback (at least five divider cycles). The reference of the
