@@ -1,4 +1,4 @@
-"""The closed loop on transistors: preset, a 0.5 ns phase error, lock time and power."""
+"""Ten reference cycles on transistors, started in lock with a 0.5 ns phase error."""
 
 import argparse
 import re
@@ -8,6 +8,8 @@ import string
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from bench import fcw, osc, spicerun, timing
 from model import lag_domain, loop_analysis
@@ -20,18 +22,19 @@ RING_DECK = Path(__file__).with_name("loop_ring.sp")
 RING_SETTLE_S = 150e-9
 RING_SLOW = ("xvtoi.", "vmain", "vlatch", "vcas", "unit")
 STEPS_PER_CYCLE = 50
-RUN_S = 1.5e-6
+CYCLES = 10
 PHASE_ERROR_S = 0.5e-9
+# the whole settling: its length, the lock window and the settled tail that must follow
+RUN_S = 1.5e-6
 LOCK_WINDOW_S = 20e-12
 TAIL_S = 200e-9
-CALIBRATION_S = 90e-9
-CALIBRATION_CYCLES = 5
+REFERENCE_S = 10e-9
+CALIBRATION_S = 60e-9
+CALIBRATION_CYCLES = 4
+# the free run's edges over this span before the first reference edge anchor the ideal clock
+ANCHOR_S = 8e-9
 PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3"]
 CODE = 1
-# under signoff the loop runs at these corners only; by hand `make loop CORNER=ss` runs anywhere
-SIGNED_CORNERS = ("tt",)
-# the CPU time of one transistor run at tt, as measured by the run the datasheet names
-RUN_CPU_MINUTES = 210
 # the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
 RAMP = "pwl(0 0 1n {%s})"
 SNAPSHOT_S = 3e-9
@@ -46,8 +49,8 @@ NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clk
 # oscillator bench's load models put it some 20% slower than the divider, selector and buffer do
 RING_RUN_S = 6e-9
 RING_SETTLED_S = 2e-9
-RING_TOLERANCE = 5e-4
-RING_RUNS = 4
+RING_TOLERANCE = 1e-4
+RING_RUNS = 5
 
 
 def compile_logic(folder, integer, fraction, mode):
@@ -178,16 +181,16 @@ meas tran idd_h avg i(vddh) from=$tpower to=$tstop
 meas tran idd_a avg i(vdda) from=$tpower to=$tstop
 meas tran vdd_h avg v(vddh) from=$tpower to=$tstop
 meas tran vdd_a avg v(vdda) from=$tpower to=$tstop
-let power_w = -(idd_h * vdd_h + idd_a * vdd_a)
-print power_w
 wrdata $waves $probes"""
 
 
 def simulate(folder, header, netlist, logic, setup, start, **values):
+    folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
-    shutil.copyfile(logic, Path(folder) / "logic.vvp")
-    (Path(folder) / "loop_setup.spice").write_text(setup)
-    (Path(folder) / "start_ic.spice").write_text(start)
+    shutil.copyfile(logic, folder / "logic.vvp")
+    (folder / "loop_setup.spice").write_text(setup)
+    (folder / "start_ic.spice").write_text(start)
+    (folder / values["waves"]).unlink(missing_ok=True)
     control = string.Template(RUN_CONTROL).substitute(
         {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes")})
     deck = write_deck(folder, control=control, **values)
@@ -196,14 +199,28 @@ def simulate(folder, header, netlist, logic, setup, start, **values):
     return text, cpu_seconds() - before
 
 
-def analog_edges(folder, vdd):
-    """Rising and falling crossings of the calibration run's CMOS nets, named as the model's."""
-    time, columns = timing.read_columns(Path(folder) / "edges.txt", len(PROBES))
+def power_mw(found):
+    """Power drawn from both analog rails, from the run's averaged currents and voltages.
+
+    ngspice gives a source that delivers power a negative current.
+    """
+    missing = [name for name in ("idd_h", "idd_a", "vdd_h", "vdd_a") if name not in found]
+    if missing:
+        raise spicerun.SimulationError(f"the run printed no {', '.join(missing)}")
+    power = -(found["idd_h"] * found["vdd_h"] + found["idd_a"] * found["vdd_a"])
+    if not power > 0:
+        raise spicerun.SimulationError(f"the rails deliver {power * 1e3:.3f} mW, not a positive power")
+    return power * 1e3
+
+
+def analog_edges(folder, vdd, name="edges.txt", probes=PROBES):
+    """Rising and falling crossings of a run's CMOS nets, named as the model's."""
+    time, columns = timing.read_columns(Path(folder) / name, len(probes))
     edges = {}
-    for probe, value in zip(PROBES, columns):
-        name = probe.split(".")[-1]
-        edges[name] = {"rise": timing.crossings(time, value, vdd / 2, rising=True),
-                       "fall": timing.crossings(time, value, vdd / 2, rising=False)}
+    for probe, value in zip(probes, columns):
+        key = probe.split(".")[-1]
+        edges[key] = {"rise": timing.crossings(time, value, vdd / 2, rising=True),
+                      "fall": timing.crossings(time, value, vdd / 2, rising=False)}
     return edges
 
 
@@ -224,6 +241,14 @@ def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
     return start
 
 
+def ring_frequency(time, positive, negative, start):
+    edges = timing.crossings(time, positive - negative, 0.0)
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise spicerun.SimulationError(f"the ring gave {len(edges)} edges after {start * 1e9:.1f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
 def ring_in_place(folder, header, netlist, logic, band, vtune, step):
     """Frequency of the ring with every block around it, from a short run with the PFDs held,
     with the starting state that run used."""
@@ -233,11 +258,7 @@ def ring_in_place(folder, header, netlist, logic, band, vtune, step):
                       tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
                       waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)")
     time, (positive, negative) = timing.read_columns(Path(folder) / "ring.txt", 2)
-    edges = timing.crossings(time, positive - negative, 0.0)
-    edges = edges[edges > RING_SETTLED_S]
-    if len(edges) < 4:
-        raise spicerun.SimulationError(f"the ring gave {len(edges)} edges in {folder}")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu, start_ic
+    return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, start_ic
 
 
 def tune_in_place(folder, header, netlist, logic, frequency, step):
@@ -262,6 +283,9 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
     for index in range(2, 2 + RING_RUNS):
         if abs(found / frequency - 1) <= RING_TOLERANCE:
             break
+        if len(log) >= 2 and log[-1][0] == log[-2][0] and abs(log[-1][1] - log[-2][1]) > 1e-4:
+            # the gain in place, once two tries in the band give it
+            kvco = (log[-1][2] - log[-2][2]) / (log[-1][1] - log[-2][1])
         vtune += (frequency - found) / kvco
         found, more, start_ic = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step)
         cpu += more
@@ -282,16 +306,89 @@ def effort(text):
     return found["timepoints"], found["iterations"]
 
 
-def analyse(folder, frequency, reference_start, vdd):
-    time, (clock, _control) = timing.read_columns(Path(folder) / "out.txt", 2)
-    edges = timing.crossings(time, clock, vdd / 2)
-    edges = edges[edges >= reference_start]
-    error = timing.time_error(edges, frequency)
-    locked_at, _offset, locked = timing.lock_time(edges, error, LOCK_WINDOW_S, TAIL_S)
-    return locked_at - reference_start, locked
+def anchored_trace(edges, start, frequency, early, span=ANCHOR_S):
+    """Output edges from the first reference edge on, and their time error against the ideal clock.
+
+    The reference was placed `early` ahead of where the free-running feedback would meet it, so
+    the ideal clock at the word has its first edge `early` before the free run's next edge, which
+    the edges in `span` before the reference extrapolate.
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges >= start - span) & (edges < start)]
+    after = edges[edges >= start]
+    if before.size < 5 or after.size < 3:
+        raise timing.MeasurementError(f"{before.size} free-running edges before the reference and "
+                                      f"{after.size} after it")
+    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    if abs(slope * frequency - 1) > 0.01:
+        raise timing.MeasurementError(f"the free run's period is {slope * frequency:.4f} of the word's")
+    origin = intercept + slope * before.size - early
+    return after, timing.anchored_error(after, origin, frequency)
 
 
-def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
+def lock_time(output, start, frequency):
+    """Time from the first reference edge until the output stays within the lock window of the ideal
+    clock, with its time error trace; a loop that does not settle raises timing.NotSettled."""
+    edges, error = anchored_trace(output, start, frequency, PHASE_ERROR_S)
+    return timing.settled(edges, error, LOCK_WINDOW_S, TAIL_S, PHASE_ERROR_S) - start, edges, error
+
+
+def error_at(edges, error, when):
+    """Time error interpolated at a time inside the run's edges."""
+    if not edges[0] <= when <= edges[-1]:
+        raise timing.MeasurementError(f"no output edges around {when * 1e9:.2f} ns")
+    return float(np.interp(when, edges, error))
+
+
+def correction_pct(edges, error, start, cycles=CYCLES, early=PHASE_ERROR_S):
+    """Share of the phase error removed after `cycles` reference cycles, positive for the right sign."""
+    return 100.0 * (1.0 - error_at(edges, error, start + cycles * REFERENCE_S) / early)
+
+
+def count_errors(edges, period, word, mode, start, stop):
+    """Divider cycles ending in [start, stop] whose length in ring periods differs from what the logic
+    asked, plus element edges that are missing, doubled or on the wrong side of lead."""
+    fcw_int, fcw_frac = lag_domain.word(float(word))
+    averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
+    leads = edges["lead"]["rise"]
+    outputs = loop_analysis.reference_index(edges, leads)
+    if outputs.size == 0:
+        raise timing.MeasurementError("the run holds no divider cycles")
+    asked = lag_domain.sequence(fcw_int, fcw_frac, averaging, int(outputs[-1]) + 1)
+    errors = cycles = 0
+    for index in range(1, leads.size):
+        if not start <= leads[index] <= stop or outputs[index] < 1:
+            continue
+        cycles += 1
+        expected = asked[outputs[index] - 1]
+        if round((leads[index] - leads[index - 1]) / period) != expected.divide:
+            errors += 1
+        for element in range(4):
+            feedback = edges[f"fb{element}"]["rise"]
+            near = feedback[(feedback > leads[index] - 0.25 * period) & (feedback < leads[index] + 1.5 * period)]
+            if near.size != 1 or round((near[0] - leads[index]) / period) != expected.sel[element]:
+                errors += 1
+    if cycles < CYCLES - 1:
+        raise timing.MeasurementError(f"only {cycles} divider cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return errors, cycles
+
+
+def model_agreement(folder, header, netlist, word, mode, residual, kvco, vtune, edges, error, start):
+    """Largest gap between the model's and the transistors' time error at the reference edges, as a
+    share of the phase error, with the model fitted at the same corner and started with the same
+    residual."""
+    from model import cycles as model_cycles
+
+    parameters = model_cycles.fit(header, netlist, Path(folder), kvco=kvco, vtune=vtune)
+    references, modelled = model_cycles.ten_cycles(Path(folder) / "run", header, parameters, float(word), mode,
+                                                   PHASE_ERROR_S, residual, CYCLES)
+    measured = np.array([error_at(edges, error, start + index * REFERENCE_S) for index in range(CYCLES + 1)])
+    if len(modelled) != measured.size:
+        raise timing.MeasurementError(f"the model gave {len(modelled)} reference cycles, not {measured.size}")
+    return 100.0 * float(np.max(np.abs(np.asarray(modelled) - measured))) / PHASE_ERROR_S
+
+
+def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, full=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     integer, fraction, exact = fcw.fields(word, mode)
@@ -300,6 +397,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
     band, vtune, kvco, tuning, tune_cpu, start_ic = tune_in_place(folder / "tune", header, netlist, logic,
                                                                   frequency, step)
+    residual = tuning[-1][2] / frequency - 1
     setup = setup_text(band, vtune)
 
     # free run with the pumps held, no reference
@@ -309,63 +407,73 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
                                   tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
     start = reference_start(folder / "calibration", word, mode, frequency, vdd)
 
+    stop = RUN_S if full else start + (CYCLES + 0.3) * REFERENCE_S
     text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, start_ic, tref=f"{start:.6e}",
                               hold_end=f"{start - 2e-9:.6e}", hold_fall=f"{start - 1.95e-9:.6e}",
-                              tmax=f"{step:.4e}", tstop=f"{run_s:.4e}", tpower=f"{run_s - TAIL_S:.4e}",
-                              waves="out.txt", probes="v(clk_out) v(vctrl)")
-    found = spicerun.values(text)
-    if "power_w" not in found:
-        raise spicerun.SimulationError("the loop run printed no power")
+                              tmax=f"{step:.4e}", tstop=f"{stop:.4e}", tpower=f"{start:.4e}",
+                              waves="edges.txt", probes="v(clk_out) v(vctrl) " + probes)
+    power = power_mw(spicerun.values(text))
     points, iterations = effort(text)
-    lock_s, locked = analyse(folder / "run", frequency, start, vdd)
+    run_edges = analog_edges(folder / "run", vdd, probes=["clk_out", "vctrl"] + PROBES)
+    output, error = anchored_trace(run_edges["clk_out"]["rise"], start, frequency, PHASE_ERROR_S)
+    errors, cycles = count_errors(run_edges, 1.0 / frequency, word, mode, start, stop)
+    correction = correction_pct(output, error, start)
 
     for tried_band, tried_vtune, ran_at in tuning:
-        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.5f} GHz")
+        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.6f} GHz")
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
-    if not locked:
-        print(f"note: the time error never settled within +-{LOCK_WINDOW_S * 1e12:g} ps; lock_ns is the run's length")
-    print(f"lock_ns = {lock_s * 1e9:.1f}")
-    print(f"power_mw = {found['power_w'] * 1e3:.3f}")
-    print(f"cpu_s = {loop_cpu:.0f}")
-    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
-    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"residual_ppm = {residual * 1e6:.1f}")
     print(f"reference_start_ns = {start * 1e9:.4f}")
-    print(f"run_ns = {run_s * 1e9:.0f}")
+    print(f"cycles_checked = {cycles}")
+    print(f"count_errors = {errors}")
+    print(f"correction_pct = {correction:.2f}")
+    for index in range(0, CYCLES + 1, 2):
+        print(f"error_{index}_ps = {error_at(output, error, start + index * REFERENCE_S) * 1e12:.1f}")
+    print(f"power_mw = {power:.3f}")
+    if full:
+        lock_s, _, _ = lock_time(run_edges["clk_out"]["rise"], start, frequency)
+        print(f"lock_ns = {lock_s * 1e9:.1f}")
+    if model:
+        agreement_cpu = cpu_seconds()
+        agreement = model_agreement(folder / "model", header, netlist, word, mode, residual, kvco, vtune,
+                                    output, error, start)
+        print(f"agreement_pct = {agreement:.2f}")
+        print(f"model_cpu_s = {cpu_seconds() - agreement_cpu:.0f}")
+    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
+    print(f"run_cpu_s = {loop_cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     print(f"tranpoints = {points}")
     print(f"iterations_per_step = {iterations / points:.2f}")
     print(f"ms_per_step = {loop_cpu / points * 1e3:.2f}")
-    return lock_s, found["power_w"]
+    return errors, correction, power
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser = argparse.ArgumentParser(description="ten reference cycles on transistors, started in lock")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--mode", default="sta")
     parser.add_argument("--fcw", default="24.3")
-    parser.add_argument("--run-ns", type=float, default=RUN_S * 1e9,
-                        help="length of the loop run; the signed-off bench runs 1500 ns")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's ten cycles")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole 1.5 us settling on transistors instead of ten cycles (hours of CPU)")
     args = parser.parse_args(argv)
     try:
         inputs = spicerun.signoff_inputs()
         if inputs:
-            corner = spicerun.os.environ.get("SIGNOFF_CORNER", "")
-            if corner not in SIGNED_CORNERS:
-                print(f"loop: not run at {corner or 'an unnamed corner'}: the transistor loop is signed off at "
-                      f"{', '.join(SIGNED_CORNERS)} first, and one run takes about {RUN_CPU_MINUTES} CPU minutes "
-                      "(design review R5); the row lock stays open for the other corners", file=sys.stderr)
-                return 1
             header, netlist, folder = inputs
             vdd = float(spicerun.os.environ["SIGNOFF_VDD"])
         else:
             header = spicerun.corner_header(args.corner)
             netlist = spicerun.built_cells()
-            length = "" if args.run_ns == RUN_S * 1e9 else f"-{args.run_ns:g}ns"
-            folder = spicerun.ROOT / "build" / "run" / f"loop-{args.corner}-{args.mode}-{args.fcw}{length}"
+            kind = "loop-full" if args.full else "loop"
+            folder = spicerun.ROOT / "build" / "run" / f"{kind}-{args.corner}-{args.mode}-{args.fcw}"
             vdd = spicerun.corners()[args.corner]["vdd"]
-        run(header, netlist, folder, args.fcw, args.mode, vdd, args.run_ns * 1e-9)
-    except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError) as error:
+        run(header, netlist, folder, args.fcw, args.mode, vdd, model=not args.no_model, full=args.full)
+    except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError, loop_analysis.AnalysisError,
+            osc.OscillatorError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,240 @@
+"""Settling from a 0.5 ns phase error with a behavioural oscillator and divider fitted at the corner."""
+
+import argparse
+import resource
+import shutil
+import string
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import fcw, loop, osc, sel_measure, spicerun, timing
+from model import cosim, lag_domain, loop_analysis
+
+DECK = Path(__file__).with_name("settling.sp")
+PHASE_ERROR_S = loop.PHASE_ERROR_S
+CALIBRATION_S = 160e-9
+CALIBRATION_REFERENCE_S = 20e-9
+CURVE_POINTS = 7
+SPREAD_S = 40e-12
+CODE = 1
+# the analog blocks left on transistors switch only around the reference edges, so the step
+# limit is set by the pump pulses and the filter, not by the ring
+MAX_STEP_S = 200e-12
+
+
+class SettlingError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def fit_oscillator(header, netlist, folder, target):
+    """The band whose centre is nearest target, and that band's tuning curve over the window."""
+    vlow, vhigh = osc.window_of(header)
+    middle = 0.5 * (vlow + vhigh)
+    step = 1.0 / (osc.LOOP_STEPS * target)
+    centres = osc.measure_points(header, netlist, Path(folder) / "centres",
+                                 [(band, middle) for band in range(osc.BANDS)],
+                                 osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
+    band = int(np.argmin(np.abs(np.log(centres / target))))
+    controls = np.linspace(vlow, vhigh, CURVE_POINTS)
+    frequencies = osc.measure_points(header, netlist, Path(folder) / f"band{band}",
+                                     [(band, control) for control in controls],
+                                     osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
+    return band, controls, frequencies
+
+
+def preset(controls, frequencies, target):
+    """Control voltage at which the fitted curve gives target, by linear interpolation."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if controls.shape != frequencies.shape or controls.size < 2:
+        raise SettlingError("the tuning curve needs two or more points of control and frequency")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise SettlingError("the tuning curve does not rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise SettlingError(f"the band spans {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, "
+                            f"not {target / 1e9:.4f} GHz")
+    return float(np.interp(target, frequencies, controls))
+
+
+def fit_divider(corner, folder):
+    """Clock-to-feedback delay and feedback edge time of the divider and selector on transistors."""
+    figures = sel_measure.selector(corner, Path(folder))
+    for name in ("clk_to_fb_ps", "fb_rise_ps", "fb_fall_ps"):
+        if not np.isfinite(figures.get(name, np.nan)) or figures[name] <= 0:
+            raise SettlingError(f"the selector bench gave no {name}")
+    return figures["clk_to_fb_ps"] * 1e-12, max(figures["fb_rise_ps"], figures["fb_fall_ps"]) * 1e-12
+
+
+def tie(bit):
+    return "sg13g2_tiehi" if bit else "sg13g2_tielo"
+
+
+def write_deck(folder, curve, delay, edge, vtune, tref, hold_end, stop):
+    controls, frequencies = curve
+    # d_osc extrapolates beyond its table: the end points are repeated a volt out so that a
+    # control voltage past the window keeps the curve's end slope
+    controls = np.concatenate([[controls[0] - 1.0], controls, [controls[-1] + 1.0]])
+    slope_low = (frequencies[1] - frequencies[0]) / (curve[0][1] - curve[0][0])
+    slope_high = (frequencies[-1] - frequencies[-2]) / (curve[0][-1] - curve[0][-2])
+    frequencies = np.concatenate([[max(frequencies[0] - slope_low, 0.1 * frequencies[0])], frequencies,
+                                  [frequencies[-1] + slope_high]])
+    values = {
+        "control": " ".join(f"{value:.6f}" for value in controls),
+        "frequency": " ".join(f"{value:.6e}" for value in frequencies),
+        "delay": f"{delay:.4e}",
+        "edge": f"{edge:.4e}",
+        "vtune": f"{vtune:.6f}",
+        "tref": f"{tref:.6e}",
+        "hold_end": f"{hold_end:.6e}",
+        "hold_fall": f"{hold_end + 50e-12:.6e}",
+        "code0": tie(CODE & 1),
+        "code1": tie(CODE >> 1 & 1),
+        "tstep": f"{MAX_STEP_S / 10:.4e}",
+        "tstop": f"{stop:.4e}",
+        "tmax": f"{MAX_STEP_S:.4e}",
+    }
+    path = Path(folder) / "settling.sp"
+    path.write_text(string.Template(DECK.read_text()).substitute(values))
+    return path
+
+
+def simulate(folder, header, netlist, logic, library, **values):
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    for stale in ("edges.vcd", "analog.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    shutil.copyfile(logic, folder / "logic.vvp")
+    shutil.copyfile(library, folder / "mmd_selector.so")
+    deck = write_deck(folder, **values)
+    before = cpu_seconds()
+    text = spicerun.ngspice(deck, folder)
+    edges = loop_analysis.read_vcd(loop_analysis.read_text(folder / "edges.vcd"))
+    return text, edges, cpu_seconds() - before
+
+
+def analog_delay(folder, edges, vdd, reference_start):
+    """Delay of the feedback bridges and buffers, and of the reference path to the pfd inputs."""
+    time, columns = timing.read_columns(Path(folder) / "analog.txt", 6)
+    refd, feedback = columns[0], columns[1:5]
+    delays = []
+    for index, value in enumerate(feedback):
+        analog = timing.crossings(time, value, vdd / 2)
+        digital = edges[f"fb{index}_d"]["rise"]
+        digital = digital[digital < time[-1] - 1e-9]
+        following = np.searchsorted(analog, digital)
+        if digital.size < 3 or following[-1] >= analog.size:
+            raise SettlingError(f"feedback {index} has {analog.size} analog and {digital.size} digital edges")
+        delays.append(analog[following] - digital)
+    delays = np.concatenate(delays)
+    if delays.min() <= 0 or delays.max() > 1e-9:
+        raise SettlingError("a feedback edge did not reach its pfd input within 1 ns")
+    reference = timing.crossings(time, refd, vdd / 2)
+    reference = reference[reference > reference_start]
+    if reference.size < 4:
+        raise SettlingError("the reference reached the pfds fewer than four times")
+    reference = reference - reference_start - loop_analysis.REFERENCE_PERIOD * np.arange(reference.size)
+    # crossings are read between accepted time points, some 10 ps apart at an edge, so each
+    # delay is the mean of many edges
+    for name, found in (("feedback", delays), ("reference", reference)):
+        if np.ptp(found) > SPREAD_S:
+            raise SettlingError(f"the {name} path's delay spreads over {np.ptp(found) * 1e12:.1f} ps")
+    return float(np.mean(delays)), float(np.mean(reference))
+
+
+def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vdd, **fits):
+    """Reference start that leads the feedback by 0.5 ns at the pfd inputs."""
+    text, edges, cpu = simulate(folder, header, netlist, logic, library, tref=CALIBRATION_REFERENCE_S,
+                                hold_end=2 * CALIBRATION_S, stop=CALIBRATION_S, **fits)
+    edges["rst_n"] = edges.pop("reset_d")
+    for index in range(4):
+        edges[f"fb{index}"] = edges[f"fb{index}_d"]
+    feedback_delay, reference_delay = analog_delay(folder, edges, vdd, CALIBRATION_REFERENCE_S)
+    averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
+    meeting, spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, 0.0)
+    # the loop run takes the bridges' and buffers' delay out of the divider's, so its feedback
+    # reaches the pfds when the calibration's digital feedback did
+    start = meeting - reference_delay - PHASE_ERROR_S
+    notes = {"feedback_delay_ps": feedback_delay * 1e12, "reference_delay_ps": reference_delay * 1e12,
+             "calibration_spread_ps": spread * 1e12, "calibration_cpu_s": cpu}
+    return start, feedback_delay, notes
+
+
+def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_S):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    integer, fraction, exact = fcw.fields(word, mode)
+    frequency = exact * fcw.REFERENCE_HZ
+    before = cpu_seconds()
+
+    band, controls, frequencies = fit_oscillator(header, netlist, folder / "oscillator", frequency)
+    delay, edge = fit_divider(corner, folder / "sel_tran")
+    vtune = preset(controls, frequencies, frequency)
+    fit_cpu = cpu_seconds() - before
+
+    logic = cosim.compile_logic(folder, float(word), lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK)
+    library = cosim.build_selector(folder)
+    fits = {"curve": (controls, frequencies), "delay": delay, "edge": edge, "vtune": vtune}
+    start, feedback_delay, notes = calibrate(folder / "calibration", header, netlist, logic, library, word, mode,
+                                    frequency, vdd, **fits)
+
+    if feedback_delay >= delay:
+        raise SettlingError(f"the feedback bridges take {feedback_delay * 1e12:.0f} ps of the divider's "
+                            f"{delay * 1e12:.0f} ps")
+    fits["delay"] = delay - feedback_delay
+    text, edges, loop_cpu = simulate(folder / "run", header, netlist, logic, library, tref=start,
+                                     hold_end=start - 2e-9, stop=run_s, **fits)
+    lock_s, ring, error = loop.lock_time(edges["ring"]["rise"], start, frequency)
+
+    print(f"band = {band}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    segment = int(np.clip(np.searchsorted(controls, vtune), 1, controls.size - 1))
+    gain = (frequencies[segment] - frequencies[segment - 1]) / (controls[segment] - controls[segment - 1])
+    print(f"kvco_mhz_v = {gain / 1e6:.1f}")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    for name, value in notes.items():
+        print(f"{name} = {value:.2f}")
+    print(f"initial_error_ps = {error[0] * 1e12:.1f}")
+    print(f"final_error_ps = {np.mean(error[ring > ring[-1] - loop.TAIL_S]) * 1e12:.2f}")
+    print(f"lock_ns = {lock_s * 1e9:.1f}")
+    print(f"fit_cpu_s = {fit_cpu:.0f}")
+    print(f"run_cpu_s = {loop_cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds() - before:.0f}")
+    print(f"tranpoints = {loop.effort(text)[0]}")
+    return lock_s
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="settling run with a behavioural oscillator and divider")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--mode", default="sta")
+    parser.add_argument("--fcw", default="24.3")
+    parser.add_argument("--run-ns", type=float, default=loop.RUN_S * 1e9)
+    args = parser.parse_args(argv)
+    try:
+        inputs = spicerun.signoff_inputs()
+        if inputs:
+            header, netlist, folder = inputs
+            corner = spicerun.os.environ["SIGNOFF_CORNER"]
+            vdd = float(spicerun.os.environ["SIGNOFF_VDD"])
+        else:
+            corner = args.corner
+            header = spicerun.corner_header(corner)
+            netlist = spicerun.built_cells()
+            folder = spicerun.ROOT / "build" / "run" / f"settling-{corner}-{args.mode}-{args.fcw}"
+            vdd = spicerun.corners()[corner]["vdd"]
+        run(header, netlist, folder, corner, args.fcw, args.mode, vdd, args.run_ns * 1e-9)
+    except (SettlingError, spicerun.SimulationError, timing.MeasurementError, fcw.WordError,
+            osc.OscillatorError, loop_analysis.AnalysisError, sel_measure.MeasurementError) as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
