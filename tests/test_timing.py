@@ -104,3 +104,144 @@ def test_square_wave_edges_and_error():
     error = timing.time_error(edges, 2.43e9)
     assert edges[0] == pytest.approx(0.1e-9, abs=1.1e-12)
     assert np.max(np.abs(error)) < 2e-12
+
+
+FREQUENCY = 2.43e9
+PERIOD = 1 / FREQUENCY
+WINDOW = 20e-12
+TAIL = 200e-9
+
+
+def output_edges(error, origin=35e-9, cycles=3645):
+    """Output edges that stand error(t) late against the anchored ideal clock."""
+    ideal = origin + np.arange(cycles) * PERIOD
+    return ideal + error(ideal - origin)
+
+
+def test_anchored_error_of_an_exact_clock_is_zero():
+    edges = output_edges(lambda t: 0 * t)
+    assert np.max(np.abs(timing.anchored_error(edges, 35e-9, FREQUENCY))) < 1e-18
+
+
+def test_anchored_error_keeps_a_constant_offset_and_its_sign():
+    late = timing.anchored_error(output_edges(lambda t: 0 * t + 0.5e-9), 35e-9, FREQUENCY)
+    early = timing.anchored_error(output_edges(lambda t: 0 * t - 0.5e-9), 35e-9, FREQUENCY)
+    assert late == pytest.approx(np.full(late.size, 0.5e-9), abs=1e-15)
+    assert early == pytest.approx(np.full(early.size, -0.5e-9), abs=1e-15)
+    assert np.max(np.abs(timing.time_error(output_edges(lambda t: 0 * t + 0.5e-9), FREQUENCY))) < 1e-15
+
+
+def test_anchored_error_of_a_slow_clock_grows_at_its_rate():
+    edges = 35e-9 + np.arange(400) / 2.4e9
+    error = timing.anchored_error(edges, 35e-9, FREQUENCY)
+    assert error[-1] == pytest.approx(399 * (1 / 2.4e9 - PERIOD), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["missed", "doubled"])
+def test_anchored_error_refuses_a_missed_or_doubled_edge(change):
+    edges = output_edges(lambda t: 0 * t, cycles=100)
+    edges = np.delete(edges, 40) if change == "missed" else np.insert(edges, 40, edges[39] + PERIOD / 2)
+    with pytest.raises(timing.MeasurementError, match="missed or doubled"):
+        timing.anchored_error(edges, 35e-9, FREQUENCY)
+
+
+@pytest.mark.parametrize("edges, origin, frequency", [
+    (np.array([1e-9, 1.4e-9]), 0.0, FREQUENCY),
+    (np.array([1e-9, np.nan, 1.8e-9]), 0.0, FREQUENCY),
+    (np.array([1e-9, 1.4e-9, 1.8e-9]), np.inf, FREQUENCY),
+    (np.array([1e-9, 1.4e-9, 1.8e-9]), 0.0, 0.0),
+    (np.array([1e-9, 1.4e-9, 1.8e-9]), 0.0, np.nan),
+])
+def test_anchored_error_refuses_garbled_inputs(edges, origin, frequency):
+    with pytest.raises(timing.MeasurementError):
+        timing.anchored_error(edges, origin, frequency)
+
+
+@pytest.mark.parametrize("initial", [0.5e-9, -0.5e-9])
+@pytest.mark.parametrize("tau", [100e-9, 200e-9])
+def test_settled_after_an_exponential_decay(initial, tau):
+    edges = output_edges(lambda t: initial * np.exp(-t / tau))
+    error = timing.anchored_error(edges, 35e-9, FREQUENCY)
+    locked_at = timing.settled(edges, error, WINDOW, TAIL, initial)
+    expected = 35e-9 + tau * np.log(abs(initial) / WINDOW)
+    assert expected <= locked_at <= expected + PERIOD
+
+
+def settle_case(error, initial=0.5e-9, cycles=3645):
+    edges = output_edges(error, cycles=cycles)
+    with pytest.raises(timing.NotSettled) as caught:
+        timing.settled(edges, timing.anchored_error(edges, 35e-9, FREQUENCY), WINDOW, TAIL, initial)
+    assert isinstance(caught.value, timing.MeasurementError)
+    return caught.value
+
+
+@pytest.mark.parametrize("initial", [0.5e-9, -0.5e-9])
+def test_a_dead_loop_does_not_move(initial):
+    failure = settle_case(lambda t: 0 * t + initial, initial)
+    assert failure.case == timing.NOT_MOVING
+    assert "does not move" in str(failure)
+
+
+@pytest.mark.parametrize("initial", [0.5e-9, -0.5e-9])
+def test_a_wrong_sign_moves_the_wrong_way(initial):
+    failure = settle_case(lambda t: initial * np.exp(t / 500e-9), initial)
+    assert failure.case == timing.WRONG_WAY
+    assert "wrong way" in str(failure)
+
+
+def test_a_ringing_loop_never_settles():
+    failure = settle_case(lambda t: 0.5e-9 * np.cos(2 * np.pi * t / 300e-9))
+    assert failure.case == timing.NEVER_SETTLES
+
+
+@pytest.mark.parametrize("initial", [0.5e-9, -0.5e-9])
+def test_a_30_ps_offset_is_not_locked_within_20_ps(initial):
+    offset = 30e-12 * np.sign(initial)
+    error = lambda t: (initial - offset) * np.exp(-t / 100e-9) + offset
+    failure = settle_case(error, initial)
+    assert failure.case == timing.NEVER_SETTLES
+    edges = output_edges(error)
+    locked_at = timing.settled(edges, timing.anchored_error(edges, 35e-9, FREQUENCY), 40e-12, TAIL, initial)
+    assert locked_at == pytest.approx(35e-9 + 100e-9 * np.log(470 / 10), abs=PERIOD)
+
+
+def test_a_late_settling_needs_its_tail():
+    # settles 1.35 us into a 1.5 us run, so 200 ns do not follow
+    failure = settle_case(lambda t: 0.5e-9 * np.exp(-t / 420e-9))
+    assert failure.case == timing.NEVER_SETTLES
+
+
+def test_settled_takes_the_last_excursion_in_either_order():
+    edges = 1e-9 * np.arange(1000)
+    error = np.zeros(1000)
+    error[0] = 0.5e-9
+    error[100], error[400] = 60e-12, -25e-12
+    assert timing.settled(edges, error, WINDOW, TAIL, 0.5e-9) == pytest.approx(401e-9)
+    error[100], error[400] = -25e-12, 60e-12
+    assert timing.settled(edges, error, WINDOW, TAIL, 0.5e-9) == pytest.approx(401e-9)
+
+
+@pytest.mark.parametrize("edges, error, window, tail, initial", [
+    (1e-9 * np.arange(1000), np.zeros(999), WINDOW, TAIL, 0.5e-9),
+    (1e-9 * np.arange(2), np.zeros(2), WINDOW, 0.5e-9, 0.5e-9),
+    (1e-9 * np.arange(1000), np.where(np.arange(1000) == 500, np.nan, 0.0), WINDOW, TAIL, 0.5e-9),
+    (np.where(np.arange(1000) == 500, np.inf, 1e-9 * np.arange(1000)), np.zeros(1000), WINDOW, TAIL, 0.5e-9),
+    (1e-9 * np.arange(1000)[::-1], np.zeros(1000), WINDOW, TAIL, 0.5e-9),
+    (1e-9 * np.arange(1000), np.zeros(1000), 0.0, TAIL, 0.5e-9),
+    (1e-9 * np.arange(1000), np.zeros(1000), WINDOW, 0.0, 0.5e-9),
+    (1e-9 * np.arange(1000), np.zeros(1000), WINDOW, 2e-6, 0.5e-9),
+    (1e-9 * np.arange(1000), np.zeros(1000), WINDOW, TAIL, 10e-12),
+    (1e-9 * np.arange(1000), np.zeros(1000), WINDOW, TAIL, np.nan),
+    (1e-9 * np.arange(1000), np.zeros(1000), WINDOW, TAIL, 0.5e-9),
+])
+def test_settled_refuses_garbled_inputs(edges, error, window, tail, initial):
+    with pytest.raises(timing.MeasurementError) as caught:
+        timing.settled(edges, error, window, tail, initial)
+    assert not isinstance(caught.value, timing.NotSettled)
+
+
+def test_a_clock_anchored_to_the_output_itself_is_refused():
+    edges = output_edges(lambda t: 0 * t + 0.5e-9)
+    error = timing.anchored_error(edges, edges[0], FREQUENCY)
+    with pytest.raises(timing.MeasurementError, match="not anchored"):
+        timing.settled(edges, error, WINDOW, TAIL, 0.5e-9)
