@@ -124,6 +124,10 @@ def pfd_cycles(table, supply, period=10e-9):
             start, stop = min(ref, near[0]) - 0.2e-9, max(ref, near[0]) + 2e-9
             up, dn = pulse_in(ups, start, stop), pulse_in(dns, start, stop)
             hold = np.interp(ref, time, table["v(hold)"]) > level
+            # a tri-state PFD with a reset delay pulses both outputs in every running cycle
+            for name, pulse in (("up", up), ("dn", dn)):
+                if pulse is None and not hold:
+                    raise BenchError(f"element {element}, cycle {cycle}: no {name} pulse")
             window = (time > start) & (time < stop)
             peak = max(table[f"v(up{element})"][window].max(), table[f"v(dn{element})"][window].max())
             overlap = 0.0
