@@ -60,15 +60,18 @@ def rows(text, tag, width):
 
 
 def first_rise(time, signal, level, after=0.0):
-    """Interpolated time at which signal first rises through level at or after `after`, or None."""
-    above = (signal >= level) & (time >= after)
-    if not above.any():
+    """Interpolated time at which signal first rises through level at or after `after`, or None.
+
+    A signal that is already above level when the window opens has not risen there, so only a
+    crossing from below counts.
+    """
+    below = signal < level
+    hits = np.nonzero(below[:-1] & ~below[1:] & (time[1:] >= after))[0]
+    if not hits.size:
         return None
-    index = int(np.argmax(above))
-    if index == 0 or time[index - 1] < after or signal[index - 1] >= level:
-        return float(time[index])
+    index = int(hits[0]) + 1
     t0, t1, v0, v1 = time[index - 1], time[index], signal[index - 1], signal[index]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return float(max(after, t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
 
 
 def value_at(time, signal, when):
@@ -194,9 +197,13 @@ def start_case(case, time):
     level = 0.5 * case["vdd"][-1]
     rise = first_rise(time, case["ok"], level)
     if rise is None:
-        return {"t_us": math.inf, "vddh_v": 0.0, "share_pct": 0.0, "cp_share_pct": 0.0,
-                "ring_ua": case["ring"][-1] * 1e6}
+        raise BenchError("bias_ok never rises")
+    if case["ok"][-1] < level:
+        raise BenchError(f"bias_ok rises at {rise * 1e6:.3f} us and falls again before the end")
     span = 1e-3 * (time[-1] - time[0])
+    for name in ("ring", "cp"):
+        if not final_level(time, case[name], span) > 0:
+            raise BenchError(f"the {name} current ends at {final_level(time, case[name], span) * 1e6:.3f} uA")
     return {
         "t_us": rise * 1e6,
         "vddh_v": value_at(time, case["vddh"], rise),
@@ -213,8 +220,11 @@ def start_figures(text, folder):
         wave = read_table(folder / f"bias_start_{speed}.dat", names)
         for suffix, order in (("a", "vddh"), ("b", "vdd")):
             case = {column: wave[f"{column}_{suffix}"] for column in START_COLUMNS}
-            result = start_case(case, wave["time"])
             label = f"start_{speed}_{order}"
+            try:
+                result = start_case(case, wave["time"])
+            except BenchError as error:
+                raise BenchError(f"{label}: {error}") from None
             for key, value in result.items():
                 figures[f"{label}_{key}"] = value
             shares += [result["share_pct"] - 100.0, result["cp_share_pct"] - 100.0]

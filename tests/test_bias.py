@@ -90,7 +90,8 @@ def test_start_case_reads_vddh_and_share_at_the_rise():
     assert result["vddh_v"] == pytest.approx(0.72, abs=0.01)
     assert result["share_pct"] == pytest.approx(100.0, abs=1.0)
     never = dict(case, ok=np.zeros_like(time))
-    assert math.isinf(bias.start_case(never, time)["t_us"])
+    with pytest.raises(BenchError, match="never rises"):
+        bias.start_case(never, time)
 
 
 def test_level_near_averages_trap_ringing():
