@@ -25,6 +25,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class Miscount(MeasureError):
+    """The divider gave too few modulus cycles to count, which is a wrong division, not a failed run."""
+
+
 def state_table(ratios):
     """d_state file that steps through ratios, one state a cycle, wrapping around.
 
@@ -131,7 +135,7 @@ def analyse(wave, vdd, skip=2, settle=0.0):
         raise MeasureError("clock did not run")
     period = float(np.median(np.diff(clock_rises)))
     if len(mod_rises) < skip + 3:
-        raise MeasureError(f"only {len(mod_rises)} modulus edges")
+        raise Miscount(f"only {len(mod_rises)} modulus edges")
 
     counts = cycle_counts(clock_rises, mod_rises)
     ends = mod_rises[1:] - 0.5 * period
@@ -284,20 +288,23 @@ def command_spot(args):
 def divides(corner, freq, passives):
     """Whether ratio 16 divides right at freq, and the CPU seconds spent.
 
-    A run that does not finish counts as a failure at that frequency, so it can only lower fmax.
+    Only a miscount makes a frequency fail. A run that does not finish, or whose output can't be
+    read, is raised, because it says nothing about the divider.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         figures, errors, _, _ = simulate(corner, freq, [16], folder_for("fmax", corner, freq, passives), cycles=7,
                                          passives=passives)
-    except (MeasureError, spicerun.SimulationError) as error:
+    except Miscount as error:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"{freq / 1e9:g} GHz counted as failing: {error}", file=sys.stderr)
+        print(f"{freq / 1e9:g} GHz does not divide: {error}", file=sys.stderr)
         return False, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return not errors and not figures["div16_errors"] and figures["cycles"] >= 4, figures["cpu_s"]
 
 
 def command_fmax(args):
+    if not args.resolution > 0:
+        raise MeasureError(f"the resolution of {args.resolution:g} Hz is not positive")
     low, cpu = args.freq[0], 0.0
     good, spent = divides(args.corner, low, args.passives)
     cpu += spent

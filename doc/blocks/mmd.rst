@@ -141,8 +141,10 @@ tail-switch drain to source, upper bound (V)   0.93     1.04     0.88     ``rati
 
 The sequence is 16, 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26, 22, 25, 23, 24, 31, 31, 16, 16,
 24, 17, 23, repeated. The ``fmax`` search steps up by 1 GHz from its start and then halves the bracket
-to 100 MHz. A run that does not finish counts as a failure. At ss it started from 3.9 GHz and
-failed at 4.4 GHz (one modulus edge in the run). A first search from 3.0 GHz stopped at 3.94 GHz
+to 100 MHz. Only a miscount makes a frequency fail: a count other than the ratio asked, a ``div16``
+error or too few modulus edges. A run that stops or can't be read ends the search with an error.
+The searches below were made when a run that did not finish still counted as a failure. At ss it
+started from 3.9 GHz and failed at 4.4 GHz (one modulus edge in the run). A first search from 3.0 GHz stopped at 3.94 GHz
 because start-up cycles were counted at 4.0 GHz. With bcs passives the runs at 4.25 and 5 GHz
 stopped in the testbench's clock driver during the supply ramp and the search was not repeated, so
 4.19 GHz is a lower bound. The driver tail now ramps with the supplies.
