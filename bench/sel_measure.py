@@ -72,7 +72,22 @@ def worst(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0:
         raise MeasurementError("nothing to pick the worst of")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"can't pick the worst of {values.tolist()}")
     return float(values[np.argmax(np.abs(values))])
+
+
+def worst_over_frequencies(figures, name, signed=False):
+    """The worst of name_TAG over every frequency: the largest, or with signed the largest magnitude."""
+    missing = [tag for tag in FREQUENCIES if f"{name}_{tag}" not in figures]
+    if missing:
+        raise MeasurementError(f"no {name} at {', '.join(missing)}")
+    values = [figures[f"{name}_{tag}"] for tag in FREQUENCIES]
+    if signed:
+        return worst(values)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name} is {values} over the frequencies")
+    return float(max(values))
 
 
 def selector_figures(table, period, outputs=4, warm_up=1):
@@ -311,8 +326,7 @@ def selector(corner, folder, crossing=None):
             figures[f"{name}_{tag}"] = value
     for name in ("spacing_err_ps", "clk_to_fb_ps", "fb_rise_ps", "fb_fall_ps", "fb_glitch_mv", "power_mw",
                  "lv_max_v"):
-        values = [figures[f"{name}_{tag}"] for tag in FREQUENCIES]
-        figures[name] = worst(values) if name == "spacing_err_ps" else max(values)
+        figures[name] = worst_over_frequencies(figures, name, signed=name == "spacing_err_ps")
     figures["cpu_s"] = cpu
     return figures
 
@@ -350,7 +364,7 @@ def outbuf(corner, folder, crossing=None):
     if failures:
         raise MeasurementError("; ".join(failures), figures)
     figures["duty_err_pct"] = worst([figures[f"duty_pct_{tag}"] - 50 for tag in FREQUENCIES])
-    figures["power_mw"] = max(figures[f"power_mw_{tag}"] for tag in FREQUENCIES)
+    figures["power_mw"] = worst_over_frequencies(figures, "power_mw")
     figures["cpu_s"] = cpu
     return figures
 
