@@ -197,6 +197,7 @@ def run_deck(deck, header, netlist, folder):
 def measure_table(header, netlist, folder):
     """Run the stepped sweep: tuning table (Hz), control window, swing range and power of the oscillator."""
     vdd, vddh = header_value(header, "vdd"), header_value(header, "vddh")
+    (Path(folder) / "osc_wave.txt").unlink(missing_ok=True)
     folder = run_deck(SWEEP, header, netlist, folder)
     schedule = deck_params(SWEEP, ("segment", "settle", "segments", "vlow"))
     segment, settle, segments = schedule["segment"], schedule["settle"], int(schedule["segments"])
@@ -234,6 +235,7 @@ def measure_supply(header, netlist, folder, band, control):
     spicerun.prepare(folder, header, netlist)
     deck = folder / SUPPLY.name
     deck.write_text(text)
+    (folder / "osc_supply.txt").unlink(missing_ok=True)
     text = spicerun.ngspice(deck, folder)
     found = spicerun.values(text)
     vdd = header_value(header, "vdd")
@@ -302,6 +304,7 @@ def measure_points(header, netlist, folder, points, segment, settle, step, condi
     spicerun.prepare(folder, header, netlist)
     deck = folder / STEPS.name
     deck.write_text(schedule_deck(points, segment, settle, step, conditions))
+    (folder / "osc_steps.txt").unlink(missing_ok=True)
     spicerun.ngspice(deck, folder)
     time, (ring,) = timing.read_columns(folder / "osc_steps.txt", 1)
     if time[-1] < len(points) * segment - 1e-12:

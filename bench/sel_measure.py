@@ -17,6 +17,7 @@ PUSH_OUT = 10e-12
 GLITCH_WINDOW = 300e-12
 REFERENCE = 100e6
 RAILS = [("vdd", "ivdd"), ("vddh", "ivddh")]
+OUTPUTS = {"sel_tran": "sel_tran_*", "sel_sweep": "sel_sweep_*", "outbuf_duty": "outbuf_*"}
 
 
 def read_table(path, names):
@@ -300,6 +301,8 @@ def run_deck(deck, corner, folder, crossing=None):
     else:
         header, netlist = spicerun.corner_header(corner, **(crossing or {})), spicerun.built_cells()
     spicerun.prepare(folder, header, netlist)
+    for stale in folder.glob(OUTPUTS[deck.stem]):
+        stale.unlink()
     before = os.times()
     text = spicerun.ngspice(deck, folder)
     after = os.times()

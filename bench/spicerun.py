@@ -132,6 +132,11 @@ def signoff_inputs():
     return Path(header).read_text(), Path(netlist).read_text(), Path(os.environ["SIGNOFF_DIR"])
 
 
+def outputs(text):
+    """Files that a deck's wrdata and write lines name outright; a name built from variables is left out."""
+    return re.findall(r"(?im)^[ \t]*(?:wrdata|write)[ \t]+([^\s$]+)(?=\s|$)", text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run one bench deck at one corner")
     parser.add_argument("deck")
@@ -144,6 +149,8 @@ def main(argv=None):
     deck = Path(args.deck).resolve()
     folder = Path(args.folder) if args.folder else ROOT / "build" / "run" / f"{deck.stem}-{args.corner}"
     prepare(folder, corner_header(args.corner, args.temp, args.vdd, args.vddh), built_cells())
+    for name in outputs(deck.read_text()):
+        (folder / name).unlink(missing_ok=True)
     try:
         text = ngspice(deck, folder)
     except SimulationError as error:
