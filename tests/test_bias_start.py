@@ -141,3 +141,33 @@ def test_read_table_refuses_values_that_are_not_finite(tmp_path, word):
     path.write_text(f"time v(x)\n0 1\n1e-9 {word}\n2e-9 1\n")
     with pytest.raises(BenchError):
         bias.read_table(path, ("time", "x"))
+
+
+def write_enable(folder, restart):
+    """bias_enable.dat: en low from 5.5 to 15 us, bias_ok following it back at restart (None: never)."""
+    time = np.linspace(0.0, 25e-6, 2501)
+    en = np.where((time >= 5.5e-6) & (time < 15e-6), 0.0, 1.2)
+    ok = np.where(time < 5.6e-6, np.where(time >= 1e-6, 1.2, 0.0), 0.0)
+    if restart is not None:
+        ok = np.where(time >= restart, 1.2, ok)
+    ring = np.where(ok > 0, 20e-6, 0.0)
+    columns = [time, en, ok, ring, ring / 2, 0.6 * ok / 1.2, 1e-4 * ok, np.full_like(time, 1.8),
+               np.full_like(time, 0.9), np.full_like(time, 0.7), np.full_like(time, 0.6), np.full_like(time, 1.0)]
+    names = ["time"] + [f"v({name})" for name in bias.ENABLE_COLUMNS[1:]]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    (folder / "bias_enable.dat").write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_enable_restart_of_a_known_run(tmp_path):
+    write_enable(tmp_path, 16.5e-6)
+    figures = bias.enable_figures("", tmp_path)
+    assert figures["en_restart_us"] == pytest.approx(1.5, abs=0.02)
+    assert figures["en_off_ok_max_v"] == pytest.approx(0.0)
+
+
+@pytest.mark.xfail(strict=True, reason="enable_figures() prints en_restart_us = inf and a share of 0 when "
+                                       "bias_ok never comes back, where the bench should fail")
+def test_a_bias_that_never_restarts_fails(tmp_path):
+    write_enable(tmp_path, None)
+    with pytest.raises(BenchError):
+        bias.enable_figures("", tmp_path)

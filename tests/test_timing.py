@@ -245,3 +245,12 @@ def test_a_clock_anchored_to_the_output_itself_is_refused():
     error = timing.anchored_error(edges, edges[0], FREQUENCY)
     with pytest.raises(timing.MeasurementError, match="not anchored"):
         timing.settled(edges, error, WINDOW, TAIL, 0.5e-9)
+
+
+@pytest.mark.xfail(strict=True, reason="lock_time() measures against the output's own first edge and final "
+                                       "mean, so a dead loop reads locked; its callers in the loop bench and "
+                                       "the model still use it")
+def test_the_old_lock_time_refuses_a_dead_loop():
+    edges = output_edges(lambda t: 0 * t + 0.5e-9)
+    _, _, locked = timing.lock_time(edges, timing.time_error(edges, FREQUENCY), WINDOW, TAIL)
+    assert not locked
