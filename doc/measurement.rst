@@ -4,7 +4,7 @@ Measurement scripts
 Every figure that a bench prints is computed in Python (``bench/``) from the tables and lines
 that its deck writes. A measurement refuses what it can't read: a missing file or column, a value
 that is not a number, a missing edge or pulse, or a run too short for its window raises an error,
-and the bench then exits non-zero without printing the figure. No figure is ever a stand-in zero
+and the bench then exits non-zero without printing the figure, rather than print a stand-in zero
 or an infinity. Before each run a bench deletes the files that its deck writes, so a run that
 stops early is never measured on an older run's data. The pytest cases in ``tests/`` hold each
 measurement to a signal with a known answer, pick every worst from unequal values in both orders,
@@ -69,5 +69,7 @@ The band overlap is the part of the two adjacent spans that they share, over the
 In the ``fmax`` search only a miscount makes a frequency fail: a count other than the ratio
 asked, a ``div16`` error or too few modulus edges.
 
-The bias enable run still reports ``en_restart_us`` as inf when ``bias_ok`` never comes back
-after ``en`` returns (the strict expected failure in ``tests/test_bias_start.py``).
+Two bias figures still come out as inf where the bench should fail: ``en_restart_us`` when
+``bias_ok`` never comes back after ``en`` returns (the strict expected failure in
+``tests/test_bias_start.py``), and the ``vref_mid`` settling time of a step that does not settle
+within its window.
