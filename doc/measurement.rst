@@ -16,8 +16,9 @@ Lock time
 The lock time is read from the output's edges against an ideal clock at exactly FCW x 100 MHz.
 Edge 0 of the ideal clock is placed by the bench's calibration where the output's first edge would
 be if the loop were exactly in lock with the reference (``anchored_error()`` in
-``bench/timing.py``). The time error is positive when the output is late. An edge interval more
-than half a period away from the ideal one means a missed or doubled edge, and the run is refused.
+``bench/timing.py``). The time error is positive when the output is late, so a reference that
+leads by 0.5 ns starts the run at +0.5 ns. An edge interval more than half a period away from the
+ideal one means a missed or doubled edge, and the run is refused.
 
 ``settled()`` returns the first edge after the last one outside the window, and at least the tail
 must follow it. ``lock_ns`` is that edge less the first reference edge of the run.
