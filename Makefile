@@ -7,7 +7,6 @@ MODES := sta fallback
 CORNER ?= tt
 MODE ?= sta
 FCW ?= 24.3
-RUN_NS ?= 1500
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -16,7 +15,7 @@ RTL := $(wildcard rtl/*.sv)
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlist rtl osdi loop check-loop-args test signoff clean
+.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean
 
 all: netlist rtl osdi
 
@@ -44,10 +43,21 @@ check-loop-args:
 	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)"; exit 2; fi
 	@if ! echo " $(MODES) " | grep -q " $(MODE) "; then echo "MODE=$(MODE) is not a mode; use one of: $(MODES)"; exit 2; fi
 	@$(PYTHON) -m bench.fcw --mode $(MODE) $(FCW)
-	@if ! [[ "$(RUN_NS)" =~ ^[0-9]+$$ ]] || [ "$(RUN_NS)" -lt 500 ]; then echo "RUN_NS=$(RUN_NS) is not a run length; use a whole number of ns from 500 up (default 1500)"; exit 2; fi
 
+check-corner:
+	@if ! echo " $(CORNERS) " | grep -q " $(CORNER) "; then echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)"; exit 2; fi
+
+# the two runs that sign the loop off: the settling run, then ten cycles on transistors
 loop: check-loop-args all
-	$(PYTHON) -m bench.loop --corner $(CORNER) --mode $(MODE) --fcw $(FCW) --run-ns $(RUN_NS)
+	$(PYTHON) -m bench.settling --corner $(CORNER) --mode $(MODE) --fcw $(FCW)
+	$(PYTHON) -m bench.loop --corner $(CORNER) --mode $(MODE) --fcw $(FCW)
+
+settling: check-loop-args all
+	$(PYTHON) -m bench.settling --corner $(CORNER) --mode $(MODE) --fcw $(FCW)
+
+# the whole 1.5 us settling on transistors: some three CPU hours a corner
+loop-full: check-loop-args all
+	$(PYTHON) -m bench.loop --corner $(CORNER) --mode $(MODE) --fcw $(FCW) --full --no-model
 
 test: all
 	$(PYTHON) -m pytest -q tests
