@@ -3,6 +3,7 @@
 module atrova_dwa (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       run,
   input  logic       enable,
   input  logic [1:0] ones,
   output logic       last,
@@ -24,6 +25,9 @@ module atrova_dwa (
   // each element's lag bit accumulates its extra periods against element 3
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      pointer <= '0;
+      sel     <= '0;
+    end else if (!run) begin
       pointer <= '0;
       sel     <= '0;
     end else begin

@@ -3,6 +3,8 @@
 module atrova_lag_domain (
   input  logic        lag,
   input  logic        rst_n,
+  input  logic        run,
+  input  logic [1:0]  scale,
   input  logic        mode,
   input  logic [4:0]  fcw_int,
   input  logic [21:0] fcw_frac,
@@ -10,7 +12,7 @@ module atrova_lag_domain (
   output logic [3:0]  sel
 );
 
-  logic signed [3:0] step;
+  logic signed [5:0] step;
   logic        [21:0] frac;
   logic signed [8:0] request;
   logic signed [8:0] divide;
@@ -27,6 +29,8 @@ module atrova_lag_domain (
   atrova_modulator modulator (
     .clk   (lag),
     .rst_n (rst_n),
+    .run   (run),
+    .scale (scale),
     .frac  (frac),
     .step  (step)
   );
@@ -38,6 +42,7 @@ module atrova_lag_domain (
   atrova_dwa dwa (
     .clk    (lag),
     .rst_n  (rst_n),
+    .run    (run),
     .enable (!mode),
     .ones   (request[1:0]),
     .last   (last),
@@ -56,8 +61,9 @@ module atrova_lag_domain (
       return value[3:0];
   endfunction
 
-  assign ratio_next = saturate(divide);
-  assign ratio_word = saturate(divide_word);
+  // while stopped the divider runs at 16 for the band search
+  assign ratio_next = run ? saturate(divide) : 4'd0;
+  assign ratio_word = run ? saturate(divide_word) : 4'd0;
 
   // the word's integer part holds the divider until the first lag edge. The ratio is taken on the
   // rising edge of lag: its value (from the state of the last falling edge) is the one the falling
@@ -77,7 +83,7 @@ module atrova_lag_domain (
 
 `ifndef SYNTHESIS
   always @(negedge lag)
-    if (rst_n === 1'b1 && (divide < 9'sd16 || divide > 9'sd31))
+    if (rst_n === 1'b1 && run === 1'b1 && (divide < 9'sd16 || divide > 9'sd31))
       $error("divide ratio %0d saturated to %0d", divide, ratio_next + 16);
 `endif
 

@@ -18,6 +18,8 @@ module atrova_logic #(
   atrova_lag_domain lag_domain (
     .lag      (lag),
     .rst_n    (rst_n),
+    .run      (1'b1),
+    .scale    (2'b00),
     .mode     (MODE[0]),
     .fcw_int  (FCW_INT[4:0]),
     .fcw_frac (FCW_FRAC[21:0]),

@@ -17,6 +17,8 @@ module tb_lag_domain #(
   atrova_lag_domain dut (
     .lag      (lag),
     .rst_n    (rst_n),
+    .run      (1'b1),
+    .scale    (2'b00),
     .mode     (mode),
     .fcw_int  (fcw_int),
     .fcw_frac (fcw_frac),
