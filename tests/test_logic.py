@@ -118,10 +118,11 @@ def test_missing_vvp_fails(tmp_path):
         lag_bench.compile_top("tb_logic", [tmp_path / "absent.sv"], tmp_path / "absent.vvp")
 
 
-def test_synthesis():
+@pytest.mark.parametrize("top", ["atrova_digital", "atrova_lag_domain"])
+def test_synthesis(top):
     sources = " ".join(str(path.relative_to(ROOT)) for path in lag_bench.RTL)
     done = subprocess.run([lag_bench.tool("yosys"), "-p",
-                           f"read_slang {sources}; synth -top atrova_lag_domain; stat"],
+                           f"read_slang {sources} --top {top}; synth -top {top}; stat"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "$_DFF_NN0_" in done.stdout
