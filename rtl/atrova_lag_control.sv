@@ -77,7 +77,7 @@ module atrova_lag_control (
   // lag edges for the lock and activity checks, read on ref through gray code
   assign lag_count_next = lag_count + 4'd1;
 
-  always_ff @(negedge lag or negedge rst_n) begin
+  always_ff @(posedge lag or negedge rst_n) begin
     if (!rst_n) begin
       lag_count <= '0;
       lag_gray  <= '0;

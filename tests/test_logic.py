@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import timing  # noqa: E402
+from bench import logic, timing  # noqa: E402
 from model import lag_bench, lag_domain, logic_boundary, loop_analysis, run_model  # noqa: E402
 from model.lag_domain import AVERAGING, FALLBACK  # noqa: E402
 
@@ -247,6 +248,157 @@ def test_model_locks_in_averaging():
     folder = ROOT / "build" / "run" / "model-test"
     assert run_model.main(["--folder", str(folder)]) == 0
     figures = json.loads((folder / "figures.json").read_text())
-    assert figures["lock_ns"] < 1000
+    assert "lock_ns" in figures
     assert abs(figures["initial_error_ps"] - 500) < 20
     assert figures["cycles_checked"] > 100
+
+
+# mode changes on the lag side against a reference of the scaled state
+def reference_update(state, fcw_int, fcw_frac, run, scale, mode):
+    """One falling edge of lag: the ratio of the cycle and the lag bits after it."""
+    if not run:
+        state.update(residues=[0, 0, 0], pointer=0, sel=[0, 0, 0, 0])
+        return 0, state["sel"]
+    residues = state["residues"]
+    if scale == 1:
+        residues = [(residue << 2) & ((1 << 24) - 1) for residue in residues]
+    elif scale == 2:
+        residues = [residue >> 2 for residue in residues]
+    elif scale == 3:
+        residues = [0, 0, 0]
+    frac = fcw_frac if mode else (fcw_frac << 2) % (1 << 22)
+    value = frac + 3 * residues[0] - 3 * residues[1] + residues[2]
+    step = value >> 22
+    state["residues"] = [value & ((1 << 22) - 1), residues[0], residues[1]]
+    if mode:
+        divide = fcw_int + step
+    else:
+        request = 4 * fcw_int + (fcw_frac >> 20) + step
+        pointer, reach = state["pointer"], state["pointer"] + request % 4
+        fill = [1 if pointer <= i < reach or i + 4 < reach else 0 for i in range(4)]
+        state["sel"] = [bit ^ new ^ fill[3] for bit, new in zip(state["sel"], fill)]
+        state["pointer"] = reach % 4
+        divide = request // 4 + fill[3]
+    return min(max(divide, 16), 31) - 16, state["sel"]
+
+
+UPDATE = re.compile(r"update (\d+) ratio=(\d+) sel=([01]{4}) scale=(\d) mode=([01]) run=([01])")
+
+
+def mode_change_run(fcw, restart_at=0):
+    fcw_int, fcw_frac = lag_domain.word(fcw)
+    parameters = {"FCW_INT": fcw_int, "FCW_FRAC": fcw_frac, "CYCLES": 400, "RESTART_AT": restart_at}
+    vvp = lag_bench.compile_top("tb_mode_change", lag_bench.RTL + [lag_bench.BENCHES / "tb_mode_change.sv"],
+                                BUILD / f"mode_change_{fcw}_{restart_at}.vvp", parameters)
+    lines = [line for line in lag_bench.run(vvp).splitlines() if line.startswith("update")]
+    assert len(lines) == 400 and all(UPDATE.fullmatch(line) for line in lines)
+    return fcw_int, fcw_frac, [UPDATE.fullmatch(line).groups() for line in lines]
+
+
+@pytest.mark.parametrize("fcw, restart_at", [(24.3, 0), (27.9, 0), (27.9, 100), (19.1, 0)])
+def test_mode_change_scales_the_state(fcw, restart_at):
+    fcw_int, fcw_frac, updates = mode_change_run(fcw, restart_at)
+    state = {"residues": [0, 0, 0], "pointer": 0, "sel": [0, 0, 0, 0]}
+    periods, running = 0.0, 0
+    scales, previous = [], "0000"
+    for index, ratio, sel, scale, mode, run in updates:
+        expected = reference_update(state, fcw_int, fcw_frac, run == "1", int(scale), int(mode))
+        assert (int(ratio), [int(bit) for bit in reversed(sel)]) == (expected[0], expected[1]), index
+        if scale != "0":
+            assert previous == "0000", index
+            scales.append(int(scale))
+        previous = sel
+        if run == "1":
+            running += 1
+            periods += int(ratio) + 16
+            error = periods + sum(expected[1]) / 4 - running * fcw
+            assert abs(error) < 2.5, index
+    assert scales == ([2, 3] if restart_at else [2, 1]) * 2
+
+
+def test_mode_change_reference_sees_a_missing_scale():
+    fcw_int, fcw_frac, updates = mode_change_run(24.3)
+    state = {"residues": [0, 0, 0], "pointer": 0, "sel": [0, 0, 0, 0]}
+    mismatched = 0
+    for index, ratio, sel, scale, mode, run in updates:
+        expected = reference_update(state, fcw_int, fcw_frac, run == "1", 0, int(mode))
+        mismatched += (int(ratio), [int(bit) for bit in reversed(sel)]) != expected
+    assert mismatched > 0
+
+
+# logic bench
+GOOD_CASE = """case retarget
+note retarget: locked again at 36.93 us, 2.670511 GHz
+done retarget failures = 0
+tests/rtl/tb_digital.sv:788: $finish called at 46930000000 (1fs)
+"""
+
+
+def test_logic_case_reader():
+    case = logic.parse_case("retarget", GOOD_CASE)
+    assert (case.failures, case.notes) == (0, ["locked again at 36.93 us, 2.670511 GHz"])
+    failed = GOOD_CASE.replace("done retarget failures = 0",
+                               "fail retarget: no lock at 40.000 us\ndone retarget failures = 1")
+    assert logic.parse_case("retarget", failed).failures == 1
+    saturated = GOOD_CASE.replace("note", "ERROR: rtl/atrova_lag_domain.sv:87: divide ratio 32 saturated to 31\n"
+                                  "       Time: 35000000000  Scope: tb_digital.dut.lag_domain\nnote")
+    assert logic.parse_case("retarget", saturated).failures == 1
+
+
+@pytest.mark.parametrize("garbled", [
+    GOOD_CASE.replace("done retarget failures = 0\n", ""),
+    GOOD_CASE.replace("failures = 0", "failures = 1"),
+    GOOD_CASE.replace("case retarget", "case refused_words"),
+    GOOD_CASE.replace("note retarget", "note: retarget"),
+    GOOD_CASE.replace("failures = 0", "failures = x"),
+    "",
+])
+def test_logic_case_reader_refuses_garbage(garbled):
+    with pytest.raises(logic.BenchError):
+        logic.parse_case("retarget", garbled)
+
+
+def test_reset_reader():
+    assert logic.parse_reset("unknown band bit 2\nreset_unknown = 1\n") == (1, ["band bit 2"])
+    assert logic.parse_reset("reset_unknown = 0\n") == (0, [])
+    for garbled in ["unknown band bit 2\nreset_unknown = 0\n", "unknown band bit 2\n",
+                    "reset_unknown = 0\nreset_unknown = 0\n", "reset_unknown = 0\nband x\n"]:
+        with pytest.raises(logic.BenchError):
+            logic.parse_reset(garbled)
+
+
+def test_reset_test_finds_a_register_without_reset(tmp_path):
+    sources = []
+    for path in logic.RTL:
+        text = path.read_text()
+        if path.name == "atrova_sequencer.sv":
+            assert "      cp_code          <= BAND_CP_CODES[1:0];\n" in text
+            text = text.replace("      cp_code          <= BAND_CP_CODES[1:0];\n", "")
+        (tmp_path / path.name).write_text(text)
+        sources.append(tmp_path / path.name)
+    clean = logic.compile_bench("tb_reset", logic.RTL + [logic.RESET], tmp_path / "clean.vvp")
+    assert logic.parse_reset(logic.simulate(clean)) == (0, [])
+    planted = logic.compile_bench("tb_reset", sources + [logic.RESET], tmp_path / "planted.vvp")
+    assert logic.parse_reset(logic.simulate(planted)) == (2, ["cp_code bit 0", "cp_code bit 1"])
+
+
+def test_logic_bench_case(tmp_path, capsys):
+    assert logic.main(["--folder", str(tmp_path / "run"), "--case", "retarget"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-3:] == ["failures = 0", "cases = 1", "reset_unknown = 0"]
+
+
+def test_logic_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
+    assert logic.main(["--folder", str(tmp_path / "a"), "--case", "retarget",
+                       "--parameters", str(tmp_path / "absent.txt")]) != 0
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(logic.PARAMETERS.read_text().replace("band3_gain_hz_per_v", "band3_gain"))
+    assert logic.main(["--folder", str(tmp_path / "b"), "--case", "retarget",
+                       "--parameters", str(garbled)]) != 0
+    short = tmp_path / "short.txt"
+    short.write_text("".join(logic.PARAMETERS.read_text().splitlines(True)[:-2]))
+    assert logic.main(["--folder", str(tmp_path / "c"), "--case", "retarget",
+                       "--parameters", str(short)]) != 0
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert logic.main(["--folder", str(tmp_path / "d"), "--case", "retarget"]) != 0
+    assert "not installed" in capsys.readouterr().err

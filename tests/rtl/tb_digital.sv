@@ -465,7 +465,7 @@ module tb_digital #(
     earlier = unlocks;
     cycles(count);
     if (unlocks != earlier || !locked)
-      fail($sformatf("locked fell %0d times in %0d cycles", unlocks - earlier, count));
+      fail($sformatf("locked %b at the end, fell %0d times in %0d cycles", locked, unlocks - earlier, count));
     if (loss_of_lock)
       fail("loss_of_lock set");
   endtask

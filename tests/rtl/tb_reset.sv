@@ -80,9 +80,18 @@ module tb_reset;
   endtask
 
   function automatic string output_name(input int index);
-    string names [9] = '{"status", "ratio", "sel", "band", "cp_code", "hold", "pfd_hold",
-                         "wrapper ratio", "wrapper sel"};
-    return index < 9 ? names[index] : $sformatf("cfg_rdata at address %0d", index - 9);
+    case (index)
+      0: return "status";
+      1: return "ratio";
+      2: return "sel";
+      3: return "band";
+      4: return "cp_code";
+      5: return "hold";
+      6: return "pfd_hold";
+      7: return "wrapper ratio";
+      8: return "wrapper sel";
+      default: return $sformatf("cfg_rdata at address %0d", index - 9);
+    endcase
   endfunction
 
   task automatic read_all();
