@@ -1,16 +1,20 @@
-Logic: lag domain
-=================
+Logic
+=====
 
-The lag domain holds the third-order modulator, the DWA pointer, the phase-selection accumulator
-and the divider ratio. Every register but the ratio's is clocked by the falling edge of ``lag``, the one-period
-delayed copy of the divider output that the phase selector makes once a reference cycle. Because
-``lag`` falls after ``lead`` has fallen, ``sel[3:0]`` changes only while both are low, which is the
-window in which the selector's muxes may switch (the architecture, Blocks, Phase selector). The
-principle follows the paper "A 2.4-GHz Delta-Sigma Fractional-N Synthesizer with Space-Time
-Averaging for Noise Reduction", Sections II and III.
+The logic runs the loop's digital side in two clock domains. The lag domain is clocked by ``lag``,
+the one-period delayed copy of the divider output that the phase selector makes once a reference
+cycle. It holds the third-order modulator, the DWA pointer, the phase-selection accumulator and the
+divider ratio. The ref domain is clocked by ``ref_clk`` at 100 MHz. It holds the register block, the
+start-up sequencer, the band search with its table, the retarget and the lock detection. A third
+small domain counts ``div16`` edges for the band search. In lock the lag edges fall from about -0.3
+to +2.4 ring periods around the rising edge of ref, so every crossing between the domains is taken
+at the falling edge of ref, half a reference period from any lag edge. The principle of the lag
+domain follows the paper "A 2.4-GHz Delta-Sigma Fractional-N Synthesizer with Space-Time Averaging
+for Noise Reduction", Sections II and III.
 
-The registers, the sequencer, the band search and the lock detection run on ``ref`` and are not
-part of this block yet.
+``atrova_digital`` is the synthesisable top. ``atrova_logic`` is a simulation wrapper of the lag
+domain alone, with the word and mode as parameters, which the transistor and model decks run under
+d_cosim.
 
 Modules
 -------
@@ -21,66 +25,276 @@ Modules
 
    * - Module
      - Contents
+   * - ``atrova_digital``
+     - Top: bias_ok synchroniser, ``div16`` Gray counter, the crossings at the falling edge of ref,
+       status and read-back.
+   * - ``atrova_registers``
+     - Register block and the paired check of word and mode.
+   * - ``atrova_sequencer``
+     - Start-up wait, band search, retarget table, retries, hold and the retarget's hold pulse.
+   * - ``atrova_lock``
+     - locked and loss_of_lock.
+   * - ``atrova_lag_control``
+     - Lag side of the word handshake, the mode change with its state scaling, and the lag edge
+       Gray counter.
+   * - ``atrova_lag_domain``
+     - Modulator, DWA, divider ratio with saturation and the saturation assertion.
    * - ``atrova_modulator``
      - Error-feedback modulator with noise transfer function (1 - z^-1)^3 and a floor quantizer.
    * - ``atrova_dwa``
      - DWA pointer and the four lag bits (the phase-selection accumulator).
-   * - ``atrova_lag_domain``
-     - Modulator, DWA, divider ratio with saturation and the saturation assertion.
    * - ``atrova_logic``
      - Simulation top for d_cosim. It ties the word and mode from its parameters.
 
-Ports of atrova_lag_domain
---------------------------
+Ports of atrova_digital
+-----------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 10 10 65
+   :widths: 18 10 8 64
 
    * - Port
      - Direction
      - Width
      - Function
+   * - ``ref_clk``
+     - in
+     - 1
+     - Reference, 100 MHz.
    * - ``lag``
      - in
      - 1
-     - Clock. Registers update on its falling edge.
+     - Lag-domain clock from the phase selector.
+   * - ``div16``
+     - in
+     - 1
+     - Last divider cell's output, counted by the band search.
    * - ``rst_n``
      - in
      - 1
      - Asynchronous reset, active low.
-   * - ``mode``
+   * - ``bias_ok``
      - in
      - 1
-     - 0 averaging (step 1/4, four elements), 1 fallback (step 1, M = 1).
-   * - ``fcw_int``
+     - High when both supplies are good and the bias core has settled. Synchronised to ref.
+   * - ``cfg_write``, ``cfg_address``, ``cfg_wdata``
      - in
-     - 5
-     - Integer part of the word, 18 to 30.
-   * - ``fcw_frac``
-     - in
+     - 1, 3, 22
+     - Register write, taken on the rising edge of ref.
+   * - ``cfg_rdata``
+     - out
      - 22
-     - Fractional part of the word, 2^-22 a step (23.8 Hz at 100 MHz).
+     - Register read-back at ``cfg_address``.
+   * - ``status``
+     - out
+     - 9
+     - Status register, as read at address 4.
    * - ``ratio``
      - out
      - 4
-     - Divide ratio minus 16 for the next divider cycle, saturating at 16 and 31.
+     - Divide ratio minus 16 for the next divider cycle. 0 (divide by 16) during the search.
    * - ``sel``
      - out
      - 4
      - Lag bit of each element for the next feedback edge. 1 selects ``lag``.
+   * - ``band``
+     - out
+     - 3
+     - Oscillator band.
+   * - ``cp_code``
+     - out
+     - 2
+     - Pump element current, 15 uA · (1 + code).
+   * - ``hold``
+     - out
+     - 1
+     - Ties vctrl and C1 to vref_mid.
+   * - ``pfd_hold``
+     - out
+     - 1
+     - Holds the four PFDs in reset, so the pumps steer into the dummy node.
 
-``atrova_logic`` has the ports ``lag``, ``rst_n``, ``ratio[3:0]`` and ``sel[3:0]`` and the
-parameters ``FCW_INT`` (default 24), ``FCW_FRAC`` (default 1258291, that is 0.3) and ``MODE``
-(default 0). It is placed inside ```ifndef SYNTHESIS`` because ``read_slang`` otherwise takes it
-as the top and flattens ``atrova_lag_domain`` into it, after which ``synth -top
-atrova_lag_domain`` finds no such module.
+``hold`` and ``pfd_hold`` are the same signal. The PFDs are held through the retarget's 20 ns pulse
+as well as through the search, so that the pull-in after the pulse starts from cleared PFD states.
 
-Modulator
+Registers
 ---------
 
-Each cycle asks for a total of Q[k] steps. In the averaging mode the step is a quarter period,
-the modulator's input is four times the fractional part of the word, and
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 16 48
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Meaning
+   * - 0
+     - ``fcw_int``
+     - 5
+     - 24
+     - Integer part of the word. A write applies the pair of this value and the fraction last
+       written.
+   * - 1
+     - ``fcw_frac``
+     - 22
+     - 1258291 (0.3)
+     - Fraction of the word, 2^-22 a step. A write only stores it.
+   * - 2
+     - ``mode``
+     - 1
+     - 0
+     - 0 averaging, 1 fallback.
+   * - 3
+     - ``band_override``
+     - 1 + 3
+     - 0
+     - Bit 3 forces the band in bits 2:0.
+   * - 4
+     - ``status``
+     - 9
+     - 0
+     - Bit 0 locked, 1 loss_of_lock, 2 cal_done, 3 cal_fail, 4 cfg_error, 7:5 band,
+       8 table_valid. Writing a 1 to bit 1 or bit 4 clears that bit.
+
+Every write is checked as a pair of word and mode. The averaging mode takes 18.0 to 30.0 and the
+fallback mode 19.0 to 27.99, where 27.99 is the code 27 + 4152361 · 2^-22 (the word rounded to
+the nearest code, as ``bench/fcw.py`` rounds it). A refused ``fcw_int`` write keeps the old word,
+sets the stored fraction back to the applied one, and sets cfg_error. A refused ``mode`` write
+keeps the old mode and sets cfg_error. An override of a band that the search marked unusable is
+refused the same way, and an override set before the search that names such a band is ignored at
+the end of the search and sets cfg_error.
+
+Start-up and band search
+------------------------
+
+After reset the sequencer holds the loop (``hold``, ``pfd_hold``), keeps the lag domain stopped
+(divide by 16, ``sel`` = 0, modulator state cleared) and selects band 0. It then steps through these
+states:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - State
+     - Action
+   * - ``WAIT_BIAS``
+     - Waits for the synchronised ``bias_ok``.
+   * - ``WAIT_TIME``
+     - Counts ``WAIT_CYCLES`` reference cycles (15000, 150 us) from the moment both supplies are good.
+   * - ``WAIT_LAG``
+     - Counts lag edges over gates of 256 reference cycles and goes on once a gate holds at least
+       128, that is once the ring runs above 800 MHz.
+   * - ``SETTLE``
+     - 16 reference cycles after each band change.
+   * - ``COUNT``
+     - Counts ``div16`` edges over 256 reference cycles (16 times the band's centre in units of the
+       reference, 0.26% a count at 2.43 GHz). After a count above 480 (3.0 GHz) or after band 7
+       the search ends, and the bands above stay unusable.
+   * - ``PICK``
+     - Chooses the usable band whose count is nearest 16·FCW. If no centre is within 7% of the
+       target, the search runs again, up to three times, and then cal_fail is set with the loop on
+       the nearest band. The override's band is taken instead if it is set and usable.
+   * - ``RELEASE``
+     - Sends the run request and the word to the lag side, and lets go of the loop four reference
+       cycles after the lag side has acknowledged them.
+   * - ``RUN``
+     - Normal operation, with lock detection and retargets.
+
+A drop of ``bias_ok`` in any state returns the sequencer to ``WAIT_BIAS`` and clears table_valid,
+cal_done and cal_fail, so the next start calibrates again. Because the search always runs before
+``RUN``, a retarget never finds table_valid low. A word or override written before the search has
+ended is stored and used by the search's own pick, so it never skips the wait.
+
+Note that ``WAIT_CYCLES`` is a parameter of ``atrova_digital``. The logic bench builds the logic with
+1000 cycles (10 us) for every case but one, to keep Icarus within the bench's CPU time, and runs the
+supply-ramp case with the full 15000.
+
+In the logic bench's ``cold_averaging`` case (nominal bands, FCW 24.3) locked rose 23.8 us after the
+end of the wait: one gate of lag activity (2.56 us), seven bands of 272 cycles (19.0 us), the pick
+and release, and 200 cycles to lock.
+
+Retarget
+--------
+
+A write of ``fcw_int`` that is accepted, a change of the override, and the near-top mode change below
+start a retarget at the next reference cycle. The band whose count is nearest the new word (or the
+override's band) and its cp_code are preset, and ``hold`` and ``pfd_hold`` rise for exactly two
+reference cycles (20 ns). locked is cleared. The word reaches the lag side through the handshake,
+and the modulator keeps its state.
+
+The table's cp_code column is the parameter ``BAND_CP_CODES`` (two bits a band, band 0 lowest),
+which is set from the oscillator's gain per band. Its default gives every band code 1 (30 uA),
+because the ring's gain relative to its frequency is about the same in every band, and the loop
+gain then depends on that ratio alone.
+
+Mode change
+-----------
+
+A change of mode is sent to the lag side with the word. It takes effect at the first lag update in
+which no element lags (``sel`` = 0), so that the lead edge is the mean edge. At that update the
+modulator's three residues are scaled with the step: multiplied by four from fallback to averaging,
+divided by four (truncated) from averaging to fallback. The residues keep two integer bits for this.
+The accumulated error of the modulator, -(r1 - 2 r2 + r3) in steps, then stays the same in ring
+periods, so the vector's mean edge does not jump. locked is cleared, and there is no hold pulse.
+
+From fallback to averaging at a word of 27.7 or more, the change is made through a retarget of the
+same word with the modulator's residues set to zero, because the scaled state swings the next ratios
+by about 3.5 periods. A sweep of the reference sequence in Python (a design script that is not kept)
+found no ratio above 31 after a scaled change at any word up to 27.99, so the restart is a margin.
+The lag side acknowledges a request only after its mode change, so a second change never meets
+residues that are still scaled.
+
+Lock detection
+--------------
+
+The lag side counts its rising edges in a 4-bit Gray counter. The ref side reads it at the falling
+edge of ref through two flops and takes the difference of successive reads, which is the number of
+lag edges between two falling edges of ref. locked is set after 200 consecutive cycles with exactly
+one lag edge, and cleared by any other count, by every retarget and mode change, and whenever the
+loop is held. loss_of_lock is sticky. It is armed by the first lock after a search, retarget or mode
+change, and set when an armed lock is lost.
+
+The architecture's rule also asks that the lag edge stay within two ring periods of its place and
+walk less than a quarter ring period over the 200 cycles. The logic sees only ``ref_clk``, ``lag``
+and ``div16``, which give edge counts and the order of edges, not their distance in ring periods.
+The implemented window is therefore half a reference period each way (12 ring periods at
+2.43 GHz), and the walk is not measured. A band that stops 200 ppm short of the word walks about
+one ring period in 200 cycles, sets locked, and loses it when the lag edge crosses the falling edge
+of ref (every 5000 cycles, 50 us, at 200 ppm), which sets loss_of_lock. The logic bench's case ``short_band`` shows
+this and fails. Meeting the rule needs a phase measurement in the logic's inputs, for example an
+early/late bit sampled from the vector PFD.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Signal
+     - From, to
+     - How
+   * - lag edge count
+     - lag, ref
+     - 4-bit Gray counter on the rising edge of lag, two flops on the falling edge of ref.
+   * - ``div16`` edge count
+     - div16, ref
+     - 4-bit Gray counter, two flops on the falling edge of ref.
+   * - word, mode, run, restart
+     - ref, lag
+     - A bundle held in registers on the falling edge of ref with a request toggle, two flops on the
+       falling edge of lag, and an acknowledge toggle back through two flops on the falling edge of
+       ref.
+   * - ``bias_ok``
+     - analog, ref
+     - Two flops on the rising edge of ref.
+
+Lag domain
+----------
+
+In the averaging mode the step is a quarter period, the modulator's input is four times the
+fractional part of the word, and
 
    Q[k] = 4 fcw_int + fcw_frac[21:20] + y[k],   div[k] = Q[k] / 4,
 
@@ -89,8 +303,9 @@ mode the step is one period, the input is ``fcw_frac`` and Q[k] = fcw_int + y[k]
 
 The quantizer input is v[k] = f + 3 r[k-1] - 3 r[k-2] + r[k-3], where f is the input fraction and
 r is the stored residue, v minus its floor (minus the quantization error). The output is
-y[k] = floor(v[k]). Because every residue lies in [0, 1), y[k] lies in -3 to +4 about the
-quantized word. The residues are 22-bit registers and v is a 26-bit signed sum.
+y[k] = floor(v[k]). Because every residue lies in [0, 1) in steady operation, y[k] lies in -3 to +4
+about the quantized word. The residues are 24-bit registers with 22 fractional bits and v is a
+28-bit signed sum.
 
 .. list-table::
    :header-rows: 1
@@ -113,62 +328,36 @@ quantized word. The residues are 22-bit registers and v is a 26-bit signed sum.
      - 16 to 31
      - 16 to 31
 
-DWA and phase selection
------------------------
-
 In the averaging mode j = Q[k] mod 4 ones go to the elements ``pointer``, ``pointer + 1``, and so
 on modulo 4, and the pointer advances by j. Element 3 is filled last, so the running counts obey
 c_0 >= c_1 >= c_2 >= c_3 >= c_0 - 1. The single divider divides by floor(Q[k]/4) + N_3[k], the
 integer part plus element 3's bit, and element i's edge is the lead edge delayed by
 acc_i = c_i - c_3 ring periods, which is 0 or 1. The accumulator is kept as
 ``sel[i] <= sel[i] ^ N_i ^ N_3``, which is exact because acc_i never leaves {0, 1}. ``sel[3]`` is
-always 0 and ``sel`` is always one of 0000, 0001, 0011 and 0111.
-
-In the fallback mode the DWA receives no ones, so the pointer and ``sel`` hold. They are 0 from
-reset, and every element takes ``lead``. A mode change must therefore be applied only in a cycle
-with ``sel`` = 0, which is the job of the crossing logic on ``ref``.
-
-Cycle alignment
----------------
+always 0 and ``sel`` is always one of 0000, 0001, 0011 and 0111. In the fallback mode the DWA
+receives no ones, so the pointer and ``sel`` hold at 0.
 
 Number the divider cycles so that cycle k ends at lead edge k. The update on the falling edge of
-``lag`` after edge k-1 computes Q[k] and the DWA bits N_i[k] once and loads both outputs from them:
+``lag`` after edge k-1 computes Q[k] and the DWA bits N_i[k] once, and ``sel`` takes acc[k], the lag
+bits used for edge k. ``ratio`` = floor(Q[k]/4) + N_3[k] - 16 is the length of cycle k. Element i's
+cumulative ratio up to edge k is then the lead's cumulative ratio plus acc_i[k], as the space-time
+averaging requires (the paper, Section III, equation (6)).
 
-* ``ratio`` = floor(Q[k]/4) + N_3[k] - 16, the length of cycle k, which ends at edge k;
-* ``sel`` = acc[k], the lag bits after cycle k's bits are added, used for edge k.
+The divider samples its CML cells' bits about 4.5 ring periods after ``modp`` rises (see the
+divider's description). A ratio loaded on the falling edge of ``lag`` reached the second cell too
+late in the transistor loop (cycles of 21 and 27 where 23 and 25 were asked), so the ratio register
+is clocked on the rising edge of ``lag``. Its input is the value that the falling edge would take,
+from the modulator and pointer state of the last falling edge, so the outputs are the same, one
+``lag`` pulse (about 0.33 ns) sooner. ``sel`` stays on the falling edge, because the selector's muxes
+may switch only while lead and lag are both low.
 
-Element i's cumulative ratio up to edge k is then the lead's cumulative ratio plus acc_i[k], as
-the space-time averaging requires (the paper, Section III, equation (6)). Taking ``sel`` one
-update earlier or later than ``ratio`` would give each element the wrong extra period in every
-cycle that moves the pointer, which turns the averaging into noise.
+``ratio`` is limited to 0 and 15 (divide ratios 16 and 31). A request outside 16 to 31 is saturated
+and, in simulation, ``$error`` reports "divide ratio N saturated to M" at that edge. The assertion
+sits inside ```ifndef SYNTHESIS``, which ``read_slang`` defines.
 
-The divider must read ``ratio`` after the update and before it samples each bit in cycle k. The
-divider built here samples its CML cells' bits early, about 4.5 ring periods after ``modp`` rises
-(its early modulus copy, see the divider's description). On the falling edge of ``lag`` the
-update came 0.85 ns after lead edge k-1 in the transistor loop, and the ratio reached the
-divider's second cell after that cell had sampled ratio1: the cycles came as 21 and 27 where 23
-and 25 were asked. The ratio register is therefore clocked on the rising edge of ``lag``. Its
-input is then already the value that the falling edge would take (the modulator and pointer state
-of the last falling edge), so the outputs are the same, one ``lag`` pulse (about 0.33 ns) sooner.
-``sel`` stays on the falling edge.
-
-Ratio and saturation
---------------------
-
-``ratio`` is the divide ratio minus 16, limited to 0 and 15 (divide ratios 16 and 31). A request
-outside 16 to 31 is saturated and, in simulation, ``$error`` reports "divide ratio N saturated to
-M" at that edge. The assertion sits inside ```ifndef SYNTHESIS``, which ``read_slang`` defines.
-Averaging at 30.7 asks for 32 in about 2.5% of cycles and fallback below 19.0 asks for less than
-16. Either breaks the averaging or the word's mean, and the register block must refuse such
-words.
-
-Reset
------
-
-``rst_n`` is asynchronous and active low. During and after reset the residues, the pointer and
-``sel`` are 0, and ``ratio`` shows the word's integer part, saturated, until the first ``lag``
-rising edge. The word's value is taken through a mux behind a ``running`` flop, because the reset
-values of the registers are constants.
+While ``run`` is low the lag domain clears its state and asks for 16. During and after reset
+``ratio`` shows the word's integer part (the wrapper) or 0 (the whole logic) until the first rising
+edge of ``lag``.
 
 d_cosim boundary
 ----------------
@@ -180,14 +369,10 @@ d_cosim boundary
 ``lag`` and ``rst_n`` pass through an ``adc_bridge`` with thresholds at vdd/2 and 10 ps delays.
 The bridged ``rst_n`` is forced high for the first 20 ps, because a ``rst_n`` held low from time 0
 gives Icarus no falling edge, and the flops would then stay unknown while d_cosim keeps showing
-its initial zeros (divide by 16). A deck may therefore start ``rst_n`` low or high. The d_cosim
-instance runs ``logic.vvp`` in Icarus with an output delay of 200 ps. Each output goes
-through a ``dac_bridge`` (0 to vdd, 50 ps edges) and a kit ``sg13g2_buf_2``, so the analog blocks
-see a real driver. The subcircuit includes ``sg13g2_stdcell.spice`` from the kit's sourcepath
-itself, so a deck that includes it too gets redefinition warnings and nothing else.
-
-Icarus under d_cosim maps the top module's ports in declaration order, inputs to the first vector
-and outputs to the second, and each bus most significant bit first:
+its initial zeros (divide by 16). The d_cosim instance runs ``logic.vvp`` in Icarus with an output
+delay of 200 ps. Each output goes through a ``dac_bridge`` (0 to vdd, 50 ps edges) and a kit
+``sg13g2_buf_2``. Icarus under d_cosim maps the top module's ports in declaration order, inputs to
+the first vector and outputs to the second, each bus most significant bit first:
 
 .. list-table::
    :header-rows: 1
@@ -205,23 +390,135 @@ The word and mode are compiled into ``logic.vvp`` as parameters of ``atrova_logi
    iverilog -g2012 -o logic.vvp -s atrova_logic -Patrova_logic.FCW_INT=24 \
        -Patrova_logic.FCW_FRAC=1258291 -Patrova_logic.MODE=0 rtl/*.sv
 
-``make rtl`` builds the same file with the default parameters into ``build/rtl/logic.vvp``.
-
 Only one Icarus simulation can run in one ngspice process, because libvvp holds one simulation.
-A second ivlng instance fails with "This VVP simulation has already run and can not be reused".
-Any other digital model in the same deck must use Verilator, with its own ``irreversible`` value.
+Any other digital model in the same deck must use Verilator.
+
+Logic bench
+-----------
+
+``python3 -m bench.logic`` compiles ``tests/rtl/tb_digital.sv`` with the whole logic twice (with
+``WAIT_CYCLES`` at 1000 and at 15000), runs each case in its own ``vvp``, runs the reset test, and
+prints ``failures``, ``cases`` and ``reset_unknown``. It works in ``$SIGNOFF_DIR/logic`` or
+``build/logic``, which it empties first, and keeps each case's log there. It exits non-zero when a
+tool is missing, a compile or a simulation fails, the parameter file is missing or garbled, or any
+printed line is not one it knows. A saturation error from the lag domain counts as a failure of its
+case.
+
+The testbench closes the loop around a behavioural model. The ring's frequency is the band's centre
+plus its gain times (vtune - vref_mid), and its phase is integrated between reference edges. The
+divider places lead, lag (one period later, high for two periods), the four feedback edges (lead or
+lag as ``sel`` says) and ``div16`` from that phase, and reads ``ratio`` 4.5 periods after lead. Four
+tri-state PFDs give the net pump time of each reference cycle, and a type-2 loop with a critically
+damped response of time constant ``loop_tau_s`` moves vtune, limited to the control window. ``hold``
+puts vtune at vref_mid, and ``pfd_hold`` clears the PFDs. The model takes the logic's outputs at each
+rising edge of ref.
+
+The model's parameters are read from a text file, ``tests/cases/logic_parameters_tt.txt`` by
+default. It holds one ``name value`` pair a line in SI units, and lines starting with ``#`` are
+comments. Every name below must appear once, and any other name is an error:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Name
+     - Value
+   * - ``reference_hz``
+     - Reference frequency (Hz).
+   * - ``vref_mid_v``
+     - Hold voltage and centre of the control window (V).
+   * - ``window_low_v``, ``window_high_v``
+     - Control window (V).
+   * - ``loop_tau_s``
+     - The loop's settling time constant (s), 1/ωn of a critically damped type-2 response.
+   * - ``band0_centre_hz`` to ``band7_centre_hz``
+     - Each band's frequency at vref_mid (Hz).
+   * - ``band0_gain_hz_per_v`` to ``band7_gain_hz_per_v``
+     - Each band's oscillator gain (Hz/V).
+
+The committed file holds the architecture's nominal figures: band 0 at 1.548 GHz, a step of 1.125,
+a gain of 0.26 · centre per volt, a window of 0.3 to 0.9 V about 0.6 V, and 130 ns (the natural
+frequency of a loop with a 2.4 MHz crossover). The model's fit is to write the same format.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 52 20
+
+   * - Case
+     - What it checks
+     - Result
+   * - ``cold_averaging``, ``cold_fallback``
+     - FCW 24.3. The search starts after the wait, holds the loop at 16, measures every band up to
+       the first above 3.0 GHz within one count of 16 · centre / 100 MHz and picks the nearest; no
+       loss_of_lock from the search; lock, then 2000 cycles with locked held.
+     - pass, bias_ok at 1.1 us, search from 13.7 us, locked at 34.9 us
+   * - ``offset_averaging_*``, ``offset_fallback_*``
+     - FCW 24.3, 24.3001, 27.7 and 29.9 (averaging) and 24.3, 24.3001 and 27.7 (fallback, where 29.9
+       is not a legal word). After lock, lag is moved by -0.5, -0.25, 0, 0.25 and 0.5 ring period,
+       2000 cycles each; locked stays high and loss_of_lock clear.
+     - pass
+   * - ``refused_words``
+     - 30.7, 31.0 and 17.75 in averaging, and 29.3 in fallback at 24.3: cfg_error set, the old word
+       and mode read back, band and lock unchanged, cfg_error cleared by a write.
+     - pass
+   * - ``override_at_reset``
+     - Band 3 forced before the search: the search still runs and the loop takes band 3; a retarget
+       to 28.3 keeps band 3; clearing the override takes band 5 from the table and locks.
+     - pass
+   * - ``silent_ring``
+     - No lag edges for 100 us after the wait: no search and no cal_fail; then the search runs and
+       the loop locks.
+     - pass
+   * - ``band_edges``
+     - FCW 24.3 lies 0.5% above band 4's top and 1.5% above band 5's bottom, at four phases of the
+       ring against the count gate: band 5 is chosen, the loop locks with vtune inside the window.
+     - pass
+   * - ``supply_ramp``
+     - The full 150 us wait. vddh first, vdd over 1 ms, reset released at 0.8 V and bias_ok at
+       1.1 V: the search starts 150 us or more after both supplies are good, then locks.
+     - pass, search at 1084.3 us
+   * - ``short_band``
+     - Band 4 tops out 200 ppm short of FCW 24.3: locked must stay low for 120 us.
+     - fail, locked set four times and loss_of_lock set
+   * - ``retarget``
+     - 24.3 to 26.7 in lock: locked cleared, band 5 and cp_code 1 preset, one hold pulse of
+       20 ns, lock again with loss_of_lock clear.
+     - pass
+   * - ``mode_change``
+     - Averaging to fallback and back at 24.3: locked cleared each time, the state divided and
+       multiplied by four once each, no hold pulse, lock again.
+     - pass
+   * - ``top_change``
+     - Fallback to averaging at 27.9: one retarget with the modulator restarted, no saturation,
+       lock again.
+     - pass
+   * - ``failing_calibration``
+     - Every centre at 60% of nominal: four searches, cal_fail, the loop released on band 7.
+     - pass
+
+Every case also fails on an output that the model reads as unknown, on any search cycle without
+``hold``, ``pfd_hold``, ratio 16 and ``sel`` = 0, and on a saturation error. The run with
+``python3 -m bench.logic`` printed failures = 2, cases = 19 and reset_unknown = 0, in 34 s of CPU
+time for the whole command (about 1 to 3 s a case with the short wait and 8 s for
+``supply_ramp``).
+
+Planted into copies of the logic, a crossing moved to the rising edge of ref fails the offset cases
+(no lock at all), and a word check that accepts every word fails ``refused_words`` with a
+saturation error at 30.7.
+
+Reset test
+----------
+
+``tests/rtl/tb_reset.sv`` drives every input of ``atrova_digital`` and of ``atrova_logic``, with
+``ref_clk``, ``lag`` and ``div16`` running at unrelated rates and ``bias_ok`` high. It samples every
+output bit and ``cfg_rdata`` at all eight addresses in reset and 20 reference cycles after it, and
+prints each bit that is x or z at either sample and their number as ``reset_unknown``. The count is
+0.
 
 Verification
 ------------
 
-``tests/test_logic.py`` compiles the testbenches in ``tests/rtl/`` with Icarus into
-``build/rtl-tests/``, runs them and compares every cycle, bit for bit, with the Python reference
-in ``model/lag_domain.py``. The reference counts each element's ones directly and takes
-acc_i = c_i - c_3, so it does not share the XOR form of the RTL. The testbench monitor
-(``tests/rtl/lag_monitor.sv``) checks on its own that no output is unknown after reset, that
-``sel`` is a thermometer below element 3, that the ratio stays in range and that the four
-elements' mean ratio equals the word. The reader of its output rejects any line it does not
-know.
+``python3 -m pytest -q tests/test_logic.py`` holds these cases on the logic:
 
 .. list-table::
    :header-rows: 1
@@ -230,43 +527,56 @@ know.
    * - Case
      - Checks
    * - averaging 24.3, 24.3001, 18.0, 29.9, 30.0; fallback 19.3, 24.3, 27.7; 20,000 cycles each
-     - bit-exact against the reference; mean four-element ratio within 1e-4 of the word;
-       divide ratio 17 to 31 (averaging) or 16 to 31 (fallback); every acc_i in {0, 1}; each
-       element's cumulative count equal to the lead's cumulative ratio plus acc_i; outputs after
-       reset
-   * - averaging 30.7 through the module ports, with a second reset after 37 cycles
-     - the assertion fires exactly in the cycles that ask for 32, ``ratio`` is 15 there, the
-       monitor reports the mean off the word, both resets give 14 and 0000
-   * - fallback 16.5 through the module ports
-     - the assertion fires exactly in the cycles that ask for 15, ``ratio`` is 0 there
-   * - garbled testbench output, missing failure count, missing vvp or source
-     - the reader or runner raises an error
-   * - reference known answers (24.25 averaging, half a step from zero state)
-     - exact sequences
-   * - ``read_slang rtl/*.sv; synth -top atrova_lag_domain``
+       of ``atrova_logic``
+     - bit-exact against ``model/lag_domain.py``; mean four-element ratio within 1e-4 of the word;
+       divide ratio 17 to 31 (averaging) or 16 to 31 (fallback); each element's cumulative count
+       equal to the lead's cumulative ratio plus acc_i; outputs after reset
+   * - averaging 30.7 and fallback 16.5 through the lag domain's ports
+     - the assertion fires exactly in the cycles that ask for 32 or 15, with the ratio saturated
+   * - mode changes every 97 updates at 24.3, 27.9 and 19.1, and at 27.9 with the restart, through
+       ``atrova_lag_control`` and ``atrova_lag_domain``
+     - bit-exact against a reference of the scaled state; every change at an update with no
+       lagging element; accumulated error of the mean edge under 2.5 periods; the same reference
+       without the scaling does not match
+   * - the logic bench's reader, the reset test's reader
+     - known lines read; a missing end, a wrong count, a foreign case, an unknown line and an
+       empty output raise an error; a saturation error counts as a failure
+   * - the reset test on a copy of the logic with cp_code's reset removed
+     - 0 unknown outputs on the logic, exactly cp_code's two bits on the copy
+   * - ``bench.logic`` on the case ``retarget``; with a missing, a garbled and a short parameter
+       file, and with no tools on the path
+     - prints failures = 0, cases = 1 and reset_unknown = 0; exits non-zero in each of the others
+   * - ``read_slang rtl/*.sv --top T; synth -top T`` for ``atrova_digital`` and
+       ``atrova_lag_domain``
      - synthesises without error
-   * - ``bench/model_logic.sp`` through ``model/logic_boundary.py``, with ``rst_n`` starting
-       high and starting low
-     - the subcircuit's buffered outputs, decoded at every ``lag`` edge, match the reference, and
-       the word's integer part is held during reset
 
-All 29 cases of ``python3 -m pytest -q tests/test_logic.py`` pass in about 35 s, with the loop
-model run and the model's measurement cases that the file also holds (see the model document).
-The first run adds about 20 s for the Verilator build of the model's divider.
-
-Yosys maps ``atrova_lag_domain`` to 808 generic cells, 77 of them flip-flops (66 residue bits,
-2 pointer bits, 4 lag bits, 4 ratio bits and ``running``).
+Yosys maps ``atrova_digital`` to 4171 generic cells, 401 of them flip-flops.
 
 Problems met
 ------------
 
-* ``read_slang`` flattened the hierarchy into ``atrova_logic``, so ``synth -top
-  atrova_lag_domain`` found no module. ``atrova_logic`` is now left out of synthesis.
-* Icarus 13 does not support ``inside`` and warns about constant selects in ``always_comb``. The
-  monitor compares explicitly, and the RTL uses continuous assignments.
-* Icarus 13 returned 1 from ``$isunknown`` on a concatenation of known values. The monitor tests
-  ``^{ratio, sel} === 1'bx`` instead.
+* ``read_slang`` flattened the hierarchy into the top that it chose, so ``synth -top`` of another
+  module found no module. The synthesis test names the top with ``--top``, and ``atrova_logic`` is
+  left out of synthesis.
+* Icarus 13 does not support ``inside``, warns about constant selects in ``always_comb``, and
+  returned 1 from ``$isunknown`` on known values. The RTL uses continuous assignments and the
+  testbenches test ``^value === 1'bx``.
+* In Icarus 13, a ``case`` on a ``string``, ``$sscanf`` into a ``string`` and string-indexed
+  arrays failed at run time ("%cmp/u operand width mismatch"), and ``%d_`` in ``$sscanf`` took the
+  underscore as part of the number. The testbench reads each name into a 256-bit vector and
+  compares whole names, and the reset test uses fixed arrays.
 * A reset input initialised low at time 0 gave no falling edge, so the flops stayed unknown. The
-  testbenches and the model's reset source start high and then fall, and the boundary subcircuit
-  makes the edge itself. Under d_cosim the unknown outputs were not even reported, because Icarus
-  raises no value change for the initial X, so the divider saw ratio 0.
+  testbenches and the model's reset source start high and then fall.
+* The first testbench chose its next event by scanning eleven event times at every step and cost
+  100 ms of CPU time for each microsecond simulated. The ring's edges are now scheduled as delayed
+  assignments from each lead edge, and the loop waits only on the next reference edge or the next
+  lead edge (18 ms a microsecond).
+* With the lag edge counter on the falling edge of ``lag``, a copy of the logic that read it on the
+  rising edge of ref still passed the offset cases, because ``lag`` falls two ring periods after it
+  rises and the count window missed it. The counter now counts rising edges, and the same copy
+  fails.
+* The ``mode_change`` case first waited for lock straight after the second write and took the lock
+  from before the change for a new one. It now checks that locked has fallen first.
+* ``short_band`` fails: the logic's inputs give no distance of the lag edge in ring periods, so the
+  walk rule cannot be built from them (see Lock detection). This is the first recorded attempt at
+  that case, with the count window alone.

@@ -106,6 +106,8 @@ module tb_digital #(
     if ((dut.sequencer.state == SETTLE || dut.sequencer.state == 3'd4) &&
         (hold !== 1'b1 || pfd_hold !== 1'b1 || ratio !== 4'd0 || sel !== 4'd0))
       search_holds++;
+  real bias_rose;
+  always @(posedge bias_ok) bias_rose = $realtime;
   always @(posedge locked) locks++;
   always @(negedge locked) unlocks++;
   always @(dut.sequencer.state) begin
@@ -485,7 +487,8 @@ module tb_digital #(
     if (loss_of_lock)
       fail("loss_of_lock set by the search");
     wait_lock(3000);
-    $display("note %s: locked at %0.2f us, %0.6f GHz", case_name, $realtime / 1000.0, frequency);
+    $display("note %s: bias_ok at %0.2f us, search from %0.2f us, locked at %0.2f us, %0.6f GHz",
+             case_name, bias_rose / 1000.0, search_started / 1000.0, $realtime / 1000.0, frequency);
     check_clean_lock(2000);
     if (fallback && sel != 4'b0000)
       fail("an element lags in fallback");
