@@ -186,6 +186,8 @@ def main(argv=None):
             print(f"  {line}")
     for name in listed:
         print(f"unknown after reset: {name}")
+    print(f"the sequencer's 150 us wait was cut to {SHORT_WAIT * 10 // 1000} us in every case but "
+          f"{', '.join(sorted(FULL_WAIT_CASES))}")
     print(f"failures = {sum(case.failures for case in results)}")
     print(f"cases = {len(results)}")
     print(f"reset_unknown = {unknown}")
