@@ -22,7 +22,7 @@ module atrova_digital #(
   output logic        pfd_hold
 );
 
-  // 27.7: from here up a change to averaging restarts the modulator
+  // 27.7: from here up a change to averaging restarts the modulator instead of scaling its state
   localparam logic [26:0] RESTART_WORD = {5'd27, 22'd2936013};
 
   logic        bias_meta, bias_sync;
@@ -95,7 +95,7 @@ module atrova_digital #(
     .clear_loss       (clear_loss)
   );
 
-  // near the top of the fallback range the scaled state could ask for 32
+  // retargets
   assign restart_now = mode_written && !mode && {fcw_int, fcw_frac} >= RESTART_WORD;
   assign retarget = word_written || override_written || restart_now;
 

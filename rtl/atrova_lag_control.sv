@@ -51,7 +51,7 @@ module atrova_lag_control (
     end else begin
       request_sync <= {request_sync[0], request};
 
-      // load a new word; the acknowledge waits for the mode change it carries
+      // new word, acknowledged after the mode change it carries
       if (switching) begin
         if (change_now) begin
           mode_now    <= mode_target;

@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// simulation top only: left out of synthesis so that read_slang takes
-// atrova_lag_domain as its top instead of flattening it into this wrapper
+// simulation top only, left out of synthesis so that read_slang never takes it as the top
 `ifndef SYNTHESIS
 
 module atrova_logic #(

@@ -33,9 +33,9 @@ module atrova_sequencer #(
   localparam int RELEASE_CYCLES = 4;
   localparam int RETRIES = 3;
 
-  // div16 counts over the gate: 16 times the word, 3.0 GHz is 480
+  // a gate counts 16 times the word, so 3.0 GHz is 480
   localparam logic [9:0] TOP_COUNT = 10'd480;
-  // half of band 0's slowest rate at ratio 16 over one gate
+  // a ring above 800 MHz at ratio 16, below band 0 at every corner
   localparam logic [9:0] ACTIVE_COUNT = 10'd128;
 
   typedef enum logic [2:0] {
