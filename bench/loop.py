@@ -103,21 +103,45 @@ def bias_state(text):
 
 
 def raw_last_point(path):
-    """Names and values of the last point of an ASCII raw file, node voltages only."""
-    text = Path(path).read_text().split("\n")
+    """Names and values of the last point of an ASCII or binary raw file, node voltages only."""
+    data = Path(path).read_bytes()
+    marker = next((mark for mark in (b"Binary:\n", b"Values:\n") if mark in data), None)
+    if marker is None:
+        raise spicerun.SimulationError(f"{Path(path).name} is not a raw file")
+    head, body = data.split(marker, 1)
+    text = head.decode(errors="replace").split("\n")
     try:
         count = int(next(line for line in text if line.startswith("No. Variables:")).split()[-1])
         start = text.index("Variables:")
-        values_at = text.index("Values:")
     except (StopIteration, ValueError) as error:
-        raise spicerun.SimulationError(f"{Path(path).name} is not an ASCII raw file") from error
+        raise spicerun.SimulationError(f"{Path(path).name} has no variable list") from error
     fields = [text[start + 1 + k].split() for k in range(count)]
-    numbers = " ".join(text[values_at + 1:]).split()
-    if len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
-    last = numbers[-(count + 1):][1:]
-    return {field[1][2:-1]: float(value) for field, value in zip(fields, last)
+    if marker == b"Binary:\n":
+        if len(body) < 8 * count or len(body) % (8 * count):
+            raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
+        last = np.frombuffer(body[-8 * count:], dtype="<f8")[1:]
+    else:
+        numbers = body.decode().split()
+        if len(numbers) < count + 1 or len(numbers) % (count + 1):
+            raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
+        last = [float(value) for value in numbers[-(count + 1):][2:]]
+    return {field[1][2:-1]: float(value) for field, value in zip(fields[1:], last)
             if field[2] == "voltage" and field[1].startswith("v(")}
+
+
+PRESET = {"vctrl", "vtune", "xtop.xfilter.zero"}
+SOURCES = NOT_SEEDED - PRESET - {"xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb"}
+
+
+def continued(state):
+    """Initial conditions for every net of a biased run's last point but the preset filter nets and
+    the sources, so the next run carries on from it with a new preset. Nothing in the deck is an
+    inductor, so the node voltages are its whole state."""
+    lines = [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())
+             if "#" not in name and name not in PRESET and name not in SOURCES]
+    if not any(name.startswith("xtop.xvco.") for name in state):
+        raise spicerun.SimulationError("the state to carry on from holds no oscillator nets")
+    return "\n".join(lines) + "\n"
 
 
 def seeded(state):
@@ -177,6 +201,7 @@ def cpu_seconds():
 
 RUN_CONTROL = """tran $tmax $tstop 0 $tmax
 rusage traniter tranpoints
+$state
 meas tran idd_h avg i(vddh) from=$tpower to=$tstop
 meas tran idd_a avg i(vdda) from=$tpower to=$tstop
 meas tran vdd_h avg v(vddh) from=$tpower to=$tstop
@@ -191,8 +216,11 @@ def simulate(folder, header, netlist, logic, setup, start, **values):
     (folder / "loop_setup.spice").write_text(setup)
     (folder / "start_ic.spice").write_text(start)
     (folder / values["waves"]).unlink(missing_ok=True)
+    (folder / "state.raw").unlink(missing_ok=True)
+    keep = values.pop("keep_state", False)
+    values["state"] = "set filetype=binary\nwrite state.raw\nset filetype=ascii" if keep else ""
     control = string.Template(RUN_CONTROL).substitute(
-        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes")})
+        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes", "state")})
     deck = write_deck(folder, control=control, **values)
     before = cpu_seconds()
     text = spicerun.ngspice(deck, folder)
@@ -249,16 +277,20 @@ def ring_frequency(time, positive, negative, start):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def ring_in_place(folder, header, netlist, logic, band, vtune, step):
-    """Frequency of the ring with every block around it, from a short run with the PFDs held,
-    with the starting state that run used."""
+def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=None):
+    """Frequency of the ring with every block around it, from a short run with the PFDs held, and
+    that run's last point. The first run starts from the composed state, later ones carry on from
+    the previous run's last point."""
     setup = setup_text(band, vtune)
-    start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
+    if previous is None:
+        start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
+    else:
+        start_ic = continued(previous)
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
                       tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
-                      waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)")
+                      waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)", keep_state=True)
     time, (positive, negative) = timing.read_columns(Path(folder) / "ring.txt", 2)
-    return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, start_ic
+    return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, raw_last_point(Path(folder) / "state.raw")
 
 
 def tune_in_place(folder, header, netlist, logic, frequency, step):
@@ -266,18 +298,19 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
 
     The oscillator bench's table is taken as the shape, scaled by what the ring runs at in place;
     the control voltage is then corrected along the bench's gain until within RING_TOLERANCE.
-    Returns the band, control voltage and gain, the tries, their CPU time and the starting state
-    of the last try, which the loop runs reuse.
+    Returns the band, control voltage and gain, the tries, their CPU time and the last try's last
+    point, from which the loop runs carry on.
     """
     folder = Path(folder)
     band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune0")
-    found, cpu, start_ic = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
+    found, cpu, state = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
     log = [(band, vtune, found)]
     if abs(found / frequency - 1) > 0.05:
         scale = found / frequency
         band, vtune, kvco = osc.tune(frequency / scale, header, netlist, folder / "tune1")
         kvco *= scale
-        found, more, start_ic = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step)
+        found, more, state = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step,
+                                           state if band == log[-1][0] else None)
         cpu += more
         log.append((band, vtune, found))
     for index in range(2, 2 + RING_RUNS):
@@ -287,12 +320,13 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
             # the gain in place, once two tries in the band give it
             kvco = (log[-1][2] - log[-2][2]) / (log[-1][1] - log[-2][1])
         vtune += (frequency - found) / kvco
-        found, more, start_ic = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step)
+        found, more, state = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step,
+                                           state)
         cpu += more
         log.append((band, vtune, found))
     if abs(found / frequency - 1) > RING_TOLERANCE:
         raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.3f}% off in place")
-    return band, vtune, kvco, log, cpu, start_ic
+    return band, vtune, kvco, log, cpu, state
 
 
 def effort(text):
@@ -395,10 +429,11 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     frequency = exact * fcw.REFERENCE_HZ
     logic = compile_logic(folder, integer, fraction, mode)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
-    band, vtune, kvco, tuning, tune_cpu, start_ic = tune_in_place(folder / "tune", header, netlist, logic,
-                                                                  frequency, step)
+    band, vtune, kvco, tuning, tune_cpu, state = tune_in_place(folder / "tune", header, netlist, logic,
+                                                               frequency, step)
     residual = tuning[-1][2] / frequency - 1
     setup = setup_text(band, vtune)
+    start_ic = continued(state)
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)

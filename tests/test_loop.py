@@ -201,6 +201,38 @@ def test_snapshot_takes_the_last_point_of_node_voltages(tmp_path):
     assert lines == [".ic v(xtop.modp)=1.75"]
 
 
+def binary_raw(names, rows):
+    header = ["Title: state", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_binary_raw_gives_its_last_point(tmp_path):
+    names = ["time", "v(vctrl)", "v(xtop.xvco.a1p)"]
+    (tmp_path / "s.raw").write_bytes(binary_raw(names, [[0.0, 0.5, 1.6], [6e-9, 0.52, 1.7]]))
+    assert loop.raw_last_point(tmp_path / "s.raw") == {"vctrl": 0.52, "xtop.xvco.a1p": 1.7}
+
+
+def test_a_cut_binary_raw_fails(tmp_path):
+    names = ["time", "v(vctrl)", "v(xtop.xvco.a1p)"]
+    (tmp_path / "s.raw").write_bytes(binary_raw(names, [[0.0, 0.5, 1.6], [6e-9, 0.52, 1.7]])[:-4])
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.raw_last_point(tmp_path / "s.raw")
+
+
+def test_a_run_carries_on_from_every_net_but_the_preset_and_the_sources():
+    state = {"vctrl": 0.52, "vtune": 0.52, "xtop.xfilter.zero": 0.52, "xtop.xfilter.holdb": 1.2,
+             "xtop.xvco.a1p": 1.7, "xtop.clkp": 1.6, "vddh": 1.8, "ref": 0.0, "xtop.xmmd.q#internal": 0.2}
+    assert loop.continued(state).split("\n")[:-1] == [
+        ".ic v(xtop.clkp)=1.6", ".ic v(xtop.xfilter.holdb)=1.2", ".ic v(xtop.xvco.a1p)=1.7"]
+
+
+def test_a_state_without_the_oscillator_fails():
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.continued({"vctrl": 0.5, "xtop.xsel.q": 0.2})
+
+
 def test_snapshot_leaves_bias_filter_ring_and_sources_out():
     state = {"xtop.xbias.xcore.pg": 0.7, "xtop.xfilter.zero": 0.5, "xtop.xvco.a1p": 1.7, "xtop.ibias_mmd": 0.3,
              "vctrl": 0.5, "vddh": 1.8, "xtop.xsel.q": 0.2}
