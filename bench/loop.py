@@ -33,7 +33,10 @@ CALIBRATION_S = 60e-9
 CALIBRATION_CYCLES = 4
 # the free run's edges over this span before the first reference edge anchor the ideal clock
 ANCHOR_S = 8e-9
-PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3"]
+PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3", "xtop.xpfd.refd"]
+# the calibration's reference runs from here with the PFDs held, to time its path to the PFDs
+CALIBRATION_REFERENCE_S = 5e-9
+SPREAD_S = 40e-12
 CODE = 1
 # the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
 RAMP = "pwl(0 0 1n {%s})"
@@ -252,8 +255,24 @@ def analog_edges(folder, vdd, name="edges.txt", probes=PROBES):
     return edges
 
 
+def reference_delay(crossings, first, spread=SPREAD_S):
+    """Delay from the reference source's edges, the first at `first` and then every reference period,
+    to their crossings at the PFD inputs (the reference buffer and the 100 ps ramp's midpoint)."""
+    crossings = np.asarray(crossings, dtype=float)
+    crossings = crossings[crossings > first]
+    if crossings.size < 2:
+        raise timing.MeasurementError(f"the reference reached the PFDs {crossings.size} times")
+    delays = crossings - first - REFERENCE_S * np.arange(crossings.size)
+    # crossings are read between accepted time points, so the delay is the mean of several edges
+    if np.ptp(delays) > spread or not 0 < delays.mean() < 1e-9:
+        raise timing.MeasurementError(f"the reference path's delays run from {delays.min() * 1e12:.1f} to "
+                                      f"{delays.max() * 1e12:.1f} ps")
+    return float(delays.mean())
+
+
 def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
-    """First reference edge, 0.5 ns ahead of where the free-running feedback puts it.
+    """First edge of the reference source that puts the reference 0.5 ns ahead of where the
+    free-running feedback meets it at the PFD inputs, and the reference path's delay.
 
     A lead edge within two ring periods of the run's end has its feedback edges cut off, so
     it is left out.
@@ -264,9 +283,10 @@ def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
     # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
     spread = max(0.05 / frequency, RING_TOLERANCE * stop)
-    start, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
-                                             CALIBRATION_CYCLES, spread)
-    return start
+    meeting, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
+                                               CALIBRATION_CYCLES, spread)
+    delay = reference_delay(edges["refd"]["rise"], CALIBRATION_REFERENCE_S)
+    return meeting - delay, delay
 
 
 def ring_frequency(time, positive, negative, start):
@@ -437,10 +457,10 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
-    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic, tref=1,
-                                  hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
+    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic,
+                                  tref=CALIBRATION_REFERENCE_S, hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
                                   tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
-    start = reference_start(folder / "calibration", word, mode, frequency, vdd)
+    start, delay = reference_start(folder / "calibration", word, mode, frequency, vdd)
 
     stop = RUN_S if full else start + (CYCLES + 0.3) * REFERENCE_S
     text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, start_ic, tref=f"{start:.6e}",
@@ -461,6 +481,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"residual_ppm = {residual * 1e6:.1f}")
     print(f"reference_start_ns = {start * 1e9:.4f}")
+    print(f"reference_delay_ps = {delay * 1e12:.1f}")
     print(f"cycles_checked = {cycles}")
     print(f"count_errors = {errors}")
     print(f"correction_pct = {correction:.2f}")

@@ -17,7 +17,6 @@ PHASE_ERROR_S = loop.PHASE_ERROR_S
 CALIBRATION_S = 160e-9
 CALIBRATION_REFERENCE_S = 20e-9
 CURVE_POINTS = 7
-SPREAD_S = 40e-12
 CODE = 1
 # the analog blocks left on transistors switch only around the reference edges, so the step
 # limit is set by the pump pulses and the filter, not by the ring
@@ -134,17 +133,10 @@ def analog_delay(folder, edges, vdd, reference_start):
     delays = np.concatenate(delays)
     if delays.min() <= 0 or delays.max() > 1e-9:
         raise SettlingError("a feedback edge did not reach its pfd input within 1 ns")
-    reference = timing.crossings(time, refd, vdd / 2)
-    reference = reference[reference > reference_start]
-    if reference.size < 4:
-        raise SettlingError("the reference reached the pfds fewer than four times")
-    reference = reference - reference_start - loop_analysis.REFERENCE_PERIOD * np.arange(reference.size)
-    # crossings are read between accepted time points, some 10 ps apart at an edge, so each
-    # delay is the mean of many edges
-    for name, found in (("feedback", delays), ("reference", reference)):
-        if np.ptp(found) > SPREAD_S:
-            raise SettlingError(f"the {name} path's delay spreads over {np.ptp(found) * 1e12:.1f} ps")
-    return float(np.mean(delays)), float(np.mean(reference))
+    # crossings are read between accepted time points, so the delay is the mean of many edges
+    if np.ptp(delays) > loop.SPREAD_S:
+        raise SettlingError(f"the feedback path's delay spreads over {np.ptp(delays) * 1e12:.1f} ps")
+    return float(np.mean(delays)), loop.reference_delay(timing.crossings(time, refd, vdd / 2), reference_start)
 
 
 def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vdd, **fits):

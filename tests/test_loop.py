@@ -110,6 +110,9 @@ def free_run(path, word, mode, slip=0, start=5e-9, cycles=14):
         lead += period * reference[cycle].divide
     columns = [pulses(time, [(2e-9, 1.0)]), pulses(time, lags), pulses(time, leads)]
     columns += [pulses(time, element) for element in elements]
+    # the reference from 5 ns on, 150 ps late at the PFDs
+    references = loop.CALIBRATION_REFERENCE_S + 150e-12 + 10e-9 * np.arange(int(time[-1] / 10e-9))
+    columns.append(pulses(time, [(edge, edge + 5e-9) for edge in references]))
     np.savetxt(path / "edges.txt", np.column_stack([item for column in columns for item in (time, column)]))
     return period
 
@@ -145,6 +148,17 @@ def test_count_errors_counts_a_cycle_one_period_long(tmp_path):
     assert errors == 1
 
 
+def test_reference_delay_of_the_buffer_and_ramp():
+    crossings = 5e-9 + 155e-12 + 10e-9 * np.arange(6) + np.array([0, 3, -3, 2, -2, 0]) * 1e-12
+    assert loop.reference_delay(crossings, 5e-9) == pytest.approx(155e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("crossings", [[], [5.155e-9], [5.155e-9, 15.255e-9, 25.155e-9]])
+def test_reference_delay_refuses_missing_or_scattered_edges(crossings):
+    with pytest.raises(timing.MeasurementError):
+        loop.reference_delay(crossings, 5e-9)
+
+
 def test_count_errors_without_cycles_fails(tmp_path):
     period = free_run(tmp_path, 24.3, lag_domain.AVERAGING, cycles=3)
     with pytest.raises(timing.MeasurementError):
@@ -154,8 +168,9 @@ def test_count_errors_without_cycles_fails(tmp_path):
 @pytest.mark.parametrize("mode, name", [(lag_domain.AVERAGING, "sta"), (lag_domain.FALLBACK, "fallback")])
 def test_reference_start_known_answer(tmp_path, mode, name):
     period = free_run(tmp_path, 24.3, mode)
-    start = loop.reference_start(tmp_path, 24.3, name, 1 / period, 1.2)
-    assert start == pytest.approx(5e-9 + 3 * 10e-9 - 0.5e-9, abs=1e-12)
+    start, delay = loop.reference_start(tmp_path, 24.3, name, 1 / period, 1.2)
+    assert delay == pytest.approx(150e-12, abs=1e-12)
+    assert start == pytest.approx(5e-9 + 3 * 10e-9 - 0.5e-9 - 150e-12, abs=1e-12)
 
 
 def test_reference_start_refuses_a_slipped_selection(tmp_path):
