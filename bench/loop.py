@@ -388,8 +388,9 @@ def lock_time(output, start, frequency):
 
 
 def error_at(edges, error, when):
-    """Time error interpolated at a time inside the run's edges."""
-    if not edges[0] <= when <= edges[-1]:
+    """Time error interpolated at a time inside the run's edges; before the first edge after the
+    first reference edge, it is that edge's."""
+    if not edges[0] - REFERENCE_S <= when <= edges[-1]:
         raise timing.MeasurementError(f"no output edges around {when * 1e9:.2f} ns")
     return float(np.interp(when, edges, error))
 
