@@ -76,28 +76,52 @@ sits at about 0.52 V.
 
 The up sources take their gates from a replica: one 15 uA unit, its cascode and a 10 kohm rppd, which
 set ``pg0`` and ``pcas`` the same way. The replica carries a 15 uA base current (three nMOS units)
-plus a trim current from the amplifier.
+plus a trim current from the trim amplifier.
 
-The amplifier compares the dummy node with ``vctrl``. It has an n pair, which works above about
-0.4 V, and a p pair, which works below about 0.55 V, both in weak inversion with 1.5 uA tails, so
-together they cover the sweep from 0.2 V to ``vdd`` - 0.2 V at every corner. Their differential
-currents are summed into the replica node, so a dummy node below ``vctrl`` raises the up current.
-The only DC path into the dummy node is the steered element currents, so the loop settles with the
-dummy node at ``vctrl`` (within about 5 mV) and the up currents equal to the dn currents. The
-amplifier therefore holds the dummy node at ``vctrl`` by trimming the up sources rather than by
-driving the node, and the same action cancels the up/dn mismatch that the cascodes leave at the ends
-of the control window. A 5 pF MIM capacitor on the dummy node keeps the loop crossover below the pole
-of the ``pg0`` line at code 3. The trim range is about 10% of the replica current.
+Up trim. A fifth element in ``vcp`` has both halves switched on into its own node ``rep``. The trim
+amplifier compares ``rep`` with ``vctrl``. It has an n pair, which works above about 0.4 V, and a p
+pair, which works below about 0.55 V, both in weak inversion with 1.5 uA tails, and their differential
+currents are summed into the replica node, so ``rep`` below ``vctrl`` raises the up current. ``rep``
+sits between two cascoded sources, so the loop settles with the fifth element's up current equal to
+its dn current at ``vctrl``, and the same gate lines match the four working elements. The trim
+amplifier's own offset puts ``rep`` 16 to 26 mV above ``vctrl``, which the output resistance of the
+cascodes turns into less than 0.1% of current. A 1.25 pF MIM from ``rep`` to ``vctrl`` is the loop's
+integrator. It goes to ``vctrl`` rather than to ground, so that ``rep`` follows ``vctrl`` through a
+hold and the trim sees only the mismatch. The trim range is about 10% of the replica current.
 
-A one-sided imbalance that exceeds the trim range for more than a few cycles (a PFD state asserted at
-the operating point, or a long pull-in) drives the dummy node towards a rail, and it then recovers at
-only about 8 mV/ns (some 70 ns from ``vss`` to mid window at tt). Every deck therefore holds
-``hold`` high for the first nanosecond, and a deck that starts the whole loop must do the same or
-start the PFDs in their reset state. During the band
-search ``hold`` keeps all switches on the dummy node and the loop settled.
+Dummy buffer. A class A buffer drives the dummy node to ``vctrl``, so that a switch turning towards
+``vctrl`` finds its cascode node already at ``vctrl`` and shares no charge with the filter. Its n and p
+input pairs share one tail, which a current switch hands from the p pair to the n pair once ``vctrl``
+is above ``bswitch`` (about 0.5 V, a line of the buffer's own). The pair currents are summed into two
+diodes, ``bup`` and ``bdn``, whose five-times mirrors source into and sink from the dummy node. The
+tail is built of slices on the ``pg`` lines, so it follows ``cp_code``: 16 uA a code step, which allows
+up to 80 uA a step of output current against the 60 uA a step that four one-sided elements steer. A
+5 pF MIM on the dummy node carries the steered current for the first nanosecond and makes the output
+the buffer's dominant pole.
+
+The output mirrors run with drain voltages that move across the window, which would leave the buffer
+30 mV off ``vctrl`` at the window's ends. A slow offset null removes that: a second low-current
+rail-to-rail amplifier integrates the gap on 0.5 pF and injects 0 to 16 uA into ``bup`` against a
+6 uA standing current into ``bdn``. The null loop crosses near 1 MHz, far below the buffer. Its
+injection is capped, so that a null wound up by a long excursion of the dummy node pushes the buffer
+by tens of millivolts, not to a rail.
+
+Every deck starts the amplifier, the dummy node and ``rep`` from the operating point. A start from a
+state taken before the bias runs leaves the dummy node near ground and winds both integrators up
+(see the failures below). ``hold`` high for the first nanosecond keeps each deck's PFDs in reset at
+the operating point, and during the band search ``pfd_hold`` keeps all switches on the dummy node.
 
 The code lines are made per bit by an inverter, an nMOS pass device and pull-down for the ng line, and
 a transmission gate and pull-up for the pg line.
+
+Loop filter
+-----------
+
+``loop_filter`` holds R1 (rppd, 2 um by 30 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
+to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``. Two
+hold switches tie C1's node (``zero``) and ``vctrl`` to ``vref_mid`` while ``hold`` is high. The switch
+on C1 is a transmission gate of 40 um nMOS and 80 um pMOS, under 100 ohm at mid window at ss, so that
+Ron times C1 stays under 10 ns. ``hold`` is inverted inside the cell for the pMOS halves.
 
 Device count
 ------------
@@ -119,10 +143,13 @@ Device count
      - 12
      - ten wire estimates
    * - ``cp_amp``
-     - 32
-     - two rppd, one cap_cmim, six wire estimates
+     - 67
+     - two rppd, three cap_cmim, seven wire estimates
+   * - ``vcp`` (five ``cp``, ``cp_amp``)
+     - 127
+     -
    * - ``vpfd`` + ``vcp``
-     - 396
+     - 443
      -
 
 Ports
@@ -193,8 +220,9 @@ code1 ibias_cp vctrl vdd vss``.
 
 The leaf cells have these port orders: ``pfd``: ``ref fb hold up upb dn dnb vdd vss``;
 ``ref_buf``: ``in out vdd vss``; ``cp``: ``up upb dn dnb pg0 pg1 pg2 pcas ng0 ng1 ng2 ncas vctrl
-dummy vdd vss``; ``cp_amp``: ``code0 code1 ibias_cp vctrl dummy pg0 pg1 pg2 pcas ng0 ng1 ng2 vdd vss``.
-In ``vcp`` the elements' ``ncas`` is the ``ibias_cp`` net. The rppd bodies of ``cp_amp`` sit on the
+dummy vdd vss``; ``cp_amp``: ``code0 code1 ibias_cp vctrl dummy rep pg0 pg1 pg2 pcas ng0 ng1 ng2 vdd vss``.
+In ``vcp`` the elements' ``ncas`` is the ``ibias_cp`` net, and the fifth element's ``vctrl`` pin is
+``rep``. The rppd bodies of ``cp_amp`` sit on the
 global net ``sub!``, which a deck must declare with ``.global sub!`` and tie to ground.
 
 Testbenches
@@ -241,6 +269,38 @@ phase error is always taken at the pins of ``vpfd`` (``fbK`` minus ``ref`` at ``
        fallback mode, then six with two elements half a ring period (206 ps at 2.43 GHz) early and two
        as much late, as in the averaging mode. Peak-to-peak ripple and the 100 MHz tone on ``vctrl``
        and ``vtune`` over the last three cycles of each pattern, after removing the drift.
+
+``python3 -m bench.hold_path STUDY --corner CORNER`` runs the hold-path bench (``hold``, the default)
+or one of two studies (``edge``, ``dummy``) in ``build/run/``. These decks take ``ibias_cp`` and
+``vref_mid`` from the real ``ptat_bias``, whose other outputs feed diode-connected loads, and every
+static control, ``hold`` and ``pfd_hold`` come through kit tie cells and buffers. Each run starts the
+pump, its amplifier and the bias from their operating point, with ``pfd_hold`` high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Deck
+     - What it does
+   * - ``bench/hold_path.sp`` (``hold``)
+     - Three runs, each with the filter's capacitors preset to a lock point. ``search``: the filter
+       at 0.35 V, ``hold`` and ``pfd_hold`` high for 1 us (the logic's search lasts about 22 us, and
+       1 us is enough to settle), ``hold`` released, the PFDs 1 ns later, and ten reference cycles
+       with the feedback edges at the reference edges' time at the sources. The feedback stays low
+       during the search. ``low`` and ``high``: the filter at 0.35 V or ``vdd`` - 0.35 V, three
+       such cycles, the 20 ns retarget hold with ``pfd_hold`` high alongside, and then four cycles
+       with the reference 0.5 ns ahead, as after a retarget to a new word. The errors at the end of
+       each hold are taken against ``vref_mid`` as it stood before the hold.
+   * - ``bench/first_edge.sp`` (``edge``)
+     - The filter held at ``vref_mid``, released 3 ns and the PFDs 2 ns before the first reference
+       edge, then four cycles with the reference 0.5 ns ahead of the sources of all four feedback
+       inputs. ``--seed V`` holds the dummy node at V for the operating point, as a start from a
+       state taken before the bias runs would. The step of ``vctrl`` over each reference edge (0.2 ns
+       before to 3 ns after) and the gap between the dummy node and ``vctrl`` at the edge.
+   * - ``bench/dummy_dc.sp`` (``dummy``)
+     - Every element on the dummy node, ``vctrl`` forced by a source from 0.2 V to ``vdd`` - 0.2 V in
+       10 mV steps at codes 0, 1 and 3. The worst gap of the dummy node and of ``rep`` from ``vctrl``
+       within the window.
 
 Results
 -------
@@ -448,10 +508,105 @@ With a tuning gain of 1 GHz/V at 2.43 GHz, the averaging-mode tone on ``vtune`` 
 reference spur of about -65 dBc. This is an estimate; the row ``pfdcp.ref_spur_dbc`` is left to the
 bench with the fitted oscillator gain.
 
+First correction after a hold
+-----------------------------
+
+The first transistor loop (see the loop's description) lost about 45 mV of ``vctrl`` at each of its
+first reference edges although the reference led. The cause was the dummy node, which nothing drove:
+the previous amplifier only trimmed the up current against it, so it recovered at about 7 mV/ns,
+and every switch turning towards ``vctrl`` shared its cascode node's charge the wrong way. The loop
+run had seeded the dummy node from a state taken before the bias ran. The table compares the
+previous amplifier with the present one in ``bench/first_edge.sp`` at tt (schematic). The previous
+amplifier's figures come from the same deck with the cells of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Start of the dummy node, first reference edge
+     - previous, step (mV)
+     - previous, gap (mV)
+     - present, step (mV)
+     - present, gap (mV)
+   * - operating point, 5 ns
+     - +14.1
+     - +14.6
+     - +12.8
+     - -0.8
+   * - held at 0.04 V for the operating point, 5 ns
+     - -21.7
+     - -505
+     - -17.2
+     - -326
+   * - held at 0.04 V for the operating point, 35 ns
+     - +8.5
+     - -341
+     - +29.2
+     - +55
+
+The steps of the next three edges with the present amplifier are +11.6, +11.2 and +10.9 mV from the
+operating point. From a seeded start the dummy node needs about 2.8 pC, which the buffer's 160 uA at
+code 1 supplies in some 18 ns, so with the first edge 5 ns after the start the first step still has the
+wrong sign and the next three have the right one (+23, +29, +25 mV). With the loop bench's 35 ns the
+first step is right. The seed also winds up the offset null, which then holds the dummy node some
+50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 596 ps in all runs.
+Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5`` and
+``--seed 0.04`` as listed.
+
+Hold path
+---------
+
+The search hold settles and the release is clean, but the 20 ns retarget hold does not preset the
+filter. Closing the switches puts C1 (94 pF) and C2 straight onto ``vref_mid``, whose buffer sources
+at most about 60 uA (see the bias block's description), so ``vref_mid`` itself is dragged to the
+filter's old voltage and climbs back at about 0.6 mV/ns. Moving 94 pF by 0.25 V in 20 ns needs about
+1.2 mA. From below the window's centre the hold ends 236 mV short of it, and after the release
+``vref_mid`` overshoots to about 1.03 V before it settles. From above, where the buffer's shunt
+sinks, the hold ends 56 mV high with C1's node 96 mV high. The first correction after the retarget has
+the right sign in both cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure (``python3 -m bench.hold_path --corner tt``, schematic)
+     - tt
+     - Limit proposed
+   * - Search hold: ``vctrl`` and C1's node against ``vref_mid`` at its end (mV)
+     - 0.0 / 0.0
+     - within 5
+   * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
+     - 501
+     - 
+   * - Step of ``vctrl`` at the release of ``hold`` (mV)
+     - +0.37
+     - within 5
+   * - Drift of ``vctrl`` a cycle, locked stretch (mV)
+     - -0.08
+     - 
+   * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
+     - -236 / -238
+     - within 5
+   * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
+     - +56 / +96
+     - within 5
+   * - Largest pull of ``vref_mid`` during a hold (mV)
+     - 262
+     - 
+   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, smallest of the two (mV)
+     - +10.2
+     - above 0
+   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running / at the end of a hold (mV)
+     - 12.0 / 23.8
+     - within 30
+   * - CPU time (s)
+     - 339
+     - 
+
 Power and CPU time
 ------------------
 
-The pump power in operation is below the static figure because the ``ibias_cp`` stand-in has its own supply in the transient decks.
+The pump power in operation was below the static figure because the ``ibias_cp`` stand-in has its own supply in the transient decks. The gain deck was not rerun with the dummy buffer.
 
 .. list-table::
    :header-rows: 1
@@ -467,16 +622,16 @@ The pump power in operation is below the static figure because the ``ibias_cp`` 
      - 0.178
      - 0.225
      - 0.4
-   * - Four pump elements and the amplifier, code 1, in operation (mW) [gain]
+   * - Four pump elements and the amplifier of the first cut, code 1, in operation (mW) [gain]
      - 0.167
      - 0.141
      - 0.198
      - 0.5
-   * - Same, static (mW) [pump]
-     - 0.179
-     - 0.151
-     - 0.211
-     - 
+   * - Five pump elements, trim and dummy buffer, code 1, static (mW) [pump]
+     - 0.497
+     - 0.415
+     - 0.601
+     - 0.5
 
 The transient decks spend about 12 ms of CPU time per time step on 400 devices, nearly all of it in the PSP device evaluation. The PFDs hold 316 of the 396 MOS devices, which is worth keeping in mind for the transistor loop run.
 
@@ -558,6 +713,24 @@ Design notes and failures
    * - The gain script stopped at ss with "the phase errors do not straddle zero".
      - The mux delay puts every pin error above zero at ss, and the check looked at zero instead of the balance.
      - The script now requires the errors to straddle the fitted balance.
+   * - In the first transistor loop ``vctrl`` fell about 45 mV at each of the first reference edges although the reference led. With the dummy node held at 0.04 V for the operating point and the first edge 5 ns later, ``bench/first_edge.sp`` gave -21.7 mV where a start from the operating point gave +14.1 mV.
+     - Nothing drove the dummy node: the amplifier trimmed the up current against it and it recovered at about 7 mV/ns. Each switch turning towards ``vctrl`` shared its cascode node's charge from the dummy node's voltage. The loop run had taken the pump's nets from a state before the bias ran.
+     - A class A buffer drives the dummy node to ``vctrl``, the trim works on a fifth, replica element, and every deck starts the pump from its operating point. The loop bench's starting state should take the pump's nets from the operating point as well.
+   * - The first buffer stood 30 mV above ``vctrl`` at 0.3 V and 28 mV below at 0.9 V (tt).
+     - The output mirrors' drain voltages move across the window while their diodes' do not.
+     - A slow offset null injects a trim current into the pull-up diode. The gap is within 10 mV over the window at tt.
+   * - With the dummy node held at 0.04 V for the operating point, it rose to 1.06 V after the start and stayed 450 mV above ``vctrl`` for 30 ns.
+     - The offset null integrated the held gap to its rail and then pulled the pull-up diode to 0.31 V.
+     - The injection runs through a 16 uA sink on ``ng0``. The same start now leaves the dummy node about 55 mV high.
+   * - At ss, code 3 and 0.85 V the dummy node stood 26 mV below ``vctrl``.
+     - The pull-up mirror ran out of drain room at 0.29 V.
+     - The p mirrors of the buffer have 0.35 um channels (10 mV at 0.85 V).
+   * - The static power of the pump rose from 0.18 mW to 0.54 mW at tt, code 1.
+     - The buffer's class A output and the offset null's standing current.
+     - 16 uA a code step in the tail and 6 uA of standing current: 0.497 mW, within the 0.5 mW budget.
+   * - The 20 ns retarget hold leaves ``vctrl`` 236 mV below the window's centre when the filter starts at 0.35 V (tt).
+     - ``vref_mid`` sources about 60 uA, and C1 needs about 1.2 mA to move 0.25 V in 20 ns.
+     - Open. A hold driver of about 2 mA in the filter, enabled by ``hold``, or a second C1 kept at ``vref_mid`` and swapped in at the retarget, would meet it. It stands in the pending list.
 
 Not run
 -------

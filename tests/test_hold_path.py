@@ -1,0 +1,173 @@
+import numpy as np
+import pytest
+
+from bench import hold_path
+
+SUPPLY = 1.2
+MID = 0.6
+STEP = 10e-12
+
+
+def square(time, starts, width=0.6e-9, edge=50e-12):
+    value = np.zeros_like(time)
+    for start in starts:
+        rise = np.clip((time - start) / edge + 0.5, 0, 1)
+        fall = np.clip((start + width - time) / edge + 0.5, 0, 1)
+        value = np.maximum(value, SUPPLY * np.minimum(rise, fall))
+    return value
+
+
+def held_table(plan, start, tau, release_step=0.0, kicks=(), gap=0.0):
+    """A run in which vctrl and C1's node relax from start to MID with time constant tau during the hold."""
+    time = np.arange(0, plan["end"] + STEP / 2, STEP)
+    hold = (time >= plan["hold_on"]) & (time < plan["hold_off"])
+    after = time >= plan["hold_off"]
+    vctrl = np.full_like(time, start)
+    elapsed = np.clip(time - plan["hold_on"], 0, plan["hold_off"] - plan["hold_on"])
+    vctrl = np.where(time >= plan["hold_on"], MID + (start - MID) * np.exp(-elapsed / tau), vctrl)
+    vctrl = vctrl + np.where(after, release_step, 0.0)
+    zero = vctrl.copy()
+    refs = hold_path.FIRST_REF + hold_path.PERIOD * np.arange(int(plan["end"] / hold_path.PERIOD) + 1)
+    refs = refs[refs < plan["end"] - 1e-9]
+    for moment, size in kicks:
+        vctrl = vctrl + np.where(time >= moment, size, 0.0)
+    pfd_hold = np.where(hold | (time < 2e-9), SUPPLY, 0.0)
+    fbs = [point[0] for point in plan["feedback"] if point[1] == 0 and point[0] > 0][::2]
+    return {"time": time, "v(ref)": square(time, refs, 4.9e-9), "v(fb0)": square(time, fbs),
+            "v(pfd_hold)": pfd_hold, "v(vctrl)": vctrl, "v(xfilter.zero)": zero,
+            "v(xcp.dummy)": vctrl + gap, "v(vref_mid)": np.full_like(time, MID)}
+
+
+def test_schedules_have_increasing_times():
+    for kind in ("search", "low", "high"):
+        plan = hold_path.schedule(kind, SUPPLY)
+        for name in ("hold", "pfd_hold", "feedback"):
+            times = [point[0] for point in plan[name]]
+            assert np.all(np.diff(times) > 0), (kind, name)
+        assert plan["hold_off"] - plan["hold_on"] == pytest.approx(
+            hold_path.SEARCH if kind == "search" else hold_path.RETARGET)
+
+
+def test_unknown_run_fails():
+    with pytest.raises(hold_path.BenchError):
+        hold_path.schedule("sideways", SUPPLY)
+
+
+def test_hold_error_and_settling():
+    plan = hold_path.schedule("low", SUPPLY)
+    table = held_table(plan, 0.35, 4e-9, release_step=2e-3)
+    figures = hold_path.hold_figures(table, plan, SUPPLY)
+    expected = -250 * np.exp(-(hold_path.RETARGET - 0.1e-9) / 4e-9)
+    assert figures["vctrl_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["release_mv"] == pytest.approx(2.0, abs=0.05)
+    assert figures["settle_ns"] * 1e9 == pytest.approx(4 * np.log(250 / 5), abs=0.1)
+
+
+def test_hold_that_does_not_settle():
+    plan = hold_path.schedule("high", SUPPLY)
+    table = held_table(plan, 0.85, 40e-9)
+    figures = hold_path.hold_figures(table, plan, SUPPLY)
+    assert figures["settle_ns"] is None
+    assert figures["vctrl_mv"] == pytest.approx(250 * np.exp(-19.9 / 40), rel=0.02)
+
+
+def test_first_step_sign_and_lead():
+    plan = hold_path.schedule("low", SUPPLY)
+    first = hold_path.FIRST_REF + 5 * hold_path.PERIOD
+    for size in (10e-3, -7e-3):
+        table = held_table(plan, 0.6, 1e-9, kicks=[(first + 1e-9, size)])
+        step = hold_path.first_step(table, SUPPLY, plan["hold_off"])
+        assert step["step_mv"] == pytest.approx(1e3 * size, abs=0.05)
+        assert step["lead_ps"] == pytest.approx(500, abs=5)
+
+
+def test_gap_at_edges_picks_the_largest_magnitude():
+    plan = hold_path.schedule("low", SUPPLY)
+    table = held_table(plan, 0.6, 1e-9)
+    table["v(xcp.dummy)"] = table["v(vctrl)"] + np.where(table["time"] < 30e-9, 3e-3, -8e-3)
+    assert hold_path.gap_at_edges(table, SUPPLY) == pytest.approx(-8.0, abs=0.01)
+    table["v(xcp.dummy)"] = table["v(vctrl)"] + np.where(table["time"] < 30e-9, -8e-3, 3e-3)
+    assert hold_path.gap_at_edges(table, SUPPLY) == pytest.approx(-8.0, abs=0.01)
+
+
+def test_gap_without_running_edges_fails():
+    plan = hold_path.schedule("low", SUPPLY)
+    table = held_table(plan, 0.6, 1e-9)
+    table["v(pfd_hold)"] = np.full_like(table["time"], SUPPLY)
+    with pytest.raises(hold_path.BenchError):
+        hold_path.gap_at_edges(table, SUPPLY)
+
+
+def test_worst_in_both_orders():
+    assert hold_path.worst([3.0, -5.0]) == -5.0
+    assert hold_path.worst([-5.0, 3.0]) == -5.0
+    with pytest.raises(hold_path.BenchError):
+        hold_path.worst([])
+
+
+def summary_inputs(low_step, high_step, search_tau=50e-9):
+    results = {}
+    for kind, start, step in (("search", 0.35, 0.0), ("low", 0.35, low_step), ("high", 0.85, high_step)):
+        plan = hold_path.schedule(kind, SUPPLY)
+        tau = search_tau if kind == "search" else 3e-9
+        kicks = []
+        if kind != "search":
+            kicks = [(hold_path.FIRST_REF + 5 * hold_path.PERIOD + 1e-9, step)]
+        results[kind] = (held_table(plan, start, tau, kicks=kicks, gap=2e-3), plan)
+    return results
+
+
+def test_summary_takes_the_smaller_first_step_in_both_orders():
+    figures = hold_path.summary(summary_inputs(12e-3, 4e-3), SUPPLY)
+    assert figures["retarget_first_step_mv"] == pytest.approx(4.0, abs=0.05)
+    figures = hold_path.summary(summary_inputs(4e-3, 12e-3), SUPPLY)
+    assert figures["retarget_first_step_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["dummy_gap_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["retarget_vctrl_err_mv"] < 1.0
+
+
+def test_summary_fails_when_the_search_hold_does_not_settle():
+    with pytest.raises(hold_path.BenchError):
+        hold_path.summary(summary_inputs(4e-3, 4e-3, search_tau=1e-6), SUPPLY)
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(hold_path.BenchError):
+        hold_path.read_table(tmp_path / "absent.txt", ["time"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(vctrl)\n0 0.6\n1e-9 zero\n2e-9 0.6\n")
+    with pytest.raises(hold_path.BenchError):
+        hold_path.read_table(garbled, ["time", "v(vctrl)"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(vctrl)\n0 0.6\n1e-9 0.6\n2e-9 0.6\n")
+    with pytest.raises(hold_path.BenchError):
+        hold_path.read_table(short, ["time", "v(vctrl)", "v(xcp.dummy)"])
+
+
+def test_header_without_supply_fails():
+    with pytest.raises(hold_path.BenchError):
+        hold_path.header_supply("* tt\n.temp 27\n")
+    assert hold_path.header_supply(".param vdd=1.14\n") == pytest.approx(1.14)
+
+
+def dc_table(offset_low, offset_high):
+    vctrl = np.arange(0.2, SUPPLY - 0.2 + 1e-9, 0.01)
+    slope = (offset_high - offset_low) / (vctrl[-1] - vctrl[0])
+    gap = offset_low + slope * (vctrl - vctrl[0])
+    return {"v-sweep": vctrl, "v(xcp.dummy)": vctrl + gap, "v(xcp.rep)": vctrl + 0.015}
+
+
+def test_dummy_gap_only_inside_the_window_and_both_orders():
+    figures = hold_path.dummy_figures({0: dc_table(5e-3, -2e-3), 1: dc_table(-2e-3, 5e-3)}, SUPPLY)
+    inside = 5e-3 - 7e-3 * 0.1 / 0.8
+    assert figures["dummy_dc_mv_c0"] == pytest.approx(1e3 * inside, abs=0.01)
+    assert figures["dummy_dc_mv_c1"] == pytest.approx(1e3 * inside, abs=0.01)
+    assert figures["dummy_dc_gap_mv"] == pytest.approx(1e3 * inside, abs=0.01)
+    assert figures["rep_dc_mv_c0"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_dummy_sweep_outside_the_window_fails():
+    table = dc_table(0, 0)
+    short = {name: values[:8] for name, values in table.items()}
+    with pytest.raises(hold_path.BenchError):
+        hold_path.dummy_figures({0: short}, SUPPLY)
