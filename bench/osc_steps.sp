@@ -3,6 +3,8 @@ atrova oscillator: one band and control voltage per segment
 * conditions: rewritten by bench/osc.py for the drift runs, after the header so that they win
 .include cells.spice
 .include root/spice/vco.spice
+.include root/spice/mmd.spice
+.include root/bench/osc_loads.spice
 
 .global sub!
 vsub sub! 0 0
@@ -26,27 +28,13 @@ xvco vtune band0 band1 band2 ibias outp outn outq outqb vddh vdd 0 vco
 * start-up kick: an .ic on the ring defeats the operating point
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
-* next stages, as in the sweep
-.subckt clock_pair inp inn vddh vss
-xr1 vddh cn sub! rppd w=2u l=4u m=1 b=0
-xr2 vddh cp sub! rppd w=2u l=4u m=1 b=0
-xq1 cn inp tail vss npn13G2 Nx=1
-xq2 cp inn tail vss npn13G2 Nx=1
-itail tail vss 400u
-.ends
-.subckt clock_follower in vddh vss
-xq1 vddh in out vss npn13G2 Nx=1
-isink out vss 200u
-.ends
+* next stages as in the top, from their own supplies so that power counts the oscillator alone
 vload vload 0 {vddh}
-xdivider outp outn vload 0 clock_pair
-xselp outp vload 0 clock_follower
-xseln outn vload 0 clock_follower
-xbuffer outq outqb vload 0 clock_pair
-xwirep outp 0 cparasitic c=40f
-xwiren outn 0 cparasitic c=40f
-xwireq outq 0 cparasitic c=20f
-xwireqb outqb 0 cparasitic c=20f
+vloadl vloadl 0 {vdd}
+bmmd vload ibias_mmd i=17u+(temper+40)*9u/165
+bsel vload ibias_sel i=17u+(temper+40)*9u/165
+bbuf vload ibias_buf i=17u+(temper+40)*9u/165
+xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
 .options method=trap
 .control

@@ -117,9 +117,13 @@ Testbench
 steps through the eight bands at 0.3 V, ``vdd``/2 and ``vdd`` - 0.3 V, 6.5 ns a point with the first
 2.5 ns left for settling, and the script takes the frequency from the rising zero crossings of
 ``outp`` - ``outn``. ``vtune`` is driven through 5 kohm and the band bits through 50 ohm with 100 ps
-edges. I is loaded by a replica of the divider's clock pair, two emitter followers for the selector
-and 40 fF of wire; Q by a replica of the buffer's pair and 20 fF. The loads have their own supply,
-so ``power_mw`` is the oscillator's alone. ``bench/osc_supply.sp`` puts a 20 mV, 10 MHz sine on
+edges. The ring drives its real next stages from ``bench/osc_loads.spice``, which every oscillator
+deck and the loop's ring-alone deck include: the divider's two CML cells with their level shifters
+(dividing by two), the phase selector on I, and the output buffer with its 100 fF tile load on Q.
+Each takes a 20 uA PTAT line as in the top. The divider's CMOS cells are left out, because their
+latches under a static clock give the operating point no unique solution, and the ring sees them
+only through the clock level shifter. The loads have their own supply, so ``power_mw`` is the
+oscillator's alone. ``bench/osc_supply.sp`` puts a 20 mV, 10 MHz sine on
 ``vddh`` at the band and control voltage that give 2.43 GHz (FCW 24.3) and fits the frequency of
 every cycle to a sine and a drift. ``bench.osc.tune`` and ``bench.osc.kick_ic`` serve the loop
 bench. A ring started with an ``.ic`` on a stage makes the operating point fail, so every deck
@@ -298,6 +302,11 @@ Design notes
    * - The operating point failed with an ``.ic`` on stage 1.
      - The latch pairs make the forced point hard to reach.
      - A current pulse starts the ring instead.
+   * - The bench read band 3 at 0.59 V as 2.43 GHz, and the loop ran the ring at 3.00 GHz there.
+     - The bench's load models (an HBT pair of 400 uA, two 200 uA followers and 40 fF on I) were
+       heavier than the divider, selector and buffer.
+     - The decks load the ring with the blocks themselves (``bench/osc_loads.spice``). With them the
+       bench reads 3.0045 GHz and the whole deck in place 3.0009 GHz at tt (see Results).
 
 What was not run
 ----------------
