@@ -313,21 +313,56 @@ def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=No
     return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, raw_last_point(Path(folder) / "state.raw")
 
 
+def band_curve(header, netlist, folder, target, points):
+    """The band whose centre is nearest target, and its frequency at `points` control voltages
+    evenly over the window, from two runs of the oscillator bench's deck."""
+    vlow, vhigh = osc.window_of(header)
+    step = 1.0 / (osc.LOOP_STEPS * target)
+    centres = osc.measure_points(header, netlist, Path(folder) / "centres",
+                                 [(band, 0.5 * (vlow + vhigh)) for band in range(osc.BANDS)],
+                                 osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
+    band = int(np.argmin(np.abs(np.log(centres / target))))
+    controls = np.linspace(vlow, vhigh, points)
+    frequencies = osc.measure_points(header, netlist, Path(folder) / f"band{band}",
+                                     [(band, control) for control in controls],
+                                     osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
+    return band, controls, frequencies
+
+
+def curve_point(controls, frequencies, target):
+    """Control voltage at which a rising tuning curve gives target, by linear interpolation, and
+    the curve's slope there."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if controls.shape != frequencies.shape or controls.size < 2:
+        raise osc.OscillatorError("the tuning curve needs two or more points of control and frequency")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise osc.OscillatorError("the tuning curve does not rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise osc.OscillatorError(f"the band spans {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, "
+                                  f"not {target / 1e9:.4f} GHz")
+    segment = int(np.clip(np.searchsorted(frequencies, target), 1, controls.size - 1))
+    slope = (frequencies[segment] - frequencies[segment - 1]) / (controls[segment] - controls[segment - 1])
+    return float(np.interp(target, frequencies, controls)), float(slope)
+
+
 def tune_in_place(folder, header, netlist, logic, frequency, step):
     """Band and control voltage that put the ring on frequency inside the whole deck.
 
-    The oscillator bench's table is taken as the shape, scaled by what the ring runs at in place;
+    The oscillator bench's curve of the nearest band is taken as the shape, scaled by what the ring
+    runs at in place;
     the control voltage is then corrected along the bench's gain until within RING_TOLERANCE.
     Returns the band, control voltage and gain, the tries, their CPU time and the last try's last
     point, from which the loop runs carry on.
     """
     folder = Path(folder)
-    band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune0")
+    band, controls, frequencies = band_curve(header, netlist, folder / "tune0", frequency, 3)
+    vtune, kvco = curve_point(controls, frequencies, frequency)
     found, cpu, state = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
     log = [(band, vtune, found)]
     if abs(found / frequency - 1) > 0.05:
         scale = found / frequency
-        band, vtune, kvco = osc.tune(frequency / scale, header, netlist, folder / "tune1")
+        band, controls, frequencies = band_curve(header, netlist, folder / "tune1", frequency / scale, 3)
+        vtune, kvco = curve_point(controls, frequencies, frequency / scale)
         kvco *= scale
         found, more, state = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step,
                                            state if band == log[-1][0] else None)
@@ -443,9 +478,17 @@ def model_agreement(folder, header, netlist, word, mode, residual, kvco, vtune, 
     return 100.0 * float(np.max(np.abs(np.asarray(modelled) - measured))) / PHASE_ERROR_S
 
 
-def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, full=False):
+def fresh(folder):
+    """An empty run folder, so no file of an earlier run is read as this run's."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, full=False):
+    folder = fresh(folder)
     integer, fraction, exact = fcw.fields(word, mode)
     frequency = exact * fcw.REFERENCE_HZ
     logic = compile_logic(folder, integer, fraction, mode)

@@ -1,7 +1,6 @@
 """Settling from a 0.5 ns phase error with a behavioural oscillator and divider fitted at the corner."""
 
 import argparse
-import resource
 import shutil
 import string
 import sys
@@ -25,40 +24,6 @@ MAX_STEP_S = 200e-12
 
 class SettlingError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def fit_oscillator(header, netlist, folder, target):
-    """The band whose centre is nearest target, and that band's tuning curve over the window."""
-    vlow, vhigh = osc.window_of(header)
-    middle = 0.5 * (vlow + vhigh)
-    step = 1.0 / (osc.LOOP_STEPS * target)
-    centres = osc.measure_points(header, netlist, Path(folder) / "centres",
-                                 [(band, middle) for band in range(osc.BANDS)],
-                                 osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
-    band = int(np.argmin(np.abs(np.log(centres / target))))
-    controls = np.linspace(vlow, vhigh, CURVE_POINTS)
-    frequencies = osc.measure_points(header, netlist, Path(folder) / f"band{band}",
-                                     [(band, control) for control in controls],
-                                     osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
-    return band, controls, frequencies
-
-
-def preset(controls, frequencies, target):
-    """Control voltage at which the fitted curve gives target, by linear interpolation."""
-    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
-    if controls.shape != frequencies.shape or controls.size < 2:
-        raise SettlingError("the tuning curve needs two or more points of control and frequency")
-    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise SettlingError("the tuning curve does not rise with the control voltage")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise SettlingError(f"the band spans {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, "
-                            f"not {target / 1e9:.4f} GHz")
-    return float(np.interp(target, frequencies, controls))
 
 
 def fit_divider(corner, folder):
@@ -111,10 +76,10 @@ def simulate(folder, header, netlist, logic, library, **values):
     shutil.copyfile(logic, folder / "logic.vvp")
     shutil.copyfile(library, folder / "mmd_selector.so")
     deck = write_deck(folder, **values)
-    before = cpu_seconds()
+    before = loop.cpu_seconds()
     text = spicerun.ngspice(deck, folder)
     edges = loop_analysis.read_vcd(loop_analysis.read_text(folder / "edges.vcd"))
-    return text, edges, cpu_seconds() - before
+    return text, edges, loop.cpu_seconds() - before
 
 
 def analog_delay(folder, edges, vdd, reference_start):
@@ -158,16 +123,15 @@ def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vd
 
 
 def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_S):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = loop.fresh(folder)
     integer, fraction, exact = fcw.fields(word, mode)
     frequency = exact * fcw.REFERENCE_HZ
-    before = cpu_seconds()
+    before = loop.cpu_seconds()
 
-    band, controls, frequencies = fit_oscillator(header, netlist, folder / "oscillator", frequency)
+    band, controls, frequencies = loop.band_curve(header, netlist, folder / "oscillator", frequency, CURVE_POINTS)
     delay, edge = fit_divider(corner, folder / "sel_tran")
-    vtune = preset(controls, frequencies, frequency)
-    fit_cpu = cpu_seconds() - before
+    vtune, gain = loop.curve_point(controls, frequencies, frequency)
+    fit_cpu = loop.cpu_seconds() - before
 
     logic = cosim.compile_logic(folder, float(word), lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK)
     library = cosim.build_selector(folder)
@@ -185,8 +149,6 @@ def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=l
 
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
-    segment = int(np.clip(np.searchsorted(controls, vtune), 1, controls.size - 1))
-    gain = (frequencies[segment] - frequencies[segment - 1]) / (controls[segment] - controls[segment - 1])
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     for name, value in notes.items():
@@ -196,7 +158,7 @@ def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=l
     print(f"lock_ns = {lock_s * 1e9:.1f}")
     print(f"fit_cpu_s = {fit_cpu:.0f}")
     print(f"run_cpu_s = {loop_cpu:.0f}")
-    print(f"cpu_s = {cpu_seconds() - before:.0f}")
+    print(f"cpu_s = {loop.cpu_seconds() - before:.0f}")
     print(f"tranpoints = {loop.effort(text)[0]}")
     return lock_s
 

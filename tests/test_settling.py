@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import loop, settling, timing
+from bench import loop, osc, settling, timing
 
 FREQUENCY = 2.43e9
 START = 40e-9
@@ -50,23 +50,23 @@ def test_a_loop_that_settles_off_the_reference_has_no_lock_time():
         loop.lock_time(ring(lambda t: -0.47e-9 * (1 - np.exp(-t / 100e-9))), START, FREQUENCY)
 
 
-def test_preset_interpolates_the_curve():
-    controls = np.array([0.3, 0.6, 0.9])
-    frequencies = np.array([2.0e9, 2.4e9, 3.0e9])
-    assert settling.preset(controls, frequencies, 2.2e9) == pytest.approx(0.45)
-    assert settling.preset(controls, frequencies, 2.7e9) == pytest.approx(0.75)
+def test_curve_point_interpolates_the_curve_and_gives_its_slope():
+    controls = [0.3, 0.6, 0.9]
+    frequencies = [2.0e9, 2.4e9, 3.0e9]
+    assert loop.curve_point(controls, frequencies, 2.2e9) == pytest.approx((0.45, 0.4e9 / 0.3))
+    assert loop.curve_point(controls, frequencies, 2.7e9) == pytest.approx((0.75, 0.6e9 / 0.3))
 
 
 @pytest.mark.parametrize("target", [1.9e9, 3.1e9])
-def test_preset_outside_the_band_fails(target):
-    with pytest.raises(settling.SettlingError):
-        settling.preset([0.3, 0.6, 0.9], [2.0e9, 2.4e9, 3.0e9], target)
+def test_curve_point_outside_the_band_fails(target):
+    with pytest.raises(osc.OscillatorError):
+        loop.curve_point([0.3, 0.6, 0.9], [2.0e9, 2.4e9, 3.0e9], target)
 
 
 @pytest.mark.parametrize("frequencies", [[2.4e9, 2.0e9, 3.0e9], [2.0e9, 2.4e9]])
 def test_a_garbled_curve_fails(frequencies):
-    with pytest.raises(settling.SettlingError):
-        settling.preset([0.3, 0.6, 0.9], frequencies, 2.2e9)
+    with pytest.raises(osc.OscillatorError):
+        loop.curve_point([0.3, 0.6, 0.9], frequencies, 2.2e9)
 
 
 def write_analog(path, reference_delay, feedback_delay, digital, vdd=1.2, stop=60e-9, step=5e-12):
