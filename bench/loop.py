@@ -15,11 +15,12 @@ from bench import fcw, osc, spicerun, timing
 from model import lag_domain, loop_analysis
 
 DECK = Path(__file__).with_name("loop.sp")
-BIAS_DECK = Path(__file__).with_name("loop_bias.sp")
+PUMP_DECK = Path(__file__).with_name("loop_pump.sp")
 RING_DECK = Path(__file__).with_name("loop_ring.sp")
 # the V-to-I's capacitors settle over some 100 ns once the ring runs; the ring alone is run that
 # long and its slow nets seed the loop runs
-RING_SETTLE_S = 150e-9
+RING_SETTLE_S = 40e-12
+RING_SETTLE_STEP_S = 20e-12
 RING_SLOW = ("xvtoi.", "vmain", "vlatch", "vcas", "unit")
 STEPS_PER_CYCLE = 50
 CYCLES = 10
@@ -44,7 +45,9 @@ SNAPSHOT_S = 3e-9
 # nets the snapshot leaves to others: the bias and its output nets (its own operating point;
 # the snapshot's are those of a bias that has not started), the filter and control nets (the
 # preset), the ring (its operating point, the kick and the ring alone's V-to-I), and the sources
-OWN_START = ("xtop.xbias.", "xtop.xfilter.", "xtop.xvco.", "xtop.ibias_", "xtop.vref_mid")
+PUMP_OWN = ("xtop.xbias.", "xtop.xpfd.", "xtop.xcp.", "xtop.xfilter.", "xtop.ibias_cp", "xtop.vref_mid",
+            "xtop.bias_ok") + tuple(f"xtop.{kind}{index}" for kind in ("up", "upb", "dn", "dnb") for index in range(4))
+OWN_START = ("xtop.xvco.", "xtop.ibias_") + PUMP_OWN
 NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb",
               "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
               "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
@@ -70,9 +73,12 @@ def compile_logic(folder, integer, fraction, mode):
     return target
 
 
+def tie_cell(high):
+    return "sg13g2_tiehi" if high else "sg13g2_tielo"
+
+
 def tie(net, high):
-    cell = "sg13g2_tiehi" if high else "sg13g2_tielo"
-    return f"xtie_{net} {net} vddl 0 {cell}"
+    return f"xtie_{net} {net} vddl 0 {tie_cell(high)}"
 
 
 def setup_text(band, vtune):
@@ -95,13 +101,30 @@ def write_deck(folder, name="loop.sp", **values):
     return path
 
 
-def bias_state(text):
-    """Initial conditions for the bias's own nets from the `print all` of its operating point."""
+# nets of the held PFDs, pumps, filter and bias that their own operating point sets, named as in
+# the loop deck; the bias outputs to the other blocks are left to the loop deck's own operating point
+PUMP_NETS = re.compile(r"(xbias\.|xpfd\.|xcp\.|xfilter\.|(up|upb|dn|dnb)[0-3]$|ibias_cp$|vref_mid$|bias_ok$)")
+
+
+def pump_state(folder, header, netlist, vtune):
+    """Initial conditions for the bias, PFDs, pumps with their amplifier and the filter, from their
+    operating point with the PFDs held and the control nets at vtune."""
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    values = {"vtune": f"{vtune:.6f}", "code0": tie_cell(CODE & 1), "code1": tie_cell(CODE >> 1 & 1)}
+    deck = folder / PUMP_DECK.name
+    deck.write_text(string.Template(PUMP_DECK.read_text()).substitute(values))
+    return pump_lines(spicerun.ngspice(deck, folder, log="pump.log"))
+
+
+def pump_lines(text):
+    """The loop deck's initial conditions from the `print all` of the pump deck's operating point."""
     lines = []
-    for name, number in re.findall(rf"(?m)^\s*(xbias\.[\w.]+)\s*=\s*({spicerun.NUMBER})\s*$", text):
-        lines.append(f".ic v(xtop.{name})={float(number):.6g}")
-    if len(lines) < 10:
-        raise spicerun.SimulationError("the bias operating point printed too few nets")
+    for name, number in re.findall(rf"(?m)^\s*([\w.]+)\s*=\s*({spicerun.NUMBER})\s*$", text):
+        if PUMP_NETS.match(name) and "#" not in name and f"xtop.{name}" not in PRESET:
+            lines.append(f".ic v(xtop.{name})={float(number):.6g}")
+    if sum(line.startswith(".ic v(xtop.xcp.") for line in lines) < 10 or not any("xbias" in line for line in lines):
+        raise spicerun.SimulationError("the pump and bias operating point printed too few nets")
     return lines
 
 
@@ -136,15 +159,18 @@ PRESET = {"vctrl", "vtune", "xtop.xfilter.zero"}
 SOURCES = NOT_SEEDED - PRESET - {"xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb"}
 
 
-def continued(state):
-    """Initial conditions for every net of a biased run's last point but the preset filter nets and
-    the sources, so the next run carries on from it with a new preset. Nothing in the deck is an
-    inductor, so the node voltages are its whole state."""
+def continued(state, pump):
+    """Initial conditions that carry on from a biased run's last point with a new preset.
+
+    Nothing in the deck is an inductor, so the node voltages are its whole state. The bias, PFDs,
+    pumps and filter take `pump`, their own operating point at the new preset, because the pump's
+    amplifier and dummy node hold the old control voltage and would pull the new one away.
+    """
     lines = [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())
-             if "#" not in name and name not in PRESET and name not in SOURCES]
+             if "#" not in name and name not in PRESET and name not in SOURCES and not name.startswith(PUMP_OWN)]
     if not any(name.startswith("xtop.xvco.") for name in state):
         raise spicerun.SimulationError("the state to carry on from holds no oscillator nets")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + list(pump)) + "\n"
 
 
 def seeded(state):
@@ -153,13 +179,15 @@ def seeded(state):
             if "#" not in name and name not in NOT_SEEDED and not name.startswith(OWN_START)]
 
 
-def ring_state(folder, header, netlist, band, vtune):
-    """Initial conditions for the V-to-I and band nets, from the ring alone after RING_SETTLE_S."""
+def ring_state(folder, header, netlist, band, vtune, bias):
+    """Initial conditions for the V-to-I and band nets, from the ring alone after RING_SETTLE_S,
+    with the bias started from `bias`, the loop's bias lines."""
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
-    step = 8e-12
+    # the V-to-I's state is wanted here, not the ring's frequency, so the ring is resolved coarsely
+    step = RING_SETTLE_STEP_S
     values = {"vtune": f"{vtune:.6f}", "step": f"{step:.4e}", "stop": f"{RING_SETTLE_S:.4e}",
-              "keep": f"{RING_SETTLE_S - 2 * step:.4e}"}
+              "keep": f"{RING_SETTLE_S - 2 * step:.4e}", "bias": "\n".join(line.replace("v(xtop.", "v(") for line in bias)}
     values.update({f"band{bit}": "{vdd}" if band >> bit & 1 else "0" for bit in range(3)})
     deck = folder / "loop_ring.sp"
     deck.write_text(string.Template(RING_DECK.read_text()).substitute(values))
@@ -173,17 +201,16 @@ def ring_state(folder, header, netlist, band, vtune):
 
 
 def start_state(folder, header, netlist, logic, setup, band, vtune):
-    """The loop runs' initial conditions: the bias at its operating point, the rest from a ramp.
+    """The first loop run's initial conditions: the bias, PFDs, pumps and filter at their own
+    operating point, the V-to-I from the ring alone, the rest from a ramp.
 
     The whole deck has no operating point that ngspice finds (the divider latches see a
     balanced clock from the ring's), and its bias needs some 200 ns to start from zero. So
-    the latches, gates and mirrors take their state from a 3 ns run after a supply ramp, and
-    the bias's nets take its operating point.
+    the latches, gates and mirrors take their state from a 3 ns run after a supply ramp.
     """
     folder = Path(folder)
+    lines = pump_state(folder / "pump", header, netlist, vtune)
     spicerun.prepare(folder, header, netlist)
-    text = spicerun.ngspice(BIAS_DECK, folder, log="bias.log")
-    lines = bias_state(text)
     shutil.copyfile(logic, folder / "logic.vvp")
     (folder / "loop_setup.spice").write_text(setup)
     step = SNAPSHOT_S / 400
@@ -192,8 +219,9 @@ def start_state(folder, header, netlist, logic, setup, band, vtune):
     deck = write_deck(folder, "snapshot.sp", supply_h=RAMP % "vddh", supply_a=RAMP % "vdd", initial="",
                       tref=1, hold_end=1, hold_fall=1.1, control=control)
     spicerun.ngspice(deck, folder, log="snapshot.log")
+    bias = [line for line in lines if line.startswith(".ic v(xtop.xbias.")]
     lines += seeded(raw_last_point(folder / "snapshot.raw"))
-    lines += ring_state(folder / "ring", header, netlist, band, vtune)
+    lines += ring_state(folder / "ring", header, netlist, band, vtune, bias)
     return "\n".join(lines) + "\n"
 
 
@@ -305,7 +333,7 @@ def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=No
     if previous is None:
         start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
     else:
-        start_ic = continued(previous)
+        start_ic = continued(previous, pump_state(Path(folder) / "pump", header, netlist, vtune))
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
                       tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
                       waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)", keep_state=True)
@@ -497,7 +525,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
                                                                frequency, step)
     residual = tuning[-1][2] / frequency - 1
     setup = setup_text(band, vtune)
-    start_ic = continued(state)
+    start_ic = continued(state, pump_state(folder / "pump", header, netlist, vtune))
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)

@@ -2,6 +2,7 @@ atrova oscillator alone, run until its V-to-I has settled; bench/loop.py reads i
 .include header.spice
 
 .include cells.spice
+.include root/spice/bias.spice
 .include root/spice/vco.spice
 .include root/spice/mmd.spice
 .include root/bench/osc_loads.spice
@@ -17,7 +18,6 @@ vband2 bandsrc2 0 ${band2}
 
 vddh vddh 0 {vddh}
 vdd vdd 0 {vdd}
-bbias vddh ibias i=17u+(temper+40)*9u/165
 rtune tunesrc vtune 5k
 rband0 bandsrc0 band0 50
 rband1 bandsrc1 band1 50
@@ -30,9 +30,10 @@ ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 * next stages as in the top, from their own supplies so that power counts the oscillator alone
 vload vload 0 {vddh}
 vloadl vloadl 0 {vdd}
-bmmd vload ibias_mmd i=17u+(temper+40)*9u/165
-bsel vload ibias_sel i=17u+(temper+40)*9u/165
-bbuf vload ibias_buf i=17u+(temper+40)*9u/165
+* the bias as in the top, from its own operating point, so the V-to-I settles here as it will in place
+xbias vddh vdd 0 vdd ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ptat_bias
+xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u
+${bias}
 xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
 .options method=trap

@@ -239,13 +239,14 @@ def test_a_cut_binary_raw_fails(tmp_path):
 def test_a_run_carries_on_from_every_net_but_the_preset_and_the_sources():
     state = {"vctrl": 0.52, "vtune": 0.52, "xtop.xfilter.zero": 0.52, "xtop.xfilter.holdb": 1.2,
              "xtop.xvco.a1p": 1.7, "xtop.clkp": 1.6, "vddh": 1.8, "ref": 0.0, "xtop.xmmd.q#internal": 0.2}
-    assert loop.continued(state).split("\n")[:-1] == [
-        ".ic v(xtop.clkp)=1.6", ".ic v(xtop.xfilter.holdb)=1.2", ".ic v(xtop.xvco.a1p)=1.7"]
+    pump = [".ic v(xtop.xfilter.holdb)=1.1"]
+    assert loop.continued(state, pump).split("\n")[:-1] == [
+        ".ic v(xtop.clkp)=1.6", ".ic v(xtop.xvco.a1p)=1.7", ".ic v(xtop.xfilter.holdb)=1.1"]
 
 
 def test_a_state_without_the_oscillator_fails():
     with pytest.raises(loop.spicerun.SimulationError):
-        loop.continued({"vctrl": 0.5, "xtop.xsel.q": 0.2})
+        loop.continued({"vctrl": 0.5, "xtop.xsel.q": 0.2}, [])
 
 
 def test_snapshot_leaves_bias_filter_ring_and_sources_out():
@@ -266,15 +267,23 @@ def test_a_log_that_is_not_a_raw_file_fails(tmp_path):
         loop.raw_last_point(tmp_path / "s.raw")
 
 
-def test_bias_state_reads_the_operating_point():
-    text = "\n".join(f"xbias.n{k} = {0.1 * k:.6e}" for k in range(12)) + "\nvddh#branch = -1e-4\n"
-    lines = loop.bias_state(text)
-    assert len(lines) == 12 and lines[3] == ".ic v(xtop.xbias.n3)=0.3"
+PUMP_OP = "\n".join([f"xcp.xamp.n{k} = {0.1 * k:.6e}" for k in range(12)]
+                    + ["xbias.xcore.pg = 7.000000e-01", "up0 = 0.000000e+00", "upb3 = 1.200000e+00",
+                       "xfilter.zero = 5.000000e-01", "vctrl = 5.000000e-01", "ibias_ring = 4.9e-01",
+                       "fb0 = 0.0", "vddh#branch = -1e-4"]) + "\n"
 
 
-def test_bias_state_without_the_bias_fails():
+def test_pump_lines_take_the_pumps_pfds_bias_and_filter():
+    lines = loop.pump_lines(PUMP_OP)
+    assert ".ic v(xtop.xcp.xamp.n3)=0.3" in lines
+    assert {".ic v(xtop.xbias.xcore.pg)=0.7", ".ic v(xtop.up0)=0", ".ic v(xtop.upb3)=1.2"} <= set(lines)
+    # the preset, the other blocks' bias lines and the feedback inputs are the loop deck's own
+    assert not any(name in line for line in lines for name in ("zero", "vctrl", "ibias_ring", "fb0", "#"))
+
+
+def test_pump_lines_without_the_pumps_fail():
     with pytest.raises(loop.spicerun.SimulationError):
-        loop.bias_state("op failed\n")
+        loop.pump_lines("xbias.xcore.pg = 0.7\nop failed\n")
 
 
 def test_effort_reads_points_and_iterations():
