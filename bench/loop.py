@@ -378,7 +378,9 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
 
     The oscillator bench's curve of the nearest band is taken as the shape, scaled by what the ring
     runs at in place;
-    the control voltage is then corrected along the bench's gain until within RING_TOLERANCE.
+    the control voltage is then corrected along the bench's gain until within RING_TOLERANCE. The
+    gain is not taken from the tries themselves, because the ring still drifts by some 0.02% from one
+    short run to the next.
     Returns the band, control voltage and gain, the tries, their CPU time and the last try's last
     point, from which the loop runs carry on.
     """
@@ -399,9 +401,6 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
     for index in range(2, 2 + RING_RUNS):
         if abs(found / frequency - 1) <= RING_TOLERANCE:
             break
-        if len(log) >= 2 and log[-1][0] == log[-2][0] and abs(log[-1][1] - log[-2][1]) > 1e-4:
-            # the gain in place, once two tries in the band give it
-            kvco = (log[-1][2] - log[-2][2]) / (log[-1][1] - log[-2][1])
         vtune += (frequency - found) / kvco
         found, more, state = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step,
                                            state)
