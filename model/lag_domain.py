@@ -5,7 +5,9 @@ from dataclasses import dataclass
 from bench.fcw import FRACTION_BITS, split as word
 
 ONE = 1 << FRACTION_BITS
-AVERAGING, FALLBACK = 0, 1
+STA, FALLBACK = 0, 1
+# the name that tests/test_logic.py and bench/loop.py still import
+AVERAGING = STA
 ELEMENTS = 4
 
 
@@ -30,7 +32,7 @@ def modulator(frac):
 
 def sequence(fcw_int, fcw_frac, mode, cycles):
     """Outputs after each lag edge: the ratio for the next divider cycle and sel for its edge."""
-    if mode == AVERAGING:
+    if mode == STA:
         base, frac = 4 * fcw_int + (fcw_frac >> 20), (fcw_frac << 2) % ONE
     else:
         base, frac = fcw_int, fcw_frac
@@ -40,7 +42,7 @@ def sequence(fcw_int, fcw_frac, mode, cycles):
     steps = modulator(frac)
     for _ in range(cycles):
         quarters = base + next(steps)
-        if mode == AVERAGING:
+        if mode == STA:
             fill = tuple(1 if (total % ELEMENTS) <= i < (total % ELEMENTS) + quarters % ELEMENTS
                          or i + ELEMENTS < (total % ELEMENTS) + quarters % ELEMENTS else 0
                          for i in range(ELEMENTS))

@@ -56,7 +56,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     spicerun.prepare(folder, spicerun.corner_header(args.corner), "")
-    cosim.compile_logic(folder, args.fcw, lag_domain.AVERAGING)
+    cosim.compile_logic(folder, args.fcw, lag_domain.STA)
     (folder / "model_logic.txt").unlink(missing_ok=True)
     deck = folder / DECK.name
     text = DECK.read_text()
@@ -68,7 +68,7 @@ def main(argv=None):
     spicerun.ngspice(deck, folder)
     vdd = spicerun.corners()[args.corner]["vdd"]
     data = loop_analysis.read_wrdata(loop_analysis.read_text(folder / "model_logic.txt"))
-    mismatches, reset_ok, cycles = check(data, args.fcw, lag_domain.AVERAGING, vdd)
+    mismatches, reset_ok, cycles = check(data, args.fcw, lag_domain.STA, vdd)
     print(f"boundary_cycles = {cycles}")
     print(f"boundary_mismatches = {mismatches}")
     print(f"boundary_reset_ok = {int(reset_ok)}")

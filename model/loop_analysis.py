@@ -38,8 +38,11 @@ def read_wrdata(text):
             raise AnalysisError(f"wrdata line {number} has {len(row)} columns, not {len(names)}")
         rows.append(row)
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise AnalysisError("wrdata time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise AnalysisError("wrdata time runs backwards")
+    # points closer than the printed digits repeat a time; the later one is kept
+    data = data[np.concatenate([steps > 0, [True]])]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -142,7 +145,7 @@ def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
     if len(checked) < min_cycles:
         raise AnalysisError("calibration run holds too few divider cycles")
 
-    vector = [cycle.quarters / 4 if mode == lag_domain.AVERAGING else cycle.divide for cycle in reference]
+    vector = [cycle.quarters / 4 if mode == lag_domain.STA else cycle.divide for cycle in reference]
     pattern = np.concatenate([[0.0], np.cumsum(np.array(vector) - exact)])
     counts = np.array([count for count, _ in checked])
     means = np.array([mean for _, mean in checked])

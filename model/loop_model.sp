@@ -1,37 +1,39 @@
-atrova behavioural loop, FCW 24.3
+atrova behavioural loop
+* a template: model/behaviour.py fills in the fitted parameters and the schedule
 .include header.spice
-.include cells.spice
-
-* first reference edge, 0.5 ns ahead of the mean feedback edge (set by model/run_model.py)
-.param ref_start=39.0003n
-.param hold_end={ref_start-2n}
-.param icp=30u
 
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
-* oscillator
-nring vtune outp outn outq outqb vddh 0 ring_model
-.model ring_model ring f_centre=2.43e9 kvco=0.8e9 v_centre=0.6 swing=0.35
+* oscillator: band a before the step, band b after it
+nring vtune select outp outn outq outqb cycles vddh 0 ring_model
+.model ring_model ring v_low=$v_low v_high=$v_high fa_low=$fa_low fa_mid=$fa_mid fa_high=$fa_high
++ fb_low=$fb_low fb_mid=$fb_mid fb_high=$fb_high kvddh=$kvddh vddh_nominal={vddh}
+vselect select 0 pwl(0 0 $step_at 0 $step_done 1)
 aclock [%vd(outp outn)] [clock] ring_edge
 .model ring_edge adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * divider and lead/lag selection, Verilator
 aselector [clock ratio3 ratio2 ratio1 ratio0 sel3 sel2 sel1 sel0] [lead lag fb3 fb2 fb1 fb0] selector
-.model selector d_cosim simulation="./mmd_selector.so" delay=30p irreversible=2
+.model selector d_cosim simulation="./mmd_selector.so" delay=$selector_delay irreversible=2
 
-* lag-domain logic, Icarus
+* lag-domain logic, Icarus, with the word taken from the second instance after the step
 vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
-alogic [lag rst_n] [ratio3 ratio2 ratio1 ratio0 sel3 sel2 sel1 sel0] logic_cosim
+alogic [lag rst_n step] [ratio3 ratio2 ratio1 ratio0 sel3 sel2 sel1 sel0] logic_cosim
 .model logic_cosim d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=200p
 
-* reference, and a hold that keeps the pumps off until it starts
-vref refin 0 pulse(0 {vdd} {ref_start} 1p 1p 5n 10n)
-vhold holdin 0 pwl(0 {vdd} {hold_end} {vdd} {hold_end+1p} 0)
-ainputs [reset refin holdin] [rst_n ref hold] edge
+* reference, held pumps until it starts, and the word step
+vref refin 0 pulse(0 {vdd} $ref_start 1p 1p 5n 10n)
+vhold holdin 0 pwl(0 {vdd} $hold_end {vdd} $hold_fall 0)
+vstep stepin 0 pwl(0 0 $step_at 0 $step_done {vdd})
+ainputs [reset refin holdin stepin] [rst_n ref hold step] edge
 .model edge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* four tri-state pfds with a 150 ps reset delay
+* static offset of the reference path
+aoffset ref ref_pfd offset
+.model offset d_buffer rise_delay=$ref_delay fall_delay=$ref_delay
+
+* four tri-state pfds; the and gate's delay makes up the reset overlap with the flop's reset
 .subckt pfd_model ref fb hold up dn
 apull one high
 .model high d_pullup load=1f
@@ -39,38 +41,44 @@ aup one ref null clear up null flop
 adown one fb null clear dn null flop
 .model flop d_dff clk_delay=10p set_delay=10p reset_delay=10p
 aboth [up dn] both reset_delay
-.model reset_delay d_and rise_delay=150p fall_delay=150p
+.model reset_delay d_and rise_delay=$and_delay fall_delay=$and_delay
 aclear [both hold] clear fast_or
 .model fast_or d_or rise_delay=1p fall_delay=1p
 .ends
 
-xpfd0 ref fb0 hold up0 dn0 pfd_model
-xpfd1 ref fb1 hold up1 dn1 pfd_model
-xpfd2 ref fb2 hold up2 dn2 pfd_model
-xpfd3 ref fb3 hold up3 dn3 pfd_model
+xpfd0 ref_pfd fb0 hold up0 dn0 pfd_model
+xpfd1 ref_pfd fb1 hold up1 dn1 pfd_model
+xpfd2 ref_pfd fb2 hold up2 dn2 pfd_model
+xpfd3 ref_pfd fb3 hold up3 dn3 pfd_model
 
 * four pump elements steering into vctrl
 apump [up0 dn0 up1 dn1 up2 dn2 up3 dn3] [upa0 dna0 upa1 dna1 upa2 dna2 upa3 dna3] pump_switch
 .model pump_switch dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
-bpump 0 vctrl i={icp}*(v(upa0)-v(dna0)+v(upa1)-v(dna1)+v(upa2)-v(dna2)+v(upa3)-v(dna3))
+bpump 0 vctrl i=$up0*v(upa0)-$dn0*v(dna0)+$up1*v(upa1)-$dn1*v(dna1)+$up2*v(upa2)-$dn2*v(dna2)+$up3*v(upa3)-$dn3*v(dna3)
 
-* loop filter
-c2 vctrl 0 3.1p
-r1 vctrl filter 3.9k
-c1 filter 0 94p
-r3 vctrl vtune 5k
-c3 vtune 0 0.8p
-.ic v(vctrl)=0.6 v(filter)=0.6 v(vtune)=0.6
+* loop filter, and the hold switches that tie C1's node and vctrl to vref_mid at a retarget
+c2 vctrl 0 $c2
+r1 vctrl zero $r1
+c1 zero 0 $c1
+r3 vctrl vtune $r3
+c3 vtune 0 $c3
+vmid vref_mid 0 $vref_mid
+vretarget retarget 0 pwl(0 0 $step_at 0 $step_done 1 $hold_off 1 $hold_done 0)
+shold1 zero vref_mid retarget 0 switch_c1
+.model switch_c1 sw vt=0.5 vh=0 ron=$ron_c1 roff=1e12
+shold2 vctrl vref_mid retarget 0 switch_vctrl
+.model switch_vctrl sw vt=0.5 vh=0 ron=$ron_vctrl roff=1e12
+.ic v(vctrl)=$v_start v(zero)=$v_start v(vtune)=$v_start
 
 .options method=trap
 .control
-pre_osdi root/build/osdi/ring.osdi
-save v(outp) v(outn) v(vctrl) v(vtune)
-tran 8.23p 1.5u 0 8.23p
-let vi = v(outp) - v(outn)
+pre_osdi ring.osdi
+save v(cycles) v(vctrl) v(vtune)
+tran $step $stop 0 $step
 set wr_singlescale
 set wr_vecnames
-wrdata loop_model.txt vi v(vctrl) v(vtune)
-eprvcd rst_n ref fb0 fb1 fb2 fb3 lead lag > loop_model.vcd
+set numdgt=12
+wrdata $name.txt v(cycles) v(vctrl) v(vtune)
+eprvcd rst_n ref fb0 fb1 fb2 fb3 lead lag > $name.vcd
 .endc
 .end

@@ -1,30 +1,61 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring(vtune, outp, outn, outq, outqb, vddh, vss);
-  input vtune;
-  output outp, outn, outq, outqb;
+module ring(vtune, select, outp, outn, outq, outqb, cycles, vddh, vss);
+  input vtune, select;
+  output outp, outn, outq, outqb, cycles;
   inout vddh, vss;
-  electrical vtune, outp, outn, outq, outqb, vddh, vss;
-  electrical phase;
+  electrical vtune, select, outp, outn, outq, outqb, cycles, vddh, vss;
 
-  parameter real f_centre = 2.43e9 from (0:inf);
-  parameter real kvco = 0.8e9;
-  parameter real v_centre = 0.6;
+  // tuning curves of two bands, each through its frequencies at the window's ends and centre
+  parameter real v_low = 0.3;
+  parameter real v_high = 0.9 from (v_low:inf);
+  parameter real fa_low = 2.2e9 from (0:inf);
+  parameter real fa_mid = 2.43e9 from (0:inf);
+  parameter real fa_high = 2.7e9 from (0:inf);
+  parameter real fb_low = 2.2e9 from (0:inf);
+  parameter real fb_mid = 2.43e9 from (0:inf);
+  parameter real fb_high = 2.7e9 from (0:inf);
+  parameter real kvddh = 0.0;
+  parameter real vddh_nominal = 1.8;
   parameter real swing = 0.35 from (0:inf);
   parameter real sharpness = 2.5 from (0:inf);
   parameter real r_out = 50 from (0:inf);
 
-  real frequency, in_phase, quadrature, high;
+  real v, share, fa, fb, frequency, in_phase, quadrature, high;
+
+  analog function real curve;
+    input v, v_low, v_high, f_low, f_mid, f_high;
+    real v, v_low, v_high, f_low, f_mid, f_high, h, x;
+    begin
+      h = 0.5 * (v_high - v_low);
+      x = (v - v_low - h) / h;
+      // quadratic inside the window, straight on at the end slopes outside it
+      if (x < -1)
+        curve = f_low + (x + 1) * (2.0 * f_mid - 1.5 * f_low - 0.5 * f_high);
+      else if (x > 1)
+        curve = f_high + (x - 1) * (0.5 * f_low - 2.0 * f_mid + 1.5 * f_high);
+      else
+        curve = f_mid + 0.5 * x * (f_high - f_low) + 0.5 * x * x * (f_high + f_low - 2.0 * f_mid);
+    end
+  endfunction
 
   analog begin
-    frequency = f_centre + kvco * (V(vtune, vss) - v_centre);
+    v = V(vtune, vss);
+    share = V(select, vss);
+    if (share < 0)
+      share = 0;
+    if (share > 1)
+      share = 1;
+    fa = curve(v, v_low, v_high, fa_low, fa_mid, fa_high);
+    fb = curve(v, v_low, v_high, fb_low, fb_mid, fb_high);
+    frequency = (1 - share) * fa + share * fb + kvddh * (V(vddh, vss) - vddh_nominal);
 
-    // phase in cycles, left unwrapped: idtmod gives wrong results under OpenVAF
-    V(phase, vss) <+ idt(frequency, 0.0);
+    // phase in cycles, left unwrapped because idtmod gives wrong results under OpenVAF
+    V(cycles, vss) <+ idt(frequency, 0.0);
 
-    in_phase = tanh(sharpness * sin(`M_TWO_PI * V(phase, vss))) / tanh(sharpness);
-    quadrature = -tanh(sharpness * cos(`M_TWO_PI * V(phase, vss))) / tanh(sharpness);
+    in_phase = tanh(sharpness * sin(`M_TWO_PI * V(cycles, vss))) / tanh(sharpness);
+    quadrature = -tanh(sharpness * cos(`M_TWO_PI * V(cycles, vss))) / tanh(sharpness);
     high = V(vddh, vss);
 
     I(outp, vss) <+ (V(outp, vss) - high + 0.5 * swing * (1 - in_phase)) / r_out;

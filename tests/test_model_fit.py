@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from model import fit
+
+FILTER = """** sch_path: loop_filter.sch
+.subckt loop_filter vctrl vtune hold vref_mid vdd vss
+XR1 vctrl zero sub! rppd w=2e-6 l=30e-6 m=1 b=0
+XC1 zero vss cap_cmim w=50e-6 l=50e-6 m=25
+XC2 vctrl vss cap_cmim w=45e-6 l=45e-6 m=1
+XR3 vctrl vtune sub! rppd w=1e-6 l=19.2e-6 m=1 b=0
+XC3 vtune vss cap_cmim w=23e-6 l=23e-6 m=1
+XM1 zero hold vref_mid vss sg13_lv_nmos w=40u l=0.15u ng=8 m=1
+XC4 vctrl vss cparasitic C=40f
+XC5 vtune vss cparasitic C=20f
+.ends
+"""
+
+HEADER = ".lib models mos_tt\n.temp 27\n.param vdd=1.2\n.param vddh=1.8\n"
+
+
+def records(gain, offset, errors, overlap=160e-12):
+    return [(error, gain * (error - offset), overlap) for error in errors]
+
+
+def test_pfd_figures_known_answer():
+    found = fit.pfd_figures(records(130e-6, 135e-12, [-100e-12, 0.0, 100e-12, 200e-12, 300e-12]))
+    assert found["pump_gain_a"] == pytest.approx(130e-6)
+    assert found["static_offset_s"] == pytest.approx(135e-12)
+    assert found["pfd_reset_s"] == pytest.approx(160e-12)
+
+
+def test_pfd_overlap_is_taken_nearest_the_balance_in_either_order():
+    rows = records(130e-6, 100e-12, [-100e-12, 80e-12, 120e-12, 300e-12])
+    rows = [(error, charge, 150e-12 if abs(error - 100e-12) < 30e-12 else 400e-12) for error, charge, _ in rows]
+    assert fit.pfd_figures(rows)["pfd_reset_s"] == pytest.approx(150e-12)
+    assert fit.pfd_figures(rows[::-1])["pfd_reset_s"] == pytest.approx(150e-12)
+
+
+def test_swapped_pumps_fail():
+    with pytest.raises(fit.FitError, match="swapped"):
+        fit.pfd_figures(records(-130e-6, 135e-12, [-100e-12, 0.0, 100e-12, 200e-12]))
+
+
+def test_a_balance_outside_the_run_fails():
+    with pytest.raises(fit.FitError):
+        fit.pfd_figures(records(130e-6, 600e-12, [-100e-12, 0.0, 100e-12, 200e-12]))
+
+
+def test_too_few_or_garbled_records_fail():
+    with pytest.raises(fit.FitError):
+        fit.pfd_figures(records(130e-6, 100e-12, [0.0, 200e-12]))
+    with pytest.raises(fit.FitError):
+        fit.pfd_figures([(0.0, 1.0, 1.0), (1e-10, float("nan"), 1.0), (2e-10, 1.0, 1.0)])
+
+
+def test_switch_resistances_from_the_held_cell():
+    r1, vctrl, c1 = 3900.0, 384.0, 96.0
+    conductance = np.array([[1 / vctrl + 1 / r1, -1 / r1], [-1 / r1, 1 / c1 + 1 / r1]])
+    assert fit.switches(np.linalg.inv(conductance)) == pytest.approx((vctrl, c1))
+    assert fit.switches(np.linalg.inv(conductance[::-1, ::-1])) == pytest.approx((c1, vctrl))
+
+
+def test_filter_parts_by_role():
+    roles, node = fit.filter_parts(FILTER)
+    assert node == "zero"
+    assert [name for name, _, _ in roles["c2"]] == ["XC2", "XC4"]
+    assert [name for name, _, _ in roles["r3"]] == ["XR3"]
+
+
+def test_sheet_values_of_the_drawn_filter():
+    values = fit.sheet_values(FILTER)
+    assert values["r1_ohm"] == pytest.approx(3900.0)
+    assert values["c1_f"] == pytest.approx(93.75e-12)
+    assert values["c2_f"] == pytest.approx(3.0375e-12 + 40e-15)
+    assert fit.sheet_values(FILTER, "wcs")["r3_ohm"] == pytest.approx(286 * 19.2)
+
+
+def test_a_filter_without_its_series_resistor_fails():
+    with pytest.raises(fit.FitError):
+        fit.filter_parts(FILTER.replace("XR3 vctrl vtune", "XR3 vctrl other"))
+    with pytest.raises(fit.FitError):
+        fit.filter_parts(FILTER.replace(".subckt loop_filter", ".subckt other_filter"))
+
+
+def test_selector_deck_runs_one_frequency_and_fewer_events():
+    text = fit.selector_deck(2.43e9, events=4)
+    assert "foreach frequency 2.43e+09" in text
+    assert "let tstop = 1n + 6*8*period" in text
+
+
+def test_feedback_source_places_each_pulse():
+    source = fit.feedback_source([0, 150])
+    assert "2.0000n 0 2.1000n {vdd}" in source
+    assert "12.1500n 0 12.2500n {vdd}" in source
+
+
+def test_pump_at_interpolates_and_refuses_outside_the_sweep():
+    pump = {"pump_vctrl_v": [0.2, 0.6, 1.0], "pump_up_a": [[10e-6, 20e-6, 30e-6]] * 4,
+            "pump_dn_a": [[30e-6, 20e-6, 10e-6]] * 4}
+    up, dn = fit.pump_at(pump, 0.4)
+    assert up == pytest.approx([15e-6] * 4) and dn == pytest.approx([25e-6] * 4)
+    with pytest.raises(fit.FitError):
+        fit.pump_at(pump, 1.1)
+
+
+def test_header_values_and_their_absence():
+    assert fit.header_value(HEADER, "vddh") == pytest.approx(1.8)
+    assert fit.header_temperature(HEADER) == pytest.approx(27.0)
+    with pytest.raises(fit.FitError):
+        fit.header_value(HEADER, "vbias")
+
+
+def test_parameters_scale_the_pumps_to_the_charge_gain():
+    pump = {"pump_vctrl_v": [0.2, 1.0], "pump_up_a": [[30e-6, 30e-6]] * 4, "pump_dn_a": [[30e-6, 30e-6]] * 4}
+    pfd = {"pump_gain_a": 132e-6, "pfd_reset_s": 160e-12, "static_offset_s": 130e-12}
+    chosen = fit.parameters(pump, pfd, {"r1_ohm": 3.9e3}, {"selector_delay_s": 6.9e-10}, 2.43e9, 8e8, 0.6)
+    assert sum(chosen["icp_up_a"]) == pytest.approx(132e-6)
+    assert chosen["r1_ohm"] == pytest.approx(3.9e3) and "divider_delay_s" not in chosen
