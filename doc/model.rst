@@ -1,169 +1,344 @@
 Behavioural loop model
 ======================
 
-The model closes the loop at FCW 24.3 with behavioural analog blocks around the product's own
-lag-domain logic, which runs in Icarus under d_cosim. It shows that the logic locks the loop in
-both modes and that the averaging reduces the control-voltage ripple. Every figure below is a
-model figure at the typical corner.
+The model closes the loop in ngspice around the product's own lag-domain logic. The ring is a
+Verilog-A module compiled by OpenVAF, the divider and lead/lag selection are Verilog built by
+Verilator, the logic runs in Icarus under d_cosim, the PFDs are XSPICE flip-flops and the pumps a
+B source. The filter is R and C with the two hold switches. Every parameter comes from short block
+runs at the corner, made in the same command (``model/fit.py``). Random jitter is an estimate from
+``.noise`` at bias points and the ring's impulse sensitivity, through the linearised loop.
 
 Blocks
 ------
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 27 55
+   :widths: 16 26 58
 
    * - Block
      - Source
      - Model
-   * - Oscillator
-     - ``model/ring.va``, OpenVAF
-     - Phase in cycles integrated with ``idt`` on an internal node. The I and Q outputs are
-       tanh(2.5 sin) and tanh(-2.5 cos) of it, scaled to a 350 mV swing below ``vddh``, behind
-       50 ohm. Q lags I by a quarter period.
+   * - Ring
+     - ``model/ring.va``
+     - Phase in cycles integrated with ``idt`` on the ``cycles`` port. The frequency follows one of
+       two band curves, each quadratic through the band's frequencies at the window's ends and
+       centre and straight on at the end slopes outside the window. ``select`` moves from the
+       first to the second at a word step. A static gain from ``vddh`` is added. The I and Q
+       outputs are tanh(2.5 sin) and tanh(-2.5 cos) of the phase, 350 mV below ``vddh``.
    * - Divider, lead/lag
-     - ``model/mmd_selector.v``, Verilator
+     - ``model/mmd_selector.v``
      - Counter on the ring's rising edges that reads ``ratio`` on the last count of each cycle.
-       ``lead`` is high for two ring periods from the wrap, ``lag`` is ``lead`` one period later,
-       and ``fb[i]`` is ``lag`` when ``sel[i]`` is set. Output delay 30 ps.
+       ``lag`` is ``lead`` one period later, and ``fb[i]`` is ``lag`` when ``sel[i]`` is set. All
+       outputs come the fitted selector delay after the ring edge.
    * - Logic
-     - ``rtl/*.sv``, Icarus
-     - ``atrova_logic`` compiled into ``logic.vvp`` with the word and mode. Output delay 200 ps.
+     - ``model/model_logic.sv``
+     - Two ``atrova_logic`` instances, at the word before and after a step. The second leaves
+       reset at the first falling edge of ``lag`` after the step, so its modulator starts afresh
+       as after a retarget. Output delay 200 ps.
    * - PFDs
      - XSPICE
-     - Four tri-state PFDs of ``d_dff`` flops (10 ps delays) reset through a ``d_and`` with a
-       150 ps delay. A hold input keeps them reset until the first reference edge.
+     - Four tri-state PFDs of ``d_dff`` flops reset through a ``d_and``. The gate's delay makes
+       the UP and DN overlap equal to the fitted reset overlap. The reference reaches them
+       through a ``d_buffer`` of the static offset.
    * - Pumps
      - ``dac_bridge`` and a B source
-     - Four elements of 30 uA, switched with 20 ps edges, summed into ``vctrl``.
+     - Each element's own UP and DN current, switched with 20 ps edges.
    * - Filter
-     - R and C
-     - C2 = 3.1 pF, R1 = 3.9 kohm with C1 = 94 pF, R3 = 5 kohm to ``vtune`` with C3 = 0.8 pF.
-   * - Reference
-     - PULSE and ``adc_bridge``
-     - 100 MHz with 1 ps edges, so the bridge sees each crossing at a breakpoint.
+     - R, C and ``sw``
+     - C2 on ``vctrl``, R1 and C1, R3 and C3 to ``vtune``. The hold switches tie C1's node and
+       ``vctrl`` to ``vref_mid`` through their fitted on-resistance for 20 ns after a word step.
+
+Only one Icarus simulation can run in one ngspice process, so the divider and selector are
+Verilator, and the word step is made inside one Icarus top. Verilator reorders separate ports,
+so the selector has one input vector ``{clk, ratio[3:0], sel[3:0]}`` and one output vector
+``{lead, lag, fb[3:0]}``.
+
+Parameters
+----------
+
+Every run takes one dictionary of parameters. ``model.fit.parameters()`` builds it from the fits'
+results for one band and preset control voltage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 24 46 30
 
-   * - Parameter
+   * - Key
+     - Meaning
+     - Fit
+   * - ``ring_hz``
+     - Ring frequency at the preset control voltage (Hz)
+     - ``fit_oscillator``
+   * - ``kvco_hz_per_v``
+     - Ring gain at the preset, band in use (Hz/V)
+     - ``fit_oscillator``
+   * - ``vtune_preset_v``
+     - Preset control voltage of ``vctrl``, C1's node and ``vtune`` (V)
+     - caller
+   * - ``icp_up_a``, ``icp_dn_a``
+     - UP and DN current of each of the four elements (A)
+     - ``fit_pump``, ``fit_pfd``
+   * - ``pfd_reset_s``
+     - Overlap of UP and DN at balance (s)
+     - ``fit_pfd``
+   * - ``static_offset_s``
+     - Reference pulse start to feedback edge at zero net charge (s)
+     - ``fit_pfd``
+   * - ``r1_ohm``, ``c1_f``, ``c2_f``, ``r3_ohm``, ``c3_f``
+     - Filter parts, wire loads included (ohm, F)
+     - ``fit_filter``
+   * - ``ron_vctrl_ohm``, ``ron_c1_ohm``
+     - Hold switches' on-resistance (ohm)
+     - ``fit_filter``
+   * - ``selector_delay_s``
+     - Ring edge to feedback edge through the selector (s)
+     - ``fit_selector``
+   * - ``divider_delay_s``
+     - Ring edge to modulus edge of the first divider cell (s), optional
+     - ``fit_divider``
+   * - ``kvddh_hz_per_v``, ``kvdd_hz_per_v``
+     - Static supply gains of the ring (Hz/V), optional
+     - ``fit_supply``
+   * - ``window_v``
+     - Control window (V), optional, 0.3 V to vdd - 0.3 V when absent
+     - ``fit_oscillator``
+
+The element currents are the DC sweep's at the preset, scaled together so that their sum equals
+the charge gain of the PFD run (``pump_gain_a``), because the switching adds charge to short
+pulses: 128.7 uA against 119.7 uA from the DC sweep at tt. ``divider_delay_s`` only places the
+modulus inside the selector's sampling window, which the behavioural counter meets by
+construction, so the model does not use it. Its fit costs about 3 CPU minutes at tt and the model
+bench does not run it.
+
+Fits
+----
+
+Each fit takes the corner header, the cell netlist and a run folder, and deletes its own outputs
+before it runs. The loop bench can call them in its own command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 42 14
+
+   * - Function
+     - Deck
+     - Result
+     - CPU at tt (s)
+   * - ``fit_oscillator``
+     - ``bench/osc_steps.sp`` through ``osc.measure_points``, 8 ps steps
+     - Eight bands at the window's low end, centre and high end
+     - 110
+   * - ``fit_supply``
+     - the same, one point, with ``vddh`` raised 50 mV and ``vdd`` 30 mV
+     - Static gains from both supplies
+     - 21
+   * - ``fit_pump``
+     - ``bench/cp_dc.sp``, read by ``pfdcp.pump_currents``
+     - UP and DN of each element against ``vctrl``, code 1
+     - 19
+   * - ``fit_pfd``
+     - ``model/pfd_fit.sp``: vector PFD and pump, five feedback errors
+     - Static offset, charge gain, reset overlap
+     - 104
+   * - ``fit_selector``
+     - ``bench/sel_tran.sp`` at 2.43 GHz with four modulus events
+     - ``clk_to_fb`` of ``sel_measure.selector_figures``
+     - 94
+   * - ``fit_filter``
+     - each part alone, and the cell with hold asserted
+     - R from a DC current, C from an AC current at 1 MHz, switches from the 2 x 2 impedance
+     - 1
+   * - ``fit_divider``
+     - ``bench/mmd.sp`` at ratio 16
+     - ``modout_delay_ps`` of ``mmd.analyse``
+     - about 190
+
+The pfd and pump benches (``bench/pfd_widths.sp``, ``bench/pfdcp_gain.sp``) cost 147 and 188 CPU
+seconds at tt, a third of the model's budget together, so ``fit_pfd`` takes the same blocks in one
+70 ns run. Its feedback edge comes through the selector's kit mux, and its error is counted from
+the reference pulse's start, so the static offset holds the reference ramp's midpoint and the
+reference buffer's delay (design review D3). The filter's parts are simulated one by one with the
+kit's models at the corner, which holds the rppd's head and temperature terms. Against the
+drawn sizes at the nominal sheet values (260 ohm/sq, 1.5 fF/um2) they read R1 3912 ohm for 3900
+and C1 93.95 pF for 93.75 pF at tt.
+
+Linearised loop
+---------------
+
+The filter's transimpedance from pump current to ``vtune`` is
+
+.. math::
+
+   Z(s) = \frac{1}{\left(sC_2 + \frac{1}{R_1 + 1/sC_1} + \frac{1}{R_3 + 1/sC_3}\right)(1 + sR_3C_3)}
+
+and the open loop, with the PFD's half-period sampling delay and the selector's delay, is
+
+.. math::
+
+   L(s) = \frac{I_{cp}\, Z(s)\, K_v}{N s}\, e^{-s(T_{ref}/2 + \tau_{sel})},
+   \qquad I_{cp} = \tfrac{1}{2}\sum_i (I_{up,i} + I_{dn,i})
+
+with K_v in Hz/V and N the output over the reference frequency. The phase margin is
+180° + arg L at the frequency where |L| = 1. It is taken for each band at its centre with the
+band's own gain (the slope over the window), and ``pm_min_deg`` is the least.
+
+The output phase answers each source through
+
+.. math::
+
+   \phi_{out} = N H \phi_{ref} + 2\pi f_{out} H e_{pfd} + \frac{\phi_{ring}}{1 + L}
+   + \frac{2\pi K_v}{s(1 + L)}\left(Z i_{n} + v_{n}\right),
+   \qquad H = \frac{L}{1 + L}
+
+where e_pfd is a time error at the PFD, i_n a current into ``vctrl`` and v_n the filter's own
+noise voltage on ``vtune`` with the pump open. The rms jitter is
+
+.. math::
+
+   \sigma_t = \frac{1}{2\pi f_{out}}\sqrt{\int_{10\,kHz}^{50\,MHz} S_{\phi,out}(f)\, df}
+
+with S one-sided in rad²/Hz (L(f) = S/2).
+
+The sampled form of the same loop (``linear.sampled_step``) integrates the filter and the ring's
+phase exactly between switching instants, with each cycle's UP or DN width equal to the time
+error less the static offset, plus the reset overlap. It is the known answer for the tests of the
+ten-cycle run.
+
+Jitter estimate
+---------------
+
+The estimate is made at the band and control voltage that the table gives for FCW 24.3, and is
+scaled to the other words as the square of the output frequency for the ring.
+
+Ring. One transient of the oscillator bench's deck at 200 steps a cycle holds 24 charge kicks of
+1 fC into the first stage's positive output, four periods apart and a twenty-fourth of a period
+later each time. One least-squares fit of all the ring's edge times, with a cubic drift of the
+period and a step after each kick, gives each kick's phase shift. Edges within 1.5 periods of a
+kick are left out. The sensitivity is
+
+.. math::
+
+   g(x) = \frac{\Delta\theta}{\Delta q} = \frac{\Gamma(x)}{q_{max}}
+
+in rad/C at the kick's phase x, 0 at the rising zero crossing of ``outp - outn``. Every ring
+output j takes g delayed by its own waveform's delay, so the stages are taken as alike. At 16
+phases of one cycle the eight outputs are held at their voltages by sources, and ``.noise`` gives
+the PSD of the sum of the held currents weighted by g_j(x), which is the ring's phase rate. Each
+point's PSD is fitted as A/f + B, and the free ring's phase noise is
+
+.. math::
+
+   S_\theta(f) = \frac{\langle B \rangle + \langle\sqrt{A}\rangle^2 / f}{(2\pi f)^2}
+
+White noise averages in power over the cycle. Flicker is slow, so only its mean over the cycle
+moves the phase, and the amplitude average takes every point's share with one sign, an upper
+bound. The oscillator deck's ideal PTAT current carries no noise.
+
+Pumps. ``.noise`` with every element's UP and DN on gives the current into a held ``vctrl`` as
+A/f + B. In lock each element is on for the reset overlap plus its own error, so the loop sees
+d B + d² A/f with d the mean on-time over the reference period, taken from the modulator's own
+sequence.
+
+Reference. The source's floor is -150 dBc/Hz. The buffer's input-referred noise at its switching
+point, integrated up to 0.35 over its output rise time and divided by the input's slew, gives its
+rms jitter per edge, which is white up to half the reference rate.
+
+Filter. ``.noise`` of the filter cell with hold low gives its open-loop noise on ``vtune``, the
+rppd's own noise model included.
+
+Quantization. The mean feedback edge moves by T_vco times the running sum of the requested
+ratio less the word (quarter steps in the sta mode). Its PSD over 65,536 cycles of
+``lag_domain.sequence``, by Welch with Hann windows of 16,384, is a time error at the PFD.
+
+KLU breaks ``.noise``, so every noise deck uses the default solver.
+
+Runs
+----
+
+``settle_us``. The word steps from 24.3 to 26.7 in the sta mode. The band before the step is the
+table's choice for 24.3, scaled so that 2.43 GHz falls at one end of the control window, and the
+loop starts in lock there. At the step the band moves to the table's choice for 26.7 (band 4 at
+tt), the hold switches tie C1's node and ``vctrl`` to ``vref_mid`` for 20 ns, and the logic's
+second instance takes over at the next falling edge of ``lag``. The output frequency is the
+ring's cycle count over the last 16 reference cycles, on a 1 ns grid. The settling time runs from
+the step to the first point after which it stays within 100 ppm of the word until the run ends,
+3.2 us after the step. The worse of the two ends is printed, and ``settled`` is 0 if either run
+ends outside.
+
+``pm_min_deg``. The linearised loop above, with each band's gain.
+
+``jitter_sta_ps`` and ``jitter_fallback_ps``. The worst of FCW 18.3, 24.3 and 29.9, and of 19.3,
+24.3 and 27.7, each with its own band and gain.
+
+``frac_spur_dbc``. The loop starts in lock at FCW 24.3 and at 24.01 in the sta mode and runs
+0.6 us, then 2 us more. The ring's phase, less its mean and drift, is taken every 0.5 ns over the
+2 us, Hann-windowed, and a tone of peak phase A stands at 20 log10(A/2) dBc. The largest from
+0.75 MHz to 50 MHz is printed.
+
+Ten cycles for the loop bench
+-----------------------------
+
+``model.behaviour.ten_cycles(folder, header, parameters, fcw, mode, early_s, residual, cycles=10)``
+returns the reference edge times and the output's time error at each of them. A run with the
+pumps held places the first reference edge ``early_s`` ahead of the mean feedback edge, with the
+ring on the word. The run then starts with the filter at ``vtune_preset_v`` and the ring at
+FCW x 100 MHz x (1 + ``residual``) there (``residual=None`` takes ``ring_hz``). The time error is
+read from the ring's cycle count at each reference edge against an ideal clock at exactly the word,
+anchored to +``early_s`` at the first edge, and is positive when the output is late. It settles
+on the static offset, because the PFD balances there. ``mode`` is ``sta`` or ``fallback``.
+Against the sampled linear loop the run agrees within 6 ps in the sta mode at 24.3 and within 12
+ps in the fallback mode at 24.0 (``tests/test_model_behaviour.py``). One call takes about 5 CPU
+seconds and builds the selector with Verilator once a folder.
+
+Logic bench parameters
+----------------------
+
+``python3 -m model.logic_parameters --corner tt --record build/run/model-tt/model.json`` writes
+``tests/cases/logic_parameters_tt.txt`` from a model bench record, and without ``--record`` it
+runs the oscillator, PFD and filter fits itself. The file's first line says that it is generated.
+Every other line is a comment starting with ``#`` or one ``name value`` pair in SI units:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Name
      - Value
-   * - Ring centre, gain
-     - 2.43 GHz at ``vtune`` = 0.6 V, 0.8 GHz/V
-   * - Preset
-     - ``vctrl``, C1's node and ``vtune`` at 0.6 V
-   * - Phase error at the first reference edge
-     - 0.5 ns, reference early
-   * - Run
-     - 1.5 us, trap, maximum step 8.23 ps (one fiftieth of a ring period)
-
-Only one Icarus simulation can run in one ngspice process, so the divider and selector are
-Verilog built by ``ngspice vlnggen``. Verilator reorders separate ports, so the module has one
-input vector ``{clk, ratio[3:0], sel[3:0]}`` and one output vector ``{lead, lag, fb[3:0]}``.
+   * - ``reference_hz``
+     - Reference frequency
+   * - ``vref_mid_v``, ``window_low_v``, ``window_high_v``
+     - Hold voltage and control window
+   * - ``loop_tau_s``
+     - 1/ω_n of the loop as type 2 at FCW 24.3's band, ω_n² = I_cp K_v / (N (C1 + C2))
+   * - ``bandN_centre_hz``
+     - Band N's frequency at ``vref_mid``, N from 0 to 7
+   * - ``bandN_gain_hz_per_v``
+     - Band N's gain over the window
+   * - ``bandN_count_256``
+     - ``div16`` edges over 256 reference cycles with band N at ``vref_mid``
 
 Running
 -------
 
-``python3 model/run_model.py`` (options ``--mode fallback``, ``--fcw``, ``--folder``) works in
-``build/run/model-averaging`` or ``build/run/model-fallback``. It writes the corner header, compiles
-``build/osdi/ring.osdi`` if it is missing or stale, compiles ``logic.vvp`` with the word and mode,
-builds ``mmd_selector.so`` when its source has changed, and runs ``model/loop_model.sp`` twice:
-
-1. An open-loop run of 300 ns with the PFDs held. Every divider cycle after reset is checked
-   against the lag-domain output that set it (counted in ``lag`` falls after reset): its length in
-   ring periods must equal the requested ratio and each element's edge must lie 0 or 1 period
-   after ``lead`` as ``sel`` asked. The mean of the four feedback edges, less the modulator's known
-   cumulative pattern, gives the edge where the feedback puts the reference in equilibrium. The
-   first reference edge is placed 0.5 ns ahead of it.
-2. The closed-loop run of 1.5 us, checked cycle by cycle in the same way.
-
-The deck also runs alone once ``logic.vvp`` and ``mmd_selector.so`` are in the run folder, with the
-first reference edge that the calibration gives at 24.3 averaging::
-
-   python3 -m bench.spicerun model/loop_model.sp --corner tt --folder build/run/model-averaging
-
-The time error of output edge k is t_k - (t_0 + k/f) at f = 2.43 GHz, from the rising zero
-crossings of ``outp - outn``, less its mean over the last 200 ns. The lock time is the time from
-the first reference edge after which the error stays within +-20 ps. The ripple is the peak to
-peak over the last 500 ns (1.0 to 1.5 us). The CPU time is that of the ngspice process with both
-co-simulators in it.
+``python3 -m model.bench --corner tt`` works in ``build/run/model-tt`` (under signoff in its own
+folder) and prints the figures, notes on each band, word and run, and ``cpu_s``. It writes
+``fits.json`` and ``model.json``, which the plot and the logic parameters read:
+``python3 -m model.plot_phase_noise build/run/model-tt/model.json doc/plots/phase_noise_tt.png
+--case "sta 24.3" --label "tt, python3 -m model.bench --corner tt"`` draws
+``doc/plots/phase_noise_tt.png``. ``python3 -m model.run_model`` runs a 150-cycle phase step
+with nominal or recorded parameters and prints its lock time.
 
 Results
 -------
 
-Runs ``build/run/model-averaging`` and ``build/run/model-fallback``, FCW 24.3, typical corner,
-model.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - Averaging
-     - Fallback
-   * - Lock time from the first reference edge (ns)
-     - 694
-     - 999
-   * - Lock, simulation time (ns)
-     - 733
-     - 1038
-   * - Time error just before the first reference edge (ps)
-     - 499
-     - 500
-   * - Time error over the last 200 ns, peak to peak (ps)
-     - 7.0
-     - 31.5
-   * - Mean feedback edge against reference, last 200 ns, mean (ps)
-     - 1.5
-     - 2.0
-   * - Same, peak to peak (ps)
-     - 231
-     - 1131
-   * - ``vctrl`` ripple, peak to peak (mV)
-     - 9.3
-     - 31.7
-   * - ``vtune`` ripple, peak to peak (mV)
-     - 3.7
-     - 14.9
-   * - Divider cycles checked against the logic
-     - 149
-     - 149
-   * - CPU time, closed-loop run (s)
-     - 13.3
-     - 13.5
-   * - CPU time, open-loop calibration (s)
-     - 2.8
-     - 2.9
-
-A run of 1.5 us takes about 187,000 time points, and its CPU time varies by about 1 s between
-repeats of the same run. The averaging mode settles with an overshoot of
-about 65 ps and a tail set by the zero of R1 and C1. The fallback mode follows the same path, but
-its own quantization pattern of 31 ps peak to peak keeps it near the +-20 ps bounds until about
-1 us. The averaging reduces the ``vctrl`` ripple 3.4 times and the ``vtune`` ripple 4.1 times.
-What remains in the averaging mode is mostly the charge doublet between the lead and lag elements
-within each reference cycle, which nets to zero.
-
-What the model is
------------------
-
-Everything in the loop except the logic is behavioural: the ring, the divider and selector, the
-PFDs, the pumps and the ideal filter components. None of it is fitted to block benches yet, the
-ring has no bands, supply gain or noise, and the pumps have no mismatch or output-voltage
-dependence. Only the typical corner and FCW 24.3 were run. Phase margin, jitter, spurs, the word
-step and the comparison with the transistors were not run.
+RESULTS_TABLE
 
 Problems met
 ------------
 
-* Two Icarus instances in one ngspice run fail with "This VVP simulation has already run and can
-  not be reused". The divider and selector moved to Verilator.
-* A Verilator d_cosim instance beside the Icarus one crashed ngspice after the warning "Duplicate
-  value 1 in cm_irreversible()". The Verilator instance has ``irreversible=2``.
-* The edge count of the time error was first taken by rounding (t - t_0) f, which slipped once the
-  0.5 ns error exceeded half a period. Edges are now counted in order, and any interval outside
-  0.5 to 1.5 periods is an error.
-* Aligning the measured cycles with the reference sequence by matching ratios was ambiguous at
-  24.3 (16 matches, the pattern repeats). Cycles are now counted in ``lag`` falls after reset.
-* The behavioural PFD subcircuit was first named ``pfd`` and clashed with the transistor cell of
-  that name in ``cells.spice``. It is now ``pfd_model``.
+PROBLEMS
+
+What was not run
+----------------
+
+NOT_RUN

@@ -36,7 +36,7 @@ def margins(parameters, table, window):
     return result
 
 
-def jitter_cases(base, table, window, ring, devices):
+def jitter_cases(base, table, window, ring, devices, flicker=True):
     """Integrated jitter of each word and mode, with each word's own band and gain."""
     sources = {"pump_on": devices["pump_on"], "reference_jitter_s": devices["reference_jitter_s"],
                "filter": noise.interpolated(devices["filter_hz"], devices["filter_v2_per_hz"])}
@@ -46,7 +46,7 @@ def jitter_cases(base, table, window, ring, devices):
             band, control, gain = point(table, window, fcw)
             parameters = dict(base, kvco_hz_per_v=gain, vtune_preset_v=control,
                               ring_hz=behaviour.exact_frequency(fcw))
-            sources["ring"] = noise.ring_density(ring, behaviour.exact_frequency(fcw))
+            sources["ring"] = noise.ring_density(ring, behaviour.exact_frequency(fcw), flicker)
             cases[(mode, fcw)] = noise.jitter(parameters, fcw, lag_domain.STA if mode == "sta" else lag_domain.FALLBACK,
                                               sources)
     return cases
@@ -77,6 +77,7 @@ def run(header, netlist, folder):
     settle_s, settled, settle_runs = behaviour.settle(folder / "settle", header, base, table, window)
     spurs = [behaviour.spur_run(folder / "spur", header, base, table, window, fcw) for fcw in SPUR_WORDS]
     cases = jitter_cases(base, table, window, ring, devices)
+    white = jitter_cases(base, table, window, ring, devices, flicker=False)
     cpu = behaviour.cpu_seconds() - start
 
     sta = max((case for case in cases if case[0] == "sta"), key=lambda case: cases[case][3])
@@ -95,15 +96,18 @@ def run(header, netlist, folder):
     for fcw, (level, offset) in zip(SPUR_WORDS, spurs):
         print(f"note: largest fractional spur at {fcw:g}: {level:.1f} dBc at {offset / 1e6:.2f} MHz")
     print("note: jitter figures are estimates from .noise at bias points, the ring's impulse sensitivity and "
-          "the modulator's sequence through the linearised loop")
+          "the modulator's sequence through the linearised loop, with the ring's flicker at its upper bound; "
+          "the _white figures leave the ring's flicker out and bound the estimate from below")
     print(f"settle_us = {settle_s * 1e6:.4f}")
     print(f"settled = {int(settled)}")
     print(f"pm_min_deg = {worst_band[1]:.2f}")
     print(f"pm_min_band = {worst_band[0]}")
     print(f"jitter_sta_ps = {cases[sta][3] * 1e12:.3f}")
     print(f"jitter_sta_fcw = {sta[1]:g}")
+    print(f"jitter_sta_white_ps = {max(white[case][3] for case in white if case[0] == 'sta') * 1e12:.3f}")
     print(f"jitter_fallback_ps = {cases[fallback][3] * 1e12:.3f}")
     print(f"jitter_fallback_fcw = {fallback[1]:g}")
+    print(f"jitter_fallback_white_ps = {max(white[case][3] for case in white if case[0] == 'fallback') * 1e12:.3f}")
     print(f"frac_spur_dbc = {spurs[worst_spur][0]:.2f}")
     print(f"frac_spur_offset_mhz = {spurs[worst_spur][1] / 1e6:.3f}")
     print(f"static_offset_ps = {base['static_offset_s'] * 1e12:.1f}")

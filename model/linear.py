@@ -84,13 +84,14 @@ def transfers(parameters, frequency, divide, gain, delay=None):
     loop = open_loop(parameters, frequency, divide, gain, delay)
     closed = loop / (1 + loop)
     output = divide * REFERENCE_HZ
+    # the ring integrates 2 pi Kv v into phase: 2 pi Kv / s at s = j 2 pi f
     integrator = gain / (1j * frequency)
     return {
         "reference": divide * closed,
         "time": 2 * np.pi * output * closed,
         "ring": 1 / (1 + loop),
-        "pump": 2 * np.pi * impedance(parameters, frequency) * integrator / (1 + loop),
-        "filter": 2 * np.pi * integrator / (1 + loop),
+        "pump": impedance(parameters, frequency) * integrator / (1 + loop),
+        "filter": integrator / (1 + loop),
     }
 
 

@@ -465,7 +465,11 @@ def interpolated(frequency, density):
     return lambda at: np.exp(np.interp(np.log(np.asarray(at, dtype=float)), frequency, density))
 
 
-def ring_density(ring, output_hz):
-    """The free ring's phase PSD at output_hz, scaled as the square of frequency from the kicked run."""
+def ring_density(ring, output_hz, flicker=True):
+    """The free ring's phase PSD at output_hz, scaled as the square of frequency from the kicked run.
+
+    Without flicker it is the lower end of the estimate, with its upper bound the upper end.
+    """
     scale = (output_hz / ring["frequency_hz"]) ** 2
-    return lambda frequency: scale * ring_phase_noise(ring["flicker"], ring["white"], frequency)
+    shares = ring["flicker"] if flicker else [0.0] * len(ring["flicker"])
+    return lambda frequency: scale * ring_phase_noise(shares, ring["white"], frequency)

@@ -85,3 +85,17 @@ def test_a_swapped_pump_drives_the_error_away():
     swapped = dict(LOOP, icp_up_a=[-30e-6] * 4, icp_dn_a=[-30e-6] * 4, c2_f=3e-12, c3_f=0.8e-12, r3_ohm=5e3)
     errors = linear.sampled_step(swapped, 2.43e9, 0.5e-9, cycles=10)
     assert errors[-1] > 2 * errors[0]
+
+
+def test_noise_transfers_meet_their_asymptotes():
+    parameters = dict(LOOP, c2_f=3e-12, c3_f=0.8e-12, r3_ohm=5e3)
+    low, high = linear.transfers(parameters, [1e3, 1e9], 24.0, 1e9)["pump"], linear.transfers(
+        parameters, [1e3, 1e9], 24.0, 1e9)["filter"]
+    # in band a pump current i moves the output phase by 2 pi N i / Icp; far out the filter's voltage
+    # moves it as the free ring's integral, Kv / f
+    assert abs(low[0]) == pytest.approx(2 * math.pi * 24.0 / 120e-6, rel=0.01)
+    assert abs(high[1]) == pytest.approx(1e9 / 1e9, rel=0.01)
+    paths = linear.transfers(parameters, [1e3], 24.0, 1e9)
+    assert abs(paths["reference"][0]) == pytest.approx(24.0, rel=1e-3)
+    assert abs(paths["time"][0]) == pytest.approx(2 * math.pi * 2.4e9, rel=1e-3)
+    assert abs(paths["ring"][0]) < 1e-3
