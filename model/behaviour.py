@@ -141,7 +141,7 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
     for element in range(lag_domain.ELEMENTS):
         values[f"up{element}"] = parameters["icp_up_a"][element]
         values[f"dn{element}"] = parameters["icp_dn_a"][element]
-    text = {key: value if isinstance(value, str) else f"{value:.9g}" for key, value in values.items()}
+    text = {key: value if isinstance(value, str) else f"{value:.12g}" for key, value in values.items()}
     return string.Template(TEMPLATE.read_text()).substitute(text)
 
 
@@ -319,7 +319,7 @@ def spur(data, start, stop, frequency, sample=0.5e-9, top=50e6):
     The phase is read from the ring's cycle count on a fine grid, less its mean and drift, and
     Hann-windowed; a tone of peak phase A (rad) stands at 20 log10(A / 2) dBc.
     """
-    moments = np.arange(start, stop, sample)
+    moments = np.arange(start, min(stop, data["time"][-1]), sample)
     if moments.size < 64:
         raise ModelError("the spur window holds too few samples")
     phase = 2 * np.pi * (cycles_at(data, moments) - frequency * (moments - start))

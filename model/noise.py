@@ -169,22 +169,21 @@ def node_delays(time, columns, edge, period):
     return np.array([((rise - rises[0]) / period) % 1.0 for rise in rises])
 
 
-def bias_points(time, columns, edge, period, count=BIAS_POINTS):
-    """Node voltages at count phases of one cycle from edge, and those phases in cycles."""
-    phases = np.arange(count) / count
-    moments = edge + phases * period
-    if moments[-1] > time[-1]:
+def bias_points(time, columns, edge, period, phases):
+    """Node voltages at the given phases (cycles) of one cycle from edge."""
+    moments = edge + np.asarray(phases, dtype=float) * period
+    if moments.max() > time[-1]:
         raise NoiseError("the run ends inside the bias cycle")
-    return phases, np.array([[np.interp(moment, time, value) for value in columns] for moment in moments])
+    return np.array([[np.interp(moment, time, value) for value in columns] for moment in moments])
 
 
-def ring_noise_deck(band, control, frequency, nodes, points, gains):
+def ring_noise_deck(band, control, frequency, nodes, points, gains, labels):
     """The oscillator's one-point deck with every ring output held at the bias point's voltage; each
     point's .noise gives the spectrum of sum_j g_j i_j, the held currents weighted by their sensitivity."""
     text = osc.schedule_deck([(band, control)], 13e-9, 3e-9, 1 / (50 * frequency))
     flat = [node for stage in nodes for node in stage]
     # the deck's vtune resistor stands in for the filter, whose noise is counted apart
-    text, count = re.subn(r"(?im)^(r\w*\s+(?:\S+\s+vtune|vtune\s+\S+)\s+\S+)\s*$", r"\1 noisy=0", text)
+    text = re.sub(r"(?im)^(r\w*\s+(?:\S+\s+vtune|vtune\s+\S+)\s+\S+)\s*$", r"\1 noisy=0", text)
     lines = []
     for index, node in enumerate(flat):
         lines += [f"vhold{index} hold{index} 0 dc {points[0][index]:.6f}", f"vsense{index} {node} hold{index} 0",
@@ -192,11 +191,11 @@ def ring_noise_deck(band, control, frequency, nodes, points, gains):
     lines.append("bsum nsum 0 v=" + "+".join(f"v(gain{index})*i(vsense{index})" for index in range(len(flat))))
     lines += ["vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1k noisy=0"]
     control_block = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for point, (voltages, weights) in enumerate(zip(points, gains)):
+    for label, voltages, weights in zip(labels, points, gains):
         control_block += [f"alter vhold{index} dc = {voltage:.6f}" for index, voltage in enumerate(voltages)]
         control_block += [f"alter vgain{index} dc = {weight:.6e}" for index, weight in enumerate(weights)]
         control_block += [f"noise v(nsum) vnoisein {NOISE_SWEEP}", "setplot previous",
-                          f"wrdata ring_noise_{point}.txt onoise_spectrum"]
+                          f"wrdata ring_noise_{label}.txt onoise_spectrum"]
     control_block.append(".endc")
     text, count = re.subn(r"(?ms)^\.control.*?^\.endc", lambda _match: "\n".join(control_block), text)
     if count != 1:
@@ -353,15 +352,32 @@ def ring_estimate(header, netlist, folder, band, control, frequency):
     if edges.size == 0:
         raise NoiseError("no settled cycle before the first kick")
     delays = node_delays(time, columns, edges[0], period)
-    bias_phases, voltages = bias_points(time, columns, edges[0], period)
-    gains = [sensitivity_at(bias - delays) for bias in bias_phases]
-    run(folder, header, netlist, "ring_noise", ring_noise_deck(band, control, frequency, nodes, voltages, gains))
-    fits = [flicker_white(*read_spectrum(folder / f"ring_noise_{point}.txt")) for point in range(len(bias_phases))]
+    phases_at = np.arange(BIAS_POINTS) / BIAS_POINTS
+    missing = list(range(BIAS_POINTS))
+    failure = None
+    # a held point whose operating point fails is tried again a little later or earlier in the cycle
+    for attempt, shift in enumerate((0.0, 0.5, -0.5)):
+        for label in missing:
+            phases_at[label] = (label + shift) / BIAS_POINTS
+        voltages = bias_points(time, columns, edges[0], period, phases_at[missing])
+        gains = [sensitivity_at(bias - delays) for bias in phases_at[missing]]
+        try:
+            run(folder, header, netlist, f"ring_noise_{attempt}",
+                ring_noise_deck(band, control, frequency, nodes, voltages, gains, missing))
+        except spicerun.SimulationError as error:
+            failure = error
+        missing = [label for label in missing if not (folder / f"ring_noise_{label}.txt").is_file()]
+        if not missing:
+            break
+    else:
+        raise NoiseError(f"the held ring's operating point fails at bias points {missing}: {failure}")
+    fits = [flicker_white(*read_spectrum(folder / f"ring_noise_{label}.txt")) for label in range(BIAS_POINTS)]
     return {
         "frequency_hz": 1 / period,
         "isf_phases": phases.tolist(),
         "isf_rad_per_c": sensitivity.tolist(),
         "node_delays": delays.tolist(),
+        "bias_phases": phases_at.tolist(),
         "flicker": [fit[0] for fit in fits],
         "white": [fit[1] for fit in fits],
     }
