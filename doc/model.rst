@@ -107,8 +107,7 @@ The element currents are the DC sweep's at the preset, scaled together so that t
 the charge gain of the PFD run (``pump_gain_a``), because the switching adds charge to short
 pulses: 128.7 uA against 119.7 uA from the DC sweep at tt. ``divider_delay_s`` only places the
 modulus inside the selector's sampling window, which the behavioural counter meets by
-construction, so the model does not use it. Its fit costs about 3 CPU minutes at tt and the model
-bench does not run it.
+construction, so the model does not use it, and the model bench does not run its fit.
 
 Fits
 ----
@@ -151,7 +150,7 @@ before it runs. The loop bench can call them in its own command.
    * - ``fit_divider``
      - ``bench/mmd.sp`` at ratio 16
      - ``modout_delay_ps`` of ``mmd.analyse``
-     - about 190
+     - 127
 
 The pfd and pump benches (``bench/pfd_widths.sp``, ``bench/pfdcp_gain.sp``) cost 147 and 188 CPU
 seconds at tt, a third of the model's budget together, so ``fit_pfd`` takes the same blocks in one
@@ -179,7 +178,7 @@ and the open loop, with the PFD's half-period sampling delay and the selector's 
    \qquad I_{cp} = \tfrac{1}{2}\sum_i (I_{up,i} + I_{dn,i})
 
 with K_v in Hz/V and N the output over the reference frequency. The phase margin is
-180° + arg L at the frequency where |L| = 1. It is taken for each band at its centre with the
+180° plus the angle of L at the frequency where L has unit magnitude. It is taken for each band at its centre with the
 band's own gain (the slope over the window), and ``pm_min_deg`` is the least.
 
 The output phase answers each source through
@@ -331,14 +330,178 @@ with nominal or recorded parameters and prints its lock time.
 Results
 -------
 
-RESULTS_TABLE
+Runs ``python3 -m model.bench --corner tt`` (and ``ss``, ``ff``), model. The jitter figures are
+estimates. The word, band or offset of each worst case is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 15 15 15 21
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Specification
+   * - ``settle_us``, worse end
+     - 1.735
+     - 1.974
+     - 1.183
+     - at most 2
+   * - same, vctrl at the low end
+     - 1.636
+     - 1.435
+     - 1.134
+     -
+   * - Band before and after the step
+     - 3 to 4
+     - 5 to 6
+     - 1 to 2
+     -
+   * - ``pm_min_deg``
+     - 53.9 (band 0)
+     - 52.5 (band 0)
+     - 55.6 (band 0)
+     - at least 55
+   * - Crossover of that band (MHz)
+     - 3.35
+     - 3.07
+     - 3.50
+     -
+   * - ``jitter_sta_ps``, estimate
+     - 10.08 (24.3)
+     - 12.06 (29.9)
+     - 8.68 (18.3)
+     - at most 10
+   * - same, the ring's flicker left out
+     - 7.76
+     - 8.46
+     - 7.03
+     -
+   * - ``jitter_fallback_ps``, estimate
+     - 15.48 (19.3)
+     - 13.61 (19.3)
+     - 17.85 (19.3)
+     - at most 30
+   * - same, the ring's flicker left out
+     - 14.11
+     - 11.69
+     - 17.09
+     -
+   * - ``frac_spur_dbc``
+     - -34.4 (24.3, 20 MHz)
+     - -38.4 (24.3, 20 MHz)
+     - -32.0 (24.3, 20 MHz)
+     - at most -45 (stretch)
+   * - Static offset (ps)
+     - 132.5
+     - 159.0
+     - 115.2
+     -
+   * - Charge gain of the four pumps (uA)
+     - 128.7
+     - 117.2
+     - 141.9
+     -
+   * - Reset overlap (ps)
+     - 165.0
+     - 229.4
+     - 120.0
+     -
+   * - Selector delay (ps)
+     - 687.6
+     - 802.7
+     - 597.6
+     -
+   * - ``cpu_s``
+     - 687
+     - 756
+     - 680
+     - 900 (15 minutes)
+
+At tt and FCW 24.3 in the sta mode the estimate splits into the ring 9.80 ps, quantization 2.23 ps,
+filter 0.64 ps, pump 0.41 ps and reference 0.19 ps. In the fallback mode quantization is 8.97 ps
+at 24.3 and 12.21 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
+(``python3 -m model.plot_phase_noise`` from the tt run's record).
+
+``fit_divider`` gave 120.5 ps at tt in 127 CPU seconds (a session script calling it once).
+
+Rows not met
+~~~~~~~~~~~~
+
+The phase margin is under 55° in bands 0 to 2 at tt (53.9°, 55.0° and 54.8°) and at ss (52.5°,
+54.4° and 54.0°). The crossover sits at 3.0 to 3.5 MHz instead of the planned 2.4 MHz, because
+the oscillator's gain is about 0.40·f per volt at tt (977 MHz/V in band 3), where the plan has
+0.26·f, and the charge gain is 128.7 uA. The fix lies in the V-to-I's gain or a pump current set
+per band from the table, neither of which the model holds.
+
+The sta estimate is over 10 ps at tt (10.08 ps) and ss (12.06 ps), with the ring's flicker at its
+upper bound. Without that flicker it reads 7.76 and 8.46 ps, so the figure hangs on how much of
+the ring's flicker survives the cycle's average. The ring dominates at every corner.
+
+The word step settles in 1.974 us at ss, within 1.3% of the limit. The plan asks for a fourfold
+pump current with R1 halved for the first 0.5 us when the margin is under 10%, which is not built.
+
+The fractional spur is over the stretch limit at every corner. It is the modulator's own pattern
+after reset: at 24.3 the modulator runs a cycle of five there, and its 20 MHz tone is the spur.
+The same cycles of ``lag_domain.sequence`` through the linearised loop give -34.7 dBc at 20 MHz at
+tt (model -34.4 dBc), and at 24.01 -36.5 dBc at 8 MHz (model -36.4 dBc at 16 MHz). Over 65,536
+cycles the sequence leaves that cycle and its largest tone through the loop is near -58 dBc, so a
+longer run would read a lower spur. FCW 24.0, which has no pattern, reads -49 dBc at 2.5 MHz, the
+loop's own settling, and 100 steps a ring cycle instead of 50 give the same -34.6 dBc at 24.3.
+
+Three model runs were made at tt: the first read a jitter estimate of 11.21 ps and a spur of -34.4
+dBc, before the correction of the pump and filter transfers below, and the second and third
+10.08 ps. They change the estimate, not the design, so none counts as an attempt at the limit.
 
 Problems met
 ------------
 
-PROBLEMS
+* Two Icarus instances in one ngspice run fail with "This VVP simulation has already run and can
+  not be reused". The divider and selector are Verilator, and the word step's two logic instances
+  sit in one Icarus top (``model/model_logic.sv``).
+* A Verilator d_cosim instance beside the Icarus one crashed ngspice after the warning "Duplicate
+  value 1 in cm_irreversible()". The Verilator instance has ``irreversible=2``.
+* The wrapper's instances were first named ``before`` and ``after``. ``before`` is a SystemVerilog
+  keyword and Icarus refused the module, so they are ``word_before`` and ``word_after``.
+* With the fitted selector delay (688 ps at tt) the calibration run's last lead edge had its
+  feedback edges cut off by the end of the run. Lead edges within two ring periods of the end are
+  left out, as in the loop bench.
+* The spur run at 24.01 failed on a time that repeated in ``wrdata``'s nine digits. The decks print
+  twelve digits (``numdgt``), and the reader keeps the later of two equal times and refuses only
+  a time that runs backwards.
+* One deck for the pump, filter and buffer noise ran 11 CPU minutes without an answer: the
+  ``.noise`` operating point failed where the first ``op`` had needed gmin stepping, and ngspice
+  retried it. Each block now has its own deck (about 30 s together at tt), and each noise input
+  source carries an AC value, without which ngspice refuses the analysis.
+* The reference buffer's output noise at its DC switching point, integrated over all frequencies,
+  gave 1.56 ps a reference edge, because the DC gain of both inverters multiplies the low-frequency
+  noise that a 100 ps edge never sees. The buffer is now taken by its input-referred noise up to
+  its own bandwidth over the input's slew: 58 fs at tt.
+* At 100 steps a ring cycle the charge kicks gave an impulse sensitivity that changed by up to a
+  factor of 4 between neighbouring phases and between two passes through the same phase. At 200
+  steps the two passes agree within about 10%, so the kicked run uses 200 steps.
+* The pump and filter noise transfers first carried 2π Kv/(j f) for the ring's integration, which is
+  Kv/(j f): both contributions read 2π too high (filter 4.0 ps, pump 2.6 ps at tt, FCW 24.3,
+  against 0.64 and 0.41 ps). A test now holds both paths to their asymptotes.
+* At ss one of the 16 held bias points of the ring had no operating point ("NOISE operating point
+  failed", every node NaN). Such a point is tried again 1/32 of a cycle later, then earlier, and
+  the run fails if it still has none.
+* The spur window's last sample fell 2 fs after the end of the run at ff, because the deck's stop
+  time was printed with nine digits. Deck values carry twelve, and the window stops at the run's
+  last point.
 
 What was not run
 ----------------
 
-NOT_RUN
+* The model's ten cycles have not been set beside the transistors' yet, so the specification's
+  agreement within 20% is not measured. ``ten_cycles`` was run against the sampled linear loop
+  only.
+* The ring's noise is taken at FCW 24.3's band and control voltage, from one kicked node, with
+  the four stages taken as alike, although the divider, selector and buffer load the outputs
+  unequally. The PTAT bias and the supplies carry no noise in the estimate.
+* The flicker part of the ring's estimate is an upper bound. The bench also prints the estimate
+  without it (``jitter_sta_white_ps``, ``jitter_fallback_white_ps``), which bounds it from below.
+* The element currents are taken at the preset control voltage for the whole run, so the pumps'
+  change over the window (up to 6.7% at 0.2 V from the rail at tt) is left out of the word step.
+* The spur is read 0.6 to 2.6 us after the modulator leaves reset, and no longer run was made.
+* No crossing of the corners and no mismatch sample was run.
