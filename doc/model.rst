@@ -177,9 +177,9 @@ and the open loop, with the PFD's half-period sampling delay and the selector's 
    L(s) = \frac{I_{cp}\, Z(s)\, K_v}{N s}\, e^{-s(T_{ref}/2 + \tau_{sel})},
    \qquad I_{cp} = \tfrac{1}{2}\sum_i (I_{up,i} + I_{dn,i})
 
-with K_v in Hz/V and N the output over the reference frequency. The phase margin is
-180° plus the angle of L at the frequency where L has unit magnitude. It is taken for each band at its centre with the
-band's own gain (the slope over the window), and ``pm_min_deg`` is the least.
+with K_v in Hz/V and N the output over the reference frequency. The phase margin is 180° plus
+the angle of L at the frequency where L has unit magnitude. It is taken for each band at its
+centre with the band's own gain (the slope over the window), and ``pm_min_deg`` is the least.
 
 The output phase answers each source through
 
@@ -285,9 +285,11 @@ FCW x 100 MHz x (1 + ``residual``) there (``residual=None`` takes ``ring_hz``). 
 read from the ring's cycle count at each reference edge against an ideal clock at exactly the word,
 anchored to +``early_s`` at the first edge, and is positive when the output is late. It settles
 on the static offset, because the PFD balances there. ``mode`` is ``sta`` or ``fallback``.
-Against the sampled linear loop the run agrees within 6 ps in the sta mode at 24.3 and within 12
-ps in the fallback mode at 24.0 (``tests/test_model_behaviour.py``). One call takes about 5 CPU
-seconds and builds the selector with Verilator once a folder.
+``tests/test_model_behaviour.py`` holds the run within 20 ps of the sampled linear loop in the sta
+mode at 24.3 and in the fallback mode at 24.0 (whose quantization pattern would otherwise move
+the edges by whole periods), a dead pump within 0.2 ps of the residual's drift, and swapped pumps
+to a growing error. One call takes about 5 CPU seconds and builds the selector with Verilator
+once a folder.
 
 Logic bench parameters
 ----------------------

@@ -369,8 +369,15 @@ def settle(folder, header, parameters, table, window, start_fcw=24.3, stop_fcw=2
         elapsed, settled = settle_time(data, step_at, after)
         results.append({"end": end, "settle_s": elapsed, "settled": settled, "band_before": band_before,
                         "band_after": band_after, "vctrl_final_v": float(data["v(vctrl)"][-1])})
-    worst = max(results, key=lambda result: (not result["settled"], result["settle_s"]))
+    worst = worst_settle(results)
     return worst["settle_s"], all(result["settled"] for result in results), results
+
+
+def worst_settle(results):
+    """The run that settled last, a run that never settled before any that did."""
+    if not results:
+        raise ModelError("no settling runs")
+    return max(results, key=lambda result: (not result["settled"], result["settle_s"]))
 
 
 def spur_run(folder, header, parameters, table, window, fcw, mode="sta", settle_s=0.6e-6, window_s=2e-6):

@@ -52,8 +52,19 @@ def jitter_cases(base, table, window, ring, devices, flicker=True):
     return cases
 
 
+def worst_case(cases, mode):
+    """The (mode, word) of a mode whose integrated jitter is largest."""
+    chosen = [case for case in cases if case[0] == mode]
+    if not chosen:
+        raise noise.NoiseError(f"no jitter case in the {mode} mode")
+    return max(chosen, key=lambda case: cases[case][3])
+
+
 def run(header, netlist, folder):
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for record in ("fits.json", "model.json"):
+        (folder / record).unlink(missing_ok=True)
     start = behaviour.cpu_seconds()
     oscillator = fit.fit_oscillator(header, netlist, folder / "osc")
     table, window = np.array(oscillator["table_hz"]), tuple(oscillator["window_v"])
@@ -80,8 +91,8 @@ def run(header, netlist, folder):
     white = jitter_cases(base, table, window, ring, devices, flicker=False)
     cpu = behaviour.cpu_seconds() - start
 
-    sta = max((case for case in cases if case[0] == "sta"), key=lambda case: cases[case][3])
-    fallback = max((case for case in cases if case[0] == "fallback"), key=lambda case: cases[case][3])
+    sta = worst_case(cases, "sta")
+    fallback = worst_case(cases, "fallback")
     worst_band = min(bands, key=lambda entry: entry[1])
     worst_spur = max(range(len(SPUR_WORDS)), key=lambda index: spurs[index][0])
     for end in settle_runs:
@@ -104,10 +115,10 @@ def run(header, netlist, folder):
     print(f"pm_min_band = {worst_band[0]}")
     print(f"jitter_sta_ps = {cases[sta][3] * 1e12:.3f}")
     print(f"jitter_sta_fcw = {sta[1]:g}")
-    print(f"jitter_sta_white_ps = {max(white[case][3] for case in white if case[0] == 'sta') * 1e12:.3f}")
+    print(f"jitter_sta_white_ps = {white[worst_case(white, 'sta')][3] * 1e12:.3f}")
     print(f"jitter_fallback_ps = {cases[fallback][3] * 1e12:.3f}")
     print(f"jitter_fallback_fcw = {fallback[1]:g}")
-    print(f"jitter_fallback_white_ps = {max(white[case][3] for case in white if case[0] == 'fallback') * 1e12:.3f}")
+    print(f"jitter_fallback_white_ps = {white[worst_case(white, 'fallback')][3] * 1e12:.3f}")
     print(f"frac_spur_dbc = {spurs[worst_spur][0]:.2f}")
     print(f"frac_spur_offset_mhz = {spurs[worst_spur][1] / 1e6:.3f}")
     print(f"static_offset_ps = {base['static_offset_s'] * 1e12:.1f}")
