@@ -425,7 +425,9 @@ filter 0.64 ps, pump 0.41 ps and reference 0.19 ps. In the fallback mode quantiz
 at 24.3 and 12.21 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
 (``python3 -m model.plot_phase_noise`` from the tt run's record).
 
-``fit_divider`` gave 120.5 ps at tt in 127 CPU seconds (a session script calling it once).
+``fit_divider`` gave 120.5 ps at tt in 127 CPU seconds (a session script calling it once). The
+bench under ``signoff sim ... model --corner tt``, with the cells listed above, printed the same
+figures in 556 CPU seconds, against 687 by hand while other simulations shared the machine.
 
 Rows not met
 ~~~~~~~~~~~~
