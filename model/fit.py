@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from bench import mmd, osc, pfdcp, sel_measure, spicerun, timing
-from model import loop_analysis
 
 ROOT = Path(__file__).resolve().parent.parent
 PFD_DECK = ROOT / "model" / "pfd_fit.sp"
