@@ -288,8 +288,14 @@ on the static offset, because the PFD balances there. ``mode`` is ``sta`` or ``f
 ``tests/test_model_behaviour.py`` holds the run within 20 ps of the sampled linear loop in the sta
 mode at 24.3 and in the fallback mode at 24.0 (whose quantization pattern would otherwise move
 the edges by whole periods), a dead pump within 0.2 ps of the residual's drift, and swapped pumps
-to a growing error. One call takes about 5 CPU seconds and builds the selector with Verilator
-once a folder.
+to a growing error. One call takes about 5 CPU seconds, and about 19 with the selector's Verilator
+build, which is made once a folder.
+
+With the tt fits of the model bench (band 3 at 0.600 V, 977 MHz/V), FCW 24.3 in the sta mode, 0.5
+ns early and a residual of +8e-5, the time error at the eleven reference edges reads 500.0, 480.5,
+436.3, 379.6, 321.8, 263.8, 221.4, 187.4, 156.7, 132.1 and 109.3 ps, against 113.9 ps at the last
+edge from the sampled linear loop (a session script calling ``ten_cycles`` and
+``linear.sampled_step``, model).
 
 Logic bench parameters
 ----------------------
