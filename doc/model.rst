@@ -291,7 +291,7 @@ the edges by whole periods), a dead pump within 0.2 ps of the residual's drift, 
 to a growing error. One call takes about 5 CPU seconds, and about 19 with the selector's Verilator
 build, which is made once a folder.
 
-With the tt fits of the model bench (band 3 at 0.600 V, 977 MHz/V), FCW 24.3 in the sta mode, 0.5
+With the tt fits of the model bench (band 3 at 0.597 V, 976 MHz/V), FCW 24.3 in the sta mode, 0.5
 ns early and a residual of +8e-5, the time error at the eleven reference edges reads 500.0, 480.5,
 436.3, 379.6, 321.8, 263.8, 221.4, 187.4, 156.7, 132.1 and 109.3 ps, against 113.9 ps at the last
 edge from the sampled linear loop (a session script calling ``ten_cycles`` and
@@ -420,6 +420,21 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 802.7
      - 597.6
      -
+   * - R1 (ohm), C1 (pF)
+     - 3912, 93.95
+     - 4384, 103.4
+     - 3493, 84.6
+     -
+   * - C1's hold switch (ohm)
+     - 96.0
+     - 143.8
+     - 57.8
+     -
+   * - Static ring gain from vddh, vdd (MHz/V)
+     - -94, -285
+     - -5, -138
+     - -144, -470
+     -
    * - ``cpu_s``
      - 687
      - 756
@@ -450,6 +465,10 @@ the ring's flicker survives the cycle's average. The ring dominates at every cor
 
 The word step settles in 1.974 us at ss, within 1.3% of the limit. The plan asks for a fourfold
 pump current with R1 halved for the first 0.5 us when the margin is under 10%, which is not built.
+
+C1's hold switch reads 143.8 ohm at ss, so Ron C1 is 14.9 ns against the 10 ns that the filter is
+drawn for, and a 20 ns hold leaves about 26% of C1's offset from vref_mid instead of 13%. The
+word step still settles, but the switch is the filter's to widen.
 
 The fractional spur is over the stretch limit at every corner. It is the modulator's own pattern
 after reset: at 24.3 the modulator runs a cycle of five there, and its 20 MHz tone is the spur.
