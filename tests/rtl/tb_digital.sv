@@ -56,6 +56,7 @@ module tb_digital #(
   real gain [8];
   real nominal_centre [8];
   real nominal_gain [8];
+  real nominal_count [8];
 
   // oscillator, divider and loop state; times in ns, ring phase in periods
   real        period;
@@ -168,19 +169,26 @@ module tb_digital #(
           nominal_gain[b] = value;
           known = 1'b1;
         end
+        $swrite(name, "band%0d_count_256", b);
+        if (key == name) begin
+          nominal_count[b] = value;
+          known = 1'b1;
+        end
       end
       if (!known)
         $fatal(1, "unknown parameter in %s", line);
       seen++;
     end
     $fclose(fd);
-    if (seen != 21)
-      $fatal(1, "%0d parameters in %s, 21 expected", seen, path);
+    if (seen != 29)
+      $fatal(1, "%0d parameters in %s, 29 expected", seen, path);
     if (!(reference_hz > 0.0 && loop_tau > 0.0 && window_low < vref_mid && vref_mid < window_high))
       $fatal(1, "parameters out of range in %s", path);
     for (int b = 0; b < 8; b++)
       if (!(nominal_centre[b] > 0.0 && nominal_gain[b] > 0.0))
         $fatal(1, "band %0d has no centre or gain in %s", b, path);
+      else if ($floor(nominal_centre[b] / 16.0 * 256.0 / reference_hz) != nominal_count[b])
+        $fatal(1, "band %0d's count over 256 reference cycles does not match its centre in %s", b, path);
     period = 1e9 / reference_hz;
   endtask
 
