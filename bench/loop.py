@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import fcw, osc, spicerun, timing
-from model import lag_domain, loop_analysis
+from model import behaviour, fit, lag_domain, loop_analysis
 
 DECK = Path(__file__).with_name("loop.sp")
 PUMP_DECK = Path(__file__).with_name("loop_pump.sp")
@@ -298,9 +298,13 @@ def reference_delay(crossings, first, spread=SPREAD_S):
     return float(delays.mean())
 
 
-def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
-    """First edge of the reference source that puts the reference 0.5 ns ahead of where the
-    free-running feedback meets it at the PFD inputs, and the reference path's delay.
+def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION_S):
+    """First edge of the reference source that puts the loop 0.5 ns from its balance, and the
+    reference path's delay to the PFD inputs.
+
+    offset is the static offset of the PFDs and pumps: the time from the reference source's edge to
+    the feedback edge at the PFD inputs at which the net charge is zero. It holds the reference
+    path's delay, which the calibration run measures too, and the charge balance of the pumps.
 
     A lead edge within two ring periods of the run's end has its feedback edges cut off, so
     it is left out.
@@ -314,7 +318,7 @@ def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
     meeting, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
                                                CALIBRATION_CYCLES, spread)
     delay = reference_delay(edges["refd"]["rise"], CALIBRATION_REFERENCE_S)
-    return meeting - delay, delay
+    return meeting - offset, delay
 
 
 def ring_frequency(time, positive, negative, start):
@@ -490,19 +494,24 @@ def count_errors(edges, period, word, mode, start, stop):
     return errors, cycles
 
 
-def model_agreement(folder, header, netlist, word, mode, residual, kvco, vtune, edges, error, start):
+def model_agreement(folder, header, netlist, word, mode, frequency, residual, kvco, vtune, pfd, measured):
     """Largest gap between the model's and the transistors' time error at the reference edges, as a
     share of the phase error, with the model fitted at the same corner and started with the same
-    residual."""
-    from model import cycles as model_cycles
-
-    parameters = model_cycles.fit(header, netlist, Path(folder), kvco=kvco, vtune=vtune)
-    references, modelled = model_cycles.ten_cycles(Path(folder) / "run", header, parameters, float(word), mode,
-                                                   PHASE_ERROR_S, residual, CYCLES)
-    measured = np.array([error_at(edges, error, start + index * REFERENCE_S) for index in range(CYCLES + 1)])
-    if len(modelled) != measured.size:
-        raise timing.MeasurementError(f"the model gave {len(modelled)} reference cycles, not {measured.size}")
-    return 100.0 * float(np.max(np.abs(np.asarray(modelled) - measured))) / PHASE_ERROR_S
+    residual and the same distance from its balance."""
+    folder = Path(folder)
+    pump = fit.fit_pump(header, netlist, folder / "fit_pump")
+    loop_filter = fit.fit_filter(header, netlist, folder / "fit_filter")
+    selector = fit.fit_selector(header, netlist, folder / "fit_selector", frequency)
+    parameters = fit.parameters(pump, pfd, loop_filter, selector, frequency * (1 + residual), kvco, vtune)
+    # the model places its reference early_s ahead of the mean feedback edge and balances at the
+    # static offset, so it is given the offset on top and its error is taken from its balance
+    offset = pfd["static_offset_s"]
+    _, modelled = behaviour.ten_cycles(folder / "run", header, parameters, float(word), mode, PHASE_ERROR_S + offset,
+                                       residual, CYCLES)
+    modelled = np.asarray(modelled) - offset
+    if modelled.size != len(measured):
+        raise timing.MeasurementError(f"the model gave {modelled.size} reference edges, not {len(measured)}")
+    return 100.0 * float(np.max(np.abs(modelled - np.asarray(measured)))) / PHASE_ERROR_S, modelled
 
 
 def fresh(folder):
@@ -520,6 +529,9 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     frequency = exact * fcw.REFERENCE_HZ
     logic = compile_logic(folder, integer, fraction, mode)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
+    before = cpu_seconds()
+    pfd = fit.fit_pfd(header, netlist, folder / "fit_pfd")
+    offset = pfd["static_offset_s"]
     band, vtune, kvco, tuning, tune_cpu, state = tune_in_place(folder / "tune", header, netlist, logic,
                                                                frequency, step)
     residual = tuning[-1][2] / frequency - 1
@@ -531,7 +543,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic,
                                   tref=CALIBRATION_REFERENCE_S, hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
                                   tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
-    start, delay = reference_start(folder / "calibration", word, mode, frequency, vdd)
+    start, delay = reference_start(folder / "calibration", word, mode, frequency, vdd, offset)
 
     stop = RUN_S if full else start + (CYCLES + 0.3) * REFERENCE_S
     text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, start_ic, tref=f"{start:.6e}",
@@ -553,25 +565,29 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     print(f"residual_ppm = {residual * 1e6:.1f}")
     print(f"reference_start_ns = {start * 1e9:.4f}")
     print(f"reference_delay_ps = {delay * 1e12:.1f}")
+    print(f"static_offset_ps = {offset * 1e12:.1f}")
     print(f"cycles_checked = {cycles}")
     print(f"count_errors = {errors}")
     print(f"correction_pct = {correction:.2f}")
+    measured = [error_at(output, error, start + index * REFERENCE_S) for index in range(CYCLES + 1)]
     for index in range(0, CYCLES + 1, 2):
-        print(f"error_{index}_ps = {error_at(output, error, start + index * REFERENCE_S) * 1e12:.1f}")
+        print(f"error_{index}_ps = {measured[index] * 1e12:.1f}")
     print(f"power_mw = {power:.3f}")
     if full:
         lock_s, _, _ = lock_time(run_edges["clk_out"]["rise"], start, frequency)
         print(f"lock_ns = {lock_s * 1e9:.1f}")
     if model:
         agreement_cpu = cpu_seconds()
-        agreement = model_agreement(folder / "model", header, netlist, word, mode, residual, kvco, vtune,
-                                    output, error, start)
+        agreement, modelled = model_agreement(folder / "model", header, netlist, word, mode, frequency, residual,
+                                              kvco, vtune, pfd, measured)
+        for index in range(0, CYCLES + 1, 2):
+            print(f"model_error_{index}_ps = {modelled[index] * 1e12:.1f}")
         print(f"agreement_pct = {agreement:.2f}")
         print(f"model_cpu_s = {cpu_seconds() - agreement_cpu:.0f}")
     print(f"tune_cpu_s = {tune_cpu:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.0f}")
     print(f"run_cpu_s = {loop_cpu:.0f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds() - before:.0f}")
     print(f"tranpoints = {points}")
     print(f"iterations_per_step = {iterations / points:.2f}")
     print(f"ms_per_step = {loop_cpu / points * 1e3:.2f}")
@@ -600,7 +616,7 @@ def main(argv=None):
             vdd = spicerun.corners()[args.corner]["vdd"]
         run(header, netlist, folder, args.fcw, args.mode, vdd, model=not args.no_model, full=args.full)
     except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError, loop_analysis.AnalysisError,
-            osc.OscillatorError) as error:
+            osc.OscillatorError, fit.FitError, behaviour.ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

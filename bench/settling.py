@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import fcw, loop, osc, sel_measure, spicerun, timing
-from model import cosim, lag_domain, loop_analysis
+from model import cosim, fit, lag_domain, loop_analysis
 
 DECK = Path(__file__).with_name("settling.sp")
 PHASE_ERROR_S = loop.PHASE_ERROR_S
@@ -24,15 +24,6 @@ MAX_STEP_S = 200e-12
 
 class SettlingError(RuntimeError):
     pass
-
-
-def fit_divider(corner, folder):
-    """Clock-to-feedback delay and feedback edge time of the divider and selector on transistors."""
-    figures = sel_measure.selector(corner, Path(folder))
-    for name in ("clk_to_fb_ps", "fb_rise_ps", "fb_fall_ps"):
-        if not np.isfinite(figures.get(name, np.nan)) or figures[name] <= 0:
-            raise SettlingError(f"the selector bench gave no {name}")
-    return figures["clk_to_fb_ps"] * 1e-12, max(figures["fb_rise_ps"], figures["fb_fall_ps"]) * 1e-12
 
 
 def tie(bit):
@@ -104,8 +95,9 @@ def analog_delay(folder, edges, vdd, reference_start):
     return float(np.mean(delays)), loop.reference_delay(timing.crossings(time, refd, vdd / 2), reference_start)
 
 
-def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vdd, **fits):
-    """Reference start that leads the feedback by 0.5 ns at the pfd inputs."""
+def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vdd, offset, **fits):
+    """Reference start that puts the loop 0.5 ns from its balance, with offset the PFDs' and pumps'
+    static offset (reference source edge to feedback edge at the PFD inputs at zero net charge)."""
     text, edges, cpu = simulate(folder, header, netlist, logic, library, tref=CALIBRATION_REFERENCE_S,
                                 hold_end=2 * CALIBRATION_S, stop=CALIBRATION_S, **fits)
     edges["rst_n"] = edges.pop("reset_d")
@@ -116,20 +108,22 @@ def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vd
     meeting, spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, 0.0)
     # the loop run takes the bridges' and buffers' delay out of the divider's, so its feedback
     # reaches the pfds when the calibration's digital feedback did
-    start = meeting - reference_delay - PHASE_ERROR_S
+    start = meeting - offset - PHASE_ERROR_S
     notes = {"feedback_delay_ps": feedback_delay * 1e12, "reference_delay_ps": reference_delay * 1e12,
              "calibration_spread_ps": spread * 1e12, "calibration_cpu_s": cpu}
     return start, feedback_delay, notes
 
 
-def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_S):
+def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_S):
     folder = loop.fresh(folder)
     integer, fraction, exact = fcw.fields(word, mode)
     frequency = exact * fcw.REFERENCE_HZ
     before = loop.cpu_seconds()
 
     band, controls, frequencies = loop.band_curve(header, netlist, folder / "oscillator", frequency, CURVE_POINTS)
-    delay, edge = fit_divider(corner, folder / "sel_tran")
+    selector = fit.fit_selector(header, netlist, folder / "fit_selector", frequency)
+    delay, edge = selector["selector_delay_s"], selector["feedback_edge_s"]
+    offset = fit.fit_pfd(header, netlist, folder / "fit_pfd")["static_offset_s"]
     vtune, gain = loop.curve_point(controls, frequencies, frequency)
     fit_cpu = loop.cpu_seconds() - before
 
@@ -137,7 +131,7 @@ def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=l
     library = cosim.build_selector(folder)
     fits = {"curve": (controls, frequencies), "delay": delay, "edge": edge, "vtune": vtune}
     start, feedback_delay, notes = calibrate(folder / "calibration", header, netlist, logic, library, word, mode,
-                                    frequency, vdd, **fits)
+                                             frequency, vdd, offset, **fits)
 
     if feedback_delay >= delay:
         raise SettlingError(f"the feedback bridges take {feedback_delay * 1e12:.0f} ps of the divider's "
@@ -151,6 +145,7 @@ def run(header, netlist, folder, corner, word=24.3, mode="sta", vdd=1.2, run_s=l
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"static_offset_ps = {offset * 1e12:.1f}")
     for name, value in notes.items():
         print(f"{name} = {value:.2f}")
     print(f"initial_error_ps = {error[0] * 1e12:.1f}")
@@ -174,17 +169,15 @@ def main(argv=None):
         inputs = spicerun.signoff_inputs()
         if inputs:
             header, netlist, folder = inputs
-            corner = spicerun.os.environ["SIGNOFF_CORNER"]
             vdd = float(spicerun.os.environ["SIGNOFF_VDD"])
         else:
-            corner = args.corner
-            header = spicerun.corner_header(corner)
+            header = spicerun.corner_header(args.corner)
             netlist = spicerun.built_cells()
-            folder = spicerun.ROOT / "build" / "run" / f"settling-{corner}-{args.mode}-{args.fcw}"
-            vdd = spicerun.corners()[corner]["vdd"]
-        run(header, netlist, folder, corner, args.fcw, args.mode, vdd, args.run_ns * 1e-9)
+            folder = spicerun.ROOT / "build" / "run" / f"settling-{args.corner}-{args.mode}-{args.fcw}"
+            vdd = spicerun.corners()[args.corner]["vdd"]
+        run(header, netlist, folder, args.fcw, args.mode, vdd, args.run_ns * 1e-9)
     except (SettlingError, spicerun.SimulationError, timing.MeasurementError, fcw.WordError,
-            osc.OscillatorError, loop_analysis.AnalysisError, sel_measure.MeasurementError) as error:
+            osc.OscillatorError, loop_analysis.AnalysisError, sel_measure.MeasurementError, fit.FitError) as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
     return 0

@@ -196,7 +196,8 @@ def selector_deck(frequency, events=SELECTOR_EVENTS):
 
 
 def fit_selector(header, netlist, folder, frequency=2.43e9):
-    """Ring edge to feedback edge (s) through the selector's flops, converters and muxes."""
+    """Ring edge to feedback edge (s) through the selector's flops, converters and muxes, the
+    quarter-step spacing error and the feedback edge's rise or fall time."""
     folder = fresh(folder, header, netlist, ["sel_tran_*"])
     deck = folder / SELECTOR_DECK.name
     deck.write_text(selector_deck(frequency))
@@ -204,7 +205,8 @@ def fit_selector(header, netlist, folder, frequency=2.43e9):
     names = ["clk", "mod", "lead", "lag", "vdd"] + [f"fb{i}" for i in range(4)] + [f"sel{i}" for i in range(4)]
     table = sel_measure.read_table(folder / f"sel_tran_{frequency / 1e6:g}", names)
     figures = sel_measure.selector_figures(table, 1 / frequency)
-    return {"selector_delay_s": figures["clk_to_fb_ps"] * 1e-12, "spacing_error_s": figures["spacing_err_ps"] * 1e-12}
+    return {"selector_delay_s": figures["clk_to_fb_ps"] * 1e-12, "spacing_error_s": figures["spacing_err_ps"] * 1e-12,
+            "feedback_edge_s": max(figures["fb_rise_ps"], figures["fb_fall_ps"]) * 1e-12}
 
 
 def subcircuit(netlist, name):

@@ -168,20 +168,21 @@ def test_count_errors_without_cycles_fails(tmp_path):
 @pytest.mark.parametrize("mode, name", [(lag_domain.AVERAGING, "sta"), (lag_domain.FALLBACK, "fallback")])
 def test_reference_start_known_answer(tmp_path, mode, name):
     period = free_run(tmp_path, 24.3, mode)
-    start, delay = loop.reference_start(tmp_path, 24.3, name, 1 / period, 1.2)
+    # the pumps balance 30 ps after the reference reaches the PFDs
+    start, delay = loop.reference_start(tmp_path, 24.3, name, 1 / period, 1.2, 180e-12)
     assert delay == pytest.approx(150e-12, abs=1e-12)
-    assert start == pytest.approx(5e-9 + 3 * 10e-9 - 0.5e-9 - 150e-12, abs=1e-12)
+    assert start == pytest.approx(5e-9 + 3 * 10e-9 - 0.5e-9 - 180e-12, abs=1e-12)
 
 
 def test_reference_start_refuses_a_slipped_selection(tmp_path):
     period = free_run(tmp_path, 24.3, lag_domain.AVERAGING, slip=1)
     with pytest.raises(loop_analysis.AnalysisError):
-        loop.reference_start(tmp_path, 24.3, "sta", 1 / period, 1.2)
+        loop.reference_start(tmp_path, 24.3, "sta", 1 / period, 1.2, 130e-12)
 
 
 def test_reference_start_needs_its_waveforms(tmp_path):
     with pytest.raises(timing.MeasurementError):
-        loop.reference_start(tmp_path, 24.3, "sta", 2.43e9, 1.2)
+        loop.reference_start(tmp_path, 24.3, "sta", 2.43e9, 1.2, 130e-12)
 
 
 RAW = """Title: snapshot
