@@ -1,10 +1,11 @@
-"""The datasheet's plots: the ring's tuning curves and the transistor loop's lock transient.
+"""The datasheet's plots: the ring's tuning curves and the settling run's lock transient.
 
     python3 -m bench.plots tuning LOG --vdd 1.2 --label "tt, schematic, osc bench" OUT.png
     python3 -m bench.plots lock RUN_FOLDER --fcw 24.3 --start-ns S --label "..." OUT.png
 
-LOG is what the oscillator bench printed (`name = value` lines); RUN_FOLDER is the loop run's
-folder, whose out.txt holds clk_out and vctrl. Each plot names the run it was made from.
+LOG is what the oscillator bench printed (`name = value` lines); RUN_FOLDER is the settling run's
+folder, whose edges.vcd holds the ring's edges and analog.txt vctrl, and S is the reference start
+that the settling bench printed. Each plot names the run it was made from.
 """
 
 import argparse
@@ -13,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import fcw, osc, spicerun, timing
+from bench import fcw, loop, osc, spicerun, timing
+from model import loop_analysis
 
 
 def tuning_points(text, vdd):
@@ -31,14 +33,14 @@ def tuning_points(text, vdd):
     return volts, np.array(rows)
 
 
-def lock_trace(folder, word, mode, start, vdd):
-    """Time (s) and time error (s) of the loop run's output edges from the first reference edge."""
+def lock_trace(folder, word, mode, start):
+    """Time (s) and time error (s) of the ring's edges from the first reference edge, against the
+    ideal clock the settling bench anchors, and vctrl over the run."""
     _integer, _fraction, exact = fcw.fields(word, mode)
-    frequency = exact * fcw.REFERENCE_HZ
-    time, (clock, control) = timing.read_columns(Path(folder) / "out.txt", 2)
-    edges = timing.crossings(time, clock, vdd / 2)
-    edges = edges[edges >= start]
-    return edges - start, timing.time_error(edges, frequency), time - start, control
+    ring = loop_analysis.read_vcd(loop_analysis.read_text(Path(folder) / "edges.vcd"))["ring"]["rise"]
+    edges, error = loop.anchored_trace(ring, start, exact * fcw.REFERENCE_HZ, loop.PHASE_ERROR_S)
+    time, columns = timing.read_columns(Path(folder) / "analog.txt", 6)
+    return edges - start, error, time - start, columns[5]
 
 
 def main(argv=None):
@@ -70,7 +72,7 @@ def main(argv=None):
         else:
             if args.start_ns is None:
                 raise timing.MeasurementError("the lock plot needs --start-ns")
-            edges, error, time, control = lock_trace(args.source, args.fcw, args.mode, args.start_ns * 1e-9, args.vdd)
+            edges, error, time, control = lock_trace(args.source, args.fcw, args.mode, args.start_ns * 1e-9)
             figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
             top.plot(edges * 1e9, error * 1e12, lw=0.6)
             top.axhspan(-20, 20, color="0.85", zorder=0)
@@ -81,7 +83,7 @@ def main(argv=None):
         figure.suptitle(args.label, fontsize=8)
         figure.tight_layout()
         figure.savefig(args.out)
-    except (OSError, osc.OscillatorError, timing.MeasurementError, fcw.WordError) as error:
+    except (OSError, osc.OscillatorError, timing.MeasurementError, fcw.WordError, loop_analysis.AnalysisError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -146,6 +146,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")
     print(f"static_offset_ps = {offset * 1e12:.1f}")
+    print(f"reference_start_ns = {start * 1e9:.4f}")
     for name, value in notes.items():
         print(f"{name} = {value:.2f}")
     print(f"initial_error_ps = {error[0] * 1e12:.1f}")
