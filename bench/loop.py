@@ -30,8 +30,10 @@ RUN_S = 1.5e-6
 LOCK_WINDOW_S = 20e-12
 TAIL_S = 200e-9
 REFERENCE_S = 10e-9
-CALIBRATION_S = 60e-9
-CALIBRATION_CYCLES = 4
+CALIBRATION_S = 38e-9
+CALIBRATION_CYCLES = 3
+# the first reference edge comes at the first divider cycle after this, once the logic runs
+FIRST_CYCLE_S = 18e-9
 # the free run's edges over this span before the first reference edge anchor the ideal clock
 ANCHOR_S = 8e-9
 PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3", "xtop.xpfd.refd"]
@@ -53,8 +55,8 @@ NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clk
               "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
 # the ring in its place: a short run with the PFDs held reads its frequency, because the
 # oscillator bench's load models put it some 20% slower than the divider, selector and buffer do
-RING_RUN_S = 6e-9
-RING_SETTLED_S = 2e-9
+RING_RUN_S = 5e-9
+RING_SETTLED_S = 1.5e-9
 RING_TOLERANCE = 1e-4
 RING_RUNS = 5
 
@@ -316,7 +318,7 @@ def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION
     # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
     spread = max(0.05 / frequency, RING_TOLERANCE * stop)
     meeting, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
-                                               CALIBRATION_CYCLES, spread)
+                                               CALIBRATION_CYCLES, spread, FIRST_CYCLE_S)
     delay = reference_delay(edges["refd"]["rise"], CALIBRATION_REFERENCE_S)
     return meeting - offset, delay
 

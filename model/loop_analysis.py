@@ -137,7 +137,7 @@ def checked_cycles(edges, period, fcw, mode):
     return checked, reference
 
 
-def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
+def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None, after=3 * REFERENCE_PERIOD):
     """First reference edge: `early` ahead of the mean feedback edge with the modulator's pattern removed."""
     fcw_int, fcw_frac = lag_domain.word(fcw)
     exact = fcw_int + fcw_frac / lag_domain.ONE
@@ -153,5 +153,8 @@ def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
     spread = float(np.ptp(offsets))
     if spread > (0.05 * period if max_spread is None else max_spread):
         raise AnalysisError(f"mean feedback edge off its pattern by {spread:g} s")
-    first = int(counts[np.nonzero(means > 3 * REFERENCE_PERIOD)[0][0]])
+    later = np.nonzero(means > after)[0]
+    if later.size == 0:
+        raise AnalysisError(f"no divider cycle after {after * 1e9:g} ns")
+    first = int(counts[later[0]])
     return float(np.mean(offsets)) + first * REFERENCE_PERIOD - early, spread

@@ -171,7 +171,7 @@ def test_reference_start_known_answer(tmp_path, mode, name):
     # the pumps balance 30 ps after the reference reaches the PFDs
     start, delay = loop.reference_start(tmp_path, 24.3, name, 1 / period, 1.2, 180e-12)
     assert delay == pytest.approx(150e-12, abs=1e-12)
-    assert start == pytest.approx(5e-9 + 3 * 10e-9 - 0.5e-9 - 180e-12, abs=1e-12)
+    assert start == pytest.approx(5e-9 + 2 * 10e-9 - 0.5e-9 - 180e-12, abs=1e-12)
 
 
 def test_reference_start_refuses_a_slipped_selection(tmp_path):
