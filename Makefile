@@ -15,7 +15,8 @@ RTL := $(wildcard rtl/*.sv)
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean
+.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean \
+	osc divider pfdcp hold-path bias selector outbuf ripple model logic
 
 all: netlist rtl osdi
 
@@ -54,6 +55,37 @@ loop: check-loop-args all
 
 settling: check-loop-args all
 	$(PYTHON) -m bench.settling --corner $(CORNER) --mode $(MODE) --fcw $(FCW)
+
+# block benches at one corner
+osc: check-corner all
+	$(PYTHON) -m bench.osc --corner $(CORNER)
+
+divider: check-corner all
+	$(PYTHON) -m bench.divider --corner $(CORNER)
+
+pfdcp: check-corner all
+	$(PYTHON) -m bench.pfdcp spur --corner $(CORNER)
+
+hold-path: check-corner all
+	$(PYTHON) -m bench.hold_path --corner $(CORNER)
+
+bias: check-corner all
+	$(PYTHON) -m bench.bias --corner $(CORNER)
+
+selector: check-corner all
+	$(PYTHON) -m bench.sel_measure selector --corner $(CORNER)
+
+outbuf: check-corner all
+	$(PYTHON) -m bench.outbuf --corner $(CORNER)
+
+ripple: check-corner all
+	$(PYTHON) -m bench.ripple --corner $(CORNER)
+
+model: check-corner all
+	$(PYTHON) -m model.bench --corner $(CORNER)
+
+logic: rtl
+	$(PYTHON) -m bench.logic
 
 # the whole 1.5 us settling on transistors: some three CPU hours a corner
 loop-full: check-loop-args all

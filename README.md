@@ -17,45 +17,47 @@ apart at most. A fallback mode runs the same loop as a plain delta-sigma fractio
        │           │ fb[3:0]           └────▲─────┘        │ hold     │ I
        │      ┌────┴─────────────┐          │ cp_code      │          ▼
        │      │ phase selector   │◀─ modout ┼──────────────┼──── mmd 16..31
-       │      │ lead/lag flops,  │◀─ I      │              │          ▲ ratio[3:0]
+       │      │ lead/lag flops,  │◀─ I      │              │          ▲ ratio[3:0], div16
        │      │ 4 muxes          │          │              │          │
        │      └────▲─────────────┘          │              │          │
        │           │ sel[3:0]               │              │          │
        │      ┌────┴────────────────────────┴──────────────┴──────────┴───┐
-       └─────▶│ logic: modulator, DWA, phase selection (lag domain)       │◀─ bias_ok
+       └─────▶│ logic: modulator, DWA, selection, sequencer, band search, │◀─ registers, bias_ok
+              │ lock detection, retarget table                            │──▶ band[2:0]
               └───────────────────────────────────────────────────────────┘
 ```
+
+Blocks
+------
+
+| Block | Leaf cells (`xschem/`) | SPICE level | Bench | Command | Document |
+|---|---|---|---|---|---|
+| Bias | bias_core, bias_detect, bias_vmid | `spice/bias.spice` | bias start-up, dc, vmid, enable | `make bias CORNER=tt` | `doc/blocks/bias.rst` |
+| Vector PFD | pfd, ref_buf | `spice/vpfd.spice` | pfd widths, pfdcp | `make pfdcp CORNER=tt` | `doc/blocks/pfd_cp.rst` |
+| Vector pump and filter | cp, cp_amp, loop_filter | `spice/vcp.spice` | pump dc, hold path | `make hold-path CORNER=tt` | `doc/blocks/pfd_cp.rst` |
+| Oscillator | vtoi, ring_stage, band_decoder | `spice/vco.spice` | osc | `make osc CORNER=tt` | `doc/blocks/vco.rst` |
+| Divider | div23_cml, div23_cmos, ls_cml2cmos, ls_cmos2cml | `spice/mmd.spice` | mmd, divider | `make divider CORNER=tt` | `doc/blocks/mmd.rst` |
+| Phase selector | phase_selector | | selector, divider | `make selector CORNER=tt` | `doc/blocks/phase_selector.rst` |
+| Output buffer | outbuf | | outbuf | `make outbuf CORNER=tt` | `doc/blocks/outbuf.rst` |
+| Logic | `rtl/*.sv` | `spice/logic.spice` (d_cosim) | logic, reset test | `make logic` | `doc/blocks/logic.rst` |
+| Loop | every block | `spice/atrova.spice` | settling, loop, ripple | `make loop CORNER=tt` | `doc/loop.rst` |
+| Model | `model/` | `model/loop_model.sp` | model | `make model CORNER=tt` | `doc/model.rst` |
 
 Results
 -------
 
-Every figure names the run that made it and says what was simulated: *schematic* means the
-xschem cells on transistors with estimated wire loads; nothing has been drawn or extracted yet.
-*Model* means the behavioural loop of ``model/``.
+RESULTS
 
-| Figure | Value | Run | From |
-|---|---|---|---|
-| Lock time, transistor loop, tt, FCW 24.3, 0.5 ns phase error | 346 ns (750 ns run; the first correction has the wrong sign, see `doc/loop.rst`) | loop run from `bench/loop.py`'s functions, build/run/loop-posedge | schematic |
-| Power of the analog blocks, locked, tt | 12.58 mW | same run | schematic |
-| CPU time of the transistor loop run, tt | 5,318 s for 750 ns; 57.6 ms a step (3.70 iterations); about 210 min projected for the 1.5 us bench | same run | schematic |
-| Lowest output, band 0 | 1.33, 1.09, 1.65 GHz at tt, ss, ff | `signoff sim signoff/atrova.toml osc --corner tt` (and ss, ff) | schematic |
-| Highest output, band 7 | 4.40, 3.27, 5.83 GHz | same runs | schematic |
-| Smallest band overlap | 38.1, 24.4, 43.9 % | same runs | schematic |
-| Band 0 centre | 1.53, 1.21, 1.94 GHz (ff unmet, at most 1.91) | same runs | schematic |
-| Band 7 centre | 4.02, 3.01, 5.30 GHz | same runs | schematic |
-| Drift room, band set at one temperature extreme and run at the other | -8.7, -8.4, -8.4 % (unmet) | same runs | schematic |
-| Lock time, behavioural loop | 694 ns averaging, 999 ns fallback, tt, FCW 24.3 | `python3 model/run_model.py` (and `--mode fallback`) | model |
-
-The oscillator rows are read with the oscillator bench's load models, under which the ring runs
-about 23% slower than among the real divider, selector and buffer (see `doc/loop.rst`); this
-stands in the pending list. The signoff run in CI measures the oscillator rows at tt, ss and ff; its table is in
-`build/signoff/atrova/`. Rows that are not met yet, and parts that are not built, stand in
-`signoff/pending` with their reasons. Further block figures are in `doc/blocks/`, the loop's
-start, failures and CPU time in `doc/loop.rst`, and the review findings in
+The signoff run in CI measures every row at tt, ss and ff and leaves its table in
+`build/signoff/atrova/spec/`. Rows that are not met yet, and parts that are not built, stand in
+`signoff/pending` with their reasons, which CI prints. The loop's benches, failures and CPU time are
+in `doc/loop.rst`, the model's equations and fits in `doc/model.rst`, the block figures in
+`doc/blocks/`, the measurement rules in `doc/measurement.rst`, and the design review's findings in
 `doc/design_review.rst`.
 
-Plots (generated by `bench/plots.py` from the runs named in their titles):
-`doc/plots/tuning_tt.png` (tuning curves), `doc/plots/lock_tt.png` (lock transient).
+Plots, each made from the run named in its title: `doc/plots/tuning_tt.png` (tuning curves),
+`doc/plots/lock_tt.png` (lock transient of the settling run), `doc/plots/phase_noise_tt.png` (phase
+noise by source, model estimate), made by `bench/plots.py` and `model/plot_phase_noise.py`.
 
 Tools
 -----
@@ -64,21 +66,23 @@ The kit's tools are used where they are installed: ngspice 45 with XSPICE and d_
 Icarus Verilog, Verilator, OpenVAF and Yosys, with the IHP SG13G2 kit under `$PDK_ROOT`. The
 project also needs `signoff`, the sign-off command that judges every row of the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
-item stands in `signoff/pending`, which is printed before each run.
+item stands in `signoff/pending`. The plots need matplotlib, which CI does not install because it
+draws none.
 
 Set-up and use
 --------------
 
-    make loop                         # the transistor loop at tt, averaging mode, FCW 24.3
     make test                         # pytest, then signoff run on every configuration in signoff/
+    make loop CORNER=ss MODE=sta FCW=24.3
 
-`make loop` takes `CORNER` (tt, ss, ff), `MODE` (sta, fallback), `FCW` (18.0 to 30.0 in the
-averaging mode, 19.0 to 27.99 in fallback) and `RUN_NS` (the loop run's length, 1500 by default as
-in the signed-off bench) and stops with an error that names the legal values for anything else.
-One 1.5 us run on transistors takes hours of CPU time at tt; see `doc/loop.rst`. The plots need
-matplotlib, which CI does not install because it draws none. Both commands build what they need from source: the xschem netlists, the
-Verilog-A ring for the model and the logic for d_cosim. `.ci/run` installs the Python packages
-and runs `make test`.
+`make loop` runs the settling bench and then the ten transistor cycles at one corner (`tt`, `ss`,
+`ff`), mode (`sta`, `fallback`) and word (18.0 to 30.0 in the averaging mode, 19.0 to 27.99 in
+fallback); it takes tens of CPU minutes. `make loop-full` runs the whole 1.5 us settling on
+transistors, some three CPU hours a corner. The block targets (`make osc`, `divider`, `pfdcp`,
+`hold-path`, `bias`, `selector`, `outbuf`, `ripple`, `model`, `settling`) take `CORNER`, and `make
+logic` has none. Each stops with an error that names the legal values for anything else. Every
+target builds what it needs from source: the xschem netlists, the Verilog-A ring and the logic.
+`.ci/run` installs the Python packages and runs `make test`.
 
 Layout of the repository
 ------------------------
@@ -88,8 +92,8 @@ Layout of the repository
 | `xschem/` | leaf cells, one schematic a cell |
 | `spice/` | the levels above the leaf cells and the analog top |
 | `rtl/` | the logic in SystemVerilog |
-| `model/` | the behavioural loop: Verilog-A ring, divider and selector model, analysis |
+| `model/` | the behavioural loop: Verilog-A ring, fits, linearised loop, noise estimate |
 | `bench/` | testbench decks and the measurement scripts that signoff runs |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | block descriptions, design notes, the design review table |
-| `tests/` | pytest cases, Icarus testbenches, planted faults |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | block descriptions, the loop, the model, the design review table |
+| `tests/` | pytest cases, Icarus testbenches, planted faults, test inputs in `tests/cases/` |
