@@ -12,41 +12,38 @@ four elements add their charge into ``vctrl``. The leaf cells are ``pfd``, ``ref
 PFD
 ---
 
-Each side of the PFD (``ref`` side for up, ``fb`` side for dn) has an input inverter and four NAND
-gates. The inverter makes the core act on the falling edge of its output, that is on the rising edge
-of the input. The input gate ``g`` = NAND(input inverter, state) rises on the event and stays high
-while the state is set, so a feedback pulse that ends before the reference arrives still leaves dn
-set. The state gate (active low) is NAND(``rstd``, ``g``, ``l``). The latch ``l``/``k`` is set while
-the input is low and is cleared by the reset. Once cleared it holds the state off until the input has
-gone low again, which is what makes the detector edge-triggered and frequency-sensitive.
+Each side of the PFD (``ref`` side for up, ``fb`` side for dn) is a NAND latch set by a short pulse
+on the rising edge of its input. The set gate is a NAND3 of the input, a slowly falling inverted copy
+of it (``udelay``, ``ddelay``) and ``rstb``, so it gives a pulse of about 100 ps at each rising edge
+and none at a falling edge. The latch's two nodes (``ustate`` and ``ustateb``) then hold the state,
+so the detector is edge-triggered without a lockout latch, and a feedback pulse that ends before the
+reference arrives still leaves dn set.
 
-The reset gate is an AOI: ``rstb`` falls when both sides have fired (``l`` and a copy ``h`` of ``g``
-high on both sides) or when ``hold`` is high. ``rstb`` clears both latches at once, and two inverters
-delay it into ``rstd``, which ends both states through the top device of each state gate. Because the
-``l`` inputs keep ``rstb`` low until both latches have cleared, a slow side can never be left set
-when the reset releases. The delay through the AOI, the two inverters and the state gate makes both
-outputs high for about 165 ps at the typical corner when the errors balance, which is long enough for
-both pump halves to turn fully on, so there is no dead zone.
+The reset gate is an AOI: ``rstb`` falls when both states are set or while ``hold`` is high. ``rstb``
+cuts both set pulses at once, and two inverters delay it into ``rstd``, which clears both latches
+through their second NAND. Because the cut comes first, neither latch has a set pulse pending when the
+reset arrives, so both states end on the same ``rstd`` edge whichever side came last. The AOI's
+strength sets how soon the late side's pulse is cut after it has latched. A weaker AOI gives a
+straighter transfer near zero and a longer reset (see the failures below). With the chosen size both
+outputs are high for about 175 ps at the typical corner when the errors balance, long enough for both
+pump halves to turn fully on, so there is no dead zone. The set pulse must end before ``rstb``
+returns, or the late side would set again. It ends some 100 ps before that at every corner run.
 
-Three details keep the transfer straight through zero. The AOI takes ``h``, a small copy of the input
-gate, so that the Miller charge of the AOI as it fires loads the copy and not the late side's input
-gate. The ``h`` inputs sit low in the AOI stack, so the delay does not depend much on which side
-arrives last. The state gate has a wide pull-down and its reset device on top, so the late state falls
-fully before the reset ends it and both states end on the same ``rstd`` edge.
+The outputs are single inverters from the two latch nodes: ``upb`` and ``dnb`` from the set node,
+``up`` and ``dn`` from the other. The two nodes switch one gate delay apart, so the inverters have a
+strong pMOS and a weak nMOS. The slow fall of the earlier output brings each true and complementary
+pair across mid-rail within about 10 to 25 ps of each other, with the switch that turns on leading,
+so the steered current always has a path. The final inverters drive one 4 um pump switch and an
+estimated 4 fF of wire.
 
-The outputs are taken from the state through a transmission gate and an inverter (``up``) and through
-two inverters (``upb``). The transmission gate matches one inverter delay, so ``up`` and ``upb`` cross
-within about 10 ps, and likewise ``dn`` and ``dnb``. The final inverters drive one 4 um pump switch
-and an estimated 4 fF of wire.
-
-``hold`` forces ``rstb`` low for as long as it is high: both states are held off (``up`` = ``dn`` = 0)
-and both latches are cleared. After the release a side whose input is still high waits for its next
-rising edge, so no pulse follows the release.
+``hold`` forces ``rstb`` low for as long as it is high: both set gates are blocked, both latches are
+cleared, and ``up`` = ``dn`` = 0. After the release a side whose input is still high waits for its
+next rising edge, so no pulse follows the release.
 
 The reference reaches each PFD through ``ref_buf`` (two inverters), so at the pins of the vector PFD
-the outputs balance with ``fbK`` about 65 to 160 ps later than ``ref`` (with the selector's mux in
+the outputs balance with ``fbK`` about 95 to 170 ps later than ``ref`` (with the selector's mux in
 front of ``fbK``, depending on the corner). The loop locks at that balance, so the offset is a static
-phase offset only. ``ref_buf`` drives the four PFD input inverters over one star wire (20 fF estimate),
+phase offset only. ``ref_buf`` drives the four PFD input gates over one star wire (20 fF estimate),
 so the four see the same reference edge.
 
 Pump element
@@ -134,7 +131,7 @@ Device count
      - MOS devices
      - Other
    * - ``pfd``
-     - 78
+     - 50 (78 in the first cut)
      - four wire estimates
    * - ``ref_buf``
      - 4
@@ -149,7 +146,7 @@ Device count
      - 127
      -
    * - ``vpfd`` + ``vcp``
-     - 443
+     - 331
      -
 
 Ports
@@ -713,6 +710,30 @@ Design notes and failures
    * - The gain script stopped at ss with "the phase errors do not straddle zero".
      - The mux delay puts every pin error above zero at ss, and the check looked at zero instead of the balance.
      - The script now requires the errors to straddle the fitted balance.
+   * - The PFD of the first cut held 78 MOS, 312 in the four, which kept the loop and ripple decks over their CPU budgets.
+     - Two lockout latches, a copy of each input gate and a five-input AOI.
+     - The lean PFD sets each NAND latch with an edge pulse, which needs no lockout latch (50 MOS). A design of about 30 MOS would need dynamic nodes. On ``bench/pfd_widths.sp`` at tt the deck's time per step fell from 16.1 to 11.0 ms with the pump unchanged (10,476 steps each, 168 s against 116 s, run one after the other on the shared machine).
+   * - The first lean PFD never set its latches.
+     - A set pulse of about 50 ps (pulse inverter 0.3/0.5 um) is shorter than the latch's two gate delays.
+     - The pulse inverter's nMOS is 0.3/1.4 um, for a pulse of about 100 ps.
+   * - With the up outputs through inverters and the dn outputs taken straight from the latch, the balance moved by about 100 ps and the shortest dn pulse was 360 ps.
+     - Unequal output paths and a heavily loaded latch on the dn side.
+     - Both sides are the same, each with two output inverters.
+   * - With ``rstb`` both cutting the set pulses and clearing the latches, the slope of up minus dn within 100 ps of balance was 1.29 at tt, and 1.65 to 1.93 with a faster AOI.
+     - The late side's set pulse was still pending when its latch was cleared, so the two sides ended at different times.
+     - ``rstd``, two inverters later, clears the latches after ``rstb`` has cut both pulses.
+   * - Cutting the set pulses with ``rstd`` instead gave a dead zone at ff (shortest overlap 0 ps).
+     - The late side's pulse outlived the reset and set the latch again.
+     - The pulses are cut by ``rstb``.
+   * - With a strong AOI (1.5 um devices) the slope near balance was 1.23 to 1.38 and the largest departure from the line 22 to 39 ps.
+     - The cut reached the late side before its latch had settled.
+     - AOI pull-down of 2 um at 0.13 um against latch gates of 1.5 um: 1.11 to 1.16 and 8 to 16 ps at tt, ss and ff. A weaker AOI (1.2 um) gave 1.05 to 1.07 with a reset of 198 to 283 ps.
+   * - Latch gates of 1.5 um with a 1.0 um pulse inverter did not set at ff.
+     - The pulse was shorter than the heavier latch needed.
+     - The 1.4 um pulse inverter.
+   * - Outputs through equal inverters from the two latch nodes crossed 40 to 60 ps apart.
+     - The latch's second node switches one gate after the first.
+     - Strong pMOS and weak nMOS in the output inverters: 2 to 26 ps over the five corners run, the switch that turns on leading.
    * - In the first transistor loop ``vctrl`` fell about 45 mV at each of the first reference edges although the reference led. With the dummy node held at 0.04 V for the operating point and the first edge 5 ns later, ``bench/first_edge.sp`` gave -21.7 mV where a start from the operating point gave +14.1 mV.
      - Nothing drove the dummy node: the amplifier trimmed the up current against it and it recovered at about 7 mV/ns. Each switch turning towards ``vctrl`` shared its cascode node's charge from the dummy node's voltage. The loop run had taken the pump's nets from a state before the bias ran.
      - A class A buffer drives the dummy node to ``vctrl``, the trim works on a fifth, replica element, and every deck starts the pump from its operating point. The loop bench's starting state should take the pump's nets from the operating point as well.
