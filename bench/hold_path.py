@@ -16,6 +16,7 @@ EDGE_DECK = BENCH / "first_edge.sp"
 DUMMY_DECK = BENCH / "dummy_dc.sp"
 DUMMY_CODES = (0, 1, 3)
 WINDOW = 0.3
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 PERIOD = 10e-9
 FIRST_REF = 5e-9
 EDGE = 50e-12
@@ -256,14 +257,26 @@ def header_supply(header):
     return float(match.group(1))
 
 
-def inputs(stem, corner, temp, vdd, vddh):
+def with_passives(header, corner):
+    """The header with the resistor, capacitor and HBT sections of another corner, for the crossings."""
+    if corner not in PASSIVE_CORNERS:
+        raise BenchError(f"unknown passive corner {corner}; use one of {', '.join(PASSIVE_CORNERS)}")
+    changed, count = re.subn(r"(?m)^(\.lib \S+/corner(?:RES|CAP|HBT)\.lib (?:res|cap|hbt)_)\w+$", rf"\g<1>{corner}", header)
+    if count != 3:
+        raise BenchError(f"the header names {count} of the three passive corners")
+    return changed
+
+
+def inputs(stem, corner, temp, vdd, vddh, passives=None):
     found = spicerun.signoff_inputs()
     if found:
         header, netlist, base = found
         return header, netlist, base / f"{stem}-{corner}"
     header = spicerun.corner_header(corner, temp, vdd, vddh)
+    if passives:
+        header = with_passives(header, passives)
     tag = corner + "".join(f"-{key}{value:g}" for key, value in (("t", temp), ("v", vdd), ("h", vddh))
-                           if value is not None)
+                           if value is not None) + (f"-{passives}" if passives else "")
     return header, spicerun.built_cells(), spicerun.ROOT / "build" / "run" / f"{stem}-{tag}"
 
 
@@ -276,8 +289,8 @@ def run_deck(deck, folder, header, netlist, setup_name, setup, table_name, names
     return read_table(folder / table_name, names)
 
 
-def run(corner="tt", temp=None, vdd=None, vddh=None):
-    header, netlist, base = inputs("hold_path", corner, temp, vdd, vddh)
+def run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
+    header, netlist, base = inputs("hold_path", corner, temp, vdd, vddh, passives)
     supply = header_supply(header)
     names = ["time", "v(ref)", "v(fb0)", "v(pfd_hold)", "v(vctrl)", "v(xfilter.zero)", "v(xcp.dummy)",
              "v(vref_mid)"]
@@ -293,9 +306,9 @@ def run(corner="tt", temp=None, vdd=None, vddh=None):
     return figures, base
 
 
-def edge_run(corner="tt", seed=None, first_edge=35e-9, temp=None, vdd=None, vddh=None):
+def edge_run(corner="tt", seed=None, first_edge=35e-9, temp=None, vdd=None, vddh=None, passives=None):
     """The first-correction study: vctrl steps over four reference edges 0.5 ns ahead of the feedback."""
-    header, netlist, base = inputs("first_edge", corner, temp, vdd, vddh)
+    header, netlist, base = inputs("first_edge", corner, temp, vdd, vddh, passives)
     supply = header_supply(header)
     folder = Path(f"{base}-{'op' if seed is None else f'seed{seed:g}'}-{first_edge * 1e9:g}ns")
     setup = f".param tref={first_edge:.4e}\n" + ("" if seed is None else f".ic v(xcp.dummy)={seed:.4f}\n")
@@ -327,9 +340,9 @@ def dummy_figures(tables, supply):
     return figures
 
 
-def dummy_run(corner="tt", temp=None, vdd=None, vddh=None):
+def dummy_run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
     """The dummy node and the trim replica against a forced vctrl, every element on the dummy node."""
-    header, netlist, folder = inputs("dummy_dc", corner, temp, vdd, vddh)
+    header, netlist, folder = inputs("dummy_dc", corner, temp, vdd, vddh, passives)
     supply = header_supply(header)
     spicerun.prepare(folder, header, netlist)
     for stale in folder.glob("*.txt"):
@@ -347,17 +360,18 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vddh", type=float)
+    parser.add_argument("--passives", choices=PASSIVE_CORNERS, help="resistor, capacitor and HBT corner, for the crossings")
     parser.add_argument("--seed", type=float, help="edge: dummy node held at this voltage for the operating point")
     parser.add_argument("--first-edge-ns", type=float, default=35.0, help="edge: first reference edge")
     args = parser.parse_args(argv)
     try:
         if args.study == "hold":
-            figures, folder = run(args.corner, args.temp, args.vdd, args.vddh)
+            figures, folder = run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
         elif args.study == "dummy":
-            figures, folder = dummy_run(args.corner, args.temp, args.vdd, args.vddh)
+            figures, folder = dummy_run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
         else:
             figures, folder = edge_run(args.corner, args.seed, args.first_edge_ns * 1e-9, args.temp, args.vdd,
-                                       args.vddh)
+                                       args.vddh, args.passives)
     except (BenchError, spicerun.SimulationError) as error:
         print(f"hold_path: {error}", file=sys.stderr)
         return 1

@@ -171,3 +171,25 @@ def test_dummy_sweep_outside_the_window_fails():
     short = {name: values[:8] for name, values in table.items()}
     with pytest.raises(hold_path.BenchError):
         hold_path.dummy_figures({0: short}, SUPPLY)
+
+
+HEADER = """* ss
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.param vdd=1.14
+"""
+
+
+def test_passive_crossing_rewrites_the_three_passive_sections():
+    header = hold_path.with_passives(HEADER, "bcs")
+    assert "res_bcs" in header and "cap_bcs" in header and "hbt_bcs" in header
+    assert "mos_ss" in header and "wcs" not in header
+
+
+def test_passive_crossing_fails_on_a_bad_corner_or_header():
+    with pytest.raises(hold_path.BenchError):
+        hold_path.with_passives(HEADER, "nokit")
+    with pytest.raises(hold_path.BenchError):
+        hold_path.with_passives(HEADER.replace("cornerHBT", "cornerXYZ"), "bcs")

@@ -553,52 +553,87 @@ Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns
 Hold path
 ---------
 
-The search hold settles and the release is clean, but the 20 ns retarget hold does not preset the
+The search hold settles and its release is clean, but the 20 ns retarget hold does not preset the
 filter. Closing the switches puts C1 (94 pF) and C2 straight onto ``vref_mid``, whose buffer sources
 at most about 60 uA (see the bias block's description), so ``vref_mid`` itself is dragged to the
 filter's old voltage and climbs back at about 0.6 mV/ns. Moving 94 pF by 0.25 V in 20 ns needs about
-1.2 mA. From below the window's centre the hold ends 236 mV short of it, and after the release
-``vref_mid`` overshoots to about 1.03 V before it settles. From above, where the buffer's shunt
-sinks, the hold ends 56 mV high with C1's node 96 mV high. The first correction after the retarget has
-the right sign in both cases.
+1.2 mA. From the bottom of the window the hold ends 207 to 261 mV short of the centre, and after the
+release ``vref_mid`` overshoots to about 1 V before it settles. From the top, where the buffer's shunt
+sinks, the hold ends 4 to 95 mV high with C1's node 33 to 131 mV high. The first correction after the
+retarget has the right sign in every case.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 52 12 12 12 12
 
-   * - Figure (``python3 -m bench.hold_path --corner tt``, schematic)
+   * - Figure (``python3 -m bench.hold_path --corner CORNER``, schematic)
      - tt
+     - ss
+     - ff
      - Limit proposed
-   * - Search hold: ``vctrl`` and C1's node against ``vref_mid`` at its end (mV)
+   * - Search hold: ``vctrl`` / C1's node against ``vref_mid`` at its end (mV)
+     - 0.0 / 0.0
+     - 0.0 / 0.0
      - 0.0 / 0.0
      - within 5
    * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
      - 501
+     - 599
+     - 448
      - 
-   * - Step of ``vctrl`` at the release of ``hold`` (mV)
+   * - Step of ``vctrl`` at the release of the search hold (mV)
      - +0.37
+     - +0.31
+     - +0.28
      - within 5
-   * - Drift of ``vctrl`` a cycle, locked stretch (mV)
-     - -0.08
+   * - Drift of ``vctrl`` a cycle over the ten locked cycles (mV)
+     - +0.01
+     - -0.16
+     - -0.25
      - 
    * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
-     - -236 / -238
-     - within 5
+     - -235 / -237
+     - -207 / -209
+     - -261 / -263
+     - within 10
    * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
      - +56 / +96
-     - within 5
+     - +95 / +131
+     - +4 / +33
+     - within 10
+   * - Step of ``vctrl`` at the release of the retarget hold, from 0.35 V / from the top (mV)
+     - -0.4 / +5.6
+     - -0.3 / +4.2
+     - -0.6 / +5.2
+     - 
    * - Largest pull of ``vref_mid`` during a hold (mV)
-     - 262
+     - 259
+     - 229
+     - 287
      - 
-   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, smallest of the two (mV)
-     - +10.2
-     - above 0
-   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running / at the end of a hold (mV)
-     - 12.0 / 23.8
+   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, from 0.35 V / from the top (mV)
+     - +11.2 / +16.7
+     - +9.0 / +17.6
+     - +13.3 / +17.3
+     - above 5
+   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running (mV)
+     - 15.0
+     - 13.5
+     - 21.0
      - within 30
-   * - CPU time (s)
-     - 339
+   * - Same, at the end of a hold (mV)
+     - 23.8
+     - 31.0
+     - 17.7
      - 
+   * - CPU time (s)
+     - 205
+     - 222
+     - 215
+     - 
+
+The three runs use the lean PFD. With the PFD of the first cut the same bench took 339 s at tt and
+gave the same hold figures within 0.3 mV.
 
 Power and CPU time
 ------------------
@@ -749,9 +784,9 @@ Design notes and failures
    * - The static power of the pump rose from 0.18 mW to 0.54 mW at tt, code 1.
      - The buffer's class A output and the offset null's standing current.
      - 16 uA a code step in the tail and 6 uA of standing current: 0.497 mW, within the 0.5 mW budget.
-   * - The 20 ns retarget hold leaves ``vctrl`` 236 mV below the window's centre when the filter starts at 0.35 V (tt).
+   * - The 20 ns retarget hold leaves ``vctrl`` 235, 207 and 261 mV below the window's centre at tt, ss and ff when the filter starts at 0.35 V (first recorded attempt at the proposed 10 mV, with the switches tying both capacitor nodes to ``vref_mid``).
      - ``vref_mid`` sources about 60 uA, and C1 needs about 1.2 mA to move 0.25 V in 20 ns.
-     - Open. A hold driver of about 2 mA in the filter, enabled by ``hold``, or a second C1 kept at ``vref_mid`` and swapped in at the retarget, would meet it. It stands in the pending list.
+     - Open. A hold driver of about 2 mA in the filter, enabled by ``hold``, or a second C1 kept at ``vref_mid`` and swapped in at each retarget (charge sharing with the 4 pF on ``vctrl`` then leaves about 10 mV), would meet it. The second changes the architecture and the logic. It stands in the pending list.
 
 Not run
 -------
