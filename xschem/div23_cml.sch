@@ -18,12 +18,12 @@ C {opin.sym} 600 0 0 0 {name=p11 lab=xoutn}
 C {iopin.sym} 600 40 0 0 {name=p12 lab=nb}
 C {iopin.sym} 600 80 0 0 {name=p13 lab=vddh}
 C {iopin.sym} 600 120 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 200 0 0 {name=Mbias l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 200 0 0 {name=Mbias l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 170 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -620 200 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} -580 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -580 200 0 1 {name=l4 lab=vss}
-T {half of ibias, 10 uA unit} -560 130 0 0 0.2 0.2 {}
+T {half of ibias in two units of 5 ua: wide tails keep their headroom at ss and -40 c} -560 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -340 200 0 0 {name=Rrefp w=0.5u l=58.11u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -340 170 0 1 {name=l5 lab=fop}
 C {lab_pin.sym} -340 230 0 1 {name=l6 lab=vref}
@@ -46,13 +46,13 @@ C {lab_pin.sym} 720 170 0 1 {name=l15 lab=vddh}
 C {lab_pin.sym} 680 200 0 0 {name=l16 lab=clkn}
 C {lab_pin.sym} 720 230 0 1 {name=l17 lab=ckn}
 C {lab_pin.sym} 720 200 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 420 0 0 {name=Mckp l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 420 0 0 {name=Mckp l=0.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 390 0 1 {name=l19 lab=ckp}
 C {lab_pin.sym} -620 420 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} -580 450 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -580 420 0 1 {name=l22 lab=vss}
 T {50 ua pulls ten switch gates down in about 60 ps} -560 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 420 0 0 {name=Mckn l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 420 0 0 {name=Mckn l=0.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 390 0 1 {name=l23 lab=ckn}
 C {lab_pin.sym} -360 420 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} -320 450 0 1 {name=l25 lab=vss}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 460 610 0 1 {name=l55 lab=p1_eh}
 C {lab_pin.sym} 420 640 0 0 {name=l56 lab=ckp}
 C {lab_pin.sym} 460 670 0 1 {name=l57 lab=p1_s}
 C {lab_pin.sym} 460 640 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 640 0 0 {name=Mp1c l=0.5u w=1u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 640 0 0 {name=Mp1c l=0.5u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 610 0 1 {name=l59 lab=p1_s}
 C {lab_pin.sym} 680 640 0 0 {name=l60 lab=nb}
 C {lab_pin.sym} 720 670 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 720 640 0 1 {name=l62 lab=vss}
-T {tail, 10 ua a unit} 740 570 0 0 0.2 0.2 {}
+T {tail, 5 ua a unit} 740 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -600 860 0 0 {name=Rp2a w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -600 830 0 1 {name=l63 lab=vddh}
 C {lab_pin.sym} -600 890 0 1 {name=l64 lab=fop}
@@ -144,12 +144,12 @@ C {lab_pin.sym} -320 1050 0 1 {name=l87 lab=p2_eh}
 C {lab_pin.sym} -360 1080 0 0 {name=l88 lab=ckn}
 C {lab_pin.sym} -320 1110 0 1 {name=l89 lab=p2_s}
 C {lab_pin.sym} -320 1080 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 1080 0 0 {name=Mp2c l=0.5u w=1u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 1080 0 0 {name=Mp2c l=0.5u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 1050 0 1 {name=l91 lab=p2_s}
 C {lab_pin.sym} -100 1080 0 0 {name=l92 lab=nb}
 C {lab_pin.sym} -60 1110 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} -60 1080 0 1 {name=l94 lab=vss}
-T {tail, 10 ua a unit} -40 1010 0 0 0.2 0.2 {}
+T {tail, 5 ua a unit} -40 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 180 1080 0 0 {name=Re1a w=0.5u l=8.485u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} 180 1050 0 1 {name=l95 lab=vddh}
 C {lab_pin.sym} 180 1110 0 1 {name=l96 lab=modoutp}
@@ -193,12 +193,12 @@ C {lab_pin.sym} 720 1270 0 1 {name=l123 lab=e1_eh}
 C {lab_pin.sym} 680 1300 0 0 {name=l124 lab=ckp}
 C {lab_pin.sym} 720 1330 0 1 {name=l125 lab=e1_s}
 C {lab_pin.sym} 720 1300 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 1520 0 0 {name=Me1c l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 1520 0 0 {name=Me1c l=0.5u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 1490 0 1 {name=l127 lab=e1_s}
 C {lab_pin.sym} -620 1520 0 0 {name=l128 lab=nb}
 C {lab_pin.sym} -580 1550 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} -580 1520 0 1 {name=l130 lab=vss}
-T {tail, 10 ua a unit} -560 1450 0 0 0.2 0.2 {}
+T {tail, 5 ua a unit} -560 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -340 1520 0 0 {name=Re2a w=0.5u l=8.485u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -340 1490 0 1 {name=l131 lab=vddh}
 C {lab_pin.sym} -340 1550 0 1 {name=l132 lab=swp}
@@ -242,17 +242,17 @@ C {lab_pin.sym} 200 1710 0 1 {name=l159 lab=e2_eh}
 C {lab_pin.sym} 160 1740 0 0 {name=l160 lab=ckn}
 C {lab_pin.sym} 200 1770 0 1 {name=l161 lab=e2_s}
 C {lab_pin.sym} 200 1740 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1740 0 0 {name=Me2c l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1740 0 0 {name=Me2c l=0.5u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 1710 0 1 {name=l163 lab=e2_s}
 C {lab_pin.sym} 420 1740 0 0 {name=l164 lab=nb}
 C {lab_pin.sym} 460 1770 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 460 1740 0 1 {name=l166 lab=vss}
-T {tail, 10 ua a unit} 480 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1740 0 0 {name=Rxa w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
+T {tail, 5 ua a unit} 480 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1740 0 0 {name=Rxa w=0.5u l=2.199u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} 700 1710 0 1 {name=l167 lab=vddh}
 C {lab_pin.sym} 700 1770 0 1 {name=l168 lab=xoutp}
-T {early modulus copy, d = xin and fo; full current, it drives the modp load} 740 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 1960 0 0 {name=Rxb w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
+T {early modulus copy, d = xin and fo; 300 ua and 1.2 k drive modp about 90 ps after clk falls} 740 1670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 1960 0 0 {name=Rxb w=0.5u l=2.199u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -600 1930 0 1 {name=l169 lab=vddh}
 C {lab_pin.sym} -600 1990 0 1 {name=l170 lab=xoutn}
 C {sg13g2_pr/npn13G2.sym} -340 1960 0 0 {name=Qxa model=npn13G2 spiceprefix=X Nx=1}
@@ -280,23 +280,23 @@ C {lab_pin.sym} 720 1930 0 1 {name=l187 lab=xoutp}
 C {lab_pin.sym} 680 1960 0 0 {name=l188 lab=xoutn}
 C {lab_pin.sym} 720 1990 0 1 {name=l189 lab=x_eh}
 C {lab_pin.sym} 720 1960 0 1 {name=l190 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 2180 0 0 {name=Mxa l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 2180 0 0 {name=Mxa l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 2150 0 1 {name=l191 lab=x_ed}
 C {lab_pin.sym} -620 2180 0 0 {name=l192 lab=ckn}
 C {lab_pin.sym} -580 2210 0 1 {name=l193 lab=x_s}
 C {lab_pin.sym} -580 2180 0 1 {name=l194 lab=vss}
 T {switch width 2 um per 100 ua keeps the tail above 0.25 v} -560 2110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 2180 0 0 {name=Mxb l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 2180 0 0 {name=Mxb l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 2150 0 1 {name=l195 lab=x_eh}
 C {lab_pin.sym} -360 2180 0 0 {name=l196 lab=ckp}
 C {lab_pin.sym} -320 2210 0 1 {name=l197 lab=x_s}
 C {lab_pin.sym} -320 2180 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 2180 0 0 {name=Mxc l=0.5u w=1u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 2180 0 0 {name=Mxc l=0.5u w=1u ng=1 m=60 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 2150 0 1 {name=l199 lab=x_s}
 C {lab_pin.sym} -100 2180 0 0 {name=l200 lab=nb}
 C {lab_pin.sym} -60 2210 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} -60 2180 0 1 {name=l202 lab=vss}
-T {tail, 10 ua a unit} -40 2110 0 0 0.2 0.2 {}
+T {tail, 5 ua a unit} -40 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 180 2180 0 0 {name=Cckp model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 180 2150 0 1 {name=l203 lab=ckp}
 C {lab_pin.sym} 180 2210 0 1 {name=l204 lab=vss}

@@ -22,12 +22,12 @@ C {lab_pin.sym} -320 170 0 1 {name=l5 lab=vddh}
 C {lab_pin.sym} -360 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} -320 230 0 1 {name=l7 lab=sn}
 C {lab_pin.sym} -320 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 200 0 0 {name=Mfp l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 200 0 0 {name=Mfp l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 170 0 1 {name=l9 lab=sp}
 C {lab_pin.sym} -100 200 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} -60 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -60 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=Mfn l=0.5u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=Mfn l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 170 0 1 {name=l13 lab=sn}
 C {lab_pin.sym} 160 200 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 200 230 0 1 {name=l15 lab=vss}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 720 170 0 1 {name=l21 lab=amp}
 C {lab_pin.sym} 680 200 0 0 {name=l22 lab=sn}
 C {lab_pin.sym} 720 230 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 720 200 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 420 0 0 {name=Mdt l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 420 0 0 {name=Mdt l=0.5u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 390 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} -620 420 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} -580 450 0 1 {name=l27 lab=vss}

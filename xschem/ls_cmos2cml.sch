@@ -32,13 +32,13 @@ C {lab_pin.sym} 200 170 0 1 {name=l13 lab=vddh}
 C {lab_pin.sym} 160 200 0 0 {name=l14 lab=inb}
 C {lab_pin.sym} 200 230 0 1 {name=l15 lab=e}
 C {lab_pin.sym} 200 200 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=Mt l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=Mt l=0.5u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l17 lab=e}
 C {lab_pin.sym} 420 200 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 460 230 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 460 200 0 1 {name=l20 lab=vss}
-T {40 ua and 9 k: the latch swing, edges in about 100 ps} 480 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=Rl w=0.5u l=17.24u m=1 model=rppd body=sub! spiceprefix=X b=0}
+T {80 ua and 4.5 k: the latch swing, edges in about 50 ps} 480 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=Rl w=0.5u l=8.62u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} 700 170 0 1 {name=l21 lab=vddh}
 C {lab_pin.sym} 700 230 0 1 {name=l22 lab=outn}
 C {sg13g2_pr/cap_cpara.sym} -600 420 0 0 {name=Cout model=cparasitic C=4f spiceprefix=X}
