@@ -1,8 +1,9 @@
-"""Spacing, edge, glitch, capture-window, duty and power figures of the selector and buffer benches."""
+"""Spacing, edge, glitch, capture-window and power figures of the selector benches."""
 
 import argparse
 import io
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -261,30 +262,30 @@ def window_margins(placement, failed, period):
     return start, period - stop
 
 
-def duty_cycle(time, value, half, start):
-    """Mean high time over whole periods after start, as a share of the period."""
-    rising = crossings(time, value, half, rising=True)
-    falling = crossings(time, value, half, rising=False)
-    rising = rising[rising >= start]
-    if rising.size < 3:
-        raise MeasurementError(f"only {rising.size} rising edges after {start:g} s")
-    high = []
-    for first, second in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > first) & (falling < second)]
-        if inside.size != 1:
-            raise MeasurementError(f"{inside.size} falling edges in one period")
-        high.append((inside[0] - first) / (second - first))
-    return float(np.mean(high))
+def passive_corner(header, passives):
+    """The header with the resistor and capacitor corners set to passives (typ, bcs or wcs)."""
+    if passives not in ("typ", "bcs", "wcs"):
+        raise MeasurementError(f"there is no passive corner {passives}")
+    for kind in ("RES", "CAP"):
+        header, count = re.subn(rf"(corner{kind}\.lib {kind.lower()}_)\w+", rf"\g<1>{passives}", header)
+        if count != 1:
+            raise MeasurementError(f"the header has no single corner{kind}.lib line")
+    return header
 
 
-def run_deck(deck, corner, folder, crossing=None):
+def run_deck(deck, corner, folder, crossing=None, passives=None, outputs=()):
     inputs = spicerun.signoff_inputs()
     if inputs:
         header, netlist, base = inputs
         folder = base / folder.name
     else:
         header, netlist = spicerun.corner_header(corner, **(crossing or {})), spicerun.built_cells()
+    if passives:
+        header = passive_corner(header, passives)
     spicerun.prepare(folder, header, netlist)
+    for name in outputs:
+        if (folder / name).exists():
+            (folder / name).unlink()
     before = os.times()
     text = spicerun.ngspice(deck, folder)
     after = os.times()
@@ -292,8 +293,9 @@ def run_deck(deck, corner, folder, crossing=None):
     return folder, text, cpu
 
 
-def selector(corner, folder, crossing=None):
-    folder, text, cpu = run_deck(spicerun.ROOT / "bench" / "sel_tran.sp", corner, folder, crossing)
+def selector(corner, folder, crossing=None, passives=None):
+    folder, text, cpu = run_deck(spicerun.ROOT / "bench" / "sel_tran.sp", corner, folder, crossing, passives,
+                                 [f"sel_tran_{name}" for name in FILES.values()])
     figures = {}
     for tag, frequency in FREQUENCIES.items():
         table = read_table(folder / f"sel_tran_{FILES[tag]}",
@@ -317,8 +319,9 @@ def selector(corner, folder, crossing=None):
     return figures
 
 
-def sweep(corner, folder, crossing=None):
-    folder, text, cpu = run_deck(spicerun.ROOT / "bench" / "sel_sweep.sp", corner, folder, crossing)
+def sweep(corner, folder, crossing=None, passives=None):
+    folder, text, cpu = run_deck(spicerun.ROOT / "bench" / "sel_sweep.sp", corner, folder, crossing, passives,
+                                 ["sel_sweep_coarse", "sel_sweep_fine"])
     period = 1 / FREQUENCIES["3p0"]
     runs = [sweep_captures(read_table(folder / f"sel_sweep_{part}", ["clk", "mod", "lead", "vdd"]), period)
             for part in ("coarse", "fine")]
@@ -333,44 +336,24 @@ def sweep(corner, folder, crossing=None):
             "drift_ps": np.ptp(push[early]) * 1e12, "cpu_s": cpu}
 
 
-def outbuf(corner, folder, crossing=None):
-    folder, text, cpu = run_deck(spicerun.ROOT / "bench" / "outbuf_duty.sp", corner, folder, crossing)
-    figures, failures = {}, []
-    for tag, frequency in FREQUENCIES.items():
-        try:
-            table = read_table(folder / f"outbuf_{FILES[tag]}", ["out", "vdd", "vddh", "ivdd", "ivddh"])
-            start = table["time"][-1] - 20 / frequency
-            half = level(table, "vdd")
-            figures[f"duty_pct_{tag}"] = 100 * duty_cycle(table["time"], table["out"], half, start)
-            rising = crossings(table["time"], table["out"], half, rising=True)
-            rising = rising[rising >= start]
-            figures[f"power_mw_{tag}"] = 1e3 * mean_power(table, RAILS, rising[0], rising[-1])
-        except MeasurementError as error:
-            failures.append(f"{tag}: {error}")
-    if failures:
-        raise MeasurementError("; ".join(failures), figures)
-    figures["duty_err_pct"] = worst([figures[f"duty_pct_{tag}"] - 50 for tag in FREQUENCIES])
-    figures["power_mw"] = max(figures[f"power_mw_{tag}"] for tag in FREQUENCIES)
-    figures["cpu_s"] = cpu
-    return figures
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run and measure a phase selector or output buffer bench")
-    parser.add_argument("bench", choices=["selector", "sweep", "outbuf"])
+    parser = argparse.ArgumentParser(description="run and measure a phase selector bench")
+    parser.add_argument("bench", choices=["selector", "sweep"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="temperature of a crossing, instead of the corner's")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vddh", type=float)
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="passive corner against the MOS corner")
     args = parser.parse_args(argv)
     crossing = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd), ("vddh", args.vddh))
                 if value is not None}
-    name = {"selector": "sel_tran", "sweep": "sel_sweep", "outbuf": "outbuf_duty"}[args.bench]
+    name = {"selector": "sel_tran", "sweep": "sel_sweep"}[args.bench]
     suffix = "".join(f"-{key}{value:g}" for key, value in crossing.items())
+    suffix += f"-{args.passives}" if args.passives else ""
     folder = spicerun.ROOT / "build" / "run" / f"{name}-{args.corner}{suffix}"
-    measure = {"selector": selector, "sweep": sweep, "outbuf": outbuf}[args.bench]
+    measure = {"selector": selector, "sweep": sweep}[args.bench]
     try:
-        figures = measure(args.corner, folder, crossing)
+        figures = measure(args.corner, folder, crossing, args.passives)
     except (MeasurementError, spicerun.SimulationError) as error:
         partial = error.args[1] if len(error.args) > 1 else {}
         for name, value in partial.items():

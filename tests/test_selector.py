@@ -87,23 +87,6 @@ def test_event_power_scales_the_event_energy_to_the_reference():
         sm.event_power(1e-3, 2e-3, 80e-9, 4, 100e6)
 
 
-def test_duty_cycle_of_a_known_clock_in_both_polarities():
-    period = 1 / 2.4e9
-    time = np.arange(0.0, 30 * period, STEP)
-    rises = period * np.arange(30)
-    high = wave(time, rises, rises + 0.4 * period)
-    low = wave(time, rises + 0.4 * period, rises + period, start_high=True)
-    assert sm.duty_cycle(time, high, 0.6, 5 * period) == pytest.approx(0.40, abs=0.002)
-    assert sm.duty_cycle(time, 1.2 - high, 0.6, 5 * period) == pytest.approx(0.60, abs=0.002)
-    assert sm.duty_cycle(time, low, 0.6, 5 * period) == pytest.approx(0.60, abs=0.002)
-
-
-def test_duty_cycle_needs_edges():
-    time = np.arange(0.0, 10e-9, STEP)
-    with pytest.raises(MeasurementError):
-        sm.duty_cycle(time, np.zeros_like(time), 0.6, 0.0)
-
-
 def sweep_table(aperture, step=8e-12, delay=600e-12, pulses=46):
     """A flop with a sampling aperture (start, stop) before the clkp rising edge."""
     spacing = 4 * PERIOD + step
@@ -172,3 +155,14 @@ def test_read_table_refuses_a_garbled_file(tmp_path, text):
 def test_read_table_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         sm.read_table(tmp_path / "absent", ["clk"])
+
+
+def test_passive_corner_swaps_resistors_and_capacitors_only():
+    header = ".lib m/cornerMOSlv.lib mos_ss\n.lib m/cornerRES.lib res_wcs\n.lib m/cornerCAP.lib cap_wcs\n"
+    swapped = sm.passive_corner(header, "bcs")
+    assert "res_bcs" in swapped and "cap_bcs" in swapped and "mos_ss" in swapped
+    assert sm.passive_corner(swapped, "wcs") == header
+    with pytest.raises(MeasurementError):
+        sm.passive_corner(header, "nokit")
+    with pytest.raises(MeasurementError):
+        sm.passive_corner(".lib m/cornerMOSlv.lib mos_ss\n", "bcs")
