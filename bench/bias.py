@@ -194,12 +194,13 @@ def start_case(case, time):
     level = 0.5 * case["vdd"][-1]
     rise = first_rise(time, case["ok"], level)
     if rise is None:
-        return {"t_us": math.inf, "vddh_v": 0.0, "share_pct": 0.0, "cp_share_pct": 0.0,
+        return {"t_us": math.inf, "vddh_v": 0.0, "vdd_v": 0.0, "share_pct": 0.0, "cp_share_pct": 0.0,
                 "ring_ua": case["ring"][-1] * 1e6}
     span = 1e-3 * (time[-1] - time[0])
     return {
         "t_us": rise * 1e6,
         "vddh_v": value_at(time, case["vddh"], rise),
+        "vdd_v": value_at(time, case["vdd"], rise),
         "share_pct": level_near(time, case["ring"], rise, span) / final_level(time, case["ring"], span) * 100.0,
         "cp_share_pct": level_near(time, case["cp"], rise, span) / final_level(time, case["cp"], span) * 100.0,
         "ring_ua": final_level(time, case["ring"], span) * 1e6,
@@ -207,7 +208,7 @@ def start_case(case, time):
 
 
 def start_figures(text, folder):
-    figures, shares, trips, stresses, finals = {}, [], [], [], []
+    figures, shares, trips, vdd_trips, stresses, finals = {}, [], [], [], [], []
     for speed in ("fast", "slow"):
         names = ["time"] + [f"{column}_a" for column in START_COLUMNS] + [f"{column}_b" for column in START_COLUMNS]
         wave = read_table(folder / f"bias_start_{speed}.dat", names)
@@ -220,10 +221,13 @@ def start_figures(text, folder):
             shares += [result["share_pct"] - 100.0, result["cp_share_pct"] - 100.0]
             if order == "vddh":
                 trips.append(result["vddh_v"])
+            else:
+                vdd_trips.append(result["vdd_v"])
             stresses.append(stress(case))
             finals.append(result["ring_ua"])
     figures["start_share_err_pct"] = worst(shares)
     figures["start_vddh_min_v"] = min(trips)
+    figures["start_vdd_min_v"] = min(vdd_trips)
     figures["start_ring_min_ua"] = min(finals)
     figures["lv_stress_v"] = max(stresses)
     return figures

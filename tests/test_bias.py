@@ -93,6 +93,17 @@ def test_start_case_reads_vddh_and_share_at_the_rise():
     assert math.isinf(bias.start_case(never, time)["t_us"])
 
 
+def test_start_case_reads_vdd_at_the_rise_of_a_vdd_ramp():
+    time = np.linspace(0.0, 10e-6, 1001)
+    vdd = np.clip(time / 5e-6, 0.0, 1.0) * 1.2
+    ring = np.full_like(time, 20e-6)
+    case = {"vddh": np.full_like(time, 1.8), "vdd": vdd, "ring": ring, "cp": ring / 2}
+    late = bias.start_case(dict(case, ok=np.where(time > 4.6e-6, vdd, 0.0)), time)
+    early = bias.start_case(dict(case, ok=np.where(time > 2.5e-6, vdd, 0.0)), time)
+    assert late["vdd_v"] == pytest.approx(1.104, abs=0.005)
+    assert early["vdd_v"] == pytest.approx(0.6, abs=0.005)
+
+
 def test_level_near_averages_trap_ringing():
     time = np.linspace(0.0, 1e-6, 1001)
     signal = 10e-6 + 0.3e-6 * (-1.0) ** np.arange(1001)
