@@ -11,6 +11,15 @@ import numpy as np
 from bench import spicerun
 
 DECK = spicerun.ROOT / "bench" / "mmd.sp"
+UNBIASED = spicerun.ROOT / "bench" / "mmd_unbiased.sp"
+UNBIASED_TOP = [("xmmd", "mmd", ["clkp", "clkn", "ratio0", "ratio1", "ratio2", "ratio3", "modp", "modn", "div16",
+                                 "ibias_mmd", "vddh", "vdd", "0"]),
+                ("xsel", "phase_selector", ["clkp", "clkn", "modp", "modn", "sel0", "sel1", "sel2", "sel3", "fb0", "fb1",
+                                            "fb2", "fb3", "lead", "lag", "ibias_sel", "vddh", "vdd", "0"]),
+                ("xbuf", "outbuf", ["clkq", "clkqb", "clk_out", "ibias_buf", "vddh", "vdd", "0"])]
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
+THIN_OXIDE_LIMIT = 1.32
+GLOBAL_NETS = {"0": "0", "sub!": "sub!"}
 STATES = "mmd_states.in"
 WAVE = "mmd_wave.txt"
 PARAMS = re.compile(r"(?m)^\.param freq=\S+ tchange=\S+ tstop=\S+$")
@@ -238,6 +247,98 @@ def simulate(corner, freq, ratios, folder, tchange=20e-12, cycles=None, passives
     return figures, errors, counts, asked
 
 
+def subcircuits(text):
+    """Ports and instance lines of every .subckt in a netlist, with continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            found[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            name = None
+        elif name is not None and not head.startswith("."):
+            found[name][1].append([word.lower() for word in words])
+    return found
+
+
+def thin_oxide_devices(text, top):
+    """(instance path, [d, g, s, b] node names) of every thin-oxide MOS below the top instances.
+
+    Node names follow ngspice's flattening: a local net of instance x.y is x.y.net, a port takes
+    the net of its parent.
+    """
+    cells = subcircuits(text)
+    devices = []
+
+    def expand(path, cell, nets):
+        if cell not in cells:
+            raise MeasureError(f"no subcircuit {cell} in the netlist")
+        ports, body = cells[cell]
+        if len(ports) != len(nets):
+            raise MeasureError(f"{path} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+        mapping = dict(zip(ports, nets))
+
+        def node(net):
+            return GLOBAL_NETS.get(net) or mapping.get(net) or f"{path}.{net}"
+
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1] in THIN_OXIDE:
+                devices.append((f"{path}.{words[0]}", [node(net) for net in plain[:4]]))
+            elif plain and plain[-1] in cells:
+                expand(f"{path}.{words[0]}", plain[-1], [node(net) for net in plain[:-1]])
+
+    for instance, cell, nets in top:
+        expand(instance, cell, nets)
+    if not devices:
+        raise MeasureError("no thin-oxide devices below the top instances")
+    return devices
+
+
+def node_voltages(path):
+    """Node voltages at the last point of an ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split()[-1])
+        names = lines[lines.index("Variables:") + 1:lines.index("Variables:") + 1 + count]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path.name} is not an ASCII raw file") from error
+    if points < 2 or len(numbers) != points * (count + 1):
+        raise MeasureError(f"{path.name} holds {len(numbers)} numbers for {points} points of {count} variables")
+    last = numbers[-count:]
+    found = {"0": 0.0}
+    for line, number in zip(names, last):
+        words = line.split()
+        if len(words) >= 3 and words[2] == "voltage":
+            name = words[1].lower()
+            found[name[2:-1] if name.startswith("v(") else name] = float(number)
+    return found
+
+
+def thin_oxide_stress(devices, voltages):
+    """Largest voltage between any two terminals of each device, worst first."""
+    stress = []
+    for name, nodes in devices:
+        missing = [node for node in nodes if node not in voltages]
+        if missing:
+            raise MeasureError(f"no voltage for {', '.join(missing)} of {name}")
+        levels = [voltages[node] for node in nodes]
+        stress.append((max(levels) - min(levels), name))
+    return sorted(stress, reverse=True)
+
+
 def report(figures, prefix=""):
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:g}")
@@ -325,9 +426,31 @@ def command_fmax(args):
     return 0
 
 
+def command_unbiased(args):
+    """Thin-oxide stress in the divider, selector and buffer with no bias current, at the top supplies."""
+    crossing = {"temp": args.temp, "vdd": args.vdd or 1.26, "vddh": args.vddh or 1.89}
+    crossing = {key: value for key, value in crossing.items() if value is not None}
+    folder = folder_for("unbiased", args.corner, 0, args.passives, crossing)
+    netlist = spicerun.built_cells()
+    spicerun.prepare(folder, header(args.corner, args.passives, crossing), netlist)
+    raw = folder / "mmd_unbiased.raw"
+    if raw.exists():
+        raw.unlink()
+    spicerun.ngspice(UNBIASED, folder)
+    devices = thin_oxide_devices(netlist + (spicerun.ROOT / "spice" / "mmd.spice").read_text(), UNBIASED_TOP)
+    stress = thin_oxide_stress(devices, node_voltages(raw))
+    for value, name in stress[:8]:
+        print(f"note: {name} {value:.3f} V")
+    for block in ("xmmd", "xsel", "xbuf"):
+        print(f"unbiased_{block[1:]}_max_v = {max(value for value, name in stress if name.startswith(block)):.4f}")
+    print(f"unbiased_devices = {len(stress)}")
+    print(f"unbiased_max_v = {stress[0][0]:.4f}")
+    return 1 if stress[0][0] > THIN_OXIDE_LIMIT else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="multi-modulus divider checks")
-    parser.add_argument("check", choices=("ratios", "sequence", "fmax", "spot"))
+    parser.add_argument("check", choices=("ratios", "sequence", "fmax", "spot", "unbiased"))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--freq", type=float, nargs="+", default=[1.8e9, 3.0e9])
     parser.add_argument("--tchange", type=float, default=20e-12, help="extra delay from lag falling to the ratio change")
@@ -344,6 +467,8 @@ def main(argv=None):
             return command_sequence(args)
         if args.check == "spot":
             return command_spot(args)
+        if args.check == "unbiased":
+            return command_unbiased(args)
         return command_fmax(args)
     except (MeasureError, spicerun.SimulationError) as error:
         print(error, file=sys.stderr)

@@ -46,13 +46,13 @@ C {lab_pin.sym} 720 170 0 1 {name=l15 lab=vddh}
 C {lab_pin.sym} 680 200 0 0 {name=l16 lab=clkn}
 C {lab_pin.sym} 720 230 0 1 {name=l17 lab=ckn}
 C {lab_pin.sym} 720 200 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 420 0 0 {name=Mckp l=0.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 420 0 0 {name=Mckp l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 390 0 1 {name=l19 lab=ckp}
 C {lab_pin.sym} -620 420 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} -580 450 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -580 420 0 1 {name=l22 lab=vss}
-T {50 ua pulls ten switch gates down in about 60 ps} -560 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 420 0 0 {name=Mckn l=0.5u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+T {25 ua here and 25 ua in the 30 k sink pull the switch gates down} -560 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 420 0 0 {name=Mckn l=0.5u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 390 0 1 {name=l23 lab=ckn}
 C {lab_pin.sym} -360 420 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} -320 450 0 1 {name=l25 lab=vss}
@@ -333,3 +333,26 @@ C {lab_pin.sym} -340 2650 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -80 2620 0 0 {name=Cvref model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} -80 2590 0 1 {name=l225 lab=vref}
 C {lab_pin.sym} -80 2650 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 3020 0 0 {name=Rckp w=0.5u l=58.11u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 0 2990 0 1 {name=l227 lab=ckp}
+C {lab_pin.sym} 0 3050 0 1 {name=l228 lab=vss}
+T {30 k always-on follower sink: with no bias the switch gates stay near 1.2 v at 1.89 v} 60 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 3020 0 0 {name=Rckn w=0.5u l=58.11u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 700 2990 0 1 {name=l229 lab=ckn}
+C {lab_pin.sym} 700 3050 0 1 {name=l230 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 3020 0 0 {name=Rtp1 w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 1400 2990 0 1 {name=l231 lab=p1_s}
+C {lab_pin.sym} 1400 3050 0 1 {name=l232 lab=vss}
+T {20 k trickle: with no bias the emitter nodes stay under 1.3 v} 1460 3070 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 3020 0 0 {name=Rtp2 w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 2100 2990 0 1 {name=l233 lab=p2_s}
+C {lab_pin.sym} 2100 3050 0 1 {name=l234 lab=vss}
+C {sg13g2_pr/rppd.sym} 2800 3020 0 0 {name=Rte1 w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 2800 2990 0 1 {name=l235 lab=e1_s}
+C {lab_pin.sym} 2800 3050 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/rppd.sym} 3500 3020 0 0 {name=Rte2 w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 3500 2990 0 1 {name=l237 lab=e2_s}
+C {lab_pin.sym} 3500 3050 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/rppd.sym} 4200 3020 0 0 {name=Rtx w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 4200 2990 0 1 {name=l239 lab=x_s}
+C {lab_pin.sym} 4200 3050 0 1 {name=l240 lab=vss}

@@ -22,16 +22,6 @@ C {lab_pin.sym} -320 170 0 1 {name=l5 lab=vddh}
 C {lab_pin.sym} -360 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} -320 230 0 1 {name=l7 lab=sn}
 C {lab_pin.sym} -320 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 200 0 0 {name=Mfp l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -60 170 0 1 {name=l9 lab=sp}
-C {lab_pin.sym} -100 200 0 0 {name=l10 lab=nb}
-C {lab_pin.sym} -60 230 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} -60 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 200 0 0 {name=Mfn l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 170 0 1 {name=l13 lab=sn}
-C {lab_pin.sym} 160 200 0 0 {name=l14 lab=nb}
-C {lab_pin.sym} 200 230 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 200 200 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=Mda l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l17 lab=mx}
 C {lab_pin.sym} 420 200 0 0 {name=l18 lab=sp}
@@ -90,3 +80,14 @@ C {lab_pin.sym} -80 670 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 180 640 0 0 {name=Cout model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 180 610 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 180 670 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=Rfp w=0.5u l=58.11u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 0 1010 0 1 {name=l59 lab=sp}
+C {lab_pin.sym} 0 1070 0 1 {name=l60 lab=vss}
+T {30 k follower sinks, on without bias: the pair gates stay near 1.2 v at 1.89 v} 60 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1040 0 0 {name=Rfn w=0.5u l=58.11u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 700 1010 0 1 {name=l61 lab=sn}
+C {lab_pin.sym} 700 1070 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 1040 0 0 {name=Rtail w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 1400 1010 0 1 {name=l63 lab=tail}
+C {lab_pin.sym} 1400 1070 0 1 {name=l64 lab=vss}
+T {20 k trickle on the tail} 1460 1090 0 0 0.2 0.2 {}

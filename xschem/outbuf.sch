@@ -11,51 +11,6 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vddh}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MB l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {bias unit, 20 ua} 60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=QFP model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=vddh}
-C {lab_pin.sym} 680 0 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 720 30 0 1 {name=l7 lab=lp}
-C {lab_pin.sym} 720 0 0 1 {name=l8 lab=vss}
-T {follower: gates at 0.6 to 0.95 v} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 -30 0 1 {name=l9 lab=vddh}
-C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 1420 30 0 1 {name=l11 lab=ln}
-C {lab_pin.sym} 1420 0 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MFP l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l13 lab=lp}
-C {lab_pin.sym} 2080 0 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 2120 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l16 lab=vss}
-T {40 ua follower sinks} 2160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MFN l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 1 {name=l17 lab=ln}
-C {lab_pin.sym} 2780 0 0 0 {name=l18 lab=ibias}
-C {lab_pin.sym} 2820 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 2820 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 1 {name=l21 lab=an}
-C {lab_pin.sym} 3480 0 0 0 {name=l22 lab=lp}
-C {lab_pin.sym} 3520 30 0 1 {name=l23 lab=cs}
-C {lab_pin.sym} 3520 0 0 1 {name=l24 lab=vss}
-T {4u pair steers the whole tail with 350 mv of input} 3560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 1 {name=l25 lab=ap}
-C {lab_pin.sym} 4180 0 0 0 {name=l26 lab=ln}
-C {lab_pin.sym} 4220 30 0 1 {name=l27 lab=cs}
-C {lab_pin.sym} 4220 0 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MT l=0.5u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 -30 0 1 {name=l29 lab=cs}
-C {lab_pin.sym} 4880 0 0 0 {name=l30 lab=ibias}
-C {lab_pin.sym} 4920 30 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 4920 0 0 1 {name=l32 lab=vss}
-T {400 ua: twenty bias units} 4960 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RLP w=1u l=8.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 0 330 0 1 {name=l34 lab=ap}
@@ -63,12 +18,6 @@ T {2.2k: 550 to 650 mv swing, the pair ends in triode; sharp edges for the inver
 C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLN w=1u l=8.2u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 270 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 700 330 0 1 {name=l36 lab=an}
-C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=CWLP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 270 0 1 {name=l37 lab=lp}
-C {lab_pin.sym} 1400 330 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 300 0 0 {name=CWLN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 270 0 1 {name=l39 lab=ln}
-C {lab_pin.sym} 2100 330 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 300 0 0 {name=CWAP model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2800 270 0 1 {name=l41 lab=ap}
 C {lab_pin.sym} 2800 330 0 1 {name=l42 lab=vss}
@@ -177,3 +126,26 @@ C {lab_pin.sym} 2800 1230 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3500 1200 0 0 {name=CO model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3500 1170 0 1 {name=l115 lab=clk_out}
 C {lab_pin.sym} 3500 1230 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l117 lab=ibias}
+C {lab_pin.sym} -20 1600 0 0 {name=l118 lab=ibias}
+C {lab_pin.sym} 20 1630 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 20 1600 0 1 {name=l120 lab=vss}
+T {bias unit, 20 ua; thick oxide, so the tail may rise toward vddh} 60 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1600 0 0 {name=MP1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1570 0 1 {name=l121 lab=an}
+C {lab_pin.sym} 680 1600 0 0 {name=l122 lab=inp}
+C {lab_pin.sym} 720 1630 0 1 {name=l123 lab=cs}
+C {lab_pin.sym} 720 1600 0 1 {name=l124 lab=vss}
+T {thick-oxide pair on the ring's own levels: no follower shift, so the tail keeps its headroom} 760 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1600 0 0 {name=MP2 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1570 0 1 {name=l125 lab=ap}
+C {lab_pin.sym} 1380 1600 0 0 {name=l126 lab=inn}
+C {lab_pin.sym} 1420 1630 0 1 {name=l127 lab=cs}
+C {lab_pin.sym} 1420 1600 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=MT l=1u w=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1570 0 1 {name=l129 lab=cs}
+C {lab_pin.sym} 2080 1600 0 0 {name=l130 lab=ibias}
+C {lab_pin.sym} 2120 1630 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 2120 1600 0 1 {name=l132 lab=vss}
+T {400 ua: twenty bias units} 2160 1650 0 0 0.2 0.2 {}
