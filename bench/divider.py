@@ -185,6 +185,9 @@ def analyse(wave, vdd, warm_up=WARM_UP):
     offsets = {}
     for element in range(4):
         rises = crossings(time, wave[f"v(fb{element})"], half, True)
+        counted = rises[(rises > lead[warm_up] - period / 2) & (rises < lead[-1] + 3.5 * period)]
+        if counted.size > lead.size - warm_up:
+            miscounts.append(f"element {element}: {counted.size} edges for {lead.size - warm_up} lead edges")
         for index in range(warm_up, lead.size):
             nearby = rises[(rises > lead[index] - period / 2) & (rises < lead[index] + 3.5 * period)]
             if nearby.size != 1:

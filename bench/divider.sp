@@ -65,8 +65,9 @@ xgl2 leadb lead vddb 0 sg13g2_inv_2
 * div16 into the logic
 xdiv div16b div16 vddb 0 sg13g2_inv_1
 
-* sequencer in the logic's place: same bridges, delay and output buffers
-vrst rst_n 0 pwl(0 0 1n {vdd})
+* sequencer in the logic's place: same bridges, delay and output buffers. Reset is held for 5 ns,
+* because the lag converter passes one pulse while the supplies ramp
+vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddb 0 logic
 
 .options method=trap rshunt=1e12

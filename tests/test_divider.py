@@ -95,6 +95,14 @@ def test_an_element_on_the_wrong_edge_is_a_miscount_either_way():
     assert late == ["element 2 edge 5: 1 periods after lead, 0 asked"]
 
 
+def test_an_extra_element_edge_between_leads_is_a_miscount():
+    wave = synthetic(LENGTHS, SELECTS)
+    # lead edges fall at 20, 36, 67 and 83 periods; a glitch at 76 lies between two of them
+    wave["v(fb2)"] = np.maximum(wave["v(fb2)"], pulses(wave["time"], [76 * PERIOD], PERIOD))
+    figures, miscounts, _ = divider.analyse(wave, VDD)
+    assert miscounts == ["element 2: 7 edges for 6 lead edges"]
+
+
 def test_a_missing_element_edge_is_a_miscount():
     wave = synthetic(LENGTHS, SELECTS)
     wave["v(fb1)"] = np.zeros_like(wave["time"])
