@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import spicerun
+from bench.sel_measure import passive_corner
+from bench.timing import MeasurementError
 
 BENCH = Path(__file__).resolve().parent
 SETTLE_BAND = 5e-3
@@ -275,7 +277,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(bench, corner, temp=None, vdd=None, vddh=None, folder=None):
+def run(bench, corner, temp=None, vdd=None, vddh=None, folder=None, passives=None):
     deck, measure = BENCHES[bench]
     inputs = spicerun.signoff_inputs()
     if inputs:
@@ -286,7 +288,10 @@ def run(bench, corner, temp=None, vdd=None, vddh=None, folder=None):
         netlist = spicerun.built_cells()
         suffix = "".join(f"-{key}{value:g}" for key, value in (("t", temp), ("vdd", vdd), ("vddh", vddh))
                          if value is not None)
+        suffix += f"-{passives}" if passives else ""
         folder = Path(folder) if folder else spicerun.ROOT / "build" / "run" / f"bias_{bench}-{corner}{suffix}"
+    if passives:
+        header = passive_corner(header, passives)
     spicerun.prepare(folder, header, netlist)
     for stale in folder.glob("bias_*.dat"):
         stale.unlink()
@@ -304,6 +309,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vddh", type=float)
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="passive corner against the MOS corner")
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.benches if bench not in BENCHES]
     if unknown:
@@ -311,8 +317,8 @@ def main(argv=None):
     failed = False
     for bench in args.benches or list(BENCHES):
         try:
-            figures = run(bench, args.corner, args.temp, args.vdd, args.vddh)
-        except (spicerun.SimulationError, BenchError) as error:
+            figures = run(bench, args.corner, args.temp, args.vdd, args.vddh, passives=args.passives)
+        except (spicerun.SimulationError, BenchError, MeasurementError) as error:
             print(f"{bench}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -5,8 +5,8 @@ The bias block gives the ring and the three CML bias lines a current that is
 proportional to absolute temperature, so the transconductance of the HBTs stays
 steady from -40 to 125 °C. It also gives the pump a reference current made from
 a flat voltage across an rppd resistor, buffers the centre of the control
-window as ``vref_mid``, and raises ``bias_ok`` once the currents have settled
-and ``vddh`` is above 1.65 V. The block draws 285 µW at the typical corner,
+window as ``vref_mid``, and raises ``bias_ok`` once the currents have settled,
+``vddh`` is above 1.65 V and ``vdd`` is above 1.1 V. The block draws 285 µW at the typical corner,
 output currents included. The reasons for the pump reference and for the
 start-up and ``bias_ok`` conditions are given in the architecture document
 (Blocks, Bias) and in the design review (R7, R9).
@@ -21,8 +21,8 @@ subcircuit ``ptat_bias``.
 |                   |         | output mirrors, flat rail ``nf``, trip reference ``vth``,    |
 |                   |         | core current check                                           |
 +-------------------+---------+--------------------------------------------------------------+
-| ``bias_detect``   | 29      | ``vddh`` comparator, ``en`` inverter, settling timer,        |
-|                   |         | ``bias_ok`` driver                                           |
+| ``bias_detect``   | 42      | ``vddh`` and ``vdd`` comparators, ``en`` inverter, settling  |
+|                   |         | timer, ``bias_ok`` driver                                    |
 +-------------------+---------+--------------------------------------------------------------+
 | ``bias_vmid``     | 17      | ``vdd/2`` divider and ``vref_mid`` buffer                    |
 +-------------------+---------+--------------------------------------------------------------+
@@ -117,8 +117,10 @@ gave 3.8 ns (tt) and 13.1 ns (ss) of closed-switch settling.
 -----------
 
 ``bias_ok`` is high when ``en`` is high, the core current is above about half
-its nominal value, ``vddh`` is above the trip point, and a settling timer has
-run out.
+its nominal value, ``vddh`` and ``vdd`` are above their trip points, and a
+settling timer has run out. Both supplies must be good because the logic's
+band search runs as soon as ``bias_ok`` rises, and a search at low ``vdd``
+builds a table some 2.6 % low (design review R13).
 
 * ``vddh`` is halved by two matched lv pMOS diodes and compared with ``vth``.
   The trip point is 1.656 to 1.671 V at tt, ss, ff, -40 °C and 125 °C.
@@ -129,6 +131,12 @@ run out.
   input ``zh`` comes from a 2:1 pMOS stack on ``z`` and sits above ``z/2``, so
   ``vddh`` must clear ``z`` with margin before ``vth`` is trusted. When the loop
   starves, ``z`` rises with ``vddh`` and keeps ``bias_ok`` low.
+* ``vdd`` is checked by a second comparator of the same kind. A stack of four
+  matched lv pMOS diodes puts ``vd`` at three quarters of ``vdd``, and ``vd``
+  is compared with ``vth``, so the trip point is 4/3 ``vth``, about 1.11 V.
+  Its output ``vdc`` adds a fourth series switch to the timer's charge path
+  and a fourth clear switch. Below about 0.5 V of ``vdd`` no comparator works,
+  but ``bias_ok`` cannot rise above ``vdd`` either.
 * The core current is checked at node ``j``, where a PTAT sense of half a unit
   pulls up against a mirror of the flat rail. The threshold was found by hand on a
   copy of the netlist with the emitter node ``e2`` brought out and fed by a
@@ -137,8 +145,8 @@ run out.
   process at 125 °C it is 48 %. The sweep did not converge at 125 °C with tt
   and ff process.
 * The timer is a 1 pF capacitor charged by 0.25 µA from the flat rail through
-  three series pMOS switches (``enb``, ``core_okb``, ``vc``) and cleared by
-  three parallel nMOS switches. It runs out about 2 µs after every condition is
+  four series pMOS switches (``enb``, ``core_okb``, ``vc``, ``vdc``) and cleared
+  by four parallel nMOS switches. It runs out about 2 µs after every condition is
   met, and longer while the flat current is still rising.
 * A 150 fF capacitor from ``vdd`` to the node before the output inverter holds
   ``bias_ok`` low through a ``vdd`` step with every node at 0 V.

@@ -3,16 +3,19 @@ Output buffer
 
 The output buffer turns the ring's Q phase (CML on ``vddh``) into the tile clock ``clk_out``, a
 CMOS signal on ``vdd`` that drives 100 fF at 1.8 to 3.0 GHz with a duty cycle of 50 +- 5%. The
-cell is ``xschem/outbuf.sch``, with 2 HBTs, 18 MOS transistors, 4 rppd resistors, 2 MIM
-capacitors and 12 estimated wire loads (``cap_cpara``).
+cell is ``xschem/outbuf.sch``, with 4 thick-oxide and 12 thin-oxide MOS transistors, 4 rppd
+resistors, 2 MIM capacitors and 10 estimated wire loads (``cap_cpara``).
 
 Design
 ------
 
-Two emitter followers (40 uA sinks) shift ``inp`` and ``inn`` down into the ``vdd`` domain,
-where an nMOS pair with a 400 uA tail and 2.2 kohm rppd loads switches the whole tail with the
-ring's 350 mV. Its outputs swing 550 to 650 mV with sharp edges, which a CMOS inverter at 3 GHz
-needs: a self-biased inverter driven by the ring's swing alone has a gain near 1 at ss.
+A thick-oxide nMOS pair (``sg13_hv_nmos``, 10/0.45 um) takes ``inp`` and ``inn`` at the ring's own
+levels and switches a 400 uA tail into 2.2 kohm rppd loads on ``vdd``. Its outputs swing 550 to
+650 mV with sharp edges, which a CMOS inverter at 3 GHz needs: a self-biased inverter driven by the
+ring's swing alone has a gain near 1 at ss. The gates sit at ``vddh`` less a few hundred mV, so a
+thin-oxide pair would need emitter followers in front. Those left the pair and its tail only about
+0.55 V at ss, -40 °C and 1.71 V, and with no bias current they put 1.4 V on the thin-oxide gates.
+The thick-oxide pair needs neither, and its tail node sits near 0.6 V at every corner.
 
 The pair's output is coupled through 50 fF into an inverter (2/4 um) that a 40 kohm rppd biases
 at its own trip point, so the swing is cut at its middle whatever the corner does to the trip
@@ -21,8 +24,8 @@ load. They are DC-coupled, and because they share the ratio their inputs idle at
 points too. The other output of the pair drives the same coupling capacitor, inverter and next
 inverter, so both sides of the pair and both ring phases see the same load.
 
-``ibias`` feeds one diode-connected unit (2/0.5 um, 20 uA), and the followers and the tail are
-2 and 20 such units. ``clk_out`` is in phase with ``inp``.
+``ibias`` feeds one thick-oxide diode (10/1 um, 20 uA), and the tail is 20 such units. ``clk_out``
+is in phase with ``inp``.
 
 Ports
 -----
@@ -41,7 +44,7 @@ The subcircuit's ports are, in order: ``inp inn clk_out ibias vddh vdd vss``.
      - in
      - CML, vddh
      - Ring Q phase, about 350 mV single-ended with its high level near ``vddh``. Each is one
-       HBT base.
+       thick-oxide gate of 10/0.45 um.
    * - ``clk_out``
      - out
      - CMOS, vdd
@@ -53,7 +56,7 @@ The subcircuit's ports are, in order: ``inp inn clk_out ibias vddh vdd vss``.
    * - ``vddh``
      - supply
      - 1.8 V
-     - Followers.
+     - Not used since the followers were removed; the port is kept for the top level.
    * - ``vdd``
      - supply
      - 1.2 V
@@ -70,7 +73,8 @@ Testbench
 (npn13G2 pair, rppd loads, pulse sources through 50 ohm with 30 ps edges, common mode about
 ``vddh`` - 0.2 V, about 350 mV single-ended) and loads ``clk_out`` with 100 fF of ``cap_cpara``.
 It runs 12 ns plus 30 periods at 3.0 GHz and then at 1.8 GHz, with trapezoidal integration and a
-4 ps step limit. ``python3 -m bench.sel_measure outbuf --corner ss`` runs it and prints
+4 ps step limit. ``python3 -m bench.outbuf --corner ss`` runs it (``--temp``, ``--vdd``, ``--vddh``
+and ``--passives`` set a crossing) and prints
 ``duty_pct_1p8`` and ``duty_pct_3p0`` (mean high time at ``vdd``/2 over the last 20 periods),
 ``duty_err_pct`` (the one further from 50, with its sign) and ``power_mw`` (both rails, the larger
 of the two frequencies).
@@ -78,57 +82,77 @@ of the two frequencies).
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, without mismatch.
+All figures are from the schematic with estimated wire loads, without mismatch, from
+``python3 -m bench.outbuf`` at the corner or crossing named.
 
 .. list-table:: bench/outbuf_duty.sp, schematic
    :header-rows: 1
-   :widths: 28 12 12 12 12 14
+   :widths: 22 11 11 11 11 12 11 11
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss, -40 C
+     - ss, -40 C, low supply
      - ff, 125 C, low supply
+     - ss, bcs passives
+     - ff, wcs passives
    * - ``duty_pct_1p8``
-     - 48.99
-     - 49.10
-     - 48.76
-     - 48.60
-     - 48.56
+     - 49.33
+     - 50.03
+     - 48.65
+     - 50.48
+     - 49.22
+     - 49.68
+     - 48.36
    * - ``duty_pct_3p0``
-     - 48.89
-     - 47.35
-     - 49.11
+     - 48.86
+     - 49.84
+     - 49.71
      - fails
-     - 49.34
+     - 50.05
+     - 36.22
+     - 49.96
    * - ``power_mw_1p8``
-     - 1.34
-     - 1.31
-     - 1.41
-     - 0.97
-     - 1.46
+     - 1.22
+     - 1.19
+     - 1.30
+     - 1.02
+     - 1.35
+     - 1.15
+     - 1.35
    * - ``power_mw_3p0``
-     - 1.77
      - 1.60
-     - 1.91
+     - 1.26
+     - 1.77
      - fails
+     - 1.72
+     - 1.18
      - 1.88
-   * - CPU of the run
-     - 11 s
-     - 12 s
-     - 13 s
-     - not kept
-     - 10 s
+   * - CPU of the run (s)
+     - 11
+     - 10
+     - 12
+     - 13
+     - 12
+     - 11
+     - 11
 
 The duty cycle is within 50 +- 5% at tt, ss and ff from 1.8 to 3.0 GHz, and the power at tt is
-1.77 mW at 3.0 GHz against the budget of 2.0 mW.
+1.60 mW at 3.0 GHz against the budget of 2.0 mW. The first cut, with followers in front of a
+thin-oxide pair, drew 1.77 mW.
 
-The crossing of slow devices and -40 C (ss, vdd 1.14 V, vddh 1.71 V) fails at 3.0 GHz:
-``clk_out`` does not toggle. There the lv thresholds add up to about ``vdd``, the self-biased
-inverter idles in weak inversion, and with the gain stage's swing shrunk to 420 mV (its tail is
-pressed to 70 mV) the first inverter's gain at 3 GHz is about 1. At 1.8 GHz the same crossing
-gives 48.6%. Four mends were tried at this crossing and none holds all cases:
+Two cases fail at 3.0 GHz and stay listed:
+
+* Slow devices at -40 C and low supply (ss, 1.14 V, 1.71 V): ``clk_out`` does not toggle. The
+  pair now switches 550 mV there (0.49 to 1.04 V) with its tail at 0.37 V, so the headroom of the
+  first cut is no longer the cause. The first inverter passes 430 mV, and the 4/8 um stage idles
+  low and reaches only 0.55 V, which the last stage does not follow. At 1.8 GHz the same crossing
+  gives 50.5%.
+* Slow devices with bcs passives (ss, 125 C): 36.2% at 3.0 GHz. The lower rppd cuts the pair's
+  swing, and at 125 C the chain is slow enough that its trip points set the duty.
+
+Attempts at these two cases, the first four on the first cut:
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +170,19 @@ gives 48.6%. Four mends were tried at this crossing and none holds all cases:
        not toggle there and gave 59 to 63% at tt, ss and ff.
    * - Pair gates coupled from the ring and biased at 0.7 ``vdd`` instead of the followers
      - No output at ss, -40 C, and 30.6% at ss.
+   * - Thick-oxide pair on the ring's own levels, no followers (kept)
+     - The pair's tail at 0.37 V and its swing 550 mV at ss, -40 C, but no output at 3.0 GHz.
+   * - Coupling capacitors of 100 fF instead of 50 fF
+     - No output at ss, -40 C.
+   * - Loads of 2.7 kohm instead of 2.2 kohm
+     - No output at ss, -40 C; 54.0% with ss and bcs passives, but 78.5% at ss.
+   * - Self-bias resistors of 20 kohm instead of 40 kohm
+     - 35.5% with ss and bcs passives.
+   * - Tail of 500 uA instead of 400 uA
+     - 44.3% with ss and bcs passives.
 
-The crossing stays listed as a miss at 3.0 GHz.
+Both cases stay listed as misses at 3.0 GHz. The last four attempts were run with copies of the
+netlist on the same deck and are not kept.
 
 Design failures
 ---------------
@@ -180,3 +215,7 @@ Design failures
    * - An HBT CML stage in front (450 mV swing on ``vddh``) did not help at ss.
      - Same gain limit after the coupling capacitor.
      - nMOS current-mode stage on ``vdd`` with a larger swing.
+   * - The followers left the thin-oxide pair and its tail about 0.55 V at ss, -40 C and 1.71 V,
+       and with no bias current they put 1.4 V on the pair's gates.
+     - One ``vbe`` of level shift in front of a pair that needs a gate voltage plus a tail.
+     - Thick-oxide pair driven by the ring directly, and a thick-oxide tail and bias diode.

@@ -9,7 +9,7 @@ CML-to-CMOS converters bring them to the 1.2 V rail, and four identical 2:1 muxe
 lag and lead at the fb outputs, so the lead and lag paths are the same devices with the same loads
 from the clock input to every fb pin (the architecture, Blocks, Phase selector). The cell is one
 flat schematic, ``xschem/phase_selector.sch``, because it will be drawn as one layout. It holds
-26 HBTs, 144 MOS transistors, 10 rppd resistors and 48 estimated wire loads (``cap_cpara``).
+26 HBTs, 108 MOS transistors, 23 rppd resistors and 40 estimated wire loads (``cap_cpara``).
 
 Ports
 -----
@@ -87,26 +87,29 @@ the lag master and clocked the same way, so that lag sees the load that lead see
 Converters and muxes
 --------------------
 
-Each converter shifts its flop's outputs down by two emitter followers (20 uA), into an nMOS
-pair with a 20 uA tail whose currents reach a rail-to-rail output through pMOS mirrors with a gain
-of 3 and an nMOS mirror. Two inverters follow. Their output (``leadi`` or ``lagi``) feeds the four
-muxes and a two-inverter pin buffer for ``lead`` or ``lag``.
+Each converter shifts its flop's outputs down by two emitter followers with 30 kohm sinks (about
+25 uA), into an nMOS pair with a 60 uA tail whose currents reach a rail-to-rail output through unit
+pMOS mirrors and an nMOS mirror. Two inverters follow. Their output (``leadi`` or ``lagi``) feeds
+the four muxes and a two-inverter pin buffer for ``lead`` or ``lag``. Lead and lag are one ring
+period wide, as the divider's ``modp`` is, and at 3.6 GHz such a pulse must pass the converter
+whole.
 
 Each mux starts with a private inverter on ``leadi`` and one on ``lagi``, so the shared nodes see
-the same load whatever the selects are. Two NOR gates form ``lead & !sel`` and ``lag & sel``, a
-third NOR combines them, and an inverter (1.5/3 um) drives the pin. In the first NORs the pMOS
-that takes the enable is next to ``vdd``, so the stack node of an enabled gate is always held at
-``vdd``. The combining NOR has two pMOS stacks in opposite order, so both of its inputs see the
-same gate. With lead and lag both low, both first NORs are low whatever the selects are, so a
-select that moves in that window cannot make an edge on fb.
+the same load whatever the selects are. Two transmission gates pass either private output to the
+mux node ``w``, and an inverter (1.5/3 um) drives the pin. The select is inverted twice in the mux,
+and the gates of each transmission gate take the two inverter outputs, so the lead and the lag path
+are switched by gates of the same strength. With lead and lag both low, both private outputs are
+high and ``w`` stays high whatever the selects do, so a select that moves in that window cannot
+make an edge on fb.
 
 Power and bias
 --------------
 
-Every tail is a whole number of 20 uA units (2/0.5 um nMOS) mirrored from ``ibias``. From
-``vddh`` the cell draws 780 uA at tt: 500 uA in the five latches, 200 uA in the clock followers
-and 80 uA in the converter followers. The ``vdd`` side draws about 0.24 mW at tt, most of it
-static current in the converter mirrors.
+Every mirrored current is a whole number of 20 uA units (2/0.5 um nMOS) from ``ibias``: 100 uA in
+each latch, 80 uA in each clock follower and 60 uA in each converter pair. The 30 kohm follower
+sinks and the 20 kohm tail trickles add current that does not follow ``ibias``. At tt the cell
+draws 1.93 mW at a 100 MHz reference (``power_mw`` below), against a budget of 1.8 mW. The
+converters' faster pairs and the trickles added about 0.28 mW to the first cut's 1.65 mW.
 
 Testbenches
 -----------
@@ -115,7 +118,9 @@ Testbenches
 devices (an npn13G2 pair with rppd loads and a 0.7 mA tail, fed by pulse sources through 50 ohm
 with 30 ps edges). Their outputs have a common mode of about ``vddh`` - 0.2 V and about 350 mV of
 single-ended swing. The modulus pulse is two periods wide, starts 15 ps after a clock edge at the
-drivers' inputs, and repeats every eight periods. The select pattern comes from pulse sources
+drivers' inputs, and repeats every eight periods. The divider's own ``modp`` is one period wide;
+the divider and selector bench (the divider's description) runs the selector on it. The select
+pattern comes from pulse sources
 through kit inverters into four kit flip-flops (``sg13g2_dfrbp_1``) clocked by the falling edge of
 ``lag``, so the selects move right after lag falls, as they do in the logic. Each fb drives an
 ``sg13g2_nand2_2`` input and 20 fF of ``cap_cpara``, and ``lag`` and ``lead`` each drive two
@@ -129,7 +134,8 @@ across the ``clkp`` rising edge.
 
 ``bench/sel_measure.py`` runs either deck and prints the figures
 (``python3 -m bench.sel_measure selector --corner ss`` or ``... sweep --corner ss``, with
-``--temp``, ``--vdd`` and ``--vddh`` for a crossing). Its tests are in ``tests/test_selector.py``.
+``--temp``, ``--vdd``, ``--vddh`` and ``--passives`` for a crossing). Its tests are in
+``tests/test_selector.py``.
 
 .. list-table:: Figures of the selector benches
    :header-rows: 1
@@ -168,108 +174,116 @@ across the ``clkp`` rising edge.
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, without mismatch.
+All figures are from the schematic with estimated wire loads, without mismatch, from
+``python3 -m bench.sel_measure selector`` and ``... sweep`` at the corner named.
 
 .. list-table:: bench/sel_tran.sp, schematic, worst of 1.8 and 3.0 GHz
    :header-rows: 1
-   :widths: 28 12 12 12 12 12
+   :widths: 28 12 12 12 12 12 12 12
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss, -40 C
+     - ss, -40 C, low supply
      - ff, 125 C, low supply
+     - ss, bcs passives
+     - ff, wcs passives
    * - ``spacing_err_ps``
-     - 0.73
-     - 1.01
-     - 0.66
-     - 1.50
-     - 0.41
+     - 0.43
+     - 0.61
+     - 0.35
+     - SC_SP
+     - FH_SP
+     - SB_SP
+     - FW_SP
    * - ``clk_to_fb_ps``
-     - 687
-     - 803
-     - 597
-     - 926
-     - 569
+     - 523
+     - 680
+     - 419
+     - SC_CF
+     - FH_CF
+     - SB_CF
+     - FW_CF
    * - ``fb_rise_ps``
-     - 55
-     - 81
-     - 37
-     - 71
-     - 49
+     - 69
+     - 101
+     - 48
+     - SC_FR
+     - FH_FR
+     - SB_FR
+     - FW_FR
    * - ``fb_fall_ps``
-     - 55
-     - 84
-     - 40
-     - 72
-     - 55
+     - 69
+     - 103
+     - 49
+     - SC_FF
+     - FH_FF
+     - SB_FF
+     - FW_FF
    * - ``fb_glitch_mv``
-     - 7
-     - 4
-     - 27
-     - 1
-     - 20
+     - 7.7
+     - 6.5
+     - 9.6
+     - SC_GL
+     - FH_GL
+     - SB_GL
+     - FW_GL
    * - ``power_mw``
-     - 1.65
-     - 1.87
-     - 1.58
-     - 1.13
-     - 2.07
+     - 1.93
+     - 1.98
+     - 2.02
+     - SC_PW
+     - FH_PW
+     - SB_PW
+     - FW_PW
    * - ``lv_max_v``
-     - 1.18
-     - 1.18
-     - 1.19
-     - 1.09
-     - 1.15
+     - 1.16
+     - 1.17
+     - 1.17
+     - SC_LV
+     - FH_LV
+     - SB_LV
+     - FW_LV
+   * - CPU of the run (s)
+     - 182
+     - 180
+     - 200
+     - SC_CPU
+     - FH_CPU
+     - SB_CPU
+     - FW_CPU
 
-The spacing error stays below 1.6 ps everywhere against "a few ps", and the power at tt is
-1.65 mW at 3.0 GHz (1.63 mW at 1.8 GHz) against the budget of 1.8 mW. The ss corner is at
-125 C, where the PTAT tails are 30% larger, so its power is above the budget, which is set at
-tt only.
+The spacing error stays below 1 ps. Against the first cut (144 MOS, NOR muxes, a 20 uA converter
+pair with a mirror gain of 3) the clock-to-fb delay fell from 687 to 523 ps at tt and the spacing
+error from 0.73 to 0.43 ps, while the fb edges slowed from 55 to 69 ps at tt and from 81 to 101 ps
+at ss, because the fb driver's input now comes through a transmission gate. The power at tt is
+1.93 mW against the budget of 1.8 mW.
 
 .. list-table:: bench/sel_sweep.sp, schematic, 3.0 GHz
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 20 20
 
    * - Figure
      - tt
      - ss
-     - ff
    * - ``setup_margin_ps``
      - 288
-     - 264
-     - 312
+     - 272
    * - ``hold_margin_ps``
      - 21
      - 29
-     - 12
    * - ``drift_ps``
-     - 1.1
-     - 1.9
-     - 1.0
+     - 0.47
+     - 1.29
+   * - CPU of the run (s)
+     - 179
+     - 198
 
-At 3.0 GHz and ss, sampling fails only for a modulus that moves between 264 and 304 ps after a
-``clkp`` rising edge, that is 69 to 29 ps ahead of the next one. The divider's output, which moves shortly after that edge, therefore has
-264 ps of setup margin, and it may come as much as 29 ps early before a capture
-is disturbed.
-
-.. list-table:: CPU time of one bench run (one thread)
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Deck
-     - tt
-     - ss
-     - ff
-   * - ``bench/sel_tran.sp`` (both frequencies)
-     - 184 s
-     - 167 s
-     - 203 s
-   * - ``bench/sel_sweep.sp``
-     - 222 s
-     - 225 s
-     - 252 s
+At 3.0 GHz and ss, sampling fails only for a modulus that moves between 272 and 304 ps after a
+``clkp`` rising edge, that is 61 to 29 ps ahead of the next one. The divider's ``modp`` settles
+80 ps ahead of that edge at ss (``modulus_setup_ps`` in the divider's description), 51 ps more than
+the 29 ps the flop needs.
 
 Not run
 -------
@@ -314,6 +328,21 @@ Design failures
      - The select sources had a fixed delay shorter than the clock-to-lag delay.
      - The selects come from kit flops clocked by the falling edge of lag, and the script
        fails if a select moves while lead or lag is high.
+   * - With 20 uA converter pairs and a mirror gain of 3, the one-period lead pulse of the divider
+       did not reach fb at 3.59 GHz (tt): the mirror output rose 180 ps after the flop and its
+       pulse died in the inverters.
+     - The gain-3 mirrors ran at 10 uA a side, so their gates slewed slowly.
+     - 60 uA pair with unit mirrors: lead 495 ps after the capture edge at 3.6 GHz, against 641 ps
+       for a pulse that did not pass.
+   * - With transmission-gate muxes, lead-selected edges came 2 ps later than lag-selected ones.
+     - The lead gate's nMOS hung on the weak select inverter and the lag gate's on the strong
+       external select driver, and the passing edge coupled into the weak gate.
+     - A second select inverter, so both gates of each transmission gate come from inverters.
+   * - With the lead and lag pins driven from the converter's first inverter, fb glitched by 337 mV
+       at tt and 475 mV at ff.
+     - The lag pin fell before ``lagi``, so selects taken from the pin's falling edge reached the
+       muxes while ``lagi`` was still high.
+     - Reverted: the pins follow ``leadi`` and ``lagi`` through two inverters.
    * - The first bench stopped with a singular matrix.
      - The rppd body terminal is on ``sub!``, which floated.
      - The decks declare ``.global sub!`` and tie it to ground.
