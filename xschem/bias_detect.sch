@@ -95,7 +95,7 @@ C {lab_pin.sym} 1660 640 0 0 {name=l66 lab=core_okb}
 C {lab_pin.sym} 1700 610 0 1 {name=l67 lab=t1}
 C {lab_pin.sym} 1700 640 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 640 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 670 0 1 {name=l69 lab=tm}
+C {lab_pin.sym} 2120 670 0 1 {name=l69 lab=t3}
 C {lab_pin.sym} 2080 640 0 0 {name=l70 lab=vc}
 C {lab_pin.sym} 2120 610 0 1 {name=l71 lab=t2}
 C {lab_pin.sym} 2120 640 0 1 {name=l72 lab=vdd}
@@ -161,3 +161,73 @@ C {ipin.sym} -600 350 0 0 {name=p8 lab=nf}
 C {ipin.sym} -600 400 0 0 {name=p9 lab=vp}
 C {opin.sym} -600 450 0 0 {name=p10 lab=bias_ok}
 C {opin.sym} -600 500 0 0 {name=p11 lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=M40 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1710 0 1 {name=l109 lab=vd}
+C {lab_pin.sym} -20 1680 0 0 {name=l110 lab=vd}
+C {lab_pin.sym} 20 1650 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 20 1680 0 1 {name=l112 lab=vdd}
+T {3/4 vdd, matched diodes, own wells} 60 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1680 0 0 {name=M41 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1710 0 1 {name=l113 lab=vq2}
+C {lab_pin.sym} 680 1680 0 0 {name=l114 lab=vq2}
+C {lab_pin.sym} 720 1650 0 1 {name=l115 lab=vd}
+C {lab_pin.sym} 720 1680 0 1 {name=l116 lab=vd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1680 0 0 {name=M42 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1710 0 1 {name=l117 lab=vq1}
+C {lab_pin.sym} 1380 1680 0 0 {name=l118 lab=vq1}
+C {lab_pin.sym} 1420 1650 0 1 {name=l119 lab=vq2}
+C {lab_pin.sym} 1420 1680 0 1 {name=l120 lab=vq2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1680 0 0 {name=M43 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1710 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 2080 1680 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 2120 1650 0 1 {name=l123 lab=vq1}
+C {lab_pin.sym} 2120 1680 0 1 {name=l124 lab=vq1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l125 lab=e1}
+C {lab_pin.sym} -20 1980 0 0 {name=l126 lab=vd}
+C {lab_pin.sym} 20 2010 0 1 {name=l127 lab=cs2}
+C {lab_pin.sym} 20 1980 0 1 {name=l128 lab=vss}
+T {vdd comparator: trips near 4/3 vth, 1.11 v} 60 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1980 0 0 {name=M45 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1950 0 1 {name=l129 lab=vdc1}
+C {lab_pin.sym} 680 1980 0 0 {name=l130 lab=vth}
+C {lab_pin.sym} 720 2010 0 1 {name=l131 lab=cs2}
+C {lab_pin.sym} 720 1980 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1980 0 0 {name=M46 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2010 0 1 {name=l133 lab=e1}
+C {lab_pin.sym} 1380 1980 0 0 {name=l134 lab=e1}
+C {lab_pin.sym} 1420 1950 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 1420 1980 0 1 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1980 0 0 {name=M47 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2010 0 1 {name=l137 lab=vdc1}
+C {lab_pin.sym} 2080 1980 0 0 {name=l138 lab=e1}
+C {lab_pin.sym} 2120 1950 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 2120 1980 0 1 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1980 0 0 {name=M48 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1950 0 1 {name=l141 lab=cs2}
+C {lab_pin.sym} 2780 1980 0 0 {name=l142 lab=nf}
+C {lab_pin.sym} 2820 2010 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 2820 1980 0 1 {name=l144 lab=vss}
+T {1 ua} 2860 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2280 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l145 lab=vdc}
+C {lab_pin.sym} -20 2280 0 0 {name=l146 lab=vdc1}
+C {lab_pin.sym} 20 2250 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 20 2280 0 1 {name=l148 lab=vdd}
+T {2/0.13 um: wins over the 1 ua sink while vdd is too low for the comparator} 60 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2280 0 0 {name=M50 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2250 0 1 {name=l149 lab=vdc}
+C {lab_pin.sym} 680 2280 0 0 {name=l150 lab=nf}
+C {lab_pin.sym} 720 2310 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 720 2280 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2280 0 0 {name=M51 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2310 0 1 {name=l153 lab=tm}
+C {lab_pin.sym} 1380 2280 0 0 {name=l154 lab=vdc}
+C {lab_pin.sym} 1420 2250 0 1 {name=l155 lab=t3}
+C {lab_pin.sym} 1420 2280 0 1 {name=l156 lab=vdd}
+T {timer runs only with vdd good} 1460 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2280 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2250 0 1 {name=l157 lab=tm}
+C {lab_pin.sym} 2080 2280 0 0 {name=l158 lab=vdc}
+C {lab_pin.sym} 2120 2310 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 2120 2280 0 1 {name=l160 lab=vss}
