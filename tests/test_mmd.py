@@ -156,3 +156,70 @@ def test_ratio_pin_between_levels_fails():
     wave["v(ratio1)"] = np.full_like(wave["time"], VDD / 2)
     with pytest.raises(mmd.MeasureError):
         mmd.analyse(wave, VDD)
+
+
+NETLIST = """
+.subckt inner a b vdd vss
+XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 a b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XM3 vdd b n1 vss sg13_hv_nmos w=1u l=0.5u
+XQ1 vdd b n1 vss npn13G2 Nx=1
+.ends
+.subckt outer in out vdd vss
+xi1 in mid vdd vss inner
+xi2 mid out vdd vss inner
+.ends
+"""
+TOP = [("xo", "outer", ["x", "y", "vddh", "0"])]
+
+
+def test_thin_oxide_devices_follow_the_hierarchy():
+    devices = dict(mmd.thin_oxide_devices(NETLIST, TOP))
+    assert sorted(devices) == ["xo.xi1.xm1", "xo.xi1.xm2", "xo.xi2.xm1", "xo.xi2.xm2"]
+    assert devices["xo.xi1.xm1"] == ["x", "xo.mid", "0", "0"]
+    assert devices["xo.xi2.xm2"] == ["xo.mid", "y", "vddh", "vddh"]
+
+
+def test_thin_oxide_stress_is_the_largest_terminal_difference_worst_first():
+    devices = mmd.thin_oxide_devices(NETLIST, TOP)
+    low = {"0": 0.0, "x": 0.2, "y": 1.4, "xo.mid": 0.5, "vddh": 1.8}
+    stress = mmd.thin_oxide_stress(devices, low)
+    assert stress[0][1] == "xo.xi1.xm2"
+    assert stress[0][0] == pytest.approx(1.6)
+    assert dict((name, value) for value, name in stress)["xo.xi1.xm1"] == pytest.approx(0.5)
+    reordered = mmd.thin_oxide_stress(list(reversed(devices)), low)
+    assert reordered[0][0] == stress[0][0]
+    with pytest.raises(mmd.MeasureError):
+        mmd.thin_oxide_stress(devices, {"0": 0.0, "x": 0.2})
+
+
+def test_a_missing_subcircuit_or_a_wrong_port_count_fails():
+    with pytest.raises(mmd.MeasureError):
+        mmd.thin_oxide_devices(NETLIST, [("xo", "absent", ["x"])])
+    with pytest.raises(mmd.MeasureError):
+        mmd.thin_oxide_devices(NETLIST, [("xo", "outer", ["x", "y"])])
+
+
+def raw(path, points):
+    lines = ["Title: t", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 3",
+             f"No. Points: {len(points)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(a)\tvoltage",
+             "\t2\ti(v1)\tcurrent", "Values:"]
+    for index, (time, a, i) in enumerate(points):
+        lines += [f" {index}\t{time}", f"\t{a}", f"\t{i}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_node_voltages_take_the_last_point(tmp_path):
+    raw(tmp_path / "r.raw", [(0, 0.1, 1e-3), (1e-9, 1.25, 2e-3)])
+    voltages = mmd.node_voltages(tmp_path / "r.raw")
+    assert voltages == {"0": 0.0, "a": 1.25}
+
+
+def test_node_voltages_refuse_a_missing_or_cut_file(tmp_path):
+    with pytest.raises(mmd.MeasureError):
+        mmd.node_voltages(tmp_path / "absent.raw")
+    raw(tmp_path / "r.raw", [(0, 0.1, 1e-3), (1e-9, 1.25, 2e-3)])
+    text = (tmp_path / "r.raw").read_text().rsplit("\n", 3)[0]
+    (tmp_path / "r.raw").write_text(text)
+    with pytest.raises(mmd.MeasureError):
+        mmd.node_voltages(tmp_path / "r.raw")
