@@ -3,7 +3,6 @@
 import argparse
 import re
 import resource
-import shutil
 import string
 import subprocess
 import sys
@@ -27,7 +26,7 @@ RATIOS = [16, 16, 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26, 22, 25, 23, 24
 POINTERS = [0, 0, 1, 3, 0, 2, 2, 3, 1, 0, 3, 3, 0, 1, 2, 0, 0, 3]
 WARM_UP = 2
 STEPS_PER_CYCLE = 32
-# the first modulus edge comes some 10 ns after the supplies ramp
+# the first modulus edge comes 10 to 15 ns after the supplies ramp
 START_S = 15e-9
 FULL_SCALE_HZ = 3.0e9
 # ibias_ring of the bias block's schematic at -40, 27 and 125 C (bias_dc.sp), in uA
