@@ -291,26 +291,36 @@ equal it to every printed digit.
 
 At tt the block draws 104.1 µA from ``vddh`` (187.4 µW, of which 90.0 µA are
 output currents) and 81.3 µA from ``vdd`` (97.6 µW, of which 72.5 µA are the
-``vref_mid`` pull-up), 285.0 µW against the budget of 300 µW.
+``vref_mid`` pull-up), 285.0 µW against the budget of 300 µW. The ``vdd``
+comparator adds 1.2 µW: ``python3 -m bench.bias dc --corner tt`` now gives
+286.2 µW. The power row of the table above was taken before it was added.
 
-Start-up cases (``bias_start.sp``, schematic). Each entry gives the time at
-which ``bias_ok`` rises, ``vddh`` at that time and the ring current at that time
-as a share of its final value. A ``vdd`` ramp ends in ``bias_ok`` following
-``vdd`` up, so its rise is the time at which ``vdd`` passes 0.6 V.
+Start-up cases (``python3 -m bench.bias start``, schematic). Each entry gives
+the time at which ``bias_ok`` rises, ``vddh`` or ``vdd`` at that time (the one
+that ramps) and the ring current at that time as a share of its final value.
+In the two ``vdd`` ramps ``vddh`` comes up first, in 1 ns.
 
 +-------------+------------------------+------------------------+------------------------+------------------------+
 | Run         | vddh ramps, 1 µs       | vdd ramps, 1 µs        | vddh ramps, 1 ms       | vdd ramps, 1 ms        |
 +=============+========================+========================+========================+========================+
-| tt          | 3.64 µs, 1.80 V, 99.95 | 3.35 µs, 1.80 V, 99.97 | 925 µs, 1.665 V, 99.91 | 500 µs, 1.80 V, 100.00 |
+| tt          | 3.65 µs, 1.80 V, 99.96 | 3.37 µs, 1.20 V, 99.97 | 925 µs, 1.665 V, 99.91 | 932 µs, 1.119 V, 100.0 |
 +-------------+------------------------+------------------------+------------------------+------------------------+
-| ss          | 4.26 µs, 1.71 V, 99.94 | 4.01 µs, 1.71 V, 99.95 | 974 µs, 1.665 V, 99.97 | 500 µs, 1.71 V, 100.00 |
+| ss          | 4.28 µs, 1.71 V, 99.94 | 4.03 µs, 1.14 V, 99.95 | 974 µs, 1.665 V, 99.97 | 988 µs, 1.126 V, 100.0 |
 +-------------+------------------------+------------------------+------------------------+------------------------+
-| ff          | 2.97 µs, 1.89 V, 100.07| 2.60 µs, 1.89 V, 100.11| 876 µs, 1.656 V, 99.84 | 500 µs, 1.89 V, 100.00 |
+| ff          | 2.99 µs, 1.89 V, 100.07| 2.61 µs, 1.26 V, 100.11| 876 µs, 1.656 V, 99.84 | 880 µs, 1.108 V, 100.0 |
 +-------------+------------------------+------------------------+------------------------+------------------------+
-| tt, -40 °C  | 3.89 µs, 1.80 V, 99.98 | 3.64 µs, 1.80 V, 99.98 | 928 µs, 1.671 V, 99.92 | 530 µs, 1.80 V, 99.97  |
+| tt, -40 °C  | 3.90 µs, 1.80 V, 99.98 | 3.65 µs, 1.20 V, 99.98 | 928 µs, 1.671 V, 99.92 | 927 µs, 1.112 V, 100.0 |
 +-------------+------------------------+------------------------+------------------------+------------------------+
-| tt, 125 °C  | 3.55 µs, 1.80 V, 99.83 | 3.13 µs, 1.80 V, 99.92 | 921 µs, 1.659 V, 99.89 | 500 µs, 1.80 V, 100.00 |
+| tt, 125 °C  | 3.56 µs, 1.80 V, 99.84 | 3.15 µs, 1.20 V, 99.92 | 921 µs, 1.658 V, 99.89 | 935 µs, 1.122 V, 100.0 |
 +-------------+------------------------+------------------------+------------------------+------------------------+
+
+The ``vdd`` trip point (``start_vdd_min_v``) lies between 1.108 and 1.126 V,
+including the 2 µs of the timer, which the 1 ms ramp turns into about 2.4 mV.
+Before the ``vdd`` comparator was added, ``bias_ok`` followed ``vdd`` up and
+rose at 0.6 V in the same case. With a 0.5/0.5 µm output pMOS in the
+comparator, ``bias_ok`` still rose at 27 and 125 °C while ``vdd`` passed 0.6 to
+0.75 V, because that device lost to the 1 µA sink at such a low ``vdd``; the
+device is now 2/0.13 µm. Each start-up run took 74 to 83 CPU seconds.
 
 The pump current is within 0.26 % of its final value at every one of these
 rises.
@@ -352,6 +362,10 @@ Every deck was run once at the two crossings that the ranges allow.
 | worst current share error at bias_ok    | -0.05                              | -1.24 (pump current, 1 µs ramps)     |
 | (%)                                     |                                    |                                      |
 +-----------------------------------------+------------------------------------+--------------------------------------+
+| vdd at bias_ok, 1 ms vdd ramp (V)       | 1.128                              | 1.118                                |
++-----------------------------------------+------------------------------------+--------------------------------------+
+| bias_ok after a 1 µs ramp (µs)          | 17.9                               | 2.96                                 |
++-----------------------------------------+------------------------------------+--------------------------------------+
 | power (µW)                              | 214.5                              | 349.9                                |
 +-----------------------------------------+------------------------------------+--------------------------------------+
 
@@ -359,7 +373,11 @@ Slow and cold, the trip point is set by the ``z`` qualifier and lies 9 mV below
 the lowest ``vddh`` of 1.71 V, because ``z`` reaches 1.55 V there. Fast and hot
 at low supply, the closed-switch settling takes 21.6 ns, 1.6 ns over 20 ns,
 and the trip falls 1 mV short of 1.65 V. Both are listed here and were not
-mended.
+mended. The start-up rows were run again with the ``vdd`` comparator
+(``python3 -m bench.bias start`` with the crossing's ``--temp``, ``--vdd`` and
+``--vddh``). Slow and cold, ``vdd`` at 1.14 V is only 12 mV above the ``vdd``
+trip point, so that comparator settles slowly and ``bias_ok`` comes 17.9 µs
+after a 1 µs ramp instead of 4.3 µs at ss.
 
 Design failures met
 -------------------

@@ -208,15 +208,18 @@ switch gates reached 1.43 V and the emitter nodes 1.76 V at ff and 125 °C.
 Crossings
 ---------
 
-The crossings were run once with the ``spot`` run (ratio 16, seven cycles, 3.0 GHz):
+The crossings were run once with the ``spot`` run (``python3 -m bench.mmd spot --freq 3e9`` with the
+crossing's ``--temp``, ``--vdd``, ``--vddh`` or ``--passives``; ratio 16, seven cycles, 3.0 GHz,
+about 4 CPU minutes each). The delay is taken from the falling crossing of ``clkp`` - ``clkn``, and
+the swing and power are those of the spot run's testbench (17 to 26 uA of ``ibias``):
 
 ===================================================== ==========================================
 Crossing                                              Result (schematic)
 ===================================================== ==========================================
-slow and cold (ss, -40 °C, 1.14/1.71 V)               SPOT_SSCOLD
-fast and hot at low supply (ff, 125 °C, 1.14/1.71 V)  SPOT_FFHOT
-ss MOS with bcs passives                              SPOT_SSBCS
-ff MOS with wcs passives                              SPOT_FFWCS
+slow and cold (ss, -40 °C, 1.14/1.71 V)               divides by 16, modp delay 91 ps, swing 275 mV, 2.65 mW
+fast and hot at low supply (ff, 125 °C, 1.14/1.71 V)  divides by 16, modp delay 71 ps, swing 475 mV, 5.19 mW
+ss MOS with bcs passives                              divides by 16, modp delay 78 ps, swing 411 mV, 4.64 mW
+ff MOS with wcs passives                              divides by 16, modp delay 81 ps, swing 369 mV, 3.92 mW
 ===================================================== ==========================================
 
 In the first cut the slow and cold crossing failed, 2 of 9 counted cycles wrong. With ``vbe`` near

@@ -193,68 +193,68 @@ All figures are from the schematic with estimated wire loads, without mismatch, 
      - 0.43
      - 0.61
      - 0.35
-     - SC_SP
-     - FH_SP
-     - SB_SP
-     - FW_SP
+     - 1.32
+     - 0.13
+     - 0.41
+     - 0.36
    * - ``clk_to_fb_ps``
      - 523
      - 680
      - 419
-     - SC_CF
-     - FH_CF
-     - SB_CF
-     - FW_CF
+     - 750
+     - 449
+     - 642
+     - 444
    * - ``fb_rise_ps``
      - 69
      - 101
      - 48
-     - SC_FR
-     - FH_FR
-     - SB_FR
-     - FW_FR
+     - 86
+     - 66
+     - 91
+     - 53
    * - ``fb_fall_ps``
      - 69
      - 103
      - 49
-     - SC_FF
-     - FH_FF
-     - SB_FF
-     - FW_FF
+     - 89
+     - 68
+     - 94
+     - 54
    * - ``fb_glitch_mv``
      - 7.7
      - 6.5
      - 9.6
-     - SC_GL
-     - FH_GL
-     - SB_GL
-     - FW_GL
+     - 6.2
+     - 8.7
+     - 7.1
+     - 10.4
    * - ``power_mw``
      - 1.93
      - 1.98
      - 2.02
-     - SC_PW
-     - FH_PW
-     - SB_PW
-     - FW_PW
+     - 1.25
+     - 2.35
+     - 2.08
+     - 1.90
    * - ``lv_max_v``
      - 1.16
      - 1.17
      - 1.17
-     - SC_LV
-     - FH_LV
-     - SB_LV
-     - FW_LV
+     - 1.08
+     - 1.13
+     - 1.13
+     - 1.23
    * - CPU of the run (s)
      - 182
      - 180
      - 200
-     - SC_CPU
-     - FH_CPU
-     - SB_CPU
-     - FW_CPU
+     - 204
+     - 198
+     - 202
+     - 226
 
-The spacing error stays below 1 ps. Against the first cut (144 MOS, NOR muxes, a 20 uA converter
+The spacing error stays below 1.4 ps at every corner and crossing run. Against the first cut (144 MOS, NOR muxes, a 20 uA converter
 pair with a mirror gain of 3) the clock-to-fb delay fell from 687 to 523 ps at tt and the spacing
 error from 0.73 to 0.43 ps, while the fb edges slowed from 55 to 69 ps at tt and from 81 to 101 ps
 at ss, because the fb driver's input now comes through a transmission gate. The power at tt is
