@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from bench import spicerun
+from bench.sel_measure import passive_corner
+from bench.timing import MeasurementError
 
 BENCH = Path(__file__).resolve().parent
 SETTLE_BAND = 5e-3
@@ -207,6 +209,7 @@ def start_case(case, time):
     return {
         "t_us": rise * 1e6,
         "vddh_v": value_at(time, case["vddh"], rise),
+        "vdd_v": value_at(time, case["vdd"], rise),
         "share_pct": level_near(time, case["ring"], rise, span) / final_level(time, case["ring"], span) * 100.0,
         "cp_share_pct": level_near(time, case["cp"], rise, span) / final_level(time, case["cp"], span) * 100.0,
         "ring_ua": final_level(time, case["ring"], span) * 1e6,
@@ -214,7 +217,7 @@ def start_case(case, time):
 
 
 def start_figures(text, folder):
-    figures, shares, trips, stresses, finals = {}, [], [], [], []
+    figures, shares, trips, vdd_trips, stresses, finals = {}, [], [], [], [], []
     for speed in ("fast", "slow"):
         names = ["time"] + [f"{column}_a" for column in START_COLUMNS] + [f"{column}_b" for column in START_COLUMNS]
         wave = read_table(folder / f"bias_start_{speed}.dat", names)
@@ -230,10 +233,13 @@ def start_figures(text, folder):
             shares += [result["share_pct"] - 100.0, result["cp_share_pct"] - 100.0]
             if order == "vddh":
                 trips.append(result["vddh_v"])
+            else:
+                vdd_trips.append(result["vdd_v"])
             stresses.append(stress(case))
             finals.append(result["ring_ua"])
     figures["start_share_err_pct"] = worst(shares)
     figures["start_vddh_min_v"] = min(trips)
+    figures["start_vdd_min_v"] = min(vdd_trips)
     figures["start_ring_min_ua"] = min(finals)
     figures["lv_stress_v"] = max(stresses)
     return figures
@@ -281,7 +287,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(bench, corner, temp=None, vdd=None, vddh=None, folder=None):
+def run(bench, corner, temp=None, vdd=None, vddh=None, folder=None, passives=None):
     deck, measure = BENCHES[bench]
     inputs = spicerun.signoff_inputs()
     if inputs:
@@ -292,7 +298,10 @@ def run(bench, corner, temp=None, vdd=None, vddh=None, folder=None):
         netlist = spicerun.built_cells()
         suffix = "".join(f"-{key}{value:g}" for key, value in (("t", temp), ("vdd", vdd), ("vddh", vddh))
                          if value is not None)
+        suffix += f"-{passives}" if passives else ""
         folder = Path(folder) if folder else spicerun.ROOT / "build" / "run" / f"bias_{bench}-{corner}{suffix}"
+    if passives:
+        header = passive_corner(header, passives)
     spicerun.prepare(folder, header, netlist)
     for stale in folder.glob("bias_*.dat"):
         stale.unlink()
@@ -310,6 +319,7 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vddh", type=float)
+    parser.add_argument("--passives", choices=("typ", "bcs", "wcs"), help="passive corner against the MOS corner")
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.benches if bench not in BENCHES]
     if unknown:
@@ -317,8 +327,8 @@ def main(argv=None):
     failed = False
     for bench in args.benches or list(BENCHES):
         try:
-            figures = run(bench, args.corner, args.temp, args.vdd, args.vddh)
-        except (spicerun.SimulationError, BenchError) as error:
+            figures = run(bench, args.corner, args.temp, args.vdd, args.vddh, passives=args.passives)
+        except (spicerun.SimulationError, BenchError, MeasurementError) as error:
             print(f"{bench}: {error}", file=sys.stderr)
             failed = True
             continue
