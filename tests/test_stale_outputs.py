@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from bench import bias, mmd, osc, pfdcp, sel_measure, spicerun
+from bench import bias, mmd, osc, outbuf, pfdcp, sel_measure, spicerun
 from bench.timing import MeasurementError
 
 HEADER = "* tt\n.temp 27\n.param vdd=1.2\n.param vddh=1.8\n"
@@ -58,7 +58,7 @@ def test_osc_runs_delete_their_waves(tmp_path, seen):
 @pytest.mark.parametrize("measure, deck, names", [
     (sel_measure.selector, "sel_tran", ["sel_tran_1800", "sel_tran_3000"]),
     (sel_measure.sweep, "sel_sweep", ["sel_sweep_coarse", "sel_sweep_fine"]),
-    (sel_measure.outbuf, "outbuf_duty", ["outbuf_1800", "outbuf_3000"]),
+    (outbuf.measure, "outbuf_duty", ["outbuf_1800", "outbuf_3000"]),
 ])
 def test_selector_and_buffer_runs_delete_their_tables(tmp_path, seen, measure, deck, names):
     folder = tmp_path / f"{deck}-tt"
