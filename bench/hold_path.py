@@ -312,6 +312,7 @@ def edge_run(corner="tt", seed=None, first_edge=35e-9, temp=None, vdd=None, vddh
     supply = header_supply(header)
     folder = Path(f"{base}-{'op' if seed is None else f'seed{seed:g}'}-{first_edge * 1e9:g}ns")
     setup = f".param tref={first_edge:.4e}\n" + ("" if seed is None else f".ic v(xcp.dummy)={seed:.4f}\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     table = run_deck(EDGE_DECK, folder, header, netlist, "edge_seed.spice", setup, "first_edge.txt",
                      ["time", "v(ref)", "v(fb0)", "v(vctrl)", "v(xcp.dummy)"])
     figures = {}
@@ -323,6 +324,7 @@ def edge_run(corner="tt", seed=None, first_edge=35e-9, temp=None, vdd=None, vddh
         if cycle == 0:
             figures["lead_ps"] = step["lead_ps"]
         moment += PERIOD
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return figures, folder
 
 
@@ -347,10 +349,13 @@ def dummy_run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
     spicerun.prepare(folder, header, netlist)
     for stale in folder.glob("*.txt"):
         stale.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spicerun.ngspice(DUMMY_DECK, folder)
     tables = {code: read_table(folder / f"dummy_dc_c{code}.txt", ["v-sweep", "v(xcp.dummy)", "v(xcp.rep)"])
               for code in DUMMY_CODES}
-    return dummy_figures(tables, supply), folder
+    figures = dummy_figures(tables, supply)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return figures, folder
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 vector pfd: reset pulse, up and dn widths against phase error, hold
 .include header.spice
 .include cells.spice
+.include root/spice/bias.spice
 .include root/spice/vpfd.spice
 .include root/spice/vcp.spice
 .include sg13g2_stdcell.spice
@@ -8,6 +9,7 @@ vector pfd: reset pulse, up and dn widths against phase error, hold
 .options method=trap
 
 vsub sub! 0 0
+vddh vddh 0 'vddh'
 vdd vdd 0 'vdd'
 vss vss 0 0
 
@@ -53,10 +55,15 @@ rhold holds hold 50
 xpfd ref fb0 fb1 fb2 fb3 hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 vdd vss vpfd
 
 * load, the vector pump with vctrl on a large kit capacitor at mid window
-vbref bref 0 0.2576
-xrbias bref bsense sub! rppd w=1u l=100u m=1 b=0
-vbsense bsense 0 0
-fbias vdd ibias_cp vbsense 1
+* bias on its own supply, with the other blocks' mirror inputs as diode loads; vsense meters ibias_cp
+vddb vddb 0 'vdd'
+xen en vddb vss sg13g2_tiehi
+xbias vddh vddb vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_src vref_mid bias_ok ptat_bias
+xring ibias_ring ibias_ring vss vss sg13_lv_nmos w=2u l=1u
+xcml0 ibias_cml0 ibias_cml0 vss vss sg13_lv_nmos w=2u l=1u
+xcml1 ibias_cml1 ibias_cml1 vss vss sg13_lv_nmos w=2u l=1u
+xcml2 ibias_cml2 ibias_cml2 vss vss sg13_lv_nmos w=2u l=1u
+vsense ibias_src ibias_cp 0
 vcode0 code0 0 'vdd'
 vcode1 code1 0 0
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp vctrl vdd vss vcp

@@ -230,9 +230,12 @@ one deck in ``build/run/DECK-CORNER`` and prints its figures as ``name = number`
 four. Under signoff the script takes the header and netlist from ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``. ``make netlist`` must run first.
 
-``ibias_cp`` comes from a stand-in for the bias block: 0.2576 V across a kit rppd of 25.8 kohm,
-copied into the pin by an ideal current-controlled source, so it is 10.0 uA at tt, 8.9 uA at ss and
-11.2 uA at ff. ``ref`` comes from a 50 ohm source with 100 ps edges. Each ``fbK`` is a 0.6 ns pulse
+In ``bench/pfd_widths.sp`` ``ibias_cp`` comes from the real ``ptat_bias`` on a supply of its own. The
+other decks of this script take it from a stand-in for the bias block: 0.2576 V across a kit rppd of
+25.8 kohm, copied into the pin by an ideal current-controlled source, so it is 10.0 uA at tt, 8.9 uA at
+ss and 11.2 uA at ff. ``bench/cp_dc.sp`` keeps the stand-in because DC sweeps with the real bias are slow: ``bench/dummy_dc.sp``
+takes about 0.4 s a sweep point at tt against 0.02 s in ``cp_dc.sp``, and a ``cp_dc.sp`` run with the real
+bias at ss, -40 °C and 1.14 V was stopped after eight of its 32 sweeps, at about a minute a sweep. ``ref`` comes from a 50 ohm source with 100 ps edges. Each ``fbK`` is a 0.6 ns pulse
 from a 50 ohm source with 100 ps edges through the kit's ``sg13g2_mux2_1``, the selector's mux. The
 phase error is always taken at the pins of ``vpfd`` (``fbK`` minus ``ref`` at ``vdd``/2, positive when
 ``ref`` leads).
