@@ -112,14 +112,14 @@ Timing of modp
 selector's lead flop takes it on the next rising edge of ``clkp``, so ``modp`` must settle before
 that edge by the flop's own requirement (29 ps at ss and 3.0 GHz, from the selector's placement
 sweep). The divider and selector bench reports the time from the ``modp`` crossing to that edge as
-``modulus_setup_ps`` (below). With the 300 uA early-copy latch it is 80 to 111 ps at 3.0 GHz and
-65 to 82 ps at the top of the highest usable band. The first cut's 150 uA latch left 24 ps at ss
+``modulus_setup_ps`` (below). With the 300 uA early-copy latch it is 79 to 111 ps at 3.0 GHz and
+56 to 82 ps at the top of the highest usable band. The first cut's 150 uA latch left 24 ps at ss
 and 3.0 GHz.
 
 The logic writes the next ratio from the rising edge of ``lag``, which comes one period after the
 lead flop's output. The bench reports the last ratio pin change after ``modp`` rises, in ring
 periods, as ``ratio_change_periods``. Cell 2 samples ``ratio1`` first. At tt a change 4.08 periods
-after ``modp`` at 3.59 GHz still acts on the right cycle, and at ss a change 4.33 periods after it at
+after ``modp`` at 3.59 GHz still acts on the right cycle, and at ss a change 4.34 periods after it at
 3.29 GHz does not (see Results).
 
 Divider and selector bench
@@ -167,17 +167,19 @@ Figure (schematic)                          tt        ss        ff        Run
 top of the highest usable band (GHz)        3.591     3.288     3.623     ``python3 -m bench.divider``
 (band)                                      (5)       (7)       (3)
 miscount, 3.0 GHz                           0         0         0         same runs
-miscount, top of band                       0         9         0         same runs
-modulus_setup_ps, 3.0 GHz / top             94 / 66   80 / 65   111 / 82  same runs
-ratio_change_periods, 3.0 GHz / top         3.64 / 4.08  4.09 / 4.33  3.36 / 3.74  same runs
+miscount, top of band                       0         10        0         same runs
+modulus_setup_ps, 3.0 GHz / top             95 / 56   79 / 65   111 / 82  same runs
+ratio_change_periods, 3.0 GHz / top         3.64 / 4.08  4.09 / 4.34  3.35 / 3.75  same runs
 lead-to-fb delay, lead-selected (ps)        56        84        39        same runs
-CPU time of the bench (s)                   615       554       725       same runs
+CPU time of the bench (s)                   710       635       974       same runs
 =========================================== ========= ========= ========= ==============================
 
-At ss the top of band 7 is 3.29 GHz, and 9 of the 16 counted cycles there are two ring periods
+At ss the top of band 7 is 3.29 GHz, and 10 of the 17 counted cycles there are two ring periods
 off: the ratio written from ``lag`` reaches cell 2 after it has sampled ``ratio1``. This is listed
-as a miss (see Open items). The bench takes 9 to 12 CPU minutes a corner on a shared machine,
-against a budget of 10. At 40 steps a period it took 12 minutes at tt, and 32 steps were kept.
+as a miss (see Open items). The bench took 9 to 16 CPU minutes a corner on a machine shared with
+other simulations, against a budget of 10; the same tt run took 615 s and the same ff run 725 s
+when the machine was less loaded. At 40 steps a period it took 12 minutes at tt, and 32 steps were
+kept.
 
 The first-cut figures of ``bench/mmd.py`` (``ratios``, ``sequence``, ``fmax``) were not repeated after
 the changes of this section and no longer describe the cell.
@@ -233,8 +235,8 @@ Open items
 The single-ended swing of ``modp`` follows the PTAT tail current and the rppd corner, as every CML
 swing here does. Only the nominal swing of 0.36 V was run.
 
-At ss the top of the highest usable band (3.29 GHz) gives 9 miscounts: the ratio that the logic
-writes from ``lag`` reaches cell 2 4.33 ring periods after ``modp``, after cell 2 has sampled
+At ss the top of the highest usable band (3.29 GHz) gives 10 miscounts: the ratio that the logic
+writes from ``lag`` reaches cell 2 4.34 ring periods after ``modp``, after cell 2 has sampled
 ``ratio1``. The path is the selector's capture and converter (about 0.7 ns at ss), one period
 from lead to lag, and the logic's output delay. These attempts were made:
 
@@ -283,7 +285,7 @@ the ramped driver tail counted one error         the ramped driver tail, two wer
 Slow and cold crossing divided wrongly           Tail headroom, see Crossings                         Mirror units of 5 uA, tails twice as wide
 Thin-oxide switch gates at 1.43 V and emitter    Followers and tails carry no current without         30 kohm follower sinks and 20 kohm tail
 nodes at 1.76 V without ``ibias``                ``ibias``                                            trickles to ``vss``
-Selector's flop took ``modp`` 24 ps before its   Early-copy latch at 150 uA and 2.4 kohm, 142 ps      300 uA and 1.2 kohm, 80 ps at ss
+Selector's flop took ``modp`` 24 ps before its   Early-copy latch at 150 uA and 2.4 kohm, 142 ps      300 uA and 1.2 kohm, 79 ps at ss
 sampling edge at ss and 3.0 GHz (29 ps needed)   after clk falls
 Miscounts at the top of band 5 at tt (3.59 GHz)  Ratio reached cell 2 after it sampled ``ratio1``;   Faster shifters and early-copy latch; the
 in the divider and selector bench                the shifters took about 100 ps                       ratio now acts 4.08 periods after ``modp``
@@ -293,5 +295,5 @@ The sequencer skipped one entry at ss            A lag pulse while the supplies 
 Unbiased bench: no operating point converged     Trickles let the latches conduct with no bias, and   Supplies ramp in 50 ns, state read at
                                                  Newton failed in the HBT self-heating                200 ns; a 1 ns ramp left dynamic nodes of
                                                                                                       cells 3 and 4 at 1.36 V
-Miscounts at the top of band 7 at ss (3.29 GHz)  Ratio reaches cell 2 4.33 periods after ``modp``     open, see Open items
+Miscounts at the top of band 7 at ss (3.29 GHz)  Ratio reaches cell 2 4.34 periods after ``modp``     open, see Open items
 ================================================ ==================================================== ==========================================

@@ -282,7 +282,7 @@ at ss, because the fb driver's input now comes through a transmission gate. The 
 
 At 3.0 GHz and ss, sampling fails only for a modulus that moves between 272 and 304 ps after a
 ``clkp`` rising edge, that is 61 to 29 ps ahead of the next one. The divider's ``modp`` settles
-80 ps ahead of that edge at ss (``modulus_setup_ps`` in the divider's description), 51 ps more than
+79 ps ahead of that edge at ss (``modulus_setup_ps`` in the divider's description), 50 ps more than
 the 29 ps the flop needs.
 
 Not run
