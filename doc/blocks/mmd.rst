@@ -161,18 +161,18 @@ Results
 
 All figures are from the schematic with estimated wire loads, without mismatch.
 
-=========================================== ========= ========= ========= ==============================
-Figure (schematic)                          tt        ss        ff        Run
-=========================================== ========= ========= ========= ==============================
-top of the highest usable band (GHz)        3.591     3.288     3.623     ``python3 -m bench.divider``
-(band)                                      (5)       (7)       (3)
-miscount, 3.0 GHz                           0         0         0         same runs
-miscount, top of band                       0         10        0         same runs
-modulus_setup_ps, 3.0 GHz / top             95 / 56   79 / 65   111 / 82  same runs
-ratio_change_periods, 3.0 GHz / top         3.64 / 4.08  4.09 / 4.34  3.35 / 3.75  same runs
-lead-to-fb delay, lead-selected (ps)        56        84        39        same runs
-CPU time of the bench (s)                   710       635       974       same runs
-=========================================== ========= ========= ========= ==============================
+====================================== ============ ============ ============ ==============================
+Figure (schematic)                     tt           ss           ff           Run
+====================================== ============ ============ ============ ==============================
+top of the highest usable band (GHz)   3.591        3.288        3.623        ``python3 -m bench.divider``
+band used for it                       5            7            3            same runs
+miscount, 3.0 GHz                      0            0            0            same runs
+miscount, top of band                  0            10           0            same runs
+modulus_setup_ps, 3.0 GHz / top        95 / 56      79 / 65      111 / 82     same runs
+ratio_change_periods, 3.0 GHz / top    3.64 / 4.08  4.09 / 4.34  3.35 / 3.75  same runs
+lead-to-fb delay, lead-selected (ps)   56           84           39           same runs
+CPU time of the bench (s)              710          635          974          same runs
+====================================== ============ ============ ============ ==============================
 
 At ss the top of band 7 is 3.29 GHz, and 10 of the 17 counted cycles there are two ring periods
 off: the ratio written from ``lag`` reaches cell 2 after it has sampled ``ratio1``. This is listed
@@ -238,19 +238,25 @@ swing here does. Only the nominal swing of 0.36 V was run.
 At ss the top of the highest usable band (3.29 GHz) gives 10 miscounts: the ratio that the logic
 writes from ``lag`` reaches cell 2 4.34 ring periods after ``modp``, after cell 2 has sampled
 ``ratio1``. The path is the selector's capture and converter (about 0.7 ns at ss), one period
-from lead to lag, and the logic's output delay. These attempts were made:
+from lead to lag, and the logic's output delay. These attempts were made. The converter deck is
+``bench/sel_tran.sp`` with one-period modulus pulses at 3.6 GHz and the converter nodes written
+out, a copy that is not kept:
 
-======================================================== =================================================
-Attempt                                                  Result at ss, 3.29 GHz
-======================================================== =================================================
-faster shifters (80 uA, 4.5 kohm) and early-copy latch   ratio at 4.33 periods, 9 miscounts
-(300 uA, 1.2 kohm)                                       (the same change cleared the tt top of band)
-selector pins driven from the converter's first inverter lag 119 ps sooner in the converter deck, but the
-                                                         lag pin fell before ``lagi``: fb glitches of
-                                                         337 mV at tt, reverted
-converter pair tail 100 uA instead of 60 uA              lag 19 ps sooner (converter deck at 3.6 GHz)
-pin buffers twice as wide                                lag 29 ps sooner (converter deck at 3.6 GHz)
-======================================================== =================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result at ss, 3.29 GHz
+   * - faster shifters (80 uA, 4.5 kohm) and early-copy latch (300 uA, 1.2 kohm)
+     - ratio at 4.33 periods, 9 miscounts (the same change cleared the tt top of band)
+   * - selector pins driven from the converter's first inverter
+     - lag 119 ps sooner in the converter deck, but the lag pin fell before ``lagi``: fb glitches
+       of 337 mV at tt, reverted
+   * - converter pair tail 100 uA instead of 60 uA
+     - lag 19 ps sooner (converter deck at 3.6 GHz)
+   * - pin buffers twice as wide
+     - lag 29 ps sooner (converter deck at 3.6 GHz)
 
 A ratio register clocked by ``lead`` instead of ``lag`` would win a full period. That is a change
 of the logic and its ports and was not made here.
@@ -261,39 +267,62 @@ layout or extraction.
 Failures met
 ------------
 
-================================================ ==================================================== ==========================================
-Failure                                          Cause                                                Fix
-================================================ ==================================================== ==========================================
-First CML toggle pair divided by 3 at 4 GHz      ``vref`` from a 9.5 kohm resistor moved by 100 mV    150 fF MIM capacitor on ``vref``, switches
-(ss)                                             with the base charge of the reference transistors,   widened from 2 to 3 um
-                                                 and the switches left the tail node at 0.15 V
-Ratio change acted one cycle late                Cell 1 samples ``ratio0`` within one ring period     Early modulus copy from cell 4 through a
-(latch-level model)                              after its own modulus output rises                   fifth latch in every cell
-Operating point failed (NaN in the HBT           DC solution of the latches with ``ratio0`` = 1       Testbench supplies ramp from zero and the
-self-heating)                                                                                         transient starts with ``uic``
-Measures of node differences broke the           ngspice makes a B source for each ``par()`` measure, Measures on single nodes and supply
-operating point, then failed under ``.save``     and it is not saved under ``.save``                  currents, arithmetic in ``bench/mmd.py``
-Counts of 16, 20, 24 and 28 only                 ``ls_cml2cmos`` had its pair gates crossed, so cell  Gates uncrossed
-                                                 3 ran on the inverted clock and cell 2 saw its
-                                                 modulus input in the wrong phase
-``vref`` 65 mV low at tt                         A 10 uA mirror for ``vref`` at 1.5 V drain ran 36%   ``vref`` taken as the common mode of
-                                                 high against its diode                               ``fo`` through two 30 kohm resistors
-Runs at 4.25 and 5 GHz stopped (timestep too     Ideal tail current forced into the clock driver      Driver and load tails ramp with the
-small in the testbench driver)                   while its supply was still ramping                   supplies
-``fmax`` run at 4.0 GHz (ss, bcs passives) with   Three start-up cycles while the bias settled after    Modulus edges in the first 20 ns are not
-the ramped driver tail counted one error         the ramped driver tail, two were skipped             counted
-Slow and cold crossing divided wrongly           Tail headroom, see Crossings                         Mirror units of 5 uA, tails twice as wide
-Thin-oxide switch gates at 1.43 V and emitter    Followers and tails carry no current without         30 kohm follower sinks and 20 kohm tail
-nodes at 1.76 V without ``ibias``                ``ibias``                                            trickles to ``vss``
-Selector's flop took ``modp`` 24 ps before its   Early-copy latch at 150 uA and 2.4 kohm, 142 ps      300 uA and 1.2 kohm, 79 ps at ss
-sampling edge at ss and 3.0 GHz (29 ps needed)   after clk falls
-Miscounts at the top of band 5 at tt (3.59 GHz)  Ratio reached cell 2 after it sampled ``ratio1``;   Faster shifters and early-copy latch; the
-in the divider and selector bench                the shifters took about 100 ps                       ratio now acts 4.08 periods after ``modp``
-fb dead at 3.59 GHz in the same bench            The selector's converters did not pass a             Converter pair at 60 uA with unit mirrors
-                                                 one-period pulse                                     (phase selector description)
-The sequencer skipped one entry at ss            A lag pulse while the supplies ramp                  Reset held for 5 ns
-Unbiased bench: no operating point converged     Trickles let the latches conduct with no bias, and   Supplies ramp in 50 ns, state read at
-                                                 Newton failed in the HBT self-heating                200 ns; a 1 ns ramp left dynamic nodes of
-                                                                                                      cells 3 and 4 at 1.36 V
-Miscounts at the top of band 7 at ss (3.29 GHz)  Ratio reaches cell 2 4.34 periods after ``modp``     open, see Open items
-================================================ ==================================================== ==========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 32
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First CML toggle pair divided by 3 at 4 GHz (ss)
+     - ``vref`` from a 9.5 kohm resistor moved by 100 mV with the base charge of the reference
+       transistors, and the switches left the tail node at 0.15 V
+     - 150 fF MIM capacitor on ``vref``, switches widened from 2 to 3 um
+   * - Ratio change acted one cycle late (latch-level model)
+     - Cell 1 samples ``ratio0`` within one ring period after its own modulus output rises
+     - Early modulus copy from cell 4 through a fifth latch in every cell
+   * - Operating point failed (NaN in the HBT self-heating)
+     - DC solution of the latches with ``ratio0`` = 1
+     - Testbench supplies ramp from zero and the transient starts with ``uic``
+   * - Measures of node differences broke the operating point, then failed under ``.save``
+     - ngspice makes a B source for each ``par()`` measure, and it is not saved under ``.save``
+     - Measures on single nodes and supply currents, arithmetic in ``bench/mmd.py``
+   * - Counts of 16, 20, 24 and 28 only
+     - ``ls_cml2cmos`` had its pair gates crossed, so cell 3 ran on the inverted clock and cell 2
+       saw its modulus input in the wrong phase
+     - Gates uncrossed
+   * - ``vref`` 65 mV low at tt
+     - A 10 uA mirror for ``vref`` at 1.5 V drain ran 36% high against its diode
+     - ``vref`` taken as the common mode of ``fo`` through two 30 kohm resistors
+   * - Runs at 4.25 and 5 GHz stopped (timestep too small in the testbench driver)
+     - Ideal tail current forced into the clock driver while its supply was still ramping
+     - Driver and load tails ramp with the supplies
+   * - ``fmax`` run at 4.0 GHz (ss, bcs passives) with the ramped driver tail counted one error
+     - Three start-up cycles while the bias settled after the ramped driver tail, two were skipped
+     - Modulus edges in the first 20 ns are not counted
+   * - Slow and cold crossing divided wrongly
+     - Tail headroom, see Crossings
+     - Mirror units of 5 uA, tails twice as wide
+   * - Thin-oxide switch gates at 1.43 V and emitter nodes at 1.76 V without ``ibias``
+     - Followers and tails carry no current without ``ibias``
+     - 30 kohm follower sinks and 20 kohm tail trickles to ``vss``
+   * - Selector's flop took ``modp`` 24 ps before its sampling edge at ss and 3.0 GHz (29 ps
+       needed)
+     - Early-copy latch at 150 uA and 2.4 kohm, 142 ps after clk falls
+     - 300 uA and 1.2 kohm, 79 ps at ss
+   * - Miscounts at the top of band 5 at tt (3.59 GHz) in the divider and selector bench
+     - Ratio reached cell 2 after it sampled ``ratio1``; the shifters took about 100 ps
+     - Faster shifters and early-copy latch; the ratio now acts 4.08 periods after ``modp``
+   * - fb dead at 3.59 GHz in the same bench
+     - The selector's converters did not pass a one-period pulse
+     - Converter pair at 60 uA with unit mirrors (phase selector description)
+   * - The sequencer skipped one entry at ss
+     - A lag pulse while the supplies ramp
+     - Reset held for 5 ns
+   * - Unbiased bench: no operating point converged
+     - Trickles let the latches conduct with no bias, and Newton failed in the HBT self-heating
+     - Supplies ramp in 50 ns, state read at 200 ns; a 1 ns ramp left dynamic nodes of cells 3 and
+       4 at 1.36 V
+   * - Miscounts at the top of band 7 at ss (3.29 GHz)
+     - Ratio reaches cell 2 4.34 periods after ``modp``
+     - Open, see Open items
