@@ -379,6 +379,16 @@ mended. The start-up rows were run again with the ``vdd`` comparator
 trip point, so that comparator settles slowly and ``bias_ok`` comes 17.9 µs
 after a 1 µs ramp instead of 4.3 µs at ss.
 
+With the passives against the MOS corner (``--passives``), ss with bcs passives
+trips at 1.672 V of ``vddh`` and 1.134 V of ``vdd``, and ff with wcs passives
+at 1.646 V and 1.102 V; the worst current share error at ``bias_ok`` is
+-0.35 % and -0.16 %. The ``vdd`` trip at ss with bcs passives is only 6 mV
+below the lowest ``vdd`` of 1.14 V, and mismatch was not run. A tap at 7/9 of
+``vdd`` from nine diodes, for a trip near 1.07 V, was tried. With nine long
+devices in series the tap settled so slowly that ``bias_ok`` never rose after
+the 1 µs ramps at tt, -40 °C and slow-cold, and the trip moved up to 1.170 V at
+ff with wcs passives, so the four-diode tap was kept. The margin stays listed.
+
 Design failures met
 -------------------
 
