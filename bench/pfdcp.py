@@ -3,16 +3,18 @@
 import argparse
 import re
 import resource
+import string
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bench import spicerun
+from bench import fcw, osc, spicerun, timing
+from model import lag_domain
 
 BENCH = Path(__file__).resolve().parent
-DECKS = {"pfd": "pfd_widths.sp", "pump": "cp_dc.sp", "gain": "pfdcp_gain.sp", "ripple": "pfdcp_ripple.sp"}
-RIPPLE_WINDOWS = {"fallback": (2, 5), "averaging": (7, 10)}
+DECKS = {"pfd": "pfd_widths.sp", "pump": "cp_dc.sp"}
+LOCK_DECK = BENCH / "pfdcp_lock.sp"
 ELEMENTS = 4
 CODES = 4
 UNIT_UA = 15.0
@@ -22,8 +24,29 @@ WIDE_MARGIN = 0.2
 SETTLE_CYCLES = 2
 BALANCE_PS = 55.0
 SMALL_PS = 100.0
-NEAR_PS = 25.0
-FAR_PS = 40.0
+
+# the lock runs
+WORD = 24.3
+REFERENCE_PERIOD = 10e-9
+FIRST_EDGE = 5e-9
+PULSE_WIDTH = 0.6e-9
+EDGE = 100e-12
+LOCK_TMAX = 200e-12
+# sweep: feedback source edge against a guessed balance, each cycle; one settles, and the long
+# cycles come last because they disturb the two cycles after them by some 3 fC
+GUESS_PS = -30
+SWEEP_PS = (0, -80, 80, -40, 40, -20, 20, 1500, -1500)
+SWEEP_SETTLE = 1
+PLATEAU_PS = 1500
+# pattern runs: settle cycles before a window of whole pattern periods
+SETTLE_RUN = 2
+MIN_WINDOW = 5
+MAX_PERIOD = 40
+PATTERN_FIRST = 20
+HARMONICS = 5
+# a run is repeated when its net charge puts it further than this from its balance: the averaging
+# mode's 100 MHz tone moves about 0.2 dB a ps off balance, the fallback's about 0.05 dB
+TOLERANCE = {"sta": 5e-12, "fallback": 10e-12}
 
 
 class BenchError(ValueError):
@@ -229,87 +252,334 @@ def pump_figures(folder, supply, bias_ua):
     return figures
 
 
-def gain_cycles(table, supply, period=10e-9):
-    """Phase error of element 0 and net charge into vctrl over each reference cycle."""
+def pwl_pulses(starts, width=PULSE_WIDTH, edge=EDGE):
+    """A 0 to vdd PWL source with one pulse from each start, 100 ps edges."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0 or np.any(np.diff(starts) <= width + 2 * edge) or starts[0] <= 0:
+        raise BenchError("the feedback pulses overlap or start before time zero")
+    points = ["0 0"]
+    for start in starts:
+        for time, level in ((start, "0"), (start + edge, "{vdd}"), (start + edge + width, "{vdd}"),
+                            (start + 2 * edge + width, "0")):
+            points.append(f"{time * 1e9:.5f}n {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def one_edge(edges, centres, half, name):
+    """The single edge within half of each centre."""
+    found = []
+    for centre in np.atleast_1d(centres):
+        near = edges[np.abs(edges - centre) < half]
+        if near.size != 1:
+            raise BenchError(f"{near.size} {name} edges within {half * 1e9:.2f} ns of {centre * 1e9:.3f} ns")
+        found.append(near[0])
+    return np.array(found)
+
+
+def cumulative(time, value):
+    return np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+
+
+def window_charge(time, charge, start, stop):
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"the run does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return np.interp(stop, time, charge) - np.interp(start, time, charge)
+
+
+def lock_cycles(table, supply, starts, period=REFERENCE_PERIOD):
+    """Reference pin edge, each element's feedback pin edge and the pump's net charge, one row a cycle.
+
+    The charge of a cycle is taken from 0.4 of a period before its reference edge to 0.6 after.
+    """
     level = supply / 2
     time = table["time"]
-    refs = crossings(time, table["v(ref)"], level)
-    fbs = crossings(time, table["v(fb0)"], level)
-    current = table["i(vmeter)"]
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
-    records = []
-    for cycle, ref in enumerate(refs):
-        start, stop = ref - 0.4 * period, ref + 0.6 * period
-        if cycle < SETTLE_CYCLES or stop > time[-1]:
-            continue
-        near = fbs[np.abs(fbs - ref) < period / 2]
-        if near.size != 1:
-            raise BenchError(f"cycle {cycle}: {near.size} feedback edges")
-        records.append((near[0] - ref, np.interp(stop, time, charge) - np.interp(start, time, charge)))
-    if len(records) < 5:
-        raise BenchError(f"only {len(records)} measured cycles")
-    return np.array(records)
+    starts = np.asarray(starts, dtype=float)
+    refs = one_edge(crossings(time, table["v(ref)"], level), starts + period / 20, period / 4, "reference")
+    feedback = np.column_stack([one_edge(crossings(time, table[f"v(fb{element})"], level), starts, 0.4 * period,
+                                         f"fb{element}") for element in range(ELEMENTS)])
+    charge = cumulative(time, table["i(vmeter)"])
+    charges = np.array([window_charge(time, charge, start - 0.4 * period, start + 0.6 * period) for start in starts])
+    return refs, feedback, charges
 
 
-def gain_figures(records):
-    """Charge gain through zero error, its offset and its straightness.
-
-    The gain near balance and the gain of the outer points are fitted apart as well,
-    because the switching transients raise the gain of short pulses.
-    """
-    error, charge = records[:, 0], records[:, 1]
-    slope, offset = np.polyfit(error, charge, 1)
+def balance_fit(errors, charges):
+    """Charge gain (A) and the error at which the net charge is zero, from a straight-line fit."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.size < 4 or errors.shape != charges.shape:
+        raise BenchError(f"{errors.size} errors for {charges.size} charges: too few to fit")
+    if np.ptp(errors) < 20e-12:
+        raise BenchError("the errors span less than 20 ps")
+    slope, intercept = np.polyfit(errors, charges, 1)
     if slope <= 0:
-        raise BenchError(f"the charge falls as ref leads (gain {slope * 1e6:.1f} uA): up and dn are swapped")
-    balance = -offset / slope
-    if not error.min() < balance < error.max():
-        raise BenchError(f"the errors do not straddle the balance point at {balance * 1e12:.0f} ps")
-    near = np.abs(error - balance) <= NEAR_PS * 1e-12
-    far = np.abs(error - balance) >= FAR_PS * 1e-12
-    if near.sum() < 3 or (far & (error > balance)).sum() < 1 or (far & (error < balance)).sum() < 1:
-        raise BenchError("too few cycles near the balance point or on either side of it")
-    residual = charge - (slope * error + offset)
+        raise BenchError(f"the charge falls as the feedback lags (gain {slope * 1e6:.1f} uA): up and dn are swapped")
+    balance = -intercept / slope
+    if not errors.min() < balance < errors.max():
+        raise BenchError(f"the errors do not straddle the balance at {balance * 1e12:.0f} ps")
+    residual = charges - slope * (errors - balance)
+    return slope, balance, np.abs(residual).max()
+
+
+def plateau(time, charge, early, late):
+    """Mean current while one side alone is on, from 40% of the way from the early edge to 95%."""
+    if late - early < 0.5e-9:
+        raise BenchError("the one-sided pulse is shorter than 0.5 ns")
+    start, stop = early + 0.4 * (late - early), early + 0.95 * (late - early)
+    return window_charge(time, charge, start, stop) / (stop - start)
+
+
+def sweep_figures(table, supply, sources, starts, settle=SWEEP_SETTLE, plateau_s=PLATEAU_PS * 1e-12):
+    """Balance, charge gain and pump currents from the sweep run.
+
+    sources holds each cycle's feedback source edge; a cycle that it puts plateau_s away from the
+    others gives a pump current, the rest after settle are fitted.
+    """
+    refs, feedback, charges = lock_cycles(table, supply, starts)
+    means = feedback.mean(axis=1)
+    errors = means - starts
+    offsets = np.asarray(sources) - starts
+    up, down = int(np.argmax(offsets)), int(np.argmin(offsets))
+    middle = np.median(offsets[settle:])
+    if offsets[up] - middle < 0.8 * plateau_s or middle - offsets[down] < 0.8 * plateau_s:
+        raise BenchError("the sweep needs one long cycle each way")
+    fine = np.array([index >= settle and index not in (up, down) for index in range(starts.size)])
+    gain, balance, residual = balance_fit(errors[fine], charges[fine])
+    charge = cumulative(table["time"], table["i(vmeter)"])
+    current_up = plateau(table["time"], charge, refs[up], means[up])
+    current_dn = -plateau(table["time"], charge, means[down], refs[down])
+    if current_up <= 0 or current_dn <= 0:
+        raise BenchError(f"a pump current has the wrong sign (up {current_up * 1e6:.1f} uA, dn {current_dn * 1e6:.1f} uA)")
     return {
-        "gain_ua": 1e6 * slope,
-        "gain_ua_near": 1e6 * np.polyfit(error[near], charge[near], 1)[0],
-        "gain_ua_far": 1e6 * np.polyfit(error[far], charge[far], 1)[0],
-        "q0_fc": 1e15 * offset,
-        "offset_ps": 1e12 * balance,
-        "gain_lin_err_fc": 1e15 * np.abs(residual).max(),
-        "gain_lin_err_pct": 100 * np.abs(residual).max() / (slope * np.abs(error - balance).max()),
+        "balance": balance,
+        "gain": gain,
+        "gain_residual": residual,
+        "ref_delay": float(np.mean(refs - starts)),
+        "fb_delay": float(np.mean(means - np.asarray(sources))),
+        "i_up": current_up / ELEMENTS,
+        "i_dn": current_dn / ELEMENTS,
     }
 
 
-def detrended(time, value, start, stop, cycles, points=600):
-    """value on a uniform grid over whole cycles in [start, stop), less the drift of its cycle means."""
-    if start < time[0] or stop > time[-1]:
-        raise BenchError(f"the run does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
-    grid = start + (stop - start) * np.arange(points * cycles) / (points * cycles)
+def feedback_pattern(word, mode, cycles, first=PATTERN_FIRST):
+    """The mean feedback edge's pattern and each element's edge, in ring periods, for cycles in lock.
+
+    Cycle j is the divider cycle that the logic's output first + j set. Its mean edge sits the
+    pattern away from its place, as the loop's calibration counts it, and each element is lead or
+    one period later.
+    """
+    integer, fraction, exact = fcw.fields(word, mode)
+    averaging = mode == "sta"
+    sequence = lag_domain.sequence(integer, fraction, lag_domain.AVERAGING if averaging else lag_domain.FALLBACK,
+                                   first + cycles)
+    vector = np.array([cycle.quarters / 4 if averaging else cycle.divide for cycle in sequence], dtype=float)
+    pattern = np.concatenate([[0.0], np.cumsum(vector - exact)])
+    rows = []
+    for index in range(first, first + cycles):
+        sel = np.array(sequence[index - 1].sel, dtype=float)
+        rows.append(pattern[index] - sel.mean() + sel)
+    return pattern[first:first + cycles], np.array(rows), sequence[first - 1:first - 1 + cycles]
+
+
+def pattern_period(rows, longest=MAX_PERIOD, tolerance=1e-4):
+    """Shortest number of cycles after which every element's edge repeats."""
+    rows = np.asarray(rows, dtype=float)
+    for period in range(1, min(longest, rows.shape[0] // 2) + 1):
+        if np.abs(rows[period:] - rows[:-period]).max() <= tolerance:
+            return period
+    raise BenchError(f"the feedback pattern does not repeat within {longest} cycles")
+
+
+def tones(time, value, start, cycles, harmonics=HARMONICS, period=REFERENCE_PERIOD, points=1000):
+    """Amplitude of the reference frequency and its harmonics over whole cycles, drift removed.
+
+    The drift is the change of the one-cycle mean from the window's first cycle to the cycle after
+    its end, so a pattern that repeats within the window adds nothing at these frequencies.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    stop = start + cycles * period
+    if cycles < 1 or start < time[0] or stop + period > time[-1]:
+        raise BenchError(f"the run does not cover {start * 1e9:.1f} to {(stop + period) * 1e9:.1f} ns")
+    grid = start + period * np.arange(points * (cycles + 1)) / points
     sampled = np.interp(grid, time, value)
-    means = sampled.reshape(cycles, points).mean(axis=1)
-    centres = grid.reshape(cycles, points).mean(axis=1)
-    return grid, sampled - np.polyval(np.polyfit(centres, means, 1), grid)
+    drift = (sampled[-points:].mean() - sampled[:points].mean()) / (cycles * period)
+    inside = sampled[:-points] - drift * (grid[:-points] - start)
+    phase = 2j * np.pi * (grid[:-points] - start) / period
+    return np.array([2 * np.abs(np.mean(inside * np.exp(-harmonic * phase))) for harmonic in range(1, harmonics + 1)])
 
 
-def tone(grid, value, frequency):
-    """Amplitude of one frequency over a whole number of its periods."""
-    return 2 * np.abs(np.mean(value * np.exp(-2j * np.pi * frequency * grid)))
+def fm_spur_dbc(amplitude, kvco, frequency):
+    """Sideband of a narrowband FM: a tone of amplitude (V) at frequency on a control of gain kvco (Hz/V)."""
+    if not (np.isfinite(amplitude) and amplitude > 0 and kvco > 0 and frequency > 0):
+        raise BenchError(f"no spur from a tone of {amplitude} V, a gain of {kvco} Hz/V at {frequency} Hz")
+    return 20 * np.log10(kvco * amplitude / frequency / 2)
 
 
-def ripple_figures(table, supply, period=10e-9):
-    """Peak-to-peak ripple and the reference tone on vctrl and vtune in each lock pattern."""
-    time = table["time"]
-    refs = crossings(time, table["v(ref)"], supply / 2)
-    figures = {}
-    for mode, (first, last) in RIPPLE_WINDOWS.items():
-        if refs.size <= last:
-            raise BenchError(f"only {refs.size} reference edges for the {mode} window")
-        start, stop = refs[first], refs[first] + (last - first) * period
-        for node in ("vctrl", "vtune"):
-            grid, value = detrended(time, table[f"v({node})"], start, stop, last - first)
-            figures[f"{node}_pp_uv_{mode}"] = 1e6 * (value.max() - value.min())
-            figures[f"{node}_ref_uv_{mode}"] = 1e6 * tone(grid, value, 1 / period)
+def worst_spur(spurs):
+    """Largest spur of a {name: dBc} table, with its name."""
+    if not spurs:
+        raise BenchError("no spurs to take the worst of")
+    name = max(spurs, key=lambda key: spurs[key])
+    return name, spurs[name]
+
+
+def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=None):
+    """Run the lock deck with the feedback source edges sources (cycle, element) and return its table."""
+    folder = Path(folder)
+    sources = np.asarray(sources, dtype=float)
+    spicerun.prepare(folder, header, netlist)
+    waves = folder / "pfdcp_lock.txt"
+    waves.unlink(missing_ok=True)
+    cycles = sources.shape[0]
+    stop = FIRST_EDGE + (cycles - 0.4) * REFERENCE_PERIOD + 0.1e-9
+    fields = {f"fb{element}": pwl_pulses(sources[:, element]) for element in range(ELEMENTS)}
+    fields.update(tref=f"{FIRST_EDGE * 1e9:.4f}n", vtune=f"{vtune:.6f}", tmax=f"{tmax * 1e12:.3f}p",
+                  tstop=f"{stop * 1e9:.4f}n", tpower=f"{(tpower or FIRST_EDGE) * 1e9:.4f}n", waves=waves.name)
+    deck = folder / LOCK_DECK.name
+    deck.write_text(string.Template(LOCK_DECK.read_text()).substitute(fields))
+    before = cpu_seconds()
+    text = spicerun.ngspice(deck, folder)
+    cpu = cpu_seconds() - before
+    names = ["time", "v(ref)", "i(vmeter)", "v(vtune)"] + [f"v(fb{element})" for element in range(ELEMENTS)]
+    table = read_table(waves, names)
+    if printed(text, "bias_ok_v") < header_supply(header) / 2:
+        raise BenchError("bias_ok is low at the operating point: the bias did not start")
+    return table, text, cpu
+
+
+def cycle_starts(cycles):
+    return FIRST_EDGE + REFERENCE_PERIOD * np.arange(cycles)
+
+
+def sweep_run(folder, header, netlist, vtune):
+    """Balance, gain, delays and pump currents with all four feedback edges together."""
+    starts = cycle_starts(len(SWEEP_PS))
+    sources = starts + 1e-12 * (GUESS_PS + np.array(SWEEP_PS))
+    table, _text, cpu = lock_run(folder, header, netlist, np.repeat(sources[:, None], ELEMENTS, axis=1), vtune)
+    figures = sweep_figures(table, header_supply(header), sources, starts)
+    figures["cpu"] = cpu
     return figures
+
+
+def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_offset, gain):
+    """One run of a mode's feedback pattern in lock: its balance, the tones on vtune and the power."""
+    _pattern, rows, _sequence = feedback_pattern(word, mode, 2 * MAX_PERIOD)
+    period = pattern_period(rows)
+    window = period * int(np.ceil(MIN_WINDOW / period))
+    cycles = SETTLE_RUN + window + 1
+    pattern, rows, _sequence = feedback_pattern(word, mode, cycles)
+    starts = cycle_starts(cycles)
+    sources = starts[:, None] + source_offset + ring_period * rows
+    first = starts[SETTLE_RUN] - 0.4 * REFERENCE_PERIOD
+    table, text, cpu = lock_run(folder, header, netlist, sources, vtune, tpower=first)
+    _refs, feedback, charges = lock_cycles(table, header_supply(header), starts)
+    inside = slice(SETTLE_RUN, SETTLE_RUN + window)
+    place = float(np.mean(feedback.mean(axis=1)[inside] - starts[inside] - ring_period * pattern[inside]))
+    mean_charge = float(charges[inside].mean())
+    return {
+        "place": place,
+        "offset": place - mean_charge / gain,
+        "mean_charge": mean_charge,
+        "tones": tones(table["time"], table["v(vtune)"], first, window),
+        "window": window,
+        "power_pfd_mw": printed(text, "power_pfd_mw"),
+        "power_cp_mw": printed(text, "power_cp_mw"),
+        "cpu": cpu,
+    }
+
+
+def mode_in_lock(folder, header, netlist, vtune, word, mode, ring_period, sweep, place):
+    """A mode's run at its own balance: at place first, moved once if the net charge says so."""
+    source_offset = place - sweep["fb_delay"]
+    found = mode_run(Path(folder) / "run0", header, netlist, vtune, word, mode, ring_period, source_offset,
+                     sweep["gain"])
+    runs, cpu = 1, found["cpu"]
+    if abs(found["offset"] - found["place"]) > TOLERANCE[mode]:
+        source_offset += found["offset"] - found["place"]
+        found = mode_run(Path(folder) / "run1", header, netlist, vtune, word, mode, ring_period, source_offset,
+                         sweep["gain"])
+        runs, cpu = 2, cpu + found["cpu"]
+    found.update(runs=runs, cpu=cpu)
+    return found
+
+
+def balance_runs(folder, header, netlist, vtune, word, modes):
+    """The sweep, then each mode's pattern at its own balance.
+
+    The fallback mode's balance lies within 2 ps of the averaging mode's at every corner, but 3 to
+    7 ps from the sweep's, so a mode after the first starts from the first's.
+    """
+    _integer, _fraction, exact = fcw.fields(word, "sta")
+    ring_period = 1 / (exact * fcw.REFERENCE_HZ)
+    sweep = sweep_run(Path(folder) / "sweep", header, netlist, vtune)
+    found, place = {}, sweep["balance"]
+    for mode in modes:
+        found[mode] = mode_in_lock(Path(folder) / mode, header, netlist, vtune, word, mode, ring_period, sweep, place)
+        place = found[mode]["offset"]
+    return sweep, found
+
+
+def static_offset(header, netlist, folder, vtune, word=WORD, mode="sta"):
+    """Time (s) from the reference source's edge to the mean feedback edge at the PFD pins at which the
+    pumps' net charge is zero, in lock with the mode's pattern, and the CPU seconds it took.
+
+    vtune is the control voltage in lock. The loop's calibration finds the mean feedback edge with the
+    pattern removed, so a reference started this much before it starts the loop at its balance.
+    """
+    before = cpu_seconds()
+    _sweep, found = balance_runs(folder, header, netlist, vtune, word, (mode,))
+    return found[mode]["offset"], cpu_seconds() - before
+
+
+def spur_bench(header, netlist, folder, word=WORD):
+    """Reference spur of both modes and the static phase offset at one corner; prints its figures."""
+    folder = Path(folder)
+    _integer, _fraction, exact = fcw.fields(word, "sta")
+    frequency = exact * fcw.REFERENCE_HZ
+    before = cpu_seconds()
+    band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune")
+    tune_cpu = cpu_seconds() - before
+    sweep, modes = balance_runs(folder, header, netlist, vtune, word, ("fallback", "sta"))
+
+    spurs = {}
+    for mode, found in modes.items():
+        for harmonic, amplitude in enumerate(found["tones"], 1):
+            spurs[f"ref_spur_{mode}_h{harmonic}_dbc"] = fm_spur_dbc(amplitude, kvco, harmonic * fcw.REFERENCE_HZ)
+    worst_name, worst_dbc = worst_spur(spurs)
+
+    print(f"band = {band}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"ref_spur_dbc = {worst_dbc:.2f}")
+    print(f"note: the worst spur is {worst_name[9:-4].replace('_h', ', harmonic ')}")
+    for mode, found in modes.items():
+        print(f"ref_spur_{mode}_dbc = {max(value for name, value in spurs.items() if f'_{mode}_' in name):.2f}")
+        for harmonic, amplitude in enumerate(found["tones"], 1):
+            print(f"vtune_h{harmonic}_uv_{mode} = {amplitude * 1e6:.3f}")
+            print(f"ref_spur_{mode}_h{harmonic}_dbc = {spurs[f'ref_spur_{mode}_h{harmonic}_dbc']:.2f}")
+    print(f"static_offset_ps = {modes['sta']['offset'] * 1e12:.1f}")
+    print(f"static_offset_fallback_ps = {modes['fallback']['offset'] * 1e12:.1f}")
+    print(f"balance_ps = {sweep['balance'] * 1e12:.1f}")
+    print(f"ref_delay_ps = {sweep['ref_delay'] * 1e12:.1f}")
+    print(f"pin_offset_ps = {(sweep['balance'] - sweep['ref_delay']) * 1e12:.1f}")
+    for mode, found in modes.items():
+        print(f"residual_{mode}_ps = {(found['offset'] - found['place']) * 1e12:.2f}")
+        print(f"runs_{mode} = {found['runs']}")
+    print(f"gain_ua = {sweep['gain'] * 1e6:.1f}")
+    print(f"gain_residual_fc = {sweep['gain_residual'] * 1e15:.3f}")
+    print(f"i_up_ua = {sweep['i_up'] * 1e6:.2f}")
+    print(f"i_dn_ua = {sweep['i_dn'] * 1e6:.2f}")
+    print(f"power_pfd_mw = {modes['sta']['power_pfd_mw']:.4f}")
+    print(f"power_cp_mw = {modes['sta']['power_cp_mw']:.4f}")
+    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"sweep_cpu_s = {sweep['cpu']:.0f}")
+    for mode, found in modes.items():
+        print(f"{mode}_cpu_s = {found['cpu']:.0f}")
+    print(f"cpu_s = {cpu_seconds() - before:.0f}")
+    return worst_dbc, modes, sweep
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def header_supply(header):
@@ -348,37 +618,46 @@ def run(kind, corner="tt", temp=None, vdd=None, folder=None):
     if kind == "pfd":
         table = read_table(folder / "pfd_widths.txt", ["time", "v(ref)", "v(hold)"])
         figures = pfd_figures(pfd_cycles(table, supply))
-    elif kind == "pump":
+    else:
         bias = printed(text, "ibias_ua")
         figures = pump_figures(folder, supply, bias)
         figures["ibias_ua"] = bias
         figures["power_cp_static_mw"] = 1e-3 * printed(text, "pump_uw")
-    elif kind == "ripple":
-        table = read_table(folder / "pfdcp_ripple.txt", ["time", "v(ref)", "v(vctrl)", "v(vtune)"])
-        figures = ripple_figures(table, supply)
-    else:
-        table = read_table(folder / "pfdcp_gain.txt", ["time", "v(ref)", "v(fb0)", "i(vmeter)"])
-        figures = gain_figures(gain_cycles(table, supply))
-        figures["power_pfd_mw"] = printed(text, "power_pfd_mw")
-        figures["power_cp_mw"] = printed(text, "power_cp_mw")
-        figures["power_mw"] = figures["power_pfd_mw"] + figures["power_cp_mw"]
     figures[f"cpu_s_{kind}"] = cpu
     return figures, folder
 
 
+def inputs_for(corner, temp, vdd, name):
+    """Header, netlist and run folder: signoff's when it runs the bench, else the corner's own."""
+    inputs = spicerun.signoff_inputs()
+    if inputs:
+        header, netlist, base = inputs
+        return header, netlist, base / name
+    header = spicerun.corner_header(corner, temp, vdd)
+    tag = corner + (f"-t{temp:g}" if temp is not None else "") + (f"-v{vdd:g}" if vdd is not None else "")
+    return header, spicerun.built_cells(), spicerun.ROOT / "build" / "run" / f"{name}-{tag}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="vector PFD and pump benches")
-    parser.add_argument("bench", choices=sorted(DECKS) + ["all"])
+    parser.add_argument("bench", choices=sorted(DECKS) + ["spur", "all"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--fcw", type=float, default=WORD)
     args = parser.parse_args(argv)
-    kinds = sorted(DECKS) if args.bench == "all" else [args.bench]
+    kinds = sorted(DECKS) + ["spur"] if args.bench == "all" else [args.bench]
     status = 0
     for kind in kinds:
         try:
+            if kind == "spur":
+                header, netlist, folder = inputs_for(args.corner, args.temp, args.vdd, "pfdcp")
+                spur_bench(header, netlist, folder, args.fcw)
+                print(f"run folder: {folder}")
+                continue
             figures, folder = run(kind, args.corner, args.temp, args.vdd)
-        except (BenchError, spicerun.SimulationError) as error:
+        except (BenchError, spicerun.SimulationError, osc.OscillatorError, timing.MeasurementError,
+                fcw.WordError) as error:
             print(f"{kind}: {error}", file=sys.stderr)
             status = 1
             continue

@@ -94,37 +94,6 @@ def test_pfd_without_hold_cycles_fails():
         pfdcp.pfd_figures(pfdcp.pfd_cycles(ideal_pfd(SCHEDULE, [False] * len(SCHEDULE)), SUPPLY))
 
 
-def gain_records(gain, balance, errors):
-    errors = np.array(errors)
-    return np.column_stack([errors, gain * (errors - balance)])
-
-
-ERRORS = [e * 1e-12 for e in (100, -100, 50, -50, 20, -20, 10, -10, 0, 5, -5, 0)]
-
-
-def test_gain_and_offset():
-    figures = pfdcp.gain_figures(gain_records(120e-6, 30e-12, ERRORS))
-    assert figures["gain_ua"] == pytest.approx(120, rel=1e-6)
-    assert figures["gain_ua_near"] == pytest.approx(120, rel=1e-6)
-    assert figures["offset_ps"] == pytest.approx(30, abs=1e-6)
-    assert figures["q0_fc"] == pytest.approx(-3.6, rel=1e-6)
-    assert figures["gain_lin_err_fc"] == pytest.approx(0, abs=1e-9)
-
-
-def test_gain_bump_near_zero_is_seen():
-    records = gain_records(120e-6, 0.0, ERRORS)
-    records[:, 1] += 1e-15 * np.tanh(records[:, 0] / 20e-12)
-    figures = pfdcp.gain_figures(records)
-    assert figures["gain_ua_near"] > figures["gain_ua_far"] + 20
-
-
-def test_gain_sign_and_range_fail():
-    with pytest.raises(pfdcp.BenchError, match="swapped"):
-        pfdcp.gain_figures(gain_records(-120e-6, 0.0, ERRORS))
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.gain_figures(gain_records(120e-6, 0.0, [e for e in ERRORS if e > 0]))
-
-
 def test_worst_keeps_sign_in_both_orders():
     assert pfdcp.worst([2.0, -4.0]) == -4.0
     assert pfdcp.worst([-4.0, 2.0]) == -4.0
@@ -198,23 +167,151 @@ def test_header_supply():
         pfdcp.header_supply("* ss\n.param vddh=1.71\n")
 
 
-def ripple_table(amplitude, drift=1e-3 / 100e-9):
-    time = np.arange(0, 110e-9, 5e-12)
-    ref = square(time, [(2e-9 + PERIOD * cycle, 7e-9 + PERIOD * cycle) for cycle in range(11)])
-    wave = amplitude * np.sin(2 * np.pi * time / PERIOD)
-    return {"time": time, "v(ref)": ref, "v(vctrl)": 0.6 + drift * time + 3 * wave, "v(vtune)": 0.6 + wave}
+def lock_table(sources, starts, up_ua=30.0, dn_ua=30.0, balance=40e-12, ref_delay=50e-12, fb_delay=100e-12):
+    """An ideal vector PFD and pump: up from the reference pin, dn from balance before the feedback pin."""
+    time = np.arange(0, starts[-1] + 0.7 * PERIOD, STEP)
+    sources = np.asarray(sources, dtype=float)
+    if sources.ndim == 1:
+        sources = np.repeat(sources[:, None], pfdcp.ELEMENTS, axis=1)
+    refs = starts + ref_delay
+    table = {"time": time, "v(ref)": square(time, [(ref, ref + 5e-9) for ref in refs])}
+    current = np.zeros_like(time)
+    for element in range(pfdcp.ELEMENTS):
+        pins = sources[:, element] + fb_delay
+        table[f"v(fb{element})"] = square(time, [(pin, pin + 0.6e-9) for pin in pins])
+        for ref, pin in zip(refs, pins):
+            late = max(ref, pin - balance) + RESET
+            current += 1e-6 * up_ua * ((time >= ref) & (time < late))
+            current -= 1e-6 * dn_ua * ((time >= pin - balance) & (time < late))
+    table["i(vmeter)"] = current
+    table["v(vtune)"] = np.full_like(time, 0.6)
+    return table
 
 
-def test_ripple_tone_and_peak():
-    figures = pfdcp.ripple_figures(ripple_table(100e-6), SUPPLY)
-    for mode in ("fallback", "averaging"):
-        assert figures[f"vtune_ref_uv_{mode}"] == pytest.approx(100, rel=0.01)
-        assert figures[f"vtune_pp_uv_{mode}"] == pytest.approx(200, rel=0.01)
-        assert figures[f"vctrl_ref_uv_{mode}"] == pytest.approx(300, rel=0.01)
+def sweep_case(**currents):
+    starts = pfdcp.cycle_starts(len(pfdcp.SWEEP_PS))
+    sources = starts + 1e-12 * (pfdcp.GUESS_PS + np.array(pfdcp.SWEEP_PS))
+    return lock_table(sources, starts, **currents), sources, starts
 
 
-def test_ripple_short_run_fails():
-    table = ripple_table(100e-6)
-    keep = table["time"] < 80e-9
+def test_sweep_balance_gain_and_delays():
+    table, sources, starts = sweep_case()
+    figures = pfdcp.sweep_figures(table, SUPPLY, sources, starts)
+    assert figures["balance"] == pytest.approx(90e-12, abs=1e-12)
+    assert figures["gain"] == pytest.approx(120e-6, rel=0.01)
+    assert figures["ref_delay"] == pytest.approx(50e-12, abs=1e-12)
+    assert figures["fb_delay"] == pytest.approx(100e-12, abs=1e-12)
+    assert figures["i_up"] == pytest.approx(30e-6, rel=0.01)
+    assert figures["i_dn"] == pytest.approx(30e-6, rel=0.01)
+
+
+def test_sweep_tells_up_from_dn():
+    table, sources, starts = sweep_case(up_ua=33.0, dn_ua=27.0)
+    figures = pfdcp.sweep_figures(table, SUPPLY, sources, starts)
+    assert figures["i_up"] == pytest.approx(33e-6, rel=0.01)
+    assert figures["i_dn"] == pytest.approx(27e-6, rel=0.01)
+
+
+def test_sweep_swapped_pump_fails():
+    table, sources, starts = sweep_case()
+    table["i(vmeter)"] = -table["i(vmeter)"]
+    with pytest.raises(pfdcp.BenchError, match="swapped|wrong sign"):
+        pfdcp.sweep_figures(table, SUPPLY, sources, starts)
+
+
+def test_sweep_missing_feedback_edge_fails():
+    table, sources, starts = sweep_case()
+    cut = np.abs(table["time"] - starts[4]) < 2e-9
+    table["v(fb2)"] = np.where(cut, 0.0, table["v(fb2)"])
+    with pytest.raises(pfdcp.BenchError, match="fb2"):
+        pfdcp.sweep_figures(table, SUPPLY, sources, starts)
+
+
+def test_balance_must_be_straddled():
+    errors = np.array([100, 120, 140, 160]) * 1e-12
+    with pytest.raises(pfdcp.BenchError, match="straddle"):
+        pfdcp.balance_fit(errors, 120e-6 * (errors - 50e-12))
+    gain, balance, residual = pfdcp.balance_fit(errors, 120e-6 * (errors - 130e-12))
+    assert (gain, balance, residual) == pytest.approx((120e-6, 130e-12, 0), abs=1e-18)
+
+
+def test_pattern_keeps_the_divider_and_lead_lag():
+    period = 1 / 2.43e9
+    for mode in ("sta", "fallback"):
+        pattern, rows, sequence = pfdcp.feedback_pattern(24.3, mode, 30)
+        assert rows.mean(axis=1) == pytest.approx(pattern)
+        leads = PERIOD * np.arange(30) + period * rows.min(axis=1)
+        for index in range(1, 30):
+            assert (leads[index] - leads[index - 1]) / period == pytest.approx(sequence[index].divide, abs=1e-6)
+        lags = rows - rows.min(axis=1, keepdims=True)
+        assert np.all(np.isclose(lags, 0) | np.isclose(lags, 1))
+        assert np.all(np.isclose(lags, np.array([cycle.sel for cycle in sequence])))
+    _pattern, rows, _sequence = pfdcp.feedback_pattern(24.3, "fallback", 30)
+    assert np.ptp(rows, axis=1) == pytest.approx(0)
+
+
+def test_pattern_period():
+    assert pfdcp.pattern_period(pfdcp.feedback_pattern(24.3, "sta", 80)[1]) == 10
+    assert pfdcp.pattern_period(pfdcp.feedback_pattern(24.3, "fallback", 80)[1]) == 20
+    with pytest.raises(pfdcp.BenchError, match="repeat"):
+        pfdcp.pattern_period(np.random.default_rng(1).random((60, 4)))
+
+
+def control_wave(time, first, second, phase=0.7):
+    """vtune with a drift, a slow pattern at 5 MHz steps and two reference harmonics."""
+    wave = 0.6 + 2e-3 * time / 200e-9 + 1e-3 * np.sin(2 * np.pi * 5e6 * time) + 4e-4 * np.cos(2 * np.pi * 95e6 * time)
+    return wave + first * np.sin(2 * np.pi * 1e8 * time + phase) + second * np.cos(2 * np.pi * 2e8 * time)
+
+
+def test_tones_of_reference_and_harmonic():
+    time = np.arange(0, 240e-9, 5e-12)
+    found = pfdcp.tones(time, control_wave(time, 100e-6, 30e-6), 7e-9, 20)
+    assert found[0] == pytest.approx(100e-6, rel=0.01)
+    assert found[1] == pytest.approx(30e-6, rel=0.02)
+    assert found[2] < 2e-6
+
+
+def test_tones_short_run_fails():
+    time = np.arange(0, 200e-9, 5e-12)
+    with pytest.raises(pfdcp.BenchError, match="cover"):
+        pfdcp.tones(time, control_wave(time, 100e-6, 0.0), 7e-9, 20)
+
+
+def sideband_dbc(kvco, wave, step, frequency):
+    """Sideband at frequency of a carrier whose frequency follows kvco * wave, by direct transform."""
+    phase = 2 * np.pi * kvco * np.cumsum(wave - wave.mean()) * step
+    carrier = np.exp(1j * phase)
+    time = step * np.arange(wave.size)
+    return 20 * np.log10(np.abs(np.mean(carrier * np.exp(-2j * np.pi * frequency * time))) / np.abs(np.mean(carrier)))
+
+
+def test_spur_of_known_fm_index():
+    kvco, step = 1.2e9, 5e-12
+    time = np.arange(0, 221e-9, step)
+    wave = 0.6 + 150e-6 * np.sin(2 * np.pi * 1e8 * time)
+    amplitude = pfdcp.tones(time, wave, 0.0, 20)[0]
+    expected = sideband_dbc(kvco, wave[time < 200e-9], step, 1e8)
+    assert pfdcp.fm_spur_dbc(amplitude, kvco, 1e8) == pytest.approx(expected, abs=0.05)
+    assert pfdcp.fm_spur_dbc(150e-6, 1.2e9, 1e8) == pytest.approx(20 * np.log10(0.9e-3), abs=1e-6)
+    assert pfdcp.fm_spur_dbc(150e-6, 1.2e9, 2e8) == pytest.approx(20 * np.log10(0.45e-3), abs=1e-6)
+
+
+def test_spur_rejects_a_missing_tone():
+    for amplitude in (0.0, float("nan"), -1e-6):
+        with pytest.raises(pfdcp.BenchError):
+            pfdcp.fm_spur_dbc(amplitude, 1e9, 1e8)
+
+
+def test_worst_spur_in_both_orders():
+    assert pfdcp.worst_spur({"sta": -70.0, "fallback": -60.0}) == ("fallback", -60.0)
+    assert pfdcp.worst_spur({"fallback": -60.0, "sta": -70.0}) == ("fallback", -60.0)
+    assert pfdcp.worst_spur({"sta": -50.0, "fallback": -60.0}) == ("sta", -50.0)
     with pytest.raises(pfdcp.BenchError):
-        pfdcp.ripple_figures({name: values[keep] for name, values in table.items()}, SUPPLY)
+        pfdcp.worst_spur({})
+
+
+def test_pwl_pulses():
+    text = pfdcp.pwl_pulses([5e-9, 15e-9])
+    assert text.startswith("pwl(0 0 5.00000n 0 5.10000n {vdd} 5.70000n {vdd} 5.80000n 0 15.00000n 0")
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.pwl_pulses([5e-9, 5.5e-9])

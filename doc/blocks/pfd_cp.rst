@@ -201,8 +201,8 @@ Testbenches
 -----------
 
 ``python3 -m bench.pfdcp BENCH --corner CORNER`` (``--temp`` and ``--vdd`` for the crossings) runs
-one deck in ``build/run/DECK-CORNER`` and prints its figures as ``name = number``; ``all`` runs the
-four. Under signoff the script takes the header and netlist from ``$SIGNOFF_HEADER`` and
+one deck in ``build/run/DECK-CORNER`` and prints its figures as ``name = number``; ``all`` runs
+``pfd``, ``pump`` and ``spur``. Under signoff the script takes the header and netlist from ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``. ``make netlist`` must run first.
 
 ``ibias_cp`` comes from a stand-in for the bias block: 0.2576 V across a kit rppd of 25.8 kohm,
@@ -229,18 +229,9 @@ phase error is always taken at the pins of ``vpfd`` (``fbK`` minus ``ref`` at ``
        settle, five that give the four elements 17 errors from -2 ns to +2 ns (with 10, 20, 50 and
        100 ps on both sides of zero), two under ``hold`` and one after its release. Up and dn widths
        at ``vdd``/2, fitted against the error.
-   * - ``bench/pfdcp_gain.sp`` (``gain``)
-     - The vector PFD drives the vector pump; ``vctrl`` sits on 150 pF of kit MIM through a 0 V meter.
-       One feedback source drives all four muxes, with errors of 0, 0, +100, -100, +50, -50, +20,
-       -20, +10, -10, 0, +5, -5 and 0 ps. The signs alternate so that the trim loop sees no net
-       charge. The net charge of each reference cycle is fitted against the error. Separate supplies
-       give the power of the PFDs (with ``ref_buf``) and of the pumps, and ``power_mw`` is their sum.
-   * - ``bench/pfdcp_ripple.sp`` (``ripple``)
-     - The pump drives a loop filter of kit parts (3 pF on ``vctrl``, 90 pF through 4 kohm, a 40 MHz
-       pole to ``vtune`` and a 0.1 pF gate load). Five cycles with all four errors at zero, as in the
-       fallback mode, then six with two elements half a ring period (206 ps at 2.43 GHz) early and two
-       as much late, as in the averaging mode. Peak-to-peak ripple and the 100 MHz tone on ``vctrl``
-       and ``vtune`` over the last three cycles of each pattern, after removing the drift.
+   * - ``bench/pfdcp_lock.sp`` (``spur``)
+     - The vector PFD, the vector pump, the loop filter, the PTAT bias and the V-to-I in lock, with
+       the feedback edges from sources. See the next section.
 
 Results
 -------
@@ -372,86 +363,201 @@ named, from ``python3 -m bench.pfdcp`` with the deck in brackets. The crossings 
      - 0.42
      - 0.63
      - 0
-   * - Charge gain, four elements, -100 to +100 ps (uA) [gain]
-     - 136.8
-     - 124.7
-     - 149.3
-     - not run
-     - not run
-     - linear through zero
-   * - Charge gain within 25 ps of balance (uA) [gain]
-     - 143.7
-     - 127.1
-     - 161.6
-     - not run
-     - not run
-     - 
-   * - Charge gain 40 ps and more from balance (uA) [gain]
-     - 135.0
-     - 123.4
-     - 147.1
-     - not run
-     - not run
-     - 
-   * - Largest departure from the fitted line (fC, % of full scale) [gain]
-     - 0.64 (4.1)
-     - 0.59 (4.0)
-     - 0.93 (5.5)
-     - not run
-     - not run
-     - 
-   * - Charge at zero pin error (fC) [gain]
-     - -11.1
-     - -13.3
-     - -9.6
-     - not run
-     - not run
-     - 
-   * - Charge balance at the pins (ps) [gain]
-     - 81
-     - 107
-     - 65
-     - not run
-     - not run
-     - 
-   * - ``vctrl`` ripple peak to peak, fallback / averaging (mV) [ripple]
-     - 2.5 / 7.0
-     - 2.6 / 6.0
-     - 2.7 / 8.2
-     - not run
-     - not run
-     - small
-   * - ``vtune`` ripple peak to peak, fallback / averaging (uV) [ripple]
-     - 161 / 394
-     - 180 / 312
-     - 170 / 523
-     - not run
-     - not run
-     - 
-   * - ``vtune`` tone at 100 MHz, fallback / averaging (uV) [ripple]
-     - 55 / 118
-     - 57 / 96
-     - 63 / 155
-     - not run
-     - not run
-     - 
 
-Over -100 to +100 ps the charge gain is 11 to 17% above four times the DC element current, and
-within 25 ps of balance about 20% above it. Each switch edge disturbs the cascode drain node, which
-then settles over about 200 ps, and the late pulse of about 165 ps ends before it has settled, so a
-short pulse carries a little more charge per picosecond than a long one. The model should take the
-gain near zero error from ``gain_ua_near``. The charge balance lies 25 to 50 ps before the balance
-of the pulse widths, because the switches inject charge. The loop locks at the charge balance, so
-this is a static phase offset.
+Reference spur and static offset
+--------------------------------
 
-With a tuning gain of 1 GHz/V at 2.43 GHz, the averaging-mode tone on ``vtune`` at tt gives a
-reference spur of about -65 dBc. This is an estimate; the row ``pfdcp.ref_spur_dbc`` is left to the
-bench with the fitted oscillator gain.
+The signed-off bench ``pfdcp`` is ``python3 -m bench.pfdcp spur``. It runs the template
+``bench/pfdcp_lock.sp``, which holds the vector PFD, the vector pump at code 1, the loop filter, the
+PTAT bias (``ptat_bias``, which gives ``ibias_cp`` and ``vref_mid``) and the V-to-I as the filter's
+load, all on transistors. The reference and the four feedback edges come from sources as in the
+other decks, the feedback through the kit mux. The filter nodes start at the control voltage that
+puts the ring on 2.43 GHz, and a 0 V meter between the pump and the filter reads the pump's charge.
+The band, that control voltage and the oscillator gain come from the oscillator bench's own tuning
+(``osc.tune``), run at the same corner in the same command. The bench makes four runs:
+
+1. The tuning of the oscillator bench.
+2. A sweep of nine cycles with the four feedback edges together. One cycle settles, six put the
+   edges 80, 40 and 20 ps either side of a guessed balance, and two put them 1.5 ns late and
+   1.5 ns early. The net charge of the six cycles is fitted against the error, which gives a first
+   balance and the charge gain. The long cycles give the up and dn currents, from the mean current
+   while one side alone is on.
+3. The fallback mode's pattern. The feedback edges are placed as the logic's modulator puts them in
+   lock at FCW 24.3 (its outputs from the 20th on), around the sweep's balance. All four elements
+   move together by whole ring periods, and the pattern repeats every 20 cycles, so two cycles
+   settle, 20 are measured and one more gives the drift.
+4. The averaging mode's pattern, started from the fallback mode's balance. Each element is lead or
+   one ring period later as the DWA pointer asks, and the mean edge moves by quarter periods. The
+   element pattern repeats every 10 cycles, so two settle, 10 are measured and one more follows.
+
+Each pattern run yields its mode's balance: the place of the mean feedback edge (with the
+modulator's pattern removed, as the loop's calibration removes it) less the run's mean net charge a
+cycle divided by the sweep's gain. A run that sits more than 5 ps (averaging) or 10 ps (fallback)
+from that balance is repeated there once. The averaging mode's 100 MHz tone moves about 0.2 dB a ps
+off balance and the fallback mode's about 0.05 dB, and off balance both read high.
+
+The spur is read from ``vtune`` over the measured cycles. The drift is taken out as the change of
+the one-cycle mean from the first measured cycle to the cycle after the last, and the tones at
+100 MHz and its harmonics up to 500 MHz are taken over the whole window, where the fractional
+pattern adds nothing. A tone of amplitude A at k·100 MHz on a control with gain K gives a narrowband
+FM sideband of 20·log10(K·A / (2·k·100 MHz)) dBc. ``ref_spur_dbc`` is the largest of the ten
+sidebands of both modes.
+
+The static offset (``static_offset_ps``) is the averaging mode's balance, given as the time from the
+reference source's edge (the start of its 100 ps ramp, which is the reference time that the loop
+benches set) to the mean feedback edge at the pins of ``vpfd`` at ``vdd``/2. It holds three parts:
+the ramp to the midpoint of ``ref`` at the pin (``ref_delay_ps``, 50 ps behind the 50 ohm source),
+the delay of ``ref_buf``, and the charge balance of the PFD and pump.
+
+Static offset of the loop (design review D3)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset is accounted for in the calibration and in the model, and no buffer is added to the
+feedback paths. A buffer matched to ``ref_buf`` in each feedback path would remove only the
+buffer's share. The ramp's midpoint and the charge balance would remain, and the offset would still
+move with the corner (105 to 148 ps today), so the calibration needs the measured figure in either
+case. ``pfdcp.static_offset(header, netlist, folder, vtune, word, mode)`` runs the sweep and the
+mode's pattern at a corner and control voltage and returns the offset in seconds. A loop bench
+places its reference that much before the mean feedback edge that its calibration finds, and the
+model delays its feedback by the same figure. The ripple bench does this (see the ripple bench's
+description). The loop bench still places its reference at the calibrated edge itself, so its
+0.5 ns phase error is 0.5 ns less this offset.
+
+Results
+~~~~~~~
+
+Schematic, from ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` with the bench entry of
+the configuration, FCW 24.3, code 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, ``vtune`` (V), oscillator gain (MHz/V) from the oscillator bench
+     - 3, 0.588, 1033
+     - 5, 0.542, 886
+     - 1, 0.771, 1138
+   * - ``ref_spur_dbc``, worst of both modes (limit -35 dBc)
+     - -65.2
+     - -68.9
+     - -61.3
+   * - Fallback mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
+     - 106.5, -65.2
+     - 80.7, -68.9
+     - 152.2, -61.3
+   * - Averaging mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
+     - 32.2, -75.6
+     - 25.7, -78.9
+     - 49.8, -71.0
+   * - ``static_offset_ps``, averaging mode
+     - 122.9
+     - 148.1
+     - 104.6
+   * - Static offset, fallback mode (ps)
+     - 124.1
+     - 147.2
+     - 106.7
+   * - Sweep balance, four edges together (ps)
+     - 129.7
+     - 155.4
+     - 108.1
+   * - ``ref`` pin after the source's edge (ps)
+     - 50.2
+     - 50.2
+     - 50.3
+   * - Charge gain over +-80 ps, four elements (uA)
+     - 125.8
+     - 112.7
+     - 141.6
+   * - Up / dn current of one element (uA)
+     - 28.62 / 27.89
+     - 27.30 / 25.52
+     - 30.99 / 31.73
+   * - Distance of the final fallback / averaging run from its balance (ps)
+     - -5.7 / -1.2
+     - -9.0 / 0.7
+     - -1.5 / -2.3
+   * - CPU time: tuning, sweep, fallback, averaging, total (s)
+     - 76, 56, 128, 86, 347
+     - 78, 48, 111, 72, 309
+     - 121, 63, 127, 83, 394
+
+The largest sideband is always the fallback mode's at 100 MHz. The tones on ``vtune`` fall off about
+as 1/k with the harmonic, so each harmonic's sideband is 10 to 11 dB below the one before. The pump currents are read
+in operation with the real bias and so differ from the pump deck's, whose ``ibias_cp`` is a stand-in.
+
+The charge against the error is not straight near the balance. In the sweep at ff the slope rises
+from 115 uA 90 ps before the balance to 160 uA 30 ps after it, against 125 uA for the long cycles.
+The patterns spread the elements' errors over several hundred ps, so the averaging mode's balance
+lies 3 to 8 ps before the sweep's, and each mode's own balance is the figure to use.
+
+The bench runs over its budget of 5 CPU minutes at every corner (below).
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With steps of up to 100 ps the charges of a cycle were up to 5 fC off, and the edges up to
+       4 ps, against the same deck at 10 ps (which took 224 s for 11 cycles).
+     - At the default ``trtol`` of 7 the steps over the pump's switching edges are too long.
+     - ``trtol=1`` with steps of up to 200 ps: within 0.3 fC and 1.4 ps of the 10 ps run, in 80 s.
+   * - With the long cycles first, the two fine cycles after them were about 3 fC off the line.
+     - Each 1.5 ns cycle moves ``vctrl`` by some 50 mV, and the next cycles do not yet see the pump as
+       it is in lock.
+     - The long cycles come last.
+   * - The charge window of the first cycle began before time zero.
+     - The first reference edge was at 2 ns and a window starts 4 ns before its edge.
+     - The first reference edge is at 5 ns.
+   * - Every fine cycle of the first sweep lay after the balance.
+     - The kit mux and the source's ramp put the feedback pin 146 ps after its source's edge.
+     - The guess is 30 ps before the reference source's edge.
+   * - The averaging mode's pattern repeats every 5 cycles in its mean edge but every 10 in its
+       elements.
+     - The DWA pointer's order of elements repeats over two of the modulator's periods.
+     - The window is a whole number of the element pattern's periods.
+
+CPU time of the spur bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is 5 CPU minutes a corner. Every attempt below is with the 78-MOS PFD, whose 312 MOS are
+some 55% of the deck's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt
+     - Run
+     - CPU time (s)
+   * - Steps of up to 10 ps, as in the older decks: 11 cycles of the sweep alone
+     - by hand, tt
+     - 224 (about 1,000 for the bench)
+   * - ``trtol=1`` and 200 ps steps, both modes repeated whenever 2 ps from balance, three settling
+       cycles
+     - by hand, tt
+     - 608
+   * - The same with two settling cycles and a 5 ps tolerance
+     - ``signoff sim``, tt, ss, ff
+     - 551, 397, 413
+   * - The fallback mode first and the averaging mode from its balance, 10 ps tolerance for the
+       fallback mode
+     - ``signoff sim``, tt, ss, ff
+     - 347, 309, 394
 
 Power and CPU time
 ------------------
 
-The pump power in operation is below the static figure because the ``ibias_cp`` stand-in has its own supply in the transient decks.
+The pump power in operation is below the static figure because ``ibias_cp`` comes from the bias on its own supply in the spur bench.
 
 .. list-table::
    :header-rows: 1
@@ -462,15 +568,15 @@ The pump power in operation is below the static figure because the ``ibias_cp`` 
      - ss
      - ff
      - Budget at tt
-   * - Four PFDs and ``ref_buf`` at 100 MHz, near balance (mW) [gain]
-     - 0.199
+   * - Four PFDs and ``ref_buf`` at 100 MHz, averaging mode in lock (mW) [spur]
+     - 0.200
      - 0.178
-     - 0.225
+     - 0.226
      - 0.4
-   * - Four pump elements and the amplifier, code 1, in operation (mW) [gain]
+   * - Four pump elements and the amplifier, code 1, averaging mode in lock (mW) [spur]
      - 0.167
      - 0.141
-     - 0.198
+     - 0.196
      - 0.5
    * - Same, static (mW) [pump]
      - 0.179
@@ -502,16 +608,10 @@ The transient decks spend about 12 ms of CPU time per time step on 400 devices, 
      - 204
      - 165
      - 176
-   * - ``gain`` (s)
-     - 207
-     - 197
-     - 257
-     - not run
-     - not run
-   * - ``ripple`` (s)
-     - 191
-     - 171
-     - 120
+   * - ``spur`` (s), under ``signoff sim``
+     - 347
+     - 309
+     - 394
      - not run
      - not run
 
@@ -563,5 +663,5 @@ Not run
 -------
 
 No mismatch samples were run, so the rows of the pump bench under mismatch (``pumps.*``) have no
-figures from this block yet. Noise (.noise) was not run. The charge gain and the ripple were not run
-at the crossings. Nothing here is extracted.
+figures from this block yet. Noise (.noise) was not run. The spur bench was not run at the
+crossings. Nothing here is extracted.
