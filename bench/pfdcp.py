@@ -486,13 +486,14 @@ def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_off
     }
 
 
-def mode_in_lock(folder, header, netlist, vtune, word, mode, ring_period, sweep, place):
-    """A mode's run at its own balance: at place first, moved once if the net charge says so."""
+def mode_in_lock(folder, header, netlist, vtune, word, mode, ring_period, sweep, place, repeat=True):
+    """A mode's run at its own balance: at place first, moved once if the net charge says so and
+    repeat is set."""
     source_offset = place - sweep["fb_delay"]
     found = mode_run(Path(folder) / "run0", header, netlist, vtune, word, mode, ring_period, source_offset,
                      sweep["gain"])
     runs, cpu = 1, found["cpu"]
-    if abs(found["offset"] - found["place"]) > TOLERANCE[mode]:
+    if repeat and abs(found["offset"] - found["place"]) > TOLERANCE[mode]:
         source_offset += found["offset"] - found["place"]
         found = mode_run(Path(folder) / "run1", header, netlist, vtune, word, mode, ring_period, source_offset,
                          sweep["gain"])
@@ -501,7 +502,7 @@ def mode_in_lock(folder, header, netlist, vtune, word, mode, ring_period, sweep,
     return found
 
 
-def balance_runs(folder, header, netlist, vtune, word, modes):
+def balance_runs(folder, header, netlist, vtune, word, modes, repeat=True):
     """The sweep, then each mode's pattern at its own balance.
 
     The fallback mode's balance lies within 2 ps of the averaging mode's at every corner, but 3 to
@@ -512,7 +513,8 @@ def balance_runs(folder, header, netlist, vtune, word, modes):
     sweep = sweep_run(Path(folder) / "sweep", header, netlist, vtune)
     found, place = {}, sweep["balance"]
     for mode in modes:
-        found[mode] = mode_in_lock(Path(folder) / mode, header, netlist, vtune, word, mode, ring_period, sweep, place)
+        found[mode] = mode_in_lock(Path(folder) / mode, header, netlist, vtune, word, mode, ring_period, sweep, place,
+                                   repeat)
         place = found[mode]["offset"]
     return sweep, found
 
@@ -522,10 +524,11 @@ def static_offset(header, netlist, folder, vtune, word=WORD, mode="sta"):
     pumps' net charge is zero, in lock with the mode's pattern, and the CPU seconds it took.
 
     vtune is the control voltage in lock. The loop's calibration finds the mean feedback edge with the
-    pattern removed, so a reference started this much before it starts the loop at its balance.
+    pattern removed, so a reference started this much before it starts the loop at its balance. The
+    pattern run is not repeated at the balance: one 3.4 ps away gave the same figure within 0.1 ps.
     """
     before = cpu_seconds()
-    _sweep, found = balance_runs(folder, header, netlist, vtune, word, (mode,))
+    _sweep, found = balance_runs(folder, header, netlist, vtune, word, (mode,), repeat=False)
     return found[mode]["offset"], cpu_seconds() - before
 
 

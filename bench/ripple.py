@@ -1,0 +1,172 @@
+"""The whole loop on transistors in lock, with a 10 MHz ripple on vddh: deterministic jitter."""
+
+import argparse
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import fcw, loop, osc, pfdcp, spicerun, timing
+from model import loop_analysis
+
+RIPPLE_HZ = 10e6
+RIPPLE_PP = 10e-3
+RIPPLE_PERIODS = 2
+STEPS_PER_CYCLE = 50
+# in-place tuning goes on from loop.tune_in_place's 0.05% to this residual
+TOLERANCE = 1e-4
+FINE_RUNS = 3
+CALIBRATION_S = 60e-9
+# the pfds are released this long before the first reference edge
+RELEASE_S = 2e-9
+PUMP = ".ic v(xtop.xcp."
+
+
+def dj_pp(edges, frequency, start, stop):
+    """Peak-to-peak time error of the rising edges in [start, stop] against an ideal clock at frequency."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 0.9 * (stop - start) * frequency:
+        raise timing.MeasurementError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.ptp(timing.time_error(inside, frequency)))
+
+
+def read_output(folder, frequency, start, vdd, periods=RIPPLE_PERIODS):
+    """dj_pp over each ripple period after start (the ripple's first), from the run's out.txt."""
+    time, (clock, _control) = timing.read_columns(Path(folder) / "out.txt", 2)
+    span = periods / RIPPLE_HZ
+    if time[-1] < start + span - 0.5 / frequency:
+        raise timing.MeasurementError(f"the run ends at {time[-1] * 1e9:.1f} ns, before {periods} ripple periods")
+    edges = timing.crossings(time, clock, vdd / 2)
+    return [dj_pp(edges, frequency, start + index / RIPPLE_HZ, start + (index + 1) / RIPPLE_HZ)
+            for index in range(periods)]
+
+
+def pump_from_operating_point(start_ic):
+    """The loop's starting state without the pump's nets, which then take their operating point.
+
+    The snapshot sets them as a bias that has not started leaves them, with the dummy node near
+    0 V, and the first edges after the release then pull vctrl down by some 30 mV.
+    """
+    lines = start_ic.splitlines()
+    kept = [line for line in lines if not line.startswith(PUMP)]
+    if len(kept) == len(lines):
+        raise spicerun.SimulationError("the starting state sets none of the pump's nets")
+    return "\n".join(kept) + "\n"
+
+
+def fine_tune(folder, header, netlist, logic, frequency, step, tuned):
+    """Go on from loop.tune_in_place along its gain until the ring is within TOLERANCE in place."""
+    band, vtune, kvco, log, _cpu, start_ic = tuned
+    found = log[-1][2]
+    for index in range(FINE_RUNS):
+        if abs(found / frequency - 1) <= TOLERANCE:
+            break
+        vtune += (frequency - found) / kvco
+        found, _cpu, start_ic = loop.ring_in_place(Path(folder) / f"fine{index}", header, netlist, logic, band,
+                                                   vtune, step)
+        log.append((band, vtune, found))
+    if abs(found / frequency - 1) > TOLERANCE:
+        raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.4f}% off in place")
+    return band, vtune, found, log, start_ic
+
+
+def effort(text):
+    found = {}
+    for name in ("timepoints", "iterations"):
+        counts = re.findall(rf"(?m)^Transient {name} = (\d+)\s*$", text)
+        if not counts or int(counts[-1]) <= 0:
+            raise spicerun.SimulationError(f"the ripple run reported no transient {name}")
+        found[name] = int(counts[-1])
+    return found["timepoints"], found["iterations"]
+
+
+def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, steps=STEPS_PER_CYCLE):
+    folder = Path(folder)
+    for part in ("tune", "offset", "calibration", "run"):
+        shutil.rmtree(folder / part, ignore_errors=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    integer, fraction, exact = fcw.fields(word, mode)
+    frequency = exact * fcw.REFERENCE_HZ
+    step = 1.0 / (frequency * steps)
+    logic = loop.compile_logic(folder, integer, fraction, mode)
+    before = pfdcp.cpu_seconds()
+
+    tuned = loop.tune_in_place(folder / "tune", header, netlist, logic, frequency, step)
+    band, vtune, found, tuning, start_ic = fine_tune(folder / "tune", header, netlist, logic, frequency, step,
+                                                     tuned)
+    setup = loop.setup_text(band, vtune)
+    start_ic = pump_from_operating_point(start_ic)
+    tune_cpu = pfdcp.cpu_seconds() - before
+    offset, offset_cpu = pfdcp.static_offset(header, netlist, folder / "offset", vtune, word, mode)
+
+    # free run with the pumps held and no reference
+    probes = " ".join(f"v({probe})" for probe in loop.PROBES)
+    _, calibration_cpu = loop.simulate(folder / "calibration", header, netlist, logic, setup, start_ic, tref=1,
+                                       hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}",
+                                       tstop=f"{CALIBRATION_S:.4e}", tpower=f"{CALIBRATION_S / 2:.4e}",
+                                       waves="edges.txt", probes=probes)
+    start = loop.reference_start(folder / "calibration", word, mode, frequency, vdd, stop=CALIBRATION_S)
+    start += loop.PHASE_ERROR_S - offset
+
+    # the ripple starts with the first reference edge
+    stop = start + RIPPLE_PERIODS / RIPPLE_HZ + 1e-9
+    supply = f"sin({{vddh}} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} {start:.6e})"
+    text, run_cpu = loop.simulate(folder / "run", header, netlist, logic, setup, start_ic, supply_h=supply,
+                                  tref=f"{start:.6e}", hold_end=f"{start - RELEASE_S:.6e}",
+                                  hold_fall=f"{start - RELEASE_S + 0.05e-9:.6e}", tmax=f"{step:.4e}",
+                                  tstop=f"{stop:.4e}", tpower=f"{start:.4e}", waves="out.txt",
+                                  probes="v(clk_out) v(vctrl)")
+    figures = read_output(folder / "run", frequency, start, vdd)
+    points, iterations = effort(text)
+
+    for tried_band, tried_vtune, ran_at in tuning:
+        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.5f} V ran at {ran_at / 1e9:.6f} GHz")
+    print(f"dj_pp_ps = {figures[-1] * 1e12:.2f}")
+    for index, value in enumerate(figures[:-1], 1):
+        print(f"dj_pp_period{index}_ps = {value * 1e12:.2f}")
+    print(f"band = {band}")
+    print(f"vtune_v = {vtune:.5f}")
+    print(f"residual_pct = {100 * (found / frequency - 1):.4f}")
+    print(f"static_offset_ps = {offset * 1e12:.1f}")
+    print(f"reference_start_ns = {start * 1e9:.4f}")
+    print(f"steps_per_cycle = {steps}")
+    print(f"power_mw = {spicerun.values(text)['power_w'] * 1e3:.3f}")
+    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"offset_cpu_s = {offset_cpu:.0f}")
+    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
+    print(f"run_cpu_s = {run_cpu:.0f}")
+    print(f"cpu_s = {pfdcp.cpu_seconds() - before:.0f}")
+    print(f"tranpoints = {points}")
+    print(f"ms_per_step = {run_cpu / points * 1e3:.2f}")
+    return figures[-1]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="deterministic jitter of the transistor loop with supply ripple")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--fcw", default="24.3")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps a ring cycle")
+    args = parser.parse_args(argv)
+    try:
+        inputs = spicerun.signoff_inputs()
+        if inputs:
+            header, netlist, folder = inputs
+            vdd = float(spicerun.os.environ["SIGNOFF_VDD"])
+        else:
+            header = spicerun.corner_header(args.corner)
+            netlist = spicerun.built_cells()
+            folder = spicerun.ROOT / "build" / "run" / f"ripple-{args.corner}-{args.fcw}-n{args.steps}"
+            vdd = spicerun.corners()[args.corner]["vdd"]
+        run(header, netlist, folder, args.fcw, "sta", vdd, args.steps)
+    except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError, pfdcp.BenchError,
+            osc.OscillatorError, loop_analysis.AnalysisError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
