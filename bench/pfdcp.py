@@ -421,6 +421,16 @@ def worst_spur(spurs):
     return name, spurs[name]
 
 
+def mode_balance(feedback, starts, pattern, charges, ring_period, gain):
+    """Where the run put the mean feedback edge, pattern removed, and where its net charge says the
+    balance is, both against the reference source's edge."""
+    feedback, starts = np.asarray(feedback, dtype=float), np.asarray(starts, dtype=float)
+    if gain <= 0 or feedback.shape[0] != starts.size or len(pattern) != starts.size or len(charges) != starts.size:
+        raise BenchError("the cycles, pattern and charges of a pattern run do not match")
+    place = float(np.mean(feedback.mean(axis=1) - starts - ring_period * np.asarray(pattern)))
+    return place, place - float(np.mean(charges)) / gain
+
+
 def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=None):
     """Run the lock deck with the feedback source edges sources (cycle, element) and return its table."""
     folder = Path(folder)
@@ -472,12 +482,10 @@ def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_off
     table, text, cpu = lock_run(folder, header, netlist, sources, vtune, tpower=first)
     _refs, feedback, charges = lock_cycles(table, header_supply(header), starts)
     inside = slice(SETTLE_RUN, SETTLE_RUN + window)
-    place = float(np.mean(feedback.mean(axis=1)[inside] - starts[inside] - ring_period * pattern[inside]))
-    mean_charge = float(charges[inside].mean())
+    place, offset = mode_balance(feedback[inside], starts[inside], pattern[inside], charges[inside], ring_period, gain)
     return {
         "place": place,
-        "offset": place - mean_charge / gain,
-        "mean_charge": mean_charge,
+        "offset": offset,
         "tones": tones(table["time"], table["v(vtune)"], first, window),
         "window": window,
         "power_pfd_mw": printed(text, "power_pfd_mw"),

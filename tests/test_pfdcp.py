@@ -315,3 +315,24 @@ def test_pwl_pulses():
     assert text.startswith("pwl(0 0 5.00000n 0 5.10000n {vdd} 5.70000n {vdd} 5.80000n 0 15.00000n 0")
     with pytest.raises(pfdcp.BenchError):
         pfdcp.pwl_pulses([5e-9, 5.5e-9])
+
+
+@pytest.mark.parametrize("away", [-12e-12, 0.0, 15e-12])
+def test_mode_balance_moves_toward_the_balance(away):
+    period = 1 / 2.43e9
+    for mode in ("sta", "fallback"):
+        pattern, rows, _sequence = pfdcp.feedback_pattern(24.3, mode, 22)
+        starts = pfdcp.cycle_starts(22)
+        sources = starts[:, None] + 90e-12 - 100e-12 + away + period * rows
+        table = lock_table(sources, starts)
+        _refs, feedback, charges = pfdcp.lock_cycles(table, SUPPLY, starts)
+        inside = slice(2, 22)
+        place, balance = pfdcp.mode_balance(feedback[inside], starts[inside], pattern[inside], charges[inside],
+                                            period, 120e-6)
+        assert place == pytest.approx(90e-12 + away, abs=0.5e-12)
+        assert balance == pytest.approx(90e-12, abs=0.5e-12)
+
+
+def test_mode_balance_rejects_mismatched_input():
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.mode_balance(np.zeros((5, 4)), np.zeros(5), np.zeros(4), np.zeros(5), 4e-10, 120e-6)
