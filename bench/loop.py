@@ -1,4 +1,4 @@
-"""The closed loop on transistors: preset, a 0.5 ns phase error, lock time and power."""
+"""Ten reference cycles on transistors, started in lock with a 0.5 ns phase error."""
 
 import argparse
 import re
@@ -9,45 +9,56 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from bench import fcw, osc, spicerun, timing
-from model import lag_domain, loop_analysis
+from model import behaviour, fit, lag_domain, loop_analysis
 
 DECK = Path(__file__).with_name("loop.sp")
-BIAS_DECK = Path(__file__).with_name("loop_bias.sp")
+PUMP_DECK = Path(__file__).with_name("loop_pump.sp")
 RING_DECK = Path(__file__).with_name("loop_ring.sp")
 # the V-to-I's capacitors settle over some 100 ns once the ring runs; the ring alone is run that
 # long and its slow nets seed the loop runs
-RING_SETTLE_S = 150e-9
+RING_SETTLE_S = 40e-12
+RING_SETTLE_STEP_S = 20e-12
 RING_SLOW = ("xvtoi.", "vmain", "vlatch", "vcas", "unit")
 STEPS_PER_CYCLE = 50
-RUN_S = 1.5e-6
+CYCLES = 10
 PHASE_ERROR_S = 0.5e-9
+# the whole settling: its length, the lock window and the settled tail that must follow
+RUN_S = 1.5e-6
 LOCK_WINDOW_S = 20e-12
 TAIL_S = 200e-9
-CALIBRATION_S = 90e-9
-CALIBRATION_CYCLES = 5
-PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3"]
+REFERENCE_S = 10e-9
+CALIBRATION_S = 38e-9
+CALIBRATION_CYCLES = 3
+# the first reference edge comes at the first divider cycle after this, once the logic runs
+FIRST_CYCLE_S = 18e-9
+# the free run's edges over this span before the first reference edge anchor the ideal clock
+ANCHOR_S = 8e-9
+PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3", "xtop.xpfd.refd"]
+# the calibration's reference runs from here with the PFDs held, to time its path to the PFDs
+CALIBRATION_REFERENCE_S = 5e-9
+SPREAD_S = 40e-12
 CODE = 1
-# under signoff the loop runs at these corners only; by hand `make loop CORNER=ss` runs anywhere
-SIGNED_CORNERS = ("tt",)
-# the CPU time of one transistor run at tt, as measured by the run the datasheet names
-RUN_CPU_MINUTES = 210
 # the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
 RAMP = "pwl(0 0 1n {%s})"
 SNAPSHOT_S = 3e-9
 # nets the snapshot leaves to others: the bias and its output nets (its own operating point;
 # the snapshot's are those of a bias that has not started), the filter and control nets (the
 # preset), the ring (its operating point, the kick and the ring alone's V-to-I), and the sources
-OWN_START = ("xtop.xbias.", "xtop.xfilter.", "xtop.xvco.", "xtop.ibias_", "xtop.vref_mid")
+PUMP_OWN = ("xtop.xbias.", "xtop.xpfd.", "xtop.xcp.", "xtop.xfilter.", "xtop.ibias_cp", "xtop.vref_mid",
+            "xtop.bias_ok") + tuple(f"xtop.{kind}{index}" for kind in ("up", "upb", "dn", "dnb") for index in range(4))
+OWN_START = ("xtop.xvco.", "xtop.ibias_") + PUMP_OWN
 NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb",
               "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
               "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
 # the ring in its place: a short run with the PFDs held reads its frequency, because the
 # oscillator bench's load models put it some 20% slower than the divider, selector and buffer do
-RING_RUN_S = 6e-9
-RING_SETTLED_S = 2e-9
-RING_TOLERANCE = 5e-4
-RING_RUNS = 4
+RING_RUN_S = 5e-9
+RING_SETTLED_S = 1.5e-9
+RING_TOLERANCE = 1e-4
+RING_RUNS = 5
 
 
 def compile_logic(folder, integer, fraction, mode):
@@ -64,9 +75,12 @@ def compile_logic(folder, integer, fraction, mode):
     return target
 
 
+def tie_cell(high):
+    return "sg13g2_tiehi" if high else "sg13g2_tielo"
+
+
 def tie(net, high):
-    cell = "sg13g2_tiehi" if high else "sg13g2_tielo"
-    return f"xtie_{net} {net} vddl 0 {cell}"
+    return f"xtie_{net} {net} vddl 0 {tie_cell(high)}"
 
 
 def setup_text(band, vtune):
@@ -89,32 +103,76 @@ def write_deck(folder, name="loop.sp", **values):
     return path
 
 
-def bias_state(text):
-    """Initial conditions for the bias's own nets from the `print all` of its operating point."""
+# nets of the held PFDs, pumps, filter and bias that their own operating point sets, named as in
+# the loop deck; the bias outputs to the other blocks are left to the loop deck's own operating point
+PUMP_NETS = re.compile(r"(xbias\.|xpfd\.|xcp\.|xfilter\.|(up|upb|dn|dnb)[0-3]$|ibias_cp$|vref_mid$|bias_ok$)")
+
+
+def pump_state(folder, header, netlist, vtune):
+    """Initial conditions for the bias, PFDs, pumps with their amplifier and the filter, from their
+    operating point with the PFDs held and the control nets at vtune."""
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    values = {"vtune": f"{vtune:.6f}", "code0": tie_cell(CODE & 1), "code1": tie_cell(CODE >> 1 & 1)}
+    deck = folder / PUMP_DECK.name
+    deck.write_text(string.Template(PUMP_DECK.read_text()).substitute(values))
+    return pump_lines(spicerun.ngspice(deck, folder, log="pump.log"))
+
+
+def pump_lines(text):
+    """The loop deck's initial conditions from the `print all` of the pump deck's operating point."""
     lines = []
-    for name, number in re.findall(rf"(?m)^\s*(xbias\.[\w.]+)\s*=\s*({spicerun.NUMBER})\s*$", text):
-        lines.append(f".ic v(xtop.{name})={float(number):.6g}")
-    if len(lines) < 10:
-        raise spicerun.SimulationError("the bias operating point printed too few nets")
+    for name, number in re.findall(rf"(?m)^\s*([\w.]+)\s*=\s*({spicerun.NUMBER})\s*$", text):
+        if PUMP_NETS.match(name) and "#" not in name and f"xtop.{name}" not in PRESET:
+            lines.append(f".ic v(xtop.{name})={float(number):.6g}")
+    if sum(line.startswith(".ic v(xtop.xcp.") for line in lines) < 10 or not any("xbias" in line for line in lines):
+        raise spicerun.SimulationError("the pump and bias operating point printed too few nets")
     return lines
 
 
 def raw_last_point(path):
-    """Names and values of the last point of an ASCII raw file, node voltages only."""
-    text = Path(path).read_text().split("\n")
+    """Names and values of the last point of an ASCII or binary raw file, node voltages only."""
+    data = Path(path).read_bytes()
+    marker = next((mark for mark in (b"Binary:\n", b"Values:\n") if mark in data), None)
+    if marker is None:
+        raise spicerun.SimulationError(f"{Path(path).name} is not a raw file")
+    head, body = data.split(marker, 1)
+    text = head.decode(errors="replace").split("\n")
     try:
         count = int(next(line for line in text if line.startswith("No. Variables:")).split()[-1])
         start = text.index("Variables:")
-        values_at = text.index("Values:")
     except (StopIteration, ValueError) as error:
-        raise spicerun.SimulationError(f"{Path(path).name} is not an ASCII raw file") from error
+        raise spicerun.SimulationError(f"{Path(path).name} has no variable list") from error
     fields = [text[start + 1 + k].split() for k in range(count)]
-    numbers = " ".join(text[values_at + 1:]).split()
-    if len(numbers) < count + 1 or len(numbers) % (count + 1):
-        raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
-    last = numbers[-(count + 1):][1:]
-    return {field[1][2:-1]: float(value) for field, value in zip(fields, last)
+    if marker == b"Binary:\n":
+        if len(body) < 8 * count or len(body) % (8 * count):
+            raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
+        last = np.frombuffer(body[-8 * count:], dtype="<f8")[1:]
+    else:
+        numbers = body.decode().split()
+        if len(numbers) < count + 1 or len(numbers) % (count + 1):
+            raise spicerun.SimulationError(f"{Path(path).name} holds a partial point")
+        last = [float(value) for value in numbers[-(count + 1):][2:]]
+    return {field[1][2:-1]: float(value) for field, value in zip(fields[1:], last)
             if field[2] == "voltage" and field[1].startswith("v(")}
+
+
+PRESET = {"vctrl", "vtune", "xtop.xfilter.zero"}
+SOURCES = NOT_SEEDED - PRESET - {"xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb"}
+
+
+def continued(state, pump):
+    """Initial conditions that carry on from a biased run's last point with a new preset.
+
+    Nothing in the deck is an inductor, so the node voltages are its whole state. The bias, PFDs,
+    pumps and filter take `pump`, their own operating point at the new preset, because the pump's
+    amplifier and dummy node hold the old control voltage and would pull the new one away.
+    """
+    lines = [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())
+             if "#" not in name and name not in PRESET and name not in SOURCES and not name.startswith(PUMP_OWN)]
+    if not any(name.startswith("xtop.xvco.") for name in state):
+        raise spicerun.SimulationError("the state to carry on from holds no oscillator nets")
+    return "\n".join(lines + list(pump)) + "\n"
 
 
 def seeded(state):
@@ -123,13 +181,15 @@ def seeded(state):
             if "#" not in name and name not in NOT_SEEDED and not name.startswith(OWN_START)]
 
 
-def ring_state(folder, header, netlist, band, vtune):
-    """Initial conditions for the V-to-I and band nets, from the ring alone after RING_SETTLE_S."""
+def ring_state(folder, header, netlist, band, vtune, bias):
+    """Initial conditions for the V-to-I and band nets, from the ring alone after RING_SETTLE_S,
+    with the bias started from `bias`, the loop's bias lines."""
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
-    step = 8e-12
+    # the V-to-I's state is wanted here, not the ring's frequency, so the ring is resolved coarsely
+    step = RING_SETTLE_STEP_S
     values = {"vtune": f"{vtune:.6f}", "step": f"{step:.4e}", "stop": f"{RING_SETTLE_S:.4e}",
-              "keep": f"{RING_SETTLE_S - 2 * step:.4e}"}
+              "keep": f"{RING_SETTLE_S - 2 * step:.4e}", "bias": "\n".join(line.replace("v(xtop.", "v(") for line in bias)}
     values.update({f"band{bit}": "{vdd}" if band >> bit & 1 else "0" for bit in range(3)})
     deck = folder / "loop_ring.sp"
     deck.write_text(string.Template(RING_DECK.read_text()).substitute(values))
@@ -143,17 +203,16 @@ def ring_state(folder, header, netlist, band, vtune):
 
 
 def start_state(folder, header, netlist, logic, setup, band, vtune):
-    """The loop runs' initial conditions: the bias at its operating point, the rest from a ramp.
+    """The first loop run's initial conditions: the bias, PFDs, pumps and filter at their own
+    operating point, the V-to-I from the ring alone, the rest from a ramp.
 
     The whole deck has no operating point that ngspice finds (the divider latches see a
     balanced clock from the ring's), and its bias needs some 200 ns to start from zero. So
-    the latches, gates and mirrors take their state from a 3 ns run after a supply ramp, and
-    the bias's nets take its operating point.
+    the latches, gates and mirrors take their state from a 3 ns run after a supply ramp.
     """
     folder = Path(folder)
+    lines = pump_state(folder / "pump", header, netlist, vtune)
     spicerun.prepare(folder, header, netlist)
-    text = spicerun.ngspice(BIAS_DECK, folder, log="bias.log")
-    lines = bias_state(text)
     shutil.copyfile(logic, folder / "logic.vvp")
     (folder / "loop_setup.spice").write_text(setup)
     step = SNAPSHOT_S / 400
@@ -162,8 +221,9 @@ def start_state(folder, header, netlist, logic, setup, band, vtune):
     deck = write_deck(folder, "snapshot.sp", supply_h=RAMP % "vddh", supply_a=RAMP % "vdd", initial="",
                       tref=1, hold_end=1, hold_fall=1.1, control=control)
     spicerun.ngspice(deck, folder, log="snapshot.log")
+    bias = [line for line in lines if line.startswith(".ic v(xtop.xbias.")]
     lines += seeded(raw_last_point(folder / "snapshot.raw"))
-    lines += ring_state(folder / "ring", header, netlist, band, vtune)
+    lines += ring_state(folder / "ring", header, netlist, band, vtune, bias)
     return "\n".join(lines) + "\n"
 
 
@@ -174,41 +234,79 @@ def cpu_seconds():
 
 RUN_CONTROL = """tran $tmax $tstop 0 $tmax
 rusage traniter tranpoints
+$state
 meas tran idd_h avg i(vddh) from=$tpower to=$tstop
 meas tran idd_a avg i(vdda) from=$tpower to=$tstop
 meas tran vdd_h avg v(vddh) from=$tpower to=$tstop
 meas tran vdd_a avg v(vdda) from=$tpower to=$tstop
-let power_w = -(idd_h * vdd_h + idd_a * vdd_a)
-print power_w
 wrdata $waves $probes"""
 
 
 def simulate(folder, header, netlist, logic, setup, start, **values):
+    folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
-    shutil.copyfile(logic, Path(folder) / "logic.vvp")
-    (Path(folder) / "loop_setup.spice").write_text(setup)
-    (Path(folder) / "start_ic.spice").write_text(start)
+    shutil.copyfile(logic, folder / "logic.vvp")
+    (folder / "loop_setup.spice").write_text(setup)
+    (folder / "start_ic.spice").write_text(start)
+    (folder / values["waves"]).unlink(missing_ok=True)
+    (folder / "state.raw").unlink(missing_ok=True)
+    keep = values.pop("keep_state", False)
+    values["state"] = "set filetype=binary\nwrite state.raw\nset filetype=ascii" if keep else ""
     control = string.Template(RUN_CONTROL).substitute(
-        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes")})
+        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes", "state")})
     deck = write_deck(folder, control=control, **values)
     before = cpu_seconds()
     text = spicerun.ngspice(deck, folder)
     return text, cpu_seconds() - before
 
 
-def analog_edges(folder, vdd):
-    """Rising and falling crossings of the calibration run's CMOS nets, named as the model's."""
-    time, columns = timing.read_columns(Path(folder) / "edges.txt", len(PROBES))
+def power_mw(found):
+    """Power drawn from both analog rails, from the run's averaged currents and voltages.
+
+    ngspice gives a source that delivers power a negative current.
+    """
+    missing = [name for name in ("idd_h", "idd_a", "vdd_h", "vdd_a") if name not in found]
+    if missing:
+        raise spicerun.SimulationError(f"the run printed no {', '.join(missing)}")
+    power = -(found["idd_h"] * found["vdd_h"] + found["idd_a"] * found["vdd_a"])
+    if not power > 0:
+        raise spicerun.SimulationError(f"the rails deliver {power * 1e3:.3f} mW, not a positive power")
+    return power * 1e3
+
+
+def analog_edges(folder, vdd, name="edges.txt", probes=PROBES):
+    """Rising and falling crossings of a run's CMOS nets, named as the model's."""
+    time, columns = timing.read_columns(Path(folder) / name, len(probes))
     edges = {}
-    for probe, value in zip(PROBES, columns):
-        name = probe.split(".")[-1]
-        edges[name] = {"rise": timing.crossings(time, value, vdd / 2, rising=True),
-                       "fall": timing.crossings(time, value, vdd / 2, rising=False)}
+    for probe, value in zip(probes, columns):
+        key = probe.split(".")[-1]
+        edges[key] = {"rise": timing.crossings(time, value, vdd / 2, rising=True),
+                      "fall": timing.crossings(time, value, vdd / 2, rising=False)}
     return edges
 
 
-def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
-    """First reference edge, 0.5 ns ahead of where the free-running feedback puts it.
+def reference_delay(crossings, first, spread=SPREAD_S):
+    """Delay from the reference source's edges, the first at `first` and then every reference period,
+    to their crossings at the PFD inputs (the reference buffer and the 100 ps ramp's midpoint)."""
+    crossings = np.asarray(crossings, dtype=float)
+    crossings = crossings[crossings > first]
+    if crossings.size < 2:
+        raise timing.MeasurementError(f"the reference reached the PFDs {crossings.size} times")
+    delays = crossings - first - REFERENCE_S * np.arange(crossings.size)
+    # crossings are read between accepted time points, so the delay is the mean of several edges
+    if np.ptp(delays) > spread or not 0 < delays.mean() < 1e-9:
+        raise timing.MeasurementError(f"the reference path's delays run from {delays.min() * 1e12:.1f} to "
+                                      f"{delays.max() * 1e12:.1f} ps")
+    return float(delays.mean())
+
+
+def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION_S):
+    """First edge of the reference source that puts the loop 0.5 ns from its balance, and the
+    reference path's delay to the PFD inputs.
+
+    offset is the static offset of the PFDs and pumps: the time from the reference source's edge to
+    the feedback edge at the PFD inputs at which the net charge is zero. It holds the reference
+    path's delay, which the calibration run measures too, and the charge balance of the pumps.
 
     A lead edge within two ring periods of the run's end has its feedback edges cut off, so
     it is left out.
@@ -219,56 +317,104 @@ def reference_start(folder, word, mode, frequency, vdd, stop=CALIBRATION_S):
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
     # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
     spread = max(0.05 / frequency, RING_TOLERANCE * stop)
-    start, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
-                                             CALIBRATION_CYCLES, spread)
-    return start
+    meeting, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
+                                               CALIBRATION_CYCLES, spread, FIRST_CYCLE_S)
+    delay = reference_delay(edges["refd"]["rise"], CALIBRATION_REFERENCE_S)
+    return meeting - offset, delay
 
 
-def ring_in_place(folder, header, netlist, logic, band, vtune, step):
-    """Frequency of the ring with every block around it, from a short run with the PFDs held,
-    with the starting state that run used."""
+def ring_frequency(time, positive, negative, start):
+    edges = timing.crossings(time, positive - negative, 0.0)
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise spicerun.SimulationError(f"the ring gave {len(edges)} edges after {start * 1e9:.1f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=None):
+    """Frequency of the ring with every block around it, from a short run with the PFDs held, and
+    that run's last point. The first run starts from the composed state, later ones carry on from
+    the previous run's last point."""
     setup = setup_text(band, vtune)
-    start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
+    if previous is None:
+        start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
+    else:
+        start_ic = continued(previous, pump_state(Path(folder) / "pump", header, netlist, vtune))
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
                       tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
-                      waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)")
+                      waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)", keep_state=True)
     time, (positive, negative) = timing.read_columns(Path(folder) / "ring.txt", 2)
-    edges = timing.crossings(time, positive - negative, 0.0)
-    edges = edges[edges > RING_SETTLED_S]
-    if len(edges) < 4:
-        raise spicerun.SimulationError(f"the ring gave {len(edges)} edges in {folder}")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu, start_ic
+    return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, raw_last_point(Path(folder) / "state.raw")
+
+
+def band_curve(header, netlist, folder, target, points):
+    """The band whose centre is nearest target, and its frequency at `points` control voltages
+    evenly over the window, from two runs of the oscillator bench's deck."""
+    vlow, vhigh = osc.window_of(header)
+    step = 1.0 / (osc.LOOP_STEPS * target)
+    centres = osc.measure_points(header, netlist, Path(folder) / "centres",
+                                 [(band, 0.5 * (vlow + vhigh)) for band in range(osc.BANDS)],
+                                 osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
+    band = int(np.argmin(np.abs(np.log(centres / target))))
+    controls = np.linspace(vlow, vhigh, points)
+    frequencies = osc.measure_points(header, netlist, Path(folder) / f"band{band}",
+                                     [(band, control) for control in controls],
+                                     osc.TABLE_SEGMENT, osc.TABLE_SETTLE, step)
+    return band, controls, frequencies
+
+
+def curve_point(controls, frequencies, target):
+    """Control voltage at which a rising tuning curve gives target, by linear interpolation, and
+    the curve's slope there."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    if controls.shape != frequencies.shape or controls.size < 2:
+        raise osc.OscillatorError("the tuning curve needs two or more points of control and frequency")
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise osc.OscillatorError("the tuning curve does not rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise osc.OscillatorError(f"the band spans {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, "
+                                  f"not {target / 1e9:.4f} GHz")
+    segment = int(np.clip(np.searchsorted(frequencies, target), 1, controls.size - 1))
+    slope = (frequencies[segment] - frequencies[segment - 1]) / (controls[segment] - controls[segment - 1])
+    return float(np.interp(target, frequencies, controls)), float(slope)
 
 
 def tune_in_place(folder, header, netlist, logic, frequency, step):
     """Band and control voltage that put the ring on frequency inside the whole deck.
 
-    The oscillator bench's table is taken as the shape, scaled by what the ring runs at in place;
-    the control voltage is then corrected along the bench's gain until within RING_TOLERANCE.
-    Returns the band, control voltage and gain, the tries, their CPU time and the starting state
-    of the last try, which the loop runs reuse.
+    The oscillator bench's curve of the nearest band is taken as the shape, scaled by what the ring
+    runs at in place;
+    the control voltage is then corrected along the bench's gain until within RING_TOLERANCE. The
+    gain is not taken from the tries themselves, because the ring still drifts by some 0.02% from one
+    short run to the next.
+    Returns the band, control voltage and gain, the tries, their CPU time and the last try's last
+    point, from which the loop runs carry on.
     """
     folder = Path(folder)
-    band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune0")
-    found, cpu, start_ic = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
+    band, controls, frequencies = band_curve(header, netlist, folder / "tune0", frequency, 3)
+    vtune, kvco = curve_point(controls, frequencies, frequency)
+    found, cpu, state = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
     log = [(band, vtune, found)]
     if abs(found / frequency - 1) > 0.05:
         scale = found / frequency
-        band, vtune, kvco = osc.tune(frequency / scale, header, netlist, folder / "tune1")
+        band, controls, frequencies = band_curve(header, netlist, folder / "tune1", frequency / scale, 3)
+        vtune, kvco = curve_point(controls, frequencies, frequency / scale)
         kvco *= scale
-        found, more, start_ic = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step)
+        found, more, state = ring_in_place(folder / "ring1", header, netlist, logic, band, vtune, step,
+                                           state if band == log[-1][0] else None)
         cpu += more
         log.append((band, vtune, found))
     for index in range(2, 2 + RING_RUNS):
         if abs(found / frequency - 1) <= RING_TOLERANCE:
             break
         vtune += (frequency - found) / kvco
-        found, more, start_ic = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step)
+        found, more, state = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step,
+                                           state)
         cpu += more
         log.append((band, vtune, found))
     if abs(found / frequency - 1) > RING_TOLERANCE:
         raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.3f}% off in place")
-    return band, vtune, kvco, log, cpu, start_ic
+    return band, vtune, kvco, log, cpu, state
 
 
 def effort(text):
@@ -282,90 +428,197 @@ def effort(text):
     return found["timepoints"], found["iterations"]
 
 
-def analyse(folder, frequency, reference_start, vdd):
-    time, (clock, _control) = timing.read_columns(Path(folder) / "out.txt", 2)
-    edges = timing.crossings(time, clock, vdd / 2)
-    edges = edges[edges >= reference_start]
-    error = timing.time_error(edges, frequency)
-    locked_at, _offset, locked = timing.lock_time(edges, error, LOCK_WINDOW_S, TAIL_S)
-    return locked_at - reference_start, locked
+def anchored_trace(edges, start, frequency, early, span=ANCHOR_S):
+    """Output edges from the first reference edge on, and their time error against the ideal clock.
+
+    The reference was placed `early` ahead of where the free-running feedback would meet it, so
+    the ideal clock at the word has its first edge `early` before the free run's next edge, which
+    the edges in `span` before the reference extrapolate.
+    """
+    edges = np.asarray(edges, dtype=float)
+    before = edges[(edges >= start - span) & (edges < start)]
+    after = edges[edges >= start]
+    if before.size < 5 or after.size < 3:
+        raise timing.MeasurementError(f"{before.size} free-running edges before the reference and "
+                                      f"{after.size} after it")
+    slope, intercept = np.polyfit(np.arange(before.size), before, 1)
+    if abs(slope * frequency - 1) > 0.01:
+        raise timing.MeasurementError(f"the free run's period is {slope * frequency:.4f} of the word's")
+    origin = intercept + slope * before.size - early
+    return after, timing.anchored_error(after, origin, frequency)
 
 
-def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=RUN_S):
+def lock_time(output, start, frequency):
+    """Time from the first reference edge until the output stays within the lock window of the ideal
+    clock, with its time error trace; a loop that does not settle raises timing.NotSettled."""
+    edges, error = anchored_trace(output, start, frequency, PHASE_ERROR_S)
+    return timing.settled(edges, error, LOCK_WINDOW_S, TAIL_S, PHASE_ERROR_S) - start, edges, error
+
+
+def error_at(edges, error, when):
+    """Time error interpolated at a time inside the run's edges; before the first edge after the
+    first reference edge, it is that edge's."""
+    if not edges[0] - REFERENCE_S <= when <= edges[-1]:
+        raise timing.MeasurementError(f"no output edges around {when * 1e9:.2f} ns")
+    return float(np.interp(when, edges, error))
+
+
+def correction_pct(edges, error, start, cycles=CYCLES, early=PHASE_ERROR_S):
+    """Share of the phase error removed after `cycles` reference cycles, positive for the right sign."""
+    return 100.0 * (1.0 - error_at(edges, error, start + cycles * REFERENCE_S) / early)
+
+
+def count_errors(edges, period, word, mode, start, stop):
+    """Divider cycles ending in [start, stop] whose length in ring periods differs from what the logic
+    asked, plus element edges that are missing, doubled or on the wrong side of lead."""
+    fcw_int, fcw_frac = lag_domain.word(float(word))
+    averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
+    leads = edges["lead"]["rise"]
+    outputs = loop_analysis.reference_index(edges, leads)
+    if outputs.size == 0:
+        raise timing.MeasurementError("the run holds no divider cycles")
+    asked = lag_domain.sequence(fcw_int, fcw_frac, averaging, int(outputs[-1]) + 1)
+    errors = cycles = 0
+    for index in range(1, leads.size):
+        if not start <= leads[index] <= stop or outputs[index] < 1:
+            continue
+        cycles += 1
+        expected = asked[outputs[index] - 1]
+        if round((leads[index] - leads[index - 1]) / period) != expected.divide:
+            errors += 1
+        for element in range(4):
+            feedback = edges[f"fb{element}"]["rise"]
+            near = feedback[(feedback > leads[index] - 0.25 * period) & (feedback < leads[index] + 1.5 * period)]
+            if near.size != 1 or round((near[0] - leads[index]) / period) != expected.sel[element]:
+                errors += 1
+    if cycles < CYCLES - 1:
+        raise timing.MeasurementError(f"only {cycles} divider cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return errors, cycles
+
+
+def model_agreement(folder, header, netlist, word, mode, frequency, residual, kvco, vtune, pfd, measured):
+    """Largest gap between the model's and the transistors' time error at the reference edges, as a
+    share of the phase error, with the model fitted at the same corner and started with the same
+    residual and the same distance from its balance."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    pump = fit.fit_pump(header, netlist, folder / "fit_pump")
+    loop_filter = fit.fit_filter(header, netlist, folder / "fit_filter")
+    selector = fit.fit_selector(header, netlist, folder / "fit_selector", frequency)
+    parameters = fit.parameters(pump, pfd, loop_filter, selector, frequency * (1 + residual), kvco, vtune)
+    # the model places its reference early_s ahead of the mean feedback edge and balances at the
+    # static offset, so it is given the offset on top and its error is taken from its balance
+    offset = pfd["static_offset_s"]
+    _, modelled = behaviour.ten_cycles(folder / "run", header, parameters, float(word), mode, PHASE_ERROR_S + offset,
+                                       residual, CYCLES)
+    modelled = np.asarray(modelled) - offset
+    if modelled.size != len(measured):
+        raise timing.MeasurementError(f"the model gave {modelled.size} reference edges, not {len(measured)}")
+    return 100.0 * float(np.max(np.abs(modelled - np.asarray(measured)))) / PHASE_ERROR_S, modelled
+
+
+def fresh(folder):
+    """An empty run folder, so no file of an earlier run is read as this run's."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, full=False):
+    folder = fresh(folder)
     integer, fraction, exact = fcw.fields(word, mode)
     frequency = exact * fcw.REFERENCE_HZ
     logic = compile_logic(folder, integer, fraction, mode)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
-    band, vtune, kvco, tuning, tune_cpu, start_ic = tune_in_place(folder / "tune", header, netlist, logic,
-                                                                  frequency, step)
+    before = cpu_seconds()
+    pfd = fit.fit_pfd(header, netlist, folder / "fit_pfd")
+    offset = pfd["static_offset_s"]
+    band, vtune, kvco, tuning, tune_cpu, state = tune_in_place(folder / "tune", header, netlist, logic,
+                                                               frequency, step)
+    residual = tuning[-1][2] / frequency - 1
     setup = setup_text(band, vtune)
+    start_ic = continued(state, pump_state(folder / "pump", header, netlist, vtune))
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
-    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic, tref=1,
-                                  hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
+    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic,
+                                  tref=CALIBRATION_REFERENCE_S, hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
                                   tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
-    start = reference_start(folder / "calibration", word, mode, frequency, vdd)
+    start, delay = reference_start(folder / "calibration", word, mode, frequency, vdd, offset)
 
+    stop = RUN_S if full else start + (CYCLES + 0.3) * REFERENCE_S
     text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, start_ic, tref=f"{start:.6e}",
                               hold_end=f"{start - 2e-9:.6e}", hold_fall=f"{start - 1.95e-9:.6e}",
-                              tmax=f"{step:.4e}", tstop=f"{run_s:.4e}", tpower=f"{run_s - TAIL_S:.4e}",
-                              waves="out.txt", probes="v(clk_out) v(vctrl)")
-    found = spicerun.values(text)
-    if "power_w" not in found:
-        raise spicerun.SimulationError("the loop run printed no power")
+                              tmax=f"{step:.4e}", tstop=f"{stop:.4e}", tpower=f"{start:.4e}",
+                              waves="edges.txt", probes="v(clk_out) v(vctrl) " + probes)
+    power = power_mw(spicerun.values(text))
     points, iterations = effort(text)
-    lock_s, locked = analyse(folder / "run", frequency, start, vdd)
+    run_edges = analog_edges(folder / "run", vdd, probes=["clk_out", "vctrl"] + PROBES)
+    output, error = anchored_trace(run_edges["clk_out"]["rise"], start, frequency, PHASE_ERROR_S)
+    errors, cycles = count_errors(run_edges, 1.0 / frequency, word, mode, start, stop)
+    correction = correction_pct(output, error, start)
 
     for tried_band, tried_vtune, ran_at in tuning:
-        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.5f} GHz")
+        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.6f} GHz")
     print(f"band = {band}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
-    if not locked:
-        print(f"note: the time error never settled within +-{LOCK_WINDOW_S * 1e12:g} ps; lock_ns is the run's length")
-    print(f"lock_ns = {lock_s * 1e9:.1f}")
-    print(f"power_mw = {found['power_w'] * 1e3:.3f}")
-    print(f"cpu_s = {loop_cpu:.0f}")
-    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
-    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"residual_ppm = {residual * 1e6:.1f}")
     print(f"reference_start_ns = {start * 1e9:.4f}")
-    print(f"run_ns = {run_s * 1e9:.0f}")
+    print(f"reference_delay_ps = {delay * 1e12:.1f}")
+    print(f"static_offset_ps = {offset * 1e12:.1f}")
+    print(f"cycles_checked = {cycles}")
+    print(f"count_errors = {errors}")
+    print(f"correction_pct = {correction:.2f}")
+    measured = [error_at(output, error, start + index * REFERENCE_S) for index in range(CYCLES + 1)]
+    for index in range(0, CYCLES + 1, 2):
+        print(f"error_{index}_ps = {measured[index] * 1e12:.1f}")
+    print(f"power_mw = {power:.3f}")
+    if full:
+        lock_s, _, _ = lock_time(run_edges["clk_out"]["rise"], start, frequency)
+        print(f"lock_ns = {lock_s * 1e9:.1f}")
+    if model:
+        agreement_cpu = cpu_seconds()
+        agreement, modelled = model_agreement(folder / "model", header, netlist, word, mode, frequency, residual,
+                                              kvco, vtune, pfd, measured)
+        for index in range(0, CYCLES + 1, 2):
+            print(f"model_error_{index}_ps = {modelled[index] * 1e12:.1f}")
+        print(f"agreement_pct = {agreement:.2f}")
+        print(f"model_cpu_s = {cpu_seconds() - agreement_cpu:.0f}")
+    print(f"tune_cpu_s = {tune_cpu:.0f}")
+    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
+    print(f"run_cpu_s = {loop_cpu:.0f}")
+    print(f"cpu_s = {cpu_seconds() - before:.0f}")
     print(f"tranpoints = {points}")
     print(f"iterations_per_step = {iterations / points:.2f}")
     print(f"ms_per_step = {loop_cpu / points * 1e3:.2f}")
-    return lock_s, found["power_w"]
+    return errors, correction, power
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed loop on transistors")
+    parser = argparse.ArgumentParser(description="ten reference cycles on transistors, started in lock")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--mode", default="sta")
     parser.add_argument("--fcw", default="24.3")
-    parser.add_argument("--run-ns", type=float, default=RUN_S * 1e9,
-                        help="length of the loop run; the signed-off bench runs 1500 ns")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's ten cycles")
+    parser.add_argument("--full", action="store_true",
+                        help="run the whole 1.5 us settling on transistors instead of ten cycles (hours of CPU)")
     args = parser.parse_args(argv)
     try:
         inputs = spicerun.signoff_inputs()
         if inputs:
-            corner = spicerun.os.environ.get("SIGNOFF_CORNER", "")
-            if corner not in SIGNED_CORNERS:
-                print(f"loop: not run at {corner or 'an unnamed corner'}: the transistor loop is signed off at "
-                      f"{', '.join(SIGNED_CORNERS)} first, and one run takes about {RUN_CPU_MINUTES} CPU minutes "
-                      "(design review R5); the row lock stays open for the other corners", file=sys.stderr)
-                return 1
             header, netlist, folder = inputs
             vdd = float(spicerun.os.environ["SIGNOFF_VDD"])
         else:
             header = spicerun.corner_header(args.corner)
             netlist = spicerun.built_cells()
-            length = "" if args.run_ns == RUN_S * 1e9 else f"-{args.run_ns:g}ns"
-            folder = spicerun.ROOT / "build" / "run" / f"loop-{args.corner}-{args.mode}-{args.fcw}{length}"
+            kind = "loop-full" if args.full else "loop"
+            folder = spicerun.ROOT / "build" / "run" / f"{kind}-{args.corner}-{args.mode}-{args.fcw}"
             vdd = spicerun.corners()[args.corner]["vdd"]
-        run(header, netlist, folder, args.fcw, args.mode, vdd, args.run_ns * 1e-9)
-    except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError) as error:
+        run(header, netlist, folder, args.fcw, args.mode, vdd, model=not args.no_model, full=args.full)
+    except (spicerun.SimulationError, timing.MeasurementError, fcw.WordError, loop_analysis.AnalysisError,
+            osc.OscillatorError, fit.FitError, behaviour.ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -98,6 +98,8 @@ def overlaps(tuning):
     tuning = np.asarray(tuning, dtype=float)
     if tuning.ndim != 2 or tuning.shape[0] < 2 or tuning.shape[1] < 2:
         raise OscillatorError("the tuning table needs two or more bands and control points")
+    if not np.all(np.isfinite(tuning) & (tuning > 0)):
+        raise OscillatorError("the tuning table holds a frequency that is not a positive number")
     low, high = tuning.min(axis=1), tuning.max(axis=1)
     result = []
     for band in range(tuning.shape[0] - 1):
@@ -106,13 +108,18 @@ def overlaps(tuning):
         narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
         if narrower <= 0:
             raise OscillatorError(f"band {band} or {band + 1} does not tune")
-        result.append(100.0 * (high[band] - low[band + 1]) / narrower)
+        shared = min(high[band], high[band + 1]) - max(low[band], low[band + 1])
+        result.append(100.0 * shared / narrower)
     return np.array(result)
 
 
 def gains(tuning, vlow, vhigh):
     """Oscillator gain of each band over the control window, absolute (Hz/V) and per unit of frequency."""
     tuning = np.asarray(tuning, dtype=float)
+    if tuning.ndim != 2 or tuning.shape[1] < 2:
+        raise OscillatorError("the tuning table needs a row a band and two or more control points")
+    if not np.all(np.isfinite(tuning) & (tuning > 0)):
+        raise OscillatorError("the tuning table holds a frequency that is not a positive number")
     if vhigh <= vlow:
         raise OscillatorError("the control window is empty")
     if np.any(np.diff(tuning, axis=1) <= 0):
@@ -190,6 +197,7 @@ def run_deck(deck, header, netlist, folder):
 def measure_table(header, netlist, folder):
     """Run the stepped sweep: tuning table (Hz), control window, swing range and power of the oscillator."""
     vdd, vddh = header_value(header, "vdd"), header_value(header, "vddh")
+    (Path(folder) / "osc_wave.txt").unlink(missing_ok=True)
     folder = run_deck(SWEEP, header, netlist, folder)
     schedule = deck_params(SWEEP, ("segment", "settle", "segments", "vlow"))
     segment, settle, segments = schedule["segment"], schedule["settle"], int(schedule["segments"])
@@ -227,6 +235,7 @@ def measure_supply(header, netlist, folder, band, control):
     spicerun.prepare(folder, header, netlist)
     deck = folder / SUPPLY.name
     deck.write_text(text)
+    (folder / "osc_supply.txt").unlink(missing_ok=True)
     text = spicerun.ngspice(deck, folder)
     found = spicerun.values(text)
     vdd = header_value(header, "vdd")
@@ -295,6 +304,7 @@ def measure_points(header, netlist, folder, points, segment, settle, step, condi
     spicerun.prepare(folder, header, netlist)
     deck = folder / STEPS.name
     deck.write_text(schedule_deck(points, segment, settle, step, conditions))
+    (folder / "osc_steps.txt").unlink(missing_ok=True)
     spicerun.ngspice(deck, folder)
     time, (ring,) = timing.read_columns(folder / "osc_steps.txt", 1)
     if time[-1] < len(points) * segment - 1e-12:
@@ -450,6 +460,9 @@ def cpu_seconds():
 
 
 def report(tuning, window, swing, power):
+    tuning = np.asarray(tuning, dtype=float)
+    if tuning.shape != (BANDS, len(POINTS)):
+        raise OscillatorError(f"the tuning table is {tuning.shape}, not {BANDS} bands by {len(POINTS)} points")
     vlow, vhigh = window
     slope, relative = gains(tuning, vlow, vhigh)
     overlap = overlaps(tuning)
@@ -460,7 +473,7 @@ def report(tuning, window, swing, power):
         print(f"band{band}_high_ghz = {high:.4f}")
         print(f"band{band}_kvco_mhz_v = {slope[band] / 1e6:.1f}")
     print(f"band0_centre_ghz = {tuning[0, 1] / 1e9:.4f}")
-    print(f"band7_centre_ghz = {tuning[-1, 1] / 1e9:.4f}")
+    print(f"band7_centre_ghz = {tuning[7, 1] / 1e9:.4f}")
     print(f"span_min_pct = {spans(tuning).min():.2f}")
     print(f"f_min_ghz = {tuning.min() / 1e9:.4f}")
     print(f"f_max_ghz = {tuning.max() / 1e9:.4f}")

@@ -38,8 +38,11 @@ def read_wrdata(text):
             raise AnalysisError(f"wrdata line {number} has {len(row)} columns, not {len(names)}")
         rows.append(row)
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise AnalysisError("wrdata time does not increase")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise AnalysisError("wrdata time runs backwards")
+    # points closer than the printed digits repeat a time; the later one is kept
+    data = data[np.concatenate([steps > 0, [True]])]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -134,7 +137,7 @@ def checked_cycles(edges, period, fcw, mode):
     return checked, reference
 
 
-def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
+def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None, after=3 * REFERENCE_PERIOD):
     """First reference edge: `early` ahead of the mean feedback edge with the modulator's pattern removed."""
     fcw_int, fcw_frac = lag_domain.word(fcw)
     exact = fcw_int + fcw_frac / lag_domain.ONE
@@ -142,7 +145,7 @@ def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
     if len(checked) < min_cycles:
         raise AnalysisError("calibration run holds too few divider cycles")
 
-    vector = [cycle.quarters / 4 if mode == lag_domain.AVERAGING else cycle.divide for cycle in reference]
+    vector = [cycle.quarters / 4 if mode == lag_domain.STA else cycle.divide for cycle in reference]
     pattern = np.concatenate([[0.0], np.cumsum(np.array(vector) - exact)])
     counts = np.array([count for count, _ in checked])
     means = np.array([mean for _, mean in checked])
@@ -150,5 +153,8 @@ def calibrate(edges, fcw, mode, period, early, min_cycles=12, max_spread=None):
     spread = float(np.ptp(offsets))
     if spread > (0.05 * period if max_spread is None else max_spread):
         raise AnalysisError(f"mean feedback edge off its pattern by {spread:g} s")
-    first = int(counts[np.nonzero(means > 3 * REFERENCE_PERIOD)[0][0]])
+    later = np.nonzero(means > after)[0]
+    if later.size == 0:
+        raise AnalysisError(f"no divider cycle after {after * 1e9:g} ns")
+    first = int(counts[later[0]])
     return float(np.mean(offsets)) + first * REFERENCE_PERIOD - early, spread

@@ -1,7 +1,6 @@
 `timescale 1ns/1ps
 
-// simulation top only: left out of synthesis so that read_slang takes
-// atrova_lag_domain as its top instead of flattening it into this wrapper
+// simulation top only, left out of synthesis so that read_slang never takes it as the top
 `ifndef SYNTHESIS
 
 module atrova_logic #(
@@ -18,6 +17,8 @@ module atrova_logic #(
   atrova_lag_domain lag_domain (
     .lag      (lag),
     .rst_n    (rst_n),
+    .run      (1'b1),
+    .scale    (2'b00),
     .mode     (MODE[0]),
     .fcw_int  (FCW_INT[4:0]),
     .fcw_frac (FCW_FRAC[21:0]),
