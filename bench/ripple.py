@@ -15,13 +15,8 @@ RIPPLE_HZ = 10e6
 RIPPLE_PP = 10e-3
 RIPPLE_PERIODS = 2
 STEPS_PER_CYCLE = 50
-# in-place tuning goes on from loop.tune_in_place's 0.05% to this residual
-TOLERANCE = 1e-4
-FINE_RUNS = 3
-CALIBRATION_S = 60e-9
 # the pfds are released this long before the first reference edge
 RELEASE_S = 2e-9
-PUMP = ".ic v(xtop.xcp."
 
 
 def dj_pp(edges, frequency, start, stop):
@@ -44,35 +39,6 @@ def read_output(folder, frequency, start, vdd, periods=RIPPLE_PERIODS):
             for index in range(periods)]
 
 
-def pump_from_operating_point(start_ic):
-    """The loop's starting state without the pump's nets, which then take their operating point.
-
-    The snapshot sets them as a bias that has not started leaves them, with the dummy node near
-    0 V, and the first edges after the release then pull vctrl down by some 30 mV.
-    """
-    lines = start_ic.splitlines()
-    kept = [line for line in lines if not line.startswith(PUMP)]
-    if len(kept) == len(lines):
-        raise spicerun.SimulationError("the starting state sets none of the pump's nets")
-    return "\n".join(kept) + "\n"
-
-
-def fine_tune(folder, header, netlist, logic, frequency, step, tuned):
-    """Go on from loop.tune_in_place along its gain until the ring is within TOLERANCE in place."""
-    band, vtune, kvco, log, _cpu, start_ic = tuned
-    found = log[-1][2]
-    for index in range(FINE_RUNS):
-        if abs(found / frequency - 1) <= TOLERANCE:
-            break
-        vtune += (frequency - found) / kvco
-        found, _cpu, start_ic = loop.ring_in_place(Path(folder) / f"fine{index}", header, netlist, logic, band,
-                                                   vtune, step)
-        log.append((band, vtune, found))
-    if abs(found / frequency - 1) > TOLERANCE:
-        raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.4f}% off in place")
-    return band, vtune, found, log, start_ic
-
-
 def effort(text):
     found = {}
     for name in ("timepoints", "iterations"):
@@ -85,7 +51,7 @@ def effort(text):
 
 def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, steps=STEPS_PER_CYCLE):
     folder = Path(folder)
-    for part in ("tune", "offset", "calibration", "run"):
+    for part in ("tune", "pump", "offset", "calibration", "run"):
         shutil.rmtree(folder / part, ignore_errors=True)
     folder.mkdir(parents=True, exist_ok=True)
     integer, fraction, exact = fcw.fields(word, mode)
@@ -94,22 +60,22 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, steps=STEPS_PER
     logic = loop.compile_logic(folder, integer, fraction, mode)
     before = pfdcp.cpu_seconds()
 
-    tuned = loop.tune_in_place(folder / "tune", header, netlist, logic, frequency, step)
-    band, vtune, found, tuning, start_ic = fine_tune(folder / "tune", header, netlist, logic, frequency, step,
-                                                     tuned)
+    band, vtune, _kvco, tuning, _cpu, state = loop.tune_in_place(folder / "tune", header, netlist, logic, frequency,
+                                                                 step)
+    found = tuning[-1][2]
     setup = loop.setup_text(band, vtune)
-    start_ic = pump_from_operating_point(start_ic)
+    start_ic = loop.continued(state, loop.pump_state(folder / "pump", header, netlist, vtune))
     tune_cpu = pfdcp.cpu_seconds() - before
     offset, offset_cpu = pfdcp.static_offset(header, netlist, folder / "offset", vtune, word, mode)
 
-    # free run with the pumps held and no reference
+    # free run with the pumps held
     probes = " ".join(f"v({probe})" for probe in loop.PROBES)
-    _, calibration_cpu = loop.simulate(folder / "calibration", header, netlist, logic, setup, start_ic, tref=1,
-                                       hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}",
-                                       tstop=f"{CALIBRATION_S:.4e}", tpower=f"{CALIBRATION_S / 2:.4e}",
-                                       waves="edges.txt", probes=probes)
-    start = loop.reference_start(folder / "calibration", word, mode, frequency, vdd, stop=CALIBRATION_S)
-    start += loop.PHASE_ERROR_S - offset
+    _, calibration_cpu = loop.simulate(folder / "calibration", header, netlist, logic, setup, start_ic,
+                                       tref=loop.CALIBRATION_REFERENCE_S, hold_end=1, hold_fall=1.1,
+                                       tmax=f"{step:.4e}", tstop=f"{loop.CALIBRATION_S:.4e}",
+                                       tpower=f"{loop.CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
+    start, _delay = loop.reference_start(folder / "calibration", word, mode, frequency, vdd, offset)
+    start += loop.PHASE_ERROR_S
 
     # the ripple starts with the first reference edge
     stop = start + RIPPLE_PERIODS / RIPPLE_HZ + 1e-9
@@ -133,7 +99,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, steps=STEPS_PER
     print(f"static_offset_ps = {offset * 1e12:.1f}")
     print(f"reference_start_ns = {start * 1e9:.4f}")
     print(f"steps_per_cycle = {steps}")
-    print(f"power_mw = {spicerun.values(text)['power_w'] * 1e3:.3f}")
+    print(f"power_mw = {loop.power_mw(spicerun.values(text)):.3f}")
     print(f"tune_cpu_s = {tune_cpu:.0f}")
     print(f"offset_cpu_s = {offset_cpu:.0f}")
     print(f"calibration_cpu_s = {calibration_cpu:.0f}")

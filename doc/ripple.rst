@@ -13,16 +13,16 @@ What one run does
 -----------------
 
 1. Compiles the logic with the word and mode as parameters.
-2. Tunes the ring in place with the loop bench's ``tune_in_place()``, which stops within 0.05% of
-   FCW x 100 MHz, and then goes on along the oscillator bench's gain, one short run in place at a
-   time (at most three), until the ring is within 0.01%.
-3. Measures the static offset at the corner and the control voltage found in step 2 with
-   ``pfdcp.static_offset()`` (the PFD and pump bench's sweep and averaging pattern, see the vector
-   PFD's description).
-4. Calibration: 60 ns with the PFDs held and no reference. The loop bench's ``reference_start()``
-   gives the reference start for a 0.5 ns lead, and the bench moves it 0.5 ns later and then
-   earlier by the static offset, so that the loop starts at its balance with no phase error.
-5. Ripple run from the same starting state. The PFDs are released 2 ns before the first reference
+2. Tunes the ring in place with the loop bench's ``tune_in_place()``, which carries each try on
+   from the last one's final point and stops within 0.01% of FCW x 100 MHz.
+3. Starts the bias, PFDs, pumps and filter from their own operating point at the control voltage
+   found (``pump_state()``), and every other net from the last try's final point (``continued()``).
+4. Measures the static offset at the corner and that control voltage with ``pfdcp.static_offset()``
+   (the PFD and pump bench's sweep and averaging pattern, see the vector PFD's description).
+5. Calibration: the loop bench's 38 ns with the PFDs held and the reference running from 5 ns.
+   The loop bench's ``reference_start()`` places the reference 0.5 ns ahead of the loop's balance,
+   and the bench starts it 0.5 ns later, so the loop starts at its balance with no phase error.
+6. Ripple run from the same starting state. The PFDs are released 2 ns before the first reference
    edge. The sine is in ``vddh``'s own source, from the first reference edge for two ripple
    periods, so it reaches every 1.8 V block through the same rail as the supply. The deck has no
    package or bond-wire model.
@@ -33,17 +33,18 @@ the first reference edge). The first period's figure is printed as ``dj_pp_perio
 also prints the tuning tries, the residual frequency error, the static offset, the reference
 start, the power of both analog rails over the run and the CPU time of each step.
 
-The pump's amplifier and dummy node start from the operating point, not from the loop bench's
-snapshot, which sets them as a bias that has not started leaves them (see Failures met).
-
 Step count (design review R12)
 ------------------------------
 
 The step count is chosen on ``dj_pp`` itself: at n and at 2n steps a ring cycle, each run with its
 own tuning in place, the two figures must agree within 1 ps. A rule on edge times against a finer
 run would fail instead, because the integrator's frequency error (about 0.2% at 50 steps) walks the
-edges apart while the loop, in lock, changes nothing peak to peak. The comparison was run once at
-tt, by hand (``python3 -m bench.ripple --corner tt --steps N``), outside CI.
+edges apart while the loop, in lock, changes nothing peak to peak. The comparison was run at tt, by
+hand (``python3 -m bench.ripple --corner tt --steps N``), outside CI.
+
+The runs below are with the first cut's pump (no dummy-node buffer), the oscillator bench's earlier
+load models and the loop bench's earlier start (the pump's nets from its operating point by this
+bench's own filter, a 60 ns calibration without the reference).
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +66,8 @@ tt, by hand (``python3 -m bench.ripple --corner tt --steps N``), outside CI.
      - 17.80
      - 3,328 (first attempt) and 1,566 (run again)
 
-25 and 50 steps differ by 4.1 ps, so 25 steps are too few. The run at 100 steps is not done yet.
+25 and 50 steps differ by 4.1 ps, so 25 steps are too few. A run at 100 steps on that design was
+stopped when the loop bench changed.
 
 The 50-step figure comes from the tuning, static offset and calibration of the first 50-step run
 (``build/run/ripple-tt-24.3-n50``) and a second ripple run from them with the pump started from its
@@ -80,9 +82,9 @@ The bench has not yet run under signoff at any corner.
 CPU time
 --------
 
-The budget is 35 CPU minutes a corner, with a time-out of 45 minutes under signoff. Every figure
-below is the CPU time of the whole process at tt with the 78-MOS PFD, from the runs of the step
-count comparison.
+The budget is 35 CPU minutes a corner, with a time-out of 45 minutes under signoff. The figures
+below are the CPU time of the whole process at tt with the 78-MOS PFD, from the runs of the step
+count comparison on the earlier design.
 
 .. list-table::
    :header-rows: 1

@@ -77,9 +77,3 @@ def test_short_or_garbled_run_fails(tmp_path):
     with pytest.raises(timing.MeasurementError):
         ripple.read_output(tmp_path, FREQUENCY, START, VDD)
 
-
-def test_pump_takes_its_operating_point():
-    state = ".ic v(xtop.xcp.dummy)=0.0287\n.ic v(xtop.xpfd.xpfd0.l)=1.2\n.ic v(xtop.xcp.pg0)=0.9\n"
-    assert ripple.pump_from_operating_point(state) == ".ic v(xtop.xpfd.xpfd0.l)=1.2\n"
-    with pytest.raises(ripple.spicerun.SimulationError):
-        ripple.pump_from_operating_point(".ic v(xtop.xpfd.xpfd0.l)=1.2\n")

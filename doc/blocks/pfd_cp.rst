@@ -475,19 +475,21 @@ Static offset of the loop (design review D3)
 The offset is accounted for in the calibration and in the model, and no buffer is added to the
 feedback paths. A buffer matched to ``ref_buf`` in each feedback path would remove only the
 buffer's share. The ramp's midpoint and the charge balance would remain, and the offset would still
-move with the corner (105 to 148 ps today), so the calibration needs the measured figure in either
+move with the corner (119 to 166 ps today), so the calibration needs the measured figure in either
 case. ``pfdcp.static_offset(header, netlist, folder, vtune, word, mode)`` runs the sweep and the
 mode's pattern at a corner and control voltage and returns the offset in seconds. A loop bench
 places its reference that much before the mean feedback edge that its calibration finds, and the
 model delays its feedback by the same figure. The ripple bench does this (see the ripple bench's
-description). The loop bench still places its reference at the calibrated edge itself, so its
-0.5 ns phase error is 0.5 ns less this offset.
+description). The loop and settling benches take the offset from the model's fit of the PFD, which
+drives all four elements with one edge, with a stand-in for the bias and ``vctrl`` at ``vdd``/2.
+That figure was not compared with this bench's.
 
 Results
 ~~~~~~~
 
 Schematic, from ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` with the bench entry of
-the configuration, FCW 24.3, code 1.
+the configuration, FCW 24.3, code 1. The pump is the one with the dummy-node buffer and the replica
+trim, the PFD the 78-MOS cell, and the oscillator bench loads the ring with its real next stages.
 
 .. list-table::
    :header-rows: 1
@@ -498,62 +500,70 @@ the configuration, FCW 24.3, code 1.
      - ss
      - ff
    * - Band, ``vtune`` (V), oscillator gain (MHz/V) from the oscillator bench
-     - 3, 0.588, 1033
-     - 5, 0.542, 886
-     - 1, 0.771, 1138
+     - 2, 0.515, 1066
+     - 3, 0.668, 903
+     - 0, 0.824, 1110
    * - ``ref_spur_dbc``, worst of both modes (limit -35 dBc)
-     - -65.2
-     - -68.9
-     - -61.3
+     - -66.0
+     - -69.2
+     - -61.9
    * - Fallback mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
-     - 106.5, -65.2
-     - 80.7, -68.9
-     - 152.2, -61.3
+     - 94.4, -66.0
+     - 76.5, -69.2
+     - 144.6, -61.9
    * - Averaging mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
-     - 32.2, -75.6
-     - 25.7, -78.9
-     - 49.8, -71.0
+     - 31.3, -75.6
+     - 25.6, -78.7
+     - 48.1, -71.5
    * - ``static_offset_ps``, averaging mode
-     - 122.9
-     - 148.1
-     - 104.6
+     - 152.2
+     - 165.6
+     - 118.6
    * - Static offset, fallback mode (ps)
-     - 124.1
-     - 147.2
-     - 106.7
+     - 154.4
+     - 164.4
+     - 119.6
    * - Sweep balance, four edges together (ps)
-     - 129.7
-     - 155.4
-     - 108.1
+     - 162.4
+     - 173.1
+     - 122.0
    * - ``ref`` pin after the source's edge (ps)
      - 50.2
      - 50.2
      - 50.3
    * - Charge gain over +-80 ps, four elements (uA)
-     - 125.8
-     - 112.7
-     - 141.6
+     - 116.7
+     - 110.1
+     - 135.0
    * - Up / dn current of one element (uA)
-     - 28.62 / 27.89
-     - 27.30 / 25.52
-     - 30.99 / 31.73
+     - 26.56 / 25.54
+     - 24.54 / 24.24
+     - 28.22 / 29.19
    * - Distance of the final fallback / averaging run from its balance (ps)
-     - -5.7 / -1.2
-     - -9.0 / 0.7
-     - -1.5 / -2.3
+     - -8.0 / -2.6
+     - -9.3 / 1.0
+     - -2.5 / -1.4
    * - CPU time: tuning, sweep, fallback, averaging, total (s)
-     - 76, 56, 128, 86, 347
-     - 78, 48, 111, 72, 309
-     - 121, 63, 127, 83, 394
+     - 339, 59, 151, 100, 649
+     - 369, 55, 124, 79, 628
+     - 532, 71, 152, 102, 858
 
 The largest sideband is always the fallback mode's at 100 MHz. The tones on ``vtune`` fall off about
 as 1/k with the harmonic, so each harmonic's sideband is 10 to 11 dB below the one before. The pump currents are read
 in operation with the real bias and so differ from the pump deck's, whose ``ibias_cp`` is a stand-in.
 
-The charge against the error is not straight near the balance. In the sweep at ff the slope rises
-from 115 uA 90 ps before the balance to 160 uA 30 ps after it, against 125 uA for the long cycles.
-The patterns spread the elements' errors over several hundred ps, so the averaging mode's balance
-lies 3 to 8 ps before the sweep's, and each mode's own balance is the figure to use.
+The charge against the error is not straight near the balance. In a sweep at ff with the first
+cut's pump the slope rose from 115 uA 90 ps before the balance to 160 uA 30 ps after it, against
+125 uA for the long cycles. The patterns spread the elements' errors over several hundred ps, so
+the averaging mode's balance lies 3 to 10 ps before the sweep's, and each mode's own balance is the
+figure to use. The model's fit of the PFD (one feedback edge for all four elements, a stand-in for
+the bias and ``vctrl`` at ``vdd``/2) corresponds to the sweep's balance, not to a mode's.
+
+With the first cut's pump (no dummy-node buffer) and the oscillator bench's earlier load models the
+same bench gave -65.2, -68.9 and -61.3 dBc and static offsets of 122.9, 148.1 and 104.6 ps at tt,
+ss and ff. The offset moves with the control voltage as well as with the pump: with the first cut's
+pump it was 122.9 ps at 0.588 V and 129.6 ps at 0.517 V (tt, the second from the ripple bench's
+call), so a figure holds for its own control voltage only.
 
 The bench runs over its budget of 5 CPU minutes at every corner (below).
 
@@ -613,6 +623,14 @@ some 55% of the deck's devices.
        fallback mode
      - ``signoff sim``, tt, ss, ff
      - 347, 309, 394
+   * - The same, with the pump's dummy-node buffer and the oscillator bench's real loads, whose
+       tuning alone takes 339, 369 and 532 s
+     - ``signoff sim``, tt, ss, ff
+     - 649, 628, 858
+
+The bench's own runs take 4.3 to 5.4 minutes and the oscillator bench's tuning 5.7 to 8.9 minutes,
+so the bench cannot meet 5 minutes while it measures the gain itself. The lean PFD cuts the first
+part only. The bench entry asks for a 20-minute time-out.
 
 First correction after a hold
 -----------------------------
@@ -724,14 +742,14 @@ The pump power in operation is below the static figure because ``ibias_cp`` come
      - ff
      - Budget at tt
    * - Four PFDs and ``ref_buf`` at 100 MHz, averaging mode in lock (mW) [spur]
-     - 0.200
+     - 0.201
      - 0.178
-     - 0.226
+     - 0.227
      - 0.4
-   * - Four pump elements and the amplifier, code 1, averaging mode in lock (mW) [spur]
-     - 0.167
-     - 0.141
-     - 0.196
+   * - Pump elements, trim and dummy buffer, code 1, averaging mode in lock (mW) [spur]
+     - 0.470
+     - 0.413
+     - 0.625
      - 0.5
    * - Five pump elements, trim and dummy buffer, code 1, static (mW) [pump]
      - 0.497
@@ -764,9 +782,9 @@ The transient decks spend about 12 ms of CPU time per time step on 400 devices, 
      - 165
      - 176
    * - ``spur`` (s), under ``signoff sim``
-     - 347
-     - 309
-     - 394
+     - 649
+     - 628
+     - 858
      - not run
      - not run
 
