@@ -9,7 +9,7 @@ Vsub sub! 0 0
 vvddh1 vddh1 0 {vddh}
 vvdd1 vdd1 0 {vdd}
 ven1 en1 0 {vdd}
-x1 vddh1 vdd1 0 en1 ring1 cml01 cml11 cml21 cp1 mid1 ok1 ptat_bias
+x1 vddh1 vdd1 0 en1 ring1 cml01 cml11 cml21 cp1 mid1 ok1 nf1 ptat_bias
 vring1 ring1 ringd1 0
 xring1 ringd1 ringd1 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 vcml01 cml01 cml0d1 0
@@ -25,7 +25,7 @@ xcp1 cpd1 cpd1 0 0 sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 vvddh2 vddh2 0 {vddh}
 vvdd2 vdd2 0 {vdd}
 ven2 en2 0 {vdd}
-x2 vddh2 vdd2 0 en2 ring2 cml02 cml12 cml22 cp2 mid2 ok2 ptat_bias
+x2 vddh2 vdd2 0 en2 ring2 cml02 cml12 cml22 cp2 mid2 ok2 nf2 ptat_bias
 vring2 ring2 0 0.6
 vcml02 cml02 0 0.6
 vcml12 cml12 0 0.6

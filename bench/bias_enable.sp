@@ -8,7 +8,7 @@ vvddh vddh 0 {vddh}
 vvdd vdd 0 {vdd}
 ven enx 0 pwl(0 {vdd} 5u {vdd} 5.001u 0 15u 0 15.001u {vdd})
 ren enx en 1k
-xbias vddh vdd 0 en ring cml0 cml1 cml2 cp mid ok ptat_bias
+xbias vddh vdd 0 en ring cml0 cml1 cml2 cp mid ok nf ptat_bias
 vring ring ringd 0
 xring ringd ringd 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xcml0 cml0 cml0 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1

@@ -8,7 +8,7 @@ Vsub sub! 0 0
 
 * receiving-block loads
 .subckt bias_load vddh vdd en ibias_ring ibias_cp vref_mid bias_ok
-xbias vddh vdd 0 en ring cml0 cml1 cml2 cp vref_mid bias_ok ptat_bias
+xbias vddh vdd 0 en ring cml0 cml1 cml2 cp vref_mid bias_ok nf ptat_bias
 vring ring ringd 0
 xring ringd ringd 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xcml0 cml0 cml0 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1

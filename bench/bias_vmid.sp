@@ -9,7 +9,7 @@ vvdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 .subckt bias_rx vddh vdd en vref_mid bias_ok
-xbias vddh vdd 0 en ring cml0 cml1 cml2 cp vref_mid bias_ok ptat_bias
+xbias vddh vdd 0 en ring cml0 cml1 cml2 cp vref_mid bias_ok nf ptat_bias
 xring ring ring 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xcml0 cml0 cml0 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xcml1 cml1 cml1 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1

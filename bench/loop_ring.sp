@@ -17,25 +17,35 @@ vband2 bandsrc2 0 ${band2}
 
 vddh vddh 0 {vddh}
 vdd vdd 0 {vdd}
-bbias vddh ibias i=17u+(temper+40)*9u/165
 rtune tunesrc vtune 5k
 rband0 bandsrc0 band0 50
 rband1 bandsrc1 band1 50
 rband2 bandsrc2 band2 50
 
-xvco vtune band0 band1 band2 ibias outp outn outq outqb vddh vdd 0 vco
+xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vco
 * start-up kick: an .ic on the ring defeats the operating point
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
+* bias lines as the bias block gives them: 20 uA PTAT on each line and its 1.25 uA flat rail into
+* a diode like its own, both scaled with the corner's rppd sheet resistance as its resistors scale them
+vbiash vbiash 0 {vddh}
+bring vbiash ibias i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+bmmd vbiash ibias_mmd i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+bsel vbiash ibias_sel i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+bbuf vbiash ibias_buf i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+iflat vbiash ibias_flat {1.25u*260/rsh_rppd}
+xflat ibias_flat ibias_flat 0 0 sg13_hv_nmos w=1u l=4u
+
 * next stages as in the top, from their own supplies so that power counts the oscillator alone
-vload vload 0 {vddh}
-vloadl vloadl 0 {vdd}
-bmmd vload ibias_mmd i=17u+(temper+40)*9u/165
-bsel vload ibias_sel i=17u+(temper+40)*9u/165
-bbuf vload ibias_buf i=17u+(temper+40)*9u/165
+* the next stages' rails sit low (vddh 0.45 V down, vdd at zero) until the operating point is
+* found: fully powered, their latches leave it no unique solution, and unpowered, the ring
+* forward-biases their input transistors
+vload vload 0 pwl(0 {vddh-0.45} 0.2n {vddh-0.45} 1.2n {vddh})
+vloadl vloadl 0 pwl(0 0 0.2n 0 1.2n {vdd})
 xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
-.options method=trap
+* a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set filetype=ascii

@@ -24,7 +24,14 @@ SUPPLY_HZ = 2.43e9
 TABLE_SEGMENT, TABLE_SETTLE = 6.5e-9, 2.5e-9
 POINT_SEGMENT, POINT_SETTLE = 13e-9, 3e-9
 EDGE = 100e-12
+# every pwl runs on past the end of the transient: with its last point on the stop time, ngspice
+# ran past the stop (19.2 ns of a 19.2 ns run became 37 ns and more)
+RUN_OVER = 1e-9
+# and the transient stops a little after the last segment: stopped on it, a 19.2 ns run failed
+# there with a time step too small
+RUN_TAIL = 50.3e-12
 TABLE_STEP = 8e-12
+SUPPLY_STEP = 10e-12
 
 # tune() runs at the loop run's 50 steps a cycle, because trap integration at 4 ps reads the
 # ring about 0.1% slower than at 8 ps
@@ -33,9 +40,37 @@ TUNE_TOLERANCE = 2e-4
 TUNE_RUNS = 6
 TUNE_PROBE = 0.02
 
-# drift runs: the band is calibrated at one extreme and must still serve at the other
-COLD = (-40.0, 1.71)
-HOT = (125.0, 1.89)
+# table runs sweep the bands at each control point in turn, up and down alternately, so the
+# control voltage moves twice a run; the V-to-I needs longer to settle after that than the ring
+# after a band switch. Each point is timed over MEASURE_PERIODS of a guessed frequency, which for a
+# corner's own table is a slow guess and for a drift run that corner's table.
+START_SETTLE = 2e-9
+BAND_SETTLE = 0.4e-9
+TUNE_SETTLE = 1.5e-9
+MEASURE_PERIODS = 2.6
+MEASURE_FLOOR = 0.6e-9
+SLOW_GUESS = 0.9e9
+SLOW_STEP = 1.13
+GUESS_MARGIN = 0.85
+MIN_CROSSINGS = 5
+
+# a table run that finds no operating point is run again from one found at other conditions;
+# the sweep deck's own options line and the nodes its sources drive are kept out of the seed
+NOMINAL = (27.0, 1.8, 1.2)
+SWEEP_OPTIONS = ".options method=trap rshunt=1e12"
+DRIVEN = {"vddh", "vdd", "vbiash", "vload", "vloadl", "sub!", "tunesrc", "bandsrc0", "bandsrc1", "bandsrc2"}
+OP_FAILED = re.compile(r"(?i)op failed|operating point")
+
+# drift runs: temperature, vddh and vdd at the four extremes
+PAIRS = ((-40.0, 1.71, 1.14), (-40.0, 1.89, 1.26), (125.0, 1.71, 1.14), (125.0, 1.89, 1.26))
+# the band search measures upwards from band 0 and stops after the first centre above 3.0 GHz;
+# its count of div16 over 256 reference cycles resolves 6.25 MHz of the ring
+SEARCH_TOP = 3.0e9
+COUNT_HZ = 6.25e6
+WORDS = (1.8e9, 3.0e9)
+# a drift run measures the bands the search could pick at the corner with this much drift between
+# pairs; drift_margins refuses a table that falls short
+PAIR_DRIFT = 0.12
 
 
 class OscillatorError(ValueError):
@@ -78,6 +113,101 @@ def frequency(time, value, start, stop):
     if periods.max() > 1.5 * np.median(periods) or periods.min() < 0.5 * np.median(periods):
         raise OscillatorError(f"uneven periods between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def read_wave(path, columns):
+    """An ngspice wrdata file as timing.read_columns gives it, with repeated time points dropped.
+
+    ngspice now and then writes one time point many times over (22 times at 32.4 ns in a drift
+    run), so a row whose time equals the one before is dropped; time that runs back still fails.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise timing.MeasurementError(f"can't read {path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise timing.MeasurementError(f"{path}: expected {2 * columns} columns, found {data.shape[1]} in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise timing.MeasurementError(f"{path}: holds values that are not numbers")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise timing.MeasurementError(f"{path}: time runs back")
+    data = data[np.concatenate([[True], steps > 0])]
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def cycle_frequency(time, value, start, stop):
+    """Mean frequency from the zero crossings of a differential signal in [start, stop], both ways.
+
+    An odd count of crossings is kept, so that whole periods are timed and an uneven duty cycle
+    drops out.
+    """
+    edges = np.sort(np.concatenate([timing.crossings(time, value, 0.0, rising=True),
+                                    timing.crossings(time, value, 0.0, rising=False)]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_CROSSINGS:
+        raise OscillatorError(f"{edges.size} crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    if edges.size % 2 == 0:
+        edges = edges[:-1]
+    halves = np.diff(edges)
+    if halves.max() > 1.5 * np.median(halves) or halves.min() < 0.5 * np.median(halves):
+        raise OscillatorError(f"uneven half periods between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return 0.5 * (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def table_points(window, bands=range(BANDS)):
+    """(band, control) of every segment of a table run: bands up at the low end, down at the
+    centre and up again at the high end."""
+    vlow, vhigh = window
+    bands = list(bands)
+    if not vhigh > vlow:
+        raise OscillatorError("the control window is empty")
+    if len(bands) < 2 or not all(0 <= band < BANDS for band in bands) or bands != sorted(set(bands)):
+        raise OscillatorError(f"a table run needs two or more bands of 0 to {BANDS - 1}, in order")
+    points = []
+    for index, control in enumerate((vlow, 0.5 * (vlow + vhigh), vhigh)):
+        order = bands if index % 2 == 0 else bands[::-1]
+        points += [(band, control) for band in order]
+    return points
+
+
+def slow_guess():
+    """A frequency table below what any corner gives, to time a corner's own table run."""
+    return SLOW_GUESS * np.outer(SLOW_STEP ** np.arange(BANDS), [0.85, 1.0, 1.15])
+
+
+def table_windows(points, guess, start=START_SETTLE, band=BAND_SETTLE, tune=TUNE_SETTLE):
+    """Start, measurement start and end of each segment. A new control voltage settles longer, and
+    each point is timed over MEASURE_PERIODS of its guessed frequency (a BANDS x 3 table)."""
+    if not points:
+        raise OscillatorError("the schedule is empty")
+    guess = np.asarray(guess, dtype=float)
+    controls = sorted({control for _band, control in points})
+    if guess.ndim != 2 or guess.shape[1] != len(controls) or not np.all(np.isfinite(guess) & (guess > 0)):
+        raise OscillatorError("the guessed frequencies must be positive, a column a control point")
+    windows, time, previous = [], 0.0, None
+    for point in points:
+        settle = start if previous is None else tune if point[1] != previous[1] else band
+        measure = max(MEASURE_FLOOR, MEASURE_PERIODS / guess[point[0], controls.index(point[1])])
+        windows.append((time, time + settle, time + settle + measure))
+        time += settle + measure
+        previous = point
+    return np.array(windows)
+
+
+def tabulate(points, measured):
+    """The BANDS x POINTS table (columns low, centre and high) from measurements in schedule order;
+    a band the schedule leaves out is a row of nan."""
+    controls = sorted({control for _band, control in points})
+    if len(controls) != len(POINTS) or len(measured) != len(points):
+        raise OscillatorError("the schedule does not hold three control points")
+    result = np.full((BANDS, len(POINTS)), np.nan)
+    for (band, control), value in zip(points, measured):
+        result[band, controls.index(control)] = value
+    scheduled = sorted({band for band, _control in points})
+    if not np.all(np.isfinite(result[scheduled])):
+        raise OscillatorError("the schedule leaves a control point of a band out")
+    return result
 
 
 def table(time, value, segment, settle, segments=BANDS * len(POINTS)):
@@ -130,55 +260,125 @@ def spans(tuning):
     return 50.0 * (tuning[:, 2] - tuning[:, 0]) / tuning[:, 1]
 
 
-def drift_margins(calibrated, moved):
-    """Margin (percent of the centre) by which each band of moved still covers half a step around
-    the centre of the same band in calibrated: one row a band, columns down and up.
+def drift_table(table):
+    """A drift table, its first and its last measured band.
 
-    The half step is sqrt(step) - 1 of the ratio to the neighbouring centre on that side. The end
-    bands use the step on their one side for both directions.
+    A drift table has a row a band from band 0 up, columns low, centre and high (Hz). A run that
+    left bands out at either end gives them as rows of nan.
     """
-    calibrated, moved = np.asarray(calibrated, dtype=float), np.asarray(moved, dtype=float)
-    if calibrated.shape != moved.shape or calibrated.ndim != 2 or calibrated.shape[0] < 2:
-        raise OscillatorError("the drift tables must have the same shape and two or more bands")
-    spans(calibrated), spans(moved)
-    centre = calibrated[:, 1]
-    steps = centre[1:] / centre[:-1]
-    if np.any(steps <= 1):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(POINTS):
+        raise OscillatorError("a drift table needs two or more bands of low, centre and high")
+    measured = np.all(np.isfinite(table), axis=1)
+    left_out = np.all(np.isnan(table), axis=1)
+    if not np.all(measured | left_out) or measured.sum() < 2:
+        raise OscillatorError("a drift table holds a frequency that is not a positive number")
+    first, last = int(np.argmax(measured)), len(measured) - 1 - int(np.argmax(measured[::-1]))
+    if not np.all(measured[first:last + 1]):
+        raise OscillatorError("a drift table leaves out a band between measured ones")
+    block = table[first:last + 1]
+    if np.any(block <= 0):
+        raise OscillatorError("a drift table holds a frequency that is not a positive number")
+    if np.any(np.diff(block, axis=1) <= 0):
+        raise OscillatorError("a band in a drift table does not rise with vtune")
+    if np.any(np.diff(block[:, 1]) <= 0):
         raise OscillatorError("the band centres do not rise with the band")
-    below = np.concatenate([[steps[0]], steps])
-    above = np.concatenate([steps, [steps[-1]]])
-    need_low = centre * (2 - np.sqrt(below))
-    need_high = centre * np.sqrt(above)
-    return 100.0 * np.column_stack([(need_low - moved[:, 0]) / centre, (moved[:, 2] - need_high) / centre])
+    return table, first, last
 
 
-def drift_room(cold, hot):
-    """Smallest margin over bands and both directions, with its band, side and direction."""
-    worst = None
-    for name, calibrated, moved in (("cold to hot", cold, hot), ("hot to cold", hot, cold)):
-        margins = drift_margins(calibrated, moved)
-        band, side = np.unravel_index(np.argmin(margins), margins.shape)
-        if worst is None or margins[band, side] < worst[0]:
-            worst = (float(margins[band, side]), int(band), ("down", "up")[side], name)
-    return worst
+def usable_bands(centres, top=SEARCH_TOP):
+    """How many bands the search measures: from band 0 up to the first whose centre is above top."""
+    above = np.nonzero(np.asarray(centres, dtype=float) > top)[0]
+    return int(above[0]) + 1 if above.size else len(centres)
 
 
-def supply_gain(time, value, start, stop, ripple_hz, amplitude):
-    """Frequency deviation per volt of a sine on the supply, by a least-squares fit of each cycle's frequency."""
-    if amplitude <= 0 or ripple_hz <= 0:
-        raise OscillatorError("the ripple needs a positive amplitude and frequency")
+def choice_ranges(centres, words=WORDS, count=COUNT_HZ, first=0, bands=BANDS):
+    """(band, lowest word, highest word) of every band the search picks for some word.
+
+    centres are those of bands first, first + 1 and so on, out of bands. The search takes the
+    usable band whose count is nearest the word's, so a band serves the words between the
+    midpoints to its neighbours' centres, widened by one count either way. Centres that leave
+    out bands below must start below the lowest word less a count, and centres that leave out
+    bands above must reach above the search's top, or the search's choice is not known.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if first > 0 and centres[0] > words[0] - count:
+        raise OscillatorError(f"the drift table starts at band {first}, whose centre is above the lowest word")
+    usable = usable_bands(centres)
+    if first + len(centres) < bands and usable == len(centres) and centres[-1] <= SEARCH_TOP:
+        raise OscillatorError(f"the drift table ends at band {first + len(centres) - 1}, below the search's top")
+    used = centres[:usable]
+    edges = np.concatenate([[-np.inf], 0.5 * (used[1:] + used[:-1]), [np.inf]])
+    ranges = []
+    for index in range(usable):
+        low, high = max(edges[index] - count, words[0]), min(edges[index + 1] + count, words[1])
+        if low <= high:
+            ranges.append((first + index, low, high))
+    return ranges
+
+
+def drift_margins(tables, words=WORDS, count=COUNT_HZ):
+    """Margin (percent of the word) that each temperature and supply pair leaves on the band the
+    search chose at each pair: an array [chosen at, running at, band].
+
+    tables holds one drift table a pair. The margin of a band is the least of (high - word) and
+    (word - low) over the words it serves, over the word; it is negative where the band cannot
+    reach a word inside the control window, and nan for a band the search gives no word.
+    """
+    tables = [drift_table(table) for table in tables]
+    if not tables:
+        raise OscillatorError("there are no drift tables")
+    margins = np.full((len(tables), len(tables), BANDS), np.nan)
+    for chosen, (table, first, last) in enumerate(tables):
+        for band, low_word, high_word in choice_ranges(table[first:last + 1, 1], words, count, first, len(table)):
+            for running, (other, other_first, other_last) in enumerate(tables):
+                if not other_first <= band <= other_last:
+                    raise OscillatorError(f"drift table {running} has no band {band}")
+                low, high = other[band, 0], other[band, 2]
+                margins[chosen, running, band] = 100.0 * min((high - high_word) / high_word, (low_word - low) / low_word)
+    if np.all(np.isnan(margins)):
+        raise OscillatorError("no band serves the words")
+    return margins
+
+
+def drift_room(tables, words=WORDS, count=COUNT_HZ):
+    """Least drift margin (percent) with its band, the pair that chose the band and the pair it ran at."""
+    margins = drift_margins(tables, words, count)
+    chosen, running, band = np.unravel_index(np.nanargmin(margins), margins.shape)
+    return float(margins[chosen, running, band]), int(band), int(chosen), int(running)
+
+
+def supply_gains(time, value, start, onset, skip, stop, ripples):
+    """Frequency deviation per volt of each supply sine, fitted together to every cycle's frequency.
+
+    ripples holds (frequency, amplitude) of sines that all start at onset. The cycles from start
+    to onset fix the mean frequency, and those from onset + skip to stop, after the first response
+    has died down, carry the sines; so a window of half a period of the slowest sine serves.
+    """
+    frequencies = [ripple for ripple, _amplitude in ripples]
+    if not ripples or any(ripple <= 0 or amplitude <= 0 for ripple, amplitude in ripples):
+        raise OscillatorError("every ripple needs a positive frequency and amplitude")
+    if len(set(frequencies)) != len(frequencies):
+        raise OscillatorError("two ripples at one frequency can't be told apart")
+    if not start < onset and onset + skip < stop:
+        raise OscillatorError("the quiet part and the ripple window must follow each other")
+    if (stop - onset - skip) * min(frequencies) < 0.45:
+        raise OscillatorError("the ripple window holds less than half a period of the slowest ripple")
     edges = timing.crossings(time, value, 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 20:
-        raise OscillatorError(f"{edges.size} edges in the ripple window")
-    if (edges[-1] - edges[0]) * ripple_hz < 0.9:
-        raise OscillatorError("the ripple window holds less than one ripple period")
     middle = 0.5 * (edges[1:] + edges[:-1])
     cycle = 1.0 / np.diff(edges)
-    phase = 2 * math.pi * ripple_hz * middle
-    basis = np.column_stack([np.ones_like(middle), middle - middle.mean(), np.sin(phase), np.cos(phase)])
-    fit, *_ = np.linalg.lstsq(basis, cycle, rcond=None)
-    return math.hypot(fit[2], fit[3]) / amplitude
+    quiet = (edges[:-1] >= start) & (edges[1:] <= onset)
+    rippled = (edges[:-1] >= onset + skip) & (edges[1:] <= stop)
+    if quiet.sum() < 8 or rippled.sum() < 40:
+        raise OscillatorError(f"{quiet.sum()} quiet and {rippled.sum()} rippled cycles are too few to fit")
+    keep = quiet | rippled
+    columns = [np.ones(keep.sum())]
+    for ripple in frequencies:
+        phase = 2 * math.pi * ripple * (middle[keep] - onset)
+        columns += [np.where(rippled[keep], np.sin(phase), 0.0), np.where(rippled[keep], np.cos(phase), 0.0)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), cycle[keep], rcond=None)
+    return [math.hypot(fit[1 + 2 * index], fit[2 + 2 * index]) / amplitude
+            for index, (_ripple, amplitude) in enumerate(ripples)]
 
 
 def run_deck(deck, header, netlist, folder):
@@ -187,55 +387,172 @@ def run_deck(deck, header, netlist, folder):
     return Path(folder)
 
 
-def measure_table(header, netlist, folder):
-    """Run the stepped sweep: tuning table (Hz), control window, swing range and power of the oscillator."""
-    vdd, vddh = header_value(header, "vdd"), header_value(header, "vddh")
-    folder = run_deck(SWEEP, header, netlist, folder)
-    schedule = deck_params(SWEEP, ("segment", "settle", "segments", "vlow"))
-    segment, settle, segments = schedule["segment"], schedule["settle"], int(schedule["segments"])
-    time, (ring, quadrature, single, single_q, supply_h, supply_l) = timing.read_columns(folder / "osc_wave.txt", 6)
-    tuning = table(time, ring, segment, settle, segments)
-    table(time, quadrature, segment, settle, segments)
-    swings, powers = [], []
-    for index in range(segments):
-        inside = (time >= index * segment + settle) & (time <= (index + 1) * segment)
+def measure_table(header, netlist, folder, conditions=None, step=TABLE_STEP, bands=range(BANDS), guess=None,
+                  seed=None):
+    """One table run: tuning table (Hz, a row a band), control window, swing range, power and the
+    V-to-I's vmid, at the header's corner or at conditions (temperature, vddh, vdd)."""
+    vdd = conditions[2] if conditions is not None and len(conditions) > 2 else header_value(header, "vdd")
+    vddh = conditions[1] if conditions is not None else header_value(header, "vddh")
+    vlow = deck_params(SWEEP, ("vlow",))["vlow"]
+    window = (vlow, vdd - vlow)
+    points = table_points(window, bands)
+    windows = table_windows(points, slow_guess() if guess is None else GUESS_MARGIN * np.asarray(guess))
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    (folder / "osc_wave.txt").unlink(missing_ok=True)
+    deck = folder / SWEEP.name
+    deck.write_text(table_deck(points, windows, step, conditions, seed))
+    spicerun.ngspice(deck, folder)
+    time, (ring, quadrature, single, single_q, supply_h, supply_l, vmid) = read_wave(folder / "osc_wave.txt", 7)
+    if time[-1] < windows[-1, 2] - 1e-12:
+        raise OscillatorError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its last segment")
+    measured, swings, powers = [], [], []
+    for _begin, start, stop in windows:
+        found = cycle_frequency(time, ring, start, stop)
+        if abs(cycle_frequency(time, quadrature, start, stop) / found - 1) > 0.01:
+            raise OscillatorError(f"I and Q disagree on the frequency between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        measured.append(found)
+        inside = (time >= start) & (time <= stop)
         swings += [np.ptp(single[inside]), np.ptp(single_q[inside])]
         powers.append(-np.mean(supply_h[inside]) * vddh - np.mean(supply_l[inside]) * vdd)
-    window = (schedule["vlow"], vdd - schedule["vlow"])
-    return tuning, window, (min(swings), max(swings)), max(powers)
+    return tabulate(points, measured), window, (min(swings), max(swings)), max(powers), float(np.mean(vmid))
 
 
-def measure_drift(header, netlist, folder):
-    """Tuning tables at the cold and low-vddh extreme and at the hot and high-vddh one, same corner."""
-    vlow, vhigh = window_of(header)
-    points = [(band, control) for band in range(BANDS) for control in (vlow, 0.5 * (vlow + vhigh), vhigh)]
+def steps_pwl(levels, boundaries, stop, edge=EDGE):
+    """PWL points that hold levels[i] from boundaries[i] on, with a ramp of one edge where the level changes."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            boundary = boundaries[index]
+            points += [f"{boundary * 1e9:.4f}n {levels[index - 1]}", f"{(boundary + edge) * 1e9:.4f}n {levels[index]}"]
+    points.append(f"{(stop + RUN_OVER) * 1e9:.4f}n {levels[-1]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def conditions_lines(conditions):
+    temp, vddh, *rest = conditions
+    lines = f".temp {temp:g}\n.param vddh={vddh:g}"
+    return lines + (f"\n.param vdd={rest[0]:g}" if rest else "")
+
+
+def rewrite(template, lines):
+    text = template.read_text()
+    for pattern, line in lines.items():
+        text, count = re.subn(rf"(?m)^{pattern}$", lambda _match: line, text)
+        if count != 1:
+            raise OscillatorError(f"{template.name} has no single line matching {pattern!r}")
+    return text
+
+
+def nodeset_lines(seed):
+    """.nodeset lines for node voltages, a few to a line."""
+    items = [f"v({name})={value:.5g}" for name, value in sorted(seed.items())]
+    return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
+def operating_point(header, netlist, folder, conditions=None):
+    """Node voltages of the table deck's operating point, device-internal and driven nodes left out."""
+    folder = Path(folder)
+    spicerun.prepare(folder, header, netlist)
+    lines = {r"tran .*": "op\nprint all", r"rusage .*": "* no transient", r"wrdata .*": "* no waves"}
+    if conditions is not None:
+        lines[r"\* conditions:.*"] = conditions_lines(conditions)
+    deck = folder / "osc_op.sp"
+    deck.write_text(rewrite(SWEEP, lines))
+    text = spicerun.ngspice(deck, folder)
+    found = {name: float(value) for name, value in
+             re.findall(rf"(?m)^([a-z][\w.!]*) = ({spicerun.NUMBER})$", text)
+             if "#" not in name and name not in DRIVEN}
+    if len(found) < 100:
+        raise OscillatorError(f"the operating point in {folder} printed {len(found)} nodes")
+    return found
+
+
+def table_deck(points, windows, step, conditions=None, seed=None):
+    """The table deck for points in schedule order, optionally at conditions of its own and with
+    node voltages (seed) to start the operating point from."""
+    windows = np.asarray(windows, dtype=float)
+    stop = windows[-1, 2]
+    lines = {
+        r"vtune tunesrc 0 .*": "vtune tunesrc 0 " + steps_pwl([f"{control:.6f}" for _band, control in points],
+                                                              windows[:, 0], stop),
+        r"tran .*": f"tran {step * 1e12:.4f}p {(stop + RUN_TAIL) * 1e9:.4f}n 0 {step * 1e12:.4f}p",
+    }
+    for bit in range(3):
+        levels = ["{vdd}" if band >> bit & 1 else "0" for band, _control in points]
+        lines[rf"vband{bit} bandsrc{bit} 0 .*"] = f"vband{bit} bandsrc{bit} 0 " + steps_pwl(levels, windows[:, 0], stop)
+    if conditions is not None:
+        lines[r"\* conditions:.*"] = conditions_lines(conditions)
+    if seed:
+        lines[r"\.options .*"] = nodeset_lines(seed) + SWEEP_OPTIONS
+    return rewrite(SWEEP, lines)
+
+
+def corner_conditions(header):
+    """Temperature, vddh and vdd of a corner header."""
+    match = re.search(r"(?im)^\.temp\s+([-+0-9.eE]+)\s*$", header)
+    if not match:
+        raise OscillatorError("the corner header sets no temperature")
+    return float(match.group(1)), header_value(header, "vddh"), header_value(header, "vdd")
+
+
+def pair_bands(tuning):
+    """Bands a drift run measures: those the search could pick for a word at any pair, from the
+    corner's own table with room for the drift between pairs."""
+    centres = np.asarray(tuning, dtype=float)[:, 1]
+    below = np.nonzero(centres <= WORDS[0] * (1 - PAIR_DRIFT))[0]
+    above = np.nonzero(centres > SEARCH_TOP * (1 + PAIR_DRIFT))[0]
+    first = int(below[-1]) if below.size else 0
+    last = int(above[0]) if above.size else BANDS - 1
+    return range(first, max(last, first + 1) + 1)
+
+
+def measure_drift(header, netlist, folder, tuning, step=TABLE_STEP):
+    """Tables at the four temperature and supply pairs of the header's process corner. Each is
+    timed from the corner's own table, which also stands for the pair the corner itself is at, and
+    starts its operating point from the corner's."""
+    own = corner_conditions(header)
+    bands = pair_bands(tuning)
+    seed = operating_point(header, netlist, Path(folder) / "seed")
     tables = []
-    for name, conditions in (("cold", COLD), ("hot", HOT)):
-        found = measure_points(header, netlist, Path(folder) / name, points, TABLE_SEGMENT, TABLE_SETTLE,
-                               TABLE_STEP, conditions)
-        tables.append(found.reshape(BANDS, len(POINTS)))
+    for pair in PAIRS:
+        if np.allclose(pair, own):
+            tables.append(np.asarray(tuning, dtype=float))
+            continue
+        name = f"t{pair[0]:g}-h{pair[1]:g}-v{pair[2]:g}"
+        found, *_rest = measure_table(header, netlist, Path(folder) / name, pair, step, bands, tuning, seed)
+        tables.append(found)
     return tables
 
 
-def measure_supply(header, netlist, folder, band, control):
-    """Supply gain (Hz/V) at one band and control voltage, from a sine on vddh, and the run's cost a step."""
+def measure_supply(header, netlist, folder, band, control, step=SUPPLY_STEP):
+    """Gains (Hz/V) from vddh and from vdd at one band and control voltage, and the run's cost a step."""
     text = SUPPLY.read_text()
     text, count = re.subn(r"(?m)^\.param band=\S+ control=\S+$", f".param band={band} control={control:.6f}", text)
     if count != 1:
         raise OscillatorError(f"{SUPPLY.name} has no .param band= control= line to set")
+    values = deck_params(SUPPLY, ("start", "onset", "skip", "stop", "ripple", "amplitude"))
+    text, count = re.subn(r"(?m)^tran .*$", f"tran {step * 1e12:.4f}p {(values['stop'] + RUN_TAIL) * 1e9:.4f}n 0 "
+                          f"{step * 1e12:.4f}p", text)
+    if count != 1:
+        raise OscillatorError(f"{SUPPLY.name} has no tran line to set")
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
     deck = folder / SUPPLY.name
     deck.write_text(text)
+    (folder / "osc_supply.txt").unlink(missing_ok=True)
     text = spicerun.ngspice(deck, folder)
     found = spicerun.values(text)
     vdd = header_value(header, "vdd")
     bits = [found.get(f"band_bit{bit}") for bit in range(3)]
     if None in bits or sum((value > vdd / 2) << bit for bit, value in enumerate(bits)) != band:
         raise OscillatorError(f"the supply run did not hold band {band}")
-    values = deck_params(SUPPLY, ("start", "ripple", "amplitude"))
-    time, (ring,) = timing.read_columns(folder / "osc_supply.txt", 1)
-    return supply_gain(time, ring, values["start"], time[-1], values["ripple"], values["amplitude"]), step_cost(text)
+    time, (ring,) = read_wave(folder / "osc_supply.txt", 1)
+    if time[-1] < values["stop"] - 1e-12:
+        raise OscillatorError(f"the supply run ends at {time[-1] * 1e9:.1f} ns")
+    ripples = [(values["ripple"], values["amplitude"]), (2 * values["ripple"], values["amplitude"])]
+    high, low = supply_gains(time, ring, values["start"], values["onset"], values["skip"], values["stop"], ripples)
+    return high, low, step_cost(text)
 
 
 def step_cost(text):
@@ -258,7 +575,7 @@ def pwl(levels, segment, edge=EDGE):
     for index in range(1, len(levels)):
         boundary = index * segment
         points += [f"{boundary * 1e9:.4f}n {levels[index - 1]}", f"{(boundary + edge) * 1e9:.4f}n {levels[index]}"]
-    points.append(f"{len(levels) * segment * 1e9:.4f}n {levels[-1]}")
+    points.append(f"{(len(levels) * segment + RUN_OVER) * 1e9:.4f}n {levels[-1]}")
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -273,20 +590,14 @@ def schedule_deck(points, segment, settle, step, conditions=None):
     lines = {
         r"\.param segment=.*": f".param segment={segment * 1e9:.4f}n settle={settle * 1e9:.4f}n segments={len(points)}",
         r"vtune tunesrc 0 .*": "vtune tunesrc 0 " + pwl([f"{control:.6f}" for _band, control in points], segment),
-        r"tran .*": f"tran {step * 1e12:.4f}p {stop * 1e9:.4f}n 0 {step * 1e12:.4f}p",
+        r"tran .*": f"tran {step * 1e12:.4f}p {(stop + RUN_TAIL) * 1e9:.4f}n 0 {step * 1e12:.4f}p",
     }
     for bit in range(3):
         levels = ["{vdd}" if band >> bit & 1 else "0" for band, _control in points]
         lines[rf"vband{bit} bandsrc{bit} 0 .*"] = f"vband{bit} bandsrc{bit} 0 " + pwl(levels, segment)
     if conditions is not None:
-        temp, vddh = conditions
-        lines[r"\* conditions:.*"] = f".temp {temp:g}\n.param vddh={vddh:g}"
-    text = STEPS.read_text()
-    for pattern, line in lines.items():
-        text, count = re.subn(rf"(?m)^{pattern}$", lambda _match: line, text)
-        if count != 1:
-            raise OscillatorError(f"{STEPS.name} has no single line matching {pattern!r}")
-    return text
+        lines[r"\* conditions:.*"] = conditions_lines(conditions)
+    return rewrite(STEPS, lines)
 
 
 def measure_points(header, netlist, folder, points, segment, settle, step, conditions=None):
@@ -295,8 +606,9 @@ def measure_points(header, netlist, folder, points, segment, settle, step, condi
     spicerun.prepare(folder, header, netlist)
     deck = folder / STEPS.name
     deck.write_text(schedule_deck(points, segment, settle, step, conditions))
+    (folder / "osc_steps.txt").unlink(missing_ok=True)
     spicerun.ngspice(deck, folder)
-    time, (ring,) = timing.read_columns(folder / "osc_steps.txt", 1)
+    time, (ring,) = read_wave(folder / "osc_steps.txt", 1)
     if time[-1] < len(points) * segment - 1e-12:
         raise OscillatorError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its last segment")
     return np.array([frequency(time, ring, index * segment + settle, (index + 1) * segment)
@@ -444,6 +756,11 @@ def header_value(header, name):
     return float(match.group(1))
 
 
+def describe(pair):
+    temp, vddh, vdd = pair
+    return f"{temp:g} C, {vddh:g} V and {vdd:g} V"
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -482,7 +799,7 @@ def main(argv=None):
     parser.add_argument("--no-supply", action="store_true", help="skip the supply-gain run")
     parser.add_argument("--supply-ghz", type=float, default=SUPPLY_HZ / 1e9, help="operating point of the supply-gain run")
     parser.add_argument("--supply-band", type=int, help="band of the supply-gain run, at the top of the window")
-    parser.add_argument("--no-drift", action="store_true", help="skip the two drift runs")
+    parser.add_argument("--no-drift", action="store_true", help="skip the drift runs")
     parser.add_argument("--tune", type=float, metavar="GHZ", help="run tune() alone for this frequency")
     args = parser.parse_args(argv)
     try:
@@ -504,25 +821,40 @@ def main(argv=None):
             print(f"tune_error_pct = {100 * (found / (args.tune * 1e9) - 1):.4f}")
             print(f"tune_cpu_s = {cpu_seconds() - before:.1f}")
             return 0
-        tuning, window, swing, power = measure_table(header, netlist, Path(folder) / "sweep")
+        before = cpu_seconds()
+        try:
+            tuning, window, swing, power, vmid = measure_table(header, netlist, Path(folder) / "sweep")
+        except spicerun.SimulationError as error:
+            if not OP_FAILED.search(str(error)):
+                raise
+            print(f"note: {error}; run again from the operating point at {describe(NOMINAL)}")
+            seed = operating_point(header, netlist, Path(folder) / "seed", NOMINAL)
+            tuning, window, swing, power, vmid = measure_table(header, netlist, Path(folder) / "sweep", seed=seed)
         report(tuning, window, swing, power)
+        print(f"vmid_v = {vmid:.4f}")
         if not args.no_drift:
-            cold, hot = measure_drift(header, netlist, Path(folder) / "drift")
-            margin, band, side, direction = drift_room(cold, hot)
+            tables = measure_drift(header, netlist, Path(folder) / "drift", tuning)
+            margin, band, chosen, running = drift_room(tables)
             print(f"drift_room_pct = {margin:.2f}")
             print(f"drift_worst_band = {band}")
-            print(f"note: the worst drift margin is band {band}, {side}, calibrated {direction}")
+            print(f"note: the least drift room is band {band}, chosen at {describe(PAIRS[chosen])} and run at "
+                  f"{describe(PAIRS[running])}")
+            for pair, table in zip(PAIRS, tables):
+                print(f"note: at {describe(pair)} the band centres are "
+                      + " ".join(f"{centre / 1e9:.3f}" for centre in table[:, 1]) + " GHz")
         if not args.no_supply:
             if args.supply_band is not None:
                 point = (args.supply_band, window[1])
             else:
                 point = choose(tuning, *window, args.supply_ghz * 1e9)[:2]
-            supply, (cost, iterations) = measure_supply(header, netlist, Path(folder) / "supply", *point)
+            supply, low, (cost, iterations) = measure_supply(header, netlist, Path(folder) / "supply", *point)
             print(f"supply_band = {point[0]}")
             print(f"supply_vtune_v = {point[1]:.4f}")
             print(f"supply_gain_mhz_v = {supply / 1e6:.2f}")
+            print(f"vdd_gain_mhz_v = {low / 1e6:.2f}")
             print(f"step_ms = {cost:.3f}")
             print(f"step_iterations = {iterations:.2f}")
+        print(f"cpu_s = {cpu_seconds() - before:.0f}")
     except (spicerun.SimulationError, timing.MeasurementError, OscillatorError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1

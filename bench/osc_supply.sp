@@ -1,4 +1,4 @@
-atrova oscillator: gain from a 10 MHz sine on vddh at one band and control voltage
+atrova oscillator: gains from sines on vddh and vdd at one band and control voltage
 .include header.spice
 .include cells.spice
 .include root/spice/vco.spice
@@ -8,13 +8,14 @@ atrova oscillator: gain from a 10 MHz sine on vddh at one band and control volta
 .global sub!
 vsub sub! 0 0
 
-* read by bench/osc.py, which sets band and control to the word's operating point
-.param start=15n ripple=10meg amplitude=20m
-.param band=7 control={vdd-0.3}
+* read by bench/osc.py, which sets band and control to the word's operating point; the ring runs
+* quiet from start to onset, then both rails carry a sine, vdd at twice the frequency of vddh so
+* that one fit separates them
+.param start=4n onset=8n skip=5n stop=68n ripple=10meg amplitude=50m
+.param band=3 control={vdd/2}
 
-vddh vddh 0 sin({vddh} {amplitude} {ripple} {start})
-vdd vdd 0 {vdd}
-bbias vddh ibias i=17u+(temper+40)*9u/165
+vddh vddh 0 sin({vddh} {amplitude} {ripple} {onset})
+vdd vdd 0 sin({vdd} {amplitude} {2*ripple} {onset})
 vtune tunesrc 0 {control}
 rtune tunesrc vtune 5k
 vband0 bandsrc0 0 {vdd*(band-2*floor(band/2))}
@@ -24,20 +25,32 @@ rband0 bandsrc0 band0 50
 rband1 bandsrc1 band1 50
 rband2 bandsrc2 band2 50
 
-xvco vtune band0 band1 band2 ibias outp outn outq outqb vddh vdd 0 vco
+xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vco
 * start-up kick: an .ic on the ring defeats the operating point
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
-* next stages as in the top, on the rippled supply
-bmmd vddh ibias_mmd i=17u+(temper+40)*9u/165
-bsel vddh ibias_sel i=17u+(temper+40)*9u/165
-bbuf vddh ibias_buf i=17u+(temper+40)*9u/165
-xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vddh vdd 0 osc_loads
+* bias lines as the bias block gives them: 20 uA PTAT on each line and its 1.25 uA flat rail into
+* a diode like its own, both scaled with the corner's rppd sheet resistance as its resistors scale them
+bring vddh ibias i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+bmmd vddh ibias_mmd i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+bsel vddh ibias_sel i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+bbuf vddh ibias_buf i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
+iflat vddh ibias_flat {1.25u*260/rsh_rppd}
+xflat ibias_flat ibias_flat 0 0 sg13_hv_nmos w=1u l=4u
 
-.options method=trap
+* next stages as in the top
+* the next stages' rails sit low (vddh 0.45 V down, vdd at zero) until the operating point is
+* found, and then follow the rippled rails: fully powered, their latches leave the operating
+* point no unique solution, and unpowered, the ring forward-biases their input transistors
+bload vload 0 v=v(vddh)-0.45*max(1-max(time-0.2n,0)/1n,0)
+bloadl vloadl 0 v=v(vdd)*min(max(time-0.2n,0)/1n,1)
+xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
+
+* a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
-tran 4p 165n 0 4p
+tran 10p 68.05n 0 10p
 rusage trantime tranpoints traniter
 wrdata osc_supply.txt v(outp)-v(outn)
 meas tran band_bit0 find v(band0) at=10n

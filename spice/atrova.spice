@@ -6,7 +6,7 @@
 + vddh vdd vss
 
 * bias
-xbias vddh vdd vss en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ptat_bias
+xbias vddh vdd vss en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 
 * phase detection and pumps
 xpfd ref fb0 fb1 fb2 fb3 pfd_hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 vdd vss vpfd
@@ -14,7 +14,7 @@ xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code
 xfilter vctrl vtune hold vref_mid vdd vss loop_filter
 
 * oscillator, I to divider and selector, Q to the output buffer
-xvco vtune band0 band1 band2 ibias_ring clkp clkn clkq clkqb vddh vdd vss vco
+xvco vtune band0 band1 band2 ibias_ring ibias_flat clkp clkn clkq clkqb vddh vdd vss vco
 xmmd clkp clkn ratio0 ratio1 ratio2 ratio3 modp modn div16 ibias_mmd vddh vdd vss mmd
 xsel clkp clkn modp modn sel0 sel1 sel2 sel3 fb0 fb1 fb2 fb3 lead lag ibias_sel vddh vdd vss phase_selector
 xbuf clkq clkqb clk_out ibias_buf vddh vdd vss outbuf

@@ -1,7 +1,7 @@
 * oscillator: v-to-i, band decoder and four cml stages
 
-.subckt vco vtune band0 band1 band2 ibias_ring outp outn outq outqb vddh vdd vss
-xvtoi vtune ibias_ring vmain vlatch vcas vddh vdd vss vtoi
+.subckt vco vtune band0 band1 band2 ibias_ring ibias_flat outp outn outq outqb vddh vdd vss
+xvtoi vtune ibias_ring ibias_flat vmain vlatch vcas vddh vss vtoi
 xdecoder band0 band1 band2 unit1 unit2 unit3 unit4 unit5 unit6 unit7 vdd vss band_decoder
 
 * ring, inverted once at the wrap; outq leads outp by a quarter period

@@ -87,29 +87,41 @@ def test_gain_and_its_sign():
         osc.gains([[2.4e9, 2.2e9, 2.0e9]], 0.3, 0.9)
 
 
-def frequency_modulated(center, deviation, ripple, stop, step=2e-12):
+def rippled(centre, deviations, onset=8e-9, stop=68e-9, step=2e-12, phases=(0.4, 1.3)):
+    """A ring output that runs at centre until onset, then deviates by deviation * sin at 10 MHz and
+    at 20 MHz, with phase lags of their own."""
     time = np.arange(0.0, stop, step)
-    phase = 2 * math.pi * center * time - deviation / ripple * np.cos(2 * math.pi * ripple * time)
-    return time, np.sin(phase)
+    after = np.maximum(time - onset, 0.0)
+    rate = np.full_like(time, centre)
+    for deviation, ripple, phase in zip(deviations, (10e6, 20e6), phases):
+        rate += np.where(time > onset, deviation * np.sin(2 * math.pi * ripple * after - phase), 0.0)
+    return time, np.sin(2 * math.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * step)]) + 0.2)
 
 
-@pytest.mark.parametrize("deviation", [1e6, 2e6])
-def test_supply_gain_of_a_known_modulation(deviation):
-    time, value = frequency_modulated(3e9, deviation, 10e6, 160e-9)
-    gain = osc.supply_gain(time, value, 10e-9, 160e-9, 10e6, 0.02)
-    assert gain == pytest.approx(deviation / 0.02, rel=0.02)
+RIPPLES = [(10e6, 0.05), (20e6, 0.05)]
 
 
-def test_supply_gain_ignores_a_drift():
-    time, value = frequency_modulated(3e9, 0.0, 10e6, 160e-9)
-    drift = np.sin(2 * math.pi * (3e9 * time + 0.5 * 5e6 / 160e-9 * time ** 2))
-    assert osc.supply_gain(time, drift, 10e-9, 160e-9, 10e6, 0.02) < 2e6
+@pytest.mark.parametrize("deviations", [(1.5e6, 0.5e6), (0.5e6, 1.5e6)])
+def test_supply_gains_of_a_known_modulation_in_either_order(deviations):
+    time, value = rippled(2.4e9, deviations)
+    gains = osc.supply_gains(time, value, 4e-9, 8e-9, 5e-9, 68e-9, RIPPLES)
+    assert gains == pytest.approx([deviation / 0.05 for deviation in deviations], rel=0.03)
 
 
-def test_supply_gain_needs_a_full_period():
-    time, value = frequency_modulated(3e9, 1e6, 10e6, 60e-9)
-    with pytest.raises(osc.OscillatorError, match="ripple period"):
-        osc.supply_gain(time, value, 10e-9, 60e-9, 10e6, 0.02)
+def test_supply_gains_of_a_quiet_ring_are_zero():
+    time, value = rippled(2.4e9, (0.0, 0.0))
+    assert max(osc.supply_gains(time, value, 4e-9, 8e-9, 5e-9, 68e-9, RIPPLES)) < 0.05e6 / 0.05
+
+
+def test_supply_gains_refuse_a_short_or_garbled_run():
+    time, value = rippled(2.4e9, (1e6, 1e6), stop=30e-9)
+    with pytest.raises(osc.OscillatorError, match="half a period"):
+        osc.supply_gains(time, value, 4e-9, 8e-9, 5e-9, 30e-9, RIPPLES)
+    time, value = rippled(2.4e9, (1e6, 1e6))
+    with pytest.raises(osc.OscillatorError, match="told apart"):
+        osc.supply_gains(time, value, 4e-9, 8e-9, 5e-9, 68e-9, [(10e6, 0.05), (10e6, 0.05)])
+    with pytest.raises(osc.OscillatorError, match="too few"):
+        osc.supply_gains(time, np.zeros_like(value), 4e-9, 8e-9, 5e-9, 68e-9, RIPPLES)
 
 
 def test_choose_takes_the_band_nearest_the_centre():
@@ -153,16 +165,16 @@ def test_header_value():
 
 def test_pwl_holds_each_level_for_a_segment():
     text = osc.pwl(["0.3", "0.6", "0.9"], 6.5e-9)
-    assert text == ("pwl(0 0.3 6.5000n 0.3 6.6000n 0.6 13.0000n 0.6 13.1000n 0.9 19.5000n 0.9)")
+    assert text == ("pwl(0 0.3 6.5000n 0.3 6.6000n 0.6 13.0000n 0.6 13.1000n 0.9 20.5000n 0.9)")
 
 
 def test_schedule_deck_sets_points_and_conditions():
     text = osc.schedule_deck([(5, 0.45), (2, 0.75)], 13e-9, 3e-9, 8e-12, conditions=(-40.0, 1.71))
-    assert "vtune tunesrc 0 pwl(0 0.450000 13.0000n 0.450000 13.1000n 0.750000 26.0000n 0.750000)" in text
-    assert "vband0 bandsrc0 0 pwl(0 {vdd} 13.0000n {vdd} 13.1000n 0 26.0000n 0)" in text
-    assert "vband1 bandsrc1 0 pwl(0 0 13.0000n 0 13.1000n {vdd} 26.0000n {vdd})" in text
-    assert "vband2 bandsrc2 0 pwl(0 {vdd} 13.0000n {vdd} 13.1000n 0 26.0000n 0)" in text
-    assert "tran 8.0000p 26.0000n 0 8.0000p" in text
+    assert "vtune tunesrc 0 pwl(0 0.450000 13.0000n 0.450000 13.1000n 0.750000 27.0000n 0.750000)" in text
+    assert "vband0 bandsrc0 0 pwl(0 {vdd} 13.0000n {vdd} 13.1000n 0 27.0000n 0)" in text
+    assert "vband1 bandsrc1 0 pwl(0 0 13.0000n 0 13.1000n {vdd} 27.0000n {vdd})" in text
+    assert "vband2 bandsrc2 0 pwl(0 {vdd} 13.0000n {vdd} 13.1000n 0 27.0000n 0)" in text
+    assert "tran 8.0000p 26.0503n 0 8.0000p" in text
     header, conditions = text.index(".include header.spice"), text.index(".temp -40\n.param vddh=1.71")
     assert header < conditions < text.index(".include cells.spice")
     assert ".temp" not in osc.schedule_deck([(3, 0.6)], 13e-9, 3e-9, 8e-12)
@@ -285,62 +297,110 @@ def test_spans_are_half_the_range_over_the_centre():
         osc.spans([[0.9, 1.0]])
 
 
-def drift_tables():
-    centres = 1.21 ** np.arange(4)
-    cold = np.outer(centres, [0.85, 1.0, 1.15])
-    return cold, 0.97 * cold
+def drift_pair():
+    """Three bands at one pair (GHz), and the same bands 3% slower at another."""
+    calibrated = np.array([[1.7, 2.0, 2.3], [2.1, 2.5, 2.9], [2.7, 3.1, 3.5]]) * 1e9
+    return calibrated, 0.97 * calibrated
+
+
+def test_usable_bands_stop_after_the_first_centre_above_the_top():
+    assert osc.usable_bands([2.0e9, 2.9e9, 3.1e9, 3.5e9]) == 3
+    assert osc.usable_bands([2.0e9, 3.05e9, 3.1e9]) == 2
+    assert osc.usable_bands([1.5e9, 2.0e9, 2.9e9]) == 3
+
+
+def test_choice_ranges_split_at_the_midpoints_and_widen_by_a_count():
+    calibrated, _slower = drift_pair()
+    assert osc.choice_ranges(calibrated[:, 1], count=0.0) == [(0, 1.8e9, 2.25e9), (1, 2.25e9, 2.8e9),
+                                                              (2, 2.8e9, 3.0e9)]
+    widened = osc.choice_ranges(calibrated[:, 1])
+    assert widened[1][1:] == pytest.approx((2.25e9 - 6.25e6, 2.8e9 + 6.25e6))
 
 
 def test_drift_margins_of_a_known_shift():
-    # half step 10%: the hot band must reach 1.1 and 0.9 of the cold centre
-    cold, hot = drift_tables()
-    margins = osc.drift_margins(cold, hot)
-    assert margins[:, 1] == pytest.approx(100 * (0.97 * 1.15 - 1.1))
-    assert margins[:, 0] == pytest.approx(100 * (0.9 - 0.97 * 0.85))
-    back = osc.drift_margins(hot, cold)
-    assert back[:, 1] == pytest.approx(100 * (1.15 - 0.97 * 1.1) / 0.97)
-    assert back[:, 0] == pytest.approx(100 * (0.97 * 0.9 - 0.85) / 0.97)
+    calibrated, slower = drift_pair()
+    margins = osc.drift_margins([calibrated, slower], count=0.0)
+    # band 0 serves 1.8 to 2.25 GHz at the first pair; at the second it tops out at 0.97 * 2.3
+    assert margins[0, 1, 0] == pytest.approx(100 * (0.97 * 2.3 - 2.25) / 2.25)
+    assert margins[0, 0, 0] == pytest.approx(100 * (2.3 - 2.25) / 2.25)
+    assert margins[0, 1, 2] == pytest.approx(100 * (2.8 - 0.97 * 2.7) / 2.8)
+    # the second pair's midpoint between bands 1 and 2 is 0.97 * 2.8
+    assert margins[1, 0, 2] == pytest.approx(100 * (0.97 * 2.8 - 2.7) / (0.97 * 2.8))
 
 
-def test_drift_margins_use_each_side_step():
-    cold = np.array([[0.9, 1.0, 1.1], [1.1, 1.21, 1.33], [1.3, 1.44, 1.58]])
-    margins = osc.drift_margins(cold, cold)
-    # band 1: 1.1 below, 1.44 / 1.21 above; the end bands reuse their one step
-    assert margins[1, 0] == pytest.approx(100 * (1.21 * (2 - math.sqrt(1.21)) - 1.1) / 1.21)
-    assert margins[1, 1] == pytest.approx(100 * (1.33 - math.sqrt(1.21 * 1.44)) / 1.21)
-    assert margins[0, 0] == pytest.approx(100 * ((2 - 1.1) - 0.9))
-    assert margins[2, 1] == pytest.approx(100 * (1.58 - 1.44 * math.sqrt(1.44 / 1.21)) / 1.44)
+def test_drift_room_takes_the_worst_pair_in_either_order():
+    calibrated, slower = drift_pair()
+    margin, band, chosen, running = osc.drift_room([calibrated, slower], count=0.0)
+    assert margin == pytest.approx(100 * (0.97 * 2.3 - 2.25) / 2.25)
+    assert (band, chosen, running) == (0, 0, 1)
+    margin, band, chosen, running = osc.drift_room([slower, calibrated], count=0.0)
+    assert margin == pytest.approx(100 * (0.97 * 2.3 - 2.25) / 2.25)
+    assert (band, chosen, running) == (0, 1, 0)
 
 
-def test_drift_room_takes_the_worst_direction_in_either_order():
-    cold, hot = drift_tables()
-    margin, _band, side, direction = osc.drift_room(cold, hot)
-    assert margin == pytest.approx(100 * (0.97 * 1.15 - 1.1))
-    assert (side, direction) == ("up", "cold to hot")
-    margin, _band, side, direction = osc.drift_room(hot, cold)
-    assert margin == pytest.approx(100 * (0.97 * 1.15 - 1.1))
-    assert (side, direction) == ("up", "hot to cold")
+def test_drift_room_sees_a_faster_pair_from_below():
+    calibrated, _slower = drift_pair()
+    faster = 1.04 * calibrated
+    margin, band, chosen, running = osc.drift_room([calibrated, faster], count=0.0)
+    # band 0 chosen at the faster pair serves words up to 1.04 * 2.25 GHz, and tops out at 2.3 GHz
+    # at the first
+    assert margin == pytest.approx(100 * (2.3 - 1.04 * 2.25) / (1.04 * 2.25))
+    assert (band, chosen, running) == (0, 1, 0)
+    # band 2 chosen at the first pair from 2.8 GHz starts at 1.04 * 2.7 at the faster one
+    assert osc.drift_margins([calibrated, faster], count=0.0)[0, 1, 2] == pytest.approx(100 * (2.8 - 1.04 * 2.7) / 2.8)
 
 
-def test_drift_room_finds_the_one_bad_band():
-    cold, hot = drift_tables()
-    hot = hot.copy()
-    hot[2, 0] = 1.0 * cold[2, 1]
-    margin, band, side, _direction = osc.drift_room(cold, hot)
-    assert (band, side) == (2, "down")
-    assert margin == pytest.approx(100 * (0.9 - 1.0))
+def test_a_word_out_of_reach_is_a_negative_margin():
+    calibrated, _slower = drift_pair()
+    gap = calibrated.copy()
+    gap[0, 2] = 2.1e9
+    margin, band, _chosen, _running = osc.drift_room([calibrated, gap], count=0.0)
+    assert band == 0
+    assert margin == pytest.approx(100 * (2.1 - 2.25) / 2.25)
 
 
-def test_drift_refuses_mismatched_or_garbled_tables():
-    cold, hot = drift_tables()
-    with pytest.raises(osc.OscillatorError, match="same shape"):
-        osc.drift_margins(cold, hot[:3])
-    with pytest.raises(osc.OscillatorError, match="do not rise"):
-        osc.drift_margins(cold[::-1], hot)
-    garbled = hot.copy()
+def test_drift_refuses_garbled_tables():
+    calibrated, slower = drift_pair()
+    garbled = slower.copy()
     garbled[1, 1] = float("nan")
-    with pytest.raises(osc.OscillatorError):
-        osc.drift_margins(cold, garbled)
+    with pytest.raises(osc.OscillatorError, match="positive number"):
+        osc.drift_room([calibrated, garbled])
+    with pytest.raises(osc.OscillatorError, match="do not rise with the band"):
+        osc.drift_room([calibrated[::-1], slower])
+    with pytest.raises(osc.OscillatorError, match="does not rise with vtune"):
+        osc.drift_room([calibrated, slower[:, ::-1]])
+    with pytest.raises(osc.OscillatorError, match="low, centre and high"):
+        osc.drift_room([calibrated, slower[:, :2]])
+    with pytest.raises(osc.OscillatorError, match="no drift tables"):
+        osc.drift_room([])
+
+
+def test_drift_refuses_a_short_table():
+    calibrated, slower = drift_pair()
+    top_cut, bottom_cut = calibrated.copy(), slower.copy()
+    top_cut[2], bottom_cut[0] = np.nan, np.nan
+    # bands left out above, with no centre past 3.0 GHz, leave the search's choice unknown
+    with pytest.raises(osc.OscillatorError, match="below the search's top"):
+        osc.drift_room([top_cut, slower])
+    # band 1 starts at 2.4 GHz, so the left-out band 0 could serve a word
+    with pytest.raises(osc.OscillatorError, match="above the lowest word"):
+        osc.drift_room([bottom_cut, calibrated])
+    shifted = np.vstack([calibrated[1:], [[3.2e9, 3.6e9, 4.0e9]]])
+    shifted[0] = np.nan
+    with pytest.raises(osc.OscillatorError, match="has no band 0"):
+        osc.drift_room([calibrated, shifted])
+    gap = calibrated.copy()
+    gap[1] = np.nan
+    with pytest.raises(osc.OscillatorError, match="between measured ones"):
+        osc.drift_room([calibrated, gap])
+
+
+def test_drift_accepts_bands_left_out_below_the_words():
+    calibrated, _slower = drift_pair()
+    low = np.vstack([[[1.2e9, 1.4e9, 1.6e9], [1.5e9, 1.75e9, 2.0e9]], calibrated])
+    cut = low.copy()
+    cut[0] = np.nan
+    assert osc.drift_room([low, 0.97 * low], count=0.0) == pytest.approx(osc.drift_room([cut, 0.97 * cut], count=0.0))
 
 
 def test_step_cost_reads_rusage():
@@ -348,3 +408,89 @@ def test_step_cost_reads_rusage():
     assert osc.step_cost(text) == pytest.approx((5.0, 3.6))
     with pytest.raises(osc.OscillatorError, match="no iterations"):
         osc.step_cost("Transient analysis time = 12.5\nTransient timepoints = 2500\n")
+
+
+def test_read_wave_drops_repeated_time_points(tmp_path):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("0 1 0 5\n1e-12 2 1e-12 6\n1e-12 2 1e-12 6\n2e-12 3 2e-12 7\n")
+    time, (first, second) = osc.read_wave(wave, 2)
+    assert time == pytest.approx([0, 1e-12, 2e-12])
+    assert second == pytest.approx([5, 6, 7])
+
+
+def test_read_wave_refuses_time_that_runs_back_or_garbage(tmp_path):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("0 1\n2e-12 2\n1e-12 3\n")
+    with pytest.raises(timing.MeasurementError, match="runs back"):
+        osc.read_wave(wave, 1)
+    wave.write_text("0 1\n1e-12 nan\n")
+    with pytest.raises(timing.MeasurementError, match="not numbers"):
+        osc.read_wave(wave, 1)
+    with pytest.raises(timing.MeasurementError):
+        osc.read_wave(tmp_path / "missing.txt", 1)
+
+
+@pytest.mark.parametrize("frequency", [1.1e9, 3.7e9])
+def test_cycle_frequency_times_whole_periods(frequency):
+    time, value = sine(frequency, 4e-9)
+    # a duty cycle of 40% must not move the result
+    value = np.sin(2 * math.pi * frequency * time + 0.3) + 0.31
+    assert osc.cycle_frequency(time, value, 0.5e-9, 0.5e-9 + 2.6 / frequency) == pytest.approx(frequency, rel=2e-4)
+
+
+def test_cycle_frequency_needs_crossings():
+    time, value = sine(1e9, 4e-9)
+    with pytest.raises(osc.OscillatorError, match="crossings"):
+        osc.cycle_frequency(time, value, 0.5e-9, 1.6e-9)
+
+
+def test_table_points_sweep_up_down_up_with_two_moves_of_the_control():
+    points = osc.table_points((0.3, 0.9), range(2, 5))
+    assert points == [(2, 0.3), (3, 0.3), (4, 0.3), (4, 0.6), (3, 0.6), (2, 0.6), (2, 0.9), (3, 0.9), (4, 0.9)]
+    with pytest.raises(osc.OscillatorError, match="in order"):
+        osc.table_points((0.3, 0.9), [3, 2])
+    with pytest.raises(osc.OscillatorError, match="empty"):
+        osc.table_points((0.9, 0.3))
+
+
+def test_table_windows_settle_longer_after_a_new_control_voltage():
+    points = [(0, 0.3), (1, 0.3), (1, 0.6), (1, 0.9)]
+    guess = np.full((osc.BANDS, 3), 2e9)
+    windows = osc.table_windows(points, guess, start=2e-9, band=0.4e-9, tune=1.5e-9)
+    measure = osc.MEASURE_PERIODS / 2e9
+    assert windows[:, 1] - windows[:, 0] == pytest.approx([2e-9, 0.4e-9, 1.5e-9, 1.5e-9])
+    assert windows[:, 2] - windows[:, 1] == pytest.approx([measure] * 4)
+    assert windows[1:, 0] == pytest.approx(windows[:-1, 2])
+    slow = guess.copy()
+    slow[1, 1] = 1e9
+    windows = osc.table_windows(points, slow)
+    assert windows[2, 2] - windows[2, 1] == pytest.approx(2 * measure)
+    assert windows[3, 2] - windows[3, 1] == pytest.approx(measure)
+
+
+def test_tabulate_places_a_snake_schedule_and_leaves_out_unscheduled_bands():
+    points = osc.table_points((0.3, 0.9), range(1, 3))
+    measured = [100 * band + 10 * index for index, (band, _control) in enumerate(points)]
+    table = osc.tabulate(points, measured)
+    assert np.all(np.isnan(table[[0, 3, 7]]))
+    assert table[1] == pytest.approx([100, 130, 140])
+    assert table[2] == pytest.approx([210, 220, 250])
+    with pytest.raises(osc.OscillatorError, match="three control points"):
+        osc.tabulate(points[:3], measured[:3])
+
+
+def test_pair_bands_cover_the_words_with_room_for_drift():
+    centres = 1.4e9 * 1.15 ** np.arange(osc.BANDS)
+    tuning = np.outer(centres, [0.9, 1.0, 1.1])
+    # 1.12, 1.29, 1.48, 1.70 ... 2.98 GHz: 1.48 is the last at or below 1.8 * 0.88, and none is
+    # above 3.0 * 1.12
+    assert list(osc.pair_bands(tuning * 0.8)) == [2, 3, 4, 5, 6, 7]
+    # 1.82 ... 3.18, 3.66 GHz: none is at or below 1.584, and 3.66 is the first above 3.36
+    assert list(osc.pair_bands(tuning * 1.3)) == [0, 1, 2, 3, 4, 5]
+
+
+def test_corner_conditions_read_the_header():
+    header = "* ss\n.temp 125\n.param vdd=1.14\n.param vddh=1.71\n"
+    assert osc.corner_conditions(header) == pytest.approx((125.0, 1.71, 1.14))
+    with pytest.raises(osc.OscillatorError, match="temperature"):
+        osc.corner_conditions(".param vdd=1.14\n.param vddh=1.71\n")
