@@ -30,8 +30,8 @@ RUN_OVER = 1e-9
 # and the transient stops a little after the last segment: stopped on it, a 19.2 ns run failed
 # there with a time step too small
 RUN_TAIL = 50.3e-12
-TABLE_STEP = 8e-12
-SUPPLY_STEP = 10e-12
+TABLE_STEP = 10e-12
+SUPPLY_STEP = 12e-12
 
 # tune() runs at the loop run's 50 steps a cycle, because trap integration at 4 ps reads the
 # ring about 0.1% slower than at 8 ps
@@ -47,9 +47,9 @@ TUNE_PROBE = 0.02
 START_SETTLE = 2e-9
 BAND_SETTLE = 0.4e-9
 TUNE_SETTLE = 1.5e-9
-MEASURE_PERIODS = 2.6
+MEASURE_PERIODS = 2.4
 MEASURE_FLOOR = 0.6e-9
-SLOW_GUESS = 0.9e9
+SLOW_GUESS = 1.0e9
 SLOW_STEP = 1.13
 GUESS_MARGIN = 0.85
 MIN_CROSSINGS = 5
