@@ -17,7 +17,7 @@ vss vss 0 0
 
 * bias, with the other blocks' mirror inputs as diode loads
 xen en vddl vss sg13g2_tiehi
-xbias vddh vdd vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_cp vref_mid bias_ok ptat_bias
+xbias vddh vdd vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xring ibias_ring ibias_ring vss vss sg13_lv_nmos w=2u l=1u
 xcml0 ibias_cml0 ibias_cml0 vss vss sg13_lv_nmos w=2u l=1u
 xcml1 ibias_cml1 ibias_cml1 vss vss sg13_lv_nmos w=2u l=1u

@@ -13,7 +13,7 @@ vsub sub! 0 0
 vddh vddh 0 {vddh}
 vdda vdda 0 {vdd}
 
-xbias vddh vdda 0 en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ptat_bias
+xbias vddh vdda 0 en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xpfd ref fb0 fb1 fb2 fb3 pfd_hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 vdda 0 vpfd
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp vctrl vdda 0 vcp
 xfilter vctrl vtune hold vref_mid vdda 0 loop_filter

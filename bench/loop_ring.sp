@@ -23,7 +23,7 @@ rband0 bandsrc0 band0 50
 rband1 bandsrc1 band1 50
 rband2 bandsrc2 band2 50
 
-xvco vtune band0 band1 band2 ibias outp outn outq outqb vddh vdd 0 vco
+xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vco
 * start-up kick: an .ic on the ring defeats the operating point
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
@@ -31,12 +31,13 @@ ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 vload vload 0 {vddh}
 vloadl vloadl 0 {vdd}
 * the bias as in the top, from its own operating point, so the V-to-I settles here as it will in place
-xbias vddh vdd 0 vdd ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ptat_bias
+xbias vddh vdd 0 vdd ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u
 ${bias}
 xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
-.options method=trap
+* a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set filetype=ascii

@@ -58,7 +58,7 @@ xpfd ref fb0 fb1 fb2 fb3 hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn
 * bias on its own supply, with the other blocks' mirror inputs as diode loads; vsense meters ibias_cp
 vddb vddb 0 'vdd'
 xen en vddb vss sg13g2_tiehi
-xbias vddh vddb vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_src vref_mid bias_ok ptat_bias
+xbias vddh vddb vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_src vref_mid bias_ok ibias_flat ptat_bias
 xring ibias_ring ibias_ring vss vss sg13_lv_nmos w=2u l=1u
 xcml0 ibias_cml0 ibias_cml0 vss vss sg13_lv_nmos w=2u l=1u
 xcml1 ibias_cml1 ibias_cml1 vss vss sg13_lv_nmos w=2u l=1u

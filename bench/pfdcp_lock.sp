@@ -21,7 +21,7 @@ vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 
 * bias, with diode loads in place of the ring's and the cml cells' mirror inputs
-xbias vddh vddb vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_cp vref_mid bias_ok ptat_bias
+xbias vddh vddb vss en ibias_ring ibias_cml0 ibias_cml1 ibias_cml2 ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xtie_en en vddl vss sg13g2_tiehi
 xm_cml0 ibias_cml0 ibias_cml0 vss vss sg13_lv_nmos w=2u l=1u
 xm_cml1 ibias_cml1 ibias_cml1 vss vss sg13_lv_nmos w=2u l=1u

@@ -15,7 +15,7 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
 * bias, with diode loads in place of the mirror inputs of the behavioural blocks
-xbias vddh vdda 0 en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ptat_bias
+xbias vddh vdda 0 en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xload1 ibias_ring ibias_ring 0 0 sg13_lv_nmos w=2u l=1u
 xload2 ibias_mmd ibias_mmd 0 0 sg13_lv_nmos w=2u l=1u
 xload3 ibias_sel ibias_sel 0 0 sg13_lv_nmos w=2u l=1u

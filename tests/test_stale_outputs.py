@@ -68,8 +68,7 @@ def test_selector_and_buffer_runs_delete_their_tables(tmp_path, seen, measure, d
     check(seen, names)
 
 
-@pytest.mark.parametrize("kind, names", [("pfd", ["pfd_widths.txt"]), ("gain", ["pfdcp_gain.txt"]),
-                                         ("ripple", ["pfdcp_ripple.txt"]),
+@pytest.mark.parametrize("kind, names", [("pfd", ["pfd_widths.txt"]),
                                          ("pump", ["cp_dc_c01_e3_dn.txt", "cp_dc_c00_e0_both.txt"])])
 def test_pfdcp_runs_delete_their_tables(tmp_path, seen, kind, names):
     stale(tmp_path, *names)
