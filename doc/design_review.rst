@@ -2,99 +2,135 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and arithmetic, with small scripts of the
-modulator and of the linearised loop. No circuit was simulated in the review. A second reading of
-the plan and the specification found six more cases (C1 to C6 below), each of which was then run
-on the shortest bench that shows it, or put on the pending list where its part is not built. Each finding is listed with
-its severity, its fix and the run that covers it. A status of "open" means that the covering bench
-or logic is not built yet, and the finding stands in ``signoff/pending``.
+modulator and of the linearised loop, and no circuit was simulated. The faults found are R1 to R10.
+A second reading of the plan against the specification found C1 to C6. When the loop's sign-off
+moved to the specification's two-run substitute, the changed plan was reviewed again (R11 to R15).
+The first transistor loop was then read netlist by netlist, with three short single-block runs at
+tt, which found the circuit faults D1 to D6. That last reading gave no grades, so the grades of D1
+to D6 below follow the rows that each case puts at risk.
+
+Each entry gives the failing case, its grade, the fix, the command that covers it and its status
+as the block descriptions give it today. CORNER stands for ``tt``, ``ss`` or ``ff``, and "open" says
+what is still missing. The modes are ``sta`` (space-time averaging) and ``fallback``.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 17 10
+   :widths: 5 24 7 24 18 22
 
    * - Case
      - Failing case
-     - Severity
+     - Grade
      - Fix
      - Covered by
      - Status
    * - R1
      - Eight binary-weighted bands cannot span the 2.6:1 that the passives' corners need.
      - blocker
-     - Eight bands in equal ratios of about 1.125 from seven graded capacitor units under a
+     - Eight bands in equal ratios of about 1.125, from seven graded capacitor units under a
        thermometer decoder, each band at least +-7% wide.
-     - oscillator bench at every corner
-     - met on the schematic: lowest 1.33, 1.09 and 1.65 GHz, highest 4.40, 3.27 and 5.83 GHz at tt, ss and ff, overlap at least 24%, with the bench's load models, which are heavier than the blocks (the ring runs about 23% faster in the loop; listed)
+     - ``python3 -m bench.osc --corner CORNER`` (rows range_low, range_high, band_overlap)
+     - Met on the schematic with the bench's earlier load models: lowest 1.330, 1.086 and
+       1.653 GHz, highest 4.404, 3.268 and 5.834 GHz, smallest overlap 24.4% (Oscillator,
+       Results). Open: the present cells (real loads, bands moved down, V-to-I on the flat
+       reference) have no recorded table.
    * - R2
-     - A lock counter whose window closes where the lag edges fall counts 0 or 2 in ordinary lock.
+     - A lock counter whose window closes where the lag edges fall counts 0 or 2 edges in
+       ordinary lock.
      - blocker
-     - Lag-domain Gray counters read on the falling edge of ref; word and mode cross by handshake.
-     - logic bench (lag offset swept)
-     - open: lock detection not built
+     - Lag-domain Gray counters read on the falling edge of ref, and the word and mode cross by a
+       handshake.
+     - ``python3 -m bench.logic``, cases ``offset_*`` (FCW 24.3, 24.3001, 27.7 and 29.9, lag
+       moved over +-0.5 ring period)
+     - Met in the RTL: every offset case passes with locked held and loss_of_lock clear (Logic,
+       Logic bench).
    * - R3
-     - The lock rows cannot be met from the 128-cycle flag or within a 1.2 us run.
+     - The lock rows cannot be met from a 128-cycle flag or within a 1.2 us run.
      - blocker
-     - lock_ns from the output's time error against an ideal clock, in a 1.5 us run.
-     - loop bench
-     - built: 346 ns at tt from a 750 ns transistor run outside signoff; under signoff the bench times out (R5)
+     - ``lock_ns`` from the output's time error against an ideal clock anchored to the reference,
+       in a 1.5 us settling run.
+     - ``python3 -m bench.settling --corner CORNER`` (``lock_ns``)
+     - Open: at tt the settling run never settles, -14.5 ps over its last 200 ns against a window
+       of +-20 ps (The closed loop, Results). Not run at ss and ff.
    * - R4
-     - Ripple at 150 MHz/V supply gain pushes deterministic jitter past 20 ps.
+     - Ripple at a supply gain of 150 MHz/V pushes the deterministic jitter past 20 ps.
      - major
      - Supply gain under 50 MHz/V at 10 MHz, and a ripple run started in lock.
-     - oscillator bench, ripple bench
-     - open: supply gain 30 MHz/V at tt, 102 at ss and 106 at ff; ripple bench not built
+     - ``python3 -m bench.osc --corner CORNER`` (``supply_gain_mhz_v``), ``python3 -m bench.ripple
+       --corner CORNER`` (``dj_pp_ps``)
+     - Open: supply gain 30.3, 101.8 and 105.9 MHz/V at tt, ss and ff with the earlier V-to-I
+       (Oscillator, Open items). ``dj_pp_ps`` is 13.04 ps at tt on the earlier pump and loads, by
+       hand (Ripple bench, Step count), and the bench has not run under signoff.
    * - R5
      - One run for settling and ripple does not fit the CPU time.
      - major
-     - Separate settling and ripple benches of 45 minutes each, and the time of one step
-       measured at tt.
-     - loop bench (ms_per_step, cpu_s)
-     - open: 57.6 ms a step at tt, about 210 CPU minutes for the 1.5 us bench against 45; three attempts recorded in the loop's description
+     - Separate settling, ten-cycle and ripple benches, each printing its own CPU time.
+     - ``cpu_s`` of the settling, loop and ripple benches
+     - Open: the settling bench took 13.4 CPU minutes at tt against 20. The ten-cycle loop bench
+       took 48.5 minutes in its first form against 30, and the ripple bench 55.5 minutes against
+       35 after three recorded attempts (Ripple bench, CPU time).
    * - R6
      - Words that the divider cannot divide by are accepted.
      - major
-     - Writes checked as pairs of word and mode, and the ratio saturates at 16 and 31 with an
-       assertion.
-     - logic tests (saturation); logic bench for the register checks
-     - saturation at 16 and 31 built and tested; the register checks are not built
+     - Every write checked as a pair of word and mode, a refused write keeps the old settings and
+       sets cfg_error, and the ratio saturates at 16 and 31 with an assertion.
+     - ``python3 -m bench.logic``, case ``refused_words``; ``python3 -m pytest -q
+       tests/test_logic.py``; ``tests/faults/logic_word_check.patch``
+     - Met in the RTL: ``refused_words`` passes and the assertion fires exactly in the cycles
+       that ask for 32 or 15 (Logic, Verification). The planted fault fails ``refused_words``, but
+       its row already fails on ``short_band`` (R14).
    * - R7
-     - A retarget picks among unmeasured table entries, or a dead bias gives eight zero counts.
+     - A retarget picks among unmeasured table entries, or a dead bias gives eight zero counts and
+       a permanent cal_fail.
      - major
-     - table_valid, a search at every cold start, bias_ok and lag activity gating the search.
-     - logic bench; bias start-up bench
-     - bias_ok and its start-up bench built; table_valid and the search gating are not built
+     - table_valid, a search at every cold start, the override picking the band only, and bias_ok
+       and lag activity gating the search, with up to three retries.
+     - ``python3 -m bench.logic``, cases ``override_at_reset``, ``silent_ring`` and
+       ``failing_calibration``; ``python3 -m bench.bias start --corner CORNER``
+     - Met: the three cases pass in the RTL (Logic, Logic bench), and the bias starts from a forced
+       zero state in both supply orders with 1 us and 1 ms ramps at tt, ss, ff, -40 and 125 °C
+       (Bias, Results, schematic).
    * - R8
      - A 64-cycle count is coarser than the band overlap.
      - major
-     - div16 counted over 256 reference cycles (0.26% a count).
-     - logic bench
-     - open: band search not built
+     - ``div16`` counted over 256 reference cycles for each band (0.26% a count).
+     - ``python3 -m bench.logic``, case ``band_edges``
+     - Met in the RTL: the word 0.5% above one band's top and 1.5% above the next band's bottom
+       picks the right band at four gate phases (Logic, Logic bench).
    * - R9
      - A PTAT pump current into an rppd filter erodes the phase margin at ss.
      - major
      - Pump current from a flat reference voltage across rppd of the filter's kind.
-     - bias bench (ibias_cp); model phase margin
-     - built: ibias_cp from a flat reference across rppd (bias bench); phase margin not run
+     - ``python3 -m bench.bias dc --corner CORNER`` (``ibias_cp`` times R);
+       ``python3 -m model.bench --corner CORNER`` (``pm_min_deg``)
+     - The current is built: ``ibias_cp`` times R stays within 0.49, 0.77 and 0.43% from -40 to
+       125 °C (Bias, Results). Open: the phase margin is 53.9, 52.5 and 55.6° (model), because the
+       oscillator gain of about 0.40·f per volt puts the crossover at 3.0 to 3.5 MHz
+       (Behavioural loop model, Rows not met).
    * - R10
-     - The bandwidth was inconsistent and the word step settled without margin.
+     - The bandwidth was inconsistent, and the word step settled without margin.
      - major
-     - Crossover 2.4 MHz, hold pulsed for 20 ns at retarget, settling with 16-cycle averaging.
-     - model settling
-     - filter designed for a 2.4 MHz crossover; the hold pulse and the model's settling run are not built
+     - Crossover 2.4 MHz, hold pulsed for 20 ns at a retarget, settling read with 16-cycle
+       averaging, and a fourfold pump current with R1 halved for 0.5 us if the margin stays under
+       10%.
+     - ``python3 -m model.bench --corner CORNER`` (``settle_us``); ``python3 -m bench.hold_path
+       --corner CORNER``
+     - ``settle_us`` is 1.735, 1.974 and 1.183 us (model), so ss keeps 1.3% of margin and the
+       boost is not built. The 20 ns hold leaves ``vctrl`` 207 to 261 mV short of the window's
+       centre from 0.35 V (Vector PFD and vector charge pump, Hold path). Open.
 
-Second review
--------------
+Second reading
+--------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 8 30 17 10
+   :widths: 5 24 7 24 18 22
 
    * - Case
      - Failing case
-     - Severity
+     - Grade
      - Fix
      - Covered by
      - Status
@@ -102,38 +138,192 @@ Second review
      - A band calibrated cold at low supply runs out of control range when the tile warms at high
        supply, and a lost lock starts no new search.
      - major
-     - Bands wide enough for half a step plus the drift, or a new search when lock is lost; a row that sets the band at one extreme and runs the other.
-     - oscillator bench, drift_room_pct
-     - still open: the row drift_room reads -8.7% at tt (band 7, set cold and run hot)
+     - Bands wide enough for half a step plus the drift, judged on the band the search would
+       choose for every word over the four pairs of temperature and supply extremes.
+     - ``python3 -m bench.osc --corner CORNER`` (row drift_room)
+     - Open: -8.7% at tt (band 7, set cold at low supply and run hot at high supply) before the
+       V-to-I moved to the flat reference. No figure of the present cells is recorded.
    * - C2
-     - The band search counts bands above 4 GHz on fast parts, beyond the dividers' speed.
+     - The band search counts bands above 4 GHz on fast parts, beyond the divider's speed.
      - major
-     - Search upwards from band 0, stop after the first centre above 3.0 GHz and mark the bands above it unusable; bench the dividers there at slow MOS and fast passives.
-     - band search (logic bench); divider bench at 3.4 GHz
-     - not built: the rule is in the band search's pending row. Band 7's centre is 4.02 GHz at tt; the divider counts ratio 16 up to 4.34 GHz at ss
+     - The search runs upwards from band 0, stops after the first centre above 3.0 GHz and marks
+       the bands above it unusable. The divider and selector are benched at the top of that band.
+     - ``python3 -m bench.logic``, cases ``cold_averaging`` and ``cold_fallback``;
+       ``python3 -m bench.divider --corner CORNER``
+     - The rule is in the sequencer and both cold cases pass (Logic, Start-up and band search).
+       Open: the divider miscounts 10 times at the top of band 7 at ss (3.288 GHz), and counts
+       right there at tt and ff (Multi-modulus divider, Results).
    * - C3
-     - bias_ok at half current lets the search calibrate during a slow vddh ramp.
+     - bias_ok at half current lets the search calibrate during a slow ``vddh`` ramp.
      - major
-     - bias_ok only with vddh above about 1.65 V and the core settled; the sequencer waits about 150 us before the search.
-     - bias start-up bench
-     - fixed in the bias (bias_ok rises at vddh of about 1.66 V); the 150 us wait is in the sequencer's pending row
+     - bias_ok only with ``vddh`` above about 1.65 V and the core settled, and a wait of 150 us
+       before the search.
+     - ``python3 -m bench.bias start --corner CORNER``; ``python3 -m bench.logic``, case
+       ``supply_ramp``
+     - Met: bias_ok rises at a ``vddh`` of 1.656 to 1.671 V at tt, ss, ff, -40 and 125 °C (Bias,
+       Results), and the search starts 150 us after both supplies are good (Logic, Logic bench).
+       At the crossings the trip is 1.701 V slow and cold and 1.649 V fast and hot at low supply,
+       both listed in the bias description.
    * - C4
      - locked stays high while the frequency is still wrong after a retarget, or while the count
        slips.
      - major
-     - Clear locked at every retarget, mode change and search; set it after the lag edge has
-       stayed within a few ring periods of ref for 2 us.
-     - logic bench
-     - open: lock detection not built
+     - locked cleared at every retarget, mode change and search, and set only after 2 us in which
+       the lag edge stayed within two ring periods of its place.
+     - ``python3 -m bench.logic``, cases ``retarget``, ``mode_change`` and ``short_band``
+     - The clearing is built and ``retarget`` and ``mode_change`` pass. Open: the window in ring
+       periods is not built, so ``short_band`` fails (R14).
    * - C5
-     - The pumps pull vctrl off vref_mid during calibration.
+     - The pumps pull ``vctrl`` off ``vref_mid`` during calibration.
      - major
-     - PFDs held in reset and pumps off during the search (a pfd_hold input on every PFD); a transistor bench of the hold path from the real vref_mid.
-     - PFD and pump bench (hold); hold path bench
-     - the PFD hold is built and benched; the search and the hold path bench are not built
+     - The PFDs held in reset with the pumps on the dummy node during the search (``pfd_hold``),
+       and a transistor bench of the hold path from the real ``vref_mid``.
+     - ``python3 -m bench.hold_path --corner CORNER``
+     - Met on the schematic: at the end of the search hold ``vctrl`` and C1's node read 0.0 mV
+       from ``vref_mid`` at tt, ss and ff, and the release steps ``vctrl`` by at most 0.37 mV (Vector PFD and vector charge pump, Hold path).
    * - C6
      - Cold start reports cal_fail for legal words at the ends of the range.
      - minor
      - Band 0's centre at most 1.91 GHz and band 7's at least 2.81 GHz at every corner.
-     - oscillator bench, band0_centre_ghz and band7_centre_ghz
-     - still open: band 0's centre is 1.53, 1.21 and 1.94 GHz at tt, ss and ff, so the row band0_centre misses at ff and is listed; band 7's is 4.02, 3.01 and 5.30 GHz, met
+     - ``python3 -m bench.osc --corner CORNER`` (rows band0_centre, band7_centre)
+     - Open: band 0's centre was 1.53, 1.21 and 1.94 GHz and band 7's 4.02, 3.01 and 5.30 GHz at
+       tt, ss and ff before the bands were moved down for the real loads, so band0_centre missed
+       at ff. No figure of the present cells is recorded.
+
+Second round: the loop's sign-off by two runs
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Grade
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - The ten-cycle rows fail a correct design when the ring starts slightly off the word: at a
+       residual of 0.18% the agreement gap is 20.3%.
+     - major
+     - Tune in place until the ring is within 0.01% of the word, print the residual, and start the
+       model's ten cycles with the same residual.
+     - ``python3 -m bench.loop --corner CORNER`` (``residual_ppm``, ``correction_pct``,
+       ``agreement_pct``); ``python3 -m pytest -q tests/test_loop.py``
+     - The tuning in place and the model's ten cycles are built (The closed loop, Loop bench),
+       and the tests hold the correction of a dead loop and of a wrong sign. Open: the bench has
+       not run in its present form. Its first form gave ``count_errors`` 0 and ``correction_pct``
+       -26.8% at tt.
+   * - R12
+     - A rule on edge times for the ripple run's step count forces about 175 steps a ring cycle.
+     - major
+     - Judge the step count on ``dj_pp`` itself at n and 2n steps, each with its own tuning in
+       place, once outside CI, over the second of two ripple periods.
+     - ``python3 -m bench.ripple --corner tt --steps N``
+     - Open: 25 and 50 steps gave 17.10 and 13.04 ps on the earlier pump and loads, 4.1 ps apart.
+       The 100-step run was stopped when the loop bench changed (Ripple bench, Step count).
+   * - R13
+     - Cold start calibrates at low ``vdd`` when ``vddh`` comes up first, which builds a table
+       about 2.6% low.
+     - major
+     - bias_ok needs both supplies (``vddh`` above about 1.65 V, ``vdd`` above about 1.1 V), and the
+       150 us wait starts once both are good.
+     - ``python3 -m bench.bias start --corner CORNER`` (``start_vdd_min_v``);
+       ``python3 -m bench.logic``, case ``supply_ramp``
+     - Met: with ``vdd`` ramped over 1 ms after ``vddh``, bias_ok rises at 1.108 to 1.126 V at tt,
+       ss, ff, -40 and 125 °C (Bias, Results, schematic), and ``supply_ramp`` passes in the RTL.
+       With ss MOS and bcs passives the trip is 6 mV under 1.14 V, which the bias description
+       lists.
+   * - R14
+     - The lock flag holds on a word that the band cannot reach, and a one-edge rule sets the sticky
+       loss_of_lock at every cold start.
+     - major
+     - The window checked in every cycle while locked, the net walk over the 200 cycles held under a
+       quarter ring period, and loss_of_lock armed only at the first lock after a search, retarget
+       or mode change.
+     - ``python3 -m bench.logic``, cases ``short_band``, ``cold_*`` and ``retarget``
+     - The arming is built, and the cold and retarget cases pass with loss_of_lock clear. Open: the
+       logic's inputs give no distance in ring periods, so the window and the walk are not built
+       and ``short_band`` fails, ``failures`` = 2 (Logic, Lock detection). One attempt recorded.
+   * - R15
+     - No loop run exercises the divider's other ratios or 3.0 GHz.
+     - major
+     - A divider-and-selector bench on transistors at every corner, all sixteen ratios with the
+       jumps between 16 and 31, at 3.0 GHz and at the top of the highest usable band, with a
+       miscount row at zero.
+     - ``python3 -m bench.divider --corner CORNER`` (``miscount``)
+     - Open: no miscount at 3.0 GHz at tt, ss and ff, but 10 at the top of band 7 at ss
+       (3.288 GHz), because the ratio reaches cell 2 4.34 ring periods after ``modp``. Four
+       attempts are recorded (Multi-modulus divider, Open items). The bench and its row are not in
+       the configuration yet.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Grade
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The pump's dummy node has no driver, so a dummy node seeded at 0.04 V moves ``vctrl`` by
+       -31 mV at the first edge although the reference leads, and recovers at only 7 mV/ns.
+     - major
+     - A class A buffer drives the dummy node to ``vctrl``, the trim works on a fifth, replica
+       element, and every deck starts the pump from its operating point.
+     - ``python3 -m bench.hold_path edge --corner tt --first-edge-ns 5``, with and without
+       ``--seed 0.04``; ``python3 -m bench.hold_path --corner CORNER``
+     - Fixed on the schematic: from the operating point the first step is +12.8 mV with the dummy
+       node 0.8 mV from ``vctrl``, and with the PFDs running the gap at an edge is at most 15.0,
+       13.5 and 21.0 mV at tt, ss and ff (Vector PFD and vector charge pump, First correction
+       after a hold). Open: the loop bench's correction row has not run with the new pump.
+   * - D2
+     - The ring moves by about -290 MHz/V with ``vdd``, because the V-to-I's ``vmid`` is ``vdd``/2.
+     - major
+     - ``vmid`` and the reference current from the bias's flat reference.
+     - ``python3 -m bench.osc --corner CORNER`` (``vdd_gain_mhz_v``)
+     - Open: the V-to-I now takes ``ibias_flat`` from the bias (``spice/vco.spice``), but no gain
+       from ``vdd`` of the present cell is recorded. The model fit of the earlier cell read -285,
+       -138 and -470 MHz/V (Behavioural loop model, Results).
+   * - D3
+     - About 100 ps of static phase offset sits in the reference path, 65 to 160 ps by corner.
+     - major
+     - The offset is measured at the corner and taken into the calibration and the model. No
+       buffer is added to the feedback paths.
+     - ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` (``static_offset_ps``);
+       ``python3 -m bench.loop --corner CORNER`` (``agreement_pct``)
+     - Built: the offset is 152.2, 165.6 and 118.6 ps in the ``sta`` mode (Vector PFD and vector
+       charge pump, Static offset of the loop), and the loop benches measure the reference path's
+       delay in their calibration. Open: ``agreement_pct`` has not run.
+   * - D4
+     - Thin-oxide gates reach about 1.4 V before the bias starts.
+     - major
+     - A 30 kohm sink on every clock follower and a 20 kohm trickle on every tail node in the
+       divider and selector, and a thick-oxide input pair with no followers in the output buffer.
+     - ``python3 -m bench.mmd unbiased --corner CORNER``, and ``--corner ff --temp 125`` and
+       ``--corner ss --temp -40`` for the crossings
+     - Met on the schematic: the largest thin-oxide voltage is 1.292 V in the divider, 1.265 V in
+       the selector and 1.251 V in the buffer, against 1.32 V (Multi-modulus divider, Before the
+       bias starts).
+   * - D5
+     - The output buffer's input pair runs out of headroom at ss, -40 °C and 1.71 V.
+     - major
+     - A thick-oxide nMOS pair driven by the ring's own levels, with no follower shift.
+     - ``python3 -m bench.outbuf --corner ss --temp -40 --vdd 1.14 --vddh 1.71``
+     - The headroom is mended: the pair switches 550 mV with its tail at 0.37 V. Open:
+       ``clk_out`` does not toggle at 3.0 GHz at that crossing, and ss with bcs passives gives a
+       duty cycle of 36.2%. Nine attempts are recorded (Output buffer, Results).
+   * - D6
+     - The V-to-I amplifier misses ``vmid`` by 32 mV, because its mirror load runs with unequal
+       drain voltages.
+     - minor
+     - Balance the load or add gain.
+     - ``python3 -m bench.osc --corner CORNER`` (``vmid_v``)
+     - Open: the V-to-I was redrawn on the flat reference (D2), and the oscillator's description
+       still describes the earlier amplifier. No ``vmid_v`` is recorded.
