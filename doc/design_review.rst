@@ -76,8 +76,9 @@ First review
      - major
      - Every write checked as a pair of word and mode, a refused write keeps the old settings and
        sets cfg_error, and the ratio saturates at 16 and 31 with an assertion.
-     - ``python3 -m bench.logic``, case ``refused_words``; ``python3 -m pytest -q
-       tests/test_logic.py``; ``tests/faults/logic_word_check.patch``
+     - * ``python3 -m bench.logic``, case ``refused_words``
+       * ``python3 -m pytest -q tests/test_logic.py``
+       * ``tests/faults/logic_word_check.patch``
      - Met in the RTL: ``refused_words`` passes and the assertion fires exactly in the cycles
        that ask for 32 or 15 (Logic, Verification). The planted fault fails ``refused_words``, but
        its row already fails on ``short_band`` (R14).
@@ -87,8 +88,9 @@ First review
      - major
      - table_valid, a search at every cold start, the override picking the band only, and bias_ok
        and lag activity gating the search, with up to three retries.
-     - ``python3 -m bench.logic``, cases ``override_at_reset``, ``silent_ring`` and
-       ``failing_calibration``; ``python3 -m bench.bias start --corner CORNER``
+     - * ``python3 -m bench.logic``, cases ``override_at_reset``, ``silent_ring`` and
+         ``failing_calibration``
+       * ``python3 -m bench.bias start --corner CORNER``
      - Met: the three cases pass in the RTL (Logic, Logic bench), and the bias starts from a forced
        zero state in both supply orders with 1 us and 1 ms ramps at tt, ss, ff, -40 and 125 °C
        (Bias, Results, schematic).
@@ -103,8 +105,8 @@ First review
      - A PTAT pump current into an rppd filter erodes the phase margin at ss.
      - major
      - Pump current from a flat reference voltage across rppd of the filter's kind.
-     - ``python3 -m bench.bias dc --corner CORNER`` (``ibias_cp`` times R);
-       ``python3 -m model.bench --corner CORNER`` (``pm_min_deg``)
+     - * ``python3 -m bench.bias dc --corner CORNER`` (``ibias_cp`` times R)
+       * ``python3 -m model.bench --corner CORNER`` (``pm_min_deg``)
      - The current is built: ``ibias_cp`` times R stays within 0.49, 0.77 and 0.43% from -40 to
        125 °C (Bias, Results). Open: the phase margin is 53.9, 52.5 and 55.6° (model), because the
        oscillator gain of about 0.40·f per volt puts the crossover at 3.0 to 3.5 MHz
@@ -115,8 +117,8 @@ First review
      - Crossover 2.4 MHz, hold pulsed for 20 ns at a retarget, settling read with 16-cycle
        averaging, and a fourfold pump current with R1 halved for 0.5 us if the margin stays under
        10%.
-     - ``python3 -m model.bench --corner CORNER`` (``settle_us``); ``python3 -m bench.hold_path
-       --corner CORNER``
+     - * ``python3 -m model.bench --corner CORNER`` (``settle_us``)
+       * ``python3 -m bench.hold_path --corner CORNER``
      - ``settle_us`` is 1.735, 1.974 and 1.183 us (model), so ss keeps 1.3% of margin and the
        boost is not built. The 20 ns hold leaves ``vctrl`` 207 to 261 mV short of the window's
        centre from 0.35 V (Vector PFD and vector charge pump, Hold path). Open.
@@ -148,8 +150,8 @@ Second reading
      - major
      - The search runs upwards from band 0, stops after the first centre above 3.0 GHz and marks
        the bands above it unusable. The divider and selector are benched at the top of that band.
-     - ``python3 -m bench.logic``, cases ``cold_averaging`` and ``cold_fallback``;
-       ``python3 -m bench.divider --corner CORNER``
+     - * ``python3 -m bench.logic``, cases ``cold_averaging`` and ``cold_fallback``
+       * ``python3 -m bench.divider --corner CORNER``
      - The rule is in the sequencer and both cold cases pass (Logic, Start-up and band search).
        Open: the divider miscounts 10 times at the top of band 7 at ss (3.288 GHz), and counts
        right there at tt and ff (Multi-modulus divider, Results).
@@ -158,8 +160,8 @@ Second reading
      - major
      - bias_ok only with ``vddh`` above about 1.65 V and the core settled, and a wait of 150 us
        before the search.
-     - ``python3 -m bench.bias start --corner CORNER``; ``python3 -m bench.logic``, case
-       ``supply_ramp``
+     - * ``python3 -m bench.bias start --corner CORNER``
+       * ``python3 -m bench.logic``, case ``supply_ramp``
      - Met: bias_ok rises at a ``vddh`` of 1.656 to 1.671 V at tt, ss, ff, -40 and 125 °C (Bias,
        Results), and the search starts 150 us after both supplies are good (Logic, Logic bench).
        At the crossings the trip is 1.701 V slow and cold and 1.649 V fast and hot at low supply,
@@ -209,8 +211,9 @@ Second round: the loop's sign-off by two runs
      - major
      - Tune in place until the ring is within 0.01% of the word, print the residual, and start the
        model's ten cycles with the same residual.
-     - ``python3 -m bench.loop --corner CORNER`` (``residual_ppm``, ``correction_pct``,
-       ``agreement_pct``); ``python3 -m pytest -q tests/test_loop.py``
+     - * ``python3 -m bench.loop --corner CORNER`` (``residual_ppm``, ``correction_pct``,
+         ``agreement_pct``)
+       * ``python3 -m pytest -q tests/test_loop.py``
      - The tuning in place and the model's ten cycles are built (The closed loop, Loop bench),
        and the tests hold the correction of a dead loop and of a wrong sign. Open: the bench has
        not run in its present form. Its first form gave ``count_errors`` 0 and ``correction_pct``
@@ -229,8 +232,8 @@ Second round: the loop's sign-off by two runs
      - major
      - bias_ok needs both supplies (``vddh`` above about 1.65 V, ``vdd`` above about 1.1 V), and the
        150 us wait starts once both are good.
-     - ``python3 -m bench.bias start --corner CORNER`` (``start_vdd_min_v``);
-       ``python3 -m bench.logic``, case ``supply_ramp``
+     - * ``python3 -m bench.bias start --corner CORNER`` (``start_vdd_min_v``)
+       * ``python3 -m bench.logic``, case ``supply_ramp``
      - Met: with ``vdd`` ramped over 1 ms after ``vddh``, bias_ok rises at 1.108 to 1.126 V at tt,
        ss, ff, -40 and 125 °C (Bias, Results, schematic), and ``supply_ramp`` passes in the RTL.
        With ss MOS and bcs passives the trip is 6 mV under 1.14 V, which the bias description
@@ -277,8 +280,9 @@ Review of the first transistor loop
      - major
      - A class A buffer drives the dummy node to ``vctrl``, the trim works on a fifth, replica
        element, and every deck starts the pump from its operating point.
-     - ``python3 -m bench.hold_path edge --corner tt --first-edge-ns 5``, with and without
-       ``--seed 0.04``; ``python3 -m bench.hold_path --corner CORNER``
+     - * ``python3 -m bench.hold_path edge --corner tt --first-edge-ns 5``, with and without
+         ``--seed 0.04``
+       * ``python3 -m bench.hold_path --corner CORNER``
      - Fixed on the schematic: from the operating point the first step is +12.8 mV with the dummy
        node 0.8 mV from ``vctrl``, and with the PFDs running the gap at an edge is at most 15.0,
        13.5 and 21.0 mV at tt, ss and ff (Vector PFD and vector charge pump, First correction
@@ -296,8 +300,8 @@ Review of the first transistor loop
      - major
      - The offset is measured at the corner and taken into the calibration and the model. No
        buffer is added to the feedback paths.
-     - ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` (``static_offset_ps``);
-       ``python3 -m bench.loop --corner CORNER`` (``agreement_pct``)
+     - * ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` (``static_offset_ps``)
+       * ``python3 -m bench.loop --corner CORNER`` (``agreement_pct``)
      - Built: the offset is 152.2, 165.6 and 118.6 ps in the ``sta`` mode (Vector PFD and vector
        charge pump, Static offset of the loop), and the loop benches measure the reference path's
        delay in their calibration. Open: ``agreement_pct`` has not run.
