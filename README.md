@@ -71,8 +71,8 @@ a corner at which no run of the row's present bench is recorded. Jitter figures 
 | ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -66.0 | -69.2 | -61.9 | `signoff sim signoff/atrova.toml pfdcp --corner CORNER` | schematic |
 | lock_tt | `settling.lock_ns` | at most 1000 ns | never settles (3) | - | - | `python3 -m bench.settling --corner tt` | schematic, oscillator and divider behavioural |
 | lock | `settling.lock_ns` | at most 1000 ns | never settles (3) | not run | not run | `python3 -m bench.settling --corner CORNER` | schematic, oscillator and divider behavioural |
-| count_tt | `loop.count_errors` | 0 | 0 (4) | - | - | `python3 -m bench.loop --corner tt --no-model` | schematic |
-| count | `loop.count_errors` | 0 | 0 (4) | not run | not run | `python3 -m bench.loop --corner CORNER` | schematic |
+| count_tt | `loop.count_errors` | at most 0 | 0 (4) | - | - | `python3 -m bench.loop --corner tt --no-model` | schematic |
+| count | `loop.count_errors` | at most 0 | 0 (4) | not run | not run | `python3 -m bench.loop --corner CORNER` | schematic |
 | correction_tt | `loop.correction_pct` | at least 20% | -26.8 (4) | - | - | `python3 -m bench.loop --corner tt --no-model` | schematic |
 | correction | `loop.correction_pct` | at least 20% | -26.8 (4) | not run | not run | `python3 -m bench.loop --corner CORNER` | schematic |
 | power | `loop.power_mw` | at most 20 mW | not run (5) | - | - | `python3 -m bench.loop --corner tt` | schematic |
@@ -82,10 +82,10 @@ a corner at which no run of the row's present bench is recorded. Jitter figures 
 | pump_error_no_dwa (stretch) | `pumps.inband_error_no_dwa_dbc` | reported, 30 samples | not run | not run | not run | no bench yet | model on measured elements |
 | pump_error_dwa (stretch) | `pumps.inband_error_dwa_dbc` | reported, 30 samples | not run | not run | not run | no bench yet | model on measured elements |
 | logic_power (stretch) | `flow.power_mw` | reported | not run | - | - | no flow script yet | flow estimate |
-| logic_failures | `logic.failures` | 0 | 2 | - | - | `python3 -m bench.logic` | RTL in Icarus |
+| logic_failures | `logic.failures` | at most 0 | 2 | - | - | `python3 -m bench.logic` | RTL in Icarus |
 | logic_cases | `logic.cases` | at least 8 | 19 | - | - | `python3 -m bench.logic` | RTL in Icarus |
-| reset_unknown | `logic.reset_unknown` | 0 | 0 | - | - | `python3 -m bench.logic` | RTL in Icarus |
-| route_violations | `flow.route_violations` | 0 | not run | - | - | no flow script yet | routed logic |
+| reset_unknown | `logic.reset_unknown` | at most 0 | 0 | - | - | `python3 -m bench.logic` | RTL in Icarus |
+| route_violations | `flow.route_violations` | at most 0 | not run | - | - | no flow script yet | routed logic |
 | setup_slack | `flow.setup_slack_ns` | at least 0 ns | not run | - | - | no flow script yet | routed logic, slow and fast Liberty |
 | hold_slack | `flow.hold_slack_ns` | at least 0 ns | not run | - | - | no flow script yet | routed logic, slow and fast Liberty |
 | total_power_mw (goal) | power + logic_power | at most 20 mW | not run | - | - | needs power and logic_power | schematic and flow estimate |
