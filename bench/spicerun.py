@@ -123,13 +123,18 @@ def values(text):
 
 
 def signoff_inputs():
-    """Header and netlist text of a signoff run, or None when run by hand."""
+    """Header and netlist text of a signoff run and the run's own folder, or None when run by hand.
+
+    The folder is a subfolder of $SIGNOFF_DIR, because signoff keeps the command's log there and a
+    bench empties its folder before it runs."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header:
         return None
     if not netlist or not Path(netlist).is_file() or not Path(header).is_file():
         raise SimulationError("signoff gave a header but no readable netlist")
-    return Path(header).read_text(), Path(netlist).read_text(), Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "run"
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(header).read_text(), Path(netlist).read_text(), folder
 
 
 def outputs(text):
