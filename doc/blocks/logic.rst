@@ -473,15 +473,16 @@ typical one.
        the loop locks.
      - pass
    * - ``band_edges``
-     - FCW 24.3 lies 0.5% above band 4's top and 1.5% above band 5's bottom, at four phases of the
-       ring against the count gate: band 5 is chosen, the loop locks with vtune inside the window.
+     - FCW 24.3 lies 0.5% above the top of the highest band centred below it and 1.5% above the
+       bottom of the next band, at four phases of the ring against the count gate: the upper band
+       is chosen, the loop locks with vtune inside the window.
      - pass
    * - ``supply_ramp``
      - The full 150 us wait. vddh first, vdd over 1 ms, reset released at 0.8 V and bias_ok at
        1.1 V: the search starts 150 us or more after both supplies are good, then locks.
      - pass, search at 1084.3 us
    * - ``short_band``
-     - Band 4 tops out 200 ppm short of FCW 24.3: locked must stay low for 120 us.
+     - The band nearest FCW 24.3 tops out 200 ppm short of it: locked must stay low for 120 us.
      - fail, locked set four times and loss_of_lock set
    * - ``retarget``
      - 24.3 to 26.7 in lock: locked cleared, band 5 and cp_code 1 preset, one hold pulse of
@@ -496,7 +497,8 @@ typical one.
        lock again.
      - pass
    * - ``failing_calibration``
-     - Every centre at 60% of nominal: four searches, cal_fail, the loop released on band 7.
+     - Every centre at 55% of the fitted one: four searches, cal_fail, the loop released on the
+       nearest band (band 7).
      - pass
 
 Every case also fails on an output that the model reads as unknown, on any search cycle without
@@ -580,6 +582,12 @@ Problems met
   fails.
 * The ``mode_change`` case first waited for lock straight after the second write and took the lock
   from before the change for a new one. It now checks that locked has fallen first.
+* With the parameter file fitted from the model bench, ``band_edges``, ``short_band`` and
+  ``failing_calibration`` failed (8 failures in all), because they set bands 4 and 5 by number and
+  the fitted band 3 sits on 24.3. The cases now take the bands either side of the word, or the
+  nearest band, from the file. ``failing_calibration`` scales the centres to 55%, because at 60%
+  band 7 came within 7% of the word and at 50% band 0 fell below the search's 800 MHz activity
+  check.
 * ``short_band`` fails: the logic's inputs give no distance of the lag edge in ring periods, so the
   walk rule cannot be built from them (see Lock detection). This is the first recorded attempt at
   that case, with the count window alone.

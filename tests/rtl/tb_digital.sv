@@ -602,19 +602,25 @@ module tb_digital #(
     check_clean_lock(1000);
   endtask
 
-  // the target lies 0.5% above band 4's top and 1.5% above band 5's bottom
+  // the target lies 0.5% above the lower band's top and 1.5% above the upper band's bottom
   task automatic band_edges();
     real target;
+    int  lower;
     target = 24.3 * reference_hz;
+    nominal_bands();
+    lower = 0;
+    for (int b = 0; b < 7; b++)
+      if (centre[b] <= target)
+        lower = b;
     for (int start = 0; start < 16; start += 4) begin
       nominal_bands();
-      centre[4] = 0.995 * target / 1.075;
-      centre[5] = 0.985 * target / 0.925;
-      gain[4] = 0.075 * centre[4] / (window_high - vref_mid);
-      gain[5] = 0.075 * centre[5] / (window_high - vref_mid);
+      centre[lower] = 0.995 * target / 1.075;
+      centre[lower + 1] = 0.985 * target / 0.925;
+      gain[lower] = 0.075 * centre[lower] / (window_high - vref_mid);
+      gain[lower + 1] = 0.075 * centre[lower + 1] / (window_high - vref_mid);
       cold_start(24.3, 1'b0, start);
-      if (band != 3'd5 || cal_fail)
-        fail($sformatf("band %0d chosen at gate phase %0d, band 5 holds the word", band, start));
+      if (band != 3'(lower + 1) || cal_fail)
+        fail($sformatf("band %0d chosen at gate phase %0d, band %0d holds the word", band, start, lower + 1));
       wait_lock(3000);
       check_clean_lock(500);
       if (v_tune < window_low + 0.01 || v_tune > window_high - 0.01)
@@ -648,16 +654,18 @@ module tb_digital #(
     check_clean_lock(500);
   endtask
 
-  // band 4 tops out 200 ppm short of the word
+  // the band nearest the word tops out 200 ppm short of it
   task automatic short_band();
     real target;
+    int  nearest;
     target = 24.3 * reference_hz;
     nominal_bands();
-    centre[4] = (1.0 - 200e-6) * target / 1.07;
-    gain[4] = 0.07 * centre[4] / (window_high - vref_mid);
+    nearest = expected_band(24.3);
+    centre[nearest] = (1.0 - 200e-6) * target / 1.07;
+    gain[nearest] = 0.07 * centre[nearest] / (window_high - vref_mid);
     cold_start(24.3, 1'b0, 0.0);
-    if (band != 3'd4 || cal_fail)
-      fail($sformatf("band %0d chosen, cal_fail %b", band, cal_fail));
+    if (band != 3'(nearest) || cal_fail)
+      fail($sformatf("band %0d chosen, cal_fail %b, band %0d expected", band, cal_fail, nearest));
     cycles(12000);
     if (locks != 0)
       fail($sformatf("locked set %0d times on a band that cannot reach the word", locks));
@@ -726,18 +734,23 @@ module tb_digital #(
       fail($sformatf("restarted %0d times, state scaled %0d times", restarts, quadrupled));
   endtask
 
-  // a ring far too slow for the word: three retries, then the nearest band
+  // a ring far too slow for the word: three retries, then the nearest band. 55% of the fitted
+  // centres keeps band 0 above the 800 MHz that the search's activity check needs
   task automatic failing_calibration();
+    int nearest;
     for (int b = 0; b < 8; b++) begin
-      centre[b] = 0.6 * nominal_centre[b];
-      gain[b] = 0.6 * nominal_gain[b];
+      centre[b] = 0.55 * nominal_centre[b];
+      gain[b] = 0.55 * nominal_gain[b];
     end
+    nearest = expected_band(24.3);
+    if (centre[nearest] > 0.93 * 24.3 * reference_hz)
+      $fatal(1, "band %0d at 55%% of its fitted centre is within 7%% of 24.3", nearest);
     cold_start(24.3, 1'b0, 0.0);
     if (!cal_fail || !table_valid || searches != 4)
       fail($sformatf("cal_fail %b after %0d searches", cal_fail, searches));
     cycles(10);
-    if (band != 3'd7 || hold || dut.sequencer.state != RUN)
-      fail($sformatf("band %0d, hold %b after cal_fail", band, hold));
+    if (band != 3'(nearest) || hold || dut.sequencer.state != RUN)
+      fail($sformatf("band %0d, hold %b after cal_fail, band %0d expected", band, hold, nearest));
     cycles(2000);
     if (locks != 0 || loss_of_lock)
       fail("locked on a band that cannot reach the word");
