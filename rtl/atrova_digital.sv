@@ -7,6 +7,7 @@ module atrova_digital #(
   input  logic        ref_clk,
   input  logic        lag,
   input  logic        div16,
+  input  logic [3:0]  ring_phase,
   input  logic        rst_n,
   input  logic        bias_ok,
   input  logic        cfg_write,
@@ -44,6 +45,7 @@ module atrova_digital #(
   logic        retarget;
 
   logic [3:0]  lag_gray, lag_meta, lag_sync, lag_previous, lag_edges;
+  logic [3:0]  phase_sample;
   logic [3:0]  div16_count, div16_count_next, div16_gray;
   logic [3:0]  div16_meta, div16_sync, div16_previous, div16_edges;
 
@@ -135,6 +137,8 @@ module atrova_digital #(
     .enable       (lock_enable),
     .restart      (retarget || mode_written),
     .lag_edges    (lag_edges),
+    .ring_phase   (phase_sample),
+    .fcw_frac     (fcw_frac),
     .clear_loss   (clear_loss),
     .locked       (locked),
     .loss_of_lock (loss_of_lock)
@@ -179,6 +183,14 @@ module atrova_digital #(
       acknowledge_sync <= acknowledge_meta;
     end
   end
+
+  // the phase sampler launches its code on the rising edge of ref, so one flop on the falling edge
+  // takes it without a synchroniser
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n)
+      phase_sample <= '0;
+    else
+      phase_sample <= ring_phase;
 
   // word, mode and run go to the lag side as one bundle, held until it is acknowledged
   assign word_idle = acknowledge_sync == request && !restart_pending &&

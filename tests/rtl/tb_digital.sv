@@ -5,6 +5,8 @@ module tb_digital #(
 );
 
   localparam real NEVER = 1.0e30;
+  // clock to output of a cml flop and its converter, in ns
+  localparam real SAMPLER_DELAY = 0.15;
   localparam logic [2:0] FCW_INT = 3'd0, FCW_FRAC = 3'd1, MODE = 3'd2, BAND_OVERRIDE = 3'd3,
                          STATUS = 3'd4;
   localparam logic [2:0] WAIT_LAG = 3'd2, SETTLE = 3'd3, PICK = 3'd5, RUN = 3'd7;
@@ -12,6 +14,7 @@ module tb_digital #(
   logic        ref_clk = 1'b0;
   logic        lag = 1'b0;
   logic        div16 = 1'b0;
+  logic [3:0]  ring_phase = '0;
   logic        rst_n = 1'b1;
   logic        bias_ok = 1'b0;
   logic        cfg_write = 1'b0;
@@ -28,6 +31,7 @@ module tb_digital #(
     .ref_clk     (ref_clk),
     .lag         (lag),
     .div16       (div16),
+    .ring_phase  (ring_phase),
     .rst_n       (rst_n),
     .bias_ok     (bias_ok),
     .cfg_write   (cfg_write),
@@ -192,6 +196,19 @@ module tb_digital #(
     period = 1e9 / reference_hz;
   endtask
 
+  // four ref-clocked samplers on the ring's stages, each a square wave an eighth of a period later
+  // than the last, starting with I
+  function automatic logic [3:0] sample_ring(input real periods);
+    real         fraction;
+    logic [3:0]  code;
+    for (int k = 0; k < 4; k++) begin
+      fraction = periods - k / 8.0;
+      fraction = fraction - $floor(fraction);
+      code[k] = fraction < 0.5;
+    end
+    return code;
+  endfunction
+
   task clear_pfds();
     for (element = 0; element < 4; element++) begin
       up[element] = 1'b0;
@@ -267,6 +284,9 @@ module tb_digital #(
         up_since[element] = $realtime;
       end
     end
+
+    if (ring_running)
+      ring_phase <= #(SAMPLER_DELAY) sample_ring(phase);
 
     ref_clk = 1'b1;
     ref_clk <= #(period / 2.0) 1'b0;

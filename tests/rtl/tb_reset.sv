@@ -5,6 +5,7 @@ module tb_reset;
   logic        ref_clk = 1'b0;
   logic        lag = 1'b0;
   logic        div16 = 1'b0;
+  logic [3:0]  ring_phase = 4'b0001;
   logic        rst_n = 1'b1;
   logic        bias_ok = 1'b1;
   logic        cfg_write = 1'b0;
@@ -22,6 +23,7 @@ module tb_reset;
     .ref_clk     (ref_clk),
     .lag         (lag),
     .div16       (div16),
+    .ring_phase  (ring_phase),
     .rst_n       (rst_n),
     .bias_ok     (bias_ok),
     .cfg_write   (cfg_write),
@@ -47,6 +49,7 @@ module tb_reset;
   // unrelated clock rates, so no edge lines up with another
   always #5 ref_clk = !ref_clk;
   always #3.37 div16 = !div16;
+  always #2.91 ring_phase = {ring_phase[2:0], !ring_phase[3]};
   initial begin
     #1.3;
     forever begin
