@@ -64,8 +64,11 @@ module atrova_lock (
       locked         <= 1'b0;
       loss_of_lock   <= 1'b0;
     end else begin
-      expected       <= expected + fcw_frac;
-      error_previous <= error;
+      expected <= expected + fcw_frac;
+
+      // a broken code is a bad cycle, and the next step is taken from the last good reading
+      if (valid)
+        error_previous <= error;
 
       if (clear_loss)
         loss_of_lock <= 1'b0;

@@ -402,3 +402,82 @@ def test_logic_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert logic.main(["--folder", str(tmp_path / "d"), "--case", "retarget"]) != 0
     assert "not installed" in capsys.readouterr().err
+
+
+# lock detector alone, on a sampled ring phase
+LOCK_BENCH = ROOT / "tests" / "rtl" / "tb_lock.sv"
+LOCK_EVENT = re.compile(r"cycle (\d+) (locked|loss_of_lock) ([01])")
+LOCK_END = re.compile(r"end (\d+)")
+FIRST_LOCK = 10 + 199
+
+
+@pytest.fixture(scope="module")
+def lock_vvp(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lock")
+    return logic.compile_bench("tb_lock", logic.RTL + [LOCK_BENCH], folder / "tb_lock.vvp")
+
+
+def parse_lock(text, cycles):
+    events, end = [], None
+    for line in text.splitlines():
+        if match := LOCK_EVENT.fullmatch(line):
+            events.append((int(match[1]), match[2], int(match[3])))
+        elif match := LOCK_END.fullmatch(line):
+            end = int(match[1])
+        elif logic.FINISH.fullmatch(line) or not line.strip():
+            continue
+        else:
+            raise logic.BenchError(f"lock bench line not understood: {line!r}")
+    if end != cycles:
+        raise logic.BenchError("lock bench did not finish")
+    return events
+
+
+def lock_run(vvp, cycles=1000, fraction=0.3, offset=0.37, drift=0.0, ramp=0.0, ramp_at=-1, double_at=-1,
+             invalid_at=-1, restart_at=-1, clear_at=-1):
+    arguments = [f"+fraction={fraction}", f"+offset={offset}", f"+drift={drift}", f"+ramp={ramp}",
+                 f"+cycles={cycles}", f"+ramp_at={ramp_at}", f"+double_at={double_at}",
+                 f"+invalid_at={invalid_at}", f"+restart_at={restart_at}", f"+clear_at={clear_at}"]
+    return parse_lock(logic.simulate(vvp, arguments), cycles)
+
+
+@pytest.mark.parametrize("fraction, offset", [(0.3, 0.37), (0.0, 0.52), (0.77, 0.9), (0.3001, 0.06)])
+def test_lock_on_a_steady_phase(lock_vvp, fraction, offset):
+    assert lock_run(lock_vvp, fraction=fraction, offset=offset) == [(FIRST_LOCK, "locked", 1)]
+
+
+@pytest.mark.parametrize("drift", [0.3 / 200, -0.3 / 200, 1.0 / 200, -1.0 / 200])
+def test_no_lock_on_a_walk_over_a_quarter(lock_vvp, drift):
+    assert lock_run(lock_vvp, cycles=2000, drift=drift) == []
+
+
+def test_lock_on_a_small_walk(lock_vvp):
+    events = lock_run(lock_vvp, cycles=2000, drift=0.04 / 200)
+    assert events and events[0][1:] == ("locked", 1) and len(events) == 1
+
+
+@pytest.mark.parametrize("ramp", [0.01, -0.01])
+def test_window_of_two_periods_while_locked(lock_vvp, ramp):
+    events = lock_run(lock_vvp, ramp=ramp, ramp_at=300)
+    assert len(events) == 3 and events[0] == (FIRST_LOCK, "locked", 1)
+    assert events[1][1:] == ("locked", 0) and 300 + 187 <= events[1][0] <= 300 + 213
+    assert events[2] == (events[1][0], "loss_of_lock", 1)
+
+
+@pytest.mark.parametrize("fault", ["double_at", "invalid_at"])
+def test_loss_of_lock_on_a_bad_cycle(lock_vvp, fault):
+    events = lock_run(lock_vvp, **{fault: 400}, clear_at=700)
+    assert events == [(FIRST_LOCK, "locked", 1), (400, "locked", 0), (400, "loss_of_lock", 1),
+                      (600, "locked", 1), (700, "loss_of_lock", 0)]
+
+
+def test_loss_of_lock_armed_only_by_a_lock(lock_vvp):
+    events = lock_run(lock_vvp, restart_at=250, double_at=300)
+    assert events == [(FIRST_LOCK, "locked", 1), (250, "locked", 0), (500, "locked", 1)]
+
+
+def test_lock_reader_refuses_garbage():
+    assert parse_lock("cycle 209 locked 1\nend 1000\n", 1000) == [(209, "locked", 1)]
+    for garbled in ["cycle 209 locked 1\n", "cycle 209 locked 1\nend 999\n", "cycle 209 lock 1\nend 1000\n"]:
+        with pytest.raises(logic.BenchError):
+            parse_lock(garbled, 1000)
