@@ -754,17 +754,17 @@ module tb_digital #(
       fail($sformatf("restarted %0d times, state scaled %0d times", restarts, quadrupled));
   endtask
 
-  // a ring far too slow for the word: three retries, then the nearest band. 55% of the fitted
-  // centres keeps band 0 above the 800 MHz that the search's activity check needs
+  // a ring far too fast for the word: every band scaled so that band 0 stays 5% above the word at
+  // the low end of the window, then three retries and the nearest band
   task automatic failing_calibration();
-    int nearest;
+    int  nearest;
+    real scale;
+    scale = 1.05 * 24.3 * reference_hz / (nominal_centre[0] - nominal_gain[0] * (vref_mid - window_low));
     for (int b = 0; b < 8; b++) begin
-      centre[b] = 0.55 * nominal_centre[b];
-      gain[b] = 0.55 * nominal_gain[b];
+      centre[b] = scale * nominal_centre[b];
+      gain[b] = scale * nominal_gain[b];
     end
     nearest = expected_band(24.3);
-    if (centre[nearest] > 0.93 * 24.3 * reference_hz)
-      $fatal(1, "band %0d at 55%% of its fitted centre is within 7%% of 24.3", nearest);
     cold_start(24.3, 1'b0, 0.0);
     if (!cal_fail || !table_valid || searches != 4)
       fail($sformatf("cal_fail %b after %0d searches", cal_fail, searches));
