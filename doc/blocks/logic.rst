@@ -6,7 +6,8 @@ the one-period delayed copy of the divider output that the phase selector makes 
 cycle. It holds the third-order modulator, the DWA pointer, the phase-selection accumulator and the
 divider ratio. The ref domain is clocked by ``ref_clk`` at 100 MHz. It holds the register block, the
 start-up sequencer, the band search with its table, the retarget and the lock detection. A third
-small domain counts ``div16`` edges for the band search. In lock the lag edges fall from about -0.3
+small domain counts ``div16`` edges for the band search. The lock detector also reads the ring's
+phase, which a sampler in the analog part takes at each rising edge of ref. In lock the lag edges fall from about -0.3
 to +2.4 ring periods around the rising edge of ref, so every crossing between the domains is taken
 at the falling edge of ref, half a reference period from any lag edge. The principle of the lag
 domain follows the paper "A 2.4-GHz Delta-Sigma Fractional-N Synthesizer with Space-Time Averaging
@@ -33,7 +34,7 @@ Modules
    * - ``atrova_sequencer``
      - Start-up wait, band search, retarget table, retries, hold and the retarget's hold pulse.
    * - ``atrova_lock``
-     - locked and loss_of_lock.
+     - locked and loss_of_lock, from the lag edge count and the sampled ring phase.
    * - ``atrova_lag_control``
      - Lag side of the word handshake, the mode change with its state scaling, and the lag edge
        Gray counter.
@@ -45,77 +46,6 @@ Modules
      - DWA pointer and the four lag bits (the phase-selection accumulator).
    * - ``atrova_logic``
      - Simulation top for d_cosim. It ties the word and mode from its parameters.
-
-Ports of atrova_digital
------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 10 8 64
-
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - ``ref_clk``
-     - in
-     - 1
-     - Reference, 100 MHz.
-   * - ``lag``
-     - in
-     - 1
-     - Lag-domain clock from the phase selector.
-   * - ``div16``
-     - in
-     - 1
-     - Last divider cell's output, counted by the band search.
-   * - ``rst_n``
-     - in
-     - 1
-     - Asynchronous reset, active low.
-   * - ``bias_ok``
-     - in
-     - 1
-     - High when both supplies are good and the bias core has settled. Synchronised to ref.
-   * - ``cfg_write``, ``cfg_address``, ``cfg_wdata``
-     - in
-     - 1, 3, 22
-     - Register write, taken on the rising edge of ref.
-   * - ``cfg_rdata``
-     - out
-     - 22
-     - Register read-back at ``cfg_address``.
-   * - ``status``
-     - out
-     - 9
-     - Status register, as read at address 4.
-   * - ``ratio``
-     - out
-     - 4
-     - Divide ratio minus 16 for the next divider cycle. 0 (divide by 16) during the search.
-   * - ``sel``
-     - out
-     - 4
-     - Lag bit of each element for the next feedback edge. 1 selects ``lag``.
-   * - ``band``
-     - out
-     - 3
-     - Oscillator band.
-   * - ``cp_code``
-     - out
-     - 2
-     - Pump element current, 15 uA · (1 + code).
-   * - ``hold``
-     - out
-     - 1
-     - Ties vctrl and C1 to vref_mid.
-   * - ``pfd_hold``
-     - out
-     - 1
-     - Holds the four PFDs in reset, so the pumps steer into the dummy node.
-
-``hold`` and ``pfd_hold`` are the same signal. The PFDs are held through the retarget's 20 ns pulse
-as well as through the search, so that the pull-in after the pulse starts from cleared PFD states.
 
 Registers
 ---------
@@ -210,9 +140,10 @@ Note that ``WAIT_CYCLES`` is a parameter of ``atrova_digital``. The logic bench 
 1000 cycles (10 us) for every case but one, to keep Icarus within the bench's CPU time, and runs the
 supply-ramp case with the full 15000.
 
-In the logic bench's ``cold_averaging`` case (nominal bands, FCW 24.3) locked rose 23.8 us after the
-end of the wait: one gate of lag activity (2.56 us), seven bands of 272 cycles (19.0 us), the pick
-and release, and 200 cycles to lock.
+In the logic bench's ``cold_averaging`` case (the fitted typical bands, FCW 24.3) bias_ok rose at
+1.09 us, the search began at 13.67 us after one gate of lag activity, and locked rose at 34.08 us.
+The search measured bands 0 to 5 (band 5 is the first centre above 3.0 GHz), six gates of
+272 cycles (16.3 us).
 
 Retarget
 --------
@@ -248,47 +179,66 @@ residues that are still scaled.
 Lock detection
 --------------
 
-The lag side counts its rising edges in a 4-bit Gray counter. The ref side reads it at the falling
-edge of ref through two flops and takes the difference of successive reads, which is the number of
-lag edges between two falling edges of ref. locked is set after 200 consecutive cycles with exactly
-one lag edge, and cleared by any other count, by every retarget and mode change, and whenever the
-loop is held. loss_of_lock is sticky. It is armed by the first lock after a search, retarget or mode
-change, and set when an armed lock is lost.
-
-The architecture's rule also asks that the lag edge stay within two ring periods of its place and
-walk less than a quarter ring period over the 200 cycles. The logic sees only ``ref_clk``, ``lag``
-and ``div16``, which give edge counts and the order of edges, not their distance in ring periods.
-The implemented window is therefore half a reference period each way (12 ring periods at
-2.43 GHz), and the walk is not measured. A band that stops 200 ppm short of the word walks about
-one ring period in 200 cycles, sets locked, and loses it when the lag edge crosses the falling edge
-of ref (every 5000 cycles, 50 us, at 200 ppm), which sets loss_of_lock. The logic bench's case ``short_band`` shows
-this and fails. Meeting the rule needs a phase measurement in the logic's inputs, for example an
-early/late bit sampled from the vector PFD.
-
-Crossings
----------
+The lock detector judges the lag edge by the ring's phase at each rising edge of ref. A phase
+sampler in the analog part holds four clocked comparators on the outputs of the ring's four stages,
+all clocked by the rising edge of ref, and returns ``ring_phase[3:0]``. Bit k is high while the
+ring's phase, counted in periods from the rising crossing of I (``outp`` over ``outn``), lies less
+than half a period after k/8, so the four bits form a thermometer code of the phase in eighths:
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 20 55
+   :widths: 50 50
 
-   * - Signal
-     - From, to
-     - How
-   * - lag edge count
-     - lag, ref
-     - 4-bit Gray counter on the rising edge of lag, two flops on the falling edge of ref.
-   * - ``div16`` edge count
-     - div16, ref
-     - 4-bit Gray counter, two flops on the falling edge of ref.
-   * - word, mode, run, restart
-     - ref, lag
-     - A bundle held in registers on the falling edge of ref with a request toggle, two flops on the
-       falling edge of lag, and an acknowledge toggle back through two flops on the falling edge of
-       ref.
-   * - ``bias_ok``
-     - analog, ref
-     - Two flops on the rising edge of ref.
+   * - Phase (eighths of a period)
+     - ``ring_phase[3:0]``
+   * - 0, 1, 2, 3
+     - 0001, 0011, 0111, 1111
+   * - 4, 5, 6, 7
+     - 1110, 1100, 1000, 0000
+
+The code is taken by one flop on the falling edge of ref. Any other code is a bad cycle.
+
+In lock the ring gains the word's fraction on the reference in every cycle. The detector therefore
+adds ``fcw_frac`` into a 22-bit accumulator once a cycle and subtracts it from the sampled phase,
+which leaves the ring's phase error against an ideal clock at the word, modulo one period. The lag
+edge is a ring edge a whole number of periods after that phase, and the whole number is the sum of
+the ratios that the modulator asked for, so the lag edge's place against the reference edge moves
+exactly as this error does. The change of the error from one cycle to the next, taken within half
+a period, is added into a walk that starts at zero where the current count begins. Phases are held
+in units of 2^-22 period.
+
+locked is set after 200 consecutive cycles in each of which exactly one lag edge was counted, the
+sampled code was valid and the walk stayed within two ring periods, and only if the walk at the
+200th cycle reads less than one eighth of a period. A reading lies up to an eighth below the true
+phase, so a walk that reads under an eighth is under a quarter period in fact, and a ring that holds
+its phase passes whatever its place in the eighth. A bad cycle restarts the count from its own
+place, and a count that ends with a larger walk restarts from its last cycle. While locked, every
+cycle is checked for the count, the code and the two-period window against the place kept from the
+start of the count. A failing cycle clears locked and sets loss_of_lock if the lock is armed.
+
+locked is also cleared by every retarget, mode change and search, and whenever the loop is held.
+loss_of_lock is sticky. It is armed only by the first lock after a search, retarget or mode change,
+because during the search lag runs at f/16, and it is cleared by writing a 1 to status bit 1.
+
+The cycle-to-cycle step is taken within half a period, which holds while the ring is less than
+0.5/FCW off the word (2% at 24.3, 1.7% at 30). At a frequency error above 0.5% the lag edge moves by
+more than one reference period in 200 cycles, so it crosses the falling edge of ref and the count
+check fails the run. The two checks overlap, and no frequency error can pass as a steady phase.
+
+The ring's phase was chosen as the measure for these reasons:
+
+* The PFDs' up and down pulses carry the phase error, but a quarter-period walk needs a
+  time-to-digital converter finer than 80 ps at 3.0 GHz, and a delay-line window would not follow
+  the ring period from band to band and corner to corner.
+* A ring-clocked counter read at ref and at lag resolves one period, four times coarser than the
+  walk rule, and needs a counter at the ring's rate.
+* The quadrature outputs alone give quarters, with which a reading under a quarter bounds the walk
+  only to half a period. The four stages give eighths in every band without calibration.
+* The comparators switch at the reference rate, and the subtraction of the word's phase needs only
+  the applied fraction, which the ref domain already holds.
+
+A spacing error between the stages moves the eighths' boundaries. The walk rule compares the same
+code with itself over time, so such an error widens the accepted walk by the error at most.
 
 Lag domain
 ----------
@@ -393,8 +343,89 @@ The word and mode are compiled into ``logic.vvp`` as parameters of ``atrova_logi
 Only one Icarus simulation can run in one ngspice process, because libvvp holds one simulation.
 Any other digital model in the same deck must use Verilator.
 
-Logic bench
+Ports
+-----
+
+Ports of ``atrova_digital``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 64
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``ref_clk``
+     - in
+     - 1
+     - Reference, 100 MHz.
+   * - ``lag``
+     - in
+     - 1
+     - Lag-domain clock from the phase selector.
+   * - ``div16``
+     - in
+     - 1
+     - Last divider cell's output, counted by the band search.
+   * - ``ring_phase``
+     - in
+     - 4
+     - Ring phase at the last rising edge of ref, from the phase sampler, as the thermometer code
+       of Lock detection.
+   * - ``rst_n``
+     - in
+     - 1
+     - Asynchronous reset, active low.
+   * - ``bias_ok``
+     - in
+     - 1
+     - High when both supplies are good and the bias core has settled. Synchronised to ref.
+   * - ``cfg_write``, ``cfg_address``, ``cfg_wdata``
+     - in
+     - 1, 3, 22
+     - Register write, taken on the rising edge of ref.
+   * - ``cfg_rdata``
+     - out
+     - 22
+     - Register read-back at ``cfg_address``.
+   * - ``status``
+     - out
+     - 9
+     - Status register, as read at address 4.
+   * - ``ratio``
+     - out
+     - 4
+     - Divide ratio minus 16 for the next divider cycle. 0 (divide by 16) during the search.
+   * - ``sel``
+     - out
+     - 4
+     - Lag bit of each element for the next feedback edge. 1 selects ``lag``.
+   * - ``band``
+     - out
+     - 3
+     - Oscillator band.
+   * - ``cp_code``
+     - out
+     - 2
+     - Pump element current, 15 uA · (1 + code).
+   * - ``hold``
+     - out
+     - 1
+     - Ties vctrl and C1 to vref_mid.
+   * - ``pfd_hold``
+     - out
+     - 1
+     - Holds the four PFDs in reset, so the pumps steer into the dummy node.
+
+``hold`` and ``pfd_hold`` are the same signal. The PFDs are held through the retarget's 20 ns pulse
+as well as through the search, so that the pull-in after the pulse starts from cleared PFD states.
+
+Testbenches
 -----------
+
+Logic bench
+~~~~~~~~~~~
 
 ``python3 -m bench.logic`` compiles ``tests/rtl/tb_digital.sv`` with the whole logic twice (with
 ``WAIT_CYCLES`` at 1000 and at 15000), runs each case in its own ``vvp``, runs the reset test, and
@@ -411,7 +442,8 @@ lag as ``sel`` says) and ``div16`` from that phase, and reads ``ratio`` 4.5 peri
 tri-state PFDs give the net pump time of each reference cycle, and a type-2 loop with a critically
 damped response of time constant ``loop_tau_s`` moves vtune, limited to the control window. ``hold``
 puts vtune at vref_mid, and ``pfd_hold`` clears the PFDs. The model takes the logic's outputs at each
-rising edge of ref.
+rising edge of ref. At the same edge it samples the ring's phase as the phase sampler would and
+drives ``ring_phase`` 0.15 ns later, the assumed delay of a comparator and its level shifter.
 
 The model's parameters are read from a text file, ``tests/cases/logic_parameters_tt.txt`` by
 default. It holds one ``name value`` pair a line in SI units, and lines starting with ``#`` are
@@ -445,83 +477,73 @@ typical one.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 52 20
+   :widths: 28 72
 
    * - Case
      - What it checks
-     - Result
    * - ``cold_averaging``, ``cold_fallback``
      - FCW 24.3. The search starts after the wait, holds the loop at 16, measures every band up to
-       the first above 3.0 GHz within one count of 16 · centre / 100 MHz and picks the nearest; no
-       loss_of_lock from the search; lock, then 2000 cycles with locked held.
-     - pass, bias_ok at 1.1 us, search from 13.7 us, locked at 34.9 us
+       the first above 3.0 GHz within one count of 16 · centre / 100 MHz and picks the nearest. No
+       loss_of_lock from the search, then lock and 2000 cycles with locked held.
    * - ``offset_averaging_*``, ``offset_fallback_*``
      - FCW 24.3, 24.3001, 27.7 and 29.9 (averaging) and 24.3, 24.3001 and 27.7 (fallback, where 29.9
        is not a legal word). After lock, lag is moved by -0.5, -0.25, 0, 0.25 and 0.5 ring period,
-       2000 cycles each; locked stays high and loss_of_lock clear.
-     - pass
+       2000 cycles each. locked stays high and loss_of_lock clear.
    * - ``refused_words``
-     - 30.7, 31.0 and 17.75 in averaging, and 29.3 in fallback at 24.3: cfg_error set, the old word
-       and mode read back, band and lock unchanged, cfg_error cleared by a write.
-     - pass
+     - 30.7, 31.0 and 17.75 in averaging, and 29.3 in fallback at 24.3. cfg_error is set, the old
+       word and mode read back, band and lock are unchanged, and a write clears cfg_error.
    * - ``override_at_reset``
-     - Band 3 forced before the search: the search still runs and the loop takes band 3; a retarget
-       to 28.3 keeps band 3; clearing the override takes band 5 from the table and locks.
-     - pass
+     - Band 3 forced before the search. The search still runs and the loop takes band 3, a retarget
+       to 28.3 keeps band 3, and clearing the override takes the table's band for 28.3 and locks.
    * - ``silent_ring``
-     - No lag edges for 100 us after the wait: no search and no cal_fail; then the search runs and
+     - No lag edges for 100 us after the wait. No search and no cal_fail, then the search runs and
        the loop locks.
-     - pass
    * - ``band_edges``
      - FCW 24.3 lies 0.5% above the top of the highest band centred below it and 1.5% above the
-       bottom of the next band, at four phases of the ring against the count gate: the upper band
-       is chosen, the loop locks with vtune inside the window.
-     - pass
+       bottom of the next band, at four phases of the ring against the count gate. The upper band
+       is chosen, and the loop locks with vtune inside the window.
    * - ``supply_ramp``
      - The full 150 us wait. vddh first, vdd over 1 ms, reset released at 0.8 V and bias_ok at
-       1.1 V: the search starts 150 us or more after both supplies are good, then locks.
-     - pass, search at 1084.3 us
+       1.1 V. The search starts 150 us or more after both supplies are good, then the loop locks.
    * - ``short_band``
-     - The band nearest FCW 24.3 tops out 200 ppm short of it: locked must stay low for 120 us.
-     - fail, locked set four times and loss_of_lock set
+     - The band nearest FCW 24.3 tops out 200 ppm short of it. The band is chosen without cal_fail,
+       locked never rises in 120 us, and loss_of_lock stays clear.
    * - ``retarget``
-     - 24.3 to 26.7 in lock: locked cleared, band 5 and cp_code 1 preset, one hold pulse of
-       20 ns, lock again with loss_of_lock clear.
-     - pass
+     - 24.3 to 26.7 in lock. locked is cleared, the table's band and cp_code 1 are preset, one hold
+       pulse of 20 ns, then lock again with loss_of_lock clear.
    * - ``mode_change``
-     - Averaging to fallback and back at 24.3: locked cleared each time, the state divided and
-       multiplied by four once each, no hold pulse, lock again.
-     - pass
+     - Averaging to fallback and back at 24.3. locked is cleared each time, the state is divided
+       and multiplied by four once each, no hold pulse, then lock again.
    * - ``top_change``
-     - Fallback to averaging at 27.9: one retarget with the modulator restarted, no saturation,
-       lock again.
-     - pass
+     - Fallback to averaging at 27.9. One retarget with the modulator restarted, no saturation,
+       then lock again.
    * - ``failing_calibration``
-     - Every centre at 55% of the fitted one: four searches, cal_fail, the loop released on the
-       nearest band (band 7).
-     - pass
+     - Every band scaled so that band 0 stays 5% above FCW 24.3 at the low end of the window. Four
+       searches, cal_fail, and the loop released on the nearest band without lock.
 
 Every case also fails on an output that the model reads as unknown, on any search cycle without
-``hold``, ``pfd_hold``, ratio 16 and ``sel`` = 0, and on a saturation error. The run with
-``python3 -m bench.logic`` printed failures = 2, cases = 19 and reset_unknown = 0, in 34 s of CPU
-time for the whole command (about 1 to 3 s a case with the short wait and 8 s for
-``supply_ramp``).
+``hold``, ``pfd_hold``, ratio 16 and ``sel`` = 0, and on a saturation error.
 
-Planted into copies of the logic, a crossing moved to the rising edge of ref fails the offset cases
-(no lock at all), and a word check that accepts every word fails ``refused_words`` with a
-saturation error at 30.7.
+Lock detector bench
+~~~~~~~~~~~~~~~~~~~
+
+``tests/rtl/tb_lock.sv`` drives ``atrova_lock`` alone with a ring phase that it builds from a word
+fraction, an offset, a steady drift and a ramp that starts after lock, sampled into the code of Lock
+detection. It can also plant one double lag count, one broken code, one restart and one write that
+clears loss_of_lock, and prints each change of locked and loss_of_lock with its cycle. The pytest
+cases below read it.
 
 Reset test
-----------
+~~~~~~~~~~
 
 ``tests/rtl/tb_reset.sv`` drives every input of ``atrova_digital`` and of ``atrova_logic``, with
-``ref_clk``, ``lag`` and ``div16`` running at unrelated rates and ``bias_ok`` high. It samples every
-output bit and ``cfg_rdata`` at all eight addresses in reset and 20 reference cycles after it, and
-prints each bit that is x or z at either sample and their number as ``reset_unknown``. The count is
-0.
+``ref_clk``, ``lag``, ``div16`` and ``ring_phase`` running at unrelated rates and ``bias_ok`` high.
+It samples every output bit and ``cfg_rdata`` at all eight addresses in reset and 20 reference
+cycles after it, and prints each bit that is x or z at either sample and their number as
+``reset_unknown``.
 
-Verification
-------------
+Unit tests
+~~~~~~~~~~
 
 ``python3 -m pytest -q tests/test_logic.py`` holds these cases on the logic:
 
@@ -551,14 +573,122 @@ Verification
    * - ``bench.logic`` on the case ``retarget``; with a missing, a garbled and a short parameter
        file, and with no tools on the path
      - prints failures = 0, cases = 1 and reset_unknown = 0; exits non-zero in each of the others
+   * - ``atrova_lock`` in ``tb_lock.sv``: a steady phase at fractions 0.3, 0, 0.77 and 0.3001
+     - locked rises exactly 200 cycles after enable, and nothing else changes in 1000 cycles
+   * - walks of 0.3 and 1 period in 200 cycles, both signs
+     - no lock in 2000 cycles
+   * - a walk of 0.04 period in 200 cycles
+     - one lock and nothing else
+   * - a ramp of ±0.01 period a cycle from cycle 300, after lock
+     - locked falls and loss_of_lock rises together between cycles 487 and 513 (a walk of 1.87 to
+       2.13 periods)
+   * - a double lag count or a broken code at cycle 400, a clearing write at 700
+     - locked falls and loss_of_lock rises at 400, locked again at 600, loss_of_lock clear at 700
+   * - a restart at 250 and a double count at 300
+     - locked falls at 250, relocks at 500, loss_of_lock never set
+   * - the lock bench's reader
+     - a missing end, a short run and an unknown line raise an error
    * - ``read_slang rtl/*.sv --top T; synth -top T`` for ``atrova_digital`` and
        ``atrova_lag_domain``
      - synthesises without error
 
-Yosys maps ``atrova_digital`` to 4171 generic cells, 401 of them flip-flops.
+Results
+-------
 
-Problems met
-------------
+Every figure below comes from the RTL in Icarus, closed around the behavioural loop model with the
+fitted parameter file named in the run. CPU times are user time for the whole command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 38 16
+
+   * - Run
+     - Figures
+     - Source
+   * - ``python3 -m bench.logic``
+     - failures = 0, cases = 19, reset_unknown = 0, in 50.0 s of CPU time
+     - model, tt fits
+   * - ``python3 -m bench.logic --parameters tests/cases/logic_parameters_ss.txt``
+     - failures = 0, cases = 19, reset_unknown = 0, in 53.2 s
+     - model, ss fits
+   * - ``python3 -m bench.logic --parameters tests/cases/logic_parameters_ff.txt``
+     - failures = 0, cases = 19, reset_unknown = 0, in 48.6 s
+     - model, ff fits
+   * - ``python3 -m pytest -q tests/test_logic.py``
+     - 60 passed, 48.9 s of CPU time
+     - RTL and model
+   * - ``yosys -p "read_slang rtl/*.sv --top atrova_digital; synth -top atrova_digital; stat"``
+     - 4739 generic cells, 475 of them flip-flops
+     - RTL
+
+The notes that ``python3 -m bench.logic`` printed at the typical fits:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Case
+     - Note
+   * - ``cold_averaging``
+     - bias_ok at 1.09 us, search from 13.67 us, locked at 34.08 us
+   * - ``cold_fallback``
+     - bias_ok at 1.11 us, search from 13.69 us, locked at 34.29 us
+   * - ``supply_ramp``
+     - vdd good at 926.7 us, search at 1084.3 us
+   * - ``short_band``
+     - locked never set, vtune at 0.900 V (the top of the window) and the ring at 2.429514 GHz
+       after 120 us
+   * - ``retarget``
+     - locked again at 38.73 us
+
+With ``tests/faults/logic_word_check.patch`` applied to a copy of the project, ``python3 -m
+bench.logic`` failed ``refused_words`` alone (30.7 accepted and read back, and saturation errors
+at the cycles that asked for 32), and every other case passed.
+
+Crossings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Signal
+     - From, to
+     - How
+   * - lag edge count
+     - lag, ref
+     - 4-bit Gray counter on the rising edge of lag, two flops on the falling edge of ref.
+   * - ``div16`` edge count
+     - div16, ref
+     - 4-bit Gray counter, two flops on the falling edge of ref.
+   * - word, mode, run, restart
+     - ref, lag
+     - A bundle held in registers on the falling edge of ref with a request toggle, two flops on the
+       falling edge of lag, and an acknowledge toggle back through two flops on the falling edge of
+       ref.
+   * - ``ring_phase``
+     - analog, ref
+     - Launched by the sampler on the rising edge of ref and taken by one flop on the falling edge,
+       so it needs no synchroniser. The sampler's own comparators resolve for half a reference
+       period.
+   * - ``bias_ok``
+     - analog, ref
+     - Two flops on the rising edge of ref.
+
+Open items
+----------
+
+* The phase sampler is not designed. The logic bench drives ``ring_phase`` from its model, and no
+  deck connects it yet. The cell needs four comparators clocked by the rising edge of ref on the
+  ring's four stage outputs, which are ``outp`` and the outputs one, two and three stage delays
+  after it (``a1`` and ``a3`` in the polarity that follows ``outp``, and ``outqb``), with level
+  shifters to vdd. ``a1`` and ``a3`` are not ports of the oscillator yet, and the
+  comparators' inputs must join the loads of the oscillator bench, equal on all four stages.
+* The OpenROAD flow script is not built. ``ring_phase`` is a path from the sampler's rising edge
+  of ref to the logic's falling edge, and needs an input delay there.
+
+Design failures
+---------------
 
 * ``read_slang`` flattened the hierarchy into the top that it chose, so ``synth -top`` of another
   module found no module. The synthesis test names the top with ``--top``, and ``atrova_logic`` is
@@ -585,9 +715,40 @@ Problems met
 * With the parameter file fitted from the model bench, ``band_edges``, ``short_band`` and
   ``failing_calibration`` failed (8 failures in all), because they set bands 4 and 5 by number and
   the fitted band 3 sits on 24.3. The cases now take the bands either side of the word, or the
-  nearest band, from the file. ``failing_calibration`` scales the centres to 55%, because at 60%
-  band 7 came within 7% of the word and at 50% band 0 fell below the search's 800 MHz activity
-  check.
-* ``short_band`` fails: the logic's inputs give no distance of the lag edge in ring periods, so the
-  walk rule cannot be built from them (see Lock detection). This is the first recorded attempt at
-  that case, with the count window alone.
+  nearest band, from the file.
+* ``failing_calibration`` first scaled every centre to 60%, which left band 7 within 7% of the word
+  at the typical fits. At 55% it passed there, but with the ff fits band 7 tunes 10% above its
+  centre and locked at 111 us, which is right for a band that reaches the word. A slower ring puts
+  band 0 under the search's 800 MHz activity check at ff, so the case now makes the ring too fast.
+* A broken sampler code first became the reference of the next cycle's step, so the count after
+  it ended with a false walk and the lock bench relocked one count late. The step after a broken
+  code is now taken from the last valid reading.
+
+Attempts at ``short_band`` (the architecture's Lock section, design review R14):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Detector
+     - Result of ``python3 -m bench.logic``
+   * - 1
+     - One lag edge between falling edges of ref for 200 cycles. The inputs ``ref_clk``, ``lag``
+       and ``div16`` give no distance of the lag edge in ring periods, so the window was half a
+       reference period each way and the walk was not measured.
+     - fail, locked set four times and loss_of_lock set in 120 us (the nominal band table)
+   * - 2
+     - The sampled ring phase of Lock detection, with the two-period window and the walk under a
+       quarter period.
+     - pass, locked never set in 120 us, the ring 200 ppm short at the top of the window
+
+Not run
+-------
+
+* The phase sampler on transistors, which is not designed, and the lock detector with the ring's
+  random jitter. The behavioural model is noiseless apart from the modulator's own pattern, so how
+  often jitter spoils a count of 200 cycles is not known.
+* The settling bench. It runs ``atrova_logic``, the lag domain alone, whose ports and behaviour did
+  not change.
+* A Verilator build of ``atrova_digital`` and the OpenROAD flow.

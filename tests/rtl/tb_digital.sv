@@ -687,6 +687,7 @@ module tb_digital #(
     if (band != 3'(nearest) || cal_fail)
       fail($sformatf("band %0d chosen, cal_fail %b, band %0d expected", band, cal_fail, nearest));
     cycles(12000);
+    $display("note %s: vtune %0.3f V, ring %0.6f GHz after 120 us", case_name, v_tune, frequency);
     if (locks != 0)
       fail($sformatf("locked set %0d times on a band that cannot reach the word", locks));
     if (loss_of_lock)
