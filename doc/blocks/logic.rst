@@ -443,7 +443,8 @@ tri-state PFDs give the net pump time of each reference cycle, and a type-2 loop
 damped response of time constant ``loop_tau_s`` moves vtune, limited to the control window. ``hold``
 puts vtune at vref_mid, and ``pfd_hold`` clears the PFDs. The model takes the logic's outputs at each
 rising edge of ref. At the same edge it samples the ring's phase as the phase sampler would and
-drives ``ring_phase`` 0.15 ns later, the assumed delay of a comparator and its level shifter.
+drives ``ring_phase`` 0.15 ns later, the assumed delay of a comparator and its level shifter. The
+sampled phase is noiseless except in ``jitter_fallback``.
 
 The model's parameters are read from a text file, ``tests/cases/logic_parameters_tt.txt`` by
 default. It holds one ``name value`` pair a line in SI units, and lines starting with ``#`` are
@@ -508,6 +509,10 @@ typical one.
    * - ``short_band``
      - The band nearest FCW 24.3 tops out 200 ppm short of it. The band is chosen without cal_fail,
        locked never rises in 120 us, and loss_of_lock stays clear.
+   * - ``jitter_fallback``
+     - FCW 24.3 in fallback with 16 ps rms of seeded white jitter on the sampled phase (the
+       architecture's estimate of the fallback mode's integrated jitter). Lock, then 10,000 cycles
+       with locked held and loss_of_lock clear.
    * - ``retarget``
      - 24.3 to 26.7 in lock. locked is cleared, the table's band and cp_code 1 are preset, one hold
        pulse of 20 ns, then lock again with loss_of_lock clear.
@@ -606,16 +611,16 @@ fitted parameter file named in the run. CPU times are user time for the whole co
      - Figures
      - Source
    * - ``python3 -m bench.logic``
-     - failures = 0, cases = 19, reset_unknown = 0, in 50.0 s of CPU time
+     - failures = 0, cases = 20, reset_unknown = 0, in 52.0 s of CPU time
      - model, tt fits
    * - ``python3 -m bench.logic --parameters tests/cases/logic_parameters_ss.txt``
-     - failures = 0, cases = 19, reset_unknown = 0, in 53.2 s
+     - failures = 0, cases = 20, reset_unknown = 0, in 55.9 s
      - model, ss fits
    * - ``python3 -m bench.logic --parameters tests/cases/logic_parameters_ff.txt``
-     - failures = 0, cases = 19, reset_unknown = 0, in 48.6 s
+     - failures = 0, cases = 20, reset_unknown = 0, in 56.2 s
      - model, ff fits
    * - ``python3 -m pytest -q tests/test_logic.py``
-     - 60 passed, 48.9 s of CPU time
+     - 60 passed, 52.8 s of CPU time
      - RTL and model
    * - ``yosys -p "read_slang rtl/*.sv --top atrova_digital; synth -top atrova_digital; stat"``
      - 4739 generic cells, 475 of them flip-flops
@@ -638,6 +643,8 @@ The notes that ``python3 -m bench.logic`` printed at the typical fits:
    * - ``short_band``
      - locked never set, vtune at 0.900 V (the top of the window) and the ring at 2.429514 GHz
        after 120 us
+   * - ``jitter_fallback``
+     - locked at 34.29 us, as without jitter
    * - ``retarget``
      - locked again at 38.73 us
 
@@ -746,9 +753,8 @@ Attempts at ``short_band`` (the architecture's Lock section, design review R14):
 Not run
 -------
 
-* The phase sampler on transistors, which is not designed, and the lock detector with the ring's
-  random jitter. The behavioural model is noiseless apart from the modulator's own pattern, so how
-  often jitter spoils a count of 200 cycles is not known.
+* The phase sampler on transistors, which is not designed. The lock detector has met jitter only
+  as the white, seeded 16 ps rms of ``jitter_fallback``, not with the ring's own noise spectrum.
 * The settling bench. It runs ``atrova_logic``, the lag domain alone, whose ports and behaviour did
   not change.
 * A Verilator build of ``atrova_digital`` and the OpenROAD flow.

@@ -83,6 +83,8 @@ module tb_digital #(
   real        up_since [4];
   real        down_since [4];
   real        pumped;
+  real        sampler_jitter = 0.0;
+  int         jitter_seed = 7;
   bit         restart_model;
   int         unknown_outputs;
   int         element;
@@ -219,7 +221,7 @@ module tb_digital #(
 
   // pfd charge, loop filter and oscillator, once a reference cycle
   task reference_edge();
-    real error, volts_per_unit;
+    real error, volts_per_unit, sampled;
     int  b;
     if (ring_running)
       phase += ($realtime - anchor) * frequency;
@@ -285,8 +287,12 @@ module tb_digital #(
       end
     end
 
-    if (ring_running)
-      ring_phase <= #(SAMPLER_DELAY) sample_ring(phase);
+    if (ring_running) begin
+      sampled = phase;
+      if (sampler_jitter > 0.0)
+        sampled += sampler_jitter * frequency * $dist_normal(jitter_seed, 0, 1000000) / 1.0e6;
+      ring_phase <= #(SAMPLER_DELAY) sample_ring(sampled);
+    end
 
     ref_clk = 1'b1;
     ref_clk <= #(period / 2.0) 1'b0;
@@ -694,6 +700,18 @@ module tb_digital #(
       fail("loss_of_lock set");
   endtask
 
+  // the sampled phase with the fallback mode's estimated 16 ps rms of jitter, white from cycle to cycle
+  task automatic jitter_fallback();
+    real locked_at;
+    nominal_bands();
+    sampler_jitter = 0.016;
+    cold_start(24.3, 1'b1, 0.0);
+    wait_lock(3000);
+    locked_at = $realtime;
+    $display("note %s: locked at %0.2f us with 16 ps rms on the sampled phase", case_name, locked_at / 1000.0);
+    check_clean_lock(10000);
+  endtask
+
   task automatic retarget();
     int pulses;
     nominal_bands();
@@ -821,6 +839,8 @@ module tb_digital #(
       supply_ramp();
     else if (case_name == "short_band")
       short_band();
+    else if (case_name == "jitter_fallback")
+      jitter_fallback();
     else if (case_name == "retarget")
       retarget();
     else if (case_name == "mode_change")
