@@ -14,6 +14,7 @@ BENCH = Path(__file__).resolve().parent
 HOLD_DECK = BENCH / "hold_path.sp"
 EDGE_DECK = BENCH / "first_edge.sp"
 DUMMY_DECK = BENCH / "dummy_dc.sp"
+DRIVER_DECK = BENCH / "hold_path_dc.sp"
 DUMMY_CODES = (0, 1, 3)
 WINDOW = 0.3
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
@@ -21,8 +22,9 @@ PERIOD = 10e-9
 FIRST_REF = 5e-9
 EDGE = 50e-12
 LEAD = 0.5e-9
-# the logic's search holds for some 22 us; 1 us is enough for the filter to settle, so the bench stops there
-SEARCH = 1e-6
+# the logic's search holds for some 22 us; the hold drivers settle the filter within about 20 ns, so
+# 0.3 us shows a steady hold
+SEARCH = 0.3e-6
 LOCKED_CYCLES = 10
 RETARGET = 20e-9
 WINDOW_MARGIN = 0.35
@@ -177,6 +179,7 @@ def hold_figures(table, plan, supply):
         "dummy_mv": 1e3 * (at(table, "v(xcp.dummy)", end) - at(table, "v(vctrl)", end)),
         "release_mv": 1e3 * (at(table, "v(vctrl)", released) - at(table, "v(vctrl)", end)),
         "mid_mv": 1e3 * (worst(table["v(vref_mid)"][held] - mid) if held.any() else 0.0),
+        "mid_end_mv": 1e3 * (at(table, "v(vref_mid)", end) - mid),
         "settle_ns": settle_time(table, plan["hold_on"], plan["hold_off"], mid, SETTLE_MV * 1e-3),
     }
 
@@ -245,6 +248,7 @@ def summary(results, supply):
     figures["retarget_zero_err_mv"] = abs(worst([retarget[kind]["zero_mv"] for kind in retarget]))
     figures["retarget_first_step_mv"] = min(retarget[kind]["step_mv"] for kind in retarget)
     figures["vref_mid_pull_mv"] = abs(worst([search["mid_mv"]] + [retarget[kind]["mid_mv"] for kind in retarget]))
+    figures["vref_mid_end_mv"] = abs(worst([search["mid_end_mv"]] + [retarget[kind]["mid_end_mv"] for kind in retarget]))
     figures["dummy_gap_mv"] = abs(worst(gaps))
     figures["hold_dummy_mv"] = abs(worst([search["dummy_mv"]] + [retarget[kind]["dummy_mv"] for kind in retarget]))
     return figures
@@ -358,9 +362,39 @@ def dummy_run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
     return figures, folder
 
 
+def driver_figures(text, leakage):
+    """Offsets and supply current of the held filter, and the worst leakage into each released node."""
+    printed = spicerun.values(text)
+    names = ("offset_zero_mv", "offset_vctrl_mv", "held_supply_ma")
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise BenchError(f"the driver deck printed no {', '.join(missing)}")
+    figures = {"hold_offset_zero_mv": printed["offset_zero_mv"], "hold_offset_vctrl_mv": printed["offset_vctrl_mv"],
+               "hold_supply_ma": printed["held_supply_ma"]}
+    if leakage["v-sweep"].size < 3:
+        raise BenchError("the leakage sweep holds too few points")
+    figures["leak_zero_na"] = 1e9 * worst(leakage["i(vleakz)"])
+    figures["leak_vctrl_na"] = 1e9 * worst(leakage["i(vleakv)"])
+    return figures
+
+
+def driver_run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
+    """The hold drivers at DC: held offsets against vref_mid, and leakage once released."""
+    header, netlist, folder = inputs("hold_path_dc", corner, temp, vdd, vddh, passives)
+    spicerun.prepare(folder, header, netlist)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = spicerun.ngspice(DRIVER_DECK, folder)
+    leakage = read_table(folder / "hold_path_leak.txt", ["v-sweep", "i(vleakz)", "i(vleakv)"])
+    figures = driver_figures(text, leakage)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return figures, folder
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hold-path bench, first-correction and dummy-node studies")
-    parser.add_argument("study", nargs="?", choices=["hold", "edge", "dummy"], default="hold")
+    parser = argparse.ArgumentParser(description="hold-path bench, first-correction, dummy-node and hold-driver studies")
+    parser.add_argument("study", nargs="?", choices=["hold", "edge", "dummy", "drivers"], default="hold")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
@@ -374,6 +408,8 @@ def main(argv=None):
             figures, folder = run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
         elif args.study == "dummy":
             figures, folder = dummy_run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
+        elif args.study == "drivers":
+            figures, folder = driver_run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
         else:
             figures, folder = edge_run(args.corner, args.seed, args.first_edge_ns * 1e-9, args.temp, args.vdd,
                                        args.vddh, args.passives)

@@ -126,6 +126,20 @@ def test_summary_takes_the_smaller_first_step_in_both_orders():
     assert figures["retarget_vctrl_err_mv"] < 1.0
 
 
+def test_vref_mid_kick_and_end_offset_in_both_orders():
+    for kick, offset in ((-40e-3, 3e-3), (25e-3, -6e-3)):
+        results = summary_inputs(4e-3, 4e-3)
+        for kind in ("low", "high"):
+            table, plan = results[kind]
+            time = table["time"]
+            kicked = (time >= plan["hold_on"] + 1e-9) & (time < plan["hold_on"] + 2e-9)
+            settled = (time >= plan["hold_on"] + 2e-9) & (time < plan["hold_off"] + 1e-9)
+            table["v(vref_mid)"] = MID + np.where(kicked, kick, 0.0) + np.where(settled, offset, 0.0)
+        figures = hold_path.summary(results, SUPPLY)
+        assert figures["vref_mid_pull_mv"] == pytest.approx(1e3 * abs(kick), abs=0.01)
+        assert figures["vref_mid_end_mv"] == pytest.approx(1e3 * abs(offset), abs=0.01)
+
+
 def test_summary_fails_when_the_search_hold_does_not_settle():
     with pytest.raises(hold_path.BenchError):
         hold_path.summary(summary_inputs(4e-3, 4e-3, search_tau=1e-6), SUPPLY)
@@ -193,3 +207,31 @@ def test_passive_crossing_fails_on_a_bad_corner_or_header():
         hold_path.with_passives(HEADER, "nokit")
     with pytest.raises(hold_path.BenchError):
         hold_path.with_passives(HEADER.replace("cornerHBT", "cornerXYZ"), "bcs")
+
+
+DRIVER_TEXT = """offset_zero_mv = -0.42
+offset_vctrl_mv = 1.7
+held_supply_ma = 6.1
+"""
+
+
+def leak_table(zero, vctrl):
+    return {"v-sweep": np.array([0.3, 0.6, 0.9]), "i(vleakz)": np.array(zero), "i(vleakv)": np.array(vctrl)}
+
+
+def test_driver_figures_and_worst_leakage_in_both_orders():
+    for zero, vctrl in (([-2e-9, 5e-9, 1e-9], [1e-10, -3e-10, 0.0]), ([1e-9, 5e-9, -2e-9], [0.0, -3e-10, 1e-10])):
+        figures = hold_path.driver_figures(DRIVER_TEXT, leak_table(zero, vctrl))
+        assert figures["leak_zero_na"] == pytest.approx(5.0)
+        assert figures["leak_vctrl_na"] == pytest.approx(-0.3)
+    assert figures["hold_offset_zero_mv"] == pytest.approx(-0.42)
+    assert figures["hold_offset_vctrl_mv"] == pytest.approx(1.7)
+    assert figures["hold_supply_ma"] == pytest.approx(6.1)
+
+
+def test_driver_figures_fail_without_a_print_or_a_sweep():
+    with pytest.raises(hold_path.BenchError):
+        hold_path.driver_figures(DRIVER_TEXT.replace("offset_vctrl_mv", "offset_vctrl"), leak_table([0, 0, 0], [0, 0, 0]))
+    short = {name: values[:2] for name, values in leak_table([0, 0, 0], [0, 0, 0]).items()}
+    with pytest.raises(hold_path.BenchError):
+        hold_path.driver_figures(DRIVER_TEXT, short)

@@ -23,28 +23,6 @@ C {lab_pin.sym} 100 -130 0 0 {name=l8 lab=vtune}
 C {sg13g2_pr/cap_cmim.sym} 100 -20 0 0 {name=C3 model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -50 0 0 {name=l9 lab=vtune}
 C {lab_pin.sym} 100 10 0 0 {name=l10 lab=vss}
-T {c1 switch: ron under 100 ohm at mid-rail at ss, so ron c1 stays under 10 ns} -330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=M1 l=0.15u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 170 0 1 {name=l11 lab=zero}
-C {lab_pin.sym} -320 200 0 0 {name=l12 lab=hold}
-C {lab_pin.sym} -280 230 0 1 {name=l13 lab=vref_mid}
-C {lab_pin.sym} -280 200 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 320 0 0 {name=M2 l=0.15u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 290 0 1 {name=l15 lab=zero}
-C {lab_pin.sym} -320 320 0 0 {name=l16 lab=holdb}
-C {lab_pin.sym} -280 350 0 1 {name=l17 lab=vref_mid}
-C {lab_pin.sym} -280 320 0 1 {name=l18 lab=vdd}
-T {vctrl switch} -130 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 200 0 0 {name=M3 l=0.15u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 170 0 1 {name=l19 lab=vctrl}
-C {lab_pin.sym} -120 200 0 0 {name=l20 lab=hold}
-C {lab_pin.sym} -80 230 0 1 {name=l21 lab=vref_mid}
-C {lab_pin.sym} -80 200 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 320 0 0 {name=M4 l=0.15u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 290 0 1 {name=l23 lab=vctrl}
-C {lab_pin.sym} -120 320 0 0 {name=l24 lab=holdb}
-C {lab_pin.sym} -80 350 0 1 {name=l25 lab=vref_mid}
-C {lab_pin.sym} -80 320 0 1 {name=l26 lab=vdd}
 T {hold inverter} 70 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 200 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l27 lab=vdd}
@@ -69,3 +47,150 @@ C {ipin.sym} 500 -120 0 0 {name=p3 lab=hold}
 C {iopin.sym} 500 -80 0 0 {name=p4 lab=vref_mid}
 C {iopin.sym} 500 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 500 0 0 0 {name=p6 lab=vss}
+T {hold drivers, off while hold is low} -330 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 520 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 490 0 1 {name=l1001 lab=vdd}
+C {lab_pin.sym} -320 520 0 0 {name=l1002 lab=holdb}
+C {lab_pin.sym} -280 550 0 1 {name=l1003 lab=rtop}
+C {lab_pin.sym} -280 520 0 1 {name=l1004 lab=vdd}
+T {reference, about 50 ua} -130 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -100 520 0 0 {name=R2 w=1e-6 l=56e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 490 0 0 {name=l1005 lab=rtop}
+C {lab_pin.sym} -100 550 0 0 {name=l1006 lab=nref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 520 0 0 {name=M8 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 490 0 1 {name=l1007 lab=nref}
+C {lab_pin.sym} 80 520 0 0 {name=l1008 lab=nref}
+C {lab_pin.sym} 120 550 0 1 {name=l1009 lab=vss}
+C {lab_pin.sym} 120 520 0 1 {name=l1010 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 490 0 1 {name=l1011 lab=nref}
+C {lab_pin.sym} 280 520 0 0 {name=l1012 lab=holdb}
+C {lab_pin.sym} 320 550 0 1 {name=l1013 lab=vss}
+C {lab_pin.sym} 320 520 0 1 {name=l1014 lab=vss}
+T {c1 driver, its output pair is the c1 switch (about 16 ohm at tt, 24 ohm at ss)} -330 590 0 0 0.2 0.2 {}
+T {0.7 ma tail} -330 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=M10 l=0.5u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 690 0 1 {name=l1015 lab=ztail}
+C {lab_pin.sym} -320 720 0 0 {name=l1016 lab=nref}
+C {lab_pin.sym} -280 750 0 1 {name=l1017 lab=vss}
+C {lab_pin.sym} -280 720 0 1 {name=l1018 lab=vss}
+T {wide, for gm near weak inversion at mid window} -130 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 720 0 0 {name=M11 l=0.2u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 690 0 1 {name=l1019 lab=za}
+C {lab_pin.sym} -120 720 0 0 {name=l1020 lab=vref_mid}
+C {lab_pin.sym} -80 750 0 1 {name=l1021 lab=ztail}
+C {lab_pin.sym} -80 720 0 1 {name=l1022 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 720 0 0 {name=M12 l=0.2u w=84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 690 0 1 {name=l1023 lab=zb}
+C {lab_pin.sym} 80 720 0 0 {name=l1024 lab=zero}
+C {lab_pin.sym} 120 750 0 1 {name=l1025 lab=ztail}
+C {lab_pin.sym} 120 720 0 1 {name=l1026 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 720 0 0 {name=M13 l=0.2u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 690 0 1 {name=l1027 lab=vdd}
+C {lab_pin.sym} 280 720 0 0 {name=l1028 lab=za}
+C {lab_pin.sym} 320 750 0 1 {name=l1029 lab=za}
+C {lab_pin.sym} 320 720 0 1 {name=l1030 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 720 0 0 {name=M14 l=0.2u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 690 0 1 {name=l1031 lab=vdd}
+C {lab_pin.sym} 480 720 0 0 {name=l1032 lab=zb}
+C {lab_pin.sym} 520 750 0 1 {name=l1033 lab=zb}
+C {lab_pin.sym} 520 720 0 1 {name=l1034 lab=vdd}
+T {15 x, about 10 ma of slew into c1, l=0.2 for low leakage when off} 670 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 720 0 0 {name=M15 l=0.2u w=225u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 690 0 1 {name=l1035 lab=vdd}
+C {lab_pin.sym} 680 720 0 0 {name=l1036 lab=za}
+C {lab_pin.sym} 720 750 0 1 {name=l1037 lab=zero}
+C {lab_pin.sym} 720 720 0 1 {name=l1038 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 720 0 0 {name=M16 l=0.2u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 690 0 1 {name=l1039 lab=vdd}
+C {lab_pin.sym} 880 720 0 0 {name=l1040 lab=zb}
+C {lab_pin.sym} 920 750 0 1 {name=l1041 lab=zn}
+C {lab_pin.sym} 920 720 0 1 {name=l1042 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 720 0 0 {name=M17 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 690 0 1 {name=l1043 lab=zn}
+C {lab_pin.sym} 1080 720 0 0 {name=l1044 lab=zn}
+C {lab_pin.sym} 1120 750 0 1 {name=l1045 lab=vss}
+C {lab_pin.sym} 1120 720 0 1 {name=l1046 lab=vss}
+T {2 x then 8 x, 16 against 15 fingers nulls the offset, short gate for low leakage when off} 1270 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=M18 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 690 0 1 {name=l1047 lab=zero}
+C {lab_pin.sym} 1280 720 0 0 {name=l1048 lab=zn}
+C {lab_pin.sym} 1320 750 0 1 {name=l1049 lab=vss}
+C {lab_pin.sym} 1320 720 0 1 {name=l1050 lab=vss}
+T {gate clamps, the p clamps are the stronger so both halves stop together} 1470 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 720 0 0 {name=M19 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 690 0 1 {name=l1051 lab=vdd}
+C {lab_pin.sym} 1480 720 0 0 {name=l1052 lab=hold}
+C {lab_pin.sym} 1520 750 0 1 {name=l1053 lab=za}
+C {lab_pin.sym} 1520 720 0 1 {name=l1054 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 720 0 0 {name=M20 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 690 0 1 {name=l1055 lab=vdd}
+C {lab_pin.sym} 1680 720 0 0 {name=l1056 lab=hold}
+C {lab_pin.sym} 1720 750 0 1 {name=l1057 lab=zb}
+C {lab_pin.sym} 1720 720 0 1 {name=l1058 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 720 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 690 0 1 {name=l1059 lab=zn}
+C {lab_pin.sym} 1880 720 0 0 {name=l1060 lab=holdb}
+C {lab_pin.sym} 1920 750 0 1 {name=l1061 lab=vss}
+C {lab_pin.sym} 1920 720 0 1 {name=l1062 lab=vss}
+T {vctrl driver, 5 x mirrors, 0.5 ma of slew for about 4 pf} -330 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 970 0 0 {name=M22 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 940 0 1 {name=l1063 lab=vtail}
+C {lab_pin.sym} -320 970 0 0 {name=l1064 lab=nref}
+C {lab_pin.sym} -280 1000 0 1 {name=l1065 lab=vss}
+C {lab_pin.sym} -280 970 0 1 {name=l1066 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 970 0 0 {name=M23 l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 940 0 1 {name=l1067 lab=va}
+C {lab_pin.sym} -120 970 0 0 {name=l1068 lab=vref_mid}
+C {lab_pin.sym} -80 1000 0 1 {name=l1069 lab=vtail}
+C {lab_pin.sym} -80 970 0 1 {name=l1070 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 970 0 0 {name=M24 l=0.2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 940 0 1 {name=l1071 lab=vb}
+C {lab_pin.sym} 80 970 0 0 {name=l1072 lab=vctrl}
+C {lab_pin.sym} 120 1000 0 1 {name=l1073 lab=vtail}
+C {lab_pin.sym} 120 970 0 1 {name=l1074 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 970 0 0 {name=M25 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 940 0 1 {name=l1075 lab=vdd}
+C {lab_pin.sym} 280 970 0 0 {name=l1076 lab=va}
+C {lab_pin.sym} 320 1000 0 1 {name=l1077 lab=va}
+C {lab_pin.sym} 320 970 0 1 {name=l1078 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 970 0 0 {name=M26 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 940 0 1 {name=l1079 lab=vdd}
+C {lab_pin.sym} 480 970 0 0 {name=l1080 lab=vb}
+C {lab_pin.sym} 520 1000 0 1 {name=l1081 lab=vb}
+C {lab_pin.sym} 520 970 0 1 {name=l1082 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 970 0 0 {name=M27 l=0.2u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 940 0 1 {name=l1083 lab=vdd}
+C {lab_pin.sym} 680 970 0 0 {name=l1084 lab=va}
+C {lab_pin.sym} 720 1000 0 1 {name=l1085 lab=vctrl}
+C {lab_pin.sym} 720 970 0 1 {name=l1086 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 970 0 0 {name=M28 l=0.2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 940 0 1 {name=l1087 lab=vdd}
+C {lab_pin.sym} 880 970 0 0 {name=l1088 lab=vb}
+C {lab_pin.sym} 920 1000 0 1 {name=l1089 lab=vn}
+C {lab_pin.sym} 920 970 0 1 {name=l1090 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 970 0 0 {name=M29 l=0.2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 940 0 1 {name=l1091 lab=vn}
+C {lab_pin.sym} 1080 970 0 0 {name=l1092 lab=vn}
+C {lab_pin.sym} 1120 1000 0 1 {name=l1093 lab=vss}
+C {lab_pin.sym} 1120 970 0 1 {name=l1094 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 970 0 0 {name=M30 l=0.2u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 940 0 1 {name=l1095 lab=vctrl}
+C {lab_pin.sym} 1280 970 0 0 {name=l1096 lab=vn}
+C {lab_pin.sym} 1320 1000 0 1 {name=l1097 lab=vss}
+C {lab_pin.sym} 1320 970 0 1 {name=l1098 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 970 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 940 0 1 {name=l1099 lab=vdd}
+C {lab_pin.sym} 1480 970 0 0 {name=l1100 lab=hold}
+C {lab_pin.sym} 1520 1000 0 1 {name=l1101 lab=va}
+C {lab_pin.sym} 1520 970 0 1 {name=l1102 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 970 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 940 0 1 {name=l1103 lab=vdd}
+C {lab_pin.sym} 1680 970 0 0 {name=l1104 lab=hold}
+C {lab_pin.sym} 1720 1000 0 1 {name=l1105 lab=vb}
+C {lab_pin.sym} 1720 970 0 1 {name=l1106 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 970 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 940 0 1 {name=l1107 lab=vn}
+C {lab_pin.sym} 1880 970 0 0 {name=l1108 lab=holdb}
+C {lab_pin.sym} 1920 1000 0 1 {name=l1109 lab=vss}
+C {lab_pin.sym} 1920 970 0 1 {name=l1110 lab=vss}

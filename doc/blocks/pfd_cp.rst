@@ -115,10 +115,31 @@ Loop filter
 -----------
 
 ``loop_filter`` holds R1 (rppd, 2 um by 30 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
-to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``. Two
-hold switches tie C1's node (``zero``) and ``vctrl`` to ``vref_mid`` while ``hold`` is high. The switch
-on C1 is a transmission gate of 40 um nMOS and 80 um pMOS, under 100 ohm at mid window at ss, so that
-Ron times C1 stays under 10 ns. ``hold`` is inverted inside the cell for the pMOS halves.
+to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``.
+
+While ``hold`` is high, two drivers hold C1's node (``zero``) and ``vctrl`` at ``vref_mid``. Each is
+a symmetrical OTA in unity gain: an n input pair with ``vref_mid`` on one gate and the driven node on
+the other, pMOS diode loads, and output mirrors whose drains sit directly on the node. The output
+pair is the hold switch, so no current is drawn from ``vref_mid``, which sees two gates only. The C1
+driver has a 0.7 mA tail and mirrors of 15, so it sources or sinks up to about 10 mA and moves C1 by
+0.25 V in about 5 ns. Its small-signal output resistance, which the model fits as C1's switch, is
+16, 24 and 12 ohm at tt, ss and ff, so Ron times C1 is 1.5, 2.5 and 1.0 ns. The ``vctrl`` driver
+is the same circuit with a 0.1 mA tail and mirrors of 5 (293, 429 and 210 ohm). Both tails are
+mirrored from a 50 uA reference, an rppd of about 14.6 kohm from ``vdd`` into an nMOS diode, which a
+pMOS switch connects only while ``hold`` is high. ``hold`` is inverted inside the cell.
+
+The pull-down side of each driver mirrors twice. In the C1 driver the last mirror has 16 fingers
+against the 15 of the pull-up, which cancels the offset that the short nMOS mirror's unequal drain
+voltages would leave (about 4 mV at tt). The output pMOS are 0.2 um long and the output nMOS
+0.13 um, because the off leakage of the pMOS falls with length while that of the nMOS grows with
+gate area, and the two then nearly cancel on C1 at 125 °C.
+
+While ``hold`` is low the reference and both tails carry no current and the output gates are clamped
+to their rails. The pMOS clamps are the stronger, so both halves of each output stop together at the
+release. The drivers draw about 6 mA from ``vdd`` while ``hold`` is high. This costs nothing in lock
+but flows through the whole band search. Turning the drivers on and off kicks ``vref_mid`` through the
+input gates for a few nanoseconds (see Hold path). The buffer in the bias recovers well before the
+end of a 20 ns hold.
 
 Device count
 ------------
@@ -142,6 +163,9 @@ Device count
    * - ``cp_amp``
      - 67
      - two rppd, three cap_cmim, seven wire estimates
+   * - ``loop_filter``
+     - 29
+     - three rppd, three cap_cmim, two wire estimates
    * - ``vcp`` (five ``cp``, ``cp_amp``)
      - 127
      -
@@ -262,7 +286,8 @@ phase error is always taken at the pins of ``vpfd`` (``fbK`` minus ``ref`` at ``
        the feedback edges from sources. See the next section.
 
 ``python3 -m bench.hold_path STUDY --corner CORNER`` runs the hold-path bench (``hold``, the default)
-or one of two studies (``edge``, ``dummy``) in ``build/run/``. These decks take ``ibias_cp`` and
+or one of three studies (``edge``, ``dummy``, ``drivers``) in ``build/run/``. ``--temp``, ``--vdd``,
+``--vddh`` and ``--passives`` (the rppd, MIM and HBT corner) set up the crossings. These decks take ``ibias_cp`` and
 ``vref_mid`` from the real ``ptat_bias``, whose other outputs feed diode-connected loads, and every
 static control, ``hold`` and ``pfd_hold`` come through kit tie cells and buffers. Each run starts the
 pump, its amplifier and the bias from their operating point, with ``pfd_hold`` high.
@@ -275,8 +300,8 @@ pump, its amplifier and the bias from their operating point, with ``pfd_hold`` h
      - What it does
    * - ``bench/hold_path.sp`` (``hold``)
      - Three runs, each with the filter's capacitors preset to a lock point. ``search``: the filter
-       at 0.35 V, ``hold`` and ``pfd_hold`` high for 1 us (the logic's search lasts about 22 us, and
-       1 us is enough to settle), ``hold`` released, the PFDs 1 ns later, and ten reference cycles
+       at 0.35 V, ``hold`` and ``pfd_hold`` high for 0.3 us (the logic's search lasts about 22 us, and
+       the drivers settle the filter in about 15 ns), ``hold`` released, the PFDs 1 ns later, and ten reference cycles
        with the feedback edges at the reference edges' time at the sources. The feedback stays low
        during the search. ``low`` and ``high``: the filter at 0.35 V or ``vdd`` - 0.35 V, three
        such cycles, the 20 ns retarget hold with ``pfd_hold`` high alongside, and then four cycles
@@ -292,6 +317,11 @@ pump, its amplifier and the bias from their operating point, with ``pfd_hold`` h
      - Every element on the dummy node, ``vctrl`` forced by a source from 0.2 V to ``vdd`` - 0.2 V in
        10 mV steps at codes 0, 1 and 3. The worst gap of the dummy node and of ``rep`` from ``vctrl``
        within the window.
+   * - ``bench/hold_path_dc.sp`` (``drivers``)
+     - Two filters on the real ``vref_mid``. The held one (``hold`` from a tie cell) gives the offsets
+       of ``zero`` and ``vctrl`` from ``vref_mid`` and the drivers' supply current. The released one
+       has ``zero`` and ``vctrl`` forced together from 0.3 V to ``vdd`` - 0.3 V in 50 mV steps, so R1
+       carries nothing and the current in each source is the leakage of the drivers that are off.
 
 Results
 -------
