@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from bench import hold_path
+from bench import hold_path, spicerun
 
 SUPPLY = 1.2
 MID = 0.6
@@ -235,3 +237,32 @@ def test_driver_figures_fail_without_a_print_or_a_sweep():
     short = {name: values[:2] for name, values in leak_table([0, 0, 0], [0, 0, 0]).items()}
     with pytest.raises(hold_path.BenchError):
         hold_path.driver_figures(DRIVER_TEXT, short)
+
+
+def test_runs_delete_stale_tables_before_ngspice(tmp_path, monkeypatch):
+    listing = []
+
+    def prepare(folder, header, netlist):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return Path(folder)
+
+    def ngspice(deck, folder, log="run.log"):
+        listing.append(sorted(path.name for path in Path(folder).iterdir()))
+        return ""
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(spicerun, "ROOT", tmp_path)
+    monkeypatch.setattr(spicerun, "prepare", prepare)
+    monkeypatch.setattr(spicerun, "ngspice", ngspice)
+    monkeypatch.setattr(spicerun, "corner_header", lambda *args, **kwargs: ".param vdd=1.2\n")
+    monkeypatch.setattr(spicerun, "built_cells", lambda: "")
+    folders = {hold_path.driver_run: tmp_path / "build/run/hold_path_dc-tt",
+               hold_path.dummy_run: tmp_path / "build/run/dummy_dc-tt"}
+    for run, folder in folders.items():
+        folder.mkdir(parents=True)
+        for name in ("hold_path_leak.txt", "dummy_dc_c0.txt"):
+            (folder / name).write_text("v-sweep i(vleakz)\n0.3 0\n0.6 0\n0.9 0\n")
+        listing.clear()
+        with pytest.raises(hold_path.BenchError):
+            run("tt")
+        assert listing and not [name for name in listing[0] if name.endswith(".txt")]

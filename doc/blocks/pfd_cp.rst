@@ -454,6 +454,237 @@ named, from ``python3 -m bench.pfdcp`` with the deck in brackets. The crossings 
      - 0.63
      - 0
 
+Hold path
+~~~~~~~~~
+
+The 20 ns retarget hold presets C1's node and ``vctrl`` to within 2.7 mV of ``vref_mid`` from both
+ends of the window at tt, ss and ff, and ``vref_mid`` ends every hold within 0.5 mV of where it
+started. The search hold settles in 10 to 15 ns. The first correction after the retarget has the
+right sign in every case. The errors are taken against ``vref_mid`` as it stood before the hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Figure (``python3 -m bench.hold_path --corner CORNER``, schematic)
+     - tt
+     - ss
+     - ff
+     - Limit proposed
+   * - Search hold: ``vctrl`` / C1's node against ``vref_mid`` at its end (mV)
+     - -1.85 / -0.51
+     - -0.78 / +0.93
+     - -2.96 / -1.70
+     - within 5
+   * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
+     - 11.4
+     - 14.3
+     - 9.6
+     -
+   * - Step of ``vctrl`` at the release of the search hold (mV)
+     - +2.06
+     - +1.54
+     - +1.93
+     - within 5
+   * - Drift of ``vctrl`` a cycle over the ten locked cycles (mV)
+     - +0.11
+     - 0.00
+     - -0.16
+     -
+   * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
+     - -2.30 / -0.19
+     - -2.39 / +1.23
+     - -2.69 / -1.53
+     - within 10
+   * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
+     - -0.98 / -0.34
+     - +1.27 / +1.30
+     - -2.73 / -1.62
+     - within 10
+   * - Step of ``vctrl`` at the release of the retarget hold, from 0.35 V / from the top (mV)
+     - +1.54 / +2.71
+     - +0.35 / +2.63
+     - +2.84 / +1.89
+     -
+   * - Largest excursion of ``vref_mid`` during a hold (mV)
+     - 41.6
+     - 38.7
+     - 46.8
+     -
+   * - ``vref_mid`` at the end of a hold against its value before (mV, magnitude)
+     - 0.28
+     - 0.41
+     - 0.13
+     -
+   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, from 0.35 V / from the top (mV)
+     - +12.3 / +10.9
+     - +9.6 / +12.4
+     - +18.1 / +11.1
+     - above 5
+   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running (mV)
+     - 20.2
+     - 25.0
+     - 20.0
+     - within 30
+   * - Same, at the end of a hold (mV)
+     - 14.1
+     - 33.1
+     - 1.5
+     -
+   * - CPU time (s)
+     - 178
+     - 163
+     - 174
+     - 300 (budget)
+
+The largest excursion of ``vref_mid`` is the kick of the input gates when the drivers turn on. It
+lasts a few nanoseconds, and the drivers are slewing then. The step at the release is the gap
+between the two drivers' offsets, which R1 shares out once both are off.
+
+The drivers alone at DC (``python3 -m bench.hold_path drivers --corner CORNER``, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Held offset of C1's node / ``vctrl`` from ``vref_mid`` (mV)
+     - -0.51 / -1.85
+     - +0.93 / -0.79
+     - -1.70 / -2.96
+   * - Supply current of both drivers while held (mA)
+     - 6.04
+     - 4.74
+     - 7.82
+   * - Largest current of the released drivers into C1's node / ``vctrl``, 0.3 V to ``vdd`` - 0.3 V (nA)
+     - +1.2 / +0.4
+     - -49 / +2.8
+     - +0.4 / +0.1
+   * - C1's switch / the ``vctrl`` switch as the model fits them (ohm)
+     - 16.2 / 293
+     - 24.1 / 429
+     - 11.5 / 210
+   * - Ron times C1 (ns)
+     - 1.5
+     - 2.5
+     - 1.0
+   * - CPU time of the study (s)
+     - 6
+     - 15
+     - 3
+
+The switch resistances are the model's own filter fit (``fit_filter`` in ``model/fit.py``, called at
+the corner). They are small-signal figures, and a large step is first slewed at up to about 10 mA.
+
+First correction after a hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first transistor loop (see the loop's description) lost about 45 mV of ``vctrl`` at each of its
+first reference edges although the reference led. The cause was the dummy node, which nothing drove:
+the previous amplifier only trimmed the up current against it, so it recovered at about 7 mV/ns,
+and every switch turning towards ``vctrl`` shared its cascode node's charge the wrong way. The loop
+run had seeded the dummy node from a state taken before the bias ran. The table compares the
+previous amplifier with the present one in ``bench/first_edge.sp`` at tt (schematic). The previous
+amplifier's figures come from the same deck with the cells of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Start of the dummy node, first reference edge
+     - previous, step (mV)
+     - previous, gap (mV)
+     - present, step (mV)
+     - present, gap (mV)
+   * - operating point, 5 ns
+     - +14.1
+     - +14.6
+     - +12.8
+     - -0.8
+   * - held at 0.04 V for the operating point, 5 ns
+     - -21.7
+     - -505
+     - -17.2
+     - -326
+   * - held at 0.04 V for the operating point, 35 ns
+     - +8.5
+     - -341
+     - +29.2
+     - +55
+
+The steps of the next three edges with the present amplifier are +11.6, +11.2 and +10.9 mV from the
+operating point. From a seeded start the dummy node needs about 2.8 pC, which the buffer's 160 uA at
+code 1 supplies in some 18 ns, so with the first edge 5 ns after the start the first step still has the
+wrong sign and the next three have the right one (+23, +29, +25 mV). With the loop bench's 35 ns the
+first step is right. The seed also winds up the offset null, which then holds the dummy node some
+50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 596 ps in all runs.
+Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5`` and
+``--seed 0.04`` as listed.
+
+Power and CPU time
+~~~~~~~~~~~~~~~~~~
+
+The pump power in operation is below the static figure because ``ibias_cp`` comes from the bias on its own supply in the spur bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 10 10 20
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+     - Budget at tt
+   * - Four PFDs and ``ref_buf`` at 100 MHz, averaging mode in lock (mW) [spur]
+     - 0.201
+     - 0.178
+     - 0.227
+     - 0.4
+   * - Pump elements, trim and dummy buffer, code 1, averaging mode in lock (mW) [spur]
+     - 0.470
+     - 0.413
+     - 0.625
+     - 0.5
+   * - Five pump elements, trim and dummy buffer, code 1, static (mW) [pump]
+     - 0.497
+     - 0.415
+     - 0.601
+     - 0.5
+
+The transient decks spend about 12 ms of CPU time per time step on 400 devices, nearly all of it in the PSP device evaluation. The PFDs hold 316 of the 396 MOS devices, which is worth keeping in mind for the transistor loop run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - Bench (one thread, ngspice 45)
+     - tt
+     - ss
+     - ff
+     - ss, -40 °C
+     - ff, 125 °C, 1.14 V
+   * - ``pump`` (s)
+     - 19
+     - 11
+     - 22
+     - 16
+     - 13
+   * - ``pfd`` (s)
+     - 135
+     - 171
+     - 204
+     - 165
+     - 176
+   * - ``spur`` (s), under ``signoff sim``
+     - 649
+     - 628
+     - 858
+     - not run
+     - not run
+
 Reference spur and static offset
 --------------------------------
 
@@ -662,199 +893,30 @@ The bench's own runs take 4.3 to 5.4 minutes and the oscillator bench's tuning 5
 so the bench cannot meet 5 minutes while it measures the gain itself. The lean PFD cuts the first
 part only. The bench entry asks for a 20-minute time-out.
 
-First correction after a hold
------------------------------
-
-The first transistor loop (see the loop's description) lost about 45 mV of ``vctrl`` at each of its
-first reference edges although the reference led. The cause was the dummy node, which nothing drove:
-the previous amplifier only trimmed the up current against it, so it recovered at about 7 mV/ns,
-and every switch turning towards ``vctrl`` shared its cascode node's charge the wrong way. The loop
-run had seeded the dummy node from a state taken before the bias ran. The table compares the
-previous amplifier with the present one in ``bench/first_edge.sp`` at tt (schematic). The previous
-amplifier's figures come from the same deck with the cells of the first cut.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Start of the dummy node, first reference edge
-     - previous, step (mV)
-     - previous, gap (mV)
-     - present, step (mV)
-     - present, gap (mV)
-   * - operating point, 5 ns
-     - +14.1
-     - +14.6
-     - +12.8
-     - -0.8
-   * - held at 0.04 V for the operating point, 5 ns
-     - -21.7
-     - -505
-     - -17.2
-     - -326
-   * - held at 0.04 V for the operating point, 35 ns
-     - +8.5
-     - -341
-     - +29.2
-     - +55
-
-The steps of the next three edges with the present amplifier are +11.6, +11.2 and +10.9 mV from the
-operating point. From a seeded start the dummy node needs about 2.8 pC, which the buffer's 160 uA at
-code 1 supplies in some 18 ns, so with the first edge 5 ns after the start the first step still has the
-wrong sign and the next three have the right one (+23, +29, +25 mV). With the loop bench's 35 ns the
-first step is right. The seed also winds up the offset null, which then holds the dummy node some
-50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 596 ps in all runs.
-Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5`` and
-``--seed 0.04`` as listed.
-
-Hold path
+Crossings
 ---------
 
-The search hold settles and its release is clean, but the 20 ns retarget hold does not preset the
-filter. Closing the switches puts C1 (94 pF) and C2 straight onto ``vref_mid``, whose buffer sources
-at most about 60 uA (see the bias block's description), so ``vref_mid`` itself is dragged to the
-filter's old voltage and climbs back at about 0.6 mV/ns. Moving 94 pF by 0.25 V in 20 ns needs about
-1.2 mA. From the bottom of the window the hold ends 207 to 261 mV short of the centre, and after the
-release ``vref_mid`` overshoots to about 1 V before it settles. From the top, where the buffer's shunt
-sinks, the hold ends 4 to 95 mV high with C1's node 33 to 131 mV high. The first correction after the
-retarget has the right sign in every case.
+CROSSINGS
 
-.. list-table::
-   :header-rows: 1
-   :widths: 52 12 12 12 12
+Open items
+----------
 
-   * - Figure (``python3 -m bench.hold_path --corner CORNER``, schematic)
-     - tt
-     - ss
-     - ff
-     - Limit proposed
-   * - Search hold: ``vctrl`` / C1's node against ``vref_mid`` at its end (mV)
-     - 0.0 / 0.0
-     - 0.0 / 0.0
-     - 0.0 / 0.0
-     - within 5
-   * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
-     - 501
-     - 599
-     - 448
-     - 
-   * - Step of ``vctrl`` at the release of the search hold (mV)
-     - +0.37
-     - +0.31
-     - +0.28
-     - within 5
-   * - Drift of ``vctrl`` a cycle over the ten locked cycles (mV)
-     - +0.01
-     - -0.16
-     - -0.25
-     - 
-   * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
-     - -235 / -237
-     - -207 / -209
-     - -261 / -263
-     - within 10
-   * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
-     - +56 / +96
-     - +95 / +131
-     - +4 / +33
-     - within 10
-   * - Step of ``vctrl`` at the release of the retarget hold, from 0.35 V / from the top (mV)
-     - -0.4 / +5.6
-     - -0.3 / +4.2
-     - -0.6 / +5.2
-     - 
-   * - Largest pull of ``vref_mid`` during a hold (mV)
-     - 259
-     - 229
-     - 287
-     - 
-   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, from 0.35 V / from the top (mV)
-     - +11.2 / +16.7
-     - +9.0 / +17.6
-     - +13.3 / +17.3
-     - above 5
-   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running (mV)
-     - 15.0
-     - 13.5
-     - 21.0
-     - within 30
-   * - Same, at the end of a hold (mV)
-     - 23.8
-     - 31.0
-     - 17.7
-     - 
-   * - CPU time (s)
-     - 205
-     - 222
-     - 215
-     - 
+The ten-cycle transistor loop (see the loop's description) has not been run again since the dummy-node
+buffer and the hold drivers went in, so the loop's first correction after a hold is shown only by
+the hold-path bench and the first-correction study.
 
-The three runs use the lean PFD. With the PFD of the first cut the same bench took 339 s at tt and
-gave the same hold figures within 0.3 mV.
+The model's filter takes both drivers as switches of their fitted small-signal resistance to an
+ideal ``vref_mid``. The circuit first slews C1 at up to about 10 mA, so after a large retarget the
+model's preset runs a few nanoseconds ahead of the circuit's, which still ends within 3 mV of
+``vref_mid``. The model was not run with the new fit here.
 
-Power and CPU time
-------------------
+The drivers' offsets under mismatch were not run. Their input pairs are 84 um and 16 um wide at
+0.2 um, so a few millivolts of random offset are to be expected on top of the figures above.
 
-The pump power in operation is below the static figure because ``ibias_cp`` comes from the bias on its own supply in the spur bench.
+The drivers draw about 6 mA while ``hold`` is high, through the whole band search of about 22 us.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 10 10 10 20
-
-   * - Quantity
-     - tt
-     - ss
-     - ff
-     - Budget at tt
-   * - Four PFDs and ``ref_buf`` at 100 MHz, averaging mode in lock (mW) [spur]
-     - 0.201
-     - 0.178
-     - 0.227
-     - 0.4
-   * - Pump elements, trim and dummy buffer, code 1, averaging mode in lock (mW) [spur]
-     - 0.470
-     - 0.413
-     - 0.625
-     - 0.5
-   * - Five pump elements, trim and dummy buffer, code 1, static (mW) [pump]
-     - 0.497
-     - 0.415
-     - 0.601
-     - 0.5
-
-The transient decks spend about 12 ms of CPU time per time step on 400 devices, nearly all of it in the PSP device evaluation. The PFDs hold 316 of the 396 MOS devices, which is worth keeping in mind for the transistor loop run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 12 12 14 16
-
-   * - Bench (one thread, ngspice 45)
-     - tt
-     - ss
-     - ff
-     - ss, -40 °C
-     - ff, 125 °C, 1.14 V
-   * - ``pump`` (s)
-     - 19
-     - 11
-     - 22
-     - 16
-     - 13
-   * - ``pfd`` (s)
-     - 135
-     - 171
-     - 204
-     - 165
-     - 176
-   * - ``spur`` (s), under ``signoff sim``
-     - 649
-     - 628
-     - 858
-     - not run
-     - not run
-
-Design notes and failures
--------------------------
+Design failures
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -937,7 +999,28 @@ Design notes and failures
      - 16 uA a code step in the tail and 6 uA of standing current: 0.497 mW, within the 0.5 mW budget.
    * - The 20 ns retarget hold leaves ``vctrl`` 235, 207 and 261 mV below the window's centre at tt, ss and ff when the filter starts at 0.35 V (first recorded attempt at the proposed 10 mV, with the switches tying both capacitor nodes to ``vref_mid``).
      - ``vref_mid`` sources about 60 uA, and C1 needs about 1.2 mA to move 0.25 V in 20 ns.
-     - Open. A hold driver of about 2 mA in the filter, enabled by ``hold``, or a second C1 kept at ``vref_mid`` and swapped in at each retarget (charge sharing with the 4 pF on ``vctrl`` then leaves about 10 mV), would meet it. The second changes the architecture and the logic. It stands in the pending list.
+     - Two hold drivers in the filter, each a unity-gain OTA enabled by ``hold`` with its output pair on its own node (see Loop filter). The hold now ends within 2.7 mV at tt, ss and ff.
+   * - C1's switch, a transmission gate of 40 um nMOS and 80 um pMOS, read 143.8 ohm at ss in the model's fit, so Ron times C1 was 14.9 ns.
+     - At ss (125 °C, 1.14 V) the gate drive at mid window is only about 0.57 V on either half.
+     - The C1 driver replaces the gate. Its output resistance is 24.1 ohm at ss (2.5 ns with C1).
+   * - The first drivers, sized by hand and tried on the filter with the bias alone, left the ``vctrl`` driver 19 mV off at tt.
+     - The mirrors of that driver mixed 1 um and 5 um fingers, and the narrow fingers have a higher threshold.
+     - Every mirror pair has equal finger widths.
+   * - With a 0.5 mA tail and mirrors of 15 the C1 driver was still 4 mV off at the end of the hold at ss from the top of the window.
+     - 28 mS of transconductance at ss gives a settling time constant of 3.6 ns on 103 pF.
+     - A 0.7 mA tail and an 84 um input pair, 42 mS at ss in the same trial.
+   * - C1's node stepped by 6 mV at the release of the hold at tt.
+     - The 1 um clamps released the large pMOS output more slowly than the nMOS output, so the pull-up ran alone for a moment.
+     - 8 um pMOS clamps against a 2 um nMOS clamp. The step is now under 3 mV.
+   * - The stronger clamps kicked ``vref_mid`` by up to 137 mV for a few nanoseconds. A 2 pF MIM on ``vref_mid`` cut the kick to about 10 mV, but the buffer then rang for some 30 ns (6 mV, 9 ns period at ss).
+     - The input gates of the drivers couple the tail and load nodes into ``vref_mid``, which has only its own wire capacitance.
+     - No capacitor was added. The kick ends before the drivers have slewed, and ``vref_mid`` ends every hold within 0.5 mV.
+   * - The released C1 driver drew 2.1 to 3.0 uA out of C1's node at ff, 125 °C and 1.14 V, with outputs of 0.2 um length.
+     - The leakage of the output nMOS grows with its gate area, while the pMOS leaks less as it gets longer.
+     - Output nMOS of 80 um by 0.13 um, output pMOS of 225 um by 0.2 um. See Crossings for the figure.
+   * - Shortening the output nMOS left C1's node 4.4 mV above ``vref_mid`` at tt (30 mV while a slip had the pull-down mirrors at 10 against 15).
+     - The short nMOS mirror's output runs at a different drain voltage than its diode.
+     - The pull-down mirrors twice, 2 times and then 8 times with 16 fingers against the 15 of the pull-up.
 
 Not run
 -------
