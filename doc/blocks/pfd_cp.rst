@@ -121,18 +121,19 @@ While ``hold`` is high, two drivers hold C1's node (``zero``) and ``vctrl`` at `
 a symmetrical OTA in unity gain: an n input pair with ``vref_mid`` on one gate and the driven node on
 the other, pMOS diode loads, and output mirrors whose drains sit directly on the node. The output
 pair is the hold switch, so no current is drawn from ``vref_mid``, which sees two gates only. The C1
-driver has a 0.7 mA tail and mirrors of 15, so it sources or sinks up to about 10 mA and moves C1 by
-0.25 V in about 5 ns. Its small-signal output resistance, which the model fits as C1's switch, is
-16, 24 and 12 ohm at tt, ss and ff, so Ron times C1 is 1.5, 2.5 and 1.0 ns. The ``vctrl`` driver
+driver has a 0.7 mA tail and mirrors of 15, so it sources or sinks up to about 10 mA and brings C1
+from the bottom of the window to within 5 mV of ``vref_mid`` in 10 to 15 ns. Its small-signal
+output resistance, which the model fits as C1's switch, is 16, 24 and 12 ohm at tt, ss and ff, so
+Ron times C1 is 1.5, 2.5 and 1.0 ns. The ``vctrl`` driver
 is the same circuit with a 0.1 mA tail and mirrors of 5 (293, 429 and 210 ohm). Both tails are
 mirrored from a 50 uA reference, an rppd of about 14.6 kohm from ``vdd`` into an nMOS diode, which a
 pMOS switch connects only while ``hold`` is high. ``hold`` is inverted inside the cell.
 
 The pull-down side of each driver mirrors twice. In the C1 driver the last mirror has 16 fingers
 against the 15 of the pull-up, which cancels the offset that the short nMOS mirror's unequal drain
-voltages would leave (about 4 mV at tt). The output pMOS are 0.2 um long and the output nMOS
-0.13 um, because the off leakage of the pMOS falls with length while that of the nMOS grows with
-gate area, and the two then nearly cancel on C1 at 125 °C.
+voltages would leave (about 4 mV at tt). The C1 driver's output pMOS are 0.2 um long and its
+output nMOS 0.13 um, because the off leakage of the pMOS falls with length while that of the nMOS
+grows with gate area. C1's node then leaks under 0.4 uA at 125 °C (see Crossings).
 
 While ``hold`` is low the reference and both tails carry no current and the output gates are clamped
 to their rails. The pMOS clamps are the stronger, so both halves of each output stop together at the
@@ -588,7 +589,8 @@ the previous amplifier only trimmed the up current against it, so it recovered a
 and every switch turning towards ``vctrl`` shared its cascode node's charge the wrong way. The loop
 run had seeded the dummy node from a state taken before the bias ran. The table compares the
 previous amplifier with the present one in ``bench/first_edge.sp`` at tt (schematic). The previous
-amplifier's figures come from the same deck with the cells of the first cut.
+amplifier's figures come from the same deck with the cells of the first cut and the filter's former
+hold switches. The present figures are from the present cells, hold drivers included.
 
 .. list-table::
    :header-rows: 1
@@ -602,27 +604,27 @@ amplifier's figures come from the same deck with the cells of the first cut.
    * - operating point, 5 ns
      - +14.1
      - +14.6
-     - +12.8
-     - -0.8
+     - +13.4
+     - -1.6
    * - held at 0.04 V for the operating point, 5 ns
      - -21.7
      - -505
-     - -17.2
-     - -326
+     - -15.0
+     - -325
    * - held at 0.04 V for the operating point, 35 ns
      - +8.5
      - -341
-     - +29.2
-     - +55
+     - +29.9
+     - +54
 
-The steps of the next three edges with the present amplifier are +11.6, +11.2 and +10.9 mV from the
+The steps of the next three edges with the present amplifier are +12.1, +11.6 and +11.3 mV from the
 operating point. From a seeded start the dummy node needs about 2.8 pC, which the buffer's 160 uA at
 code 1 supplies in some 18 ns, so with the first edge 5 ns after the start the first step still has the
-wrong sign and the next three have the right one (+23, +29, +25 mV). With the loop bench's 35 ns the
+wrong sign and the next three have the right one (+23, +30, +26 mV). With the loop bench's 35 ns the
 first step is right. The seed also winds up the offset null, which then holds the dummy node some
-50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 596 ps in all runs.
-Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5`` and
-``--seed 0.04`` as listed.
+50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 608 ps in all three
+present runs. Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5``
+and ``--seed 0.04`` as listed (49, 49 and 79 CPU seconds).
 
 Power and CPU time
 ~~~~~~~~~~~~~~~~~~
@@ -896,7 +898,89 @@ part only. The bench entry asks for a 20-minute time-out.
 Crossings
 ---------
 
-CROSSINGS
+The pump bench and the hold-path bench with its driver study were run once at each crossing that
+the specification's ranges allow: slow and cold (ss, -40 °C, 1.14 V and 1.71 V), fast and hot at
+low supply (ff, 125 °C, 1.14 V and 1.71 V), and the passives against the transistors (ss with bcs
+rppd, MIM and HBT, ff with wcs), each at the corner's own temperature and supplies. Nothing stopped
+working and nothing was mended. The pump's figures at the first two crossings are the last two
+columns of the first table under Results, from ``python3 -m bench.pfdcp pump`` with ``--temp`` and
+``--vdd``. The other figures are below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss, -40 °C
+     - ff, 125 °C, 1.14 V
+     - ss, bcs passives
+     - ff, wcs passives
+   * - Retarget hold: worst ``vctrl`` / C1's node against ``vref_mid`` (mV) [hold]
+     - 2.15 / 2.06
+     - 4.14 / 1.74
+     - 1.11 / 2.24
+     - 4.01 / 2.10
+   * - Search hold: time to stay within 5 mV (ns) [hold]
+     - 11.4
+     - 13.9
+     - 10.4
+     - 14.9
+   * - First ``vctrl`` step after the retarget, smaller of the two starts (mV) [hold]
+     - +10.3
+     - +11.7
+     - +14.8
+     - +10.0
+   * - Largest excursion of ``vref_mid`` during a hold / at its end (mV) [hold]
+     - 27.4 / 0.18
+     - 47.7 / 0.43
+     - 37.7 / 0.26
+     - 46.5 / 0.36
+   * - Largest dummy-node gap at an edge with the PFDs running (mV) [hold]
+     - 12.6
+     - 25.1
+     - 19.0
+     - 16.0
+   * - Drivers' supply current while held (mA) [drivers]
+     - 3.90
+     - 7.17
+     - 5.37
+     - 6.66
+   * - Largest current of the released drivers into C1's node / ``vctrl`` (nA) [drivers]
+     - -0.02 / 0.00
+     - -336 / +98
+     - -49 / +2.8
+     - +0.4 / +0.1
+   * - Up / dn at ``vdd``/2, code 1 (uA) [pump]
+     - see Results
+     - see Results
+     - 32.56 / 32.54
+     - 27.50 / 27.49
+   * - Worst up/dn mismatch, 0.3 V to ``vdd`` - 0.3 V (%) [pump]
+     - see Results
+     - see Results
+     - 2.91
+     - 0.16
+   * - Worst up/dn mismatch, 0.2 V to ``vdd`` - 0.2 V (%) [pump]
+     - see Results
+     - see Results
+     - 18.6
+     - 0.88
+   * - CPU time of the hold bench (s)
+     - 194
+     - 170
+     - 161
+     - 163
+
+Commands: ``python3 -m bench.hold_path [drivers] --corner CORNER`` with ``--temp -40 --vdd 1.14
+--vddh 1.71`` (ss), ``--temp 125 --vdd 1.14 --vddh 1.71`` (ff) or ``--passives bcs`` (ss) and
+``--passives wcs`` (ff). The pump bench has no option for the passives, so its two passive runs took
+a header from ``bench.hold_path.with_passives`` through ``$SIGNOFF_HEADER`` into
+``python3 -m bench.pfdcp pump --corner CORNER``.
+
+The released drivers draw 336 nA out of C1's node at ff, 125 °C and 1.14 V. The pumps (about 134 uA
+at code 1 there) cancel it with some 25 ps of static phase offset. With ss transistors and bcs
+passives the pump's mismatch within the window rises to 2.9%, inside the 5% limit. There the bcs
+rppd raises ``ibias_cp`` to 10.9 uA on slow transistors, which is the likely cause.
 
 Open items
 ----------
@@ -1026,5 +1110,8 @@ Not run
 -------
 
 No mismatch samples were run, so the rows of the pump bench under mismatch (``pumps.*``) have no
-figures from this block yet. Noise (.noise) was not run. The spur bench was not run at the
-crossings. Nothing here is extracted.
+figures from this block yet, and the hold drivers' offsets under mismatch were not run either.
+Noise (.noise) was not run. The spur bench was not run at the crossings, and the PFD bench was not
+run with the passives against the transistors. The first-correction study was run at tt only. The
+model and the ten-cycle transistor loop were not run with the hold drivers. Nothing here is
+extracted.
