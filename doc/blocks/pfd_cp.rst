@@ -994,6 +994,11 @@ ideal ``vref_mid``. The circuit first slews C1 at up to about 10 mA, so after a 
 model's preset runs a few nanoseconds ahead of the circuit's, which still ends within 3 mV of
 ``vref_mid``. The model was not run with the new fit here.
 
+The drivers' inner nodes carry no wire estimate, because the model's filter fit accepts capacitors
+only on C1's node, ``vctrl`` and ``vtune`` and stops on any other. Their own gate capacitance runs
+from about 20 fF (the ``vctrl`` driver's mirror nodes) to 0.5 pF. In a trial deck of the filter and
+the bias at ss, 10 fF on each of ten inner nodes moved the end-of-hold errors by under 0.1 mV.
+
 The drivers' offsets under mismatch were not run. Their input pairs are 84 um and 16 um wide at
 0.2 um, so a few millivolts of random offset are to be expected on top of the figures above.
 
