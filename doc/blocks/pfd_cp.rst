@@ -624,7 +624,9 @@ wrong sign and the next three have the right one (+23, +30, +26 mV). With the lo
 first step is right. The seed also winds up the offset null, which then holds the dummy node some
 50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 608 ps in all three
 present runs. Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5``
-and ``--seed 0.04`` as listed (49, 49 and 79 CPU seconds).
+and ``--seed 0.04`` as listed (49, 49 and 79 CPU seconds). At ss and ff the first step from the
+operating point is +12.0 and +14.8 mV and from the seeded start with the first edge at 35 ns +23.9
+and +31.2 mV, with a lead of 643 and 587 ps at the pins (45 to 69 CPU seconds a run).
 
 Power and CPU time
 ~~~~~~~~~~~~~~~~~~
@@ -1117,6 +1119,6 @@ Not run
 No mismatch samples were run, so the rows of the pump bench under mismatch (``pumps.*``) have no
 figures from this block yet, and the hold drivers' offsets under mismatch were not run either.
 Noise (.noise) was not run. The spur bench was not run at the crossings, and the PFD bench was not
-run with the passives against the transistors. The first-correction study was run at tt only. The
+run with the passives against the transistors. The first-correction study was run at ss and ff for two of its three starts only. The
 model and the ten-cycle transistor loop were not run with the hold drivers. Nothing here is
 extracted.
