@@ -12,13 +12,14 @@ from model import lag_domain, linear, loop_analysis
 
 ROOT = Path(__file__).resolve().parent.parent
 VCO = ROOT / "spice" / "vco.spice"
+VCO_INCLUDE = ".include root/spice/vco.spice"
 VPFD = ROOT / "spice" / "vpfd.spice"
 REFERENCE_HZ = 100e6
 BOLTZMANN = 1.380649e-23
 
 # charge kicks into the first stage's positive output
-KICKS = 24
-KICK_SPACING = 4
+KICKS = 20
+KICK_SPACING = 3
 KICK_CHARGE = 1e-15
 KICK_FLAT = 4e-12
 KICK_EDGE = 2e-12
@@ -33,6 +34,14 @@ LOW, HIGH = 10e3, 50e6
 REFERENCE_FLOOR_DBC = -150.0
 SEQUENCE_CYCLES = 1 << 16
 SEGMENT = 1 << 14
+
+# bias line steps, each about 1% of frequency at tt; a slow ramp keeps the HBTs' steps finite
+LINE_DELTAS = {"vmain": 2e-3, "vlatch": 5e-3, "vcas": 20e-3}
+LINE_DELTA = 5e-3
+LINE_SEGMENT = 9e-9
+LINE_SETTLE = 3e-9
+LINE_RAMP = 1e-9
+LINE_STEP = 8e-12
 
 
 class NoiseError(RuntimeError):
@@ -322,12 +331,45 @@ def run(folder, header, netlist, name, text):
     return spicerun.ngspice(deck, folder, log=f"{name}.log")
 
 
-def ring_estimate(header, netlist, folder, band, control, frequency):
+def held_fits(folder, header, netlist, band, control, frequency, nodes, bias, transform=None):
+    """Flicker and white fit (A, B) of the weighted phase-rate noise at each held bias point, and the
+    points' phases. bias holds the kicked run's waveforms, first settled edge, period, node delays
+    and sensitivity."""
+    folder = Path(folder)
+    for stale in folder.glob("ring_noise_*.txt"):
+        stale.unlink()
+    time, columns, edge, period, delays, sensitivity_at = bias
+    phases_at = np.arange(BIAS_POINTS) / BIAS_POINTS
+    missing = list(range(BIAS_POINTS))
+    failure = None
+    # a held point whose operating point fails is tried again a little later or earlier in the cycle
+    for attempt, shift in enumerate((0.0, 0.5, -0.5)):
+        for label in missing:
+            phases_at[label] = (label + shift) / BIAS_POINTS
+        voltages = bias_points(time, columns, edge, period, phases_at[missing])
+        gains = [sensitivity_at(point - delays) for point in phases_at[missing]]
+        try:
+            deck = ring_noise_deck(band, control, frequency, nodes, voltages, gains, missing)
+            run(folder, header, netlist, f"ring_noise_{attempt}", deck if transform is None else transform(deck))
+        except spicerun.SimulationError as error:
+            failure = error
+        missing = [label for label in missing if not (folder / f"ring_noise_{label}.txt").is_file()]
+        if not missing:
+            break
+    else:
+        raise NoiseError(f"the held ring's operating point fails at bias points {missing}: {failure}")
+    fits = [flicker_white(*read_spectrum(folder / f"ring_noise_{label}.txt")) for label in range(BIAS_POINTS)]
+    return phases_at, fits
+
+
+def ring_estimate(header, netlist, folder, band, control, frequency, transform=None, plain=False):
     """Impulse sensitivity from one kicked transient, then .noise at the cycle's bias points.
 
     Returns the free-running phase-rate noise of each bias point as (A, B) of A / f + B, and the
     figures of the kick run. The ring's stages are taken as alike, so every output's sensitivity
-    is the kicked node's, delayed as its waveform is.
+    is the kicked node's, delayed as its waveform is. transform, when given, rewrites the text of the
+    held decks, for instance to hold the bias lines; plain then also fits the unchanged decks, in a
+    folder of their own, as flicker_plain and white_plain.
     """
     folder = Path(folder)
     pins, stages = ring_nodes()
@@ -335,8 +377,7 @@ def ring_estimate(header, netlist, folder, band, control, frequency):
     nodes = deck_nets(probe, pins, stages)
     flat = [node for stage in nodes for node in stage]
     kicks = kick_times(frequency)
-    for stale in list(folder.glob("isf.txt")) + list(folder.glob("ring_noise_*.txt")):
-        stale.unlink()
+    (folder / "isf.txt").unlink(missing_ok=True)
     run(folder, header, netlist, "isf", isf_deck(band, control, frequency, nodes, kicks))
     data = loop_analysis.read_wrdata(loop_analysis.read_text(folder / "isf.txt"))
     missing = [name for name in ["ring"] + [f"v({node})" for node in flat] if name not in data]
@@ -352,27 +393,9 @@ def ring_estimate(header, netlist, folder, band, control, frequency):
     if edges.size == 0:
         raise NoiseError("no settled cycle before the first kick")
     delays = node_delays(time, columns, edges[0], period)
-    phases_at = np.arange(BIAS_POINTS) / BIAS_POINTS
-    missing = list(range(BIAS_POINTS))
-    failure = None
-    # a held point whose operating point fails is tried again a little later or earlier in the cycle
-    for attempt, shift in enumerate((0.0, 0.5, -0.5)):
-        for label in missing:
-            phases_at[label] = (label + shift) / BIAS_POINTS
-        voltages = bias_points(time, columns, edges[0], period, phases_at[missing])
-        gains = [sensitivity_at(bias - delays) for bias in phases_at[missing]]
-        try:
-            run(folder, header, netlist, f"ring_noise_{attempt}",
-                ring_noise_deck(band, control, frequency, nodes, voltages, gains, missing))
-        except spicerun.SimulationError as error:
-            failure = error
-        missing = [label for label in missing if not (folder / f"ring_noise_{label}.txt").is_file()]
-        if not missing:
-            break
-    else:
-        raise NoiseError(f"the held ring's operating point fails at bias points {missing}: {failure}")
-    fits = [flicker_white(*read_spectrum(folder / f"ring_noise_{label}.txt")) for label in range(BIAS_POINTS)]
-    return {
+    bias = (time, columns, edges[0], period, delays, sensitivity_at)
+    phases_at, fits = held_fits(folder, header, netlist, band, control, frequency, nodes, bias, transform)
+    result = {
         "frequency_hz": 1 / period,
         "isf_phases": phases.tolist(),
         "isf_rad_per_c": sensitivity.tolist(),
@@ -381,6 +404,10 @@ def ring_estimate(header, netlist, folder, band, control, frequency):
         "flicker": [fit[0] for fit in fits],
         "white": [fit[1] for fit in fits],
     }
+    if plain and transform is not None:
+        _, fits = held_fits(folder / "plain", header, netlist, band, control, frequency, nodes, bias)
+        result.update(flicker_plain=[fit[0] for fit in fits], white_plain=[fit[1] for fit in fits])
+    return result
 
 
 def device_decks(netlist, vdd, preset):
@@ -484,8 +511,162 @@ def interpolated(frequency, density):
 def ring_density(ring, output_hz, flicker=True):
     """The free ring's phase PSD at output_hz, scaled as the square of frequency from the kicked run.
 
-    Without flicker it is the lower end of the estimate, with its upper bound the upper end.
+    The held points give the ring's own devices, with their flicker at its upper bound, and a ring
+    with fm_hz adds the bias lines' frequency noise over f squared. Without flicker the held points'
+    flicker is left out, which bounds the estimate from below.
     """
     scale = (output_hz / ring["frequency_hz"]) ** 2
     shares = ring["flicker"] if flicker else [0.0] * len(ring["flicker"])
-    return lambda frequency: scale * ring_phase_noise(shares, ring["white"], frequency)
+    lines = interpolated(ring["fm_hz"], ring["fm_hz2_per_hz"]) if "fm_hz" in ring else None
+
+    def density(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        own = ring_phase_noise(shares, ring["white"], frequency)
+        return scale * (own if lines is None else own + lines(frequency) / frequency ** 2)
+    return density
+
+
+def bias_lines(vco_text=None):
+    """Inner nets that the V-to-I drives and every ring stage takes, in the V-to-I's pin order."""
+    text = re.sub(r"\n\+", " ", VCO.read_text() if vco_text is None else vco_text)
+    body = re.search(r"(?ims)^\.subckt\s+vco\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise NoiseError("the oscillator text has no subcircuit vco")
+    pins = set(body.group(1).split())
+    instances = [line.split() for line in body.group(2).splitlines() if line.strip().lower().startswith("x")]
+    converters = [tokens for tokens in instances if tokens[-1] == "vtoi"]
+    stages = [tokens for tokens in instances if tokens[-1] == "ring_stage"]
+    if len(converters) != 1 or not stages:
+        raise NoiseError("the oscillator needs one vtoi instance and its ring stages")
+    shared = set.intersection(*(set(tokens[1:-1]) for tokens in stages)) - pins
+    lines = [net for net in converters[0][1:-1] if net in shared]
+    if not lines:
+        raise NoiseError("the V-to-I drives no net that every ring stage takes")
+    return lines
+
+
+def probe_vco(lines, sources, vco_text=None, held=False):
+    """The oscillator with a source on each bias line between the V-to-I and the stages.
+
+    In series (held False) a source of sources[net] moves the line by its value. Held, the line
+    is driven from ground at that value, so no noise of the V-to-I reaches the stages.
+    """
+    text = re.sub(r"\n\+", " ", VCO.read_text() if vco_text is None else vco_text)
+    out = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower().startswith("x") and tokens[-1] == "vtoi":
+            out.append(" ".join([tokens[0]] + [f"{net}_vtoi" if net in lines else net for net in tokens[1:-1]]
+                                + [tokens[-1]]))
+            out += [f"vprobe_{net} {net} {'0' if held else net + '_vtoi'} {sources[net]}" for net in lines]
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def with_probe(deck, probe):
+    """An oscillator deck with the probed oscillator in place of its include."""
+    if deck.count(VCO_INCLUDE) != 1:
+        raise NoiseError(f"the oscillator deck does not include the oscillator once ({VCO_INCLUDE})")
+    return deck.replace(VCO_INCLUDE, probe)
+
+
+def replace_control(deck, block):
+    deck, count = re.subn(r"(?ms)^\.control.*?^\.endc", lambda _match: "\n".join(block), deck)
+    if count != 1:
+        raise NoiseError("the oscillator deck has no control block to replace")
+    return deck
+
+
+def line_steps_deck(band, control, lines, deltas):
+    """One run at one band and control voltage: a segment at rest, then one per line moved by its delta."""
+    segments = len(lines) + 1
+    deck = osc.schedule_deck([(band, control)] * segments, LINE_SEGMENT, LINE_SETTLE, LINE_STEP)
+    sources = {}
+    for index, net in enumerate(lines):
+        levels = [f"{deltas[net]:.6g}" if segment == index + 1 else "0" for segment in range(segments)]
+        sources[net] = osc.pwl(levels, LINE_SEGMENT, LINE_RAMP)
+    deck = with_probe(deck, probe_vco(lines, sources))
+    stop = segments * LINE_SEGMENT
+    return replace_control(deck, [
+        ".control", "set num_threads=1", f"tran {LINE_STEP * 1e12:.4f}p {stop * 1e9:.4f}n 0 {LINE_STEP * 1e12:.4f}p",
+        "set wr_singlescale", "set wr_vecnames", "wrdata line_steps.txt v(outp)-v(outn)", ".endc"])
+
+
+def line_gains(time, ring, lines, deltas, segment=None, settle=None):
+    """Static gain of the ring's frequency from each line (Hz/V) and its frequency at rest (Hz)."""
+    segment, settle = segment or LINE_SEGMENT, settle or LINE_SETTLE
+    frequencies = [osc.frequency(time, ring, index * segment + settle, (index + 1) * segment)
+                   for index in range(len(lines) + 1)]
+    gains = {net: (frequencies[index + 1] - frequencies[0]) / deltas[net] for index, net in enumerate(lines)}
+    return gains, frequencies[0]
+
+
+def line_fm_deck(band, control, lines, gains):
+    """.noise at the oscillator's operating point of the lines' sum weighted by their gains (Hz)."""
+    deck = osc.schedule_deck([(band, control)], LINE_SEGMENT, LINE_SETTLE, LINE_STEP)
+    deck = with_probe(deck, probe_vco(lines, {net: "dc 0" for net in lines}))
+    # the deck's vtune resistor stands in for the filter, whose noise is counted apart
+    deck, count = re.subn(r"(?im)^(r\w*\s+(?:\S+\s+vtune|vtune\s+\S+)\s+\S+)\s*$", r"\1 noisy=0", deck)
+    if count != 1:
+        raise NoiseError("the oscillator deck has no single vtune resistor")
+    weighted = "+".join(f"{gains[net]:.6e}*v(xvco.{net})" for net in lines)
+    extra = [f"bfm fm 0 v={weighted}", "vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1k noisy=0"]
+    deck = deck.replace(".control", "\n".join(extra) + "\n.control", 1)
+    return replace_control(deck, [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+                                  "print " + " ".join(f"v(xvco.{net})" for net in lines),
+                                  f"noise v(fm) vnoisein {NOISE_SWEEP}", "setplot previous",
+                                  "wrdata line_fm.txt onoise_spectrum", ".endc"])
+
+
+def printed_lines(text, lines):
+    """The lines' operating point voltages from what the deck printed."""
+    found = spicerun.values(re.sub(r"v\(xvco\.(\w+)\)", r"line_\1", text))
+    missing = [net for net in lines if f"line_{net}" not in found]
+    if missing:
+        raise NoiseError(f"the run printed no voltage for {', '.join(missing)}")
+    return {net: found[f"line_{net}"] for net in lines}
+
+
+def line_estimate(header, netlist, folder, band, control):
+    """The V-to-I's noise through the bias lines: the ring's static gain from each line (Hz/V),
+    the lines' voltages, and the frequency noise of their weighted sum from .noise (Hz^2/Hz).
+
+    The lines move slowly against the ring's cycle, so their noise acts through the static gains,
+    and the correlation between the lines that one V-to-I device gives is kept.
+    """
+    folder = Path(folder)
+    for stale in ("line_steps.txt", "line_fm.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    lines = bias_lines()
+    deltas = {net: LINE_DELTAS.get(net, LINE_DELTA) for net in lines}
+    run(folder, header, netlist, "line_steps", line_steps_deck(band, control, lines, deltas))
+    data = loop_analysis.read_wrdata(loop_analysis.read_text(folder / "line_steps.txt"))
+    columns = [name for name in data if name != "time"]
+    if len(columns) != 1:
+        raise NoiseError("line_steps.txt should hold one ring column")
+    gains, rest_hz = line_gains(data["time"], data[columns[0]], lines, deltas)
+    voltages = printed_lines(run(folder, header, netlist, "line_fm", line_fm_deck(band, control, lines, gains)),
+                             lines)
+    frequency, density = read_spectrum(folder / "line_fm.txt")
+    return {"lines": lines, "gains_hz_per_v": gains, "voltages_v": voltages, "rest_hz": rest_hz,
+            "fm_hz": frequency.tolist(), "fm_hz2_per_hz": density.tolist()}
+
+
+def held_lines(lines):
+    """A deck transform that holds every bias line at its operating point."""
+    probe = probe_vco(lines["lines"], {net: f"dc {value:.6f}" for net, value in lines["voltages_v"].items()},
+                      held=True)
+    return lambda deck: with_probe(deck, probe)
+
+
+def ring_with_lines(header, netlist, folder, band, control, frequency, plain=False):
+    """The ring's estimate with the V-to-I taken through its bias lines and the held points taken with
+    the lines held, so that each noise source is counted once."""
+    folder = Path(folder)
+    lines = line_estimate(header, netlist, folder / "lines", band, control)
+    ring = ring_estimate(header, netlist, folder, band, control, frequency, transform=held_lines(lines),
+                         plain=plain)
+    ring.update({key: lines[key] for key in ("fm_hz", "fm_hz2_per_hz")})
+    ring["lines"] = {key: lines[key] for key in ("lines", "gains_hz_per_v", "voltages_v", "rest_hz")}
+    return ring

@@ -1,4 +1,5 @@
-"""Plot the model bench's phase noise estimate by source for one word and mode."""
+"""Generates doc/plots/phase_noise_tt.png, the model bench's phase noise estimate by source for one word
+and mode, from the record of a model bench run."""
 
 import argparse
 import json
@@ -52,7 +53,7 @@ def main(argv=None):
     axes.legend(fontsize=8, loc="lower left")
     axes.set_title(f"Phase noise estimate by source, {args.case}\n{args.label}, model", fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.output)
+    figure.savefig(args.output, metadata={"Software": "python3 -m model.plot_phase_noise"})
     print(f"wrote {args.output}")
     return 0
 
