@@ -42,11 +42,13 @@ Blocks
        through a ``d_buffer`` of the static offset.
    * - Pumps
      - ``dac_bridge`` and a B source
-     - Each element's own UP and DN current, switched with 20 ps edges.
+     - Each element's own UP and DN current at the pump code of the band in use, switched with 20 ps
+       edges. An optional boost scales the sum for a set time after the word step.
    * - Filter
      - R, C and ``sw``
-     - C2 on ``vctrl``, R1 and C1, R3 and C3 to ``vtune``. The hold switches tie C1's node and
-       ``vctrl`` to ``vref_mid`` through their fitted on-resistance for 20 ns after a word step.
+     - C2 on ``vctrl``, R1 (in two halves) and C1, R3 and C3 to ``vtune``. The hold switches tie C1's
+       node and ``vctrl`` to ``vref_mid`` through their fitted on-resistance for 20 ns after a word
+       step. The boost's switch shorts the half of R1 next to C1.
 
 Only one Icarus simulation can run in one ngspice process, so the divider and selector are
 Verilator, and the word step is made inside one Icarus top. Verilator reorders separate ports,
@@ -152,6 +154,9 @@ before it runs. The loop bench can call them in its own command.
      - ``modout_delay_ps`` of ``mmd.analyse``
      - 127
 
+The CPU column is from the cells before the ring decks carried the real next stages. With them
+the fits took 741 CPU s together at tt and the noise decks 349 s.
+
 The pfd and pump benches (``bench/pfd_widths.sp``, ``bench/pfdcp_gain.sp``) cost 147 and 188 CPU
 seconds at tt, a third of the model's budget together, so ``fit_pfd`` takes the same blocks in one
 70 ns run. Its feedback edge comes through the selector's kit mux, and its error is counted from
@@ -203,14 +208,25 @@ phase exactly between switching instants, with each cycle's UP or DN width equal
 error less the static offset, plus the reset overlap. It is the known answer for the tests of the
 ten-cycle run.
 
+Pump codes
+~~~~~~~~~~
+
+The retarget presets ``cp_code`` with the band, from the logic's ``BAND_CP_CODES`` (two bits a
+band, band 0 lowest), which the bench reads from ``rtl/atrova_digital.sv``. The fits give the
+charge gain at code 1, and each other code takes it in the ratio of the DC sweeps' summed element
+currents at the preset (``fit.code_gains``). Every band's margin, every word's jitter and spur, and
+the word step use the code of their own band. The step runs at the code of the band after it for
+the whole run, because the loop is in lock before the step and the code only sets how fast it
+leaves it.
+
 Jitter estimate
 ---------------
 
 The estimate is made at the band and control voltage that the table gives for FCW 24.3, and is
 scaled to the other words as the square of the output frequency for the ring.
 
-Ring. One transient of the oscillator bench's deck at 200 steps a cycle holds 24 charge kicks of
-1 fC into the first stage's positive output, four periods apart and a twenty-fourth of a period
+Ring. One transient of the oscillator bench's deck at 200 steps a cycle holds 20 charge kicks of
+1 fC into the first stage's positive output, three periods apart and a twentieth of a period
 later each time. One least-squares fit of all the ring's edge times, with a cubic drift of the
 period and a step after each kick, gives each kick's phase shift. Edges within 1.5 periods of a
 kick are left out. The sensitivity is
@@ -335,6 +351,23 @@ folder) and prints the figures, notes on each band, word and run, and ``cpu_s``.
 ``doc/plots/phase_noise_tt.png``. ``python3 -m model.run_model`` runs a 150-cycle phase step
 with nominal or recorded parameters and prints its lock time.
 
+``python3 -m model.levers RECORD [--codes 00000000] [--filter c2_f=0.8 r1_ohm=1.2]`` takes a
+record (``model.json``, or the ``fits.json`` that a run writes before its settling step) and its
+``pump`` folder, and prints the phase margin of every band and the sta jitter of every word with
+the band codes (the logic's table when absent) and the filter's parts scaled by the given factors.
+It runs no simulation, so it is how the attempts below were compared before a full run.
+
+``python3 -m model.boost RECORD --corner CORNER`` runs the word step from a record twice, as the
+bench does and with the settling boost (code 3 and R1 halved for 0.5 us after the step), and prints
+both settling times.
+
+``python3 -m model.ring_flicker --corner tt --record RECORD`` takes the V-to-I's noise through the
+bias lines that it shares with every ring stage (``vmain``, ``vlatch``, ``vcas``). One transient
+moves each line in turn by a small step and reads the ring's static gain from it, ``.noise`` at the
+operating point gives the frequency noise of the lines' sum weighted by those gains, and the held
+points are taken again with the lines held, so that the V-to-I is counted once and with the
+correlation between the lines that its devices give. It prints the sta jitter both ways.
+
 Results
 -------
 
@@ -344,6 +377,112 @@ estimates. The word, band or offset of each worst case is given in parentheses.
 .. list-table::
    :header-rows: 1
    :widths: 34 15 15 15 21
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Specification
+   * - ``settle_us``, worse end
+     - 1.696 (low end)
+     - not run
+     - not run
+     - at most 2
+   * - same, the other end of the window
+     - 1.583
+     - not run
+     - not run
+     -
+   * - Band before and after the step
+     - 4 to 5
+     - not run
+     - not run
+     -
+   * - ``pm_min_deg``
+     - 59.2 (band 0)
+     - not run
+     - not run
+     - at least 55
+   * - Crossover of that band (MHz)
+     - 3.68
+     - not run
+     - not run
+     -
+   * - ``jitter_sta_ps``, estimate
+     - 9.58 (18.3)
+     - not run
+     - not run
+     - at most 10
+   * - same, the ring's flicker left out
+     - 7.55
+     - not run
+     - not run
+     -
+   * - ``jitter_fallback_ps``, estimate
+     - 18.29 (19.3)
+     - not run
+     - not run
+     - at most 30
+   * - same, the ring's flicker left out
+     - 17.25
+     - not run
+     - not run
+     -
+   * - ``frac_spur_dbc``
+     - -31.7 (24.3, 20 MHz)
+     - not run
+     - not run
+     - at most -45 (stretch)
+   * - Static offset (ps)
+     - 165.3
+     - not run
+     - not run
+     -
+   * - Charge gain of the four pumps at code 0 and 1 (uA)
+     - 71.5, 140.7
+     - not run
+     - not run
+     -
+   * - Reset overlap (ps)
+     - 172.8
+     - not run
+     - not run
+     -
+   * - Selector delay (ps)
+     - 522.3
+     - not run
+     - not run
+     -
+   * - Ring gain at FCW 24.3 (MHz/V)
+     - 1562 (band 4, 0.679 V)
+     - not run
+     - not run
+     -
+   * - R1 (ohm), C1 (pF), C2 (pF)
+     - 4687, 93.95, 1.306
+     - not run
+     - not run
+     -
+   * - C1's hold switch (ohm)
+     - 96.0
+     - not run
+     - not run
+     -
+   * - Static ring gain from vddh, vdd (MHz/V)
+     - -191, -89
+     - not run
+     - not run
+     -
+   * - ``fit_cpu_s``, ``noise_cpu_s``
+     - 741, 349
+     - not run
+     - not run
+     -
+   * - ``cpu_s``
+     - 1229
+     - not run
+     - not run
+     - 900 (15 minutes)
 
    * - Figure
      - tt
@@ -441,46 +580,99 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 680
      - 900 (15 minutes)
 
-At tt and FCW 24.3 in the sta mode the estimate splits into the ring 9.80 ps, quantization 2.23 ps,
-filter 0.64 ps, pump 0.41 ps and reference 0.19 ps. In the fallback mode quantization is 8.97 ps
-at 24.3 and 12.21 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
+At tt and FCW 24.3 in the sta mode the estimate splits into the ring 8.63 ps, quantization 3.13 ps,
+filter 0.98 ps, pump 0.79 ps and reference 0.19 ps. In the fallback mode quantization is 12.60 ps
+at 24.3 and 16.09 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
 (``python3 -m model.plot_phase_noise`` from the tt run's record).
 
-``fit_divider`` gave 120.5 ps at tt in 127 CPU seconds (a session script calling it once). The
-bench under ``signoff sim ... model --corner tt``, with the cells listed above, printed the same
-figures in 556 CPU seconds, against 687 by hand while other simulations shared the machine.
+The cells are those of this branch: every band at pump code 0 (15 uA an element), R1 of 2 um by
+36 um (4.7 kohm) and C2 of 29 um by 29 um (1.26 pF).
+
+Loop gain and phase margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the V-to-I on its flat reference the ring's gain at tt runs from 964 MHz/V in band 0 to
+1812 MHz/V in band 7, about 0.64·f per volt at FCW 24.3 (1562 MHz/V in band 4), where the
+previous oscillator had 977 MHz/V in band 3. At code 1 the crossover of band 0 moved to 5.8 MHz.
+The margin is set by the crossover against the filter's zero and its ripple pole, so the pump
+current was halved and R1 raised to bring the crossover back between them, and C2 lowered to move
+the ripple pole up.
+
+Each attempt below was compared with ``python3 -m model.levers build/run/model-tt/fits.json``
+and the options given, on the fits of a tt model bench run on the present oscillator with C2 at
+1.5 pF and R1 at 3.9 kohm (model, jitter estimates). That run stopped in its settling step, so
+only its fits exist. The chosen values were then run in the full bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 12 12
+
+   * - Attempt
+     - Options
+     - ``pm_min_deg``
+     - ``jitter_sta_ps``
+     - Outcome
+   * - C2 halved to 1.5 pF, code 1 in every band
+     - ``--codes 11111111``
+     - 47.9 (band 0, 5.77 MHz)
+     - 10.50
+     - both rows missed
+   * - the same at code 0 in every band
+     - ``--codes 00000000``
+     - 61.3
+     - 10.24
+     - jitter missed
+   * - code 0 and C2 back at 3.1 pF
+     - ``--codes 00000000 --filter c2_f=2``
+     - 55.8
+     - 10.67
+     - jitter missed
+   * - code 1 and R1 at 0.6 times
+     - ``--codes 11111111 --filter r1_ohm=0.6``
+     - 58.9
+     - 9.84
+     - both met, 0.16 ps of jitter margin
+   * - code 0 and R1 at 0.8 times
+     - ``--codes 00000000 --filter r1_ohm=0.8``
+     - 62.3
+     - 11.35
+     - jitter missed
+   * - code 0 and R1 at 1.1 times
+     - ``--codes 00000000 --filter r1_ohm=1.1``
+     - 59.7
+     - 9.84
+     - both met
+   * - code 0 and R1 at 1.3 times
+     - ``--codes 00000000 --filter r1_ohm=1.3``
+     - 55.6
+     - 9.40
+     - margin within 0.6°
+   * - code 0, R1 at 1.2 times and C2 at 0.8 times
+     - ``--codes 00000000 --filter r1_ohm=1.2 c2_f=0.8``
+     - 59.4
+     - 9.58
+     - chosen, 59.2° and 9.58 ps in the full bench
+
+A narrower loop lets more of the ring's noise through, and a wider one more of the quantization
+(4.40 ps at 18.3 in the chosen loop), so the sta jitter has its least near the chosen crossover.
+Code 0 leaves room for the settling boost's fourfold current at code 3.
 
 Rows not met
 ~~~~~~~~~~~~
 
-The phase margin is under 55° in bands 0 to 2 at tt (53.9°, 55.0° and 54.8°) and at ss (52.5°,
-54.4° and 54.0°). The crossover sits at 3.0 to 3.5 MHz instead of the planned 2.4 MHz, because
-the oscillator's gain is about 0.40·f per volt at tt (977 MHz/V in band 3), where the plan has
-0.26·f, and the charge gain is 128.7 uA. The fix lies in the V-to-I's gain or a pump current set
-per band from the table, neither of which the model holds.
-
-The sta estimate is over 10 ps at tt (10.08 ps) and ss (12.06 ps), with the ring's flicker at its
-upper bound. Without that flicker it reads 7.76 and 8.46 ps, so the figure hangs on how much of
-the ring's flicker survives the cycle's average. The ring dominates at every corner.
-
-The word step settles in 1.974 us at ss, within 1.3% of the limit. The plan asks for a fourfold
-pump current with R1 halved for the first 0.5 us when the margin is under 10%, which is not built.
-
-C1's hold switch reads 143.8 ohm at ss, so Ron C1 is 14.9 ns against the 10 ns that the filter is
-drawn for, and a 20 ns hold leaves about 26% of C1's offset from vref_mid instead of 13%. The
-word step still settles, but the switch is the filter's to widen.
-
 The fractional spur is over the stretch limit at every corner. It is the modulator's own pattern
 after reset: at 24.3 the modulator runs a cycle of five there, and its 20 MHz tone is the spur.
-The same cycles of ``lag_domain.sequence`` through the linearised loop give -34.7 dBc at 20 MHz at
-tt (model -34.4 dBc), and at 24.01 -36.5 dBc at 8 MHz (model -36.4 dBc at 16 MHz). Over 65,536
-cycles the sequence leaves that cycle and its largest tone through the loop is near -58 dBc, so a
-longer run would read a lower spur. FCW 24.0, which has no pattern, reads -49 dBc at 2.5 MHz, the
-loop's own settling, and 100 steps a ring cycle instead of 50 give the same -34.6 dBc at 24.3.
+On the previous cells the same cycles of ``lag_domain.sequence`` through the linearised loop gave
+-34.7 dBc at 20 MHz at tt (model -34.4 dBc), and over 65,536 cycles the sequence leaves that cycle
+and its largest tone through the loop is near -58 dBc, so a longer run would read a lower spur.
+The wider loop of the present cells passes more of the 20 MHz tone (-31.7 dBc at tt).
 
-Three model runs were made at tt: the first read a jitter estimate of 11.21 ps and a spur of -34.4
-dBc, before the correction of the pump and filter transfers below, and the second and third
-10.08 ps. They change the estimate, not the design, so none counts as an attempt at the limit.
+C1's hold switch reads 143.8 ohm at ss on the previous cells, so Ron C1 is 14.9 ns against the
+10 ns that the filter is drawn for. The word step still settles, but the switch is the filter's
+to widen.
+
+The jitter rows rest on the ring's flicker at its upper bound. Without that flicker the sta
+estimate reads 7.55 ps at tt.
 
 Problems met
 ------------
@@ -518,9 +710,21 @@ Problems met
 * The spur window's last sample fell 2 fs after the end of the run at ff, because the deck's stop
   time was printed with nine digits. Deck values carry twelve, and the window stops at the run's
   last point.
+* Once the ring decks carried the real next stages (divider cells, selector, buffer), the tuning
+  table took about 500 CPU s instead of 110 and the bench 1229 CPU s at tt, over its 900 and
+  over the 20 minutes that signoff allows. A tt run under signoff was stopped in the tuning table.
+  The kicked run now holds 20 kicks three periods apart (about 16,500 steps instead of 23,000).
+* A tuning table of 5 ns segments at 10 ps steps failed at tt with "3 rising edges between 2.50
+  and 5.00 ns": band 0 at the window's low end runs at 1.05 GHz, and 2.5 ns after the settling
+  time hold too few edges. The table keeps the oscillator bench's 6.5 ns segments at 8 ps, because
+  the coarser step cost as much CPU time for each simulated nanosecond.
 
 What was not run
 ----------------
+
+* ``model.ring_flicker`` (the V-to-I through the bias lines) was not run on the present cells, so
+  the estimate still takes the V-to-I through the held points with the ring's own devices. The
+  ring stage's flicker was not checked against a ``.noise`` of one stage at its bias point.
 
 * The model's ten cycles have not been set beside the transistors' yet, so the specification's
   agreement within 20% is not measured. ``ten_cycles`` was run against the sampled linear loop

@@ -119,6 +119,7 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
         raise ModelError(f"a reset overlap of {reset * 1e12:.1f} ps is shorter than the model's flops")
     step = 1.0 / (STEPS_PER_CYCLE * frequency)
     step_at = schedule.step_at if schedule.step_at is not None else schedule.stop + 1e-9
+    boost = parameters.get("boost_s", 0.0)
     hold_end = schedule.stop + 1e-9 if schedule.hold_pumps else schedule.ref_start - HOLD_LEAD_S
     values = {
         "v_low": window[0], "v_high": window[1],
@@ -132,7 +133,9 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
         "ref_delay": max(offset, 1e-12),
         "ref_start": schedule.ref_start, "hold_end": hold_end, "hold_fall": hold_end + 10e-12,
         "and_delay": reset - 11e-12,
-        "c2": parameters["c2_f"], "r1": parameters["r1_ohm"], "c1": parameters["c1_f"],
+        "c2": parameters["c2_f"], "r1_half": 0.5 * parameters["r1_ohm"], "c1": parameters["c1_f"],
+        "boost_gain": parameters.get("boost_gain", 1.0), "boost_on": 1.0 if boost > 0 else 0.0,
+        "boost_off": step_at + max(boost, 20e-12), "boost_done": step_at + max(boost, 20e-12) + 10e-12,
         "r3": parameters["r3_ohm"], "c3": parameters["c3_f"],
         "vref_mid": parameters.get("vref_mid_v", 0.5 * vdd),
         "ron_c1": parameters.get("ron_c1_ohm", 100.0), "ron_vctrl": parameters.get("ron_vctrl_ohm", 100.0),

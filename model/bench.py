@@ -15,6 +15,7 @@ STA_WORDS = (18.3, 24.3, 29.9)
 FALLBACK_WORDS = (19.3, 24.3, 27.7)
 SPUR_WORDS = (24.3, 24.01)
 CENTRE_WORD = 24.3
+STEP_WORD = 26.7
 
 
 def point(table, window, fcw):
@@ -25,17 +26,18 @@ def point(table, window, fcw):
     return band, control, behaviour.gain_at(table[band], window, control)
 
 
-def margins(parameters, table, window):
-    """Phase margin and crossover of each band at its centre, with the band's own gain."""
+def margins(parameters, table, window, codes=None, gains=None):
+    """Phase margin and crossover of each band at its centre, with the band's own gain and pump code."""
     result = []
     for band, (low, centre, high) in enumerate(table):
         gain = (high - low) / (window[1] - window[0])
-        margin, crossover = linear.phase_margin(parameters, centre / linear.REFERENCE_HZ, gain)
+        chosen = parameters if codes is None else fit.with_code(parameters, gains[codes[band]])
+        margin, crossover = linear.phase_margin(chosen, centre / linear.REFERENCE_HZ, gain)
         result.append((band, margin, crossover, gain))
     return result
 
 
-def jitter_cases(base, table, window, ring, devices, flicker=True):
+def jitter_cases(base, table, window, ring, devices, flicker=True, codes=None, gains=None):
     """Integrated jitter of each word and mode, with each word's own band and gain."""
     sources = {"pump_on": devices["pump_on"], "reference_jitter_s": devices["reference_jitter_s"],
                "filter": noise.interpolated(devices["filter_hz"], devices["filter_v2_per_hz"])}
@@ -43,7 +45,8 @@ def jitter_cases(base, table, window, ring, devices, flicker=True):
     for mode, words in (("sta", STA_WORDS), ("fallback", FALLBACK_WORDS)):
         for fcw in words:
             band, control, gain = point(table, window, fcw)
-            parameters = dict(base, kvco_hz_per_v=gain, vtune_preset_v=control,
+            coded = base if codes is None else fit.with_code(base, gains[codes[band]])
+            parameters = dict(coded, kvco_hz_per_v=gain, vtune_preset_v=control,
                               ring_hz=behaviour.exact_frequency(fcw))
             sources["ring"] = noise.ring_density(ring, behaviour.exact_frequency(fcw), flicker)
             cases[(mode, fcw)] = noise.jitter(parameters, fcw, lag_domain.STA if mode == "sta" else lag_domain.FALLBACK,
@@ -83,11 +86,17 @@ def run(header, netlist, folder):
     (folder / "fits.json").write_text(json.dumps({"parameters": base, "table_hz": table.tolist(), "window_v": window,
                                                   "ring": ring, "devices": devices}, indent=1, default=float))
 
-    bands = margins(base, table, window)
-    settle_s, settled, settle_runs = behaviour.settle(folder / "settle", header, base, table, window)
-    spurs = [behaviour.spur_run(folder / "spur", header, base, table, window, fcw) for fcw in SPUR_WORDS]
-    cases = jitter_cases(base, table, window, ring, devices)
-    white = jitter_cases(base, table, window, ring, devices, flicker=False)
+    codes, gains = fit.band_codes(), fit.code_gains(folder / "pump", base)
+
+    def coded(fcw):
+        return fit.with_code(base, gains[codes[behaviour.band_for(table, behaviour.exact_frequency(fcw))]])
+
+    bands = margins(base, table, window, codes, gains)
+    # the step runs at the pump code of the band after it, which the logic presets with the band
+    settle_s, settled, settle_runs = behaviour.settle(folder / "settle", header, coded(STEP_WORD), table, window)
+    spurs = [behaviour.spur_run(folder / "spur", header, coded(fcw), table, window, fcw) for fcw in SPUR_WORDS]
+    cases = jitter_cases(base, table, window, ring, devices, codes=codes, gains=gains)
+    white = jitter_cases(base, table, window, ring, devices, flicker=False, codes=codes, gains=gains)
     cpu = behaviour.cpu_seconds() - start
 
     sta = worst_case(cases, "sta")
@@ -98,8 +107,9 @@ def run(header, netlist, folder):
         print(f"note: settling with vctrl at the window's {end['end']} end: {end['settle_s'] * 1e6:.3f} us, "
               f"band {end['band_before']} to {end['band_after']}{'' if end['settled'] else ', not settled by the end of the run'}")
     for entry in bands:
-        print(f"note: band {entry[0]}: phase margin {entry[1]:.1f} deg at {entry[2] / 1e6:.2f} MHz, "
-              f"gain {entry[3] / 1e6:.0f} MHz/V")
+        print(f"note: band {entry[0]}, pump code {codes[entry[0]]}: phase margin {entry[1]:.1f} deg at "
+              f"{entry[2] / 1e6:.2f} MHz, gain {entry[3] / 1e6:.0f} MHz/V")
+    print("note: charge gain of the four pumps by code " + ", ".join(f"{gain * 1e6:.1f}" for gain in gains) + " uA")
     for (mode, fcw), (_, _, shares, total) in cases.items():
         parts = ", ".join(f"{name} {value * 1e12:.2f}" for name, value in shares.items())
         print(f"note: jitter estimate, {mode} {fcw:g}: {total * 1e12:.2f} ps rms ({parts})")
@@ -122,6 +132,7 @@ def run(header, netlist, folder):
     print(f"frac_spur_offset_mhz = {spurs[worst_spur][1] / 1e6:.3f}")
     print(f"static_offset_ps = {base['static_offset_s'] * 1e12:.1f}")
     print(f"pump_gain_ua = {base['pump_gain_a'] * 1e6:.2f}")
+    print(f"pump_gain_step_ua = {coded(STEP_WORD)['pump_gain_a'] * 1e6:.2f}")
     print(f"pfd_reset_ps = {base['pfd_reset_s'] * 1e12:.1f}")
     print(f"selector_delay_ps = {base['selector_delay_s'] * 1e12:.1f}")
     print(f"ring_isf_rad_per_fc_max = {max(abs(value) for value in ring['isf_rad_per_c']) * 1e-15:.4f}")
@@ -129,7 +140,8 @@ def run(header, netlist, folder):
     print(f"noise_cpu_s = {noise_cpu:.0f}")
     print(f"cpu_s = {cpu:.0f}")
 
-    record = {"parameters": base, "table_hz": table.tolist(), "window_v": list(window), "ring": ring,
+    record = {"parameters": base, "codes": codes, "code_gains_a": gains, "table_hz": table.tolist(),
+              "window_v": list(window), "ring": ring,
               "devices": devices, "settle": settle_runs, "bands": bands,
               "spurs": [[fcw, level, offset] for fcw, (level, offset) in zip(SPUR_WORDS, spurs)],
               "phase_noise": {f"{mode} {fcw:g}": {"frequency_hz": list(value[0]),

@@ -12,8 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PFD_DECK = ROOT / "model" / "pfd_fit.sp"
 SELECTOR_DECK = ROOT / "bench" / "sel_tran.sp"
 PUMP_DECK = ROOT / "bench" / "cp_dc.sp"
+LOGIC_TOP = ROOT / "rtl" / "atrova_digital.sv"
 REFERENCE_PERIOD = 10e-9
 CODE = 1
+CODES = 4
+BANDS = 8
 OSC_STEP = 8e-12
 
 # feedback source offsets from the reference pulse start, one a cycle; the first two settle
@@ -94,6 +97,34 @@ def fit_pump(header, netlist, folder, code=CODE):
         "pump_dn_a": [curve[2].tolist() for curve in curves],
         "ibias_cp_a": spicerun.values(text).get("ibias_ua", float("nan")) * 1e-6,
     }
+
+
+def band_codes(text=None):
+    """Pump code of each band, band 0 first, from the logic's BAND_CP_CODES."""
+    text = LOGIC_TOP.read_text() if text is None else text
+    found = re.findall(r"BAND_CP_CODES\s*=\s*16'h([0-9a-fA-F]{4})\b", text)
+    if len(found) != 1:
+        raise FitError("the logic's top sets no single 16-bit BAND_CP_CODES")
+    table = int(found[0], 16)
+    return [(table >> (2 * band)) & 3 for band in range(BANDS)]
+
+
+def code_gains(pump_folder, parameters):
+    """Charge gain of the four pumps at each code (A): the parameters' own at CODE, the others in the
+    ratio of the DC sweeps' currents at the preset."""
+    at = parameters["vtune_preset_v"]
+    currents = []
+    for code in range(CODES):
+        curves = [pfdcp.pump_currents(pump_folder, code, element) for element in range(4)]
+        currents.append(sum(np.interp(at, vctrl, up) + np.interp(at, vctrl, dn) for vctrl, up, dn, _ in curves))
+    return [parameters["pump_gain_a"] * value / currents[CODE] for value in currents]
+
+
+def with_code(parameters, gain):
+    """Parameters with every element current scaled to a charge gain of gain (A)."""
+    scale = gain / parameters["pump_gain_a"]
+    return dict(parameters, pump_gain_a=gain, icp_up_a=[value * scale for value in parameters["icp_up_a"]],
+                icp_dn_a=[value * scale for value in parameters["icp_dn_a"]])
 
 
 def pump_at(pump, vctrl):

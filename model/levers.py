@@ -10,23 +10,11 @@ import numpy as np
 from bench import pfdcp
 from model import behaviour, bench, fit, lag_domain, linear, noise
 
-CODES = 4
 FILTER_KEYS = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
 
 
 class LeverError(ValueError):
     pass
-
-
-def code_gains(pump_folder, parameters):
-    """Charge gain of the four pumps at each code (A): the record's own at its code, the others in the
-    ratio of the DC sweeps' currents at the preset."""
-    currents = []
-    for code in range(CODES):
-        curves = [pfdcp.pump_currents(pump_folder, code, element) for element in range(4)]
-        at = parameters["vtune_preset_v"]
-        currents.append(sum(np.interp(at, vctrl, up) + np.interp(at, vctrl, dn) for vctrl, up, dn, _ in curves))
-    return [parameters["pump_gain_a"] * value / currents[fit.CODE] for value in currents]
 
 
 def parse_codes(text):
@@ -49,13 +37,6 @@ def parse_filter(items):
     return scales
 
 
-def with_code(parameters, gain):
-    """Parameters with every element current scaled to a charge gain of gain (A)."""
-    scale = gain / parameters["pump_gain_a"]
-    return dict(parameters, pump_gain_a=gain, icp_up_a=[value * scale for value in parameters["icp_up_a"]],
-                icp_dn_a=[value * scale for value in parameters["icp_dn_a"]])
-
-
 def evaluate(record, gains, codes, scales):
     """Phase margin of each band and sta jitter of each word (s), with its ring share."""
     table, window = np.asarray(record["table_hz"], dtype=float), tuple(record["window_v"])
@@ -64,7 +45,7 @@ def evaluate(record, gains, codes, scales):
     margins = []
     for band, (low, centre, high) in enumerate(table):
         gain = (high - low) / (window[1] - window[0])
-        margins.append(linear.phase_margin(with_code(base, gains[codes[band]]), centre / linear.REFERENCE_HZ, gain))
+        margins.append(linear.phase_margin(fit.with_code(base, gains[codes[band]]), centre / linear.REFERENCE_HZ, gain))
     devices = record["devices"]
     sources = {"pump_on": devices["pump_on"], "reference_jitter_s": devices["reference_jitter_s"],
                "filter": noise.interpolated(devices["filter_hz"], devices["filter_v2_per_hz"])}
@@ -72,7 +53,7 @@ def evaluate(record, gains, codes, scales):
     for fcw in bench.STA_WORDS:
         band, control, gain = bench.point(table, window, fcw)
         frequency = behaviour.exact_frequency(fcw)
-        parameters = dict(with_code(base, gains[codes[band]]), kvco_hz_per_v=gain, vtune_preset_v=control,
+        parameters = dict(fit.with_code(base, gains[codes[band]]), kvco_hz_per_v=gain, vtune_preset_v=control,
                           ring_hz=frequency)
         for flicker in (True, False):
             sources["ring"] = noise.ring_density(record["ring"], frequency, flicker)
@@ -84,16 +65,17 @@ def evaluate(record, gains, codes, scales):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase margin and sta jitter of a model record with its levers moved")
     parser.add_argument("record", help="model.json of a model bench run")
-    parser.add_argument("--codes", default="11111111", help="pump code of bands 0 to 7")
+    parser.add_argument("--codes", help="pump code of bands 0 to 7, the logic's table when absent")
     parser.add_argument("--filter", nargs="*", default=[], help="KEY=FACTOR scale of a filter part")
     args = parser.parse_args(argv)
     try:
         record_path = Path(args.record)
         record = json.loads(record_path.read_text())
-        codes, scales = parse_codes(args.codes), parse_filter(args.filter)
-        gains = code_gains(record_path.parent / "pump", record["parameters"])
+        codes = fit.band_codes() if args.codes is None else parse_codes(args.codes)
+        scales = parse_filter(args.filter)
+        gains = fit.code_gains(record_path.parent / "pump", record["parameters"])
         margins, jitter = evaluate(record, gains, codes, scales)
-    except (OSError, ValueError, KeyError, LeverError, linear.LinearError, pfdcp.BenchError, noise.NoiseError) as error:
+    except (OSError, ValueError, KeyError, LeverError, fit.FitError, linear.LinearError, pfdcp.BenchError, noise.NoiseError) as error:
         print(f"levers: {error}", file=sys.stderr)
         return 1
     for band, (margin, crossover) in enumerate(margins):

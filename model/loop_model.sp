@@ -54,11 +54,16 @@ xpfd3 ref_pfd fb3 hold up3 dn3 pfd_model
 * four pump elements steering into vctrl
 apump [up0 dn0 up1 dn1 up2 dn2 up3 dn3] [upa0 dna0 upa1 dna1 upa2 dna2 upa3 dna3] pump_switch
 .model pump_switch dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
-bpump 0 vctrl i=$up0*v(upa0)-$dn0*v(dna0)+$up1*v(upa1)-$dn1*v(dna1)+$up2*v(upa2)-$dn2*v(dna2)+$up3*v(upa3)-$dn3*v(dna3)
+bpump 0 vctrl i=(1+($boost_gain-1)*v(boost))*($up0*v(upa0)-$dn0*v(dna0)+$up1*v(upa1)-$dn1*v(dna1)+$up2*v(upa2)-$dn2*v(dna2)+$up3*v(upa3)-$dn3*v(dna3))
 
 * loop filter, and the hold switches that tie C1's node and vctrl to vref_mid at a retarget
 c2 vctrl 0 $c2
-r1 vctrl zero $r1
+* settling boost: the pump current scaled and half of R1 shorted from the step for boost_s
+r1a vctrl half $r1_half
+r1b half zero $r1_half
+vboost boost 0 pwl(0 0 $step_at 0 $step_done $boost_on $boost_off $boost_on $boost_done 0)
+sboost half zero boost 0 switch_boost
+.model switch_boost sw vt=0.5 vh=0 ron=1 roff=1e12
 c1 zero 0 $c1
 r3 vctrl vtune $r3
 c3 vtune 0 $c3

@@ -2,7 +2,7 @@
 
 module atrova_digital #(
   parameter int          WAIT_CYCLES   = 15000,
-  parameter logic [15:0] BAND_CP_CODES = 16'h5555
+  parameter logic [15:0] BAND_CP_CODES = 16'h0000
 ) (
   input  logic        ref_clk,
   input  logic        lag,

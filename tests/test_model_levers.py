@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import levers
+from model import fit, levers
 
 LOOP = {"r1_ohm": 3.9e3, "c1_f": 94e-12, "c2_f": 3.1e-12, "r3_ohm": 5e3, "c3_f": 0.82e-12,
         "icp_up_a": [32e-6] * 4, "icp_dn_a": [32e-6] * 4, "pump_gain_a": 128e-6, "kvco_hz_per_v": 1e9,
@@ -40,7 +40,7 @@ def test_filter_scales_need_a_known_part_and_a_positive_factor():
 
 
 def test_a_code_scales_every_element_with_the_charge_gain():
-    changed = levers.with_code(LOOP, 64e-6)
+    changed = fit.with_code(LOOP, 64e-6)
     assert changed["icp_up_a"] == pytest.approx([16e-6] * 4)
     assert changed["icp_dn_a"] == pytest.approx([16e-6] * 4)
     assert changed["pump_gain_a"] == 64e-6

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {zero at 0.43 MHz with c1} -330 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -160 0 0 {name=R1 w=2e-6 l=30e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+T {4.7 kohm, zero at 0.36 MHz with c1} -330 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 -160 0 0 {name=R1 w=2e-6 l=36e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -190 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} -300 -130 0 0 {name=l2 lab=zero}
 T {94 pf, 25 squares of 50 um} -330 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -20 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=25 spiceprefix=X}
 C {lab_pin.sym} -300 -50 0 0 {name=l3 lab=zero}
 C {lab_pin.sym} -300 10 0 0 {name=l4 lab=vss}
-T {ripple pole near 10 mhz} -130 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -20 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {1.26 pf puts the ripple pole near 27 mhz, well above the crossover} -130 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -20 0 0 {name=C2 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -50 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} -100 10 0 0 {name=l6 lab=vss}
 T {third pole near 40 mhz} 70 -250 0 0 0.2 0.2 {}

@@ -115,7 +115,7 @@ Loop filter
 -----------
 
 ``loop_filter`` holds R1 (rppd, 2 um by 30 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
-to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``. Two
+to ground, C2 (1.5 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``. Two
 hold switches tie C1's node (``zero``) and ``vctrl`` to ``vref_mid`` while ``hold`` is high. The switch
 on C1 is a transmission gate of 40 um nMOS and 80 um pMOS, under 100 ohm at mid window at ss, so that
 Ron times C1 stays under 10 ns. ``hold`` is inverted inside the cell for the pMOS halves.

@@ -675,7 +675,7 @@ module tb_digital #(
     cycles(3);
     if (locked)
       fail("locked held through the retarget");
-    if (band !== 3'(expected_band(26.7)) || cp_code !== 2'd1)
+    if (band !== 3'(expected_band(26.7)) || cp_code !== dut.BAND_CP_CODES[2 * expected_band(26.7) +: 2])
       fail($sformatf("band %0d cp_code %0d for 26.7", band, cp_code));
     cycles(3);
     if (hold_pulses != pulses + 1 || hold_width < 19.9 || hold_width > 20.1)
