@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from bench import pfdcp
 from model import fit
 
 FILTER = """** sch_path: loop_filter.sch
@@ -117,3 +118,49 @@ def test_parameters_scale_the_pumps_to_the_charge_gain():
     chosen = fit.parameters(pump, pfd, {"r1_ohm": 3.9e3}, {"selector_delay_s": 6.9e-10}, 2.43e9, 8e8, 0.6)
     assert sum(chosen["icp_up_a"]) == pytest.approx(132e-6)
     assert chosen["r1_ohm"] == pytest.approx(3.9e3) and "divider_delay_s" not in chosen
+
+
+def test_band_codes_take_two_bits_a_band_from_band_zero():
+    text = "module atrova_digital #(\n  parameter logic [15:0] BAND_CP_CODES = 16'h00e4\n) ();\n"
+    assert fit.band_codes(text) == [0, 1, 2, 3, 0, 0, 0, 0]
+    assert fit.band_codes(text.replace("16'h00e4", "16'hc000")) == [0] * 7 + [3]
+
+
+def test_band_codes_without_a_single_table_fail():
+    for text in ("module m; endmodule\n", "BAND_CP_CODES = 16'h5555\nBAND_CP_CODES = 16'h0000\n",
+                 "BAND_CP_CODES = 16'h55\n"):
+        with pytest.raises(fit.FitError):
+            fit.band_codes(text)
+
+
+def test_the_logic_top_gives_eight_codes():
+    assert len(fit.band_codes()) == 8
+
+
+def pump_sweeps(folder, unit):
+    vctrl = np.linspace(0.2, 1.0, 9)
+    for code in range(4):
+        for element in range(4):
+            current = unit(code) * np.ones_like(vctrl)
+            name = f"cp_dc_c{code // 2}{code % 2}_e{element}"
+            np.savetxt(folder / f"{name}_both.txt", np.column_stack([vctrl, 0.0 * vctrl]))
+            np.savetxt(folder / f"{name}_dn.txt", np.column_stack([vctrl, -current]))
+
+
+def test_code_gains_scale_the_fitted_gain_by_the_sweeps(tmp_path):
+    pump_sweeps(tmp_path, lambda code: 15e-6 * (1 + code))
+    gains = fit.code_gains(tmp_path, {"pump_gain_a": 130e-6, "vtune_preset_v": 0.6})
+    assert gains == pytest.approx([65e-6, 130e-6, 195e-6, 260e-6])
+
+
+def test_code_gains_keep_a_falling_table_in_its_order(tmp_path):
+    pump_sweeps(tmp_path, lambda code: 15e-6 * (4 - code))
+    gains = fit.code_gains(tmp_path, {"pump_gain_a": 130e-6, "vtune_preset_v": 0.6})
+    assert gains == pytest.approx([173.33e-6, 130e-6, 86.67e-6, 43.33e-6], rel=1e-3)
+
+
+def test_code_gains_without_a_sweep_fail(tmp_path):
+    pump_sweeps(tmp_path, lambda code: 15e-6 * (1 + code))
+    (tmp_path / "cp_dc_c11_e2_dn.txt").unlink()
+    with pytest.raises(pfdcp.BenchError, match="missing"):
+        fit.code_gains(tmp_path, {"pump_gain_a": 130e-6, "vtune_preset_v": 0.6})
