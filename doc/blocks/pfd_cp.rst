@@ -114,8 +114,8 @@ a transmission gate and pull-up for the pg line.
 Loop filter
 -----------
 
-``loop_filter`` holds R1 (rppd, 2 um by 30 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
-to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``.
+``loop_filter`` holds R1 (4.7 kohm of rppd, 2 um by 36 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
+to ground, C2 (1.26 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``.
 
 While ``hold`` is high, two drivers hold C1's node (``zero``) and ``vctrl`` at ``vref_mid``. Each is
 a symmetrical OTA in unity gain: an n input pair with ``vref_mid`` on one gate and the driven node on
