@@ -1,0 +1,555 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -400 0 0 {name=p1 lab=in0p}
+C {ipin.sym} -600 -360 0 0 {name=p2 lab=in0n}
+C {ipin.sym} -600 -320 0 0 {name=p3 lab=in1p}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=in1n}
+C {ipin.sym} -600 -240 0 0 {name=p5 lab=in2p}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=in2n}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=in3p}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=in3n}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=ref}
+C {opin.sym} -600 -40 0 0 {name=p10 lab=phase0}
+C {opin.sym} -600 0 0 0 {name=p11 lab=phase1}
+C {opin.sym} -600 40 0 0 {name=p12 lab=phase2}
+C {opin.sym} -600 80 0 0 {name=p13 lab=phase3}
+C {iopin.sym} -600 120 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -600 160 0 0 {name=p15 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mc1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=ref}
+C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=refb}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=Mc1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=refb}
+C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=ref}
+C {lab_pin.sym} 220 -570 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 220 -600 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=Mc2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=refb}
+C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=clk}
+C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=Mc2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=clk}
+C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=refb}
+C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=Cref model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 -630 0 1 {name=l17 lab=ref}
+C {lab_pin.sym} 800 -570 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -600 0 0 {name=Cclk model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 -630 0 1 {name=l19 lab=clk}
+C {lab_pin.sym} 1000 -570 0 1 {name=l20 lab=vss}
+T {ref buffer: the first inverter is small to keep the load on ref low} 0 -720 0 0 0.2 0.2 {}
+T {4u/2u drive the tails and reset gates of all four slices} 400 -720 0 0 0.2 0.2 {}
+T {wire estimates} 800 -720 0 0 0.2 0.2 {}
+T {slice 0, ring_phase[0]; slices 1 to 3 repeat it} 0 -120 0 0 0.2 0.2 {}
+T {tail: 2u settles the pair's sources within the clock edge} 0 -80 0 0 0.2 0.2 {}
+T {thick oxide pair: its gates sit at the ring's 1.6 v common mode above a 1.2 v cell} 200 -80 0 0 0.2 0.2 {}
+T {1u/0.45u keeps the gate load near 2 ff} 200 -50 0 0 0.2 0.2 {}
+T {cross-coupled latch} 600 -80 0 0 0.2 0.2 {}
+T {reset of all four nodes, so no decision carries into the next} 1400 -80 0 0 0.2 0.2 {}
+T {equal inverters on both outputs: the latch state would load them unequally} 0 170 0 0 0.2 0.2 {}
+T {nor latch holds the code while the comparator resets} 800 170 0 0 0.2 0.2 {}
+T {wire estimates: 5 ff from the ring, 10 ff to the logic} 1600 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mt0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=tail0}
+C {lab_pin.sym} -20 0 0 0 {name=l22 lab=clk}
+C {lab_pin.sym} 20 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mip0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l25 lab=xp0}
+C {lab_pin.sym} 180 0 0 0 {name=l26 lab=in0p}
+C {lab_pin.sym} 220 30 0 1 {name=l27 lab=tail0}
+C {lab_pin.sym} 220 0 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Min0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l29 lab=xn0}
+C {lab_pin.sym} 380 0 0 0 {name=l30 lab=in0n}
+C {lab_pin.sym} 420 30 0 1 {name=l31 lab=tail0}
+C {lab_pin.sym} 420 0 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=Mlp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=sb0}
+C {lab_pin.sym} 580 0 0 0 {name=l34 lab=s0}
+C {lab_pin.sym} 620 30 0 1 {name=l35 lab=xp0}
+C {lab_pin.sym} 620 0 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mln0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l37 lab=s0}
+C {lab_pin.sym} 780 0 0 0 {name=l38 lab=sb0}
+C {lab_pin.sym} 820 30 0 1 {name=l39 lab=xn0}
+C {lab_pin.sym} 820 0 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mkp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l42 lab=s0}
+C {lab_pin.sym} 1020 30 0 1 {name=l43 lab=sb0}
+C {lab_pin.sym} 1020 0 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mkn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=sb0}
+C {lab_pin.sym} 1220 30 0 1 {name=l47 lab=s0}
+C {lab_pin.sym} 1220 0 0 1 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mrsb0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l50 lab=clk}
+C {lab_pin.sym} 1420 30 0 1 {name=l51 lab=sb0}
+C {lab_pin.sym} 1420 0 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=Mrs0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1580 0 0 0 {name=l54 lab=clk}
+C {lab_pin.sym} 1620 30 0 1 {name=l55 lab=s0}
+C {lab_pin.sym} 1620 0 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mrxp0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l58 lab=clk}
+C {lab_pin.sym} 1820 30 0 1 {name=l59 lab=xp0}
+C {lab_pin.sym} 1820 0 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=Mrxn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1980 0 0 0 {name=l62 lab=clk}
+C {lab_pin.sym} 2020 30 0 1 {name=l63 lab=xn0}
+C {lab_pin.sym} 2020 0 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=Mbp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} -20 250 0 0 {name=l66 lab=sb0}
+C {lab_pin.sym} 20 280 0 1 {name=l67 lab=set0}
+C {lab_pin.sym} 20 250 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=Mbn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l69 lab=set0}
+C {lab_pin.sym} 180 250 0 0 {name=l70 lab=sb0}
+C {lab_pin.sym} 220 280 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 220 250 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=Mcp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 380 250 0 0 {name=l74 lab=s0}
+C {lab_pin.sym} 420 280 0 1 {name=l75 lab=clr0}
+C {lab_pin.sym} 420 250 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=Mcn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l77 lab=clr0}
+C {lab_pin.sym} 580 250 0 0 {name=l78 lab=s0}
+C {lab_pin.sym} 620 280 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 620 250 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=Msa10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 780 250 0 0 {name=l82 lab=clr0}
+C {lab_pin.sym} 820 280 0 1 {name=l83 lab=ma0}
+C {lab_pin.sym} 820 250 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=Msa20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 1 {name=l85 lab=ma0}
+C {lab_pin.sym} 980 250 0 0 {name=l86 lab=hold0}
+C {lab_pin.sym} 1020 280 0 1 {name=l87 lab=phase0}
+C {lab_pin.sym} 1020 250 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=Msa30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l89 lab=phase0}
+C {lab_pin.sym} 1180 250 0 0 {name=l90 lab=clr0}
+C {lab_pin.sym} 1220 280 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1220 250 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=Msa40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 220 0 1 {name=l93 lab=phase0}
+C {lab_pin.sym} 1380 250 0 0 {name=l94 lab=hold0}
+C {lab_pin.sym} 1420 280 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1420 250 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=Msb10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 220 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 1580 250 0 0 {name=l98 lab=set0}
+C {lab_pin.sym} 1620 280 0 1 {name=l99 lab=mb0}
+C {lab_pin.sym} 1620 250 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 250 0 0 {name=Msb20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l101 lab=mb0}
+C {lab_pin.sym} 1780 250 0 0 {name=l102 lab=phase0}
+C {lab_pin.sym} 1820 280 0 1 {name=l103 lab=hold0}
+C {lab_pin.sym} 1820 250 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 250 0 0 {name=Msb30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 220 0 1 {name=l105 lab=hold0}
+C {lab_pin.sym} 1980 250 0 0 {name=l106 lab=set0}
+C {lab_pin.sym} 2020 280 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 2020 250 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=Msb40 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 220 0 1 {name=l109 lab=hold0}
+C {lab_pin.sym} 2180 250 0 0 {name=l110 lab=phase0}
+C {lab_pin.sym} 2220 280 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 2220 250 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=Cip0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 220 0 1 {name=l113 lab=in0p}
+C {lab_pin.sym} 2400 280 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=Cin0 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 220 0 1 {name=l115 lab=in0n}
+C {lab_pin.sym} 2600 280 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 250 0 0 {name=Cph0 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 220 0 1 {name=l117 lab=phase0}
+C {lab_pin.sym} 2800 280 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mt1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l119 lab=tail1}
+C {lab_pin.sym} -20 600 0 0 {name=l120 lab=clk}
+C {lab_pin.sym} 20 630 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mip1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l123 lab=xp1}
+C {lab_pin.sym} 180 600 0 0 {name=l124 lab=in1p}
+C {lab_pin.sym} 220 630 0 1 {name=l125 lab=tail1}
+C {lab_pin.sym} 220 600 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Min1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l127 lab=xn1}
+C {lab_pin.sym} 380 600 0 0 {name=l128 lab=in1n}
+C {lab_pin.sym} 420 630 0 1 {name=l129 lab=tail1}
+C {lab_pin.sym} 420 600 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Mlp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l131 lab=sb1}
+C {lab_pin.sym} 580 600 0 0 {name=l132 lab=s1}
+C {lab_pin.sym} 620 630 0 1 {name=l133 lab=xp1}
+C {lab_pin.sym} 620 600 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mln1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l135 lab=s1}
+C {lab_pin.sym} 780 600 0 0 {name=l136 lab=sb1}
+C {lab_pin.sym} 820 630 0 1 {name=l137 lab=xn1}
+C {lab_pin.sym} 820 600 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Mkp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 980 600 0 0 {name=l140 lab=s1}
+C {lab_pin.sym} 1020 630 0 1 {name=l141 lab=sb1}
+C {lab_pin.sym} 1020 600 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=Mkn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l144 lab=sb1}
+C {lab_pin.sym} 1220 630 0 1 {name=l145 lab=s1}
+C {lab_pin.sym} 1220 600 0 1 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=Mrsb1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1380 600 0 0 {name=l148 lab=clk}
+C {lab_pin.sym} 1420 630 0 1 {name=l149 lab=sb1}
+C {lab_pin.sym} 1420 600 0 1 {name=l150 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=Mrs1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l152 lab=clk}
+C {lab_pin.sym} 1620 630 0 1 {name=l153 lab=s1}
+C {lab_pin.sym} 1620 600 0 1 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=Mrxp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 570 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 1780 600 0 0 {name=l156 lab=clk}
+C {lab_pin.sym} 1820 630 0 1 {name=l157 lab=xp1}
+C {lab_pin.sym} 1820 600 0 1 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=Mrxn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 1980 600 0 0 {name=l160 lab=clk}
+C {lab_pin.sym} 2020 630 0 1 {name=l161 lab=xn1}
+C {lab_pin.sym} 2020 600 0 1 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=Mbp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 820 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} -20 850 0 0 {name=l164 lab=sb1}
+C {lab_pin.sym} 20 880 0 1 {name=l165 lab=set1}
+C {lab_pin.sym} 20 850 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 850 0 0 {name=Mbn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 820 0 1 {name=l167 lab=set1}
+C {lab_pin.sym} 180 850 0 0 {name=l168 lab=sb1}
+C {lab_pin.sym} 220 880 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 220 850 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 850 0 0 {name=Mcp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 820 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 380 850 0 0 {name=l172 lab=s1}
+C {lab_pin.sym} 420 880 0 1 {name=l173 lab=clr1}
+C {lab_pin.sym} 420 850 0 1 {name=l174 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 850 0 0 {name=Mcn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 820 0 1 {name=l175 lab=clr1}
+C {lab_pin.sym} 580 850 0 0 {name=l176 lab=s1}
+C {lab_pin.sym} 620 880 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 620 850 0 1 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 850 0 0 {name=Msa11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 820 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 780 850 0 0 {name=l180 lab=clr1}
+C {lab_pin.sym} 820 880 0 1 {name=l181 lab=ma1}
+C {lab_pin.sym} 820 850 0 1 {name=l182 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 850 0 0 {name=Msa21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 820 0 1 {name=l183 lab=ma1}
+C {lab_pin.sym} 980 850 0 0 {name=l184 lab=hold1}
+C {lab_pin.sym} 1020 880 0 1 {name=l185 lab=phase1}
+C {lab_pin.sym} 1020 850 0 1 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 850 0 0 {name=Msa31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 820 0 1 {name=l187 lab=phase1}
+C {lab_pin.sym} 1180 850 0 0 {name=l188 lab=clr1}
+C {lab_pin.sym} 1220 880 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 1220 850 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 850 0 0 {name=Msa41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 820 0 1 {name=l191 lab=phase1}
+C {lab_pin.sym} 1380 850 0 0 {name=l192 lab=hold1}
+C {lab_pin.sym} 1420 880 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 1420 850 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 850 0 0 {name=Msb11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 820 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1580 850 0 0 {name=l196 lab=set1}
+C {lab_pin.sym} 1620 880 0 1 {name=l197 lab=mb1}
+C {lab_pin.sym} 1620 850 0 1 {name=l198 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 850 0 0 {name=Msb21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 820 0 1 {name=l199 lab=mb1}
+C {lab_pin.sym} 1780 850 0 0 {name=l200 lab=phase1}
+C {lab_pin.sym} 1820 880 0 1 {name=l201 lab=hold1}
+C {lab_pin.sym} 1820 850 0 1 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 850 0 0 {name=Msb31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 820 0 1 {name=l203 lab=hold1}
+C {lab_pin.sym} 1980 850 0 0 {name=l204 lab=set1}
+C {lab_pin.sym} 2020 880 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 2020 850 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 850 0 0 {name=Msb41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 820 0 1 {name=l207 lab=hold1}
+C {lab_pin.sym} 2180 850 0 0 {name=l208 lab=phase1}
+C {lab_pin.sym} 2220 880 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2220 850 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 850 0 0 {name=Cip1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 820 0 1 {name=l211 lab=in1p}
+C {lab_pin.sym} 2400 880 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 850 0 0 {name=Cin1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 820 0 1 {name=l213 lab=in1n}
+C {lab_pin.sym} 2600 880 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 850 0 0 {name=Cph1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 820 0 1 {name=l215 lab=phase1}
+C {lab_pin.sym} 2800 880 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mt2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l217 lab=tail2}
+C {lab_pin.sym} -20 1200 0 0 {name=l218 lab=clk}
+C {lab_pin.sym} 20 1230 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mip2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l221 lab=xp2}
+C {lab_pin.sym} 180 1200 0 0 {name=l222 lab=in2p}
+C {lab_pin.sym} 220 1230 0 1 {name=l223 lab=tail2}
+C {lab_pin.sym} 220 1200 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=Min2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l225 lab=xn2}
+C {lab_pin.sym} 380 1200 0 0 {name=l226 lab=in2n}
+C {lab_pin.sym} 420 1230 0 1 {name=l227 lab=tail2}
+C {lab_pin.sym} 420 1200 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=Mlp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l229 lab=sb2}
+C {lab_pin.sym} 580 1200 0 0 {name=l230 lab=s2}
+C {lab_pin.sym} 620 1230 0 1 {name=l231 lab=xp2}
+C {lab_pin.sym} 620 1200 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Mln2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l233 lab=s2}
+C {lab_pin.sym} 780 1200 0 0 {name=l234 lab=sb2}
+C {lab_pin.sym} 820 1230 0 1 {name=l235 lab=xn2}
+C {lab_pin.sym} 820 1200 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=Mkp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 980 1200 0 0 {name=l238 lab=s2}
+C {lab_pin.sym} 1020 1230 0 1 {name=l239 lab=sb2}
+C {lab_pin.sym} 1020 1200 0 1 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=Mkn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1180 1200 0 0 {name=l242 lab=sb2}
+C {lab_pin.sym} 1220 1230 0 1 {name=l243 lab=s2}
+C {lab_pin.sym} 1220 1200 0 1 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=Mrsb2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 1380 1200 0 0 {name=l246 lab=clk}
+C {lab_pin.sym} 1420 1230 0 1 {name=l247 lab=sb2}
+C {lab_pin.sym} 1420 1200 0 1 {name=l248 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=Mrs2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1580 1200 0 0 {name=l250 lab=clk}
+C {lab_pin.sym} 1620 1230 0 1 {name=l251 lab=s2}
+C {lab_pin.sym} 1620 1200 0 1 {name=l252 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=Mrxp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 1780 1200 0 0 {name=l254 lab=clk}
+C {lab_pin.sym} 1820 1230 0 1 {name=l255 lab=xp2}
+C {lab_pin.sym} 1820 1200 0 1 {name=l256 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=Mrxn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 1980 1200 0 0 {name=l258 lab=clk}
+C {lab_pin.sym} 2020 1230 0 1 {name=l259 lab=xn2}
+C {lab_pin.sym} 2020 1200 0 1 {name=l260 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1450 0 0 {name=Mbp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1420 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} -20 1450 0 0 {name=l262 lab=sb2}
+C {lab_pin.sym} 20 1480 0 1 {name=l263 lab=set2}
+C {lab_pin.sym} 20 1450 0 1 {name=l264 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=Mbn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1420 0 1 {name=l265 lab=set2}
+C {lab_pin.sym} 180 1450 0 0 {name=l266 lab=sb2}
+C {lab_pin.sym} 220 1480 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 220 1450 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1450 0 0 {name=Mcp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1420 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 380 1450 0 0 {name=l270 lab=s2}
+C {lab_pin.sym} 420 1480 0 1 {name=l271 lab=clr2}
+C {lab_pin.sym} 420 1450 0 1 {name=l272 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1450 0 0 {name=Mcn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1420 0 1 {name=l273 lab=clr2}
+C {lab_pin.sym} 580 1450 0 0 {name=l274 lab=s2}
+C {lab_pin.sym} 620 1480 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 620 1450 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1450 0 0 {name=Msa12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1420 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 780 1450 0 0 {name=l278 lab=clr2}
+C {lab_pin.sym} 820 1480 0 1 {name=l279 lab=ma2}
+C {lab_pin.sym} 820 1450 0 1 {name=l280 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1450 0 0 {name=Msa22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1420 0 1 {name=l281 lab=ma2}
+C {lab_pin.sym} 980 1450 0 0 {name=l282 lab=hold2}
+C {lab_pin.sym} 1020 1480 0 1 {name=l283 lab=phase2}
+C {lab_pin.sym} 1020 1450 0 1 {name=l284 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1450 0 0 {name=Msa32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1420 0 1 {name=l285 lab=phase2}
+C {lab_pin.sym} 1180 1450 0 0 {name=l286 lab=clr2}
+C {lab_pin.sym} 1220 1480 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 1220 1450 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1450 0 0 {name=Msa42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1420 0 1 {name=l289 lab=phase2}
+C {lab_pin.sym} 1380 1450 0 0 {name=l290 lab=hold2}
+C {lab_pin.sym} 1420 1480 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 1420 1450 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1450 0 0 {name=Msb12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1420 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 1580 1450 0 0 {name=l294 lab=set2}
+C {lab_pin.sym} 1620 1480 0 1 {name=l295 lab=mb2}
+C {lab_pin.sym} 1620 1450 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1450 0 0 {name=Msb22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1420 0 1 {name=l297 lab=mb2}
+C {lab_pin.sym} 1780 1450 0 0 {name=l298 lab=phase2}
+C {lab_pin.sym} 1820 1480 0 1 {name=l299 lab=hold2}
+C {lab_pin.sym} 1820 1450 0 1 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1450 0 0 {name=Msb32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1420 0 1 {name=l301 lab=hold2}
+C {lab_pin.sym} 1980 1450 0 0 {name=l302 lab=set2}
+C {lab_pin.sym} 2020 1480 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 2020 1450 0 1 {name=l304 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1450 0 0 {name=Msb42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1420 0 1 {name=l305 lab=hold2}
+C {lab_pin.sym} 2180 1450 0 0 {name=l306 lab=phase2}
+C {lab_pin.sym} 2220 1480 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 2220 1450 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1450 0 0 {name=Cip2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 1420 0 1 {name=l309 lab=in2p}
+C {lab_pin.sym} 2400 1480 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 1450 0 0 {name=Cin2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 1420 0 1 {name=l311 lab=in2n}
+C {lab_pin.sym} 2600 1480 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 1450 0 0 {name=Cph2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 1420 0 1 {name=l313 lab=phase2}
+C {lab_pin.sym} 2800 1480 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mt3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l315 lab=tail3}
+C {lab_pin.sym} -20 1800 0 0 {name=l316 lab=clk}
+C {lab_pin.sym} 20 1830 0 1 {name=l317 lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l318 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mip3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1770 0 1 {name=l319 lab=xp3}
+C {lab_pin.sym} 180 1800 0 0 {name=l320 lab=in3p}
+C {lab_pin.sym} 220 1830 0 1 {name=l321 lab=tail3}
+C {lab_pin.sym} 220 1800 0 1 {name=l322 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=Min3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l323 lab=xn3}
+C {lab_pin.sym} 380 1800 0 0 {name=l324 lab=in3n}
+C {lab_pin.sym} 420 1830 0 1 {name=l325 lab=tail3}
+C {lab_pin.sym} 420 1800 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=Mlp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 1 {name=l327 lab=sb3}
+C {lab_pin.sym} 580 1800 0 0 {name=l328 lab=s3}
+C {lab_pin.sym} 620 1830 0 1 {name=l329 lab=xp3}
+C {lab_pin.sym} 620 1800 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=Mln3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l331 lab=s3}
+C {lab_pin.sym} 780 1800 0 0 {name=l332 lab=sb3}
+C {lab_pin.sym} 820 1830 0 1 {name=l333 lab=xn3}
+C {lab_pin.sym} 820 1800 0 1 {name=l334 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 0 0 {name=Mkp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1770 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 980 1800 0 0 {name=l336 lab=s3}
+C {lab_pin.sym} 1020 1830 0 1 {name=l337 lab=sb3}
+C {lab_pin.sym} 1020 1800 0 1 {name=l338 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=Mkn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l339 lab=vdd}
+C {lab_pin.sym} 1180 1800 0 0 {name=l340 lab=sb3}
+C {lab_pin.sym} 1220 1830 0 1 {name=l341 lab=s3}
+C {lab_pin.sym} 1220 1800 0 1 {name=l342 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1800 0 0 {name=Mrsb3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1770 0 1 {name=l343 lab=vdd}
+C {lab_pin.sym} 1380 1800 0 0 {name=l344 lab=clk}
+C {lab_pin.sym} 1420 1830 0 1 {name=l345 lab=sb3}
+C {lab_pin.sym} 1420 1800 0 1 {name=l346 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=Mrs3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l347 lab=vdd}
+C {lab_pin.sym} 1580 1800 0 0 {name=l348 lab=clk}
+C {lab_pin.sym} 1620 1830 0 1 {name=l349 lab=s3}
+C {lab_pin.sym} 1620 1800 0 1 {name=l350 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=Mrxp3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1770 0 1 {name=l351 lab=vdd}
+C {lab_pin.sym} 1780 1800 0 0 {name=l352 lab=clk}
+C {lab_pin.sym} 1820 1830 0 1 {name=l353 lab=xp3}
+C {lab_pin.sym} 1820 1800 0 1 {name=l354 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=Mrxn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 1980 1800 0 0 {name=l356 lab=clk}
+C {lab_pin.sym} 2020 1830 0 1 {name=l357 lab=xn3}
+C {lab_pin.sym} 2020 1800 0 1 {name=l358 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2050 0 0 {name=Mbp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2020 0 1 {name=l359 lab=vdd}
+C {lab_pin.sym} -20 2050 0 0 {name=l360 lab=sb3}
+C {lab_pin.sym} 20 2080 0 1 {name=l361 lab=set3}
+C {lab_pin.sym} 20 2050 0 1 {name=l362 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2050 0 0 {name=Mbn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2020 0 1 {name=l363 lab=set3}
+C {lab_pin.sym} 180 2050 0 0 {name=l364 lab=sb3}
+C {lab_pin.sym} 220 2080 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 220 2050 0 1 {name=l366 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2050 0 0 {name=Mcp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2020 0 1 {name=l367 lab=vdd}
+C {lab_pin.sym} 380 2050 0 0 {name=l368 lab=s3}
+C {lab_pin.sym} 420 2080 0 1 {name=l369 lab=clr3}
+C {lab_pin.sym} 420 2050 0 1 {name=l370 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2050 0 0 {name=Mcn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2020 0 1 {name=l371 lab=clr3}
+C {lab_pin.sym} 580 2050 0 0 {name=l372 lab=s3}
+C {lab_pin.sym} 620 2080 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} 620 2050 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2050 0 0 {name=Msa13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2020 0 1 {name=l375 lab=vdd}
+C {lab_pin.sym} 780 2050 0 0 {name=l376 lab=clr3}
+C {lab_pin.sym} 820 2080 0 1 {name=l377 lab=ma3}
+C {lab_pin.sym} 820 2050 0 1 {name=l378 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2050 0 0 {name=Msa23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2020 0 1 {name=l379 lab=ma3}
+C {lab_pin.sym} 980 2050 0 0 {name=l380 lab=hold3}
+C {lab_pin.sym} 1020 2080 0 1 {name=l381 lab=phase3}
+C {lab_pin.sym} 1020 2050 0 1 {name=l382 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2050 0 0 {name=Msa33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2020 0 1 {name=l383 lab=phase3}
+C {lab_pin.sym} 1180 2050 0 0 {name=l384 lab=clr3}
+C {lab_pin.sym} 1220 2080 0 1 {name=l385 lab=vss}
+C {lab_pin.sym} 1220 2050 0 1 {name=l386 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2050 0 0 {name=Msa43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2020 0 1 {name=l387 lab=phase3}
+C {lab_pin.sym} 1380 2050 0 0 {name=l388 lab=hold3}
+C {lab_pin.sym} 1420 2080 0 1 {name=l389 lab=vss}
+C {lab_pin.sym} 1420 2050 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2050 0 0 {name=Msb13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2020 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 1580 2050 0 0 {name=l392 lab=set3}
+C {lab_pin.sym} 1620 2080 0 1 {name=l393 lab=mb3}
+C {lab_pin.sym} 1620 2050 0 1 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2050 0 0 {name=Msb23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2020 0 1 {name=l395 lab=mb3}
+C {lab_pin.sym} 1780 2050 0 0 {name=l396 lab=phase3}
+C {lab_pin.sym} 1820 2080 0 1 {name=l397 lab=hold3}
+C {lab_pin.sym} 1820 2050 0 1 {name=l398 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2050 0 0 {name=Msb33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2020 0 1 {name=l399 lab=hold3}
+C {lab_pin.sym} 1980 2050 0 0 {name=l400 lab=set3}
+C {lab_pin.sym} 2020 2080 0 1 {name=l401 lab=vss}
+C {lab_pin.sym} 2020 2050 0 1 {name=l402 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2050 0 0 {name=Msb43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2020 0 1 {name=l403 lab=hold3}
+C {lab_pin.sym} 2180 2050 0 0 {name=l404 lab=phase3}
+C {lab_pin.sym} 2220 2080 0 1 {name=l405 lab=vss}
+C {lab_pin.sym} 2220 2050 0 1 {name=l406 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 2050 0 0 {name=Cip3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 2020 0 1 {name=l407 lab=in3p}
+C {lab_pin.sym} 2400 2080 0 1 {name=l408 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 2050 0 0 {name=Cin3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 2020 0 1 {name=l409 lab=in3n}
+C {lab_pin.sym} 2600 2080 0 1 {name=l410 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 2050 0 0 {name=Cph3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 2020 0 1 {name=l411 lab=phase3}
+C {lab_pin.sym} 2800 2080 0 1 {name=l412 lab=vss}
