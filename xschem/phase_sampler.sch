@@ -51,7 +51,7 @@ T {wire estimates} 800 -720 0 0 0.2 0.2 {}
 T {slice 0, ring_phase[0]; slices 1 to 3 repeat it} 0 -120 0 0 0.2 0.2 {}
 T {tail: 2u settles the pair's sources within the clock edge} 0 -80 0 0 0.2 0.2 {}
 T {thick oxide pair: its gates sit at the ring's 1.6 v common mode above a 1.2 v cell} 200 -80 0 0 0.2 0.2 {}
-T {1u/0.45u keeps the gate load near 2 ff} 200 -50 0 0 0.2 0.2 {}
+T {0.5u/0.45u: 1 ff of gate and half the kickback of 1u} 200 -50 0 0 0.2 0.2 {}
 T {cross-coupled latch} 600 -80 0 0 0.2 0.2 {}
 T {reset of all four nodes, so no decision carries into the next} 1400 -80 0 0 0.2 0.2 {}
 T {equal inverters on both outputs: the latch state would load them unequally} 0 170 0 0 0.2 0.2 {}
@@ -62,12 +62,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=tail0}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mip0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mip0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l25 lab=xp0}
 C {lab_pin.sym} 180 0 0 0 {name=l26 lab=in0p}
 C {lab_pin.sym} 220 30 0 1 {name=l27 lab=tail0}
 C {lab_pin.sym} 220 0 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Min0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Min0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l29 lab=xn0}
 C {lab_pin.sym} 380 0 0 0 {name=l30 lab=in0n}
 C {lab_pin.sym} 420 30 0 1 {name=l31 lab=tail0}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 20 570 0 1 {name=l119 lab=tail1}
 C {lab_pin.sym} -20 600 0 0 {name=l120 lab=clk}
 C {lab_pin.sym} 20 630 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mip1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mip1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l123 lab=xp1}
 C {lab_pin.sym} 180 600 0 0 {name=l124 lab=in1p}
 C {lab_pin.sym} 220 630 0 1 {name=l125 lab=tail1}
 C {lab_pin.sym} 220 600 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Min1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Min1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l127 lab=xn1}
 C {lab_pin.sym} 380 600 0 0 {name=l128 lab=in1n}
 C {lab_pin.sym} 420 630 0 1 {name=l129 lab=tail1}
@@ -310,12 +310,12 @@ C {lab_pin.sym} 20 1170 0 1 {name=l217 lab=tail2}
 C {lab_pin.sym} -20 1200 0 0 {name=l218 lab=clk}
 C {lab_pin.sym} 20 1230 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mip2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mip2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l221 lab=xp2}
 C {lab_pin.sym} 180 1200 0 0 {name=l222 lab=in2p}
 C {lab_pin.sym} 220 1230 0 1 {name=l223 lab=tail2}
 C {lab_pin.sym} 220 1200 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=Min2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=Min2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l225 lab=xn2}
 C {lab_pin.sym} 380 1200 0 0 {name=l226 lab=in2n}
 C {lab_pin.sym} 420 1230 0 1 {name=l227 lab=tail2}
@@ -434,12 +434,12 @@ C {lab_pin.sym} 20 1770 0 1 {name=l315 lab=tail3}
 C {lab_pin.sym} -20 1800 0 0 {name=l316 lab=clk}
 C {lab_pin.sym} 20 1830 0 1 {name=l317 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mip3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mip3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l319 lab=xp3}
 C {lab_pin.sym} 180 1800 0 0 {name=l320 lab=in3p}
 C {lab_pin.sym} 220 1830 0 1 {name=l321 lab=tail3}
 C {lab_pin.sym} 220 1800 0 1 {name=l322 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=Min3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=Min3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l323 lab=xn3}
 C {lab_pin.sym} 380 1800 0 0 {name=l324 lab=in3n}
 C {lab_pin.sym} 420 1830 0 1 {name=l325 lab=tail3}
