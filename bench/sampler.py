@@ -14,6 +14,9 @@ KICK = spicerun.ROOT / "bench" / "sampler_kick.sp"
 FREQUENCIES = {"2430": 2.43e9, "3000": 3.0e9}
 SLOW = "100mhz"
 SLOW_FREQUENCY = "2430"
+# the tail node charges higher during a 5 ns reset than during a 1 ns one, which can move the delay a
+# little, so a 100 MHz cycle within half a sweep step of a boundary may read either side
+SLOW_GUARD = 1 / 48
 STEPS = 24
 KICK_LEVELS = {"2": 0b1111, "-2": 0b0000, "300": 0b1111}
 INPUTS = ["outp", "outn", "a1p", "a1n", "outq", "outqb", "a3p", "a3n"]
@@ -66,10 +69,11 @@ def ring_phase(table, moments, frequency):
 
 
 def cycles(table, warm_up=1):
-    """Phase, taken code and held codes of every reference cycle after warm_up.
+    """Phase, taken code, held codes and settling time of every reference cycle after warm_up.
 
     The flops take the code at the falling edge of ref, and the cell's outputs are read both at
-    that edge and just before the next rising edge, where they must not have moved."""
+    that edge and just before the next rising edge, where they must not have moved. The settling
+    time is the last crossing of half the supply by any output after the rising edge."""
     time = table["time"]
     supply = 2 * level(table, "vdd")
     rising = crossings(time, table["ref"], supply / 2, rising=True)
@@ -82,7 +86,13 @@ def cycles(table, warm_up=1):
         if fall.size != 1:
             raise MeasurementError(f"{fall.size} falling edges of ref in one cycle")
         late = second - 0.05 * (second - fall[0])
-        records.append({"edge": first,
+        settle = 0.0
+        for name in BITS:
+            moves = np.concatenate([crossings(time, table[name], supply / 2, rising=edge) for edge in (True, False)])
+            moves = moves[(moves > first) & (moves < second)]
+            if moves.size:
+                settle = max(settle, float(moves.max()) - first)
+        records.append({"edge": first, "settle": settle,
                         "taken": read_bits(table, FLOPS, late, supply),
                         "at_fall": read_bits(table, BITS, fall[0], supply),
                         "late": read_bits(table, BITS, late, supply)})
@@ -93,8 +103,13 @@ def expected(phases, delay):
     return np.floor(8 * np.mod(phases + delay, 1.0)).astype(int) % 8
 
 
-def mismatches(phases, eighths, delay):
-    return int(np.sum(expected(phases, delay) != eighths))
+def mismatches(phases, eighths, delay, guard=0.0):
+    """Eighths that are not the phase's after the delay; within guard (periods) of a boundary the
+    eighth on either side is taken."""
+    wrong = expected(phases, delay) != eighths
+    for shift in (-guard, guard):
+        wrong &= expected(phases, delay + shift) != eighths
+    return int(np.sum(wrong))
 
 
 def fit_delay(phases, eighths):
@@ -125,9 +140,10 @@ def fit_delay(phases, eighths):
     return float(np.mod(middle, 1.0)), int(best), width / FIT_GRID
 
 
-def code_figures(records, phases, delay=None):
+def code_figures(records, phases, delay=None, guard=0.0):
     """Wrong codes of one run: not a thermometer code, moved within the cycle, not the one taken,
-    or not the eighth of the phase after the common delay (fitted here unless given)."""
+    or not the eighth of the phase after the common delay (fitted here unless given, and then
+    read with the guard)."""
     if len(records) != len(phases):
         raise MeasurementError("a phase for every cycle is needed")
     errors, good_phases, eighths = 0, [], []
@@ -143,7 +159,7 @@ def code_figures(records, phases, delay=None):
     if delay is None:
         delay, missed, margin = fit_delay(good_phases, eighths)
     else:
-        missed, margin = mismatches(np.array(good_phases), np.array(eighths), delay), 0.0
+        missed, margin = mismatches(np.array(good_phases), np.array(eighths), delay, guard), 0.0
     return errors + missed, delay, margin
 
 
@@ -219,6 +235,7 @@ def figures_of(folder):
             figures[f"code_errors_{tag}"] = wrong
             figures[f"delay_ps_{tag}"] = 1e12 * delays[tag] * period
             figures[f"margin_ps_{tag}"] = 1e12 * margin * period
+            figures[f"settle_ps_{tag}"] = 1e12 * max(record["settle"] for record in records)
             loads = input_load(table, records[0]["edge"])
             figures[f"cin_ff_{tag}"] = 1e15 * max(loads.values())
             figures[f"cin_spread_ff_{tag}"] = 1e15 * (max(loads.values()) - min(loads.values()))
@@ -232,7 +249,7 @@ def figures_of(folder):
         if len(records) < 2:
             raise MeasurementError(f"only {len(records)} cycles at 100 MHz")
         phases, _ = ring_phase(table, [record["edge"] for record in records], FREQUENCIES[SLOW_FREQUENCY])
-        wrong, _, _ = code_figures(records, phases, delays[SLOW_FREQUENCY])
+        wrong, _, _ = code_figures(records, phases, delays[SLOW_FREQUENCY], SLOW_GUARD)
         errors += wrong
         figures["code_errors_100mhz"] = wrong
         figures["power_uw"] = 1e6 * mean_power(table, [("vdd", "ivdd")], records[0]["edge"], records[-1]["edge"])
@@ -249,6 +266,7 @@ def figures_of(folder):
     if failures:
         raise MeasurementError("; ".join(failures), figures)
     figures["code_errors"] = errors
+    figures["settle_ps"] = max(figures[f"settle_ps_{tag}"] for tag in FREQUENCIES)
     figures["cin_ff"] = max(figures[f"cin_ff_{tag}"] for tag in FREQUENCIES)
     figures["cin_spread_ff"] = max(figures[f"cin_spread_ff_{tag}"] for tag in FREQUENCIES)
     figures["kickback_mv"] = 1e3 * max(kick[0] for kick in kicks)

@@ -3,7 +3,7 @@ phase sampler: ref stepped through one ring period at 2.43 and 3.0 GHz, then 100
 .include cells.spice
 .include sg13g2_stdcell.spice
 
-.param fring=2.43e9 swing=0.3 vcm={vddh-swing/2} steps=24 tbase=2n
+.param fring=2.43e9 swing=0.3 vcm={vddh-swing/2} steps=24 tbase=3n
 .param tref={tbase+1/(fring*steps)} tedge=125p tstart=1n
 
 .global sub!
@@ -39,8 +39,8 @@ va3n m3n a3n 0
 
 * ref from a 50 ohm source, 100 ps from 10 to 90%. Its period is longer than tbase by 1/steps
 * of a ring period, so its phase on the ring moves by that much each cycle. The sweeps run ref
-* at the whole number of ring periods nearest 2 ns, which leaves the cell and the flops less time
-* than at 100 MHz and saves CPU time.
+* at the whole number of ring periods nearest 3 ns, which saves CPU time and leaves the cell
+* 1.5 ns to settle where the product gives it 5 ns.
 vrefs refs 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
 xrref refs ref sub! rppd w=10u l=1.67u m=1 b=0
 
@@ -62,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 foreach frequency 2.43e9 3.0e9
-  let base = floor(2n * $frequency + 0.5) / $frequency
+  let base = floor(3n * $frequency + 0.5) / $frequency
   alterparam fring = $frequency
   alterparam tbase = $&base
   reset

@@ -26,7 +26,7 @@ xrqb srcqb outqb sub! rppd w=2u l=4.976u m=1 b=0
 xr3p src3p a3p sub! rppd w=2u l=4.976u m=1 b=0
 xr3n src3n a3n sub! rppd w=2u l=4.976u m=1 b=0
 
-vrefs refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {1n-tedge} 2n)
+vrefs refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {1.5n-tedge} 3n)
 xrref refs ref sub! rppd w=10u l=1.67u m=1 b=0
 
 vvdd vdd 0 {vdd}
@@ -45,7 +45,7 @@ option numdgt=12
 foreach level 2m -2m 0.3
   alterparam split = $level
   reset
-  tran 1p 4.5n 0 5p
+  tran 1p 6.5n 0 5p
   let mv = $level*1000
   set stem = sampler_kick_$&mv
   wrdata $stem ref outp outn a1p a1n outq outqb a3p a3n phase0 phase1 phase2 phase3 vdd

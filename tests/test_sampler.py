@@ -102,6 +102,15 @@ def test_a_stage_off_by_an_eighth_is_caught():
     assert missed >= 3
 
 
+def test_the_guard_takes_either_side_of_a_near_boundary_only():
+    record = {"edge": 0.0, "taken": 0b0111, "at_fall": 0b0111, "late": 0b0111}
+    assert sampler.code_figures([record], [3.1 / 8], 0.0)[0] == 1
+    assert sampler.code_figures([record], [3.1 / 8], 0.0, 1 / 48)[0] == 0
+    assert sampler.code_figures([record], [3.3 / 8], 0.0, 1 / 48)[0] == 1
+    assert sampler.code_figures([record], [1.9 / 8], 0.0, 1 / 48)[0] == 0
+    assert sampler.code_figures([record], [1.7 / 8], 0.0, 1 / 48)[0] == 1
+
+
 def test_codes_that_move_or_are_not_thermometer_count_as_errors():
     good = {"edge": 0.0, "taken": 0b0011, "at_fall": 0b0011, "late": 0b0011}
     moved = dict(good, late=0b0111)
@@ -159,6 +168,7 @@ def test_a_clean_run_folder_reads_its_figures(tmp_path):
     assert figures["cin_spread_ff"] < 0.1
     assert figures["power_uw"] == pytest.approx(100.0, rel=1e-3)
     assert figures["kickback_mv"] == pytest.approx(10.0, rel=0.05)
+    assert figures["settle_ps"] == pytest.approx(200.0, abs=2 * 1e12 * STEP)
 
 
 @pytest.mark.parametrize("change", [{"flip": 2}, {"reverse": True}])
