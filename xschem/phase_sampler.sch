@@ -51,7 +51,7 @@ C {lab_pin.sym} 1200 -570 0 1 {name=l22 lab=vss}
 T {one stage from ref to clkb: the latch tails are on before the first stages start} 0 -720 0 0 0.2 0.2 {}
 T {4u/2u drive the four latch tails and the clk inverter} 0 -690 0 0 0.2 0.2 {}
 T {wire estimates} 800 -720 0 0 0.2 0.2 {}
-T {slice 0, ring_phase[0]; slices 1 to 3 repeat it} 0 -120 0 0 0.2 0.2 {}
+T {slice 0 gives ring_phase[0], and slices 1 to 3 repeat it} 0 -120 0 0 0.2 0.2 {}
 T {first stage: the 1u tail lets the pair integrate for about 100 ps} 0 -80 0 0 0.2 0.2 {}
 T {thick oxide pair: its gates sit at the ring's 1.6 v common mode above a 1.2 v cell} 200 -80 0 0 0.2 0.2 {}
 T {0.5u/0.45u: 1 ff of gate and half the kickback of 1u} 200 -50 0 0 0.2 0.2 {}
