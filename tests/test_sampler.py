@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,7 +12,7 @@ DELAY = 150e-12
 LOAD = 3e-15
 
 
-def sweep_table(frequency, base=None, cycles=25, flip=None, reverse=False, delay=DELAY):
+def sweep_table(frequency, base=None, cycles=25, flip=None, reverse=False, delay=DELAY, load=LOAD):
     """A sampler run as the deck writes it: ref stepped by 1/24 of a ring period each cycle, the
     code of the phase a fixed delay after each rising edge of ref, the flops taking it at the fall."""
     if base is None:
@@ -44,7 +46,7 @@ def sweep_table(frequency, base=None, cycles=25, flip=None, reverse=False, delay
         stage, sign = divmod(index, 2)
         voltage = 1.65 + (0.15 if sign == 0 else -0.15) * np.sin(2 * np.pi * frequency * time - stage * np.pi / 4)
         table[node] = voltage
-        table[current] = LOAD * np.gradient(voltage, time)
+        table[current] = load * np.gradient(voltage, time)
     return table
 
 
@@ -66,12 +68,14 @@ def write(path, table, names):
     path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def write_folder(folder, **changes):
+def write_folder(folder, loads=None, bumps=None, **changes):
     for tag, frequency in sampler.FREQUENCIES.items():
-        write(folder / f"sampler_{tag}", sweep_table(frequency, **changes), sampler.SWEEP_COLUMNS)
+        load = (loads or {}).get(tag, LOAD)
+        write(folder / f"sampler_{tag}", sweep_table(frequency, load=load, **changes), sampler.SWEEP_COLUMNS)
     write(folder / "sampler_100mhz", sweep_table(2.43e9, base=10e-9, cycles=3, **changes), sampler.SLOW_COLUMNS)
     for tag, code in sampler.KICK_LEVELS.items():
-        write(folder / f"sampler_kick_{tag}", kick_table(code=code), sampler.KICK_COLUMNS)
+        bump = (bumps or {}).get(tag, 0.01)
+        write(folder / f"sampler_kick_{tag}", kick_table(bump=bump, code=code), sampler.KICK_COLUMNS)
 
 
 def test_thermometer_codes_follow_the_logic_table():
@@ -171,6 +175,16 @@ def test_a_clean_run_folder_reads_its_figures(tmp_path):
     assert figures["settle_ps"] == pytest.approx(200.0, abs=2 * 1e12 * STEP)
 
 
+@pytest.mark.parametrize("first, second", [(2e-15, 4e-15), (4e-15, 2e-15)])
+def test_the_largest_load_and_kick_are_taken_in_either_order(tmp_path, first, second):
+    write_folder(tmp_path, loads={"2430": first, "3000": second},
+                 bumps={"2": first * 1e13, "-2": 0.005, "300": second * 1e13})
+    figures = sampler.figures_of(tmp_path)
+    assert figures["cin_ff"] == pytest.approx(4.0, rel=0.03)
+    assert figures["cin_spread_ff"] < 0.1
+    assert figures["kickback_mv"] == pytest.approx(40.0, rel=0.05)
+
+
 @pytest.mark.parametrize("change", [{"flip": 2}, {"reverse": True}])
 def test_a_swapped_stage_or_direction_gives_code_errors(tmp_path, change):
     write_folder(tmp_path, **change)
@@ -197,3 +211,24 @@ def test_a_level_between_the_rails_fails():
     table["q1"] = np.full_like(table["q1"], 0.6)
     with pytest.raises(MeasurementError):
         sampler.cycles(table)
+
+
+def test_each_run_deletes_the_tables_of_the_last(tmp_path, monkeypatch):
+    from bench import spicerun
+    listing = []
+
+    def ngspice(deck, folder, log="run.log"):
+        listing.append(sorted(path.name for path in Path(folder).iterdir()))
+        return ""
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(spicerun, "prepare", lambda folder, header, netlist: Path(folder))
+    monkeypatch.setattr(spicerun, "ngspice", ngspice)
+    monkeypatch.setattr(spicerun, "corner_header", lambda *args, **kwargs: "* tt\n")
+    monkeypatch.setattr(spicerun, "built_cells", lambda: "")
+    write_folder(tmp_path)
+    with pytest.raises(MeasurementError):
+        sampler.measure("tt", tmp_path)
+    assert len(listing) == 2
+    assert not [name for name in listing[0] if name.startswith("sampler_")]
+    assert not [name for name in listing[1] if name.startswith("sampler_")]
