@@ -317,8 +317,13 @@ Open items
 * The oscillator does not bring out the outputs of stages 1 and 3 (``a1p``, ``a1n``, ``a3p``,
   ``a3n``), so the cell cannot yet be connected.
 * The cell is not instantiated in ``spice/atrova.spice``, and the oscillator benches do not load
-  the ring with it (``bench/osc_loads.spice``). Its 6 fF on every stage output, equal on all four
-  stages, will lower the ring's frequency slightly.
+  the ring with it (``bench/osc_loads.spice``). Its 6 fF on every stage output is equal on all
+  four stages, so the stage delays stay equal, but it lowers the ring's frequency. In a hand run of
+  a copy of ``bench/osc.sp`` with the ring's stages 1 and 3 brought out and the cell in the loads
+  (held in reset), band 3 at ``vtune`` 0.6 V fell from 2.009 to 1.890 GHz at tt (schematic, 15 ns,
+  period over the last 10 ns). The bands must be set again with the cell on the ring. The same
+  run placed the rising crossing of ``a1n`` over ``a1p`` 0.117 period after that of ``outp``,
+  against 1/8 for an ideal ring.
 * The bench drives the inputs from ideal sines. The ring's own edges and its kickback response
   have not been simulated with the cell attached.
 
