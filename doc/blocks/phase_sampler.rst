@@ -321,7 +321,9 @@ Open items
   four stages, so the stage delays stay equal, but it lowers the ring's frequency. In a hand run of
   a copy of ``bench/osc.sp`` with the ring's stages 1 and 3 brought out and the cell in the loads
   (held in reset), band 3 at ``vtune`` 0.6 V fell from 2.009 to 1.890 GHz at tt (schematic, 15 ns,
-  period over the last 10 ns). The bands must be set again with the cell on the ring. The same
+  period over the last 10 ns). With the cell's input wire estimates set to zero the same run gave
+  1.995 GHz, so most of the shift is the 5 fF of wire, and each slice should be placed beside its
+  stage. The bands must be set again with the cell on the ring. The same
   run placed the rising crossing of ``a1n`` over ``a1p`` 0.117 period after that of ``outp``,
   against 1/8 for an ideal ring.
 * The bench drives the inputs from ideal sines. The ring's own edges and its kickback response
