@@ -14,8 +14,8 @@ KICK = spicerun.ROOT / "bench" / "sampler_kick.sp"
 FREQUENCIES = {"2430": 2.43e9, "3000": 3.0e9}
 SLOW = "100mhz"
 SLOW_FREQUENCY = "2430"
-# the tail node charges higher during a 5 ns reset than during a 1 ns one, which can move the delay a
-# little, so a 100 MHz cycle within half a sweep step of a boundary may read either side
+# the first stage's tail node charges higher during a 5 ns reset than during the sweeps' 1.5 ns,
+# which can move the delay a little, so a 100 MHz cycle near a boundary may read either side
 SLOW_GUARD = 1 / 48
 STEPS = 24
 KICK_LEVELS = {"2": 0b1111, "-2": 0b0000, "300": 0b1111}

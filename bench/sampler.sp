@@ -9,7 +9,7 @@ phase sampler: ref stepped through one ring period at 2.43 and 3.0 GHz, then 100
 .global sub!
 vsub sub! 0 0
 
-* the ring's eight outputs, stage s crossing s/8 of a period after the stage before
+* the ring's eight outputs: a1p, outq and a3p rise 5/8, 6/8 and 7/8 of a period after outp
 vsp srcp 0 sin({vcm} {swing/2} {fring} 0 0 0)
 vsn srcn 0 sin({vcm} {-swing/2} {fring} 0 0 0)
 vs1p src1p 0 sin({vcm} {swing/2} {fring} 0 0 135)
@@ -47,8 +47,8 @@ xrref refs ref sub! rppd w=10u l=1.67u m=1 b=0
 vvdd vdd 0 {vdd}
 xdut outp outn a1n a1p outqb outq a3n a3p ref phase0 phase1 phase2 phase3 vdd 0 phase_sampler
 
-* the logic's four flops take the code at the falling edge of ref
-* on their own supply, so that ivdd is the cell's alone
+* the logic's four flops take the code at the falling edge of ref, on their own supply so that
+* ivdd is the cell's alone
 vvddl vddl 0 {vdd}
 xrefn refn ref vddl 0 sg13g2_inv_1
 xff0 q0 refn phase0 vddl vddl 0 sg13g2_dfrbpq_1
