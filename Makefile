@@ -15,7 +15,7 @@ RTL := $(wildcard rtl/*.sv)
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean \
+.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean \ sampler
 	osc divider pfdcp hold-path bias selector outbuf ripple model logic
 
 all: netlist rtl osdi
@@ -97,6 +97,9 @@ test: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
+
+sampler: check-corner all
+	$(PYTHON) -m bench.sampler --corner $(CORNER)
 
 clean:
 	rm -rf build
