@@ -15,8 +15,8 @@ RTL := $(wildcard rtl/*.sv)
 VERILOGA := $(wildcard model/*.va)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean \ sampler
-	osc divider pfdcp hold-path bias selector outbuf ripple model logic
+.PHONY: all netlist rtl osdi loop loop-full settling check-loop-args check-corner test signoff clean \
+	osc divider pfdcp hold-path bias selector outbuf ripple model logic sampler
 
 all: netlist rtl osdi
 
