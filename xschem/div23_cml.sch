@@ -60,7 +60,7 @@ C {lab_pin.sym} -320 420 0 1 {name=l26 lab=vss}
 C {sg13g2_pr/rppd.sym} -80 420 0 0 {name=Rp1a w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -80 390 0 1 {name=l27 lab=vddh}
 C {lab_pin.sym} -80 450 0 1 {name=l28 lab=q1p}
-T {prescaler master, d = nor(fo, sw), open while clk low; 150 ua and 2.4 k toggle past 4 ghz at ss} -40 350 0 0 0.2 0.2 {}
+T {prescaler master, d = nor(fo, sw and p), open while clk low; 150 ua and 2.4 k toggle past 4 ghz at ss} -40 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 180 420 0 0 {name=Rp1b w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} 180 390 0 1 {name=l29 lab=vddh}
 C {lab_pin.sym} 180 450 0 1 {name=l30 lab=q1n}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 460 450 0 1 {name=l33 lab=p1_ed}
 C {lab_pin.sym} 460 420 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 700 420 0 0 {name=Qp1b model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 390 0 1 {name=l35 lab=q1p}
-C {lab_pin.sym} 680 420 0 0 {name=l36 lab=swp}
+C {lab_pin.sym} 680 420 0 0 {name=l36 lab=ap}
 C {lab_pin.sym} 720 450 0 1 {name=l37 lab=p1_ed}
 C {lab_pin.sym} 720 420 0 1 {name=l38 lab=vss}
 C {sg13g2_pr/npn13G2.sym} -600 640 0 0 {name=Qp1r model=npn13G2 spiceprefix=X Nx=1}
@@ -202,7 +202,7 @@ T {tail, 5 ua a unit} -560 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -340 1520 0 0 {name=Re2a w=0.5u l=8.485u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -340 1490 0 1 {name=l131 lab=vddh}
 C {lab_pin.sym} -340 1550 0 1 {name=l132 lab=swp}
-T {swallow, d = modout and p} -300 1450 0 0 0.2 0.2 {}
+T {swallow, d = modout} -300 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -80 1520 0 0 {name=Re2b w=0.5u l=8.485u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} -80 1490 0 1 {name=l133 lab=vddh}
 C {lab_pin.sym} -80 1550 0 1 {name=l134 lab=swn}
@@ -211,11 +211,6 @@ C {lab_pin.sym} 200 1490 0 1 {name=l135 lab=swp}
 C {lab_pin.sym} 160 1520 0 0 {name=l136 lab=modoutn}
 C {lab_pin.sym} 200 1550 0 1 {name=l137 lab=e2_ed}
 C {lab_pin.sym} 200 1520 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 440 1520 0 0 {name=Qe2b model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 460 1490 0 1 {name=l139 lab=swp}
-C {lab_pin.sym} 420 1520 0 0 {name=l140 lab=pn}
-C {lab_pin.sym} 460 1550 0 1 {name=l141 lab=e2_ed}
-C {lab_pin.sym} 460 1520 0 1 {name=l142 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 700 1520 0 0 {name=Qe2r model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 1490 0 1 {name=l143 lab=swn}
 C {lab_pin.sym} 680 1520 0 0 {name=l144 lab=vref}
@@ -356,3 +351,39 @@ C {lab_pin.sym} 3500 3050 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/rppd.sym} 4200 3020 0 0 {name=Rtx w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
 C {lab_pin.sym} 4200 2990 0 1 {name=l239 lab=x_s}
 C {lab_pin.sym} 4200 3050 0 1 {name=l240 lab=vss}
+T {ratio gate, a = sw and p: p is taken when the master closes, one clk period after the swallow latch would, so the ratio written from lag still acts on its own cycle} -600 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 3300 0 0 {name=Rga w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} -600 3270 0 1 {name=l241 lab=vddh}
+C {lab_pin.sym} -600 3330 0 1 {name=l242 lab=an}
+C {sg13g2_pr/rppd.sym} -340 3300 0 0 {name=Rgb w=0.5u l=4.398u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} -340 3270 0 1 {name=l243 lab=vddh}
+C {lab_pin.sym} -340 3330 0 1 {name=l244 lab=ap}
+C {sg13g2_pr/npn13G2.sym} -80 3300 0 0 {name=Qga model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -60 3270 0 1 {name=l245 lab=ap}
+C {lab_pin.sym} -100 3300 0 0 {name=l246 lab=swn}
+C {lab_pin.sym} -60 3330 0 1 {name=l247 lab=g_e}
+C {lab_pin.sym} -60 3300 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 180 3300 0 0 {name=Qgb model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 200 3270 0 1 {name=l249 lab=ap}
+C {lab_pin.sym} 160 3300 0 0 {name=l250 lab=pn}
+C {lab_pin.sym} 200 3330 0 1 {name=l251 lab=g_e}
+C {lab_pin.sym} 200 3300 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 440 3300 0 0 {name=Qgr model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 460 3270 0 1 {name=l253 lab=an}
+C {lab_pin.sym} 420 3300 0 0 {name=l254 lab=vref}
+C {lab_pin.sym} 460 3330 0 1 {name=l255 lab=g_e}
+C {lab_pin.sym} 460 3300 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3300 0 0 {name=Mgc l=0.5u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 3270 0 1 {name=l257 lab=g_e}
+C {lab_pin.sym} 680 3300 0 0 {name=l258 lab=nb}
+C {lab_pin.sym} 720 3330 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 720 3300 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/rppd.sym} 960 3300 0 0 {name=Rtg w=0.5u l=38.7u m=1 model=rppd body=sub! spiceprefix=X b=0}
+C {lab_pin.sym} 960 3270 0 1 {name=l261 lab=g_e}
+C {lab_pin.sym} 960 3330 0 1 {name=l262 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1220 3300 0 0 {name=Cap model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1220 3270 0 1 {name=l263 lab=ap}
+C {lab_pin.sym} 1220 3330 0 1 {name=l264 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1480 3300 0 0 {name=Can model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1480 3270 0 1 {name=l265 lab=an}
+C {lab_pin.sym} 1480 3330 0 1 {name=l266 lab=vss}
