@@ -26,7 +26,8 @@ RATIOS = [16, 16, 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26, 22, 25, 23, 24
 POINTERS = [0, 0, 1, 3, 0, 2, 2, 3, 1, 0, 3, 3, 0, 1, 2, 0, 0, 3]
 WARM_UP = 2
 STEPS_PER_CYCLE = 32
-# the first modulus edge comes 10 to 15 ns after the supplies ramp
+# the first modulus edge comes 10 to 15 ns after the supplies ramp at the corners, 27 ns at ss, -40 C
+# and low supply
 START_S = 15e-9
 FULL_SCALE_HZ = 3.0e9
 # ibias_ring of the bias block's schematic at -40, 27 and 125 C (bias_dc.sp), in uA
@@ -260,11 +261,11 @@ def jumps(ratios):
     return {(first, second) for first, second in zip(ratios[:-1], ratios[1:])}
 
 
-def run_deck(folder, header, netlist, frequency, ratios, pointers, bias):
+def run_deck(folder, header, netlist, frequency, ratios, pointers, bias, start=START_S):
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
     compile_sequence(folder, ratios, pointers)
-    stop = (sum(ratios) + 8) / frequency + START_S
+    stop = (sum(ratios) + 8) / frequency + start
     step = 1.0 / (STEPS_PER_CYCLE * frequency)
     values = {"freq": f"{frequency:.6e}", "step": f"{step:.4e}", "stop": f"{stop:.4e}",
               "bias": f"{bias:.4e}"}
@@ -323,6 +324,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vddh", type=float)
     parser.add_argument("--freq", type=float, nargs="+", help="clock frequencies in GHz instead of 3.0 and the top band's")
+    parser.add_argument("--start-ns", type=float, default=START_S * 1e9,
+                        help="time allowed for the first modulus edge, longer at a slow and cold crossing")
     args = parser.parse_args(argv)
     try:
         inputs = spicerun.signoff_inputs()
@@ -349,7 +352,8 @@ def main(argv=None):
         print(f"ibias_ua = {bias * 1e6:.2f}")
         total = 0
         for tag, frequency in frequencies.items():
-            wave, text, cpu = run_deck(folder / f"run-{tag}", header, netlist, frequency, RATIOS, POINTERS, bias)
+            wave, text, cpu = run_deck(folder / f"run-{tag}", header, netlist, frequency, RATIOS, POINTERS, bias,
+                                       args.start_ns * 1e-9)
             figures, miscounts, asked = analyse(wave, vdd)
             for line in miscounts:
                 print(f"note: {tag}: {line}")
