@@ -2,13 +2,14 @@ Multi-modulus divider
 =====================
 
 The divider counts 16 + 8·``ratio3`` + 4·``ratio2`` + 2·``ratio1`` + ``ratio0`` ring periods (16 to
-31) between rising edges of ``modp``. It is a chain of four Vaucher 2/3 cells. The first two are CML
-on ``vddh`` and see the ring (up to 3.0 GHz) and half the ring. The last two are dynamic C²MOS on
-``vdd`` and see a quarter and an eighth of the ring. Level shifters pass the clock down from cell 2
-to cell 3, pass the modulus signals up from cell 3 to cell 2, and bring ``ratio0`` and ``ratio1``
-into the CML cells. The cells are ``div23_cml``, ``div23_cmos``, ``ls_cml2cmos`` and
-``ls_cmos2cml`` (xschem), joined in ``spice/mmd.spice``. The divider holds 62 npn13G2, 129
-thin-oxide MOS, 45 rppd, 2 MIM capacitors and 43 wire-load capacitors.
+31) between rising edges of ``modp``. It is a chain of four Vaucher 2/3 cells. The first two are
+CML on ``vddh`` and see the ring (up to 3.0 GHz in use, and up to 4.3 GHz at the top of the highest
+usable band) and half the ring. The last two are dynamic C²MOS on ``vdd`` and see a quarter and an
+eighth of the ring. Level shifters pass the clock down from cell 2 to cell 3, pass the modulus
+signals up from cell 3 to cell 2, and bring ``ratio0`` and ``ratio1`` into the CML cells. The cells are
+``div23_cml``, ``div23_cmos``, ``ls_cml2cmos`` and ``ls_cmos2cml`` (xschem), joined in
+``spice/mmd.spice``. The divider holds 66 npn13G2, 131 thin-oxide MOS, 51 rppd, 2 MIM capacitors
+and 47 wire-load capacitors.
 
 Operation
 ---------
@@ -19,9 +20,11 @@ modulus input back to the previous cell retimed to its own input clock, so the s
 cells add 8, 4, 2 and 1 ring periods to a cycle of 16.
 
 Every cell has five latches: the prescaler master and slave, the two end-of-cycle latches of the
-Vaucher cell, and a fifth latch that carries an early copy of the modulus signal. In the CML cells
-the ratio bit gates the second end-of-cycle latch (d = modout and p). In the CMOS cells it gates the
-swallow at the prescaler master (d = nor(fo, sw and p)), which samples it half a cycle later.
+Vaucher cell, and a fifth latch that carries an early copy of the modulus signal. In every cell the
+ratio bit gates the swallow at the prescaler master (d = nor(fo, sw and p)), so it is sampled when
+the master closes, half an input period after the swallow latch has taken the modulus. In the CMOS
+cells the AND is part of the master's own gate. In the CML cells a separate CML gate forms
+``sw and p`` and drives the master's data pair (see Ratio gate).
 
 The early copy is needed because the logic writes the ratio 1 to 3 ring periods after ``modp``
 rises, and the change must act on the cycle that ends at the next rising edge. A cell samples its
@@ -30,10 +33,8 @@ ring period before cell 1 samples ``ratio0``, so a ratio written after that edge
 cycle later. The early copy starts from cell 4's modulus output, which leads by about ten ring
 periods. Cell 3 latches it with its master output while its clock is low, and cells 2 and 1 retime
 it exactly as they retime the modulus signal (d = xin and fo, open while the cell's clock is low).
-It reaches ``modp`` 4 ring periods before the first cell's own modulus pulse. In a latch-level model
-of the chain with random latch and shifter delays (a design script that is not kept), every ratio
-bit is then sampled 4.5 ring periods or more after ``modp`` rises, which leaves 1.5 periods for a
-change made 3 periods after it. In cell 4 the early-copy input is tied low and the latch stays idle.
+It reaches ``modp`` 4 ring periods before the first cell's own modulus pulse. In cell 4 the
+early-copy input is tied low and the latch stays idle.
 
 CML latch
 ---------
@@ -57,13 +58,29 @@ Cell 2 is the same cell as cell 1 and is faster than it needs to be.
 
 ``ibias`` is sunk by two diode-connected units in each cell, so a mirror unit (1/0.5 um) carries
 5 uA. The tails are therefore twice as wide as the same currents in 10 uA units would need. At ss,
--40 °C and 1.71 V the clock followers put the switch gates at only about 0.75 V, and the narrower
-tails left saturation there (see Crossings).
+-40 °C and 1.71 V the clock followers put the switch gates at only about 0.75 V, and narrower tails
+left saturation there (see Crossings).
 
 Every clock follower has a 30 kohm rppd sink to ``vss`` beside its 25 uA mirror, and every tail
 node a 20 kohm rppd to ``vss``. They carry current before the bias starts, so the switch gates and
-the emitter nodes above the switches stay under 1.3 V at 1.89 V (see Before the bias starts). In
-operation the trickles add 5 to 20 uA to a tail.
+the emitter nodes above the switches stay under 1.3 V at 1.89 V (see Results, Before the bias
+starts). In operation the trickles add 5 to 20 uA to a tail.
+
+Ratio gate
+----------
+
+The gate is an emitter-coupled NOR of ``swn`` and ``pn`` against ``vref``, so its output ``ap`` is
+``sw and p``. It has no clock switch and runs at 150 uA into 2.4 kohm loads from a mirror of 30
+units, with a 20 kohm trickle on its emitter node like the latches. The swallow latch takes the
+modulus alone (d = modout), and ``ap`` drives the master's second data transistor. The gate adds
+its delay to the path from the swallow latch to the master, which has half an
+input period of slack in cell 1. The two gates add about 0.7 mW to the divider at the typical
+corner.
+
+Against a swallow latch that takes the ratio bit itself, the bit is sampled half an input period
+later: one ring period later for ``ratio1`` in cell 2 and half a ring period for ``ratio0`` in cell
+1, less the gate's delay. Without the gate, cell 2 sampled ``ratio1`` first, and a ratio written
+4.34 ring periods after ``modp`` missed it at ss (see Design failures).
 
 Level shifters
 --------------
@@ -72,8 +89,7 @@ Level shifters
 its bases at the input and at its local complement (0 and ``vdd``), an 80 uA mirror tail, and a
 4.5 kohm load on the side of the true input. Its output ``outn`` is the complement of the input with
 the swing of the latches. Four are used, for ``ratio0``, ``ratio1``, cell 3's modulus output and
-cell 3's early copy. Their delay counts against the time the logic has to write the ratio (see
-Divider and selector bench).
+cell 3's early copy. Their delay counts against the time the logic has to write the ratio.
 
 ``ls_cml2cmos`` makes the clock of cell 3 from cell 2's ``fo`` pair. Two emitter followers with
 30 kohm sinks shift the pair to about 0.8 V, a thin-oxide nMOS pair with a 40 uA tail and a pMOS
@@ -83,52 +99,77 @@ The loop from cell 2's ``fo`` through ``ls_cml2cmos``, the end-of-cycle latch of
 ``ls_cmos2cml`` back to cell 2 must settle within one period of cell 2's clock (two ring periods),
 because cell 2 masks its modulus input only while its own ``fo`` is low.
 
-Ports
------
-
-The subcircuit is ``mmd clkp clkn ratio0 ratio1 ratio2 ratio3 modp modn div16 ibias vddh vdd vss``.
-
-=========== ====== ==============================================================================
-Port        Dir    Description
-=========== ====== ==============================================================================
-clkp, clkn  in     ring clock, CML (common mode ``vddh`` - 0.1 to ``vddh`` - 0.3 V)
-ratio0..3   in     ratio bits, CMOS on ``vdd``
-modp, modn  out    modulus output (the early copy), CML on ``vddh``
-div16       out    output of cell 4, CMOS on ``vdd``, one period a division cycle
-ibias       in     20 uA PTAT sourced into the pin, sunk by four diode-connected units (about 0.42 V)
-vddh        supply 1.8 V, CML cells and level shifters
-vdd         supply 1.2 V, CMOS cells and level shifters
-vss         supply ground
-=========== ====== ==============================================================================
-
-The decks reach the rppd bodies through ``sub!``, which xschem leaves local to each subcircuit, so a
-deck must declare ``.global sub!`` and tie it to ground.
-
-Timing of modp
---------------
+Timing of modp and of the ratio
+-------------------------------
 
 ``modp`` - ``modn`` rises, and one ring period later falls, a fixed delay after a falling edge of
 ``clkp`` - ``clkn``, because the early-copy latch of cell 1 is open while ``clkp`` is low. The
 selector's lead flop takes it on the next rising edge of ``clkp``, so ``modp`` must settle before
 that edge by the flop's own requirement (29 ps at ss and 3.0 GHz, from the selector's placement
 sweep). The divider and selector bench reports the time from the ``modp`` crossing to that edge as
-``modulus_setup_ps`` (below). With the 300 uA early-copy latch it is 79 to 111 ps at 3.0 GHz and
-56 to 82 ps at the top of the highest usable band. The first cut's 150 uA latch left 24 ps at ss
-and 3.0 GHz.
+``modulus_setup_ps``.
 
 The logic writes the next ratio from the rising edge of ``lag``, which comes one period after the
-lead flop's output. The bench reports the last ratio pin change after ``modp`` rises, in ring
-periods, as ``ratio_change_periods``. Cell 2 samples ``ratio1`` first. At tt a change 4.08 periods
-after ``modp`` at 3.59 GHz still acts on the right cycle, and at ss a change 4.34 periods after it at
-3.29 GHz does not (see Results).
+lead flop's output. The path is the selector's capture and converter (about 0.7 ns at ss), one ring
+period from lead to lag, the logic's output delay and the level shifters. The bench reports the
+last ratio pin change after ``modp`` rises, in ring periods, as ``ratio_change_periods``. It is
+largest at the top of the highest usable band, because the path is a fixed time. At ss and the top
+of band 7 (3.24 GHz) a change 4.79 periods after ``modp`` still acts on its own cycle and one 5.27
+periods after it does not, so the logic's ratio outputs must not be more than 150 ps slower than
+the 200 ps of the logic boundary that the bench uses.
+
+Ports
+-----
+
+The subcircuit is ``mmd clkp clkn ratio0 ratio1 ratio2 ratio3 modp modn div16 ibias vddh vdd vss``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clkp``, ``clkn``
+     - in
+     - Ring clock, CML (common mode ``vddh`` - 0.1 to ``vddh`` - 0.3 V).
+   * - ``ratio0`` to ``ratio3``
+     - in
+     - Ratio bits, CMOS on ``vdd``.
+   * - ``modp``, ``modn``
+     - out
+     - Modulus output (the early copy), CML on ``vddh``.
+   * - ``div16``
+     - out
+     - Output of cell 4, CMOS on ``vdd``, one period a division cycle.
+   * - ``ibias``
+     - in
+     - 20 uA PTAT sourced into the pin, sunk by four diode-connected units (about 0.42 V).
+   * - ``vddh``
+     - supply
+     - 1.8 V, CML cells and level shifters.
+   * - ``vdd``
+     - supply
+     - 1.2 V, CMOS cells and level shifters.
+   * - ``vss``
+     - supply
+     - Ground.
+
+The decks reach the rppd bodies through ``sub!``, which xschem leaves local to each subcircuit, so a
+deck must declare ``.global sub!`` and tie it to ground.
+
+Testbenches
+-----------
 
 Divider and selector bench
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``bench/divider.py`` (``python3 -m bench.divider --corner C``) runs the whole divider and the phase
-selector on transistors at 3.0 GHz and at the top of the highest usable band, the first band whose
-centre is above 3.0 GHz, as the band search stops there. It finds that band and its top with the
-oscillator bench's ``measure_points``, in the same command. The deck ``bench/divider.sp`` contains:
+selector on transistors at 3.0 GHz and at the top of the highest usable band. That band is the first
+whose centre is above 3.0 GHz, because the band search stops there, or band 7 if no centre is above
+3.0 GHz. The script finds the band and its top (the top of the control window) with the oscillator
+bench's ``measure_points``, in the same command. ``--freq`` replaces the two frequencies, and
+``--temp``, ``--vdd`` and ``--vddh`` set a crossing. The deck ``bench/divider.sp`` contains:
 
 * a ring-like clock: a sine pair through 50 ohm into an npn13G2 pair with the ring's 680 ohm rppd
   loads and 15 fF of wire, which squares it to edges like the ring's;
@@ -145,57 +186,28 @@ oscillator bench's ``measure_points``, in the same command. The deck ``bench/div
   the ss and ff values of the bias description), fitted per process. The bias block itself is not
   in the deck.
 
-The sequence holds two start-up cycles of 16 and then 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26,
-22, 25, 23 and 24, so every ratio and the jumps 16 to 31 and 31 to 16 occur. The select words are the
-DWA pointer's thermometer (0000, 0001, 0011, 0111) and every step of the pointer occurs. A cycle is
+The sequence holds two start-up cycles of 16 and then 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21,
+26, 22, 25, 23 and 24, so every ratio and the jumps 16 to 31 and 31 to 16 occur. The select words
+are the DWA pointer's thermometer (0000, 0001, 0011, 0111) and every step of the pointer occurs. A cycle is
 counted from one rising edge of ``lead`` to the next and must hold as many rising edges of ``clkp``
 as the ratio pins ask half a period before its end. Each fb pin must rise once near every lead
 edge, exactly ``sel`` periods after it once the median lead-to-fb delay is taken off, and nowhere
 else. A select that moves while ``lead`` or ``lag`` is high is a miscount too. ``miscount`` is the
-number of such faults at both frequencies. The run fails if the counted cycles miss a ratio or one
-of the two jumps. The run uses trapezoidal integration at 32 steps a ring period.
-``tests/test_divider.py`` checks the measurement.
+number of such faults at both frequencies, and it must be 0. The run fails if the counted cycles
+miss a ratio or one of the two jumps. The run uses trapezoidal integration at 32 steps a ring
+period. ``tests/test_divider.py`` checks the measurement.
 
-Results
--------
+Divider alone
+~~~~~~~~~~~~~
 
-All figures are from the schematic with estimated wire loads, without mismatch.
+``bench/mmd.py`` runs ``bench/mmd.sp``, the divider alone with a pulse-driven CML clock, a ratio
+sequence from a retimed modulus and its own supply sources, so that it reads the divider's power.
+``python3 -m bench.mmd spot --freq 3e9`` runs ratio 16 for seven cycles (about 4 CPU minutes) and
+takes ``--temp``, ``--vdd``, ``--vddh`` and ``--passives`` for a crossing. The ``ratios``,
+``sequence`` and ``fmax`` checks were last run on the first cut and no longer describe the cell.
 
-====================================== ============ ============ ============ ==============================
-Figure (schematic)                     tt           ss           ff           Run
-====================================== ============ ============ ============ ==============================
-top of the highest usable band (GHz)   3.591        3.288        3.623        ``python3 -m bench.divider``
-band used for it                       5            7            3            same runs
-miscount, 3.0 GHz                      0            0            0            same runs
-miscount, top of band                  0            10           0            same runs
-modulus_setup_ps, 3.0 GHz / top        95 / 56      79 / 65      111 / 82     same runs
-ratio_change_periods, 3.0 GHz / top    3.64 / 4.08  4.09 / 4.34  3.35 / 3.75  same runs
-lead-to-fb delay, lead-selected (ps)   56           84           39           same runs
-CPU time of the bench (s)              710          635          974          same runs
-====================================== ============ ============ ============ ==============================
-
-The sequence is 16, 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26, 22, 25, 23, 24, 31, 31, 16, 16,
-24, 17, 23, repeated. The ``fmax`` search steps up by 1 GHz from its start and then halves the bracket
-to 100 MHz. Only a miscount makes a frequency fail: a count other than the ratio asked, a ``div16``
-error or too few modulus edges. A run that stops or can't be read ends the search with an error.
-The searches below were made when a run that did not finish still counted as a failure. At ss it
-started from 3.9 GHz and failed at 4.4 GHz (one modulus edge in the run). A first search from 3.0 GHz stopped at 3.94 GHz
-because start-up cycles were counted at 4.0 GHz. With bcs passives the runs at 4.25 and 5 GHz
-stopped in the testbench's clock driver during the supply ramp and the search was not repeated, so
-4.19 GHz is a lower bound. The driver tail now ramps with the supplies.
-
-At ss the top of band 7 is 3.29 GHz, and 10 of the 17 counted cycles there are two ring periods
-off: the ratio written from ``lag`` reaches cell 2 after it has sampled ``ratio1``. This is listed
-as a miss (see Open items). The bench took 9 to 16 CPU minutes a corner on a machine shared with
-other simulations, against a budget of 10; the same tt run took 615 s and the same ff run 725 s
-when the machine was less loaded. At 40 steps a period it took 12 minutes at tt, and 32 steps were
-kept.
-
-The first-cut figures of ``bench/mmd.py`` (``ratios``, ``sequence``, ``fmax``) were not repeated after
-the changes of this section and no longer describe the cell.
-
-Before the bias starts
-----------------------
+Unbiased bench
+~~~~~~~~~~~~~~
 
 ``python3 -m bench.mmd unbiased --corner C`` runs ``bench/mmd_unbiased.sp``: the divider, the phase
 selector and the output buffer with no current on any ``ibias`` line, the ring's loads holding every
@@ -204,35 +216,181 @@ in 50 ns and the state is read at 200 ns (gear integration), because with the ta
 operating point of the unbiased latches converges. The script flattens the netlist and prints the
 largest voltage between any two terminals of every thin-oxide MOS device, against 1.32 V.
 
-===================================== ======= ======= ======= ============= ==============
-Largest thin-oxide voltage (V)        tt      ss      ff      ff, 125 °C    ss, -40 °C
-===================================== ======= ======= ======= ============= ==============
-divider                               1.260   1.286   1.260   1.292         1.260
-selector                              1.260   1.261   1.260   1.265         1.260
-output buffer                         1.227   1.222   1.225   1.172         1.251
-===================================== ======= ======= ======= ============= ==============
+Results
+-------
 
-The value 1.260 is ``vdd`` across the CMOS devices. Each run takes about 57 CPU seconds. Nodes with
-no DC path would not reach their final value in 200 ns. The 30 kohm follower sinks and the 20 kohm
-tail trickles give every node above a thin-oxide switch such a path. Before they were added the
-switch gates reached 1.43 V and the emitter nodes 1.76 V at ff and 125 °C.
+All figures are from the schematic with estimated wire loads, without mismatch.
+
+.. list-table:: Divider and selector bench, ``python3 -m bench.divider --corner C``, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - highest usable band
+     - 6
+     - 7
+     - 5
+   * - top of that band (GHz)
+     - 3.788
+     - 3.240
+     - 4.275
+   * - ``miscount`` at 3.0 GHz
+     - 0
+     - 0
+     - 0
+   * - ``miscount`` at the top of the band
+     - 0
+     - 0
+     - 0
+   * - ``modulus_setup_ps``, 3.0 GHz / top
+     - 93 / 52
+     - 75 / 63
+     - 111 / 59
+   * - ``ratio_change_periods``, 3.0 GHz / top
+     - 3.64 / 4.23
+     - 4.09 / 4.30
+     - 3.35 / 4.15
+   * - ``lead_to_fb_ps``, lead-selected
+     - 56
+     - 84
+     - 39
+   * - CPU time (s): band search, 3.0 GHz run, top run
+     - 244, 376, 351
+     - 210, 362, 366
+     - 293, 447, 448
+   * - CPU time of the bench (s)
+     - 971
+     - 938
+     - 1187
+
+At ss the frequency that failed before the ratio gate, 3.288 GHz, was run as well
+(``python3 -m bench.divider --corner ss --freq 3.288``): no miscount, the ratio changed 4.34 ring
+periods after ``modp``, ``modulus_setup_ps`` was 61 and the run took 331 CPU seconds.
+
+The margin of the ratio path at the top of band 7 at ss was found by raising the output delay of
+the logic boundary in a copy of ``spice/logic.spice`` (not kept), with the same deck and script
+otherwise:
+
+.. list-table:: Late ratio at ss and 3.24 GHz, schematic
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Logic output delay
+     - ``ratio_change_periods``
+     - ``miscount``
+     - CPU time (s)
+   * - 200 ps (the boundary's own)
+     - 4.30
+     - 0
+     - 366
+   * - 350 ps
+     - 4.79
+     - 0
+     - 340
+   * - 500 ps
+     - 5.27
+     - 10, in ``ratio0`` and ``ratio1``
+     - 336
+
+The ratio may therefore reach the pins at least 150 ps (0.49 ring periods) later than the logic
+boundary puts it there, and less than 300 ps later.
+
+Before the bias starts
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: ``python3 -m bench.mmd unbiased --corner C`` (with ``--temp`` for the last two), schematic, largest thin-oxide voltage (V)
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Block
+     - tt
+     - ss
+     - ff
+     - ff, 125 °C
+     - ss, -40 °C
+   * - divider
+     - 1.260
+     - 1.278
+     - 1.260
+     - 1.283
+     - 1.260
+   * - selector
+     - 1.260
+     - 1.260
+     - 1.260
+     - 1.264
+     - 1.260
+   * - output buffer
+     - 1.227
+     - 1.222
+     - 1.225
+     - 1.172
+     - 1.251
+   * - CPU time (s)
+     - 68
+     - 60
+     - 73
+     - 66
+     - 56
+
+Every value is under 1.32 V. The value 1.260 is ``vdd`` across the CMOS devices, and the highest in
+the divider is the drain of an end-of-cycle switch in cell 2. Nodes with no DC path would not reach
+their final value in 200 ns. The 30 kohm follower sinks and the 20 kohm tail trickles give every
+node above a thin-oxide switch or mirror such a path, the ratio gate's emitter node included.
+Before they were added the switch gates reached 1.43 V and the emitter nodes 1.76 V at ff and
+125 °C.
 
 Crossings
 ---------
 
-The crossings were run once with the ``spot`` run (``python3 -m bench.mmd spot --freq 3e9`` with the
-crossing's ``--temp``, ``--vdd``, ``--vddh`` or ``--passives``; ratio 16, seven cycles, 3.0 GHz,
-about 4 CPU minutes each). The delay is taken from the falling crossing of ``clkp`` - ``clkn``, and
-the swing and power are those of the spot run's testbench (17 to 26 uA of ``ibias``):
+The slow and cold crossing was run with the divider and selector bench at 3.0 GHz, every ratio
+and both jumps. The first modulus edge comes 27 ns after the supplies ramp there, so the default
+15 ns allowance cut the last cycle off and the bench stopped on the missing ratio 24. It was run
+again with 30 ns.
 
-===================================================== ==========================================
-Crossing                                              Result (schematic)
-===================================================== ==========================================
-slow and cold (ss, -40 °C, 1.14/1.71 V)               divides by 16, modp delay 91 ps, swing 275 mV, 2.65 mW
-fast and hot at low supply (ff, 125 °C, 1.14/1.71 V)  divides by 16, modp delay 71 ps, swing 475 mV, 5.19 mW
-ss MOS with bcs passives                              divides by 16, modp delay 78 ps, swing 411 mV, 4.64 mW
-ff MOS with wcs passives                              divides by 16, modp delay 81 ps, swing 369 mV, 3.92 mW
-===================================================== ==========================================
+.. list-table:: ``python3 -m bench.divider --freq 3.0`` with the crossing's options, schematic
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss, -40 °C, 1.14/1.71 V (``--start-ns 30``)
+     - ff, 125 °C, 1.14/1.71 V
+   * - ``miscount``
+     - 0
+     - 0
+   * - ``modulus_setup_ps``
+     - 84
+     - 109
+   * - ``ratio_change_periods``
+     - 4.38
+     - 3.42
+   * - ``lead_to_fb_ps``
+     - 86
+     - 50
+   * - CPU time (s)
+     - 536
+     - 312
+
+The crossings with passives were run with the divider alone, before the ratio gate, with the
+``spot`` run (``python3 -m bench.mmd spot --freq 3e9`` with the crossing's ``--temp``, ``--vdd``,
+``--vddh`` or ``--passives``, ratio 16, seven cycles, about 4 CPU minutes each). Ratio 16 holds
+the gate's output low, so the gate does not act in these runs. The delay is taken from the falling
+crossing of ``clkp`` - ``clkn``, and the swing and power are those of the spot run's testbench (17
+to 26 uA of ``ibias``).
+
+.. list-table:: ``python3 -m bench.mmd spot --freq 3e9``, schematic, before the ratio gate
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Crossing
+     - Result
+   * - ss MOS with bcs passives
+     - Divides by 16, ``modp`` delay 78 ps, swing 411 mV, 4.64 mW.
+   * - ff MOS with wcs passives
+     - Divides by 16, ``modp`` delay 81 ps, swing 369 mV, 3.92 mW.
 
 In the first cut the slow and cold crossing failed, 2 of 9 counted cycles wrong. With ``vbe`` near
 0.95 V the clock followers put the switch gates at about 0.75 V, the switches needed most of that
@@ -242,40 +400,21 @@ saturation. The tails are now twice as wide for the same current.
 Open items
 ----------
 
+The bench takes 971, 938 and 1187 CPU seconds at tt, ss and ff, on a machine shared with other
+simulations, against a budget of 600. About a quarter is the band search and the rest the two runs
+of some 15,000 time steps each at 32 steps a ring period, about 24 ms a step at ss. An earlier cut
+of the bench at 40 steps a period took 12 minutes at tt, and fewer than 32 steps were not tried.
+
+The divider draws 5.01 mW at tt and 3.0 GHz (``python3 -m bench.mmd spot --corner tt --freq 3e9``,
+schematic, 263 CPU seconds), against its share of 4.0 mW in the plan's power budget. The two ratio
+gates take about 0.7 mW of it with their trickles. No attempt to lower it has been made. The
+loop's power row has room for it (12.58 mW in a 750 ns loop run against 20 mW).
+
 The single-ended swing of ``modp`` follows the PTAT tail current and the rppd corner, as every CML
 swing here does. Only the nominal swing of 0.36 V was run.
 
-At ss the top of the highest usable band (3.29 GHz) gives 10 miscounts: the ratio that the logic
-writes from ``lag`` reaches cell 2 4.34 ring periods after ``modp``, after cell 2 has sampled
-``ratio1``. The path is the selector's capture and converter (about 0.7 ns at ss), one period
-from lead to lag, and the logic's output delay. These attempts were made. The converter deck is
-``bench/sel_tran.sp`` with one-period modulus pulses at 3.6 GHz and the converter nodes written
-out, a copy that is not kept:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 50
-
-   * - Attempt
-     - Result at ss, 3.29 GHz
-   * - faster shifters (80 uA, 4.5 kohm) and early-copy latch (300 uA, 1.2 kohm)
-     - ratio at 4.33 periods, 9 miscounts (the same change cleared the tt top of band)
-   * - selector pins driven from the converter's first inverter
-     - lag 119 ps sooner in the converter deck, but the lag pin fell before ``lagi``: fb glitches
-       of 337 mV at tt, reverted
-   * - converter pair tail 100 uA instead of 60 uA
-     - lag 19 ps sooner (converter deck at 3.6 GHz)
-   * - pin buffers twice as wide
-     - lag 29 ps sooner (converter deck at 3.6 GHz)
-
-A ratio register clocked by ``lead`` instead of ``lag`` would win a full period. That is a change
-of the logic and its ports and was not made here.
-
-Not run: mismatch, the sequence with the change 1 ring period after ``modp``, supply ripple, and a
-layout or extraction.
-
-Failures met
-------------
+Design failures
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -284,55 +423,86 @@ Failures met
    * - Failure
      - Cause
      - Fix
-   * - First CML toggle pair divided by 3 at 4 GHz (ss)
+   * - First CML toggle pair divided by 3 at 4 GHz (ss).
      - ``vref`` from a 9.5 kohm resistor moved by 100 mV with the base charge of the reference
-       transistors, and the switches left the tail node at 0.15 V
-     - 150 fF MIM capacitor on ``vref``, switches widened from 2 to 3 um
-   * - Ratio change acted one cycle late (latch-level model)
-     - Cell 1 samples ``ratio0`` within one ring period after its own modulus output rises
-     - Early modulus copy from cell 4 through a fifth latch in every cell
-   * - Operating point failed (NaN in the HBT self-heating)
-     - DC solution of the latches with ``ratio0`` = 1
-     - Testbench supplies ramp from zero and the transient starts with ``uic``
-   * - Measures of node differences broke the operating point, then failed under ``.save``
-     - ngspice makes a B source for each ``par()`` measure, and it is not saved under ``.save``
-     - Measures on single nodes and supply currents, arithmetic in ``bench/mmd.py``
-   * - Counts of 16, 20, 24 and 28 only
+       transistors, and the switches left the tail node at 0.15 V.
+     - 150 fF MIM capacitor on ``vref``, switches widened from 2 to 3 um.
+   * - Ratio change acted one cycle late (latch-level model).
+     - Cell 1 samples ``ratio0`` within one ring period after its own modulus output rises.
+     - Early modulus copy from cell 4 through a fifth latch in every cell.
+   * - Operating point failed (NaN in the HBT self-heating).
+     - DC solution of the latches with ``ratio0`` = 1.
+     - Testbench supplies ramp from zero and the transient starts with ``uic``.
+   * - Measures of node differences broke the operating point, then failed under ``.save``.
+     - ngspice makes a B source for each ``par()`` measure, and it is not saved under ``.save``.
+     - Measures on single nodes and supply currents, arithmetic in ``bench/mmd.py``.
+   * - Counts of 16, 20, 24 and 28 only.
      - ``ls_cml2cmos`` had its pair gates crossed, so cell 3 ran on the inverted clock and cell 2
-       saw its modulus input in the wrong phase
-     - Gates uncrossed
-   * - ``vref`` 65 mV low at tt
-     - A 10 uA mirror for ``vref`` at 1.5 V drain ran 36% high against its diode
-     - ``vref`` taken as the common mode of ``fo`` through two 30 kohm resistors
-   * - Runs at 4.25 and 5 GHz stopped (timestep too small in the testbench driver)
-     - Ideal tail current forced into the clock driver while its supply was still ramping
-     - Driver and load tails ramp with the supplies
-   * - ``fmax`` run at 4.0 GHz (ss, bcs passives) with the ramped driver tail counted one error
-     - Three start-up cycles while the bias settled after the ramped driver tail, two were skipped
-     - Modulus edges in the first 20 ns are not counted
-   * - Slow and cold crossing divided wrongly
-     - Tail headroom, see Crossings
-     - Mirror units of 5 uA, tails twice as wide
-   * - Thin-oxide switch gates at 1.43 V and emitter nodes at 1.76 V without ``ibias``
-     - Followers and tails carry no current without ``ibias``
-     - 30 kohm follower sinks and 20 kohm tail trickles to ``vss``
+       saw its modulus input in the wrong phase.
+     - Gates uncrossed.
+   * - ``vref`` 65 mV low at tt.
+     - A 10 uA mirror for ``vref`` at 1.5 V drain ran 36% high against its diode.
+     - ``vref`` taken as the common mode of ``fo`` through two 30 kohm resistors.
+   * - Runs at 4.25 and 5 GHz stopped (timestep too small in the testbench driver).
+     - Ideal tail current forced into the clock driver while its supply was still ramping.
+     - Driver and load tails ramp with the supplies.
+   * - ``fmax`` run at 4.0 GHz (ss, bcs passives) with the ramped driver tail counted one error.
+     - Three start-up cycles while the bias settled after the ramped driver tail, two were skipped.
+     - Modulus edges in the first 20 ns are not counted.
+   * - Slow and cold crossing divided wrongly (2 of 9 cycles).
+     - Tail headroom (see Crossings).
+     - Mirror units of 5 uA, tails twice as wide.
+   * - Thin-oxide switch gates at 1.43 V and emitter nodes at 1.76 V without ``ibias``.
+     - Followers and tails carry no current without ``ibias``.
+     - 30 kohm follower sinks and 20 kohm tail trickles to ``vss``.
    * - Selector's flop took ``modp`` 24 ps before its sampling edge at ss and 3.0 GHz (29 ps
-       needed)
-     - Early-copy latch at 150 uA and 2.4 kohm, 142 ps after clk falls
-     - 300 uA and 1.2 kohm, 79 ps at ss
-   * - Miscounts at the top of band 5 at tt (3.59 GHz) in the divider and selector bench
-     - Ratio reached cell 2 after it sampled ``ratio1``; the shifters took about 100 ps
-     - Faster shifters and early-copy latch; the ratio now acts 4.08 periods after ``modp``
-   * - fb dead at 3.59 GHz in the same bench
-     - The selector's converters did not pass a one-period pulse
-     - Converter pair at 60 uA with unit mirrors (phase selector description)
-   * - The sequencer skipped one entry at ss
-     - A lag pulse while the supplies ramp
-     - Reset held for 5 ns
-   * - Unbiased bench: no operating point converged
-     - Trickles let the latches conduct with no bias, and Newton failed in the HBT self-heating
-     - Supplies ramp in 50 ns, state read at 200 ns; a 1 ns ramp left dynamic nodes of cells 3 and
-       4 at 1.36 V
-   * - Miscounts at the top of band 7 at ss (3.29 GHz)
-     - Ratio reaches cell 2 4.34 periods after ``modp``
-     - Open, see Open items
+       needed).
+     - Early-copy latch at 150 uA and 2.4 kohm, 142 ps after clk falls.
+     - 300 uA and 1.2 kohm.
+   * - Miscounts at the top of band 5 at tt (3.59 GHz).
+     - Ratio reached cell 2 after it sampled ``ratio1``. The shifters took about 100 ps.
+     - Faster shifters and early-copy latch. The ratio then acted 4.08 periods after ``modp``.
+   * - fb dead at 3.59 GHz in the same bench.
+     - The selector's converters did not pass a one-period pulse.
+     - Converter pair at 60 uA with unit mirrors (phase selector description).
+   * - The sequencer skipped one entry at ss.
+     - A lag pulse while the supplies ramp.
+     - Reset held for 5 ns.
+   * - Unbiased bench: no operating point converged.
+     - Trickles let the latches conduct with no bias, and Newton failed in the HBT self-heating.
+     - Supplies ramp in 50 ns, state read at 200 ns. A 1 ns ramp left dynamic nodes of cells 3 and
+       4 at 1.36 V.
+   * - 10 of 17 cycles two ring periods off at the top of band 7 at ss (3.29 GHz).
+     - The ratio written from ``lag`` reached cell 2 4.34 ring periods after ``modp``, after cell 2
+       had sampled ``ratio1`` in its swallow latch.
+     - Ratio gate: the ratio bit is taken at the prescaler master, half an input period later.
+
+The attempts at the last failure, each run at ss with ``python3 -m bench.divider`` or with the
+converter deck ``bench/sel_tran.sp`` driven by one-period modulus pulses at 3.6 GHz (a copy that
+is not kept):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result at ss
+   * - Faster shifters (80 uA, 4.5 kohm) and early-copy latch (300 uA, 1.2 kohm).
+     - Ratio at 4.33 periods, 9 miscounts at 3.29 GHz.
+   * - Selector pins driven from the converter's first inverter.
+     - Lag 119 ps sooner in the converter deck, but the lag pin fell before ``lagi``. fb glitched by
+       337 mV at tt, so it was reverted.
+   * - Converter pair tail of 100 uA instead of 60 uA.
+     - Lag 19 ps sooner (converter deck at 3.6 GHz).
+   * - Pin buffers twice as wide.
+     - Lag 29 ps sooner (converter deck at 3.6 GHz).
+   * - Ratio gate at the prescaler master of both CML cells (kept).
+     - No miscount at 3.288 GHz with the ratio 4.34 periods after ``modp``, and none at 3.0 and
+       3.240 GHz (Results).
+
+Not run
+-------
+
+Mismatch, supply ripple, a layout or extraction, and the divider and selector bench with bcs or wcs
+passives have not been run. The crossings with passives and the ``fmax`` search come from the
+divider alone, and the ``fmax`` search from the first cut.

@@ -66,93 +66,119 @@ The subcircuit's ports are, in order: ``inp inn clk_out ibias vddh vdd vss``.
      - 0 V
      - Ground.
 
-Testbench
----------
+Testbenches
+-----------
 
 ``bench/outbuf_duty.sp`` drives ``inp``/``inn`` from the same CML driver as the selector benches
 (npn13G2 pair, rppd loads, pulse sources through 50 ohm with 30 ps edges, common mode about
 ``vddh`` - 0.2 V, about 350 mV single-ended) and loads ``clk_out`` with 100 fF of ``cap_cpara``.
 It runs 12 ns plus 30 periods at 3.0 GHz and then at 1.8 GHz, with trapezoidal integration and a
 4 ps step limit. ``python3 -m bench.outbuf --corner ss`` runs it (``--temp``, ``--vdd``, ``--vddh``
-and ``--passives`` set a crossing) and prints
-``duty_pct_1p8`` and ``duty_pct_3p0`` (mean high time at ``vdd``/2 over the last 20 periods),
-``duty_err_pct`` (the one further from 50, with its sign) and ``power_mw`` (both rails, the larger
-of the two frequencies).
+and ``--passives`` set a crossing) and prints ``duty_pct_1p8`` and ``duty_pct_3p0`` (mean high time
+at ``vdd``/2 over the last 20 periods), ``duty_err_pct`` (the one further from 50, with its sign) and
+``power_mw`` (both rails, the larger of the two frequencies).
+
+The buffer's thin-oxide voltages before the bias starts are read by the divider's unbiased bench
+(``python3 -m bench.mmd unbiased``, multi-modulus divider description, Before the bias starts).
 
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, without mismatch, from
-``python3 -m bench.outbuf`` at the corner or crossing named.
+All figures are from the schematic with estimated wire loads, without mismatch.
 
-.. list-table:: bench/outbuf_duty.sp, schematic
+.. list-table:: ``python3 -m bench.outbuf --corner C``, schematic
    :header-rows: 1
-   :widths: 22 11 11 11 11 12 11 11
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss, -40 C, low supply
-     - ff, 125 C, low supply
-     - ss, bcs passives
-     - ff, wcs passives
    * - ``duty_pct_1p8``
      - 49.33
      - 50.03
      - 48.65
+   * - ``duty_pct_3p0``
+     - 48.86
+     - 49.84
+     - 49.71
+   * - ``power_mw_1p8``
+     - 1.22
+     - 1.19
+     - 1.30
+   * - ``power_mw_3p0``
+     - 1.60
+     - 1.26
+     - 1.77
+   * - CPU of the run (s)
+     - 11
+     - 10
+     - 12
+
+The duty cycle is within 50 +- 5% at tt, ss and ff from 1.8 to 3.0 GHz, and the power at tt is
+1.60 mW at 3.0 GHz against the budget of 2.0 mW. The first cut, with followers in front of a
+thin-oxide pair, drew 1.77 mW.
+
+With no bias current the largest thin-oxide voltage in the buffer is 1.227, 1.222 and 1.225 V at
+tt, ss and ff, 1.172 V at ff and 125 °C and 1.251 V at ss and -40 °C, against 1.32 V
+(``python3 -m bench.mmd unbiased --corner C``, schematic).
+
+Crossings
+---------
+
+.. list-table:: ``python3 -m bench.outbuf`` with the crossing's options, schematic
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss, -40 C, 1.14/1.71 V
+     - ff, 125 C, 1.14/1.71 V
+     - ss, bcs passives
+     - ff, wcs passives
+   * - ``duty_pct_1p8``
      - 50.48
      - 49.22
      - 49.68
      - 48.36
    * - ``duty_pct_3p0``
-     - 48.86
-     - 49.84
-     - 49.71
      - fails
      - 50.05
      - 36.22
      - 49.96
    * - ``power_mw_1p8``
-     - 1.22
-     - 1.19
-     - 1.30
      - 1.02
      - 1.35
      - 1.15
      - 1.35
    * - ``power_mw_3p0``
-     - 1.60
-     - 1.26
-     - 1.77
      - fails
      - 1.72
      - 1.18
      - 1.88
    * - CPU of the run (s)
      - 11
-     - 10
-     - 12
-     - 13
      - 12
      - 11
      - 11
 
-The duty cycle is within 50 +- 5% at tt, ss and ff from 1.8 to 3.0 GHz, and the power at tt is
-1.60 mW at 3.0 GHz against the budget of 2.0 mW. The first cut, with followers in front of a
-thin-oxide pair, drew 1.77 mW.
+The slow and cold column comes from a run of the same cell repeated after the other columns, and
+it gives the same result as before: ``clk_out`` makes no rising edge at 3.0 GHz, so the script stops
+with an error after the 1.8 GHz figures.
 
-Two cases fail at 3.0 GHz and stay listed:
+Open items
+----------
+
+Two crossings fail at 3.0 GHz and stay listed:
 
 * Slow devices at -40 C and low supply (ss, 1.14 V, 1.71 V): ``clk_out`` does not toggle. The
-  pair now switches 550 mV there (0.49 to 1.04 V) with its tail at 0.37 V, so the headroom of the
+  pair switches 550 mV there (0.49 to 1.04 V) with its tail at 0.37 V, so the headroom of the
   first cut is no longer the cause. The first inverter passes 430 mV, and the 4/8 um stage idles
   low and reaches only 0.55 V, which the last stage does not follow. At 1.8 GHz the same crossing
   gives 50.5%.
 * Slow devices with bcs passives (ss, 125 C): 36.2% at 3.0 GHz. The lower rppd cuts the pair's
   swing, and at 125 C the chain is slow enough that its trip points set the duty.
 
-Attempts at these two cases, the first four on the first cut:
+The attempts at these two cases, the first four on the first cut:
 
 .. list-table::
    :header-rows: 1
@@ -175,14 +201,13 @@ Attempts at these two cases, the first four on the first cut:
    * - Coupling capacitors of 100 fF instead of 50 fF
      - No output at ss, -40 C.
    * - Loads of 2.7 kohm instead of 2.2 kohm
-     - No output at ss, -40 C; 54.0% with ss and bcs passives, but 78.5% at ss.
+     - No output at ss, -40 C. 54.0% with ss and bcs passives, but 78.5% at ss.
    * - Self-bias resistors of 20 kohm instead of 40 kohm
      - 35.5% with ss and bcs passives.
    * - Tail of 500 uA instead of 400 uA
      - 44.3% with ss and bcs passives.
 
-Both cases stay listed as misses at 3.0 GHz. The last four attempts were run with copies of the
-netlist on the same deck and are not kept.
+The last four attempts were run with copies of the netlist on the same deck and are not kept.
 
 Design failures
 ---------------
@@ -219,3 +244,9 @@ Design failures
        and with no bias current they put 1.4 V on the pair's gates.
      - One ``vbe`` of level shift in front of a pair that needs a gate voltage plus a tail.
      - Thick-oxide pair driven by the ring directly, and a thick-oxide tail and bias diode.
+
+Not run
+-------
+
+Mismatch, supply ripple, the buffer in the transistor loop at the crossings, and a layout or
+extraction have not been run.

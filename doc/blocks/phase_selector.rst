@@ -11,6 +11,50 @@ from the clock input to every fb pin (the architecture, Blocks, Phase selector).
 flat schematic, ``xschem/phase_selector.sch``, because it will be drawn as one layout. It holds
 26 HBTs, 108 MOS transistors, 23 rppd resistors and 40 estimated wire loads (``cap_cpara``).
 
+Flops
+-----
+
+Each latch is an npn13G2 input pair and a cross-coupled hold pair with 3.0 kohm rppd loads and a
+100 uA tail (about 300 mV single-ended). Two HBTs stacked over a tail do not fit in 1.71 V, so the
+HBTs form one switching level and the tail is steered between the two pairs by two short nMOS
+switches. The switch gates are driven by ``ckp`` and ``ckn``, which are ``clkp`` and ``clkn``
+shifted down by one emitter follower each (100 uA sinks). Every thin-oxide device then stays
+at most 1.19 V from ``vss`` at every corner (``lv_max_v`` below), under the 1.32 V limit.
+
+Both flops capture on the rising edge of ``clkp``: their masters are transparent while ``clkp``
+is low and their slaves while it is high. The lead flop therefore takes the modulus on the first
+rising edge after it moves, a full period after the edge that launched it, which is the edge with
+the most setup margin. Because the modulus moves while the master is opaque, the master opens on
+settled data, exactly as the lag master does when it opens on lead. The lag flop samples lead on
+the next rising edge, one period later. The lag output drives a dummy master latch, identical to
+the lag master and clocked the same way, so that lag sees the load that lead sees.
+
+Converters and muxes
+--------------------
+
+Each converter shifts its flop's outputs down by two emitter followers with 30 kohm sinks (about
+25 uA), into an nMOS pair with a 60 uA tail whose currents reach a rail-to-rail output through unit
+pMOS mirrors and an nMOS mirror. Two inverters follow. Their output (``leadi`` or ``lagi``) feeds
+the four muxes and a two-inverter pin buffer for ``lead`` or ``lag``. Lead and lag are one ring
+period wide, as the divider's ``modp`` is, and at 3.8 GHz (the top of band 6 at tt) such a pulse
+must pass the converter whole.
+
+Each mux starts with a private inverter on ``leadi`` and one on ``lagi``, so the shared nodes see
+the same load whatever the selects are. Two transmission gates pass either private output to the
+mux node ``w``, and an inverter (1.5/3 um) drives the pin. The select is inverted twice in the mux,
+and the gates of each transmission gate take the two inverter outputs, so the lead and the lag path
+are switched by gates of the same strength. With lead and lag both low, both private outputs are
+high and ``w`` stays high whatever the selects do, so a select that moves in that window cannot
+make an edge on fb.
+
+Power and bias
+--------------
+
+Every mirrored current is a whole number of 20 uA units (2/0.5 um nMOS) from ``ibias``: 100 uA in
+each latch, 80 uA in each clock follower and 60 uA in each converter pair. The 30 kohm follower
+sinks and the 20 kohm tail trickles add current that does not follow ``ibias``. At tt the cell
+draws 1.93 mW at a 100 MHz reference (``power_mw`` below).
+
 Ports
 -----
 
@@ -65,51 +109,6 @@ The subcircuit's ports are, in order:
      - supply
      - 0 V
      - Ground.
-
-Flops
------
-
-Each latch is an npn13G2 input pair and a cross-coupled hold pair with 3.0 kohm rppd loads and a
-100 uA tail (about 300 mV single-ended). Two HBTs stacked over a tail do not fit in 1.71 V, so the
-HBTs form one switching level and the tail is steered between the two pairs by two short nMOS
-switches. The switch gates are driven by ``ckp`` and ``ckn``, which are ``clkp`` and ``clkn``
-shifted down by one emitter follower each (100 uA sinks). Every thin-oxide device then stays
-at most 1.19 V from ``vss`` at every corner (``lv_max_v`` below), under the 1.32 V limit.
-
-Both flops capture on the rising edge of ``clkp``: their masters are transparent while ``clkp``
-is low and their slaves while it is high. The lead flop therefore takes the modulus on the first
-rising edge after it moves, a full period after the edge that launched it, which is the edge with
-the most setup margin. Because the modulus moves while the master is opaque, the master opens on
-settled data, exactly as the lag master does when it opens on lead. The lag flop samples lead on
-the next rising edge, one period later. The lag output drives a dummy master latch, identical to
-the lag master and clocked the same way, so that lag sees the load that lead sees.
-
-Converters and muxes
---------------------
-
-Each converter shifts its flop's outputs down by two emitter followers with 30 kohm sinks (about
-25 uA), into an nMOS pair with a 60 uA tail whose currents reach a rail-to-rail output through unit
-pMOS mirrors and an nMOS mirror. Two inverters follow. Their output (``leadi`` or ``lagi``) feeds
-the four muxes and a two-inverter pin buffer for ``lead`` or ``lag``. Lead and lag are one ring
-period wide, as the divider's ``modp`` is, and at 3.6 GHz such a pulse must pass the converter
-whole.
-
-Each mux starts with a private inverter on ``leadi`` and one on ``lagi``, so the shared nodes see
-the same load whatever the selects are. Two transmission gates pass either private output to the
-mux node ``w``, and an inverter (1.5/3 um) drives the pin. The select is inverted twice in the mux,
-and the gates of each transmission gate take the two inverter outputs, so the lead and the lag path
-are switched by gates of the same strength. With lead and lag both low, both private outputs are
-high and ``w`` stays high whatever the selects do, so a select that moves in that window cannot
-make an edge on fb.
-
-Power and bias
---------------
-
-Every mirrored current is a whole number of 20 uA units (2/0.5 um nMOS) from ``ibias``: 100 uA in
-each latch, 80 uA in each clock follower and 60 uA in each converter pair. The 30 kohm follower
-sinks and the 20 kohm tail trickles add current that does not follow ``ibias``. At tt the cell
-draws 1.93 mW at a 100 MHz reference (``power_mw`` below), against a budget of 1.8 mW. The
-converters' faster pairs and the trickles added about 0.28 mW to the first cut's 1.65 mW.
 
 Testbenches
 -----------
@@ -174,93 +173,55 @@ across the ``clkp`` rising edge.
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, without mismatch, from
-``python3 -m bench.sel_measure selector`` and ``... sweep`` at the corner named.
+All figures are from the schematic with estimated wire loads, without mismatch.
 
-.. list-table:: bench/sel_tran.sp, schematic, worst of 1.8 and 3.0 GHz
+.. list-table:: ``python3 -m bench.sel_measure selector --corner C``, schematic, worst of 1.8 and 3.0 GHz
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12 12
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - ss
      - ff
-     - ss, -40 C, low supply
-     - ff, 125 C, low supply
-     - ss, bcs passives
-     - ff, wcs passives
    * - ``spacing_err_ps``
      - 0.43
      - 0.61
      - 0.35
-     - 1.32
-     - 0.13
-     - 0.41
-     - 0.36
    * - ``clk_to_fb_ps``
      - 523
      - 680
      - 419
-     - 750
-     - 449
-     - 642
-     - 444
    * - ``fb_rise_ps``
      - 69
      - 101
      - 48
-     - 86
-     - 66
-     - 91
-     - 53
    * - ``fb_fall_ps``
      - 69
      - 103
      - 49
-     - 89
-     - 68
-     - 94
-     - 54
    * - ``fb_glitch_mv``
      - 7.7
      - 6.5
      - 9.6
-     - 6.2
-     - 8.7
-     - 7.1
-     - 10.4
    * - ``power_mw``
      - 1.93
      - 1.98
      - 2.02
-     - 1.25
-     - 2.35
-     - 2.08
-     - 1.90
    * - ``lv_max_v``
      - 1.16
      - 1.17
      - 1.17
-     - 1.08
-     - 1.13
-     - 1.13
-     - 1.23
    * - CPU of the run (s)
      - 182
      - 180
      - 200
-     - 204
-     - 198
-     - 202
-     - 226
 
-The spacing error stays below 1.4 ps at every corner and crossing run. Against the first cut (144 MOS, NOR muxes, a 20 uA converter
-pair with a mirror gain of 3) the clock-to-fb delay fell from 687 to 523 ps at tt and the spacing
-error from 0.73 to 0.43 ps, while the fb edges slowed from 55 to 69 ps at tt and from 81 to 101 ps
-at ss, because the fb driver's input now comes through a transmission gate. The power at tt is
-1.93 mW against the budget of 1.8 mW.
+Against the first cut (144 MOS, NOR muxes, a 20 uA converter pair with a mirror gain of 3) the
+clock-to-fb delay fell from 687 to 523 ps at tt and the spacing error from 0.73 to 0.43 ps, while
+the fb edges slowed from 55 to 69 ps at tt and from 81 to 101 ps at ss, because the fb driver's
+input now comes through a transmission gate.
 
-.. list-table:: bench/sel_sweep.sp, schematic, 3.0 GHz
+.. list-table:: ``python3 -m bench.sel_measure sweep --corner C``, schematic, 3.0 GHz
    :header-rows: 1
    :widths: 40 20 20
 
@@ -281,15 +242,73 @@ at ss, because the fb driver's input now comes through a transmission gate. The 
      - 198
 
 At 3.0 GHz and ss, sampling fails only for a modulus that moves between 272 and 304 ps after a
-``clkp`` rising edge, that is 61 to 29 ps ahead of the next one. The divider's ``modp`` settles
-79 ps ahead of that edge at ss (``modulus_setup_ps`` in the divider's description), 50 ps more than
-the 29 ps the flop needs.
+``clkp`` rising edge, that is 61 to 29 ps ahead of the next one. In the divider and selector
+bench the divider's ``modp`` settles 75 ps ahead of that edge at ss and 3.0 GHz and 63 ps ahead at
+the top of band 7 (3.24 GHz), against the 29 ps that the flop needs (``modulus_setup_ps``,
+multi-modulus divider description, Results). The least at tt, ss and ff at either frequency is
+52 ps, at tt and 3.79 GHz (``python3 -m bench.divider --corner tt``).
 
-Not run
--------
+Crossings
+---------
 
-The quadrature spacing error under mismatch (30 samples, the specification's reported row) has
-not been run, and the cell is not drawn, so no figure here comes from an extracted layout.
+The spacing error stays below 1.4 ps at every crossing run.
+
+.. list-table:: ``python3 -m bench.sel_measure selector`` with the crossing's options, schematic, worst of 1.8 and 3.0 GHz
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Figure
+     - ss, -40 C, low supply
+     - ff, 125 C, low supply
+     - ss, bcs passives
+     - ff, wcs passives
+   * - ``spacing_err_ps``
+     - 1.32
+     - 0.13
+     - 0.41
+     - 0.36
+   * - ``clk_to_fb_ps``
+     - 750
+     - 449
+     - 642
+     - 444
+   * - ``fb_rise_ps``
+     - 86
+     - 66
+     - 91
+     - 53
+   * - ``fb_fall_ps``
+     - 89
+     - 68
+     - 94
+     - 54
+   * - ``fb_glitch_mv``
+     - 6.2
+     - 8.7
+     - 7.1
+     - 10.4
+   * - ``power_mw``
+     - 1.25
+     - 2.35
+     - 2.08
+     - 1.90
+   * - ``lv_max_v``
+     - 1.08
+     - 1.13
+     - 1.13
+     - 1.23
+   * - CPU of the run (s)
+     - 204
+     - 198
+     - 202
+     - 226
+
+Open items
+----------
+
+The cell draws 1.93 mW at tt against its budget of 1.8 mW. The converters' faster pairs and the
+trickles added about 0.28 mW to the first cut's 1.65 mW, and no attempt to cut it back has been
+made. The loop's power row has room for it (12.58 mW in a 750 ns loop run against 20 mW).
 
 Design failures
 ---------------
@@ -346,3 +365,9 @@ Design failures
    * - The first bench stopped with a singular matrix.
      - The rppd body terminal is on ``sub!``, which floated.
      - The decks declare ``.global sub!`` and tie it to ground.
+
+Not run
+-------
+
+The quadrature spacing error under mismatch (30 samples, the specification's reported row) has
+not been run, and the cell is not drawn, so no figure here comes from an extracted layout.
