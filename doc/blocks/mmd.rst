@@ -2,14 +2,14 @@ Multi-modulus divider
 =====================
 
 The divider counts 16 + 8·``ratio3`` + 4·``ratio2`` + 2·``ratio1`` + ``ratio0`` ring periods (16 to
-31) between rising edges of ``modp``. It is a chain of four Vaucher 2/3 cells. The first two are
-CML on ``vddh`` and see the ring (up to 3.0 GHz in use, and up to 4.3 GHz at the top of the highest
+31) between rising edges of ``modp``. It is a chain of four Vaucher 2/3 cells. The first two are CML
+on ``vddh`` and see the ring (up to 3.0 GHz in use, and up to 4.3 GHz at the top of the highest
 usable band) and half the ring. The last two are dynamic C²MOS on ``vdd`` and see a quarter and an
 eighth of the ring. Level shifters pass the clock down from cell 2 to cell 3, pass the modulus
-signals up from cell 3 to cell 2, and bring ``ratio0`` and ``ratio1`` into the CML cells. The cells are
-``div23_cml``, ``div23_cmos``, ``ls_cml2cmos`` and ``ls_cmos2cml`` (xschem), joined in
-``spice/mmd.spice``. The divider holds 66 npn13G2, 131 thin-oxide MOS, 51 rppd, 2 MIM capacitors
-and 47 wire-load capacitors.
+signals up from cell 3 to cell 2, and bring ``ratio0`` and ``ratio1`` into the CML cells. The cells
+are ``div23_cml``, ``div23_cmos``, ``ls_cml2cmos`` and ``ls_cmos2cml`` (xschem), joined in
+``spice/mmd.spice``. The divider holds 66 npn13G2, 131 thin-oxide MOS, 51 rppd, 2 MIM capacitors and
+47 wire-load capacitors.
 
 Operation
 ---------
@@ -188,13 +188,13 @@ bench's ``measure_points``, in the same command. ``--freq`` replaces the two fre
 
 The sequence holds two start-up cycles of 16 and then 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21,
 26, 22, 25, 23 and 24, so every ratio and the jumps 16 to 31 and 31 to 16 occur. The select words
-are the DWA pointer's thermometer (0000, 0001, 0011, 0111) and every step of the pointer occurs. A cycle is
-counted from one rising edge of ``lead`` to the next and must hold as many rising edges of ``clkp``
-as the ratio pins ask half a period before its end. Each fb pin must rise once near every lead
-edge, exactly ``sel`` periods after it once the median lead-to-fb delay is taken off, and nowhere
-else. A select that moves while ``lead`` or ``lag`` is high is a miscount too. ``miscount`` is the
-number of such faults at both frequencies, and it must be 0. The run fails if the counted cycles
-miss a ratio or one of the two jumps. The run uses trapezoidal integration at 32 steps a ring
+are the DWA pointer's thermometer (0000, 0001, 0011, 0111) and every step of the pointer occurs. A
+cycle is counted from one rising edge of ``lead`` to the next and must hold as many rising edges of
+``clkp`` as the ratio pins ask half a period before its end. Each fb pin must rise once near every
+lead edge, exactly ``sel`` periods after it once the median lead-to-fb delay is taken off, and
+nowhere else. A select that moves while ``lead`` or ``lag`` is high is a miscount too. ``miscount``
+is the number of such faults at both frequencies, and it must be 0. The run fails if the counted
+cycles miss a ratio or one of the two jumps. The run uses trapezoidal integration at 32 steps a ring
 period. ``tests/test_divider.py`` checks the measurement.
 
 Divider alone
@@ -289,11 +289,11 @@ otherwise:
    * - 350 ps
      - 4.79
      - 0
-     - 340
+     - 336
    * - 500 ps
      - 5.27
      - 10, in ``ratio0`` and ``ratio1``
-     - 336
+     - 329
 
 The ratio may therefore reach the pins at least 150 ps (0.49 ring periods) later than the logic
 boundary puts it there, and less than 300 ps later.
