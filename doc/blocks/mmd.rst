@@ -266,6 +266,10 @@ All figures are from the schematic with estimated wire loads, without mismatch.
      - 938
      - 1187
 
+The same bench under the sign-off command, with a trial ``[[bench]]`` entry in a copy of the
+configuration (``signoff sim CONFIG divider --corner tt``), printed the same figures at tt and took
+754 CPU seconds.
+
 At ss the frequency that failed before the ratio gate, 3.288 GHz, was run as well
 (``python3 -m bench.divider --corner ss --freq 3.288``): no miscount, the ratio changed 4.34 ring
 periods after ``modp``, ``modulus_setup_ps`` was 61 and the run took 331 CPU seconds.
