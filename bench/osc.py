@@ -228,6 +228,8 @@ def overlaps(tuning):
     tuning = np.asarray(tuning, dtype=float)
     if tuning.ndim != 2 or tuning.shape[0] < 2 or tuning.shape[1] < 2:
         raise OscillatorError("the tuning table needs two or more bands and control points")
+    if not np.all(np.isfinite(tuning) & (tuning > 0)):
+        raise OscillatorError("the tuning table holds a frequency that is not a positive number")
     low, high = tuning.min(axis=1), tuning.max(axis=1)
     result = []
     for band in range(tuning.shape[0] - 1):
@@ -236,13 +238,18 @@ def overlaps(tuning):
         narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
         if narrower <= 0:
             raise OscillatorError(f"band {band} or {band + 1} does not tune")
-        result.append(100.0 * (high[band] - low[band + 1]) / narrower)
+        shared = min(high[band], high[band + 1]) - max(low[band], low[band + 1])
+        result.append(100.0 * shared / narrower)
     return np.array(result)
 
 
 def gains(tuning, vlow, vhigh):
     """Oscillator gain of each band over the control window, absolute (Hz/V) and per unit of frequency."""
     tuning = np.asarray(tuning, dtype=float)
+    if tuning.ndim != 2 or tuning.shape[1] < 2:
+        raise OscillatorError("the tuning table needs a row a band and two or more control points")
+    if not np.all(np.isfinite(tuning) & (tuning > 0)):
+        raise OscillatorError("the tuning table holds a frequency that is not a positive number")
     if vhigh <= vlow:
         raise OscillatorError("the control window is empty")
     if np.any(np.diff(tuning, axis=1) <= 0):
@@ -767,6 +774,9 @@ def cpu_seconds():
 
 
 def report(tuning, window, swing, power):
+    tuning = np.asarray(tuning, dtype=float)
+    if tuning.shape != (BANDS, len(POINTS)):
+        raise OscillatorError(f"the tuning table is {tuning.shape}, not {BANDS} bands by {len(POINTS)} points")
     vlow, vhigh = window
     slope, relative = gains(tuning, vlow, vhigh)
     overlap = overlaps(tuning)
@@ -777,7 +787,7 @@ def report(tuning, window, swing, power):
         print(f"band{band}_high_ghz = {high:.4f}")
         print(f"band{band}_kvco_mhz_v = {slope[band] / 1e6:.1f}")
     print(f"band0_centre_ghz = {tuning[0, 1] / 1e9:.4f}")
-    print(f"band7_centre_ghz = {tuning[-1, 1] / 1e9:.4f}")
+    print(f"band7_centre_ghz = {tuning[7, 1] / 1e9:.4f}")
     print(f"span_min_pct = {spans(tuning).min():.2f}")
     print(f"f_min_ghz = {tuning.min() / 1e9:.4f}")
     print(f"f_max_ghz = {tuning.max() / 1e9:.4f}")
