@@ -40,13 +40,13 @@ TUNE_TOLERANCE = 2e-4
 TUNE_RUNS = 6
 TUNE_PROBE = 0.02
 
-# table runs sweep the bands at each control point in turn, up and down alternately, so the
-# control voltage moves twice a run; the V-to-I needs longer to settle after that than the ring
-# after a band switch. Each point is timed over MEASURE_PERIODS of a guessed frequency, which for a
-# corner's own table is a slow guess and for a drift run that corner's table.
-START_SETTLE = 2e-9
+# a table takes one run for each control point, with the bands swept at a fixed control voltage.
+# The HBTs' self-heating (about 5 ns) moves the frequency after the start and after a step of
+# vtune, which shifts the latch share: band 7 at the window's centre reads 1.8% slow 2 ns after
+# the start and 0.12% after 10 ns. Each point is timed over MEASURE_PERIODS of a guessed frequency,
+# which for a corner's own table is a slow guess and for a drift run that corner's table.
+START_SETTLE = 10e-9
 BAND_SETTLE = 0.4e-9
-TUNE_SETTLE = 1.5e-9
 MEASURE_PERIODS = 2.4
 MEASURE_FLOOR = 0.6e-9
 SLOW_GUESS = 1.0e9
@@ -176,22 +176,22 @@ def slow_guess():
     return SLOW_GUESS * np.outer(SLOW_STEP ** np.arange(BANDS), [0.85, 1.0, 1.15])
 
 
-def table_windows(points, guess, start=START_SETTLE, band=BAND_SETTLE, tune=TUNE_SETTLE):
-    """Start, measurement start and end of each segment. A new control voltage settles longer, and
-    each point is timed over MEASURE_PERIODS of its guessed frequency (a BANDS x 3 table)."""
+def table_windows(points, guess, start=START_SETTLE, band=BAND_SETTLE):
+    """Start, measurement start and end of each segment of a run at one control voltage. Each
+    point is timed over MEASURE_PERIODS of its guessed frequency (one a band)."""
     if not points:
         raise OscillatorError("the schedule is empty")
+    if len({control for _band, control in points}) != 1:
+        raise OscillatorError("a table run holds one control voltage")
     guess = np.asarray(guess, dtype=float)
-    controls = sorted({control for _band, control in points})
-    if guess.ndim != 2 or guess.shape[1] != len(controls) or not np.all(np.isfinite(guess) & (guess > 0)):
-        raise OscillatorError("the guessed frequencies must be positive, a column a control point")
-    windows, time, previous = [], 0.0, None
-    for point in points:
-        settle = start if previous is None else tune if point[1] != previous[1] else band
-        measure = max(MEASURE_FLOOR, MEASURE_PERIODS / guess[point[0], controls.index(point[1])])
+    if guess.shape != (BANDS,) or not np.all(np.isfinite(guess) & (guess > 0)):
+        raise OscillatorError(f"the guessed frequencies must be {BANDS} positive numbers, one a band")
+    windows, time = [], 0.0
+    for index, (number, _control) in enumerate(points):
+        settle = start if index == 0 else band
+        measure = max(MEASURE_FLOOR, MEASURE_PERIODS / guess[number])
         windows.append((time, time + settle, time + settle + measure))
         time += settle + measure
-        previous = point
     return np.array(windows)
 
 
@@ -396,33 +396,41 @@ def run_deck(deck, header, netlist, folder):
 
 def measure_table(header, netlist, folder, conditions=None, step=TABLE_STEP, bands=range(BANDS), guess=None,
                   seed=None):
-    """One table run: tuning table (Hz, a row a band), control window, swing range, power and the
-    V-to-I's vmid, at the header's corner or at conditions (temperature, vddh, vdd)."""
+    """Tuning table (Hz, a row a band), control window, swing range, power and the V-to-I's vmid,
+    at the header's corner or at conditions (temperature, vddh, vdd), from one run a control point."""
     vdd = conditions[2] if conditions is not None and len(conditions) > 2 else header_value(header, "vdd")
     vddh = conditions[1] if conditions is not None else header_value(header, "vddh")
     vlow = deck_params(SWEEP, ("vlow",))["vlow"]
     window = (vlow, vdd - vlow)
     points = table_points(window, bands)
-    windows = table_windows(points, slow_guess() if guess is None else GUESS_MARGIN * np.asarray(guess))
+    guess = slow_guess() if guess is None else GUESS_MARGIN * np.asarray(guess, dtype=float)
+    controls = sorted({control for _band, control in points})
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
-    (folder / "osc_wave.txt").unlink(missing_ok=True)
-    deck = folder / SWEEP.name
-    deck.write_text(table_deck(points, windows, step, conditions, seed))
-    spicerun.ngspice(deck, folder)
-    time, (ring, quadrature, single, single_q, supply_h, supply_l, vmid) = read_wave(folder / "osc_wave.txt", 7)
-    if time[-1] < windows[-1, 2] - 1e-12:
-        raise OscillatorError(f"the run ends at {time[-1] * 1e9:.1f} ns, before its last segment")
-    measured, swings, powers = [], [], []
-    for _begin, start, stop in windows:
-        found = cycle_frequency(time, ring, start, stop)
-        if abs(cycle_frequency(time, quadrature, start, stop) / found - 1) > 0.01:
-            raise OscillatorError(f"I and Q disagree on the frequency between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-        measured.append(found)
-        inside = (time >= start) & (time <= stop)
-        swings += [np.ptp(single[inside]), np.ptp(single_q[inside])]
-        powers.append(-np.mean(supply_h[inside]) * vddh - np.mean(supply_l[inside]) * vdd)
-    return tabulate(points, measured), window, (min(swings), max(swings)), max(powers), float(np.mean(vmid))
+    found, swings, powers, vmids = {}, [], [], []
+    for index, control in enumerate(controls):
+        column = [point for point in points if point[1] == control]
+        windows = table_windows(column, guess[:, index])
+        name = f"osc_{POINTS[index]}"
+        (folder / "osc_wave.txt").unlink(missing_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(table_deck(column, windows, step, conditions, seed))
+        spicerun.ngspice(deck, folder, log=f"{name}.log")
+        time, (ring, quadrature, single, single_q, supply_h, supply_l, vmid) = read_wave(folder / "osc_wave.txt", 7)
+        if time[-1] < windows[-1, 2] - 1e-12:
+            raise OscillatorError(f"the run at {control:.3f} V ends at {time[-1] * 1e9:.1f} ns, before its last segment")
+        for point, (_begin, start, stop) in zip(column, windows):
+            frequency_found = cycle_frequency(time, ring, start, stop)
+            if abs(cycle_frequency(time, quadrature, start, stop) / frequency_found - 1) > 0.01:
+                raise OscillatorError(f"I and Q disagree on the frequency between {start * 1e9:.2f} and "
+                                      f"{stop * 1e9:.2f} ns at {control:.3f} V")
+            found[point] = frequency_found
+            inside = (time >= start) & (time <= stop)
+            swings += [np.ptp(single[inside]), np.ptp(single_q[inside])]
+            powers.append(-np.mean(supply_h[inside]) * vddh - np.mean(supply_l[inside]) * vdd)
+        vmids.append(float(np.mean(vmid)))
+    return tabulate(points, [found[point] for point in points]), window, (min(swings), max(swings)), max(powers), \
+        float(np.mean(vmids))
 
 
 def steps_pwl(levels, boundaries, stop, edge=EDGE):

@@ -453,19 +453,23 @@ def test_table_points_sweep_up_down_up_with_two_moves_of_the_control():
         osc.table_points((0.9, 0.3))
 
 
-def test_table_windows_settle_longer_after_a_new_control_voltage():
-    points = [(0, 0.3), (1, 0.3), (1, 0.6), (1, 0.9)]
-    guess = np.full((osc.BANDS, 3), 2e9)
-    windows = osc.table_windows(points, guess, start=2e-9, band=0.4e-9, tune=1.5e-9)
+def test_table_windows_settle_longer_at_the_start_and_hold_one_control_voltage():
+    points = [(0, 0.6), (1, 0.6), (2, 0.6)]
+    guess = np.full(osc.BANDS, 2e9)
+    windows = osc.table_windows(points, guess, start=2e-9, band=0.4e-9)
     measure = osc.MEASURE_PERIODS / 2e9
-    assert windows[:, 1] - windows[:, 0] == pytest.approx([2e-9, 0.4e-9, 1.5e-9, 1.5e-9])
-    assert windows[:, 2] - windows[:, 1] == pytest.approx([measure] * 4)
+    assert windows[:, 1] - windows[:, 0] == pytest.approx([2e-9, 0.4e-9, 0.4e-9])
+    assert windows[:, 2] - windows[:, 1] == pytest.approx([measure] * 3)
     assert windows[1:, 0] == pytest.approx(windows[:-1, 2])
     slow = guess.copy()
-    slow[1, 1] = 1e9
+    slow[1] = 1e9
     windows = osc.table_windows(points, slow)
-    assert windows[2, 2] - windows[2, 1] == pytest.approx(2 * measure)
-    assert windows[3, 2] - windows[3, 1] == pytest.approx(measure)
+    assert windows[1, 2] - windows[1, 1] == pytest.approx(2 * measure)
+    assert windows[2, 2] - windows[2, 1] == pytest.approx(measure)
+    with pytest.raises(osc.OscillatorError, match="one control voltage"):
+        osc.table_windows([(0, 0.3), (0, 0.6)], guess)
+    with pytest.raises(osc.OscillatorError, match="positive"):
+        osc.table_windows(points, np.full((osc.BANDS, 3), 2e9))
 
 
 def test_tabulate_places_a_snake_schedule_and_leaves_out_unscheduled_bands():
