@@ -51,7 +51,9 @@ MEASURE_PERIODS = 2.4
 MEASURE_FLOOR = 0.6e-9
 SLOW_GUESS = 1.0e9
 SLOW_STEP = 1.13
-GUESS_MARGIN = 0.85
+# a drift run's window end can run at 0.8 of its corner's table (ss, -40 C against 125 C), so the
+# guess is taken well below it
+GUESS_MARGIN = 0.65
 MIN_CROSSINGS = 5
 
 # a table run that finds no operating point is run again from one found at other conditions;
@@ -808,6 +810,16 @@ def report(tuning, window, swing, power):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
+def print_supply(header, netlist, folder, point):
+    supply, low, (cost, iterations) = measure_supply(header, netlist, Path(folder) / "supply", *point)
+    print(f"supply_band = {point[0]}")
+    print(f"supply_vtune_v = {point[1]:.4f}")
+    print(f"supply_gain_mhz_v = {supply / 1e6:.2f}")
+    print(f"vdd_gain_mhz_v = {low / 1e6:.2f}")
+    print(f"step_ms = {cost:.3f}")
+    print(f"step_iterations = {iterations:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="oscillator bench")
     parser.add_argument("--corner", default="tt")
@@ -817,6 +829,8 @@ def main(argv=None):
     parser.add_argument("--no-supply", action="store_true", help="skip the supply-gain run")
     parser.add_argument("--supply-ghz", type=float, default=SUPPLY_HZ / 1e9, help="operating point of the supply-gain run")
     parser.add_argument("--supply-band", type=int, help="band of the supply-gain run, at the top of the window")
+    parser.add_argument("--supply-vtune", type=float, metavar="V",
+                        help="with --supply-band, run the supply-gain run alone at this control voltage")
     parser.add_argument("--no-drift", action="store_true", help="skip the drift runs")
     parser.add_argument("--tune", type=float, metavar="GHZ", help="run tune() alone for this frequency")
     args = parser.parse_args(argv)
@@ -840,6 +854,12 @@ def main(argv=None):
             print(f"tune_cpu_s = {cpu_seconds() - before:.1f}")
             return 0
         before = cpu_seconds()
+        if args.supply_vtune is not None:
+            if args.supply_band is None:
+                raise OscillatorError("--supply-vtune needs --supply-band")
+            print_supply(header, netlist, folder, (args.supply_band, args.supply_vtune))
+            print(f"cpu_s = {cpu_seconds() - before:.0f}")
+            return 0
         try:
             tuning, window, swing, power, vmid = measure_table(header, netlist, Path(folder) / "sweep")
         except spicerun.SimulationError as error:
@@ -865,13 +885,7 @@ def main(argv=None):
                 point = (args.supply_band, window[1])
             else:
                 point = choose(tuning, *window, args.supply_ghz * 1e9)[:2]
-            supply, low, (cost, iterations) = measure_supply(header, netlist, Path(folder) / "supply", *point)
-            print(f"supply_band = {point[0]}")
-            print(f"supply_vtune_v = {point[1]:.4f}")
-            print(f"supply_gain_mhz_v = {supply / 1e6:.2f}")
-            print(f"vdd_gain_mhz_v = {low / 1e6:.2f}")
-            print(f"step_ms = {cost:.3f}")
-            print(f"step_iterations = {iterations:.2f}")
+            print_supply(header, netlist, folder, point)
         print(f"cpu_s = {cpu_seconds() - before:.0f}")
     except (spicerun.SimulationError, timing.MeasurementError, OscillatorError) as error:
         print(f"osc: {error}", file=sys.stderr)

@@ -11,7 +11,9 @@ vsub sub! 0 0
 * read by bench/osc.py, which sets band and control to the word's operating point; the ring runs
 * quiet from start to onset, then both rails carry a sine, vdd at twice the frequency of vddh so
 * that one fit separates them
-.param start=4n onset=8n skip=5n stop=68n ripple=10meg amplitude=50m
+* the quiet cycles start at 14 ns because the HBTs' self-heating still moves the frequency by
+* tenths of a percent in the first 10 ns, and the fit takes its mean from them
+.param start=14n onset=18n skip=5n stop=78n ripple=10meg amplitude=50m
 .param band=3 control={vdd/2}
 
 vddh vddh 0 sin({vddh} {amplitude} {ripple} {onset})
@@ -50,7 +52,7 @@ xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loa
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
-tran 10p 68.05n 0 10p
+tran 10p 78.05n 0 10p
 rusage trantime tranpoints traniter
 wrdata osc_supply.txt v(outp)-v(outn)
 meas tran band_bit0 find v(band0) at=10n
