@@ -18,18 +18,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {ibias sink, 20 ua ptat} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=4u w=1u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=4u w=1u ng=1 m=7 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=pmirror}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=flat}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-T {flat share: 9 units of the bias's 1.25 ua flat rail} 240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {flat share: 7 units of the bias's 1.25 ua flat rail} 240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3 l=1u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=pmirror}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-T {ptat share, 9 ua: the tail rises with temperature} 440 -60 0 0 0.2 0.2 {}
+T {ptat share, 11.5 ua: the tail rises with temperature} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=2u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=vddh}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=pmirror}
@@ -45,16 +45,16 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l19 lab=vddh}
 C {lab_pin.sym} 980 0 0 0 {name=l20 lab=pmirror}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 lab=vmid}
 C {lab_pin.sym} 1020 0 0 1 {name=l22 lab=vddh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M6 l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M6 l=1u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l23 lab=vmid}
 C {lab_pin.sym} 1180 0 0 0 {name=l24 lab=ibias}
 C {lab_pin.sym} 1220 30 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l26 lab=vss}
 T {takes the ptat share back out, so vmid is flat} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R1 w=0.5u l=97.4u m=1 b=0 model=rppd body=sub! spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R1 w=0.5u l=120.4u m=1 b=0 model=rppd body=sub! spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l27 lab=vmid}
 C {lab_pin.sym} 1400 30 0 1 {name=l28 lab=vss}
-T {52 kohm: 11.25 ua flat gives 0.6 v} 1440 -60 0 0 0.2 0.2 {}
+T {64 kohm: 8.75 ua flat gives 0.6 v} 1440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l29 lab=vmid}
 C {lab_pin.sym} 1600 30 0 1 {name=l30 lab=vss}
@@ -85,10 +85,10 @@ C {lab_pin.sym} 620 270 0 1 {name=l47 lab=srcb}
 C {lab_pin.sym} 580 300 0 0 {name=l48 lab=vtune}
 C {lab_pin.sym} 620 330 0 1 {name=l49 lab=vlatch}
 C {lab_pin.sym} 620 300 0 1 {name=l50 lab=srcb}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R2 w=0.5u l=40.7u m=1 b=0 model=rppd body=sub! spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R2 w=0.5u l=34.9u m=1 b=0 model=rppd body=sub! spiceprefix=X}
 C {lab_pin.sym} 800 270 0 1 {name=l51 lab=srca}
 C {lab_pin.sym} 800 330 0 1 {name=l52 lab=srcb}
-T {21 kohm sets the gain} 840 240 0 0 0.2 0.2 {}
+T {18 kohm sets the gain} 840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M12 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l53 lab=vmain}
 C {lab_pin.sym} 980 300 0 0 {name=l54 lab=vmain}
