@@ -11,65 +11,63 @@ turns ``band[2:0]`` into the switch controls. The cells are ``ring_stage``, ``vt
 Ring stage
 ----------
 
-Each stage has two pairs that share two 680 ohm rppd loads. The main pair is driven by the
-previous stage and the latch pair by the stage's own outputs. The total tail current is about
-0.75 mA at the typical corner and does not move with ``vtune``, so the single-ended swing stays
-between 0.33 and 0.46 V over the bands at tt. A larger latch share holds the outputs in their old state
-for longer and slows the stage. As ``vtune`` rises from 0.3 V to 0.9 V the latch share falls from
-about 29% to 17% of the tail, and the frequency rises by 31% in band 0 and 20% in band 7 at tt.
-Both tails are cascoded nMOS mirrors referenced to ``vss``, which keeps the ripple on ``vddh``
-off the tail currents.
+Each stage has a main pair, driven by the previous stage, and a latch pair, driven by the stage's
+own outputs. Both share two 680 ohm rppd loads. The total tail current is about 0.6 mA at the
+typical corner and does not move with ``vtune``. A larger latch share holds the outputs in their
+old state for longer and slows the stage. Both tails are cascoded nMOS mirrors referenced to
+``vss``, which keeps the ripple on ``vddh`` off the tail currents. The HBTs are single-emitter
+devices (Nx = 1), near their peak transit frequency at this current.
 
 The ring is closed with one inversion. ``outp``/``outn`` come from stage 4 and ``outq``/``outqb``
 from stage 2, so Q leads I by a quarter period. The divider and the phase selector load I, and the
-output buffer loads Q. Every output carries a 15 fF wire estimate (``cap_cpara``) in the cell.
+output buffer loads Q. Every output carries a 15 fF wire estimate (``cap_cpara``) and a fixed
+10 fF MIM capacitor to ``vss``.
 
 Bands
 -----
 
 The bands are set by seven units that a thermometer code switches on in turn: band 7 has none and
 band 0 has all seven. Every stage holds four slots, each a MIM capacitor from each output to an
-nMOS switch to ``vss`` (17, 23, 32 and 44 fF, switch width 0.1 um per fF). The odd units use
+nMOS switch to ``vss`` (25, 27, 32 and 40 fF, switch width 0.1 um per fF). The odd units use
 the slots of stages 2 and 4 and the even units those of stages 1 and 3. Unit 1 and unit 2 both
 use slot 1, unit 3 and unit 4 slot 2, and so on, and the spare slot 4 of stages 1 and 3 stays off.
-This takes 32 switches where one unit on every output would take 56, which matters for the
-CPU time of the transistor loop run.
-
-Stages 2 and 4 carry the I and Q loads, and a slot there moves the frequency less than the same
-slot on stage 1 or 3. The steps therefore alternate between about 1.12 and 1.18. The slot sizes
-were solved from the measured increments of the band table so that the smallest overlap of
-adjacent bands stays far above 8% at every corner.
+This takes 32 switches where one unit on every output would take 56, which matters for the CPU
+time of the transistor loop run. The slot sizes were solved from the measured band steps, which
+alternate because stages 2 and 4 carry the I and Q loads.
 
 The switches are thin-oxide nMOS driven from ``vdd``. An off switch leaves the bottom plate
-floating near ``vss``, where it swings by about 0.2 V with the output. A switch between the two
-bottom plates of a stage would need half as many devices, but its plates have no DC path and gate
-leakage charges them to about 1.1 V, so the switch never turns on.
+floating near ``vss``, where it swings by about 0.2 V with the output.
 
 Band decoder
 ------------
 
 Unit *i* (1 to 7) is on when the band is at most 7 - *i*. The decoder is static CMOS on ``vdd``
-with 34 transistors: a NAND3, a NAND2, an OAI21, an inverter, an AOI21, a NOR2 and a NOR3.
+with 34 transistors.
 
 V-to-I converter
 ----------------
 
-``vmid`` = ``vdd``/2 is made by two rppd resistors and filtered by 1.9 pF. It is the centre of the
-control window (0.3 V to ``vdd`` - 0.3 V) at every supply. An amplifier forces ``vmid`` across a
-21.4 kohm rppd resistor, so the reference current is ``vdd``/(2 R). It is flat over temperature
-and follows 1/R of rppd, as do the loads, so the swing I R does not move with the resistor corner.
-The PTAT ``ibias_ring`` only biases the amplifier. A pMOS mirror on ``vddh`` (L = 2 um, gate held
-to ``vddh`` by 1 pF) feeds a steering pair. Side A (gate ``vmid``, 8 units) carries the main share
-and side B (gate ``vtune``, 2 units) the latch share, and a 33 kohm rppd between the two sources
-sets the gain. The main share enters the pair rather than a mirror of its own, because a pMOS from
-``vddh`` into the 0.45 V reference node would see 1.44 V at 1.89 V. Diode-connected nMOS
-references at 1/6 of a stage tail set ``vmain`` and ``vlatch``. The cascode gate ``vcas`` is a
-diode at the tail's current density plus 0.4 V across 28.5 kohm.
+The converter takes its reference from two bias lines. The flat rail ``ibias_flat`` (1.25 uA, a
+flat voltage across rppd in the bias block) is mirrored seven times, and the PTAT line
+``ibias_ring`` (20 uA) is mirrored at 0.575, so the reference is 8.75 uA flat and 11.5 uA PTAT at
+27 C (57% PTAT). The PTAT share raises the ring current with temperature, which offsets most of the ring's
+slowing when hot. Both shares follow 1/R of rppd, as do the loads, so the swing does not move
+with the resistor corner.
 
-Every thin-oxide device stays within 1.32 V between its terminals at 1.89 V. The steering pair
-and the amplifier pair have their bulks tied to their own sources for that reason. At the ff
-operating point, with ``vtune`` at either end of the window, the largest such voltage is 1.26 V
-(a switch gate at ``vdd``).
+A pMOS mirror on ``vddh`` (L = 2 um, gate held to ``vddh`` by 0.9 pF) copies the reference into
+the steering pair and into ``vmid``. ``vmid`` is the copy less a matched PTAT sink, so the flat
+share alone flows in a 64 kohm rppd resistor and ``vmid`` is about 0.6 V at every corner and
+supply. It is filtered by 0.9 pF. Side A of the steering pair (gate ``vmid``, 8 units) carries the
+main share and side B (gate ``vtune``, 2 units) the latch share, and an 18 kohm rppd between the
+two sources sets the gain. The main share enters the pair rather than a mirror of its own,
+because a pMOS from ``vddh`` into the 0.45 V reference node would see 1.44 V at 1.89 V.
+Diode-connected nMOS references at 1/6 of a stage tail set ``vmain`` and ``vlatch``. The cascode
+gate ``vcas`` is a diode at the tail's current density plus a copy of the reference across
+45.5 um of rppd.
+
+No amplifier sets ``vmid``, and nothing in the converter is referred to ``vdd``. Every thin-oxide
+device stays within 1.32 V between its terminals at 1.89 V. The steering pair has its bulks tied
+to its own sources for that reason.
 
 Ports
 -----
@@ -83,13 +81,16 @@ Ports
      - Function
    * - ``vtune``
      - in
-     - Control voltage, 0.3 V to ``vdd`` - 0.3 V. Frequency rises with it. About 0.1 pF of gate load.
+     - Control voltage, 0.3 V to ``vdd`` - 0.3 V. Frequency rises with it.
    * - ``band0`` ``band1`` ``band2``
      - in
      - Band, CMOS on ``vdd``. Band 7 is the fastest.
    * - ``ibias_ring``
      - in
      - 20 uA PTAT sourced into the pin, sunk by a diode-connected nMOS.
+   * - ``ibias_flat``
+     - in
+     - The bias block's flat rail ``nf``, a diode-connected ``sg13_hv_nmos`` (1 um by 4 um) at 1.25 uA.
    * - ``outp`` ``outn``
      - out
      - I phase, CML pair from stage 4.
@@ -98,47 +99,63 @@ Ports
      - Q phase, CML pair from stage 2, a quarter period ahead of I.
    * - ``vddh``
      - supply
-     - 1.8 V: ring, V-to-I.
+     - 1.8 V: ring and V-to-I.
    * - ``vdd``
      - supply
-     - 1.2 V: decoder and the ``vmid`` divider.
+     - 1.2 V: band decoder.
    * - ``vss``
      - ground
      -
 
-The subcircuit's port order is ``vtune band0 band1 band2 ibias_ring outp outn outq outqb vddh vdd vss``.
-The rppd bodies sit on the global net ``sub!``, which a deck must declare with ``.global sub!`` and
-tie to ground.
+The subcircuit's port order is ``vtune band0 band1 band2 ibias_ring ibias_flat outp outn outq
+outqb vddh vdd vss``. The rppd bodies sit on the global net ``sub!``, which a deck must declare
+with ``.global sub!`` and tie to ground.
 
-Testbench
----------
+Testbenches
+-----------
 
-``python3 -m bench.osc --corner CORNER`` runs two decks and prints the figures. ``bench/osc.sp``
-steps through the eight bands at 0.3 V, ``vdd``/2 and ``vdd`` - 0.3 V, 6.5 ns a point with the first
-2.5 ns left for settling, and the script takes the frequency from the rising zero crossings of
-``outp`` - ``outn``. ``vtune`` is driven through 5 kohm and the band bits through 50 ohm with 100 ps
-edges. The ring drives its real next stages from ``bench/osc_loads.spice``, which every oscillator
-deck and the loop's ring-alone deck include: the divider's two CML cells with their level shifters
-(dividing by two), the phase selector on I, and the output buffer with its 100 fF tile load on Q.
-Each takes a 20 uA PTAT line as in the top. The divider's CMOS cells are left out, because their
-latches under a static clock give the operating point no unique solution, and the ring sees them
-only through the clock level shifter. The loads have their own supply, so ``power_mw`` is the
-oscillator's alone. ``bench/osc_supply.sp`` puts a 20 mV, 10 MHz sine on
-``vddh`` at the band and control voltage that give 2.43 GHz (FCW 24.3) and fits the frequency of
-every cycle to a sine and a drift. ``bench.osc.tune`` and ``bench.osc.kick_ic`` serve the loop
-bench. A ring started with an ``.ic`` on a stage makes the operating point fail, so every deck
-starts the ring with a 200 uA, 300 ps current pulse into stage 1.
+``python3 -m bench.osc --corner CORNER`` runs the decks below and prints the figures. The
+configuration's ``osc`` bench runs it with ``--no-supply``. In every deck the ring drives its real
+next stages from ``bench/osc_loads.spice``: the divider's two CML cells with their level
+shifters (dividing by two), the phase selector on I, and the output buffer with its 100 fF tile
+load on Q. The loads have their own supply, so ``power_mw`` is the oscillator's alone. ``vtune``
+is driven through 5 kohm, the filter's output resistance, and the band bits through 50 ohm with
+100 ps edges. The bias lines are current sources scaled with the corner's rppd sheet resistance
+as the bias block scales them, and the flat rail feeds a diode like the bias block's own. Every
+deck starts the ring with a 200 uA, 300 ps current pulse into stage 1, because an ``.ic`` on the
+ring makes the operating point fail.
+
+A table is three runs of ``bench/osc.sp``, one at each control point (0.3 V, ``vdd``/2 and
+``vdd`` - 0.3 V), each with the eight bands stepped in turn. The first band is timed 10 ns after
+the start and each later one 0.4 ns after its switch, over about 2.8 periods, from both zero
+crossings of ``outp`` - ``outn``. The time step is 10 ps.
+
+Drift room is judged on four more tables, at -40 and 125 C with ``vddh`` and ``vdd`` both low
+(1.71 V, 1.14 V) or both high (1.89 V, 1.26 V), at the corner's process. For every pair, the
+bands that the search would choose are taken from that pair's centres (the nearest centre, one
+count of 6.25 MHz either way, usable bands up to the first centre above 3.0 GHz), and each band
+must reach every word it serves from 1.8 to 3.0 GHz inside the control window at each of the
+four pairs. ``drift_room_pct`` is the least margin as a share of the word, and the bench names
+the band and the pairs.
+
+``bench/osc_supply.sp`` holds the band and control voltage that give 2.43 GHz (FCW 24.3), puts
+a 50 mV, 10 MHz sine on ``vddh`` and a 50 mV, 20 MHz sine on ``vdd``, and fits every cycle's
+frequency to both sines and a constant. The quiet cycles that fix the constant start at 14 ns,
+after the self-heating has settled. ``supply_gain_mhz_v`` is the gain from ``vddh`` at
+10 MHz and ``vdd_gain_mhz_v`` the gain from ``vdd`` at 20 MHz.
 
 Results
 -------
 
-Every figure below is from the schematic (transistors with estimated wire loads), from
-``python3 -m bench.osc`` at the named corner. The frequencies are from ``bench/osc.sp`` and the
-supply gain from ``bench/osc_supply.sp``.
+Every figure below is from the schematic (transistors with estimated wire loads) of the V-to-I
+with 57% PTAT share and 18 kohm. The table and drift figures are from ``signoff sim
+signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc --no-supply``. The
+supply gains are from ``python3 -m bench.osc --corner CORNER --supply-band BAND --supply-vtune
+VTUNE`` at the band and control voltage that the same corner's table gives for 2.43 GHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 40 12 12 12 24
 
    * - Figure
      - tt
@@ -146,47 +163,91 @@ supply gain from ``bench/osc_supply.sp``.
      - ff
      - Limit
    * - Lowest frequency, band 0 at 0.3 V (GHz)
-     - 1.330
-     - 1.086
-     - 1.653
+     - 1.0162
+     - 0.9022
+     - 1.1648
      - at most 1.8 (range_low)
    * - Highest frequency, band 7 at ``vdd`` - 0.3 V (GHz)
-     - 4.404
-     - 3.268
-     - 5.834
+     - 4.3304
+     - 3.2992
+     - 5.7235
      - at least 3.0 (range_high)
    * - Smallest overlap of adjacent bands (%)
-     - 38.1
-     - 24.4
-     - 43.9
+     - 62.55
+     - 50.91
+     - 70.48
      - at least 8 (band_overlap)
-   * - Largest step between band centres
-     - 1.183
-     - 1.169
-     - 1.194
+   * - Centre of band 0 (GHz)
+     - 1.3368
+     - 1.0926
+     - 1.6828
+     - at most 1.91 (band0_centre)
+   * - Centre of band 7 (GHz)
+     - 3.6995
+     - 2.9059
+     - 4.7425
+     - at least 2.81 (band7_centre)
+   * - Drift room (%), with its band
+     - 0.68 (band 5)
+     - 0.41 (band 6)
+     - 5.07 (band 3)
+     - at least 0 (drift_room)
+   * - Smallest half span of a band (%)
+     - 17.88
+     - 13.39
+     - 22.37
      -
-   * - Gain per unit of frequency, lowest and highest band (1/V)
-     - 0.307, 0.456
-     - 0.285, 0.416
-     - 0.310, 0.477
+   * - Largest step between band centres
+     - 1.1919
+     - 1.1784
+     - 1.1994
+     -
+   * - Gain per unit of frequency, least and greatest band (1/V)
+     - 0.5962, 0.8385
+     - 0.4958, 0.6683
+     - 0.6779, 0.9847
      - at least 0.26 at ss
    * - Single-ended swing, I and Q, all bands (mV)
-     - 329 to 460
-     - 314 to 425
-     - 342 to 494
-     - 300 to 450
+     - 253 to 385
+     - 315 to 444
+     - 216 to 352
+     -
    * - Power from ``vddh`` and ``vdd``, worst point of the table (mW)
-     - 6.05
-     - 4.88
-     - 7.49
+     - 4.531
+     - 4.540
+     - 4.778
      - 7.0 at tt
-   * - Supply gain at 2.43 GHz, 10 MHz on ``vddh`` (MHz/V)
-     - 30.3 (band 3)
-     - 101.8 (band 5)
-     - 105.9 (band 1)
+   * - ``vmid`` (V)
+     - 0.6287
+     - 0.6224
+     - 0.6400
+     -
+   * - Gain from ``vddh`` at 10 MHz, 2.43 GHz (MHz/V)
+     - 111.37 (band 4, 0.6571 V)
+     - 99.49 (band 6, 0.5028 V)
+     - 175.10 (band 3, 0.5859 V)
      - under 50
+   * - Gain from ``vdd`` at 20 MHz, 2.43 GHz (MHz/V)
+     - 108.92
+     - 74.48
+     - 34.31
+     -
+   * - CPU time of the configured bench (s)
+     - 1254
+     - 711
+     - 980
+     - 600 in the architecture's table
+   * - CPU time of the supply run (s)
+     - 151
+     - 168
+     - 220
+     -
 
-The band table at tt (GHz, at 0.3 V, ``vdd``/2 and ``vdd`` - 0.3 V):
+At every corner the least drift room is in a band chosen at -40 C with both supplies high and run
+at 125 C with both low. The ff run was made while the drift runs still timed each point from 0.8
+of the corner's table. That changes the length of the timing windows, not the frequencies.
+
+The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V):
 
 .. list-table::
    :header-rows: 1
@@ -197,73 +258,77 @@ The band table at tt (GHz, at 0.3 V, ``vdd``/2 and ``vdd`` - 0.3 V):
      - 0.6 V
      - 0.9 V
    * - 0
-     - 1.330
-     - 1.528
-     - 1.749
+     - 1.0162
+     - 1.3368
+     - 1.6887
    * - 1
-     - 1.569
-     - 1.781
-     - 2.028
+     - 1.1675
+     - 1.5256
+     - 1.9173
    * - 2
-     - 1.853
-     - 2.107
-     - 2.401
+     - 1.3350
+     - 1.7496
+     - 2.1980
    * - 3
-     - 2.157
-     - 2.431
-     - 2.747
+     - 1.5406
+     - 2.0008
+     - 2.4909
    * - 4
-     - 2.518
-     - 2.844
-     - 3.207
+     - 1.7872
+     - 2.3247
+     - 2.8782
    * - 5
-     - 2.873
-     - 3.210
-     - 3.574
+     - 2.0896
+     - 2.6755
+     - 3.2579
    * - 6
-     - 3.302
-     - 3.677
-     - 4.081
+     - 2.5058
+     - 3.1889
+     - 3.8348
    * - 7
-     - 3.663
-     - 4.024
-     - 4.404
+     - 3.0071
+     - 3.6995
+     - 4.3304
 
-The crossings were run once by hand with ``--no-supply`` (``bench/osc.sp`` only, schematic):
+The V-to-I has no amplifier, so the 32 mV by which the earlier amplifier missed ``vmid`` (design
+review D6) has no counterpart. ``vmid`` is the gate of side A itself, and the table runs above print
+it at every corner. It follows the flat rail, so at ss the window's centre (0.57 V) lies below it
+and at ff (0.63 V) it lies at it. The frequency at the centre of the window is therefore lower at
+ss than a ``vdd``/2 reference would give, and the ss figures above include this.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
+Open items
+----------
 
-   * - Figure
-     - ss, -40 C, 1.14 V and 1.71 V
-     - ff, 125 C, 1.14 V and 1.71 V
-   * - Lowest and highest frequency (GHz)
-     - 1.053, 3.733
-     - 1.700, 4.900
-   * - Smallest overlap (%)
-     - 43.9
-     - 19.2
-   * - Gain per unit of frequency, lowest and highest band (1/V)
-     - 0.385, 0.563
-     - 0.257, 0.398
-   * - Single-ended swing (mV)
-     - 294 to 424
-     - 327 to 444
-   * - Power (mW)
-     - 4.81
-     - 6.05
+The configured bench takes 1254 s at tt, 711 s at ss and 980 s at ff against the 10 minutes of
+the architecture's table (the configuration allows 30). A step costs 24 to 35 ms with the real
+loads, against 4.7 ms for the ring alone, each table needs three runs that settle for
+10 ns, and tt has five tables where ss and ff have four.
 
-Both crossings cover 1.8 to 3.0 GHz with overlapping bands. The gain of band 7 falls just below
-0.26 per volt at ff, 125 C and low supply, and the swing just below 300 mV at ss and -40 C.
+The gain per unit of frequency is 0.60 to 0.84 per volt at tt and up to 0.98 at ff, well above the
+0.26 that the architecture plans for. The model's phase margin row depends on it.
 
-The swing is above 450 mV on Q (stage 2, the lighter load) in the lower bands at tt and ff, and
-I stays within 328 to 461 mV. The supply gain meets its target at tt only (see the open items).
-One step of the oscillator alone costs about 4.7 ms of CPU time at a 4 ps step (39,000 steps in
-185 s at tt), with about 3.6 Newton iterations a step.
+The gain from ``vddh`` at 2.43 GHz is 111 MHz/V at tt, 99 MHz/V at ss and 175 MHz/V at ff against
+the 50 MHz/V that the ripple row needs (design review R4). Two hand runs of the tt supply deck
+locate it. With the next stages' rails held quiet the gain is 113 MHz/V, so the loads do not cause
+it. With the V-to-I also on a quiet rail it rises to 263 MHz/V, so it comes from the ring core, and
+the V-to-I takes part of it back. No circuit attempt on the supply gain was made with this V-to-I,
+because any change to the ring or the V-to-I has to be followed by the table and drift runs at
+every corner. The gain from ``vdd`` (34 to 109 MHz/V) reaches the ring through the band switches'
+gates and the next stages' CMOS rail.
 
-Design notes
-------------
+``vmid`` carries about 9% of the PTAT share, because the PTAT sink's drain sits at 0.6 V and its
+reference's at 1.16 V. This was found from the two resistor values tried. In the hand runs at tt,
+``vmid`` read 0.635 V at -40 C and 0.627 V at 125 C.
+
+The swing falls to 216 mV at ff, below the 300 mV of the CML interface.
+
+``bench.osc.tune``, which places the loop bench's ring within 0.01% of the word, times its
+points from 3 ns to 13 ns after the start. The self-heating has not settled then, so the residual
+that it reports is not the steady state. It was left as it is because the loop run starts from
+its own operating point and goes through the same transient.
+
+Design failures
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -272,62 +337,59 @@ Design notes
    * - What failed
      - Cause
      - Fix
-   * - The first ring deck stopped on a singular matrix.
-     - The rppd body net ``sub!`` is local to each subcircuit unless it is declared global.
-     - Every deck declares ``.global sub!`` and ties it to ground.
-   * - With the PTAT bias as the tail, the swing ran from 0.30 V at ff to 0.56 V at ss.
-     - PTAT current times an rppd load follows both temperature and the resistor corner.
-     - The V-to-I makes its reference from ``vdd``/2 across an rppd resistor.
-   * - Switches between the two bottom plates of a stage never turned on.
-     - The plates have no DC path, and gate leakage charged them to 1.1 V.
-     - Ground-side switches, with units shared by pairs of stages to keep the count at 32.
-   * - 56 switches and 34 decoder devices made the ring cost about 6 ms a time step.
-     - The PSP switch devices dominate the evaluation time.
-     - Units on two stages each, 32 switches.
-   * - The main tail carried 16% less than its mirror ratio.
-     - The tail's drain sat 0.3 V above ground.
-     - The cascode gate was raised by 0.1 V.
-   * - The swing was 0.21 to 0.28 V.
-     - 0.59 mA into 560 ohm, with incomplete settling at the top bands.
-     - 0.75 mA into 680 ohm.
-   * - The first band table had alternating steps up to 1.18 and did not reach 3.0 GHz at ss.
-     - A slot on the loaded stages 2 and 4 moves the frequency less.
-     - Slot sizes solved from the measured increments, odd units on the loaded stages.
-   * - A pMOS mirror output would see 1.44 V at ``vddh`` = 1.89 V.
-     - Its drain was the 0.45 V main reference node.
-     - The main share flows through side A of the steering pair.
-   * - Frequency settled over about 5 ns after a ``vtune`` step, spoiling the table.
-     - The reference diodes drove the gates of four tails at 1/10 of their current.
-     - References at 1/6 of a tail, and 2.5 ns of settling in each step.
-   * - The operating point failed with an ``.ic`` on stage 1.
-     - The latch pairs make the forced point hard to reach.
-     - A current pulse starts the ring instead.
-   * - The bench read band 3 at 0.59 V as 2.43 GHz, and the loop ran the ring at 3.00 GHz there.
-     - The bench's load models (an HBT pair of 400 uA, two 200 uA followers and 40 fF on I) were
-       heavier than the divider, selector and buffer.
-     - The decks load the ring with the blocks themselves (``bench/osc_loads.spice``). With them the
-       bench reads 3.0045 GHz and the whole deck in place 3.0009 GHz at tt (see Results).
+   * - After the merge of the flat reference, the report printed figures from a table holding a
+       NaN, printed its band lines before it failed on a table of the wrong shape, and read 133%
+       for a band inside its neighbour's span.
+     - The merge dropped the report's checks.
+     - The checks are back, and the overlap is the shared part of the two spans.
+   * - The table read band 7 at the window's centre as 3.52 GHz at tt, where the ring held there
+       for 15 ns runs at 3.71 GHz. The drift room of -0.58% at tt came from such a table.
+     - The points just after each step of ``vtune`` were timed before the V-to-I and the HBTs'
+       self-heating (about 5 ns) had settled.
+     - One run for each control point, the first band timed 10 ns after the start.
+   * - A drift run at ss stopped with four crossings in a window.
+     - The window was timed from 0.8 of the corner's table, and at -40 C the low end of the ss
+       bands runs at 0.8 of the 125 C table.
+     - Windows timed from 0.65 of the corner's table.
+   * - ``vmid`` came out at 0.674 V instead of 0.6 V in the first attempt below.
+     - The PTAT sink leaks about 9% of its current, which the resistor did not allow for.
+     - The resistor is sized from the measured leak (64 kohm with 8.75 uA).
+   * - The drift room was below zero at tt.
+     - Band 5, chosen at -40 C with both supplies high, cannot reach the top of its words at
+       125 C with both low. The step from band 5 to band 6 is the largest (1.20 at -40 C), and
+       the hot span above the centre is only 14%.
+     - A larger PTAT share and more steering gain, in the attempts below.
 
-What was not run
-----------------
+The attempts on the drift room, each with its figure:
 
-The ring has not been drawn, so every figure is from the schematic, and an extracted ring can
-run well below these frequencies. No mismatch run, no .noise run and no phase-noise estimate was
-made for the oscillator, and its gain from ``vdd`` was not measured. Start-up was checked only
-with the kick pulse of the benches, not with supply ramps. The settling of the frequency after a
-``vtune`` step (a few ns, set by the reference lines) was seen in the stepped sweep but is not
-reported as a figure. The crossing of passives against transistors (one process corner with the
-other's resistor and capacitor corners) was not run, because the runner takes whole corners.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
 
-Open items
-----------
+   * - V-to-I
+     - Drift room
+     - Run
+   * - 45% PTAT share, 21 kohm (as merged)
+     - -0.58% at tt (band 5) from unsettled tables, -1.07% at tt (band 5) from settled tables of
+       the two limiting pairs
+     - the configured bench before the table fix, then ``bench.osc.measure_table`` by hand at
+       -40 C with high supplies and 125 C with low supplies
+   * - 63% PTAT share, 18 kohm, ``vmid`` 0.674 V
+     - no figure: the drift run at -40 C stopped (four crossings)
+     - the configured bench at tt
+   * - 57% PTAT share, 21 kohm
+     - -0.30% at tt (band 5)
+     - ``bench.osc.measure_table`` by hand at the same two pairs
+   * - 57% PTAT share, 18 kohm (the design above)
+     - +0.68% at tt, +0.41% at ss, +5.07% at ff
+     - the configured bench
 
-The supply gain at 2.43 GHz is 101.8 MHz/V at ss and 105.9 MHz/V at ff against the architecture's
-50 MHz/V, which the ripple row depends on. One design has been tried (cascoded tails referenced to
-``vss`` and the mirror gate held to ``vddh``). The V-to-I is not the cause: with the V-to-I on a
-clean supply, the ring alone moves by the same amount in a static test (-178 MHz/V at ff in band 1
-without loads, +300 MHz/V at tt in band 7). Moving the HBT substrate terminals with the supply
-changes that by less than 10%. The sign differs between band 1 and band 7, so the cause is in the
-ring core and depends on the band load. It has not been found yet.
+Not run
+-------
 
-The Q swing is above the 450 mV of the CML interface in the lower bands at tt and ff.
+The ring has not been drawn, so every figure is from the schematic. The crossings (slow and cold,
+fast and hot at low supply, passives against transistors) were not run on this V-to-I, and the
+crossings recorded for the earlier V-to-I no longer apply. The check that every thin-oxide device
+stays within 1.32 V at 1.89 V was not repeated after the V-to-I changed. No mismatch run, no .noise
+run and no phase-noise estimate was made for the oscillator. Start-up was checked only with the
+kick pulse of the benches. The loop, model and ripple benches were not run again with this V-to-I.
