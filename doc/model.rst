@@ -126,7 +126,7 @@ before it runs. The loop bench can call them in its own command.
      - Result
      - CPU at tt (s)
    * - ``fit_oscillator``
-     - ``bench/osc_steps.sp`` through ``osc.measure_points``, 8 ps steps
+     - the oscillator bench's table run (``osc.measure_table``), 10 ps steps
      - Eight bands at the window's low end, centre and high end
      - 110
    * - ``fit_supply``
@@ -377,6 +377,112 @@ estimates. The word, band or offset of each worst case is given in parentheses.
 .. list-table::
    :header-rows: 1
    :widths: 34 15 15 15 21
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Specification
+   * - ``settle_us``, worse end
+     - 1.696 (low end)
+     - 2.295 (high end)
+     - not run
+     - at most 2
+   * - same, the other end of the window
+     - 1.583
+     - 1.446
+     - not run
+     -
+   * - Band before and after the step
+     - 4 to 5
+     - 6 to 7
+     - not run
+     -
+   * - ``pm_min_deg``
+     - 59.2 (band 0)
+     - 59.2 (band 2)
+     - not run
+     - at least 55
+   * - Crossover of that band (MHz)
+     - 3.68
+     - 3.19
+     - not run
+     -
+   * - ``jitter_sta_ps``, estimate
+     - 9.58 (18.3)
+     - 10.87 (24.3)
+     - not run
+     - at most 10
+   * - same, the ring's flicker left out
+     - 7.55
+     - 7.91
+     - not run
+     -
+   * - ``jitter_fallback_ps``, estimate
+     - 18.29 (19.3)
+     - 16.18 (19.3)
+     - not run
+     - at most 30
+   * - same, the ring's flicker left out
+     - 17.25
+     - 14.49
+     - not run
+     -
+   * - ``frac_spur_dbc``
+     - -31.7 (24.3, 20 MHz)
+     - -34.1 (24.3, 20 MHz)
+     - not run
+     - at most -45 (stretch)
+   * - Static offset (ps)
+     - 165.3
+     - 213.7
+     - not run
+     -
+   * - Charge gain of the four pumps at code 0 and 1 (uA)
+     - 71.5, 140.7
+     - 68.3, 133.8
+     - not run
+     -
+   * - Reset overlap (ps)
+     - 172.8
+     - 247.6
+     - not run
+     -
+   * - Selector delay (ps)
+     - 522.3
+     - 678.1
+     - not run
+     -
+   * - Ring gain at FCW 24.3 (MHz/V)
+     - 1562 (band 4, 0.679 V)
+     - 1266 (band 6, 0.551 V)
+     - not run
+     -
+   * - R1 (ohm), C1 (pF), C2 (pF)
+     - 4687, 93.95, 1.306
+     - 5254, 103.4, 1.437
+     - not run
+     -
+   * - C1's hold switch (ohm)
+     - 96.0
+     - 143.8
+     - not run
+     -
+   * - Static ring gain from vddh, vdd (MHz/V)
+     - -191, -89
+     - -128, -68
+     - not run
+     -
+   * - ``fit_cpu_s``, ``noise_cpu_s``
+     - 741, 349
+     - 421, 412
+     - not run
+     -
+   * - ``cpu_s``
+     - 1229
+     - 995
+     - not run
+     - 900 (15 minutes)
 
    * - Figure
      - tt
@@ -660,6 +766,52 @@ Code 0 leaves room for the settling boost's fourfold current at code 3.
 Rows not met
 ~~~~~~~~~~~~
 
+The word step settles in 2.295 us at ss with ``vctrl`` at the window's high end before the step
+(band 6 to 7), over the 2 us limit, and in 1.446 us from the low end. Both runs end on the same
+``vctrl`` (0.513 V), so the difference lies in where the step starts. C1's hold switch reads
+143.8 ohm at ss, so the 20 ns hold leaves about a quarter of C1's offset from ``vref_mid``, and a
+start at the high end leaves C1 the furthest from where band 7 needs it. The settling boost (code 3,
+about 3.8 times the current, with half of R1 shorted for 0.5 us) is the planned answer, and its
+model run is given below.
+
+The sta jitter estimate is over 10 ps at ss (10.87 ps at 24.3, ring 10.56 ps). Moving the loop
+does not bring it under 10 ps while the margin holds, as these runs of ``python3 -m model.levers
+build/run/model-ss/fits.json`` with the options given show (ss fits of the chosen cells, model,
+estimates):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 36 12 12
+
+   * - Attempt
+     - Options
+     - ``pm_min_deg``
+     - ``jitter_sta_ps``
+   * - chosen cells
+     - none (the logic's table)
+     - 59.2
+     - 10.87
+   * - R1 at 1.2 times
+     - ``--filter r1_ohm=1.2``
+     - 53.9
+     - 10.23
+   * - R1 at 1.3 times
+     - ``--filter r1_ohm=1.3``
+     - 51.0
+     - 10.02
+   * - bands 4 to 7 at code 1 and R1 at 0.6 times
+     - ``--codes 00001111 --filter r1_ohm=0.6``
+     - 58.9
+     - 10.19
+   * - bands 5 to 7 at code 1
+     - ``--codes 00000111``
+     - 45.3
+     - 10.63
+
+The ring carries 94% of the variance at 24.3, and without the ring stages' flicker the estimate
+reads 7.91 ps. The row therefore rests on the ring's flicker, which the estimate takes at its upper
+bound, and a lower figure needs either a tighter treatment of that flicker or a quieter ring.
+
 The fractional spur is over the stretch limit at every corner. It is the modulator's own pattern
 after reset: at 24.3 the modulator runs a cycle of five there, and its 20 MHz tone is the spur.
 On the previous cells the same cycles of ``lag_domain.sequence`` through the linearised loop gave
@@ -718,6 +870,10 @@ Problems met
   and 5.00 ns": band 0 at the window's low end runs at 1.05 GHz, and 2.5 ns after the settling
   time hold too few edges. The table keeps the oscillator bench's 6.5 ns segments at 8 ps, because
   the coarser step cost as much CPU time for each simulated nanosecond.
+* With those 6.5 ns segments the table then failed at ss with "3 rising edges between 2.50 and
+  6.50 ns", because band 0's low end runs below 1 GHz there. ``fit_oscillator`` now calls the
+  oscillator bench's own table run, which times each point over a few of its own periods. The tt
+  figures above come from the fixed segments at 8 ps, and ss and ff from the bench's table run.
 
 What was not run
 ----------------

@@ -56,10 +56,10 @@ def fresh(folder, header, netlist, patterns):
 
 def fit_oscillator(header, netlist, folder):
     """Tuning table (Hz, one row a band at the window's low end, centre and high end) and the window."""
-    low, high = osc.window_of(header)
-    points = [(band, control) for band in range(osc.BANDS) for control in (low, 0.5 * (low + high), high)]
-    found = osc.measure_points(header, netlist, folder, points, osc.TABLE_SEGMENT, osc.TABLE_SETTLE, OSC_STEP)
-    table = np.asarray(found, dtype=float).reshape(osc.BANDS, len(osc.POINTS))
+    # the oscillator bench's own table run times each point over a few of its periods, so band 0's
+    # low end keeps enough edges at ss, where it runs below 1 GHz
+    table, (low, high), *_ = osc.measure_table(header, netlist, folder)
+    table = np.asarray(table, dtype=float)
     osc.gains(table, low, high)
     return {"table_hz": table.tolist(), "window_v": [low, high]}
 
