@@ -771,8 +771,15 @@ The word step settles in 2.295 us at ss with ``vctrl`` at the window's high end 
 ``vctrl`` (0.513 V), so the difference lies in where the step starts. C1's hold switch reads
 143.8 ohm at ss, so the 20 ns hold leaves about a quarter of C1's offset from ``vref_mid``, and a
 start at the high end leaves C1 the furthest from where band 7 needs it. The settling boost (code 3,
-about 3.8 times the current, with half of R1 shorted for 0.5 us) is the planned answer, and its
-model run is given below.
+about 3.8 times the current, with half of R1 shorted for 0.5 us) is the planned answer.
+``python3 -m model.boost build/run/model-ss/model.json --corner ss`` reads 2.295 us without it (the
+bench's own figure again) and 1.786 us with it, 10.7% inside the limit, and 1.047 us from the low
+end (model, 146 CPU s for both).
+
+The boost is not built in the cells. It needs a ``boost`` output of the logic, a switch across the
+half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and that port in the analog top and
+in every bench deck that places the filter. The two halves must go in together, because the top
+code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple pole.
 
 The sta jitter estimate is over 10 ps at ss (10.87 ps at 24.3, ring 10.56 ps). Moving the loop
 does not bring it under 10 ps while the margin holds, as these runs of ``python3 -m model.levers

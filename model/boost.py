@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import pfdcp, spicerun
-from model import behaviour, fit
+from model import behaviour, bench, fit
 
 BOOST_S = 0.5e-6
 BOOST_CODE = 3
@@ -29,17 +29,19 @@ def main(argv=None):
     try:
         record_path = Path(args.record)
         record = json.loads(record_path.read_text())
-        parameters = record["parameters"]
-        gains = fit.code_gains(record_path.parent / "pump", parameters)
+        gains = fit.code_gains(record_path.parent / "pump", record["parameters"])
         header = spicerun.corner_header(args.corner)
         table, window = np.asarray(record["table_hz"], dtype=float), tuple(record["window_v"])
+        # the step runs at the code of the band after it, as in the bench
+        after = behaviour.band_for(table, behaviour.exact_frequency(bench.STEP_WORD))
+        parameters = fit.with_code(record["parameters"], gains[record.get("codes", fit.band_codes())[after]])
         folder = record_path.parent / "boost"
         results = {}
         for name, chosen in (("plain", parameters), ("boost", boosted(parameters, gains))):
             start = behaviour.cpu_seconds()
             settle_s, settled, runs = behaviour.settle(folder / name, header, chosen, table, window)
             results[name] = (settle_s, settled, runs, behaviour.cpu_seconds() - start)
-    except (OSError, ValueError, KeyError, behaviour.ModelError, pfdcp.BenchError, spicerun.SimulationError) as error:
+    except (OSError, ValueError, KeyError, IndexError, behaviour.ModelError, fit.FitError, pfdcp.BenchError, spicerun.SimulationError) as error:
         print(f"boost: {error}", file=sys.stderr)
         return 1
     boost_gain = gains[BOOST_CODE] / parameters["pump_gain_a"]
