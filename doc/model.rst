@@ -885,6 +885,7 @@ Problems met
 What was not run
 ----------------
 
+* The settling boost was run in the model at ss only. Its logic and its switch are not built.
 * ``model.ring_flicker`` (the V-to-I through the bias lines) was not run on the present cells, so
   the estimate still takes the V-to-I through the held points with the ring's own devices. The
   ring stage's flicker was not checked against a ``.noise`` of one stage at its bias point.

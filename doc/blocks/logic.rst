@@ -224,9 +224,11 @@ reference cycles (20 ns). locked is cleared. The word reaches the lag side throu
 and the modulator keeps its state.
 
 The table's cp_code column is the parameter ``BAND_CP_CODES`` (two bits a band, band 0 lowest),
-which is set from the oscillator's gain per band. Its default gives every band code 1 (30 uA),
+which is set from the oscillator's gain per band. Its default gives every band code 0 (15 uA),
 because the ring's gain relative to its frequency is about the same in every band, and the loop
-gain then depends on that ratio alone.
+gain then depends on that ratio alone. At code 1 the ring's present gain of about 0.64·f per volt
+puts the crossover near 5.8 MHz and the phase margin under 48° (see the model's description,
+Loop gain and phase margin).
 
 Mode change
 -----------
@@ -484,7 +486,7 @@ typical one.
      - Band 4 tops out 200 ppm short of FCW 24.3: locked must stay low for 120 us.
      - fail, locked set four times and loss_of_lock set
    * - ``retarget``
-     - 24.3 to 26.7 in lock: locked cleared, band 5 and cp_code 1 preset, one hold pulse of
+     - 24.3 to 26.7 in lock: locked cleared, band 5 and its table cp_code preset, one hold pulse of
        20 ns, lock again with loss_of_lock clear.
      - pass
    * - ``mode_change``
