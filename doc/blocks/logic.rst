@@ -227,8 +227,8 @@ The table's cp_code column is the parameter ``BAND_CP_CODES`` (two bits a band, 
 which is set from the oscillator's gain per band. Its default gives every band code 0 (15 uA),
 because the ring's gain relative to its frequency is about the same in every band, and the loop
 gain then depends on that ratio alone. At code 1 the ring's present gain of about 0.64·f per volt
-puts the crossover near 5.8 MHz and the phase margin under 48° (see the model's description,
-Loop gain and phase margin).
+puts band 0's crossover near 5.8 MHz and its phase margin at 47.9° (Behavioural loop model, Loop
+gain and phase margin).
 
 Mode change
 -----------
