@@ -386,6 +386,112 @@ estimates. The word, band or offset of each worst case is given in parentheses.
    * - ``settle_us``, worse end
      - 1.696 (low end)
      - 2.295 (high end)
+     - 3.173 (both ends)
+     - at most 2
+   * - same, the other end of the window
+     - 1.583
+     - 1.446
+     - 3.173
+     -
+   * - Band before and after the step
+     - 4 to 5
+     - 6 to 7
+     - 3 to 3
+     -
+   * - ``pm_min_deg``
+     - 59.2 (band 0)
+     - 59.2 (band 2)
+     - 59.5 (band 2)
+     - at least 55
+   * - Crossover of that band (MHz)
+     - 3.68
+     - 3.19
+     - 4.14
+     -
+   * - ``jitter_sta_ps``, estimate
+     - 9.58 (18.3)
+     - 10.87 (24.3)
+     - 12.24 (18.3)
+     - at most 10
+   * - same, the ring's flicker left out
+     - 7.55
+     - 7.91
+     - 9.76
+     -
+   * - ``jitter_fallback_ps``, estimate
+     - 18.29 (19.3)
+     - 16.18 (19.3)
+     - 26.08 (19.3)
+     - at most 30
+   * - same, the ring's flicker left out
+     - 17.25
+     - 14.49
+     - 24.94
+     -
+   * - ``frac_spur_dbc``
+     - -31.7 (24.3, 20 MHz)
+     - -34.1 (24.3, 20 MHz)
+     - -27.9 (24.3, 20 MHz)
+     - at most -45 (stretch)
+   * - Static offset (ps)
+     - 165.3
+     - 213.7
+     - 139.9
+     -
+   * - Charge gain of the four pumps at code 0 and 1 (uA)
+     - 71.5, 140.7
+     - 68.3, 133.8
+     - 77.0, 151.9
+     -
+   * - Reset overlap (ps)
+     - 172.8
+     - 247.6
+     - 122.6
+     -
+   * - Selector delay (ps)
+     - 522.3
+     - 678.1
+     - 418.1
+     -
+   * - Ring gain at FCW 24.3 (MHz/V)
+     - 1562 (band 4, 0.679 V)
+     - 1266 (band 6, 0.551 V)
+     - 2053 (band 3, 0.572 V)
+     -
+   * - R1 (ohm), C1 (pF), C2 (pF)
+     - 4687, 93.95, 1.306
+     - 5254, 103.4, 1.437
+     - 4184, 84.56, 1.176
+     -
+   * - C1's hold switch (ohm)
+     - 96.0
+     - 143.8
+     - 57.7
+     -
+   * - Static ring gain from vddh, vdd (MHz/V)
+     - -191, -89
+     - -128, -68
+     - -237, -39
+     -
+   * - ``fit_cpu_s``, ``noise_cpu_s``
+     - 741, 349
+     - 421, 412
+     - 391, 509
+     -
+   * - ``cpu_s``
+     - 1229
+     - 995
+     - 1074
+     - 900 (15 minutes)
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Specification
+   * - ``settle_us``, worse end
+     - 1.696 (low end)
+     - 2.295 (high end)
      - not run
      - at most 2
    * - same, the other end of the window
@@ -781,7 +887,15 @@ half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and that port in
 in every bench deck that places the filter. The two halves must go in together, because the top
 code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple pole.
 
-The sta jitter estimate is over 10 ps at ss (10.87 ps at 24.3, ring 10.56 ps). Moving the loop
+At ff the word step reads 3.173 us from both ends, just inside the 3.2 us run, with 24.3 and 26.7
+in the same band (band 3 spans 1.89 to 3.26 GHz over the window at ff). The 20 MHz tone of the
+modulator's five-cycle pattern after reset reads -27.9 dBc at 24.3 at ff, and a tone of that size
+moves the 16-cycle average frequency by some tens of ppm, near the 100 ppm tolerance. The ff figure
+is therefore likely the pattern's rather than the step's, but the cause was not confirmed, and
+the boost was not run at ff.
+
+The sta jitter estimate is over 10 ps at ss (10.87 ps at 24.3, ring 10.56 ps) and at ff (12.24 ps
+at 18.3, ring 10.24 ps and quantization 6.56 ps). Moving the loop
 does not bring it under 10 ps while the margin holds, as these runs of ``python3 -m model.levers
 build/run/model-ss/fits.json`` with the options given show (ss fits of the chosen cells, model,
 estimates):
@@ -816,7 +930,9 @@ estimates):
      - 10.63
 
 The ring carries 94% of the variance at 24.3, and without the ring stages' flicker the estimate
-reads 7.91 ps. The row therefore rests on the ring's flicker, which the estimate takes at its upper
+reads 7.91 ps. At ff, on its own fits, R1 at 0.8 times reads 62.5° and 12.72 ps, R1 at 0.9 times
+with C2 at 0.8 times 62.3° and 12.49 ps, and C2 at 1.5 times 56.6° and 12.07 ps. The narrower
+loop lets more of the ring through and the wider one more of the quantization. The row therefore rests on the ring's flicker, which the estimate takes at its upper
 bound, and a lower figure needs either a tighter treatment of that flicker or a quieter ring.
 
 The fractional spur is over the stretch limit at every corner. It is the modulator's own pattern
