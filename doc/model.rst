@@ -384,12 +384,12 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - ff
      - Specification
    * - ``settle_us``, worse end
-     - 1.696 (low end)
+     - 1.846 (low end)
      - 2.295 (high end)
      - 3.173 (both ends)
      - at most 2
    * - same, the other end of the window
-     - 1.583
+     - 1.734
      - 1.446
      - 3.173
      -
@@ -399,37 +399,37 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 3 to 3
      -
    * - ``pm_min_deg``
-     - 59.2 (band 0)
+     - 59.1 (band 2)
      - 59.2 (band 2)
      - 59.5 (band 2)
      - at least 55
    * - Crossover of that band (MHz)
-     - 3.68
+     - 3.70
      - 3.19
      - 4.14
      -
    * - ``jitter_sta_ps``, estimate
-     - 9.58 (18.3)
+     - 11.84 (18.3)
      - 10.87 (24.3)
      - 12.24 (18.3)
      - at most 10
    * - same, the ring's flicker left out
-     - 7.55
+     - 9.02
      - 7.91
      - 9.76
      -
    * - ``jitter_fallback_ps``, estimate
-     - 18.29 (19.3)
+     - 21.16 (19.3)
      - 16.18 (19.3)
      - 26.08 (19.3)
      - at most 30
    * - same, the ring's flicker left out
-     - 17.25
+     - 19.77
      - 14.49
      - 24.94
      -
    * - ``frac_spur_dbc``
-     - -31.7 (24.3, 20 MHz)
+     - -31.2 (24.3, 20 MHz)
      - -34.1 (24.3, 20 MHz)
      - -27.9 (24.3, 20 MHz)
      - at most -45 (stretch)
@@ -454,7 +454,7 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 418.1
      -
    * - Ring gain at FCW 24.3 (MHz/V)
-     - 1562 (band 4, 0.679 V)
+     - 1655 (band 4, 0.664 V)
      - 1266 (band 6, 0.551 V)
      - 2053 (band 3, 0.572 V)
      -
@@ -469,333 +469,31 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 57.7
      -
    * - Static ring gain from vddh, vdd (MHz/V)
-     - -191, -89
+     - -188, -87
      - -128, -68
      - -237, -39
      -
    * - ``fit_cpu_s``, ``noise_cpu_s``
-     - 741, 349
+     - 407, 366
      - 421, 412
      - 391, 509
      -
    * - ``cpu_s``
-     - 1229
+     - 904
      - 995
      - 1074
      - 900 (15 minutes)
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Specification
-   * - ``settle_us``, worse end
-     - 1.696 (low end)
-     - 2.295 (high end)
-     - not run
-     - at most 2
-   * - same, the other end of the window
-     - 1.583
-     - 1.446
-     - not run
-     -
-   * - Band before and after the step
-     - 4 to 5
-     - 6 to 7
-     - not run
-     -
-   * - ``pm_min_deg``
-     - 59.2 (band 0)
-     - 59.2 (band 2)
-     - not run
-     - at least 55
-   * - Crossover of that band (MHz)
-     - 3.68
-     - 3.19
-     - not run
-     -
-   * - ``jitter_sta_ps``, estimate
-     - 9.58 (18.3)
-     - 10.87 (24.3)
-     - not run
-     - at most 10
-   * - same, the ring's flicker left out
-     - 7.55
-     - 7.91
-     - not run
-     -
-   * - ``jitter_fallback_ps``, estimate
-     - 18.29 (19.3)
-     - 16.18 (19.3)
-     - not run
-     - at most 30
-   * - same, the ring's flicker left out
-     - 17.25
-     - 14.49
-     - not run
-     -
-   * - ``frac_spur_dbc``
-     - -31.7 (24.3, 20 MHz)
-     - -34.1 (24.3, 20 MHz)
-     - not run
-     - at most -45 (stretch)
-   * - Static offset (ps)
-     - 165.3
-     - 213.7
-     - not run
-     -
-   * - Charge gain of the four pumps at code 0 and 1 (uA)
-     - 71.5, 140.7
-     - 68.3, 133.8
-     - not run
-     -
-   * - Reset overlap (ps)
-     - 172.8
-     - 247.6
-     - not run
-     -
-   * - Selector delay (ps)
-     - 522.3
-     - 678.1
-     - not run
-     -
-   * - Ring gain at FCW 24.3 (MHz/V)
-     - 1562 (band 4, 0.679 V)
-     - 1266 (band 6, 0.551 V)
-     - not run
-     -
-   * - R1 (ohm), C1 (pF), C2 (pF)
-     - 4687, 93.95, 1.306
-     - 5254, 103.4, 1.437
-     - not run
-     -
-   * - C1's hold switch (ohm)
-     - 96.0
-     - 143.8
-     - not run
-     -
-   * - Static ring gain from vddh, vdd (MHz/V)
-     - -191, -89
-     - -128, -68
-     - not run
-     -
-   * - ``fit_cpu_s``, ``noise_cpu_s``
-     - 741, 349
-     - 421, 412
-     - not run
-     -
-   * - ``cpu_s``
-     - 1229
-     - 995
-     - not run
-     - 900 (15 minutes)
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Specification
-   * - ``settle_us``, worse end
-     - 1.696 (low end)
-     - not run
-     - not run
-     - at most 2
-   * - same, the other end of the window
-     - 1.583
-     - not run
-     - not run
-     -
-   * - Band before and after the step
-     - 4 to 5
-     - not run
-     - not run
-     -
-   * - ``pm_min_deg``
-     - 59.2 (band 0)
-     - not run
-     - not run
-     - at least 55
-   * - Crossover of that band (MHz)
-     - 3.68
-     - not run
-     - not run
-     -
-   * - ``jitter_sta_ps``, estimate
-     - 9.58 (18.3)
-     - not run
-     - not run
-     - at most 10
-   * - same, the ring's flicker left out
-     - 7.55
-     - not run
-     - not run
-     -
-   * - ``jitter_fallback_ps``, estimate
-     - 18.29 (19.3)
-     - not run
-     - not run
-     - at most 30
-   * - same, the ring's flicker left out
-     - 17.25
-     - not run
-     - not run
-     -
-   * - ``frac_spur_dbc``
-     - -31.7 (24.3, 20 MHz)
-     - not run
-     - not run
-     - at most -45 (stretch)
-   * - Static offset (ps)
-     - 165.3
-     - not run
-     - not run
-     -
-   * - Charge gain of the four pumps at code 0 and 1 (uA)
-     - 71.5, 140.7
-     - not run
-     - not run
-     -
-   * - Reset overlap (ps)
-     - 172.8
-     - not run
-     - not run
-     -
-   * - Selector delay (ps)
-     - 522.3
-     - not run
-     - not run
-     -
-   * - Ring gain at FCW 24.3 (MHz/V)
-     - 1562 (band 4, 0.679 V)
-     - not run
-     - not run
-     -
-   * - R1 (ohm), C1 (pF), C2 (pF)
-     - 4687, 93.95, 1.306
-     - not run
-     - not run
-     -
-   * - C1's hold switch (ohm)
-     - 96.0
-     - not run
-     - not run
-     -
-   * - Static ring gain from vddh, vdd (MHz/V)
-     - -191, -89
-     - not run
-     - not run
-     -
-   * - ``fit_cpu_s``, ``noise_cpu_s``
-     - 741, 349
-     - not run
-     - not run
-     -
-   * - ``cpu_s``
-     - 1229
-     - not run
-     - not run
-     - 900 (15 minutes)
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Specification
-   * - ``settle_us``, worse end
-     - 1.735
-     - 1.974
-     - 1.183
-     - at most 2
-   * - same, vctrl at the low end
-     - 1.636
-     - 1.435
-     - 1.134
-     -
-   * - Band before and after the step
-     - 3 to 4
-     - 5 to 6
-     - 1 to 2
-     -
-   * - ``pm_min_deg``
-     - 53.9 (band 0)
-     - 52.5 (band 0)
-     - 55.6 (band 0)
-     - at least 55
-   * - Crossover of that band (MHz)
-     - 3.35
-     - 3.07
-     - 3.50
-     -
-   * - ``jitter_sta_ps``, estimate
-     - 10.08 (24.3)
-     - 12.06 (29.9)
-     - 8.68 (18.3)
-     - at most 10
-   * - same, the ring's flicker left out
-     - 7.76
-     - 8.46
-     - 7.03
-     -
-   * - ``jitter_fallback_ps``, estimate
-     - 15.48 (19.3)
-     - 13.61 (19.3)
-     - 17.85 (19.3)
-     - at most 30
-   * - same, the ring's flicker left out
-     - 14.11
-     - 11.69
-     - 17.09
-     -
-   * - ``frac_spur_dbc``
-     - -34.4 (24.3, 20 MHz)
-     - -38.4 (24.3, 20 MHz)
-     - -32.0 (24.3, 20 MHz)
-     - at most -45 (stretch)
-   * - Static offset (ps)
-     - 132.5
-     - 159.0
-     - 115.2
-     -
-   * - Charge gain of the four pumps (uA)
-     - 128.7
-     - 117.2
-     - 141.9
-     -
-   * - Reset overlap (ps)
-     - 165.0
-     - 229.4
-     - 120.0
-     -
-   * - Selector delay (ps)
-     - 687.6
-     - 802.7
-     - 597.6
-     -
-   * - R1 (ohm), C1 (pF)
-     - 3912, 93.95
-     - 4384, 103.4
-     - 3493, 84.6
-     -
-   * - C1's hold switch (ohm)
-     - 96.0
-     - 143.8
-     - 57.8
-     -
-   * - Static ring gain from vddh, vdd (MHz/V)
-     - -94, -285
-     - -5, -138
-     - -144, -470
-     -
-   * - ``cpu_s``
-     - 687
-     - 756
-     - 680
-     - 900 (15 minutes)
-
-At tt and FCW 24.3 in the sta mode the estimate splits into the ring 8.63 ps, quantization 3.13 ps,
-filter 0.98 ps, pump 0.79 ps and reference 0.19 ps. In the fallback mode quantization is 12.60 ps
-at 24.3 and 16.09 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
+At tt and FCW 24.3 in the sta mode the estimate splits into the ring 11.05 ps, quantization 3.34
+ps, filter 1.02 ps, pump 0.82 ps and reference 0.20 ps. In the fallback mode quantization is 13.44
+ps at 24.3 and 18.20 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
 (``python3 -m model.plot_phase_noise`` from the tt run's record).
+
+An earlier tt run of the same cells, whose tuning table ran fixed 6.5 ns segments at 8 ps steps
+(see the problems below), read 1.696 us, 59.2°, 9.58 ps (sta) and 18.29 ps (fallback) in 1229 CPU
+s. Its table put FCW 24.3 at 0.679 V with 1562 MHz/V, against 0.664 V and 1655 MHz/V from the
+bench's table run, and its ring estimate at 24.3 read 8.63 ps against 11.05 ps. The estimate
+therefore moves by about a quarter with the bias point of the kicked run.
 
 The cells are those of this branch: every band at pump code 0 (15 uA an element), R1 of 2 um by
 36 um (4.7 kohm) and C2 of 29 um by 29 um (1.26 pF).
@@ -863,7 +561,8 @@ only its fits exist. The chosen values were then run in the full bench.
      - ``--codes 00000000 --filter r1_ohm=1.2 c2_f=0.8``
      - 59.4
      - 9.58
-     - chosen, 59.2° and 9.58 ps in the full bench
+     - chosen, 59.2° and 9.58 ps in the full bench with that table, 59.1° and 11.84 ps with the
+       bench's table run
 
 A narrower loop lets more of the ring's noise through, and a wider one more of the quantization
 (4.40 ps at 18.3 in the chosen loop), so the sta jitter has its least near the chosen crossover.
@@ -872,7 +571,7 @@ Code 0 leaves room for the settling boost's fourfold current at code 3.
 Rows not met
 ~~~~~~~~~~~~
 
-The word step settles in 2.295 us at ss with ``vctrl`` at the window's high end before the step
+The word step settles in 1.846 us at tt, 7.7% inside the limit, and in 2.295 us at ss with ``vctrl`` at the window's high end before the step
 (band 6 to 7), over the 2 us limit, and in 1.446 us from the low end. Both runs end on the same
 ``vctrl`` (0.513 V), so the difference lies in where the step starts. C1's hold switch reads
 143.8 ohm at ss, so the 20 ns hold leaves about a quarter of C1's offset from ``vref_mid``, and a
@@ -894,8 +593,8 @@ moves the 16-cycle average frequency by some tens of ppm, near the 100 ppm toler
 is therefore likely the pattern's rather than the step's, but the cause was not confirmed, and
 the boost was not run at ff.
 
-The sta jitter estimate is over 10 ps at ss (10.87 ps at 24.3, ring 10.56 ps) and at ff (12.24 ps
-at 18.3, ring 10.24 ps and quantization 6.56 ps). Moving the loop
+The sta jitter estimate is over 10 ps at tt (11.84 ps at 18.3, ring 10.80 ps), ss (10.87 ps at
+24.3, ring 10.56 ps) and ff (12.24 ps at 18.3, ring 10.24 ps and quantization 6.56 ps). Moving the loop
 does not bring it under 10 ps while the margin holds, as these runs of ``python3 -m model.levers
 build/run/model-ss/fits.json`` with the options given show (ss fits of the chosen cells, model,
 estimates):
@@ -947,7 +646,7 @@ C1's hold switch reads 143.8 ohm at ss on the previous cells, so Ron C1 is 14.9 
 to widen.
 
 The jitter rows rest on the ring's flicker at its upper bound. Without that flicker the sta
-estimate reads 7.55 ps at tt.
+estimate reads 9.02 ps at tt.
 
 Problems met
 ------------
