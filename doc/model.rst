@@ -501,8 +501,8 @@ The cells are those of this branch: every band at pump code 0 (15 uA an element)
 Loop gain and phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the V-to-I on its flat reference the ring's gain at tt runs from 964 MHz/V in band 0 to
-1812 MHz/V in band 7, about 0.64·f per volt at FCW 24.3 (1562 MHz/V in band 4), where the
+With the V-to-I on its flat reference the ring's gain at tt runs from 877 MHz/V in band 0 to
+1988 MHz/V in band 6, about 0.68·f per volt at FCW 24.3 (1655 MHz/V in band 4), where the
 previous oscillator had 977 MHz/V in band 3. At code 1 the crossover of band 0 moved to 5.8 MHz.
 The margin is set by the crossover against the filter's zero and its ripple pole, so the pump
 current was halved and R1 raised to bring the crossover back between them, and C2 lowered to move
