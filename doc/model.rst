@@ -126,7 +126,7 @@ before it runs. The loop bench can call them in its own command.
      - Result
      - CPU at tt (s)
    * - ``fit_oscillator``
-     - ``bench/osc_steps.sp`` through ``osc.measure_points``, 8 ps steps
+     - the oscillator bench's table run (``osc.measure_table``), 10 ps steps
      - Eight bands at the window's low end, centre and high end
      - 110
    * - ``fit_supply``
@@ -384,206 +384,116 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - ff
      - Specification
    * - ``settle_us``, worse end
-     - 1.696 (low end)
-     - not run
-     - not run
+     - 1.846 (low end)
+     - 2.295 (high end)
+     - 3.173 (both ends)
      - at most 2
    * - same, the other end of the window
-     - 1.583
-     - not run
-     - not run
+     - 1.734
+     - 1.446
+     - 3.173
      -
    * - Band before and after the step
      - 4 to 5
-     - not run
-     - not run
+     - 6 to 7
+     - 3 to 3
      -
    * - ``pm_min_deg``
-     - 59.2 (band 0)
-     - not run
-     - not run
+     - 59.1 (band 2)
+     - 59.2 (band 2)
+     - 59.5 (band 2)
      - at least 55
    * - Crossover of that band (MHz)
-     - 3.68
-     - not run
-     - not run
+     - 3.70
+     - 3.19
+     - 4.14
      -
    * - ``jitter_sta_ps``, estimate
-     - 9.58 (18.3)
-     - not run
-     - not run
+     - 11.84 (18.3)
+     - 10.87 (24.3)
+     - 12.24 (18.3)
      - at most 10
    * - same, the ring's flicker left out
-     - 7.55
-     - not run
-     - not run
+     - 9.02
+     - 7.91
+     - 9.76
      -
    * - ``jitter_fallback_ps``, estimate
-     - 18.29 (19.3)
-     - not run
-     - not run
+     - 21.16 (19.3)
+     - 16.18 (19.3)
+     - 26.08 (19.3)
      - at most 30
    * - same, the ring's flicker left out
-     - 17.25
-     - not run
-     - not run
+     - 19.77
+     - 14.49
+     - 24.94
      -
    * - ``frac_spur_dbc``
-     - -31.7 (24.3, 20 MHz)
-     - not run
-     - not run
+     - -31.2 (24.3, 20 MHz)
+     - -34.1 (24.3, 20 MHz)
+     - -27.9 (24.3, 20 MHz)
      - at most -45 (stretch)
    * - Static offset (ps)
      - 165.3
-     - not run
-     - not run
+     - 213.7
+     - 139.9
      -
    * - Charge gain of the four pumps at code 0 and 1 (uA)
      - 71.5, 140.7
-     - not run
-     - not run
+     - 68.3, 133.8
+     - 77.0, 151.9
      -
    * - Reset overlap (ps)
      - 172.8
-     - not run
-     - not run
+     - 247.6
+     - 122.6
      -
    * - Selector delay (ps)
      - 522.3
-     - not run
-     - not run
+     - 678.1
+     - 418.1
      -
    * - Ring gain at FCW 24.3 (MHz/V)
-     - 1562 (band 4, 0.679 V)
-     - not run
-     - not run
+     - 1655 (band 4, 0.664 V)
+     - 1266 (band 6, 0.551 V)
+     - 2053 (band 3, 0.572 V)
      -
    * - R1 (ohm), C1 (pF), C2 (pF)
      - 4687, 93.95, 1.306
-     - not run
-     - not run
-     -
-   * - C1's hold switch (ohm)
-     - 96.0
-     - not run
-     - not run
-     -
-   * - Static ring gain from vddh, vdd (MHz/V)
-     - -191, -89
-     - not run
-     - not run
-     -
-   * - ``fit_cpu_s``, ``noise_cpu_s``
-     - 741, 349
-     - not run
-     - not run
-     -
-   * - ``cpu_s``
-     - 1229
-     - not run
-     - not run
-     - 900 (15 minutes)
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Specification
-   * - ``settle_us``, worse end
-     - 1.735
-     - 1.974
-     - 1.183
-     - at most 2
-   * - same, vctrl at the low end
-     - 1.636
-     - 1.435
-     - 1.134
-     -
-   * - Band before and after the step
-     - 3 to 4
-     - 5 to 6
-     - 1 to 2
-     -
-   * - ``pm_min_deg``
-     - 53.9 (band 0)
-     - 52.5 (band 0)
-     - 55.6 (band 0)
-     - at least 55
-   * - Crossover of that band (MHz)
-     - 3.35
-     - 3.07
-     - 3.50
-     -
-   * - ``jitter_sta_ps``, estimate
-     - 10.08 (24.3)
-     - 12.06 (29.9)
-     - 8.68 (18.3)
-     - at most 10
-   * - same, the ring's flicker left out
-     - 7.76
-     - 8.46
-     - 7.03
-     -
-   * - ``jitter_fallback_ps``, estimate
-     - 15.48 (19.3)
-     - 13.61 (19.3)
-     - 17.85 (19.3)
-     - at most 30
-   * - same, the ring's flicker left out
-     - 14.11
-     - 11.69
-     - 17.09
-     -
-   * - ``frac_spur_dbc``
-     - -34.4 (24.3, 20 MHz)
-     - -38.4 (24.3, 20 MHz)
-     - -32.0 (24.3, 20 MHz)
-     - at most -45 (stretch)
-   * - Static offset (ps)
-     - 132.5
-     - 159.0
-     - 115.2
-     -
-   * - Charge gain of the four pumps (uA)
-     - 128.7
-     - 117.2
-     - 141.9
-     -
-   * - Reset overlap (ps)
-     - 165.0
-     - 229.4
-     - 120.0
-     -
-   * - Selector delay (ps)
-     - 687.6
-     - 802.7
-     - 597.6
-     -
-   * - R1 (ohm), C1 (pF)
-     - 3912, 93.95
-     - 4384, 103.4
-     - 3493, 84.6
+     - 5254, 103.4, 1.437
+     - 4184, 84.56, 1.176
      -
    * - C1's hold switch (ohm)
      - 96.0
      - 143.8
-     - 57.8
+     - 57.7
      -
    * - Static ring gain from vddh, vdd (MHz/V)
-     - -94, -285
-     - -5, -138
-     - -144, -470
+     - -188, -87
+     - -128, -68
+     - -237, -39
+     -
+   * - ``fit_cpu_s``, ``noise_cpu_s``
+     - 407, 366
+     - 421, 412
+     - 391, 509
      -
    * - ``cpu_s``
-     - 687
-     - 756
-     - 680
+     - 904
+     - 995
+     - 1074
      - 900 (15 minutes)
 
-At tt and FCW 24.3 in the sta mode the estimate splits into the ring 8.63 ps, quantization 3.13 ps,
-filter 0.98 ps, pump 0.79 ps and reference 0.19 ps. In the fallback mode quantization is 12.60 ps
-at 24.3 and 16.09 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
+At tt and FCW 24.3 in the sta mode the estimate splits into the ring 11.05 ps, quantization 3.34
+ps, filter 1.02 ps, pump 0.82 ps and reference 0.20 ps. In the fallback mode quantization is 13.44
+ps at 24.3 and 18.20 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
 (``python3 -m model.plot_phase_noise`` from the tt run's record).
+
+An earlier tt run of the same cells, whose tuning table ran fixed 6.5 ns segments at 8 ps steps
+(see the problems below), read 1.696 us, 59.2°, 9.58 ps (sta) and 18.29 ps (fallback) in 1229 CPU
+s. Its table put FCW 24.3 at 0.679 V with 1562 MHz/V, against 0.664 V and 1655 MHz/V from the
+bench's table run, and its ring estimate at 24.3 read 8.63 ps against 11.05 ps. The estimate
+therefore moves by about a quarter with the bias point of the kicked run.
 
 The cells are those of this branch: every band at pump code 0 (15 uA an element), R1 of 2 um by
 36 um (4.7 kohm) and C2 of 29 um by 29 um (1.26 pF).
@@ -591,8 +501,8 @@ The cells are those of this branch: every band at pump code 0 (15 uA an element)
 Loop gain and phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the V-to-I on its flat reference the ring's gain at tt runs from 964 MHz/V in band 0 to
-1812 MHz/V in band 7, about 0.64·f per volt at FCW 24.3 (1562 MHz/V in band 4), where the
+With the V-to-I on its flat reference the ring's gain at tt runs from 877 MHz/V in band 0 to
+1988 MHz/V in band 6, about 0.68·f per volt at FCW 24.3 (1655 MHz/V in band 4), where the
 previous oscillator had 977 MHz/V in band 3. At code 1 the crossover of band 0 moved to 5.8 MHz.
 The margin is set by the crossover against the filter's zero and its ripple pole, so the pump
 current was halved and R1 raised to bring the crossover back between them, and C2 lowered to move
@@ -651,7 +561,8 @@ only its fits exist. The chosen values were then run in the full bench.
      - ``--codes 00000000 --filter r1_ohm=1.2 c2_f=0.8``
      - 59.4
      - 9.58
-     - chosen, 59.2° and 9.58 ps in the full bench
+     - chosen, 59.2° and 9.58 ps in the full bench with that table, 59.1° and 11.84 ps with the
+       bench's table run
 
 A narrower loop lets more of the ring's noise through, and a wider one more of the quantization
 (4.40 ps at 18.3 in the chosen loop), so the sta jitter has its least near the chosen crossover.
@@ -659,6 +570,69 @@ Code 0 leaves room for the settling boost's fourfold current at code 3.
 
 Rows not met
 ~~~~~~~~~~~~
+
+The word step settles in 1.846 us at tt, 7.7% inside the limit, and in 2.295 us at ss with ``vctrl`` at the window's high end before the step
+(band 6 to 7), over the 2 us limit, and in 1.446 us from the low end. Both runs end on the same
+``vctrl`` (0.513 V), so the difference lies in where the step starts. C1's hold switch reads
+143.8 ohm at ss, so the 20 ns hold leaves about a quarter of C1's offset from ``vref_mid``, and a
+start at the high end leaves C1 the furthest from where band 7 needs it. The settling boost (code 3,
+about 3.8 times the current, with half of R1 shorted for 0.5 us) is the planned answer.
+``python3 -m model.boost build/run/model-ss/model.json --corner ss`` reads 2.295 us without it (the
+bench's own figure again) and 1.786 us with it, 10.7% inside the limit, and 1.047 us from the low
+end (model, 146 CPU s for both).
+
+The boost is not built in the cells. It needs a ``boost`` output of the logic, a switch across the
+half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and that port in the analog top and
+in every bench deck that places the filter. The two halves must go in together, because the top
+code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple pole.
+
+At ff the word step reads 3.173 us from both ends, just inside the 3.2 us run, with 24.3 and 26.7
+in the same band (band 3 spans 1.89 to 3.26 GHz over the window at ff). The 20 MHz tone of the
+modulator's five-cycle pattern after reset reads -27.9 dBc at 24.3 at ff, and a tone of that size
+moves the 16-cycle average frequency by some tens of ppm, near the 100 ppm tolerance. The ff figure
+is therefore likely the pattern's rather than the step's, but the cause was not confirmed, and
+the boost was not run at ff.
+
+The sta jitter estimate is over 10 ps at tt (11.84 ps at 18.3, ring 10.80 ps), ss (10.87 ps at
+24.3, ring 10.56 ps) and ff (12.24 ps at 18.3, ring 10.24 ps and quantization 6.56 ps). Moving the loop
+does not bring it under 10 ps while the margin holds, as these runs of ``python3 -m model.levers
+build/run/model-ss/fits.json`` with the options given show (ss fits of the chosen cells, model,
+estimates):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 36 12 12
+
+   * - Attempt
+     - Options
+     - ``pm_min_deg``
+     - ``jitter_sta_ps``
+   * - chosen cells
+     - none (the logic's table)
+     - 59.2
+     - 10.87
+   * - R1 at 1.2 times
+     - ``--filter r1_ohm=1.2``
+     - 53.9
+     - 10.23
+   * - R1 at 1.3 times
+     - ``--filter r1_ohm=1.3``
+     - 51.0
+     - 10.02
+   * - bands 4 to 7 at code 1 and R1 at 0.6 times
+     - ``--codes 00001111 --filter r1_ohm=0.6``
+     - 58.9
+     - 10.19
+   * - bands 5 to 7 at code 1
+     - ``--codes 00000111``
+     - 45.3
+     - 10.63
+
+The ring carries 94% of the variance at 24.3, and without the ring stages' flicker the estimate
+reads 7.91 ps. At ff, on its own fits, R1 at 0.8 times reads 62.5° and 12.72 ps, R1 at 0.9 times
+with C2 at 0.8 times 62.3° and 12.49 ps, and C2 at 1.5 times 56.6° and 12.07 ps. The narrower
+loop lets more of the ring through and the wider one more of the quantization. The row therefore rests on the ring's flicker, which the estimate takes at its upper
+bound, and a lower figure needs either a tighter treatment of that flicker or a quieter ring.
 
 The fractional spur is over the stretch limit at every corner. It is the modulator's own pattern
 after reset: at 24.3 the modulator runs a cycle of five there, and its 20 MHz tone is the spur.
@@ -672,7 +646,7 @@ C1's hold switch reads 143.8 ohm at ss on the previous cells, so Ron C1 is 14.9 
 to widen.
 
 The jitter rows rest on the ring's flicker at its upper bound. Without that flicker the sta
-estimate reads 7.55 ps at tt.
+estimate reads 9.02 ps at tt.
 
 Problems met
 ------------
@@ -718,10 +692,15 @@ Problems met
   and 5.00 ns": band 0 at the window's low end runs at 1.05 GHz, and 2.5 ns after the settling
   time hold too few edges. The table keeps the oscillator bench's 6.5 ns segments at 8 ps, because
   the coarser step cost as much CPU time for each simulated nanosecond.
+* With those 6.5 ns segments the table then failed at ss with "3 rising edges between 2.50 and
+  6.50 ns", because band 0's low end runs below 1 GHz there. ``fit_oscillator`` now calls the
+  oscillator bench's own table run, which times each point over a few of its own periods. The tt
+  figures above come from the fixed segments at 8 ps, and ss and ff from the bench's table run.
 
 What was not run
 ----------------
 
+* The settling boost was run in the model at ss only. Its logic and its switch are not built.
 * ``model.ring_flicker`` (the V-to-I through the bias lines) was not run on the present cells, so
   the estimate still takes the V-to-I through the held points with the ring's own devices. The
   ring stage's flicker was not checked against a ``.noise`` of one stage at its bias point.

@@ -155,9 +155,11 @@ reference cycles (20 ns). locked is cleared. The word reaches the lag side throu
 and the modulator keeps its state.
 
 The table's cp_code column is the parameter ``BAND_CP_CODES`` (two bits a band, band 0 lowest),
-which is set from the oscillator's gain per band. Its default gives every band code 1 (30 uA),
+which is set from the oscillator's gain per band. Its default gives every band code 0 (15 uA),
 because the ring's gain relative to its frequency is about the same in every band, and the loop
-gain then depends on that ratio alone.
+gain then depends on that ratio alone. At code 1 the ring's present gain of about 0.64·f per volt
+puts band 0's crossover near 5.8 MHz and its phase margin at 47.9° (Behavioural loop model, Loop
+gain and phase margin).
 
 Mode change
 -----------
@@ -514,8 +516,8 @@ typical one.
        architecture's estimate of the fallback mode's integrated jitter). Lock, then 10,000 cycles
        with locked held and loss_of_lock clear.
    * - ``retarget``
-     - 24.3 to 26.7 in lock. locked is cleared, the table's band and cp_code 1 are preset, one hold
-       pulse of 20 ns, then lock again with loss_of_lock clear.
+     - 24.3 to 26.7 in lock. locked is cleared, the table's band and its cp_code are preset, one
+       hold pulse of 20 ns, then lock again with loss_of_lock clear.
    * - ``mode_change``
      - Averaging to fallback and back at 24.3. locked is cleared each time, the state is divided
        and multiplied by four once each, no hold pulse, then lock again.
