@@ -63,8 +63,8 @@ vmeter cpout vctrl 0
 xtie_hold hold vddl vss sg13g2_tielo
 xfilter vctrl vtune hold vref_mid vddc vss loop_filter
 
-* the v-to-i is the filter's load, biased by the ring's current
-xvtoi vtune ibias_ring vmain vlatch vcas vddh vddb vss vtoi
+* the v-to-i is the filter's load, biased by the ring's current and the flat reference
+xvtoi vtune ibias_ring ibias_flat vmain vlatch vcas vddh vss vtoi
 
 .ic v(vctrl)=$vtune v(cpout)=$vtune v(vtune)=$vtune v(xfilter.zero)=$vtune
 
