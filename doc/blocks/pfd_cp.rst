@@ -475,7 +475,7 @@ Static offset of the loop (design review D3)
 The offset is accounted for in the calibration and in the model, and no buffer is added to the
 feedback paths. A buffer matched to ``ref_buf`` in each feedback path would remove only the
 buffer's share. The ramp's midpoint and the charge balance would remain, and the offset would still
-move with the corner (119 to 166 ps today), so the calibration needs the measured figure in either
+move with the corner (139 to 214 ps in the results below), so the calibration needs the measured figure in either
 case. ``pfdcp.static_offset(header, netlist, folder, vtune, word, mode)`` runs the sweep and the
 mode's pattern at a corner and control voltage and returns the offset in seconds. A loop bench
 places its reference that much before the mean feedback edge that its calibration finds, and the
@@ -488,8 +488,10 @@ Results
 ~~~~~~~
 
 Schematic, from ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` with the bench entry of
-the configuration, FCW 24.3, code 1. The pump is the one with the dummy-node buffer and the replica
-trim, the PFD the 78-MOS cell, and the oscillator bench loads the ring with its real next stages.
+the configuration, FCW 24.3, code 1. The PFD is the 50-MOS cell, the pump has the dummy-node buffer
+and the replica trim, the V-to-I takes the bias's flat reference (``ibias_flat``), and the
+oscillator bench loads the ring with its real next stages. The oscillator gain is the slope between
+the oscillator bench's last two points in the band, at 2.43 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -500,64 +502,81 @@ trim, the PFD the 78-MOS cell, and the oscillator bench loads the ring with its 
      - ss
      - ff
    * - Band, ``vtune`` (V), oscillator gain (MHz/V) from the oscillator bench
-     - 2, 0.515, 1066
-     - 3, 0.668, 903
-     - 0, 0.824, 1110
+     - 4, 0.659, 1695
+     - 6, 0.511, 1319
+     - 3, 0.572, 2103
    * - ``ref_spur_dbc``, worst of both modes (limit -35 dBc)
-     - -66.0
-     - -69.2
-     - -61.9
+     - -59.8
+     - -65.2
+     - -56.0
    * - Fallback mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
-     - 94.4, -66.0
-     - 76.5, -69.2
-     - 144.6, -61.9
+     - 120.6, -59.8
+     - 83.6, -65.2
+     - 151.4, -56.0
    * - Averaging mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
-     - 31.3, -75.6
-     - 25.6, -78.7
-     - 48.1, -71.5
+     - 46.2, -68.1
+     - 35.8, -72.5
+     - 57.2, -64.4
    * - ``static_offset_ps``, averaging mode
-     - 152.2
-     - 165.6
-     - 118.6
+     - 152.0
+     - 213.7
+     - 139.3
    * - Static offset, fallback mode (ps)
-     - 154.4
-     - 164.4
-     - 119.6
+     - 152.5
+     - 211.0
+     - 141.7
    * - Sweep balance, four edges together (ps)
-     - 162.4
-     - 173.1
-     - 122.0
+     - 158.2
+     - 226.4
+     - 149.0
    * - ``ref`` pin after the source's edge (ps)
      - 50.2
      - 50.2
      - 50.3
    * - Charge gain over +-80 ps, four elements (uA)
-     - 116.7
-     - 110.1
-     - 135.0
+     - 140.8
+     - 123.0
+     - 144.7
    * - Up / dn current of one element (uA)
-     - 26.56 / 25.54
-     - 24.54 / 24.24
-     - 28.22 / 29.19
+     - 26.16 / 26.36
+     - 25.38 / 23.45
+     - 28.93 / 28.04
    * - Distance of the final fallback / averaging run from its balance (ps)
-     - -8.0 / -2.6
-     - -9.3 / 1.0
-     - -2.5 / -1.4
-   * - CPU time: tuning, sweep, fallback, averaging, total (s)
-     - 339, 59, 151, 100, 649
-     - 369, 55, 124, 79, 628
-     - 532, 71, 152, 102, 858
+     - -6.0 / -1.1
+     - -1.3 / 2.2
+     - -7.2 / -2.6
+   * - Pattern runs, fallback / averaging
+     - 1 / 1
+     - 2 / 1
+     - 1 / 1
+   * - Power of the four PFDs and ``ref_buf`` / of the pump, averaging mode (mW)
+     - 0.122 / 0.494
+     - 0.109 / 0.394
+     - 0.137 / 0.576
+   * - CPU time: tuning, sweep, fallback, averaging, whole bench (s)
+     - 350, 52, 119, 76, 597
+     - 359, 49, 222, 78, 708
+     - 444, 47, 113, 72, 676
 
 The largest sideband is always the fallback mode's at 100 MHz. The tones on ``vtune`` fall off about
-as 1/k with the harmonic, so each harmonic's sideband is 10 to 11 dB below the one before. The pump currents are read
-in operation with the real bias and so differ from the pump deck's, whose ``ibias_cp`` is a stand-in.
+as 1/k with the harmonic k, so the sidebands fall as 1/k², 12 dB from the first harmonic to the
+second and less after that. The pump currents are read in operation with the real bias and so
+differ from the pump deck's, whose ``ibias_cp`` is a stand-in.
 
 The charge against the error is not straight near the balance. In a sweep at ff with the first
 cut's pump the slope rose from 115 uA 90 ps before the balance to 160 uA 30 ps after it, against
 125 uA for the long cycles. The patterns spread the elements' errors over several hundred ps, so
-the averaging mode's balance lies 3 to 10 ps before the sweep's, and each mode's own balance is the
+the averaging mode's balance lies 6 to 13 ps before the sweep's, and each mode's own balance is the
 figure to use. The model's fit of the PFD (one feedback edge for all four elements, a stand-in for
 the bias and ``vctrl`` at ``vdd``/2) corresponds to the sweep's balance, not to a mode's.
+
+With the 78-MOS PFD and the V-to-I before its flat reference the bench gave -66.0, -69.2 and
+-61.9 dBc, with oscillator gains of 1066, 903 and 1110 MHz/V and static offsets of 152.2, 165.6 and
+118.6 ps at tt, ss and ff. The higher gain of the present V-to-I accounts for 4.0, 3.3 and 5.6 dB of
+the rises of 6.2, 4.0 and 5.9 dB at tt, ss and ff, and the larger tone on ``vtune`` for the rest.
+The static offset stayed within 0.2 ps at tt but rose by 48 ps at ss and by 21 ps at ff with the
+50-MOS PFD. The cause of the ss figure was not looked into. The ripple bench measures the offset
+again at its own corner and control voltage, so it follows the change.
 
 With the first cut's pump (no dummy-node buffer) and the oscillator bench's earlier load models the
 same bench gave -65.2, -68.9 and -61.3 dBc and static offsets of 122.9, 148.1 and 104.6 ps at tt,
@@ -595,6 +614,11 @@ Failures met
        elements.
      - The DWA pointer's order of elements repeats over two of the modulator's periods.
      - The window is a whole number of the element pattern's periods.
+   * - Once the V-to-I had its flat reference input, the deck's operating point failed at tt
+       (``timestep too small``, every bias node not a number).
+     - The deck still joined the V-to-I by its earlier pin list, which put the cell's 1.8 V pin on
+       the 1.2 V rail and its ``vcas`` output on ``vddh``.
+     - The instance takes ``ibias_flat`` from the bias and has no 1.2 V pin.
 
 CPU time of the spur bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -627,10 +651,15 @@ some 55% of the deck's devices.
        tuning alone takes 339, 369 and 532 s
      - ``signoff sim``, tt, ss, ff
      - 649, 628, 858
+   * - The 50-MOS PFD and the V-to-I with its flat reference, whose tuning takes 350, 359 and
+       444 s
+     - ``signoff sim``, tt, ss, ff
+     - 597, 708, 676
 
-The bench's own runs take 4.3 to 5.4 minutes and the oscillator bench's tuning 5.7 to 8.9 minutes,
-so the bench cannot meet 5 minutes while it measures the gain itself. The lean PFD cuts the first
-part only. The bench entry asks for a 20-minute time-out.
+The bench's own runs now take 3.9 to 5.8 minutes and the oscillator bench's tuning about 6 minutes,
+so the bench cannot meet 5 minutes while it measures the gain itself. At ss the fallback mode's
+first run sat more than 10 ps from its balance and was run again, which cost 110 s. The bench entry
+asks for a 20-minute time-out, and the whole command took 10.4, 11.9 and 11.4 minutes at tt, ss and ff.
 
 First correction after a hold
 -----------------------------
