@@ -17,6 +17,9 @@ RIPPLE_PERIODS = 2
 STEPS_PER_CYCLE = 50
 # the pfds are released this long before the first reference edge
 RELEASE_S = 2e-9
+# one reference period longer than the loop bench's calibration: at 38 ns a ring that starts in the
+# wrong phase leaves only two checked divider cycles
+CALIBRATION_S = 48e-9
 
 
 def dj_pp(edges, frequency, start, stop):
@@ -72,9 +75,10 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, steps=STEPS_PER
     probes = " ".join(f"v({probe})" for probe in loop.PROBES)
     _, calibration_cpu = loop.simulate(folder / "calibration", header, netlist, logic, setup, start_ic,
                                        tref=loop.CALIBRATION_REFERENCE_S, hold_end=1, hold_fall=1.1,
-                                       tmax=f"{step:.4e}", tstop=f"{loop.CALIBRATION_S:.4e}",
-                                       tpower=f"{loop.CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
-    start, _delay = loop.reference_start(folder / "calibration", word, mode, frequency, vdd, offset)
+                                       tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
+                                       tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
+    start, _delay = loop.reference_start(folder / "calibration", word, mode, frequency, vdd, offset,
+                                         stop=CALIBRATION_S)
     start += loop.PHASE_ERROR_S
 
     # the ripple starts with the first reference edge

@@ -57,7 +57,7 @@ def test_ripple_clears_every_step_before_it_runs(tmp_path, seen, monkeypatch):
         assert not (tmp_path / "tune").exists() and not (tmp_path / "run").exists()
         return 2, 0.55, 1e9, [(2, 0.55, 2.43e9)], 0.0, {}
 
-    def reference_start(folder, *args):
+    def reference_start(folder, *args, **kwargs):
         # the ripple run's own folder gets a stale table after the bench has cleared it
         (tmp_path / "run").mkdir(exist_ok=True)
         (tmp_path / "run" / "out.txt").write_text(WAVE)
