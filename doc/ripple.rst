@@ -33,6 +33,40 @@ the first reference edge). The first period's figure is printed as ``dj_pp_perio
 also prints the tuning tries, the residual frequency error, the static offset, the reference
 start, the power of both analog rails over the run and the CPU time of each step.
 
+Results
+-------
+
+Schematic, FCW 24.3, averaging mode, 50 steps a ring cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 48
+
+   * - Figure
+     - tt
+   * - ``dj_pp_ps``, second ripple period (limit 20 ps)
+     - 16.67
+   * - First ripple period (ps)
+     - 21.32
+   * - Band, ``vtune`` (V), residual after seven tries in place
+     - 4, 0.65479, +0.0068%
+   * - Static offset (ps)
+     - 152.0
+   * - First reference edge (ns)
+     - 19.912
+   * - Power of both analog rails over the run (mW)
+     - 12.55
+   * - Time steps of the ripple run, ms a step
+     - 27,225, 53.8
+
+The run was made by hand in two parts, because the bench stopped twice (see the failures below).
+The first part, ``python3 -m bench.ripple --corner tt`` with the loop bench's ``RING_RUNS`` raised
+from five to eight for that run alone, tuned the ring in place in seven tries and then stopped in
+its 38 ns calibration. The second part ran the bench with its 48 ns calibration from the first
+part's last try (its band, ``vtune`` and final state), through the static offset, the calibration
+and the ripple run. Neither part ran under signoff, and ss and ff were not run. The first period
+holds the loop's response to the ripple's start, so it reads higher than the second.
+
 Step count (design review R12)
 ------------------------------
 
@@ -74,17 +108,33 @@ The 50-step figure comes from the tuning, static offset and calibration of the f
 operating point, the fix of the first failure below. The 25- and 100-step runs are whole runs of
 the bench with that fix.
 
-Results
--------
-
-The bench has not yet run under signoff at any corner.
+The comparison has not been run on the present design (the 50-MOS PFD, the pump's dummy-node
+buffer and the V-to-I with its flat reference). At about an hour a run at 50 steps, and more at 100,
+it did not fit in the CPU time left after the run at tt, so the step count of 50 rests on the
+earlier design's 25-step run alone, which shows that 25 steps are too few but not that 50 are
+enough.
 
 CPU time
 --------
 
-The budget is 35 CPU minutes a corner, with a time-out of 45 minutes under signoff. The figures
-below are the CPU time of the whole process at tt with the 78-MOS PFD, from the runs of the step
-count comparison on the earlier design.
+The budget is 35 CPU minutes a corner, with a time-out of 45 minutes under signoff.
+
+Before the run at tt, 200 time steps of the whole deck were timed at 50 steps a ring cycle, from the
+loop bench's composed start in band 4 at 0.659 V with the PFDs held (a 10-step and a 210-step run
+from the same start, by hand outside the bench). Each simulation of the whole deck
+spends about 125 s on its operating point, and a time step costs 65 ms at about four Newton
+iterations. The ripple run of some 236 ns is then about 28,700 steps (31 minutes), the 38 ns
+calibration about 4,600 steps (5 minutes), each try in place about 650 steps and an operating point
+(about 2.5 minutes), and the static offset about 3.5 minutes. With three tries in place the bench was
+estimated at 55 to 60 minutes, over both the budget and the time-out.
+
+The run at tt took 18.9 CPU minutes for the tuning (the oscillator bench's band curve in 3.2
+minutes and seven tries in place at 2.0 to 2.9 minutes each) and 31.4 minutes for the rest
+(static offset 89 s, calibration 325 s, ripple run 1,464 s), about 50 minutes in all. The steps
+of the ripple run cost 53.8 ms each, less than the 65 ms of the first steps after the start.
+
+The figures below are the CPU time of the whole process at tt with the 78-MOS PFD, from the runs
+of the step count comparison on the earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -128,9 +178,13 @@ Attempts at the budget:
    from 90 to 60 ns, the least that gives the loop bench's five checked divider cycles: in the
    figures above already, except the repeat, which the 50- and 25-step runs still made.
 
-The bench does not fit its 35 minutes with the blocks as they stand. The lean PFD (about 30 MOS in
-place of 78) and oscillator-bench loads that match the ring's place in the loop, both in hand
-elsewhere, are the next cuts.
+4. The present design (50-MOS PFD, oscillator-bench loads that match the ring's place, the
+   V-to-I with its flat reference) at tt: about 50 minutes, of which the ripple run
+   is 24.4 and the tuning 18.9.
+
+The bench does not fit its 35 minutes with the blocks as they stand. The tries in place and the
+operating point of every simulation of the whole deck are the largest costs after the ripple run
+itself, and neither was cut in this round.
 
 Failures met
 ------------
@@ -144,3 +198,26 @@ the wrong way at every steering edge until it recovers. The bench now leaves eve
 (``xtop.xcp.*``) to the operating point, where the dummy node sits within 16 mV of ``vctrl``. Run
 again from the same tuning and calibration, the time error stays within -16 to +9 ps of the ideal
 clock and ``dj_pp_ps`` is 13.0 ps. The loop bench's starting state sets them from the snapshot.
+
+Under ``signoff sim signoff/atrova.toml ripple --corner tt`` on the present design the bench stopped
+in its tuning after 15.6 CPU minutes. The ring was still -0.012% off the word after the loop bench's
+six tries in place, against the 0.01% that it needs. The tries ran at +1.84, -0.36, +0.11, -0.050,
+-0.017 and -0.012% (band 4, ``vtune`` 0.6775 to 0.6546 V). The last two corrections moved the
+ring by 65% and 31% of the step that they aimed at, which points to a drift of some 0.01 to 0.02%
+from one 5 ns try to the next. The cause of the drift was not looked into. The tuning is the loop
+bench's ``tune_in_place()`` with its limit ``RING_RUNS`` of five tries after the first. The run at
+tt in the results was made by hand with that limit raised to eight for the run alone.
+
+The run by hand with eight tries then stopped after its calibration with "calibration run holds too
+few divider cycles". In the 38 ns calibration the divider's lead edges fell at 0.07, 9.99, 19.87
+and 29.75 ns, and the next one, at about 39.6 ns, came after the end of the run, so only two
+cycles after the logic's reset could be checked against the three that the calibration needs.
+Whether 38 ns holds three such cycles depends on the ring's phase at the start. The bench's own
+calibration is now 48 ns, one reference period longer than the loop bench's, at a cost of about
+1,200 steps.
+
+Not run
+-------
+
+The bench has not completed under signoff at any corner, and ss and ff were not run. The step count
+comparison of design review R12 was not run on the present design.
