@@ -17,8 +17,7 @@ from model import behaviour, fit, lag_domain, loop_analysis
 DECK = Path(__file__).with_name("loop.sp")
 PUMP_DECK = Path(__file__).with_name("loop_pump.sp")
 RING_DECK = Path(__file__).with_name("loop_ring.sp")
-# the V-to-I's capacitors settle over some 100 ns once the ring runs; the ring alone is run that
-# long and its slow nets seed the loop runs
+# the ring alone gives the V-to-I's nets from its own operating point, so its run is two steps long
 RING_SETTLE_S = 40e-12
 RING_SETTLE_STEP_S = 20e-12
 RING_SLOW = ("xvtoi.", "vmain", "vlatch", "vcas", "unit")
@@ -300,6 +299,14 @@ def reference_delay(crossings, first, spread=SPREAD_S):
     return float(delays.mean())
 
 
+def whole_cycles(edges, stop, frequency):
+    """The edges with every lead edge within two ring periods of the run's end left out, because
+    the feedback edges of its cycle were cut off."""
+    leads = np.asarray(edges["lead"]["rise"], dtype=float)
+    edges["lead"]["rise"] = leads[leads < stop - 2.0 / frequency]
+    return edges
+
+
 def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION_S):
     """First edge of the reference source that puts the loop 0.5 ns from its balance, and the
     reference path's delay to the PFD inputs.
@@ -307,13 +314,8 @@ def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION
     offset is the static offset of the PFDs and pumps: the time from the reference source's edge to
     the feedback edge at the PFD inputs at which the net charge is zero. It holds the reference
     path's delay, which the calibration run measures too, and the charge balance of the pumps.
-
-    A lead edge within two ring periods of the run's end has its feedback edges cut off, so
-    it is left out.
     """
-    edges = analog_edges(folder, vdd)
-    leads = edges["lead"]["rise"]
-    edges["lead"]["rise"] = leads[leads < stop - 2.0 / frequency]
+    edges = whole_cycles(analog_edges(folder, vdd), stop, frequency)
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
     # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
     spread = max(0.05 / frequency, RING_TOLERANCE * stop)

@@ -103,6 +103,7 @@ def calibrate(folder, header, netlist, logic, library, word, mode, frequency, vd
     edges["rst_n"] = edges.pop("reset_d")
     for index in range(4):
         edges[f"fb{index}"] = edges[f"fb{index}_d"]
+    edges = loop.whole_cycles(edges, CALIBRATION_S, frequency)
     feedback_delay, reference_delay = analog_delay(folder, edges, vdd, CALIBRATION_REFERENCE_S)
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
     meeting, spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, 0.0)

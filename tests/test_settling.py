@@ -97,3 +97,16 @@ def test_analog_delay_reads_both_paths(tmp_path):
 def test_analog_delay_without_its_file_fails(tmp_path):
     with pytest.raises(timing.MeasurementError):
         settling.analog_delay(tmp_path, {}, 1.2, 20e-9)
+
+
+def test_a_lead_edge_near_the_end_is_left_out():
+    period = 1 / FREQUENCY
+    edges = {"lead": {"rise": np.array([100e-9, 160e-9 - 3 * period, 160e-9 - 1.5 * period])}}
+    kept = loop.whole_cycles(edges, 160e-9, FREQUENCY)["lead"]["rise"]
+    assert kept == pytest.approx([100e-9, 160e-9 - 3 * period])
+
+
+def test_a_later_stop_keeps_every_lead_edge():
+    period = 1 / FREQUENCY
+    edges = {"lead": {"rise": np.array([100e-9, 160e-9 - 1.5 * period])}}
+    assert loop.whole_cycles(edges, 161e-9, FREQUENCY)["lead"]["rise"].size == 2

@@ -248,8 +248,7 @@ def test_a_clock_anchored_to_the_output_itself_is_refused():
 
 
 @pytest.mark.xfail(strict=True, reason="lock_time() measures against the output's own first edge and final "
-                                       "mean, so a dead loop reads locked; its callers in the loop bench and "
-                                       "the model still use it")
+                                       "mean, so a dead loop reads locked; the logic's tests still call it")
 def test_the_old_lock_time_refuses_a_dead_loop():
     edges = output_edges(lambda t: 0 * t + 0.5e-9)
     _, _, locked = timing.lock_time(edges, timing.time_error(edges, FREQUENCY), WINDOW, TAIL)
