@@ -3,39 +3,42 @@ The closed loop
 
 One settling of the whole loop on transistors costs about three CPU hours a corner, so the loop is
 signed off by two benches at every corner, as the specification allows (architecture, Verification
-and CPU time). The settling bench (``bench/settling.py``) runs the whole 1.5 us settling from a 0.5 ns
-phase error with the oscillator and the divider behavioural and every other block on transistors.
-The loop bench (``bench/loop.py``) runs ten reference cycles with every analog block on transistors,
-started in lock with the same phase error, and the model runs the same ten cycles beside it. Both
-benches fit what they need at the corner in the same command and print their own CPU time. ``make
-loop CORNER=ss MODE=sta FCW=24.3`` runs both by hand; ``make loop-full`` runs the whole settling on
-transistors.
+and CPU time). The settling bench (``bench/settling.py``) runs the whole 1.5 us settling from a
+0.5 ns phase error with the oscillator and the divider behavioural and every other block on
+transistors. The loop bench (``bench/loop.py``) runs ten reference cycles with every analog block
+on transistors, started in lock with the same phase error, and the model runs the same ten cycles
+beside it. Both benches fit what they need at the corner in the same command and print their own
+CPU time. ``make loop CORNER=ss MODE=sta FCW=24.3`` runs both by hand, and ``make loop-full`` runs
+the whole settling on transistors.
 
 Time error and lock
 -------------------
 
-Both benches place the reference from a calibration run with the PFDs held in reset (``pfd_hold``).
-The feedback edges of that run, with the modulator's pattern taken out (``loop_analysis.calibrate``),
-give the time at which the mean feedback edge meets the reference at the PFD inputs. The reference
-source's first edge is placed 0.5 ns before that, less the reference path's own delay (the reference
-buffer and the midpoint of the 100 ps ramp), which the calibration run measures from the reference
-crossings at the PFD inputs (design review D3).
+Both benches place the reference from a calibration run with the PFDs held in reset
+(``pfd_hold``). The feedback edges of that run, with the modulator's pattern taken out
+(``loop_analysis.calibrate``), give the time at which the mean feedback edge reaches the PFD
+inputs. The reference source's first edge is placed so that the loop starts 0.5 ns from its
+balance. The balance is the static offset that the model's PFD fit measures at the corner
+(``fit.fit_pfd``): the time from the reference source's edge to the mean feedback edge at which
+the pumps' net charge is zero. It holds the reference buffer, the midpoint of the 100 ps ramp and
+the pumps' charge injection (design review D3). The calibration also runs the reference with the
+PFDs still held and prints the reference path's own delay.
 
 The output's time error is taken against an ideal clock at exactly the word. That clock is anchored
-to the reference through the calibration: the free-running output's edges just before the first
-reference edge are extrapolated, and the ideal clock runs 0.5 ns ahead of them, where the output must
-sit once the feedback meets the reference. A dead loop therefore keeps an error of 0.5 ns, a loop of
-the wrong sign moves away from zero, and neither has a lock time. ``lock_ns`` is the time from the
-first reference edge until the error stays within +-20 ps to the end of the run, with at least
-200 ns after it (``timing.settled``). A run that does not settle prints no ``lock_ns``, says which case
-it is (does not move, moves the wrong way, never settles) and exits non-zero.
+to the reference through the calibration. The free-running output's edges just before the first
+reference edge are extrapolated, and the ideal clock runs 0.5 ns ahead of them, where the output
+must sit once the loop reaches its balance. A dead loop therefore keeps an error of 0.5 ns, a loop
+of the wrong sign moves away from zero, and neither has a lock time. ``lock_ns`` is the time from
+the first reference edge until the error stays within +-20 ps to the end of the run, with at least
+200 ns after it (``timing.settled``). A run that does not settle prints no ``lock_ns``, says which
+case it is (does not move, moves the wrong way, never settles) and exits non-zero.
 
 Settling bench
 --------------
 
 The settling deck (``bench/settling.sp``) holds on transistors the bias, the four PFDs with the
-reference buffer, the four pump elements with their amplifier, and the loop filter. The rest is fitted
-at the corner by benches run in the same command:
+reference buffer, the four pump elements with their amplifier, and the loop filter. The rest is
+fitted at the corner by benches run in the same command:
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +49,8 @@ at the corner by benches run in the same command:
      - Fitted from
    * - Oscillator
      - XSPICE ``d_osc`` on ``vtune``, a piecewise-linear tuning curve of seven points
-     - the oscillator bench's decks (``osc.measure_points``): the eight band centres, then the curve
-       of the band whose centre is nearest the word
+     - the oscillator bench's schedule deck (``osc.measure_points``): the eight band centres, then
+       the curve of the band whose centre is nearest the word
    * - Divider and retiming flops
      - ``model/mmd_selector.v`` (Verilator), clocked by ``d_osc``
      - the selector bench (``sel_tran.sp``): clock-to-feedback delay and feedback edge time
@@ -55,13 +58,16 @@ at the corner by benches run in the same command:
      - ``dac_bridge`` with the selector's edge time, into an ``sg13g2_buf_2`` for each PFD input
      - as above
 
-Only the four feedback edges are bridged to analog, so the behavioural ring forces no time step. The
-bridges and buffers take about 80 ps, which the calibration measures and the loop run takes out of the
-divider's delay, so the feedback reaches the PFDs as the fitted delay puts it. The lag-domain logic
-runs in Icarus under ``d_cosim`` and is clocked by the divider's ``lag``. The control voltage starts at
-the point of the fitted curve that gives the word, so the ring starts on the word, and the bias, pump
-amplifier and filter start from the deck's own operating point with the PFDs held. The run's maximum
-step is 200 ps; the PFD and pump edges set the steps near the reference edges.
+Only the four feedback edges are bridged to analog, so the behavioural ring forces no time step.
+The bridges and buffers take about 105 ps at tt, which the calibration measures and the loop run
+takes out of the divider's delay, so the feedback reaches the PFDs as the fitted delay puts it. The
+lag-domain logic runs in Icarus under ``d_cosim`` and is clocked by the divider's ``lag``. The
+control voltage starts at the point of the fitted curve that gives the word, so the ring starts on
+the word, and the bias, pump amplifier and filter start from the deck's own operating point with
+the PFDs held. The calibration runs 160 ns. A lead edge within two ring periods of a run's end is
+left out of it, because the run stops before that cycle's feedback edges (``loop.whole_cycles``).
+The run's maximum step is 200 ps, and the PFD and pump edges set the steps near the reference
+edges.
 
 Loop bench
 ----------
@@ -71,94 +77,108 @@ with the logic in ``d_cosim`` through the kit's buffers, at 50 steps a ring cycl
 (band, pump code, enable, hold) are kit tie cells, the reference comes through 50 ohm with 100 ps
 edges, and the output drives a 100 fF cap_cmim.
 
-1. The oscillator bench gives a band and control voltage for the word (``osc.tune``).
-2. Short runs of 6 ns with the PFDs held read the ring's frequency in place. The control voltage is
-   corrected along the gain (the bench's, then the one that two tries in place give) until the ring is
-   within 0.01% of the word (design review R11). ``residual_ppm`` is the last try's error.
-3. A calibration run of 60 ns with the PFDs held places the reference (above).
+1. The oscillator bench's schedule deck gives the band centres and a three-point curve of the
+   nearest band, and the control voltage for the word is read from that curve.
+2. Short runs of 5 ns with the PFDs held read the ring's frequency in place, after 1.5 ns. When the
+   first try is more than 5% off, the curve is taken again for the word scaled by that error. The
+   control voltage is then corrected along the curve's gain until the ring is within 0.01% of the
+   word (design review R11), in at most five more tries. ``residual_ppm`` is the last try's error.
+3. A calibration run of 38 ns with the PFDs held and the reference running from 5 ns places the
+   reference (above). The first reference edge comes at the first divider cycle after 18 ns, once
+   the logic runs, and three divider cycles or more are checked against the logic's pattern.
 4. The loop run releases the PFDs 2 ns before the first reference edge and runs ten reference
-   cycles. It prints ``count_errors`` (divider cycles whose length in ring periods differs from what
-   the logic asked, and element edges that are missing, doubled or on the wrong side of lead),
-   ``correction_pct`` (the share of the 0.5 ns removed at the tenth reference edge, negative for the
-   wrong sign) and ``power_mw`` (both analog rails, averaged over the ten cycles; the logic has its
-   own rail, which is not counted).
-5. The model, fitted at the corner and started with the same residual, runs the same ten cycles, and
-   ``agreement_pct`` is the largest gap between the two time errors at the reference edges as a share
-   of 0.5 ns.
+   cycles. It prints ``count_errors`` (divider cycles whose length in ring periods differs from
+   what the logic asked, and element edges that are missing, doubled or on the wrong side of
+   lead), ``correction_pct`` (the share of the 0.5 ns removed at the tenth reference edge, negative
+   for the wrong sign) and ``power_mw`` (both analog rails, averaged over the ten cycles). The logic
+   has its own rail, which is not counted.
+5. The model, fitted at the corner and started with the same residual, runs the same ten cycles,
+   and ``agreement_pct`` is the largest gap between the two time errors at the reference edges as
+   a share of 0.5 ns.
 
 Starting state
 ~~~~~~~~~~~~~~
 
-The whole deck has no operating point that ngspice finds (the divider's latches see a balanced clock
-from the ring's), so the first run in place starts from a composed state:
+The whole deck has no operating point that ngspice finds (the divider's latches see a balanced
+clock from the ring's), so the first try in place starts from a composed state:
 
-* the bias's own nets from the operating point of ``ptat_bias`` alone (``bench/loop_bias.sp``),
-* the divider, selector, PFD, pump and logic nets from a 3 ns run after a 1 ns supply ramp,
+* the bias, PFDs, pumps with their amplifier and the filter from their own operating point with the
+  PFDs held and the control nets at the preset (``bench/loop_pump.sp``),
+* the divider, selector and logic nets from a 3 ns run after a 1 ns supply ramp,
 * the filter and control nets at the preset voltage,
-* the V-to-I's and band decoder's nets from the ring alone with its real loads after 150 ns
-  (``bench/loop_ring.sp``),
+* the V-to-I's and band decoder's nets from the operating point of the ring alone with its load
+  models and the bias (``bench/loop_ring.sp``),
 * the ring's stages and clock nets from the operating point, with a 200 uA kick to start the ring.
 
-These are ``.ic`` without ``uic``, so ngspice holds the named nets for the operating point and solves
-every device-internal net. That operating point needs dynamic gmin stepping and costs about 100 s at tt.
-Every later run (the other tries, the calibration and the loop run) carries on from the last point of
-the try before it: the deck has no inductor, so its node voltages are its whole state, and only the
-filter's nets take the new preset. Such a start costs a few seconds, and the bias, amplifier and
-V-to-I start from their own biased state.
+These are ``.ic`` without ``uic``, so ngspice holds the named nets for the operating point and
+solves every device-internal net. That operating point needs dynamic gmin stepping and costs about
+110 s at tt. Every later run (the other tries, the calibration and the loop run) carries on from the
+last point of the try before it. The deck has no inductor, so its node voltages are its whole
+state. The bias, PFDs, pumps and filter take their own operating point at the new preset, because
+the pump's amplifier and dummy node hold the old control voltage. Such a start costs a few seconds.
 
 Results
 -------
 
-Figures are from the schematic (xschem cells on transistors with estimated wire loads).
+Figures are from the schematic (xschem cells on transistors with estimated wire loads), FCW 24.3
+in the averaging mode. The settling bench's oscillator and divider are behavioural, fitted to the
+schematic at the corner. CPU times are of the whole command, on a machine shared by eight runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 22 40 38
 
    * - Figure
      - Value
      - Run
-   * - Settling, tt, FCW 24.3, averaging mode
-     - never settles: -14.5 ps over the last 200 ns, peaks to -21 ps
-     - ``python3 -m bench.settling --corner tt``, 13.4 CPU minutes
-   * - Ten cycles on transistors, tt (first form, before the reference delay and the pump's dummy
-       driver): count_errors, correction_pct
-     - 0, -26.8%
-     - ``python3 -m bench.loop --corner tt --no-model``, 48.5 CPU minutes
+   * - Settling, tt
+     - lock_ns 170.2, final error 7.0 ps over the last 200 ns, band 4, kvco 1670 MHz/V, static
+       offset 165.3 ps, 16,345 time points, 1073 CPU s (510 s of fits)
+     - ``signoff sim signoff/atrova.toml settling --corner tt``
 
-Failures met and their fixes
-----------------------------
+The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
+run's folder, reference start 29.5277 ns).
+
+The loop deck costs 52.8 ms a time step at tt once running (200 steps of the first try in place,
+236 accepted points in 12.46 s of transient).
+
+Whole transistor settling
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-full CORNER=tt`` (the loop bench with ``--full --no-model``) runs the whole 1.5 us
+settling with every block on transistors.
+
+Design failures
+---------------
 
 * **Static phase offset in the settling run.** The first settling run at tt pulled the 0.5 ns error
   in with the right sign, overshot to -134 ps at 140 ns and settled at -36 ps against the anchored
   clock, where the row's window is +-20 ps. At the PFD inputs the mean feedback edge then led the
-  reference by 36 ps over the pattern. The pumps' DC currents match within 1%, but the switches inject
-  charge, so the charge balance lies 25 to 50 ps before the balance of the pulse widths (the pump's
-  description), and the averaging mode's lead and lag elements see errors of up to a ring period, so
-  that offset depends on the pattern too. With the amplifier driving the dummy node (design review
-  D1) the offset fell to -30 ps from 600 to 1050 ns and -14 ps after that, still not inside the
-  window at every edge. Not fixed yet; listed.
+  reference by 36 ps over the pattern. The pumps' DC currents match within 1%, but the switches
+  inject charge, so the charge balance lies 25 to 50 ps before the balance of the pulse widths (the
+  pump's description). Fix: the reference is placed from the static offset of the model's PFD fit,
+  which holds that charge balance, in both benches. With the amplifier driving the dummy node
+  (design review D1) and main's oscillator, the tt run settles at +7 ps.
+* **Calibration cut off by the run's end.** After main moved the bands, the first settling run at
+  tt stopped with "element edge missing or doubled near 159.987 ns": a lead edge fell within one
+  ring period of the 160 ns calibration's end, so its feedback edges were never run. The loop bench
+  already left such an edge out. Fix: both benches leave out every lead edge within two ring periods
+  of a run's end.
 * **Reference placed without its own delay.** The first ten-cycle run placed the reference source's
   edge 0.5 ns ahead of the feedback, but the reference buffer and the ramp's midpoint put the
   reference at the PFDs 155 ps later, so the loop started 0.345 ns from its balance. Fix: the
-  calibration run now also runs the reference (the PFDs stay held) and measures that delay, in both
-  benches.
+  calibration run also runs the reference with the PFDs held, and the balance is the fitted static
+  offset from the reference source.
 * **No operating point, uic, start from zero, ring 20% fast in place, ring drifting during the
   calibration, a feedback edge cut off, the divider's ratio1 miscount, calibration spread, time
   steps.** These were met in the first transistor loop and fixed there: the composed start, ``.ic``
-  without ``uic``, tuning in place, bias outputs from their operating point, lead edges near the run's
-  end left out, the ratio taken on the rising edge of ``lag``, a spread limit from the tuning
+  without ``uic``, tuning in place, bias outputs from their operating point, lead edges near the
+  run's end left out, the ratio taken on the rising edge of ``lag``, a spread limit from the tuning
   tolerance, and ``trtol`` kept at 7 against the ``d_cosim`` bridges' 1.
-* **Each run paid for the composed start.** Each try in place took about 4 CPU minutes at tt, of which
-  the operating point with gmin stepping took 100 s and the ring alone 100 s; the first ten-cycle
-  bench took 48.5 CPU minutes with five tries. Fix: every run after the first carries on from the
-  last point of the run before it.
+* **Each run paid for the composed start.** Each try in place took about 4 CPU minutes at tt, of
+  which the operating point with gmin stepping took 100 s and the ring alone 100 s, and the first
+  ten-cycle bench took 48.5 CPU minutes with five tries. Fix: every run after the first carries on
+  from the last point of the run before it.
 
-CPU time
---------
-
-The whole transistor deck holds about 870 PSP transistors and 115 HBTs in the first cut, and costs
-57.6 ms a step at tt once running (a 750 ns run: 92,375 time points and 342,040 iterations). A whole
-1.5 us settling on transistors therefore takes about three CPU hours a corner (``make loop-full``).
-The settling bench's transistor part (bias, PFDs, pumps and filter) took 17,771 time points for the
-1.5 us at tt, about 30 ms a step.
+Not run
+-------
