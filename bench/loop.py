@@ -53,11 +53,13 @@ NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clk
               "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
               "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
 # the ring in its place: a short run with the PFDs held reads its frequency, because the
-# oscillator bench's load models put it some 20% slower than the divider, selector and buffer do
-RING_RUN_S = 5e-9
+# oscillator bench's load models put it about 2% off what the divider, selector and buffer do.
+# The divider pulls the ring by some 0.2 ps once a cycle, so a try reads the frequency over at
+# least one whole divider cycle, and its error from that pull stays under 20 ppm.
+RING_RUN_S = 12.5e-9
 RING_SETTLED_S = 1.5e-9
 RING_TOLERANCE = 1e-4
-RING_RUNS = 5
+RING_RUNS = 6
 
 
 def compile_logic(folder, integer, fraction, mode):

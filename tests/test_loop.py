@@ -295,3 +295,21 @@ def test_effort_reads_points_and_iterations():
 def test_effort_without_rusage_fails():
     with pytest.raises(loop.spicerun.SimulationError):
         loop.effort("power_w = 1e-2\n")
+
+
+def ring_outputs(frequency, stop=12.5e-9, step=2e-12):
+    time = np.arange(0.0, stop, step)
+    positive = np.sin(2 * np.pi * frequency * time)
+    return time, positive, -positive
+
+
+@pytest.mark.parametrize("frequency", [2.43e9, 1.215e9])
+def test_ring_frequency_known_answer(frequency):
+    time, positive, negative = ring_outputs(frequency)
+    assert loop.ring_frequency(time, positive, negative, 1.5e-9) == pytest.approx(frequency, rel=2e-5)
+
+
+def test_ring_frequency_of_a_stopped_ring_fails():
+    time, positive, negative = ring_outputs(2.43e9, stop=2.5e-9)
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.ring_frequency(time, positive, negative, 1.5e-9)
