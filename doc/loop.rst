@@ -146,7 +146,11 @@ Whole transistor settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make loop-full CORNER=tt`` (the loop bench with ``--full --no-model``) runs the whole 1.5 us
-settling with every block on transistors.
+settling with every block on transistors, about three CPU hours at tt. It was run once at tt, on
+commit 8dc2ad2 in an export of that commit under ``build/``. It stopped in the tuning in place after
+1104 CPU s with "the ring stays -0.012% off in place", the same failure as the loop bench on that
+commit (below), so it gave no ``lock_ns``. It was not run again after the fix, because a run of
+three CPU hours could not finish inside the time given to this work.
 
 Design failures
 ---------------
@@ -164,6 +168,14 @@ Design failures
   ring period of the 160 ns calibration's end, so its feedback edges were never run. The loop bench
   already left such an edge out. Fix: both benches leave out every lead edge within two ring periods
   of a run's end.
+* **Tuning in place stalled 118 ppm off.** With main's oscillator the first loop run at tt
+  (``signoff sim signoff/atrova.toml loop --corner tt``, 1102 CPU s) tried band 4 at vtune
+  0.6775, 0.6498, 0.6552, 0.6536, 0.6544 and 0.6546 V and read +18413, -3618, +1062, -496, -173
+  and -118.5 ppm, so it stopped at the limit of tries. Each try read the ring over 3.5 ns. The
+  divider pulls the ring's period by about 0.2 ps once a divider cycle, which moves a 3.5 ns
+  reading by up to 60 ppm depending on where the window falls, and the later corrections gave a
+  third or less of what the curve's gain promised. Fix: each try runs 12.5 ns and reads the ring
+  from 1.5 ns, so the reading holds at least one whole divider cycle, and six tries are allowed.
 * **Reference placed without its own delay.** The first ten-cycle run placed the reference source's
   edge 0.5 ns ahead of the feedback, but the reference buffer and the ramp's midpoint put the
   reference at the PFDs 155 ps later, so the loop started 0.345 ns from its balance. Fix: the
