@@ -115,10 +115,32 @@ Loop filter
 -----------
 
 ``loop_filter`` holds R1 (rppd, 2 um by 30 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
-to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``. Two
-hold switches tie C1's node (``zero``) and ``vctrl`` to ``vref_mid`` while ``hold`` is high. The switch
-on C1 is a transmission gate of 40 um nMOS and 80 um pMOS, under 100 ohm at mid window at ss, so that
-Ron times C1 stays under 10 ns. ``hold`` is inverted inside the cell for the pMOS halves.
+to ground, C2 (3 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``.
+
+While ``hold`` is high, two drivers hold C1's node (``zero``) and ``vctrl`` at ``vref_mid``. Each is
+a symmetrical OTA in unity gain: an n input pair with ``vref_mid`` on one gate and the driven node on
+the other, pMOS diode loads, and output mirrors whose drains sit directly on the node. The output
+pair is the hold switch, so no current is drawn from ``vref_mid``, which sees two gates only. The C1
+driver has a 0.7 mA tail and mirrors of 15, so it sources or sinks up to about 10 mA and brings C1
+from the bottom of the window to within 5 mV of ``vref_mid`` in 10 to 15 ns. Its small-signal
+output resistance, which the model fits as C1's switch, is 16, 24 and 12 ohm at tt, ss and ff, so
+Ron times C1 is 1.5, 2.5 and 1.0 ns. The ``vctrl`` driver
+is the same circuit with a 0.1 mA tail and mirrors of 5 (293, 429 and 210 ohm). Both tails are
+mirrored from a 50 uA reference, an rppd of about 14.6 kohm from ``vdd`` into an nMOS diode, which a
+pMOS switch connects only while ``hold`` is high. ``hold`` is inverted inside the cell.
+
+The pull-down side of each driver mirrors twice. In the C1 driver the last mirror has 16 fingers
+against the 15 of the pull-up, which cancels the offset that the short nMOS mirror's unequal drain
+voltages would leave (about 4 mV at tt). The C1 driver's output pMOS are 0.2 um long and its
+output nMOS 0.13 um, because the off leakage of the pMOS falls with length while that of the nMOS
+grows with gate area. C1's node then leaks under 0.4 uA at 125 °C (see Crossings).
+
+While ``hold`` is low the reference and both tails carry no current and the output gates are clamped
+to their rails. The pMOS clamps are the stronger, so both halves of each output stop together at the
+release. The drivers draw about 6 mA from ``vdd`` while ``hold`` is high. This costs nothing in lock
+but flows through the whole band search. Turning the drivers on and off kicks ``vref_mid`` through the
+input gates for a few nanoseconds (see Hold path). The buffer in the bias recovers well before the
+end of a 20 ns hold.
 
 Device count
 ------------
@@ -142,6 +164,9 @@ Device count
    * - ``cp_amp``
      - 67
      - two rppd, three cap_cmim, seven wire estimates
+   * - ``loop_filter``
+     - 29
+     - three rppd, three cap_cmim, two wire estimates
    * - ``vcp`` (five ``cp``, ``cp_amp``)
      - 127
      -
@@ -262,7 +287,8 @@ phase error is always taken at the pins of ``vpfd`` (``fbK`` minus ``ref`` at ``
        the feedback edges from sources. See the next section.
 
 ``python3 -m bench.hold_path STUDY --corner CORNER`` runs the hold-path bench (``hold``, the default)
-or one of two studies (``edge``, ``dummy``) in ``build/run/``. These decks take ``ibias_cp`` and
+or one of three studies (``edge``, ``dummy``, ``drivers``) in ``build/run/``. ``--temp``, ``--vdd``,
+``--vddh`` and ``--passives`` (the rppd, MIM and HBT corner) set up the crossings. These decks take ``ibias_cp`` and
 ``vref_mid`` from the real ``ptat_bias``, whose other outputs feed diode-connected loads, and every
 static control, ``hold`` and ``pfd_hold`` come through kit tie cells and buffers. Each run starts the
 pump, its amplifier and the bias from their operating point, with ``pfd_hold`` high.
@@ -275,8 +301,8 @@ pump, its amplifier and the bias from their operating point, with ``pfd_hold`` h
      - What it does
    * - ``bench/hold_path.sp`` (``hold``)
      - Three runs, each with the filter's capacitors preset to a lock point. ``search``: the filter
-       at 0.35 V, ``hold`` and ``pfd_hold`` high for 1 us (the logic's search lasts about 22 us, and
-       1 us is enough to settle), ``hold`` released, the PFDs 1 ns later, and ten reference cycles
+       at 0.35 V, ``hold`` and ``pfd_hold`` high for 0.3 us (the logic's search lasts about 22 us, and
+       the drivers settle the filter in about 15 ns), ``hold`` released, the PFDs 1 ns later, and ten reference cycles
        with the feedback edges at the reference edges' time at the sources. The feedback stays low
        during the search. ``low`` and ``high``: the filter at 0.35 V or ``vdd`` - 0.35 V, three
        such cycles, the 20 ns retarget hold with ``pfd_hold`` high alongside, and then four cycles
@@ -292,6 +318,11 @@ pump, its amplifier and the bias from their operating point, with ``pfd_hold`` h
      - Every element on the dummy node, ``vctrl`` forced by a source from 0.2 V to ``vdd`` - 0.2 V in
        10 mV steps at codes 0, 1 and 3. The worst gap of the dummy node and of ``rep`` from ``vctrl``
        within the window.
+   * - ``bench/hold_path_dc.sp`` (``drivers``)
+     - Two filters on the real ``vref_mid``. The held one (``hold`` from a tie cell) gives the offsets
+       of ``zero`` and ``vctrl`` from ``vref_mid`` and the drivers' supply current. The released one
+       has ``zero`` and ``vctrl`` forced together from 0.3 V to ``vdd`` - 0.3 V in 50 mV steps, so R1
+       carries nothing and the current in each source is the leakage of the drivers that are off.
 
 Results
 -------
@@ -423,6 +454,240 @@ named, from ``python3 -m bench.pfdcp`` with the deck in brackets. The crossings 
      - 0.42
      - 0.63
      - 0
+
+Hold path
+~~~~~~~~~
+
+The 20 ns retarget hold presets C1's node and ``vctrl`` to within 2.7 mV of ``vref_mid`` from both
+ends of the window at tt, ss and ff, and ``vref_mid`` ends every hold within 0.5 mV of where it
+started. The search hold settles in 10 to 15 ns. The first correction after the retarget has the
+right sign in every case. The errors are taken against ``vref_mid`` as it stood before the hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Figure (``python3 -m bench.hold_path --corner CORNER``, schematic)
+     - tt
+     - ss
+     - ff
+     - Limit proposed
+   * - Search hold: ``vctrl`` / C1's node against ``vref_mid`` at its end (mV)
+     - -1.85 / -0.51
+     - -0.78 / +0.93
+     - -2.96 / -1.70
+     - within 5
+   * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
+     - 11.4
+     - 14.3
+     - 9.6
+     -
+   * - Step of ``vctrl`` at the release of the search hold (mV)
+     - +2.06
+     - +1.54
+     - +1.93
+     - within 5
+   * - Drift of ``vctrl`` a cycle over the ten locked cycles (mV)
+     - +0.11
+     - 0.00
+     - -0.16
+     -
+   * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
+     - -2.30 / -0.19
+     - -2.39 / +1.23
+     - -2.69 / -1.53
+     - within 10
+   * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
+     - -0.98 / -0.34
+     - +1.27 / +1.30
+     - -2.73 / -1.62
+     - within 10
+   * - Step of ``vctrl`` at the release of the retarget hold, from 0.35 V / from the top (mV)
+     - +1.54 / +2.71
+     - +0.35 / +2.63
+     - +2.84 / +1.89
+     -
+   * - Largest excursion of ``vref_mid`` during a hold (mV)
+     - 41.6
+     - 38.7
+     - 46.8
+     -
+   * - ``vref_mid`` at the end of a hold against its value before (mV, magnitude)
+     - 0.28
+     - 0.41
+     - 0.13
+     -
+   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, from 0.35 V / from the top (mV)
+     - +12.3 / +10.9
+     - +9.6 / +12.4
+     - +18.1 / +11.1
+     - above 5
+   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running (mV)
+     - 20.2
+     - 25.0
+     - 20.0
+     - within 30
+   * - Same, at the end of a hold (mV)
+     - 14.1
+     - 33.1
+     - 1.5
+     -
+   * - CPU time (s)
+     - 178
+     - 163
+     - 174
+     - 300 (budget)
+
+The largest excursion of ``vref_mid`` is the kick of the input gates when the drivers turn on. It
+lasts a few nanoseconds, and the drivers are slewing then. The step at the release is the gap
+between the two drivers' offsets, which R1 shares out once both are off.
+
+The drivers alone at DC (``python3 -m bench.hold_path drivers --corner CORNER``, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Held offset of C1's node / ``vctrl`` from ``vref_mid`` (mV)
+     - -0.51 / -1.85
+     - +0.93 / -0.79
+     - -1.70 / -2.96
+   * - Supply current of both drivers while held (mA)
+     - 6.04
+     - 4.74
+     - 7.82
+   * - Largest current of the released drivers into C1's node / ``vctrl``, 0.3 V to ``vdd`` - 0.3 V (nA)
+     - +1.2 / +0.4
+     - -49 / +2.8
+     - +0.4 / +0.1
+   * - C1's switch / the ``vctrl`` switch as the model fits them (ohm)
+     - 16.2 / 293
+     - 24.1 / 429
+     - 11.5 / 210
+   * - Ron times C1 (ns)
+     - 1.5
+     - 2.5
+     - 1.0
+   * - CPU time of the study (s)
+     - 6
+     - 15
+     - 3
+
+The switch resistances are the model's own filter fit (``fit_filter`` in ``model/fit.py``, called at
+the corner). They are small-signal figures, and a large step is first slewed at up to about 10 mA.
+
+First correction after a hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first transistor loop (see the loop's description) lost about 45 mV of ``vctrl`` at each of its
+first reference edges although the reference led. The cause was the dummy node, which nothing drove:
+the previous amplifier only trimmed the up current against it, so it recovered at about 7 mV/ns,
+and every switch turning towards ``vctrl`` shared its cascode node's charge the wrong way. The loop
+run had seeded the dummy node from a state taken before the bias ran. The table compares the
+previous amplifier with the present one in ``bench/first_edge.sp`` at tt (schematic). The previous
+amplifier's figures come from the same deck with the cells of the first cut and the filter's former
+hold switches. The present figures are from the present cells, hold drivers included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Start of the dummy node, first reference edge
+     - previous, step (mV)
+     - previous, gap (mV)
+     - present, step (mV)
+     - present, gap (mV)
+   * - operating point, 5 ns
+     - +14.1
+     - +14.6
+     - +13.4
+     - -1.6
+   * - held at 0.04 V for the operating point, 5 ns
+     - -21.7
+     - -505
+     - -15.0
+     - -325
+   * - held at 0.04 V for the operating point, 35 ns
+     - +8.5
+     - -341
+     - +29.9
+     - +54
+
+The steps of the next three edges with the present amplifier are +12.1, +11.6 and +11.3 mV from the
+operating point. From a seeded start the dummy node needs about 2.8 pC, which the buffer's 160 uA at
+code 1 supplies in some 18 ns, so with the first edge 5 ns after the start the first step still has the
+wrong sign and the next three have the right one (+23, +30, +26 mV). With the loop bench's 35 ns the
+first step is right. The seed also winds up the offset null, which then holds the dummy node some
+50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 608 ps in all three
+present runs. Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5``
+and ``--seed 0.04`` as listed (49, 49 and 79 CPU seconds). At ss and ff the first step from the
+operating point is +12.0 and +14.8 mV and from the seeded start with the first edge at 35 ns +23.9
+and +31.2 mV, with a lead of 643 and 587 ps at the pins (45 to 69 CPU seconds a run).
+
+Power and CPU time
+~~~~~~~~~~~~~~~~~~
+
+The pump power in operation is below the static figure because ``ibias_cp`` comes from the bias on its own supply in the spur bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 10 10 20
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+     - Budget at tt
+   * - Four PFDs and ``ref_buf`` at 100 MHz, averaging mode in lock (mW) [spur]
+     - 0.201
+     - 0.178
+     - 0.227
+     - 0.4
+   * - Pump elements, trim and dummy buffer, code 1, averaging mode in lock (mW) [spur]
+     - 0.470
+     - 0.413
+     - 0.625
+     - 0.5
+   * - Five pump elements, trim and dummy buffer, code 1, static (mW) [pump]
+     - 0.497
+     - 0.415
+     - 0.601
+     - 0.5
+
+The transient decks spend about 12 ms of CPU time per time step on 400 devices, nearly all of it in the PSP device evaluation. The PFDs hold 316 of the 396 MOS devices, which is worth keeping in mind for the transistor loop run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - Bench (one thread, ngspice 45)
+     - tt
+     - ss
+     - ff
+     - ss, -40 °C
+     - ff, 125 °C, 1.14 V
+   * - ``pump`` (s)
+     - 19
+     - 11
+     - 22
+     - 16
+     - 13
+   * - ``pfd`` (s)
+     - 135
+     - 171
+     - 204
+     - 165
+     - 176
+   * - ``spur`` (s), under ``signoff sim``
+     - 649
+     - 628
+     - 858
+     - not run
+     - not run
 
 Reference spur and static offset
 --------------------------------
@@ -632,199 +897,117 @@ The bench's own runs take 4.3 to 5.4 minutes and the oscillator bench's tuning 5
 so the bench cannot meet 5 minutes while it measures the gain itself. The lean PFD cuts the first
 part only. The bench entry asks for a 20-minute time-out.
 
-First correction after a hold
------------------------------
+Crossings
+---------
 
-The first transistor loop (see the loop's description) lost about 45 mV of ``vctrl`` at each of its
-first reference edges although the reference led. The cause was the dummy node, which nothing drove:
-the previous amplifier only trimmed the up current against it, so it recovered at about 7 mV/ns,
-and every switch turning towards ``vctrl`` shared its cascode node's charge the wrong way. The loop
-run had seeded the dummy node from a state taken before the bias ran. The table compares the
-previous amplifier with the present one in ``bench/first_edge.sp`` at tt (schematic). The previous
-amplifier's figures come from the same deck with the cells of the first cut.
+The pump bench and the hold-path bench with its driver study were run once at each crossing that
+the specification's ranges allow: slow and cold (ss, -40 °C, 1.14 V and 1.71 V), fast and hot at
+low supply (ff, 125 °C, 1.14 V and 1.71 V), and the passives against the transistors (ss with bcs
+rppd, MIM and HBT, ff with wcs), each at the corner's own temperature and supplies. Nothing stopped
+working and nothing was mended. The pump's figures at the first two crossings are the last two
+columns of the first table under Results, from ``python3 -m bench.pfdcp pump`` with ``--temp`` and
+``--vdd``. The other figures are below (schematic).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Start of the dummy node, first reference edge
-     - previous, step (mV)
-     - previous, gap (mV)
-     - present, step (mV)
-     - present, gap (mV)
-   * - operating point, 5 ns
-     - +14.1
-     - +14.6
-     - +12.8
-     - -0.8
-   * - held at 0.04 V for the operating point, 5 ns
-     - -21.7
-     - -505
-     - -17.2
-     - -326
-   * - held at 0.04 V for the operating point, 35 ns
-     - +8.5
-     - -341
-     - +29.2
-     - +55
-
-The steps of the next three edges with the present amplifier are +11.6, +11.2 and +10.9 mV from the
-operating point. From a seeded start the dummy node needs about 2.8 pC, which the buffer's 160 uA at
-code 1 supplies in some 18 ns, so with the first edge 5 ns after the start the first step still has the
-wrong sign and the next three have the right one (+23, +29, +25 mV). With the loop bench's 35 ns the
-first step is right. The seed also winds up the offset null, which then holds the dummy node some
-50 mV above ``vctrl`` for a few hundred nanoseconds. The lead at the pins is 596 ps in all runs.
-Commands: ``python3 -m bench.hold_path edge --corner tt`` with ``--first-edge-ns 5`` and
-``--seed 0.04`` as listed.
-
-Hold path
----------
-
-The search hold settles and its release is clean, but the 20 ns retarget hold does not preset the
-filter. Closing the switches puts C1 (94 pF) and C2 straight onto ``vref_mid``, whose buffer sources
-at most about 60 uA (see the bias block's description), so ``vref_mid`` itself is dragged to the
-filter's old voltage and climbs back at about 0.6 mV/ns. Moving 94 pF by 0.25 V in 20 ns needs about
-1.2 mA. From the bottom of the window the hold ends 207 to 261 mV short of the centre, and after the
-release ``vref_mid`` overshoots to about 1 V before it settles. From the top, where the buffer's shunt
-sinks, the hold ends 4 to 95 mV high with C1's node 33 to 131 mV high. The first correction after the
-retarget has the right sign in every case.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 12 12 12 12
-
-   * - Figure (``python3 -m bench.hold_path --corner CORNER``, schematic)
-     - tt
-     - ss
-     - ff
-     - Limit proposed
-   * - Search hold: ``vctrl`` / C1's node against ``vref_mid`` at its end (mV)
-     - 0.0 / 0.0
-     - 0.0 / 0.0
-     - 0.0 / 0.0
-     - within 5
-   * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
-     - 501
-     - 599
-     - 448
-     - 
-   * - Step of ``vctrl`` at the release of the search hold (mV)
-     - +0.37
-     - +0.31
-     - +0.28
-     - within 5
-   * - Drift of ``vctrl`` a cycle over the ten locked cycles (mV)
-     - +0.01
-     - -0.16
-     - -0.25
-     - 
-   * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
-     - -235 / -237
-     - -207 / -209
-     - -261 / -263
-     - within 10
-   * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
-     - +56 / +96
-     - +95 / +131
-     - +4 / +33
-     - within 10
-   * - Step of ``vctrl`` at the release of the retarget hold, from 0.35 V / from the top (mV)
-     - -0.4 / +5.6
-     - -0.3 / +4.2
-     - -0.6 / +5.2
-     - 
-   * - Largest pull of ``vref_mid`` during a hold (mV)
-     - 259
-     - 229
-     - 287
-     - 
-   * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, from 0.35 V / from the top (mV)
-     - +11.2 / +16.7
-     - +9.0 / +17.6
-     - +13.3 / +17.3
-     - above 5
-   * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running (mV)
-     - 15.0
-     - 13.5
-     - 21.0
-     - within 30
-   * - Same, at the end of a hold (mV)
-     - 23.8
-     - 31.0
-     - 17.7
-     - 
-   * - CPU time (s)
-     - 205
-     - 222
-     - 215
-     - 
-
-The three runs use the lean PFD. With the PFD of the first cut the same bench took 339 s at tt and
-gave the same hold figures within 0.3 mV.
-
-Power and CPU time
-------------------
-
-The pump power in operation is below the static figure because ``ibias_cp`` comes from the bias on its own supply in the spur bench.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 10 10 10 20
-
-   * - Quantity
-     - tt
-     - ss
-     - ff
-     - Budget at tt
-   * - Four PFDs and ``ref_buf`` at 100 MHz, averaging mode in lock (mW) [spur]
-     - 0.201
-     - 0.178
-     - 0.227
-     - 0.4
-   * - Pump elements, trim and dummy buffer, code 1, averaging mode in lock (mW) [spur]
-     - 0.470
-     - 0.413
-     - 0.625
-     - 0.5
-   * - Five pump elements, trim and dummy buffer, code 1, static (mW) [pump]
-     - 0.497
-     - 0.415
-     - 0.601
-     - 0.5
-
-The transient decks spend about 12 ms of CPU time per time step on 400 devices, nearly all of it in the PSP device evaluation. The PFDs hold 316 of the 396 MOS devices, which is worth keeping in mind for the transistor loop run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 12 12 14 16
-
-   * - Bench (one thread, ngspice 45)
-     - tt
-     - ss
-     - ff
+   * - Figure
      - ss, -40 °C
      - ff, 125 °C, 1.14 V
-   * - ``pump`` (s)
-     - 19
-     - 11
-     - 22
-     - 16
-     - 13
-   * - ``pfd`` (s)
-     - 135
-     - 171
-     - 204
-     - 165
-     - 176
-   * - ``spur`` (s), under ``signoff sim``
-     - 649
-     - 628
-     - 858
-     - not run
-     - not run
+     - ss, bcs passives
+     - ff, wcs passives
+   * - Retarget hold: worst ``vctrl`` / C1's node against ``vref_mid`` (mV) [hold]
+     - 2.15 / 2.06
+     - 4.14 / 1.74
+     - 1.11 / 2.24
+     - 4.01 / 2.10
+   * - Search hold: time to stay within 5 mV (ns) [hold]
+     - 11.4
+     - 13.9
+     - 10.4
+     - 14.9
+   * - First ``vctrl`` step after the retarget, smaller of the two starts (mV) [hold]
+     - +10.3
+     - +11.7
+     - +14.8
+     - +10.0
+   * - Largest excursion of ``vref_mid`` during a hold / at its end (mV) [hold]
+     - 27.4 / 0.18
+     - 47.7 / 0.43
+     - 37.7 / 0.26
+     - 46.5 / 0.36
+   * - Largest dummy-node gap at an edge with the PFDs running (mV) [hold]
+     - 12.6
+     - 25.1
+     - 19.0
+     - 16.0
+   * - Drivers' supply current while held (mA) [drivers]
+     - 3.90
+     - 7.17
+     - 5.37
+     - 6.66
+   * - Largest current of the released drivers into C1's node / ``vctrl`` (nA) [drivers]
+     - -0.02 / 0.00
+     - -336 / +98
+     - -49 / +2.8
+     - +0.4 / +0.1
+   * - Up / dn at ``vdd``/2, code 1 (uA) [pump]
+     - see Results
+     - see Results
+     - 32.56 / 32.54
+     - 27.50 / 27.49
+   * - Worst up/dn mismatch, 0.3 V to ``vdd`` - 0.3 V (%) [pump]
+     - see Results
+     - see Results
+     - 2.91
+     - 0.16
+   * - Worst up/dn mismatch, 0.2 V to ``vdd`` - 0.2 V (%) [pump]
+     - see Results
+     - see Results
+     - 18.6
+     - 0.88
+   * - CPU time of the hold bench (s)
+     - 194
+     - 170
+     - 161
+     - 163
 
-Design notes and failures
--------------------------
+Commands: ``python3 -m bench.hold_path [drivers] --corner CORNER`` with ``--temp -40 --vdd 1.14
+--vddh 1.71`` (ss), ``--temp 125 --vdd 1.14 --vddh 1.71`` (ff) or ``--passives bcs`` (ss) and
+``--passives wcs`` (ff). The pump bench has no option for the passives, so its two passive runs took
+a header from ``bench.hold_path.with_passives`` through ``$SIGNOFF_HEADER`` into
+``python3 -m bench.pfdcp pump --corner CORNER``.
+
+The released drivers draw 336 nA out of C1's node at ff, 125 °C and 1.14 V. The pumps (about 134 uA
+at code 1 there) cancel it with some 25 ps of static phase offset. With ss transistors and bcs
+passives the pump's mismatch within the window rises to 2.9%, inside the 5% limit. There the bcs
+rppd raises ``ibias_cp`` to 10.9 uA on slow transistors, which is the likely cause.
+
+Open items
+----------
+
+The ten-cycle transistor loop (see the loop's description) has not been run again since the dummy-node
+buffer and the hold drivers went in, so the loop's first correction after a hold is shown only by
+the hold-path bench and the first-correction study.
+
+The model's filter takes both drivers as switches of their fitted small-signal resistance to an
+ideal ``vref_mid``. The circuit first slews C1 at up to about 10 mA, so after a large retarget the
+model's preset runs a few nanoseconds ahead of the circuit's, which still ends within 3 mV of
+``vref_mid``. The model was not run with the new fit here.
+
+The drivers' inner nodes carry no wire estimate, because the model's filter fit accepts capacitors
+only on C1's node, ``vctrl`` and ``vtune`` and stops on any other. Their own gate capacitance runs
+from about 20 fF (the ``vctrl`` driver's mirror nodes) to 0.5 pF. In a trial deck of the filter and
+the bias at ss, 10 fF on each of ten inner nodes moved the end-of-hold errors by under 0.1 mV.
+
+The drivers' offsets under mismatch were not run. Their input pairs are 84 um and 16 um wide at
+0.2 um, so a few millivolts of random offset are to be expected on top of the figures above.
+
+The drivers draw about 6 mA while ``hold`` is high, through the whole band search of about 22 us.
+
+Design failures
+---------------
 
 .. list-table::
    :header-rows: 1
@@ -907,11 +1090,35 @@ Design notes and failures
      - 16 uA a code step in the tail and 6 uA of standing current: 0.497 mW, within the 0.5 mW budget.
    * - The 20 ns retarget hold leaves ``vctrl`` 235, 207 and 261 mV below the window's centre at tt, ss and ff when the filter starts at 0.35 V (first recorded attempt at the proposed 10 mV, with the switches tying both capacitor nodes to ``vref_mid``).
      - ``vref_mid`` sources about 60 uA, and C1 needs about 1.2 mA to move 0.25 V in 20 ns.
-     - Open. A hold driver of about 2 mA in the filter, enabled by ``hold``, or a second C1 kept at ``vref_mid`` and swapped in at each retarget (charge sharing with the 4 pF on ``vctrl`` then leaves about 10 mV), would meet it. The second changes the architecture and the logic. It stands in the pending list.
+     - Two hold drivers in the filter, each a unity-gain OTA enabled by ``hold`` with its output pair on its own node (see Loop filter). The hold now ends within 2.7 mV at tt, ss and ff.
+   * - C1's switch, a transmission gate of 40 um nMOS and 80 um pMOS, read 143.8 ohm at ss in the model's fit, so Ron times C1 was 14.9 ns.
+     - At ss (125 °C, 1.14 V) the gate drive at mid window is only about 0.57 V on either half.
+     - The C1 driver replaces the gate. Its output resistance is 24.1 ohm at ss (2.5 ns with C1).
+   * - The first drivers, sized by hand and tried on the filter with the bias alone, left the ``vctrl`` driver 19 mV off at tt.
+     - The mirrors of that driver mixed 1 um and 5 um fingers, and the narrow fingers have a higher threshold.
+     - Every mirror pair has equal finger widths.
+   * - With a 0.5 mA tail and mirrors of 15 the C1 driver was still 4 mV off at the end of the hold at ss from the top of the window.
+     - 28 mS of transconductance at ss gives a settling time constant of 3.6 ns on 103 pF.
+     - A 0.7 mA tail and an 84 um input pair, 42 mS at ss in the same trial.
+   * - C1's node stepped by 6 mV at the release of the hold at tt.
+     - The 1 um clamps released the large pMOS output more slowly than the nMOS output, so the pull-up ran alone for a moment.
+     - 8 um pMOS clamps against a 2 um nMOS clamp. The step is now under 3 mV.
+   * - The stronger clamps kicked ``vref_mid`` by up to 137 mV for a few nanoseconds. A 2 pF MIM on ``vref_mid`` cut the kick to about 10 mV, but the buffer then rang for some 30 ns (6 mV, 9 ns period at ss).
+     - The input gates of the drivers couple the tail and load nodes into ``vref_mid``, which has only its own wire capacitance.
+     - No capacitor was added. The kick ends before the drivers have slewed, and ``vref_mid`` ends every hold within 0.5 mV.
+   * - The released C1 driver drew 2.1 to 3.0 uA out of C1's node at ff, 125 °C and 1.14 V, with outputs of 0.2 um length.
+     - The leakage of the output nMOS grows with its gate area, while the pMOS leaks less as it gets longer.
+     - Output nMOS of 80 um by 0.13 um, output pMOS of 225 um by 0.2 um. See Crossings for the figure.
+   * - Shortening the output nMOS left C1's node 4.4 mV above ``vref_mid`` at tt (30 mV while a slip had the pull-down mirrors at 10 against 15).
+     - The short nMOS mirror's output runs at a different drain voltage than its diode.
+     - The pull-down mirrors twice, 2 times and then 8 times with 16 fingers against the 15 of the pull-up.
 
 Not run
 -------
 
 No mismatch samples were run, so the rows of the pump bench under mismatch (``pumps.*``) have no
-figures from this block yet. Noise (.noise) was not run. The spur bench was not run at the
-crossings. Nothing here is extracted.
+figures from this block yet, and the hold drivers' offsets under mismatch were not run either.
+Noise (.noise) was not run. The spur bench was not run at the crossings, and the PFD bench was not
+run with the passives against the transistors. The first-correction study was run at ss and ff for two of its three starts only. The
+model and the ten-cycle transistor loop were not run with the hold drivers. Nothing here is
+extracted.

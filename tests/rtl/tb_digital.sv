@@ -5,6 +5,8 @@ module tb_digital #(
 );
 
   localparam real NEVER = 1.0e30;
+  // clock to output of a cml flop and its converter, in ns
+  localparam real SAMPLER_DELAY = 0.15;
   localparam logic [2:0] FCW_INT = 3'd0, FCW_FRAC = 3'd1, MODE = 3'd2, BAND_OVERRIDE = 3'd3,
                          STATUS = 3'd4;
   localparam logic [2:0] WAIT_LAG = 3'd2, SETTLE = 3'd3, PICK = 3'd5, RUN = 3'd7;
@@ -12,6 +14,7 @@ module tb_digital #(
   logic        ref_clk = 1'b0;
   logic        lag = 1'b0;
   logic        div16 = 1'b0;
+  logic [3:0]  ring_phase = '0;
   logic        rst_n = 1'b1;
   logic        bias_ok = 1'b0;
   logic        cfg_write = 1'b0;
@@ -28,6 +31,7 @@ module tb_digital #(
     .ref_clk     (ref_clk),
     .lag         (lag),
     .div16       (div16),
+    .ring_phase  (ring_phase),
     .rst_n       (rst_n),
     .bias_ok     (bias_ok),
     .cfg_write   (cfg_write),
@@ -79,6 +83,8 @@ module tb_digital #(
   real        up_since [4];
   real        down_since [4];
   real        pumped;
+  real        sampler_jitter = 0.0;
+  int         jitter_seed = 7;
   bit         restart_model;
   int         unknown_outputs;
   int         element;
@@ -192,6 +198,19 @@ module tb_digital #(
     period = 1e9 / reference_hz;
   endtask
 
+  // four ref-clocked samplers on the ring's stages, each a square wave an eighth of a period later
+  // than the last, starting with I
+  function automatic logic [3:0] sample_ring(input real periods);
+    real         fraction;
+    logic [3:0]  code;
+    for (int k = 0; k < 4; k++) begin
+      fraction = periods - k / 8.0;
+      fraction = fraction - $floor(fraction);
+      code[k] = fraction < 0.5;
+    end
+    return code;
+  endfunction
+
   task clear_pfds();
     for (element = 0; element < 4; element++) begin
       up[element] = 1'b0;
@@ -202,7 +221,7 @@ module tb_digital #(
 
   // pfd charge, loop filter and oscillator, once a reference cycle
   task reference_edge();
-    real error, volts_per_unit;
+    real error, volts_per_unit, sampled;
     int  b;
     if (ring_running)
       phase += ($realtime - anchor) * frequency;
@@ -266,6 +285,13 @@ module tb_digital #(
         up[element] = 1'b1;
         up_since[element] = $realtime;
       end
+    end
+
+    if (ring_running) begin
+      sampled = phase;
+      if (sampler_jitter > 0.0)
+        sampled += sampler_jitter * frequency * $dist_normal(jitter_seed, 0, 1000000) / 1.0e6;
+      ring_phase <= #(SAMPLER_DELAY) sample_ring(sampled);
     end
 
     ref_clk = 1'b1;
@@ -602,19 +628,25 @@ module tb_digital #(
     check_clean_lock(1000);
   endtask
 
-  // the target lies 0.5% above band 4's top and 1.5% above band 5's bottom
+  // the target lies 0.5% above the lower band's top and 1.5% above the upper band's bottom
   task automatic band_edges();
     real target;
+    int  lower;
     target = 24.3 * reference_hz;
+    nominal_bands();
+    lower = 0;
+    for (int b = 0; b < 7; b++)
+      if (centre[b] <= target)
+        lower = b;
     for (int start = 0; start < 16; start += 4) begin
       nominal_bands();
-      centre[4] = 0.995 * target / 1.075;
-      centre[5] = 0.985 * target / 0.925;
-      gain[4] = 0.075 * centre[4] / (window_high - vref_mid);
-      gain[5] = 0.075 * centre[5] / (window_high - vref_mid);
+      centre[lower] = 0.995 * target / 1.075;
+      centre[lower + 1] = 0.985 * target / 0.925;
+      gain[lower] = 0.075 * centre[lower] / (window_high - vref_mid);
+      gain[lower + 1] = 0.075 * centre[lower + 1] / (window_high - vref_mid);
       cold_start(24.3, 1'b0, start);
-      if (band != 3'd5 || cal_fail)
-        fail($sformatf("band %0d chosen at gate phase %0d, band 5 holds the word", band, start));
+      if (band != 3'(lower + 1) || cal_fail)
+        fail($sformatf("band %0d chosen at gate phase %0d, band %0d holds the word", band, start, lower + 1));
       wait_lock(3000);
       check_clean_lock(500);
       if (v_tune < window_low + 0.01 || v_tune > window_high - 0.01)
@@ -648,21 +680,36 @@ module tb_digital #(
     check_clean_lock(500);
   endtask
 
-  // band 4 tops out 200 ppm short of the word
+  // the band nearest the word tops out 200 ppm short of it
   task automatic short_band();
     real target;
+    int  nearest;
     target = 24.3 * reference_hz;
     nominal_bands();
-    centre[4] = (1.0 - 200e-6) * target / 1.07;
-    gain[4] = 0.07 * centre[4] / (window_high - vref_mid);
+    nearest = expected_band(24.3);
+    centre[nearest] = (1.0 - 200e-6) * target / 1.07;
+    gain[nearest] = 0.07 * centre[nearest] / (window_high - vref_mid);
     cold_start(24.3, 1'b0, 0.0);
-    if (band != 3'd4 || cal_fail)
-      fail($sformatf("band %0d chosen, cal_fail %b", band, cal_fail));
+    if (band != 3'(nearest) || cal_fail)
+      fail($sformatf("band %0d chosen, cal_fail %b, band %0d expected", band, cal_fail, nearest));
     cycles(12000);
+    $display("note %s: vtune %0.3f V, ring %0.6f GHz after 120 us", case_name, v_tune, frequency);
     if (locks != 0)
       fail($sformatf("locked set %0d times on a band that cannot reach the word", locks));
     if (loss_of_lock)
       fail("loss_of_lock set");
+  endtask
+
+  // the sampled phase with the fallback mode's estimated 16 ps rms of jitter, white from cycle to cycle
+  task automatic jitter_fallback();
+    real locked_at;
+    nominal_bands();
+    sampler_jitter = 0.016;
+    cold_start(24.3, 1'b1, 0.0);
+    wait_lock(3000);
+    locked_at = $realtime;
+    $display("note %s: locked at %0.2f us with 16 ps rms on the sampled phase", case_name, locked_at / 1000.0);
+    check_clean_lock(10000);
   endtask
 
   task automatic retarget();
@@ -726,18 +773,23 @@ module tb_digital #(
       fail($sformatf("restarted %0d times, state scaled %0d times", restarts, quadrupled));
   endtask
 
-  // a ring far too slow for the word: three retries, then the nearest band
+  // a ring far too fast for the word: every band scaled so that band 0 stays 5% above the word at
+  // the low end of the window, then three retries and the nearest band
   task automatic failing_calibration();
+    int  nearest;
+    real scale;
+    scale = 1.05 * 24.3 * reference_hz / (nominal_centre[0] - nominal_gain[0] * (vref_mid - window_low));
     for (int b = 0; b < 8; b++) begin
-      centre[b] = 0.6 * nominal_centre[b];
-      gain[b] = 0.6 * nominal_gain[b];
+      centre[b] = scale * nominal_centre[b];
+      gain[b] = scale * nominal_gain[b];
     end
+    nearest = expected_band(24.3);
     cold_start(24.3, 1'b0, 0.0);
     if (!cal_fail || !table_valid || searches != 4)
       fail($sformatf("cal_fail %b after %0d searches", cal_fail, searches));
     cycles(10);
-    if (band != 3'd7 || hold || dut.sequencer.state != RUN)
-      fail($sformatf("band %0d, hold %b after cal_fail", band, hold));
+    if (band != 3'(nearest) || hold || dut.sequencer.state != RUN)
+      fail($sformatf("band %0d, hold %b after cal_fail, band %0d expected", band, hold, nearest));
     cycles(2000);
     if (locks != 0 || loss_of_lock)
       fail("locked on a band that cannot reach the word");
@@ -787,6 +839,8 @@ module tb_digital #(
       supply_ramp();
     else if (case_name == "short_band")
       short_band();
+    else if (case_name == "jitter_fallback")
+      jitter_fallback();
     else if (case_name == "retarget")
       retarget();
     else if (case_name == "mode_change")
