@@ -135,6 +135,10 @@ schematic at the corner. CPU times are of the whole command, on a machine shared
      - lock_ns 170.2, final error 7.0 ps over the last 200 ns, band 4, kvco 1670 MHz/V, static
        offset 165.3 ps, 16,345 time points, 1073 CPU s (510 s of fits)
      - ``signoff sim signoff/atrova.toml settling --corner tt``
+   * - Settling, ss
+     - lock_ns 1093.5 (misses the specification's 1000 ns), final error 10.35 ps, band 6, kvco
+       1291 MHz/V, static offset 213.7 ps, 15,009 time points, 877 CPU s (447 s of fits)
+     - ``signoff sim signoff/atrova.toml settling --corner ss``
 
 The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
 run's folder, reference start 29.5277 ns).
@@ -151,6 +155,16 @@ commit 8dc2ad2 in an export of that commit under ``build/``. It stopped in the t
 1104 CPU s with "the ring stays -0.012% off in place", the same failure as the loop bench on that
 commit (below), so it gave no ``lock_ns``. It was not run again after the fix, because a run of
 three CPU hours could not finish inside the time given to this work.
+
+Open items
+----------
+
+* **Lock at ss.** The ss settling run is inside +-20 ps from 360 ns on, but the error wanders about
+  its settled +10 ps and leaves the window twice, to +23.6 ps from 564 to 584 ns and to +25.3 ps
+  from 1062 to 1093 ns, so ``lock_ns`` reads 1093.5 against at most 1000. The settled error shows
+  that the loop's balance at ss lies some 10 ps from the static offset of the PFD fit, and the
+  averaging pattern moves it by about 15 ps more. One attempt is recorded (the run above). No
+  change to the pumps, the filter or the offset was tried here.
 
 Design failures
 ---------------
