@@ -139,6 +139,10 @@ schematic at the corner. CPU times are of the whole command, on a machine shared
      - lock_ns 1093.5 (misses the specification's 1000 ns), final error 10.35 ps, band 6, kvco
        1291 MHz/V, static offset 213.7 ps, 15,009 time points, 877 CPU s (447 s of fits)
      - ``signoff sim signoff/atrova.toml settling --corner ss``
+   * - Settling, ff
+     - lock_ns 878.9, final error 5.98 ps, band 3, kvco 2085 MHz/V, static offset 139.9 ps,
+       17,548 time points, 1097 CPU s (545 s of fits)
+     - ``signoff sim signoff/atrova.toml settling --corner ff``
 
 The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
 run's folder, reference start 29.5277 ns).
@@ -164,7 +168,9 @@ Open items
   from 1062 to 1093 ns, so ``lock_ns`` reads 1093.5 against at most 1000. The settled error shows
   that the loop's balance at ss lies some 10 ps from the static offset of the PFD fit, and the
   averaging pattern moves it by about 15 ps more. One attempt is recorded (the run above). No
-  change to the pumps, the filter or the offset was tried here.
+  change to the pumps, the filter or the offset was tried here. The ff run shows the same wander
+  (to -37.9 ps at 200 ns and +23.1 ps from 865 to 879 ns) and locks at 878.9 ns, 12% inside the
+  limit.
 
 Design failures
 ---------------
