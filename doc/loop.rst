@@ -121,8 +121,11 @@ Results
 -------
 
 Figures are from the schematic (xschem cells on transistors with estimated wire loads), FCW 24.3
-in the averaging mode. The settling bench's oscillator and divider are behavioural, fitted to the
-schematic at the corner. CPU times are of the whole command, on a machine shared by eight runs.
+in the averaging mode, pump code 1. The cells were netlisted from commit 06644e6, with the
+oscillator's flat V-to-I reference and the loop filter as it stood before R1 went to 4.7 kohm, C2 to
+1.26 pF and every band to pump code 0 (commit 07dd4ee), so none of these figures holds that change.
+The settling bench's oscillator and divider are behavioural, fitted to the schematic at the corner.
+CPU times are those the benches print, on a machine shared by eight workers.
 
 .. list-table::
    :header-rows: 1
@@ -143,12 +146,28 @@ schematic at the corner. CPU times are of the whole command, on a machine shared
      - lock_ns 878.9, final error 5.98 ps, band 3, kvco 2085 MHz/V, static offset 139.9 ps,
        17,548 time points, 1097 CPU s (545 s of fits)
      - ``signoff sim signoff/atrova.toml settling --corner ff``
+   * - Ten cycles on transistors, tt
+     - count_errors 0 over 11 divider cycles, correction_pct 127.26 (error 499.9, 380.9, 142.6,
+       -52.9, -130.8 and -136.3 ps at reference edges 0 to 10), power_mw 12.564, residual_ppm
+       -84.8 after five tries (band 4, vtune 0.6550 V), reference delay 162.1 ps, static offset
+       165.3 ps, 2555 CPU s up to the model's part
+     - ``signoff sim signoff/atrova.toml loop --corner tt``
+   * - Model beside it, tt
+     - agreement_pct 12.41 (model 500.0, 332.4, 80.6, -56.3, -103.1 and -89.3 ps at the same
+       edges), 194 CPU s with the fits
+     - ``loop.model_agreement`` on the tt run's folder, header, netlist, residual, preset and gain,
+       called by a short script outside the bench
 
 The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
 run's folder, reference start 29.5277 ns).
 
 The loop deck costs 52.8 ms a time step at tt once running (200 steps of the first try in place,
-236 accepted points in 12.46 s of transient).
+236 accepted points in 12.46 s of transient). The tt loop command printed its transistor figures and
+then stopped in the model's part with ``KeyError: 'boost_gain'``, because main was merged into the
+worktree during the run and changed ``model/loop_model.sp`` under the bench's already loaded
+``model/behaviour.py``. The model's ten cycles were therefore run afterwards on that run's own
+folder, as in the table. At 2555 CPU s the tt command runs over the architecture's 30 minutes and
+inside the configuration's 45.
 
 Whole transistor settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
