@@ -150,7 +150,7 @@ CPU times are those the benches print, on a machine shared by eight workers.
      - count_errors 0 over 11 divider cycles, correction_pct 127.26 (error 499.9, 380.9, 142.6,
        -52.9, -130.8 and -136.3 ps at reference edges 0 to 10), power_mw 12.564, residual_ppm
        -84.8 after five tries (band 4, vtune 0.6550 V), reference delay 162.1 ps, static offset
-       165.3 ps, 2555 CPU s up to the model's part
+       165.3 ps, 2554 CPU s of the command up to the model's part
      - ``signoff sim signoff/atrova.toml loop --corner tt``
    * - Model beside it, tt
      - agreement_pct 12.41 (model 500.0, 332.4, 80.6, -56.3, -103.1 and -89.3 ps at the same
@@ -166,7 +166,7 @@ The loop deck costs 52.8 ms a time step at tt once running (200 steps of the fir
 then stopped in the model's part with ``KeyError: 'boost_gain'``, because main was merged into the
 worktree during the run and changed ``model/loop_model.sp`` under the bench's already loaded
 ``model/behaviour.py``. The model's ten cycles were therefore run afterwards on that run's own
-folder, as in the table. At 2555 CPU s the tt command runs over the architecture's 30 minutes and
+folder, as in the table. At 2554 CPU s the tt command runs over the architecture's 30 minutes and
 inside the configuration's 45.
 
 Whole transistor settling
@@ -190,6 +190,17 @@ Open items
   change to the pumps, the filter or the offset was tried here. The ff run shows the same wander
   (to -37.9 ps at 200 ns and +23.1 ps from 865 to 879 ns) and locks at 878.9 ns, 12% inside the
   limit.
+
+* **Overshoot in the ten cycles.** At tt the transistor loop removes the 0.5 ns by the sixth
+  reference edge and overshoots to -138.7 ps at the ninth, where the model reaches -108.9 ps. The
+  correction row is met, but an overshoot of 28% points to the low phase margin of the steeper
+  oscillator, which the filter and pump-code change of commit 07dd4ee addresses. The benches still
+  set pump code 1 (``CODE`` in both scripts) and the PFD fit runs at code 1, so both must take the
+  band's code from the logic's ``BAND_CP_CODES`` before they can judge that change.
+* **First correction.** At tt ``vctrl`` rises by 12.9 mV at the first reference edge and the error
+  falls from 499.9 ps to 467.8 ps one cycle later, so the loop pulls the right way from the first
+  edge. The fall of ``vctrl`` by 45 mV at the first edges that the first transistor loop showed was
+  not seen.
 
 Design failures
 ---------------
@@ -233,3 +244,8 @@ Design failures
 
 Not run
 -------
+
+* The settling and loop benches with the cells of commit 07dd4ee and later (R1 4.7 kohm, C2
+  1.26 pF, pump code 0 on every band).
+* The whole transistor settling after the tuning fix, at any corner.
+* The fallback mode and words other than 24.3.
