@@ -157,6 +157,13 @@ CPU times are those the benches print, on a machine shared by eight workers.
        edges), 194 CPU s with the fits
      - ``loop.model_agreement`` on the tt run's folder, header, netlist, residual, preset and gain,
        called by a short script outside the bench
+   * - Ten cycles on transistors and the model, ss
+     - count_errors 0 over 11 divider cycles, correction_pct 128.34 (error 500.1, 423.1, 241.2, 51.7,
+       -74.6 and -141.7 ps at reference edges 0 to 10), power_mw 12.252, agreement_pct 8.09 (model
+       500.0, 400.6, 206.6, 35.6, -58.6 and -101.3 ps), residual_ppm 31.1 after five tries (band 6,
+       vtune 0.5048 V), static offset 213.7 ps, 55.3 ms a step, 2326 CPU s (tuning 729, calibration
+       331, ten cycles 849, model 103)
+     - ``signoff sim signoff/atrova.toml loop --corner ss``
 
 The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
 run's folder, reference start 29.5277 ns).
