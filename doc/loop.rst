@@ -164,6 +164,13 @@ CPU times are those the benches print, on a machine shared by eight workers.
        vtune 0.5048 V), static offset 213.7 ps, 55.3 ms a step, 2326 CPU s (tuning 729, calibration
        331, ten cycles 849, model 103)
      - ``signoff sim signoff/atrova.toml loop --corner ss``
+   * - Ten cycles on transistors and the model, ff
+     - count_errors 0 over 11 divider cycles, correction_pct 114.2 (error 500.0, 328.5, 52.7, -109.6,
+       -116.0 and -71.0 ps at reference edges 0 to 10), power_mw 13.389, agreement_pct 12.75 (model
+       500.0, 266.7, -5.9, -86.9, -89.9 and -55.5 ps), residual_ppm -20.9 after five tries (band 3,
+       vtune 0.5684 V), static offset 139.9 ps, 2407 CPU s (tuning 637, calibration 328, ten cycles
+       984, model 104)
+     - ``signoff sim signoff/atrova.toml loop --corner ff --out build/signoff/loop-ff``
 
 The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
 run's folder, reference start 29.5277 ns).
