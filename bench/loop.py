@@ -17,8 +17,7 @@ from model import behaviour, fit, lag_domain, loop_analysis
 DECK = Path(__file__).with_name("loop.sp")
 PUMP_DECK = Path(__file__).with_name("loop_pump.sp")
 RING_DECK = Path(__file__).with_name("loop_ring.sp")
-# the V-to-I's capacitors settle over some 100 ns once the ring runs; the ring alone is run that
-# long and its slow nets seed the loop runs
+# the ring alone gives the V-to-I's nets from its own operating point, so its run is two steps long
 RING_SETTLE_S = 40e-12
 RING_SETTLE_STEP_S = 20e-12
 RING_SLOW = ("xvtoi.", "vmain", "vlatch", "vcas", "unit")
@@ -54,11 +53,13 @@ NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clk
               "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
               "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
 # the ring in its place: a short run with the PFDs held reads its frequency, because the
-# oscillator bench's load models put it some 20% slower than the divider, selector and buffer do
-RING_RUN_S = 5e-9
+# oscillator bench's load models put it about 2% off what the divider, selector and buffer do.
+# The divider pulls the ring by some 0.2 ps once a cycle, so a try reads the frequency over at
+# least one whole divider cycle, and its error from that pull stays under 20 ppm.
+RING_RUN_S = 12.5e-9
 RING_SETTLED_S = 1.5e-9
 RING_TOLERANCE = 1e-4
-RING_RUNS = 5
+RING_RUNS = 6
 
 
 def compile_logic(folder, integer, fraction, mode):
@@ -300,6 +301,14 @@ def reference_delay(crossings, first, spread=SPREAD_S):
     return float(delays.mean())
 
 
+def whole_cycles(edges, stop, frequency):
+    """The edges with every lead edge within two ring periods of the run's end left out, because
+    the feedback edges of its cycle were cut off."""
+    leads = np.asarray(edges["lead"]["rise"], dtype=float)
+    edges["lead"]["rise"] = leads[leads < stop - 2.0 / frequency]
+    return edges
+
+
 def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION_S):
     """First edge of the reference source that puts the loop 0.5 ns from its balance, and the
     reference path's delay to the PFD inputs.
@@ -307,13 +316,8 @@ def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION
     offset is the static offset of the PFDs and pumps: the time from the reference source's edge to
     the feedback edge at the PFD inputs at which the net charge is zero. It holds the reference
     path's delay, which the calibration run measures too, and the charge balance of the pumps.
-
-    A lead edge within two ring periods of the run's end has its feedback edges cut off, so
-    it is left out.
     """
-    edges = analog_edges(folder, vdd)
-    leads = edges["lead"]["rise"]
-    edges["lead"]["rise"] = leads[leads < stop - 2.0 / frequency]
+    edges = whole_cycles(analog_edges(folder, vdd), stop, frequency)
     averaging = lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK
     # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
     spread = max(0.05 / frequency, RING_TOLERANCE * stop)

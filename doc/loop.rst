@@ -3,39 +3,42 @@ The closed loop
 
 One settling of the whole loop on transistors costs about three CPU hours a corner, so the loop is
 signed off by two benches at every corner, as the specification allows (architecture, Verification
-and CPU time). The settling bench (``bench/settling.py``) runs the whole 1.5 us settling from a 0.5 ns
-phase error with the oscillator and the divider behavioural and every other block on transistors.
-The loop bench (``bench/loop.py``) runs ten reference cycles with every analog block on transistors,
-started in lock with the same phase error, and the model runs the same ten cycles beside it. Both
-benches fit what they need at the corner in the same command and print their own CPU time. ``make
-loop CORNER=ss MODE=sta FCW=24.3`` runs both by hand; ``make loop-full`` runs the whole settling on
-transistors.
+and CPU time). The settling bench (``bench/settling.py``) runs the whole 1.5 us settling from a
+0.5 ns phase error with the oscillator and the divider behavioural and every other block on
+transistors. The loop bench (``bench/loop.py``) runs ten reference cycles with every analog block
+on transistors, started in lock with the same phase error, and the model runs the same ten cycles
+beside it. Both benches fit what they need at the corner in the same command and print their own
+CPU time. ``make loop CORNER=ss MODE=sta FCW=24.3`` runs both by hand, and ``make loop-full`` runs
+the whole settling on transistors.
 
 Time error and lock
 -------------------
 
-Both benches place the reference from a calibration run with the PFDs held in reset (``pfd_hold``).
-The feedback edges of that run, with the modulator's pattern taken out (``loop_analysis.calibrate``),
-give the time at which the mean feedback edge meets the reference at the PFD inputs. The reference
-source's first edge is placed 0.5 ns before that, less the reference path's own delay (the reference
-buffer and the midpoint of the 100 ps ramp), which the calibration run measures from the reference
-crossings at the PFD inputs (design review D3).
+Both benches place the reference from a calibration run with the PFDs held in reset
+(``pfd_hold``). The feedback edges of that run, with the modulator's pattern taken out
+(``loop_analysis.calibrate``), give the time at which the mean feedback edge reaches the PFD
+inputs. The reference source's first edge is placed so that the loop starts 0.5 ns from its
+balance. The balance is the static offset that the model's PFD fit measures at the corner
+(``fit.fit_pfd``): the time from the reference source's edge to the mean feedback edge at which
+the pumps' net charge is zero. It holds the reference buffer, the midpoint of the 100 ps ramp and
+the pumps' charge injection (design review D3). The calibration also runs the reference with the
+PFDs still held and prints the reference path's own delay.
 
 The output's time error is taken against an ideal clock at exactly the word. That clock is anchored
-to the reference through the calibration: the free-running output's edges just before the first
-reference edge are extrapolated, and the ideal clock runs 0.5 ns ahead of them, where the output must
-sit once the feedback meets the reference. A dead loop therefore keeps an error of 0.5 ns, a loop of
-the wrong sign moves away from zero, and neither has a lock time. ``lock_ns`` is the time from the
-first reference edge until the error stays within +-20 ps to the end of the run, with at least
-200 ns after it (``timing.settled``). A run that does not settle prints no ``lock_ns``, says which case
-it is (does not move, moves the wrong way, never settles) and exits non-zero.
+to the reference through the calibration. The free-running output's edges just before the first
+reference edge are extrapolated, and the ideal clock runs 0.5 ns ahead of them, where the output
+must sit once the loop reaches its balance. A dead loop therefore keeps an error of 0.5 ns, a loop
+of the wrong sign moves away from zero, and neither has a lock time. ``lock_ns`` is the time from
+the first reference edge until the error stays within +-20 ps to the end of the run, with at least
+200 ns after it (``timing.settled``). A run that does not settle prints no ``lock_ns``, says which
+case it is (does not move, moves the wrong way, never settles) and exits non-zero.
 
 Settling bench
 --------------
 
 The settling deck (``bench/settling.sp``) holds on transistors the bias, the four PFDs with the
-reference buffer, the four pump elements with their amplifier, and the loop filter. The rest is fitted
-at the corner by benches run in the same command:
+reference buffer, the four pump elements with their amplifier, and the loop filter. The rest is
+fitted at the corner by benches run in the same command:
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +49,8 @@ at the corner by benches run in the same command:
      - Fitted from
    * - Oscillator
      - XSPICE ``d_osc`` on ``vtune``, a piecewise-linear tuning curve of seven points
-     - the oscillator bench's decks (``osc.measure_points``): the eight band centres, then the curve
-       of the band whose centre is nearest the word
+     - the oscillator bench's schedule deck (``osc.measure_points``): the eight band centres, then
+       the curve of the band whose centre is nearest the word
    * - Divider and retiming flops
      - ``model/mmd_selector.v`` (Verilator), clocked by ``d_osc``
      - the selector bench (``sel_tran.sp``): clock-to-feedback delay and feedback edge time
@@ -55,13 +58,16 @@ at the corner by benches run in the same command:
      - ``dac_bridge`` with the selector's edge time, into an ``sg13g2_buf_2`` for each PFD input
      - as above
 
-Only the four feedback edges are bridged to analog, so the behavioural ring forces no time step. The
-bridges and buffers take about 80 ps, which the calibration measures and the loop run takes out of the
-divider's delay, so the feedback reaches the PFDs as the fitted delay puts it. The lag-domain logic
-runs in Icarus under ``d_cosim`` and is clocked by the divider's ``lag``. The control voltage starts at
-the point of the fitted curve that gives the word, so the ring starts on the word, and the bias, pump
-amplifier and filter start from the deck's own operating point with the PFDs held. The run's maximum
-step is 200 ps; the PFD and pump edges set the steps near the reference edges.
+Only the four feedback edges are bridged to analog, so the behavioural ring forces no time step.
+The bridges and buffers take about 105 ps at tt, which the calibration measures and the loop run
+takes out of the divider's delay, so the feedback reaches the PFDs as the fitted delay puts it. The
+lag-domain logic runs in Icarus under ``d_cosim`` and is clocked by the divider's ``lag``. The
+control voltage starts at the point of the fitted curve that gives the word, so the ring starts on
+the word, and the bias, pump amplifier and filter start from the deck's own operating point with
+the PFDs held. The calibration runs 160 ns. A lead edge within two ring periods of a run's end is
+left out of it, because the run stops before that cycle's feedback edges (``loop.whole_cycles``).
+The run's maximum step is 200 ps, and the PFD and pump edges set the steps near the reference
+edges.
 
 Loop bench
 ----------
@@ -71,94 +77,189 @@ with the logic in ``d_cosim`` through the kit's buffers, at 50 steps a ring cycl
 (band, pump code, enable, hold) are kit tie cells, the reference comes through 50 ohm with 100 ps
 edges, and the output drives a 100 fF cap_cmim.
 
-1. The oscillator bench gives a band and control voltage for the word (``osc.tune``).
-2. Short runs of 6 ns with the PFDs held read the ring's frequency in place. The control voltage is
-   corrected along the gain (the bench's, then the one that two tries in place give) until the ring is
-   within 0.01% of the word (design review R11). ``residual_ppm`` is the last try's error.
-3. A calibration run of 60 ns with the PFDs held places the reference (above).
+1. The oscillator bench's schedule deck gives the band centres and a three-point curve of the
+   nearest band, and the control voltage for the word is read from that curve.
+2. Short runs of 5 ns with the PFDs held read the ring's frequency in place, after 1.5 ns. When the
+   first try is more than 5% off, the curve is taken again for the word scaled by that error. The
+   control voltage is then corrected along the curve's gain until the ring is within 0.01% of the
+   word (design review R11), in at most five more tries. ``residual_ppm`` is the last try's error.
+3. A calibration run of 38 ns with the PFDs held and the reference running from 5 ns places the
+   reference (above). The first reference edge comes at the first divider cycle after 18 ns, once
+   the logic runs, and three divider cycles or more are checked against the logic's pattern.
 4. The loop run releases the PFDs 2 ns before the first reference edge and runs ten reference
-   cycles. It prints ``count_errors`` (divider cycles whose length in ring periods differs from what
-   the logic asked, and element edges that are missing, doubled or on the wrong side of lead),
-   ``correction_pct`` (the share of the 0.5 ns removed at the tenth reference edge, negative for the
-   wrong sign) and ``power_mw`` (both analog rails, averaged over the ten cycles; the logic has its
-   own rail, which is not counted).
-5. The model, fitted at the corner and started with the same residual, runs the same ten cycles, and
-   ``agreement_pct`` is the largest gap between the two time errors at the reference edges as a share
-   of 0.5 ns.
+   cycles. It prints ``count_errors`` (divider cycles whose length in ring periods differs from
+   what the logic asked, and element edges that are missing, doubled or on the wrong side of
+   lead), ``correction_pct`` (the share of the 0.5 ns removed at the tenth reference edge, negative
+   for the wrong sign) and ``power_mw`` (both analog rails, averaged over the ten cycles). The logic
+   has its own rail, which is not counted.
+5. The model, fitted at the corner and started with the same residual, runs the same ten cycles,
+   and ``agreement_pct`` is the largest gap between the two time errors at the reference edges as
+   a share of 0.5 ns.
 
 Starting state
 ~~~~~~~~~~~~~~
 
-The whole deck has no operating point that ngspice finds (the divider's latches see a balanced clock
-from the ring's), so the first run in place starts from a composed state:
+The whole deck has no operating point that ngspice finds (the divider's latches see a balanced
+clock from the ring's), so the first try in place starts from a composed state:
 
-* the bias's own nets from the operating point of ``ptat_bias`` alone (``bench/loop_bias.sp``),
-* the divider, selector, PFD, pump and logic nets from a 3 ns run after a 1 ns supply ramp,
+* the bias, PFDs, pumps with their amplifier and the filter from their own operating point with the
+  PFDs held and the control nets at the preset (``bench/loop_pump.sp``),
+* the divider, selector and logic nets from a 3 ns run after a 1 ns supply ramp,
 * the filter and control nets at the preset voltage,
-* the V-to-I's and band decoder's nets from the ring alone with its real loads after 150 ns
-  (``bench/loop_ring.sp``),
+* the V-to-I's and band decoder's nets from the operating point of the ring alone with its load
+  models and the bias (``bench/loop_ring.sp``),
 * the ring's stages and clock nets from the operating point, with a 200 uA kick to start the ring.
 
-These are ``.ic`` without ``uic``, so ngspice holds the named nets for the operating point and solves
-every device-internal net. That operating point needs dynamic gmin stepping and costs about 100 s at tt.
-Every later run (the other tries, the calibration and the loop run) carries on from the last point of
-the try before it: the deck has no inductor, so its node voltages are its whole state, and only the
-filter's nets take the new preset. Such a start costs a few seconds, and the bias, amplifier and
-V-to-I start from their own biased state.
+These are ``.ic`` without ``uic``, so ngspice holds the named nets for the operating point and
+solves every device-internal net. That operating point needs dynamic gmin stepping and costs about
+110 s at tt. Every later run (the other tries, the calibration and the loop run) carries on from the
+last point of the try before it. The deck has no inductor, so its node voltages are its whole
+state. The bias, PFDs, pumps and filter take their own operating point at the new preset, because
+the pump's amplifier and dummy node hold the old control voltage. Such a start costs a few seconds.
 
 Results
 -------
 
-Figures are from the schematic (xschem cells on transistors with estimated wire loads).
+Figures are from the schematic (xschem cells on transistors with estimated wire loads), FCW 24.3
+in the averaging mode, pump code 1. The cells were netlisted from commit 06644e6, with the
+oscillator's flat V-to-I reference and the loop filter as it stood before R1 went to 4.7 kohm, C2 to
+1.26 pF and every band to pump code 0 (commit 07dd4ee), so none of these figures holds that change.
+The settling bench's oscillator and divider are behavioural, fitted to the schematic at the corner.
+CPU times are those the benches print, on a machine shared by eight workers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 22 40 38
 
    * - Figure
      - Value
      - Run
-   * - Settling, tt, FCW 24.3, averaging mode
-     - never settles: -14.5 ps over the last 200 ns, peaks to -21 ps
-     - ``python3 -m bench.settling --corner tt``, 13.4 CPU minutes
-   * - Ten cycles on transistors, tt (first form, before the reference delay and the pump's dummy
-       driver): count_errors, correction_pct
-     - 0, -26.8%
-     - ``python3 -m bench.loop --corner tt --no-model``, 48.5 CPU minutes
+   * - Settling, tt
+     - lock_ns 170.2, final error 7.0 ps over the last 200 ns, band 4, kvco 1670 MHz/V, static
+       offset 165.3 ps, 16,345 time points, 1073 CPU s (510 s of fits)
+     - ``signoff sim signoff/atrova.toml settling --corner tt``
+   * - Settling, ss
+     - lock_ns 1093.5 (misses the specification's 1000 ns), final error 10.35 ps, band 6, kvco
+       1291 MHz/V, static offset 213.7 ps, 15,009 time points, 877 CPU s (447 s of fits)
+     - ``signoff sim signoff/atrova.toml settling --corner ss``
+   * - Settling, ff
+     - lock_ns 878.9, final error 5.98 ps, band 3, kvco 2085 MHz/V, static offset 139.9 ps,
+       17,548 time points, 1097 CPU s (545 s of fits)
+     - ``signoff sim signoff/atrova.toml settling --corner ff``
+   * - Ten cycles on transistors, tt
+     - count_errors 0 over 11 divider cycles, correction_pct 127.26 (error 499.9, 380.9, 142.6,
+       -52.9, -130.8 and -136.3 ps at reference edges 0 to 10), power_mw 12.564, residual_ppm
+       -84.8 after five tries (band 4, vtune 0.6550 V), reference delay 162.1 ps, static offset
+       165.3 ps, 2554 CPU s of the command up to the model's part
+     - ``signoff sim signoff/atrova.toml loop --corner tt``
+   * - Model beside it, tt
+     - agreement_pct 12.41 (model 500.0, 332.4, 80.6, -56.3, -103.1 and -89.3 ps at the same
+       edges), 194 CPU s with the fits
+     - ``loop.model_agreement`` on the tt run's folder, header, netlist, residual, preset and gain,
+       called by a short script outside the bench
+   * - Ten cycles on transistors and the model, ss
+     - count_errors 0 over 11 divider cycles, correction_pct 128.34 (error 500.1, 423.1, 241.2, 51.7,
+       -74.6 and -141.7 ps at reference edges 0 to 10), power_mw 12.252, agreement_pct 8.09 (model
+       500.0, 400.6, 206.6, 35.6, -58.6 and -101.3 ps), residual_ppm 31.1 after five tries (band 6,
+       vtune 0.5048 V), static offset 213.7 ps, 55.3 ms a step, 2326 CPU s (tuning 729, calibration
+       331, ten cycles 849, model 103)
+     - ``signoff sim signoff/atrova.toml loop --corner ss``
+   * - Ten cycles on transistors and the model, ff
+     - count_errors 0 over 11 divider cycles, correction_pct 114.2 (error 500.0, 328.5, 52.7, -109.6,
+       -116.0 and -71.0 ps at reference edges 0 to 10), power_mw 13.389, agreement_pct 12.75 (model
+       500.0, 266.7, -5.9, -86.9, -89.9 and -55.5 ps), residual_ppm -20.9 after five tries (band 3,
+       vtune 0.5684 V), static offset 139.9 ps, 2407 CPU s (tuning 637, calibration 328, ten cycles
+       984, model 104)
+     - ``signoff sim signoff/atrova.toml loop --corner ff --out build/signoff/loop-ff``
 
-Failures met and their fixes
-----------------------------
+The lock transient at tt is in ``doc/plots/lock_tt.png`` (``python3 -m bench.plots lock`` on that
+run's folder, reference start 29.5277 ns).
+
+The loop deck costs 52.8 ms a time step at tt once running (200 steps of the first try in place,
+236 accepted points in 12.46 s of transient). The tt loop command printed its transistor figures and
+then stopped in the model's part with ``KeyError: 'boost_gain'``, because main was merged into the
+worktree during the run and changed ``model/loop_model.sp`` under the bench's already loaded
+``model/behaviour.py``. The model's ten cycles were therefore run afterwards on that run's own
+folder, as in the table. At 2554 CPU s the tt command runs over the architecture's 30 minutes and
+inside the configuration's 45.
+
+Whole transistor settling
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-full CORNER=tt`` (the loop bench with ``--full --no-model``) runs the whole 1.5 us
+settling with every block on transistors, about three CPU hours at tt. It was run once at tt, on
+commit 8dc2ad2 in an export of that commit under ``build/``. It stopped in the tuning in place after
+1104 CPU s with "the ring stays -0.012% off in place", the same failure as the loop bench on that
+commit (below), so it gave no ``lock_ns``. It was not run again after the fix, because a run of
+three CPU hours could not finish inside the time given to this work.
+
+Open items
+----------
+
+* **Lock at ss.** The ss settling run is inside +-20 ps from 360 ns on, but the error wanders about
+  its settled +10 ps and leaves the window twice, to +23.6 ps from 564 to 584 ns and to +25.3 ps
+  from 1062 to 1093 ns, so ``lock_ns`` reads 1093.5 against at most 1000. The settled error shows
+  that the loop's balance at ss lies some 10 ps from the static offset of the PFD fit, and the
+  averaging pattern moves it by about 15 ps more. One attempt is recorded (the run above). No
+  change to the pumps, the filter or the offset was tried here. The ff run shows the same wander
+  (to -37.9 ps at 200 ns and +23.1 ps from 865 to 879 ns) and locks at 878.9 ns, 12% inside the
+  limit.
+
+* **Overshoot in the ten cycles.** At tt the transistor loop removes the 0.5 ns by the sixth
+  reference edge and overshoots to -138.7 ps at the ninth, where the model reaches -108.9 ps. The
+  correction row is met, but an overshoot of 28% points to the low phase margin of the steeper
+  oscillator, which the filter and pump-code change of commit 07dd4ee addresses. The benches still
+  set pump code 1 (``CODE`` in both scripts) and the PFD fit runs at code 1, so both must take the
+  band's code from the logic's ``BAND_CP_CODES`` before they can judge that change.
+* **First correction.** At tt ``vctrl`` rises by 12.9 mV at the first reference edge and the error
+  falls from 499.9 ps to 467.8 ps one cycle later, so the loop pulls the right way from the first
+  edge. The fall of ``vctrl`` by 45 mV at the first edges that the first transistor loop showed was
+  not seen.
+
+Design failures
+---------------
 
 * **Static phase offset in the settling run.** The first settling run at tt pulled the 0.5 ns error
   in with the right sign, overshot to -134 ps at 140 ns and settled at -36 ps against the anchored
   clock, where the row's window is +-20 ps. At the PFD inputs the mean feedback edge then led the
-  reference by 36 ps over the pattern. The pumps' DC currents match within 1%, but the switches inject
-  charge, so the charge balance lies 25 to 50 ps before the balance of the pulse widths (the pump's
-  description), and the averaging mode's lead and lag elements see errors of up to a ring period, so
-  that offset depends on the pattern too. With the amplifier driving the dummy node (design review
-  D1) the offset fell to -30 ps from 600 to 1050 ns and -14 ps after that, still not inside the
-  window at every edge. Not fixed yet; listed.
+  reference by 36 ps over the pattern. The pumps' DC currents match within 1%, but the switches
+  inject charge, so the charge balance lies 25 to 50 ps before the balance of the pulse widths (the
+  pump's description). Fix: the reference is placed from the static offset of the model's PFD fit,
+  which holds that charge balance, in both benches. With the amplifier driving the dummy node
+  (design review D1) and main's oscillator, the tt run settles at +7 ps.
+* **Calibration cut off by the run's end.** After main moved the bands, the first settling run at
+  tt stopped with "element edge missing or doubled near 159.987 ns": a lead edge fell within one
+  ring period of the 160 ns calibration's end, so its feedback edges were never run. The loop bench
+  already left such an edge out. Fix: both benches leave out every lead edge within two ring periods
+  of a run's end.
+* **Tuning in place stalled 118 ppm off.** With main's oscillator the first loop run at tt
+  (``signoff sim signoff/atrova.toml loop --corner tt``, 1102 CPU s) tried band 4 at vtune
+  0.6775, 0.6498, 0.6552, 0.6536, 0.6544 and 0.6546 V and read +18413, -3618, +1062, -496, -173
+  and -118.5 ppm, so it stopped at the limit of tries. Each try read the ring over 3.5 ns. The
+  divider pulls the ring's period by about 0.2 ps once a divider cycle, which moves a 3.5 ns
+  reading by up to 60 ppm depending on where the window falls, and the later corrections gave a
+  third or less of what the curve's gain promised. Fix: each try runs 12.5 ns and reads the ring
+  from 1.5 ns, so the reading holds at least one whole divider cycle, and six tries are allowed.
 * **Reference placed without its own delay.** The first ten-cycle run placed the reference source's
   edge 0.5 ns ahead of the feedback, but the reference buffer and the ramp's midpoint put the
   reference at the PFDs 155 ps later, so the loop started 0.345 ns from its balance. Fix: the
-  calibration run now also runs the reference (the PFDs stay held) and measures that delay, in both
-  benches.
+  calibration run also runs the reference with the PFDs held, and the balance is the fitted static
+  offset from the reference source.
 * **No operating point, uic, start from zero, ring 20% fast in place, ring drifting during the
   calibration, a feedback edge cut off, the divider's ratio1 miscount, calibration spread, time
   steps.** These were met in the first transistor loop and fixed there: the composed start, ``.ic``
-  without ``uic``, tuning in place, bias outputs from their operating point, lead edges near the run's
-  end left out, the ratio taken on the rising edge of ``lag``, a spread limit from the tuning
+  without ``uic``, tuning in place, bias outputs from their operating point, lead edges near the
+  run's end left out, the ratio taken on the rising edge of ``lag``, a spread limit from the tuning
   tolerance, and ``trtol`` kept at 7 against the ``d_cosim`` bridges' 1.
-* **Each run paid for the composed start.** Each try in place took about 4 CPU minutes at tt, of which
-  the operating point with gmin stepping took 100 s and the ring alone 100 s; the first ten-cycle
-  bench took 48.5 CPU minutes with five tries. Fix: every run after the first carries on from the
-  last point of the run before it.
+* **Each run paid for the composed start.** Each try in place took about 4 CPU minutes at tt, of
+  which the operating point with gmin stepping took 100 s and the ring alone 100 s, and the first
+  ten-cycle bench took 48.5 CPU minutes with five tries. Fix: every run after the first carries on
+  from the last point of the run before it.
 
-CPU time
---------
+Not run
+-------
 
-The whole transistor deck holds about 870 PSP transistors and 115 HBTs in the first cut, and costs
-57.6 ms a step at tt once running (a 750 ns run: 92,375 time points and 342,040 iterations). A whole
-1.5 us settling on transistors therefore takes about three CPU hours a corner (``make loop-full``).
-The settling bench's transistor part (bias, PFDs, pumps and filter) took 17,771 time points for the
-1.5 us at tt, about 30 ms a step.
+* The settling and loop benches with the cells of commit 07dd4ee and later (R1 4.7 kohm, C2
+  1.26 pF, pump code 0 on every band).
+* The whole transistor settling after the tuning fix, at any corner.
+* The fallback mode and words other than 24.3.
