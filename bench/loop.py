@@ -39,7 +39,6 @@ PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop
 # the calibration's reference runs from here with the PFDs held, to time its path to the PFDs
 CALIBRATION_REFERENCE_S = 5e-9
 SPREAD_S = 40e-12
-CODE = 1
 # the start: supplies ramp from zero in 1 ns, and the state at 3 ns seeds the loop runs
 RAMP = "pwl(0 0 1n {%s})"
 SNAPSHOT_S = 3e-9
@@ -84,10 +83,15 @@ def tie(net, high):
     return f"xtie_{net} {net} vddl 0 {tie_cell(high)}"
 
 
+def pump_code(band):
+    """The pump code that the logic's table presets with the band."""
+    return fit.band_codes()[band]
+
+
 def setup_text(band, vtune):
     """Static controls from kit tie cells, and the preset filter and ring."""
     lines = [tie(f"band{bit}", band >> bit & 1) for bit in range(3)]
-    lines += [tie(f"code{bit}", CODE >> bit & 1) for bit in range(2)]
+    lines += [tie(f"code{bit}", pump_code(band) >> bit & 1) for bit in range(2)]
     lines += [tie("en", True), tie("hold", False)]
     lines += [f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f} v(xtop.xfilter.zero)={vtune:.6f}"]
     lines += [osc.kick_ic("xtop.xvco")]
@@ -109,12 +113,13 @@ def write_deck(folder, name="loop.sp", **values):
 PUMP_NETS = re.compile(r"(xbias\.|xpfd\.|xcp\.|xfilter\.|(up|upb|dn|dnb)[0-3]$|ibias_cp$|vref_mid$|bias_ok$)")
 
 
-def pump_state(folder, header, netlist, vtune):
+def pump_state(folder, header, netlist, band, vtune):
     """Initial conditions for the bias, PFDs, pumps with their amplifier and the filter, from their
     operating point with the PFDs held and the control nets at vtune."""
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
-    values = {"vtune": f"{vtune:.6f}", "code0": tie_cell(CODE & 1), "code1": tie_cell(CODE >> 1 & 1)}
+    code = pump_code(band)
+    values = {"vtune": f"{vtune:.6f}", "code0": tie_cell(code & 1), "code1": tie_cell(code >> 1 & 1)}
     deck = folder / PUMP_DECK.name
     deck.write_text(string.Template(PUMP_DECK.read_text()).substitute(values))
     return pump_lines(spicerun.ngspice(deck, folder, log="pump.log"))
@@ -212,7 +217,7 @@ def start_state(folder, header, netlist, logic, setup, band, vtune):
     the latches, gates and mirrors take their state from a 3 ns run after a supply ramp.
     """
     folder = Path(folder)
-    lines = pump_state(folder / "pump", header, netlist, vtune)
+    lines = pump_state(folder / "pump", header, netlist, band, vtune)
     spicerun.prepare(folder, header, netlist)
     shutil.copyfile(logic, folder / "logic.vvp")
     (folder / "loop_setup.spice").write_text(setup)
@@ -343,7 +348,7 @@ def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=No
     if previous is None:
         start_ic = start_state(Path(folder) / "start", header, netlist, logic, setup, band, vtune)
     else:
-        start_ic = continued(previous, pump_state(Path(folder) / "pump", header, netlist, vtune))
+        start_ic = continued(previous, pump_state(Path(folder) / "pump", header, netlist, band, vtune))
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
                       tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
                       waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)", keep_state=True)
@@ -505,7 +510,7 @@ def model_agreement(folder, header, netlist, word, mode, frequency, residual, kv
     share of the phase error, with the model fitted at the same corner and started with the same
     residual and the same distance from its balance."""
     folder = Path(folder)
-    pump = fit.fit_pump(header, netlist, folder / "fit_pump")
+    pump = fit.fit_pump(header, netlist, folder / "fit_pump", pfd["pump_code"])
     loop_filter = fit.fit_filter(header, netlist, folder / "fit_filter")
     selector = fit.fit_selector(header, netlist, folder / "fit_selector", frequency)
     parameters = fit.parameters(pump, pfd, loop_filter, selector, frequency * (1 + residual), kvco, vtune)
@@ -536,13 +541,13 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     logic = compile_logic(folder, integer, fraction, mode)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
     before = cpu_seconds()
-    pfd = fit.fit_pfd(header, netlist, folder / "fit_pfd")
-    offset = pfd["static_offset_s"]
     band, vtune, kvco, tuning, tune_cpu, state = tune_in_place(folder / "tune", header, netlist, logic,
                                                                frequency, step)
+    pfd = dict(fit.fit_pfd(header, netlist, folder / "fit_pfd", pump_code(band)), pump_code=pump_code(band))
+    offset = pfd["static_offset_s"]
     residual = tuning[-1][2] / frequency - 1
     setup = setup_text(band, vtune)
-    start_ic = continued(state, pump_state(folder / "pump", header, netlist, vtune))
+    start_ic = continued(state, pump_state(folder / "pump", header, netlist, band, vtune))
 
     # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
@@ -566,6 +571,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     for tried_band, tried_vtune, ran_at in tuning:
         print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.6f} GHz")
     print(f"band = {band}")
+    print(f"pump_code = {pump_code(band)}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"residual_ppm = {residual * 1e6:.1f}")

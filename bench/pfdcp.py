@@ -435,7 +435,11 @@ def mode_balance(feedback, starts, pattern, charges, ring_period, gain):
     return place, place - float(np.mean(charges)) / gain
 
 
-def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=None):
+def tie_cell(high):
+    return "sg13g2_tiehi" if high else "sg13g2_tielo"
+
+
+def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=None, code=1):
     """Run the lock deck with the feedback source edges sources (cycle, element) and return its table."""
     folder = Path(folder)
     sources = np.asarray(sources, dtype=float)
@@ -446,7 +450,8 @@ def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=Non
     stop = FIRST_EDGE + (cycles - 0.4) * REFERENCE_PERIOD + 0.1e-9
     fields = {f"fb{element}": pwl_pulses(sources[:, element]) for element in range(ELEMENTS)}
     fields.update(tref=f"{FIRST_EDGE * 1e9:.4f}n", vtune=f"{vtune:.6f}", tmax=f"{tmax * 1e12:.3f}p",
-                  tstop=f"{stop * 1e9:.4f}n", tpower=f"{(tpower or FIRST_EDGE) * 1e9:.4f}n", waves=waves.name)
+                  tstop=f"{stop * 1e9:.4f}n", tpower=f"{(tpower or FIRST_EDGE) * 1e9:.4f}n", waves=waves.name,
+                  code0=tie_cell(code & 1), code1=tie_cell(code >> 1 & 1))
     deck = folder / LOCK_DECK.name
     deck.write_text(string.Template(LOCK_DECK.read_text()).substitute(fields))
     before = cpu_seconds()
@@ -463,17 +468,18 @@ def cycle_starts(cycles):
     return FIRST_EDGE + REFERENCE_PERIOD * np.arange(cycles)
 
 
-def sweep_run(folder, header, netlist, vtune):
+def sweep_run(folder, header, netlist, vtune, code=1):
     """Balance, gain, delays and pump currents with all four feedback edges together."""
     starts = cycle_starts(len(SWEEP_PS))
     sources = starts + 1e-12 * (GUESS_PS + np.array(SWEEP_PS))
-    table, _text, cpu = lock_run(folder, header, netlist, np.repeat(sources[:, None], ELEMENTS, axis=1), vtune)
+    table, _text, cpu = lock_run(folder, header, netlist, np.repeat(sources[:, None], ELEMENTS, axis=1), vtune,
+                                 code=code)
     figures = sweep_figures(table, header_supply(header), sources, starts)
     figures["cpu"] = cpu
     return figures
 
 
-def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_offset, gain):
+def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_offset, gain, code=1):
     """One run of a mode's feedback pattern in lock: its balance, the tones on vtune and the power."""
     _pattern, rows, _sequence = feedback_pattern(word, mode, 2 * MAX_PERIOD)
     period = pattern_period(rows)
@@ -483,7 +489,7 @@ def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_off
     starts = cycle_starts(cycles)
     sources = starts[:, None] + source_offset + ring_period * rows
     first = starts[SETTLE_RUN] - 0.4 * REFERENCE_PERIOD
-    table, text, cpu = lock_run(folder, header, netlist, sources, vtune, tpower=first)
+    table, text, cpu = lock_run(folder, header, netlist, sources, vtune, tpower=first, code=code)
     _refs, feedback, charges = lock_cycles(table, header_supply(header), starts)
     inside = slice(SETTLE_RUN, SETTLE_RUN + window)
     place, offset = mode_balance(feedback[inside], starts[inside], pattern[inside], charges[inside], ring_period, gain)
@@ -498,23 +504,23 @@ def mode_run(folder, header, netlist, vtune, word, mode, ring_period, source_off
     }
 
 
-def mode_in_lock(folder, header, netlist, vtune, word, mode, ring_period, sweep, place, repeat=True):
+def mode_in_lock(folder, header, netlist, vtune, word, mode, ring_period, sweep, place, repeat=True, code=1):
     """A mode's run at its own balance: at place first, moved once if the net charge says so and
     repeat is set."""
     source_offset = place - sweep["fb_delay"]
     found = mode_run(Path(folder) / "run0", header, netlist, vtune, word, mode, ring_period, source_offset,
-                     sweep["gain"])
+                     sweep["gain"], code=code)
     runs, cpu = 1, found["cpu"]
     if repeat and abs(found["offset"] - found["place"]) > TOLERANCE[mode]:
         source_offset += found["offset"] - found["place"]
         found = mode_run(Path(folder) / "run1", header, netlist, vtune, word, mode, ring_period, source_offset,
-                         sweep["gain"])
+                         sweep["gain"], code=code)
         runs, cpu = 2, cpu + found["cpu"]
     found.update(runs=runs, cpu=cpu)
     return found
 
 
-def balance_runs(folder, header, netlist, vtune, word, modes, repeat=True):
+def balance_runs(folder, header, netlist, vtune, word, modes, repeat=True, code=1):
     """The sweep, then each mode's pattern at its own balance.
 
     The fallback mode's balance lies within 2 ps of the averaging mode's at every corner, but 3 to
@@ -522,16 +528,16 @@ def balance_runs(folder, header, netlist, vtune, word, modes, repeat=True):
     """
     _integer, _fraction, exact = fcw.fields(word, "sta")
     ring_period = 1 / (exact * fcw.REFERENCE_HZ)
-    sweep = sweep_run(Path(folder) / "sweep", header, netlist, vtune)
+    sweep = sweep_run(Path(folder) / "sweep", header, netlist, vtune, code)
     found, place = {}, sweep["balance"]
     for mode in modes:
         found[mode] = mode_in_lock(Path(folder) / mode, header, netlist, vtune, word, mode, ring_period, sweep, place,
-                                   repeat)
+                                   repeat, code=code)
         place = found[mode]["offset"]
     return sweep, found
 
 
-def static_offset(header, netlist, folder, vtune, word=WORD, mode="sta"):
+def static_offset(header, netlist, folder, vtune, word=WORD, mode="sta", code=1):
     """Time (s) from the reference source's edge to the mean feedback edge at the PFD pins at which the
     pumps' net charge is zero, in lock with the mode's pattern, and the CPU seconds it took.
 
@@ -540,7 +546,7 @@ def static_offset(header, netlist, folder, vtune, word=WORD, mode="sta"):
     pattern run is not repeated at the balance: one 3.4 ps away gave the same figure within 0.1 ps.
     """
     before = cpu_seconds()
-    _sweep, found = balance_runs(folder, header, netlist, vtune, word, (mode,), repeat=False)
+    _sweep, found = balance_runs(folder, header, netlist, vtune, word, (mode,), repeat=False, code=code)
     return found[mode]["offset"], cpu_seconds() - before
 
 
@@ -552,7 +558,10 @@ def spur_bench(header, netlist, folder, word=WORD):
     before = cpu_seconds()
     band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune")
     tune_cpu = cpu_seconds() - before
-    sweep, modes = balance_runs(folder, header, netlist, vtune, word, ("fallback", "sta"))
+    from model import fit
+
+    code = fit.band_codes()[band]
+    sweep, modes = balance_runs(folder, header, netlist, vtune, word, ("fallback", "sta"), code=code)
 
     spurs = {}
     for mode, found in modes.items():
@@ -561,6 +570,7 @@ def spur_bench(header, netlist, folder, word=WORD):
     worst_name, worst_dbc = worst_spur(spurs)
 
     print(f"band = {band}")
+    print(f"pump_code = {code}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"ref_spur_dbc = {worst_dbc:.2f}")

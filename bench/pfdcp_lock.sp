@@ -52,9 +52,9 @@ xpfdhold pfd_hold pfd_hold_in vddl vss sg13g2_buf_2
 xpfd ref fb0 fb1 fb2 fb3 pfd_hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3
 + vddp vss vpfd
 
-* code 1, as in the loop
-xtie_code0 code0 vddl vss sg13g2_tiehi
-xtie_code1 code1 vddl vss sg13g2_tielo
+* pump code of the band in use, from the logic's table
+xtie_code0 code0 vddl vss ${code0}
+xtie_code1 code1 vddl vss ${code1}
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp cpout
 + vddc vss vcp
 

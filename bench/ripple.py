@@ -67,9 +67,10 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, steps=STEPS_PER
                                                                  step)
     found = tuning[-1][2]
     setup = loop.setup_text(band, vtune)
-    start_ic = loop.continued(state, loop.pump_state(folder / "pump", header, netlist, vtune))
+    start_ic = loop.continued(state, loop.pump_state(folder / "pump", header, netlist, band, vtune))
     tune_cpu = pfdcp.cpu_seconds() - before
-    offset, offset_cpu = pfdcp.static_offset(header, netlist, folder / "offset", vtune, word, mode)
+    offset, offset_cpu = pfdcp.static_offset(header, netlist, folder / "offset", vtune, word, mode,
+                                             loop.pump_code(band))
 
     # free run with the pumps held
     probes = " ".join(f"v({probe})" for probe in loop.PROBES)

@@ -16,7 +16,6 @@ PHASE_ERROR_S = loop.PHASE_ERROR_S
 CALIBRATION_S = 160e-9
 CALIBRATION_REFERENCE_S = 20e-9
 CURVE_POINTS = 7
-CODE = 1
 # the analog blocks left on transistors switch only around the reference edges, so the step
 # limit is set by the pump pulses and the filter, not by the ring
 MAX_STEP_S = 200e-12
@@ -30,7 +29,7 @@ def tie(bit):
     return "sg13g2_tiehi" if bit else "sg13g2_tielo"
 
 
-def write_deck(folder, curve, delay, edge, vtune, tref, hold_end, stop):
+def write_deck(folder, curve, delay, edge, vtune, code, tref, hold_end, stop):
     controls, frequencies = curve
     # d_osc extrapolates beyond its table: the end points are repeated a volt out so that a
     # control voltage past the window keeps the curve's end slope
@@ -48,8 +47,8 @@ def write_deck(folder, curve, delay, edge, vtune, tref, hold_end, stop):
         "tref": f"{tref:.6e}",
         "hold_end": f"{hold_end:.6e}",
         "hold_fall": f"{hold_end + 50e-12:.6e}",
-        "code0": tie(CODE & 1),
-        "code1": tie(CODE >> 1 & 1),
+        "code0": tie(code & 1),
+        "code1": tie(code >> 1 & 1),
         "tstep": f"{MAX_STEP_S / 10:.4e}",
         "tstop": f"{stop:.4e}",
         "tmax": f"{MAX_STEP_S:.4e}",
@@ -124,13 +123,14 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_
     band, controls, frequencies = loop.band_curve(header, netlist, folder / "oscillator", frequency, CURVE_POINTS)
     selector = fit.fit_selector(header, netlist, folder / "fit_selector", frequency)
     delay, edge = selector["selector_delay_s"], selector["feedback_edge_s"]
-    offset = fit.fit_pfd(header, netlist, folder / "fit_pfd")["static_offset_s"]
+    code = loop.pump_code(band)
+    offset = fit.fit_pfd(header, netlist, folder / "fit_pfd", code)["static_offset_s"]
     vtune, gain = loop.curve_point(controls, frequencies, frequency)
     fit_cpu = loop.cpu_seconds() - before
 
     logic = cosim.compile_logic(folder, float(word), lag_domain.AVERAGING if mode == "sta" else lag_domain.FALLBACK)
     library = cosim.build_selector(folder)
-    fits = {"curve": (controls, frequencies), "delay": delay, "edge": edge, "vtune": vtune}
+    fits = {"curve": (controls, frequencies), "delay": delay, "edge": edge, "vtune": vtune, "code": code}
     start, feedback_delay, notes = calibrate(folder / "calibration", header, netlist, logic, library, word, mode,
                                              frequency, vdd, offset, **fits)
 
@@ -143,6 +143,7 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, run_s=loop.RUN_
     lock_s, ring, error = loop.lock_time(edges["ring"]["rise"], start, frequency)
 
     print(f"band = {band}")
+    print(f"pump_code = {code}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"divider_delay_ps = {delay * 1e12:.1f}")

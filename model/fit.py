@@ -199,7 +199,7 @@ def pfd_figures(records):
             "pfd_reset_s": float(np.mean(overlap[nearest]))}
 
 
-def fit_pfd(header, netlist, folder):
+def fit_pfd(header, netlist, folder, code=CODE):
     """Static offset (reference pulse start to feedback edge at zero net charge), charge gain and reset overlap.
 
     The vector pfd drives the vector pump, one feedback edge for all four elements, as in the
@@ -208,7 +208,8 @@ def fit_pfd(header, netlist, folder):
     folder = fresh(folder, header, netlist, ["pfd_fit.txt"])
     stop = PULSE_START + len(PFD_SCHEDULE_PS) * REFERENCE_PERIOD
     text = string.Template(PFD_DECK.read_text()).substitute(
-        feedback=feedback_source(PFD_SCHEDULE_PS), stop=f"{stop * 1e9:.3f}n")
+        feedback=feedback_source(PFD_SCHEDULE_PS), stop=f"{stop * 1e9:.3f}n",
+        code0="'vdd'" if code & 1 else "0", code1="'vdd'" if code >> 1 & 1 else "0")
     (folder / PFD_DECK.name).write_text(text)
     spicerun.ngspice(folder / PFD_DECK.name, folder)
     table = pfdcp.read_table(folder / "pfd_fit.txt", ["time", "v(fb0)", "v(up0)", "v(dn0)", "i(vmeter)"])

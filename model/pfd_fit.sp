@@ -32,14 +32,14 @@ rhold holds hold 50
 
 xpfd ref fb0 fb1 fb2 fb3 hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 vddp vss vpfd
 
-* bias stand-in as in the pump benches, code 1
+* bias stand-in as in the pump benches
 vbref bref 0 0.2576
 xrbias bref bsense sub! rppd w=1u l=100u m=1 b=0
 vbsense bsense 0 0
 vddb vddb 0 'vdd'
 fbias vddb ibias_cp vbsense 1
-vcode0 code0 0 'vdd'
-vcode1 code1 0 0
+vcode0 code0 0 ${code0}
+vcode1 code1 0 ${code1}
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp vctrl vddc vss vcp
 
 * vctrl held near mid window by 150 pf of kit capacitor, through the meter
