@@ -60,17 +60,18 @@ First review
      - Supply gain under 50 MHz/V at 10 MHz, and a ripple run started in lock.
      - ``python3 -m bench.osc --corner CORNER`` (``supply_gain_mhz_v``), ``python3 -m bench.ripple
        --corner CORNER`` (``dj_pp_ps``)
-     - Open: supply gain 30.3, 101.8 and 105.9 MHz/V at tt, ss and ff with the earlier V-to-I
-       (Oscillator, Open items). ``dj_pp_ps`` is 13.04 ps at tt on the earlier pump and loads, by
-       hand (Ripple bench, Step count), and the bench has not run under signoff.
+     - Open: the ring's gain from vddh is 111, 99 and 175 MHz/V at tt, ss and ff with the flat
+       V-to-I reference (Oscillator, Open items), and the configured osc bench prints it in row
+       vco_supply_gain. ``dj_pp_ps`` is 16.67 ps at tt from a hand run in two parts (Ripple bench), and
+       the bench does not finish inside its 45-minute time-out.
    * - R5
      - One run for settling and ripple does not fit the CPU time.
      - major
      - Separate settling, ten-cycle and ripple benches, each printing its own CPU time.
      - ``cpu_s`` of the settling, loop and ripple benches
-     - Open: the settling bench took 13.4 CPU minutes at tt against 20. The ten-cycle loop bench
-       took 48.5 minutes in its first form against 30, and the ripple bench 55.5 minutes against
-       35 after three recorded attempts (Ripple bench, CPU time).
+     - Open: at tt the settling bench takes about 18 CPU minutes against 20, the loop bench about
+       43 to 46 against 30 and the ripple bench about 50 against 35 (Closed loop, Results; Ripple bench,
+       CPU time).
    * - R6
      - Words that the divider cannot divide by are accepted.
      - major
@@ -80,8 +81,8 @@ First review
        * ``python3 -m pytest -q tests/test_logic.py``
        * ``tests/faults/logic_word_check.patch``
      - Met in the RTL: ``refused_words`` passes and the assertion fires exactly in the cycles
-       that ask for 32 or 15 (Logic, Verification). The planted fault fails ``refused_words``, but
-       its row already fails on ``short_band`` (R14).
+       that ask for 32 or 15 (Logic, Verification). The planted fault fails ``refused_words`` alone, and
+       signoff runs it as a [[fault]] of row logic_failures.
    * - R7
      - A retarget picks among unmeasured table entries, or a dead bias gives eight zero counts and
        a permanent cal_fail.
@@ -143,8 +144,8 @@ Second reading
      - Bands wide enough for half a step plus the drift, judged on the band the search would
        choose for every word over the four pairs of temperature and supply extremes.
      - ``python3 -m bench.osc --corner CORNER`` (row drift_room)
-     - Open: -8.7% at tt (band 7, set cold at low supply and run hot at high supply) before the
-       V-to-I moved to the flat reference. No figure of the present cells is recorded.
+     - Met on the schematic: the least drift room is +0.68% at tt (band 5), +0.41% at ss (band 6)
+       and +5.07% at ff (band 3) with the V-to-I's 57% PTAT share (Oscillator, Results).
    * - C2
      - The band search counts bands above 4 GHz on fast parts, beyond the divider's speed.
      - major
@@ -152,9 +153,10 @@ Second reading
        the bands above it unusable. The divider and selector are benched at the top of that band.
      - * ``python3 -m bench.logic``, cases ``cold_averaging`` and ``cold_fallback``
        * ``python3 -m bench.divider --corner CORNER``
-     - The rule is in the sequencer and both cold cases pass (Logic, Start-up and band search).
-       Open: the divider miscounts 10 times at the top of band 7 at ss (3.288 GHz), and counts
-       right there at tt and ff (Multi-modulus divider, Results).
+     - Met: the rule is in the sequencer and both cold cases pass (Logic, Start-up and band search),
+       and with the ratio gate the divider and selector count every ratio at 3.0 GHz and at the top of
+       the highest usable band at tt, ss and ff (Multi-modulus divider, Results). The row
+       divider_miscount runs under signoff.
    * - C3
      - bias_ok at half current lets the search calibrate during a slow ``vddh`` ramp.
      - major
@@ -173,8 +175,10 @@ Second reading
      - locked cleared at every retarget, mode change and search, and set only after 2 us in which
        the lag edge stayed within two ring periods of its place.
      - ``python3 -m bench.logic``, cases ``retarget``, ``mode_change`` and ``short_band``
-     - The clearing is built and ``retarget`` and ``mode_change`` pass. Open: the window in ring
-       periods is not built, so ``short_band`` fails (R14).
+     - Met in the RTL with the phase sampler modelled: locked is set only after 200 cycles in the
+       two-period window with a net walk under a quarter period, and ``retarget``, ``mode_change`` and
+       ``short_band`` pass (Logic, Lock detection). Open: the sampler cell (Phase sampler) is not yet on
+       the ring or in the top.
    * - C5
      - The pumps pull ``vctrl`` off ``vref_mid`` during calibration.
      - major
@@ -188,9 +192,8 @@ Second reading
      - minor
      - Band 0's centre at most 1.91 GHz and band 7's at least 2.81 GHz at every corner.
      - ``python3 -m bench.osc --corner CORNER`` (rows band0_centre, band7_centre)
-     - Open: band 0's centre was 1.53, 1.21 and 1.94 GHz and band 7's 4.02, 3.01 and 5.30 GHz at
-       tt, ss and ff before the bands were moved down for the real loads, so band0_centre missed
-       at ff. No figure of the present cells is recorded.
+     - Met on the schematic: band 0's centre is 1.337, 1.093 and 1.683 GHz and band 7's 3.700,
+       2.906 and 4.743 GHz at tt, ss and ff (Oscillator, Results).
 
 Second round: the loop's sign-off by two runs
 ---------------------------------------------
@@ -214,10 +217,11 @@ Second round: the loop's sign-off by two runs
      - * ``python3 -m bench.loop --corner CORNER`` (``residual_ppm``, ``correction_pct``,
          ``agreement_pct``)
        * ``python3 -m pytest -q tests/test_loop.py``
-     - The tuning in place and the model's ten cycles are built (The closed loop, Loop bench),
-       and the tests hold the correction of a dead loop and of a wrong sign. Open: the bench has
-       not run in its present form. Its first form gave ``count_errors`` 0 and ``correction_pct``
-       -26.8% at tt.
+     - Built: the tries in place run 12.5 ns each and reach -84.8, +31.1 and -20.9 ppm at tt, ss and
+       ff, with ``count_errors`` 0, ``correction_pct`` 127.3, 128.3 and 114.2 and ``agreement_pct``
+       12.4, 8.1 and 12.8, at pump code 1 and the filter before R1 went to 4.7 kohm (Closed loop,
+       Results). The benches now run at the logic's table code, and the figures of the present cells
+       come from the configured runs.
    * - R12
      - A rule on edge times for the ripple run's step count forces about 175 steps a ring cycle.
      - major
@@ -225,7 +229,7 @@ Second round: the loop's sign-off by two runs
        place, once outside CI, over the second of two ripple periods.
      - ``python3 -m bench.ripple --corner tt --steps N``
      - Open: 25 and 50 steps gave 17.10 and 13.04 ps on the earlier pump and loads, 4.1 ps apart.
-       The 100-step run was stopped when the loop bench changed (Ripple bench, Step count).
+       The comparison at n and 2n on the present cells has not been run (Ripple bench, Step count).
    * - R13
      - Cold start calibrates at low ``vdd`` when ``vddh`` comes up first, which builds a table
        about 2.6% low.
@@ -246,9 +250,10 @@ Second round: the loop's sign-off by two runs
        quarter ring period, and loss_of_lock armed only at the first lock after a search, retarget
        or mode change.
      - ``python3 -m bench.logic``, cases ``short_band``, ``cold_*`` and ``retarget``
-     - The arming is built, and the cold and retarget cases pass with loss_of_lock clear. Open: the
-       logic's inputs give no distance in ring periods, so the window and the walk are not built
-       and ``short_band`` fails, ``failures`` = 2 (Logic, Lock detection). One attempt recorded.
+     - Built in the RTL: the lock detector reads the ring's phase at each reference edge from a
+       phase sampler, and ``short_band`` passes with locked low and loss_of_lock clear; two attempts are
+       recorded (Logic, Lock detection). The sampler cell passes its own bench at tt, ss and ff (Phase
+       sampler). Open: the sampler is not yet on the ring or in the top, so the logic bench models it.
    * - R15
      - No loop run exercises the divider's other ratios or 3.0 GHz.
      - major
@@ -256,10 +261,10 @@ Second round: the loop's sign-off by two runs
        jumps between 16 and 31, at 3.0 GHz and at the top of the highest usable band, with a
        miscount row at zero.
      - ``python3 -m bench.divider --corner CORNER`` (``miscount``)
-     - Open: no miscount at 3.0 GHz at tt, ss and ff, but 10 at the top of band 7 at ss
-       (3.288 GHz), because the ratio reaches cell 2 4.34 ring periods after ``modp``. Four
-       attempts are recorded (Multi-modulus divider, Open items). The bench and its row are not in
-       the configuration yet.
+     - Met on the schematic: miscount 0 at 3.0 GHz and at the top of the highest usable band at tt,
+       ss and ff, after the ratio gate that samples the ratio bit half an input period later; five
+       attempts are recorded (Multi-modulus divider, Design failures). The bench takes 938 to 1187 CPU
+       s a corner against 10 minutes.
 
 Review of the first transistor loop
 -----------------------------------
@@ -283,18 +288,18 @@ Review of the first transistor loop
      - * ``python3 -m bench.hold_path edge --corner tt --first-edge-ns 5``, with and without
          ``--seed 0.04``
        * ``python3 -m bench.hold_path --corner CORNER``
-     - Fixed on the schematic: from the operating point the first step is +12.8 mV with the dummy
-       node 0.8 mV from ``vctrl``, and with the PFDs running the gap at an edge is at most 15.0,
-       13.5 and 21.0 mV at tt, ss and ff (Vector PFD and vector charge pump, First correction
-       after a hold). Open: the loop bench's correction row has not run with the new pump.
+     - Fixed on the schematic: from the operating point the first step is +13.4, +12.0 and +14.8 mV at
+       tt, ss and ff, and after a retarget hold +9.6 to +18.1 mV (Vector PFD and vector charge pump,
+       First correction after a hold). In the ten transistor cycles at tt ``vctrl`` rose 12.9 mV at the
+       first reference edge (Closed loop, Results).
    * - D2
      - The ring moves by about -290 MHz/V with ``vdd``, because the V-to-I's ``vmid`` is ``vdd``/2.
      - major
      - ``vmid`` and the reference current from the bias's flat reference.
      - ``python3 -m bench.osc --corner CORNER`` (``vdd_gain_mhz_v``)
-     - Open: the V-to-I now takes ``ibias_flat`` from the bias (``spice/vco.spice``), but no gain
-       from ``vdd`` of the present cell is recorded. The model fit of the earlier cell read -285,
-       -138 and -470 MHz/V (Behavioural loop model, Results).
+     - Fixed for ``vmid``: the V-to-I takes its reference and ``vmid`` from the bias's flat rail. The
+       ring's gain from ``vdd`` is 108.9, 74.5 and 34.3 MHz/V at tt, ss and ff, read at 20 MHz
+       (Oscillator, Results). The gain from ``vddh`` stays open (R4).
    * - D3
      - About 100 ps of static phase offset sits in the reference path, 65 to 160 ps by corner.
      - major
@@ -302,9 +307,10 @@ Review of the first transistor loop
        buffer is added to the feedback paths.
      - * ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` (``static_offset_ps``)
        * ``python3 -m bench.loop --corner CORNER`` (``agreement_pct``)
-     - Built: the offset is 152.2, 165.6 and 118.6 ps in the ``sta`` mode (Vector PFD and vector
-       charge pump, Static offset of the loop), and the loop benches measure the reference path's
-       delay in their calibration. Open: ``agreement_pct`` has not run.
+     - Built: the offset is 152.0, 213.7 and 139.3 ps in the ``sta`` mode at pump code 1 (Vector PFD
+       and vector charge pump, Static offset of the loop), and the loop benches place the reference
+       with the offset fitted at the band's pump code and measure the reference path's delay in their
+       calibration.
    * - D4
      - Thin-oxide gates reach about 1.4 V before the bias starts.
      - major
@@ -312,22 +318,22 @@ Review of the first transistor loop
        divider and selector, and a thick-oxide input pair with no followers in the output buffer.
      - ``python3 -m bench.mmd unbiased --corner CORNER``, and ``--corner ff --temp 125`` and
        ``--corner ss --temp -40`` for the crossings
-     - Met on the schematic: the largest thin-oxide voltage is 1.292 V in the divider, 1.265 V in
-       the selector and 1.251 V in the buffer, against 1.32 V (Multi-modulus divider, Before the
-       bias starts).
+     - Met on the schematic: the largest thin-oxide voltage is 1.283 V in the divider, 1.264 V in
+       the selector and 1.251 V in the buffer, against 1.32 V (Multi-modulus divider, Before the bias
+       starts).
    * - D5
      - The output buffer's input pair runs out of headroom at ss, -40 °C and 1.71 V.
      - major
      - A thick-oxide nMOS pair driven by the ring's own levels, with no follower shift.
      - ``python3 -m bench.outbuf --corner ss --temp -40 --vdd 1.14 --vddh 1.71``
      - The headroom is mended: the pair switches 550 mV with its tail at 0.37 V. Open:
-       ``clk_out`` does not toggle at 3.0 GHz at that crossing, and ss with bcs passives gives a
-       duty cycle of 36.2%. Nine attempts are recorded (Output buffer, Results).
+       ``clk_out`` makes no edge at 3.0 GHz at that crossing, and ss with bcs passives gives a duty cycle
+       of 36.2%. Nine attempts are recorded (Output buffer, Open items).
    * - D6
      - The V-to-I amplifier misses ``vmid`` by 32 mV, because its mirror load runs with unequal
        drain voltages.
      - minor
      - Balance the load or add gain.
      - ``python3 -m bench.osc --corner CORNER`` (``vmid_v``)
-     - Open: the V-to-I was redrawn on the flat reference (D2), and the oscillator's description
-       still describes the earlier amplifier. No ``vmid_v`` is recorded.
+     - Fixed: the flat reference has no amplifier, so there is no offset. ``vmid`` reads 0.629, 0.622
+       and 0.640 V at tt, ss and ff (Oscillator, Results).
