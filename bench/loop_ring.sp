@@ -28,8 +28,10 @@ xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vc
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
 * next stages as in the top, from their own supplies so that power counts the oscillator alone
-vload vload 0 {vddh}
-vloadl vloadl 0 {vdd}
+* the next stages' rails sit low until the operating point is found: fully powered, their
+* latches leave it no unique solution, and the run is too short for the ramp to matter
+vload vload 0 pwl(0 {vddh-0.45} 0.2n {vddh-0.45} 1.2n {vddh})
+vloadl vloadl 0 pwl(0 0 0.2n 0 1.2n {vdd})
 * the bias as in the top, from its own operating point, so the V-to-I settles here as it will in place
 xbias vddh vdd 0 vdd ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u

@@ -53,6 +53,14 @@ class BenchError(ValueError):
     pass
 
 
+class OutsideSweep(BenchError):
+    """A balance that the swept errors do not straddle, with where it lies and where they sat."""
+
+    def __init__(self, message, balance, centre):
+        super().__init__(message)
+        self.balance, self.centre = balance, centre
+
+
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -318,7 +326,8 @@ def balance_fit(errors, charges):
         raise BenchError(f"the charge falls as the feedback lags (gain {slope * 1e6:.1f} uA): up and dn are swapped")
     balance = -intercept / slope
     if not errors.min() < balance < errors.max():
-        raise BenchError(f"the errors do not straddle the balance at {balance * 1e12:.0f} ps")
+        raise OutsideSweep(f"the errors do not straddle the balance at {balance * 1e12:.0f} ps", balance,
+                           float(np.mean(errors)))
     residual = charges - slope * (errors - balance)
     return slope, balance, np.abs(residual).max()
 
@@ -468,13 +477,25 @@ def cycle_starts(cycles):
     return FIRST_EDGE + REFERENCE_PERIOD * np.arange(cycles)
 
 
-def sweep_run(folder, header, netlist, vtune, code=1):
-    """Balance, gain, delays and pump currents with all four feedback edges together."""
+def sweep_run(folder, header, netlist, vtune, code=1, guess_ps=GUESS_PS, again=True):
+    """Balance, gain, delays and pump currents with all four feedback edges together.
+
+    A balance outside the swept errors is swept once more, centred where the first sweep's line
+    puts it, because the balance moves with the corner and the pump code.
+    """
     starts = cycle_starts(len(SWEEP_PS))
-    sources = starts + 1e-12 * (GUESS_PS + np.array(SWEEP_PS))
+    sources = starts + 1e-12 * (guess_ps + np.array(SWEEP_PS))
     table, _text, cpu = lock_run(folder, header, netlist, np.repeat(sources[:, None], ELEMENTS, axis=1), vtune,
                                  code=code)
-    figures = sweep_figures(table, header_supply(header), sources, starts)
+    try:
+        figures = sweep_figures(table, header_supply(header), sources, starts)
+    except OutsideSweep as outside:
+        if not again:
+            raise
+        shift_ps = 1e12 * (outside.balance - outside.centre)
+        figures = sweep_run(Path(folder) / "again", header, netlist, vtune, code, guess_ps + shift_ps, again=False)
+        figures["cpu"] += cpu
+        return figures
     figures["cpu"] = cpu
     return figures
 

@@ -336,3 +336,13 @@ def test_mode_balance_moves_toward_the_balance(away):
 def test_mode_balance_rejects_mismatched_input():
     with pytest.raises(pfdcp.BenchError):
         pfdcp.mode_balance(np.zeros((5, 4)), np.zeros(5), np.zeros(4), np.zeros(5), 4e-10, 120e-6)
+
+
+@pytest.mark.parametrize("errors_ps, balance_ps", [((100, 120, 140, 160), 40), ((300, 320, 340, 360), 400)])
+def test_a_balance_outside_the_sweep_says_where_it_lies(errors_ps, balance_ps):
+    errors = np.array(errors_ps) * 1e-12
+    charges = 1e-4 * (errors - balance_ps * 1e-12)
+    with pytest.raises(pfdcp.OutsideSweep) as outside:
+        pfdcp.balance_fit(errors, charges)
+    assert outside.value.balance == pytest.approx(balance_ps * 1e-12, abs=1e-15)
+    assert outside.value.centre == pytest.approx(np.mean(errors), abs=1e-15)
