@@ -38,6 +38,12 @@ Results
 
 Schematic, FCW 24.3, averaging mode, 50 steps a ring cycle.
 
+In the CI signoff run of commit e0c7356 the bench gave no figure at any corner. At tt it stopped in
+the ring-alone operating point of the tuning in place, at ss in the spur bench's balance sweep at
+pump code 0, and at ff it ran into its 45-minute time-out. The first two are fixed (The closed
+loop, Design failures; Vector PFD and vector charge pump, Failures met), and the time-out remains.
+The hand figures below are at pump code 1, before the filter change.
+
 .. list-table::
    :header-rows: 1
    :widths: 52 48

@@ -884,6 +884,17 @@ Failures met
      - The deck still joined the V-to-I by its earlier pin list, which put the cell's 1.8 V pin on
        the 1.2 V rail and its ``vcas`` output on ``vddh``.
      - The instance takes ``ibias_flat`` from the bias and has no 1.2 V pin.
+   * - At pump code 0 the CI signoff run at ss stopped with "the errors do not straddle the balance
+       at 248 ps".
+     - Half the pump current moves the balance of the sweep by more than its fine span of 160 ps.
+     - A balance outside the fine span is swept once more, centred where the first sweep's line puts
+       it. ``signoff sim signoff/atrova.toml pfdcp --corner ss`` then gave -66.2 dBc (fallback) and
+       -76.9 dBc (``sta``) with a static offset of 225.4 ps.
+   * - The deck tied the pump code to 1 after the logic's table moved every band to code 0.
+     - The tie cells were written into the deck.
+     - The spur bench takes the code of its band from the logic's table and prints it
+       (``pump_code``). The CI signoff run gave -60.64, -66.2 and -57.51 dBc at tt, ss (fixed run
+       above) and ff at code 0.
 
 CPU time of the spur bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

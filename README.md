@@ -51,57 +51,57 @@ Results
 -------
 
 The table holds every row of `signoff/atrova.limits.toml` and the project's own rows of
-`signoff/atrova.toml`, with the figures that the block descriptions record today. CORNER in a
-command is the column's corner. A dash marks a corner that the row does not cover, and "not run"
-a corner at which no run of the row's present bench is recorded. Jitter figures are estimates.
+`signoff/atrova.toml`. Unless a note says otherwise, each figure comes from the CI signoff run
+(`signoff run signoff/atrova.toml`, `make test` in `.ci/run`) of commit e0c7356, whose benches
+measure the schematic at tt, ss and ff; `signoff sim signoff/atrova.toml BENCH --corner CORNER`
+reproduces one bench at one corner. A dash marks a corner that the row does not cover. Jitter
+figures are estimates.
 
-| Row | Figure | Limit | tt | ss | ff | Run | Level |
+| Row | Figure | Limit | tt | ss | ff | Bench | Level |
 |---|---|---|---|---|---|---|---|
-| range_low | `osc.f_min_ghz` | at most 1.8 GHz | 1.330 (1) | 1.086 (1) | 1.653 (1) | `python3 -m bench.osc --corner CORNER` | schematic |
-| range_high | `osc.f_max_ghz` | at least 3.0 GHz | 4.404 (1) | 3.268 (1) | 5.834 (1) | `python3 -m bench.osc --corner CORNER` | schematic |
-| band_overlap | `osc.overlap_min_pct` | at least 8% | 38.1 (1) | 24.4 (1) | 43.9 (1) | `python3 -m bench.osc --corner CORNER` | schematic |
-| band0_centre | `osc.band0_centre_ghz` | at most 1.91 GHz | 1.53 (1) | 1.21 (1) | 1.94 (1) | `python3 -m bench.osc --corner CORNER` | schematic |
-| band7_centre | `osc.band7_centre_ghz` | at least 2.81 GHz | 4.02 (1) | 3.01 (1) | 5.30 (1) | `python3 -m bench.osc --corner CORNER` | schematic |
-| drift_room | `osc.drift_room_pct` | at least 0% | -8.7 (1) | -8.4 (2) | -8.4 (2) | `python3 -m bench.osc --corner CORNER` | schematic |
-| jitter_sta | `model.jitter_sta_ps` | at most 10 ps | 10.08 | 12.06 | 8.68 | `python3 -m model.bench --corner CORNER` | model estimate |
-| jitter_fallback | `model.jitter_fallback_ps` | at most 30 ps | 15.48 | 13.61 | 17.85 | `python3 -m model.bench --corner CORNER` | model estimate |
-| settle | `model.settle_us` | at most 2 us | 1.735 | 1.974 | 1.183 | `python3 -m model.bench --corner CORNER` | model |
-| phase_margin | `model.pm_min_deg` | at least 55° | 53.9 | 52.5 | 55.6 | `python3 -m model.bench --corner CORNER` | model |
-| frac_spur (stretch) | `model.frac_spur_dbc` | at most -45 dBc | -34.4 | -38.4 | -32.0 | `python3 -m model.bench --corner CORNER` | model |
-| ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -66.0 | -69.2 | -61.9 | `signoff sim signoff/atrova.toml pfdcp --corner CORNER` | schematic |
-| lock_tt | `settling.lock_ns` | at most 1000 ns | never settles (3) | - | - | `python3 -m bench.settling --corner tt` | schematic, oscillator and divider behavioural |
-| lock | `settling.lock_ns` | at most 1000 ns | never settles (3) | not run | not run | `python3 -m bench.settling --corner CORNER` | schematic, oscillator and divider behavioural |
-| count_tt | `loop.count_errors` | at most 0 | 0 (4) | - | - | `python3 -m bench.loop --corner tt --no-model` | schematic |
-| count | `loop.count_errors` | at most 0 | 0 (4) | not run | not run | `python3 -m bench.loop --corner CORNER` | schematic |
-| correction_tt | `loop.correction_pct` | at least 20% | -26.8 (4) | - | - | `python3 -m bench.loop --corner tt --no-model` | schematic |
-| correction | `loop.correction_pct` | at least 20% | -26.8 (4) | not run | not run | `python3 -m bench.loop --corner CORNER` | schematic |
-| power | `loop.power_mw` | at most 20 mW | not run (5) | - | - | `python3 -m bench.loop --corner tt` | schematic |
-| agreement | `loop.agreement_pct` | at most 20% | not run | not run | not run | `python3 -m bench.loop --corner CORNER` | model against schematic |
-| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 13.04 (6) | not run | not run | `python3 -m bench.ripple --corner CORNER` | schematic |
-| pump_mismatch (stretch) | `pumps.mismatch_pct` | reported, 30 samples | not run | not run | not run | no bench yet | schematic, mismatch |
-| pump_error_no_dwa (stretch) | `pumps.inband_error_no_dwa_dbc` | reported, 30 samples | not run | not run | not run | no bench yet | model on measured elements |
-| pump_error_dwa (stretch) | `pumps.inband_error_dwa_dbc` | reported, 30 samples | not run | not run | not run | no bench yet | model on measured elements |
-| logic_power (stretch) | `flow.power_mw` | reported | not run | - | - | no flow script yet | flow estimate |
-| logic_failures | `logic.failures` | at most 0 | 2 | - | - | `python3 -m bench.logic` | RTL in Icarus |
-| logic_cases | `logic.cases` | at least 8 | 19 | - | - | `python3 -m bench.logic` | RTL in Icarus |
-| reset_unknown | `logic.reset_unknown` | at most 0 | 0 | - | - | `python3 -m bench.logic` | RTL in Icarus |
-| route_violations | `flow.route_violations` | at most 0 | not run | - | - | no flow script yet | routed logic |
-| setup_slack | `flow.setup_slack_ns` | at least 0 ns | not run | - | - | no flow script yet | routed logic, slow and fast Liberty |
-| hold_slack | `flow.hold_slack_ns` | at least 0 ns | not run | - | - | no flow script yet | routed logic, slow and fast Liberty |
-| total_power_mw (goal) | power + logic_power | at most 20 mW | not run | - | - | needs power and logic_power | schematic and flow estimate |
+| range_low | `osc.f_min_ghz` | at most 1.8 GHz | 1.016 | 0.902 | 1.165 | osc | schematic |
+| range_high | `osc.f_max_ghz` | at least 3.0 GHz | 4.330 | 3.299 | 5.724 | osc | schematic |
+| band_overlap | `osc.overlap_min_pct` | at least 8% | 62.57 | 50.90 | 70.51 | osc | schematic |
+| band0_centre | `osc.band0_centre_ghz` | at most 1.91 GHz | 1.337 | 1.093 | 1.683 | osc | schematic |
+| band7_centre | `osc.band7_centre_ghz` | at least 2.81 GHz | 3.700 | 2.906 | 4.743 | osc | schematic |
+| drift_room | `osc.drift_room_pct` | at least 0% | 0.68 | 0.40 | 5.12 | osc | schematic |
+| vco_supply_gain | `osc.supply_gain_mhz_v` | at most 50 MHz/V | 113.8 (not met) | 99.6 (not met) | 179.9 (not met) | osc | schematic |
+| jitter_sta | `model.jitter_sta_ps` | at most 10 ps | 11.08 (not met) | 11.33 (not met) | 10.67 (not met) | model | model estimate |
+| jitter_fallback | `model.jitter_fallback_ps` | at most 30 ps | 22.79 | 16.98 | 28.95 | model | model estimate |
+| settle | `model.settle_us` | at most 2 us | 1.034 | 2.258 (not met) | 3.175 (not met) | model | model |
+| phase_margin | `model.pm_min_deg` | at least 55° | 56.48 | 56.85 | 56.70 | model | model |
+| frac_spur (stretch) | `model.frac_spur_dbc` | at most -45 dBc | -30.24 | -33.12 | -26.84 | model | model |
+| ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -60.64 | -66.2 (1) | -57.51 | pfdcp | schematic |
+| lock_tt | `settling.lock_ns` | at most 1000 ns | 452.5 | - | - | settling | schematic, oscillator and divider behavioural |
+| lock | `settling.lock_ns` | at most 1000 ns | 452.5 | 675.9 | 604.4 | settling | schematic, oscillator and divider behavioural |
+| count_tt | `loop.count_errors` | at most 0 | LOOP_TT_COUNT (2) | - | - | loop | schematic |
+| count | `loop.count_errors` | at most 0 | LOOP_TT_COUNT (2) | 0 | 0 | loop | schematic |
+| correction_tt | `loop.correction_pct` | at least 20% | LOOP_TT_CORRECTION (2) | - | - | loop | schematic |
+| correction | `loop.correction_pct` | at least 20% | LOOP_TT_CORRECTION (2) | 108.12 | 112.44 | loop | schematic |
+| power | `loop.power_mw` | at most 20 mW | LOOP_TT_POWER (2) | - | - | loop | schematic |
+| agreement | `loop.agreement_pct` | at most 20% | LOOP_TT_AGREEMENT (2) | 8.28 | 12.25 | loop | model against schematic |
+| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 16.67 (3) | not run (4) | time-out (4) | ripple | schematic |
+| divider_miscount | `divider.miscount` | at most 0 | 0 | 0 | 0 | divider | schematic |
+| pump_mismatch (stretch) | `pumps.mismatch_pct` | reported, 30 samples | not built | not built | not built | none yet | schematic, mismatch |
+| pump_error_no_dwa (stretch) | `pumps.inband_error_no_dwa_dbc` | reported, 30 samples | not built | not built | not built | none yet | model on measured elements |
+| pump_error_dwa (stretch) | `pumps.inband_error_dwa_dbc` | reported, 30 samples | not built | not built | not built | none yet | model on measured elements |
+| logic_power (stretch) | `flow.power_mw` | reported | not built | - | - | none yet | flow estimate |
+| logic_failures | `logic.failures` | at most 0 | 0 | - | - | logic | RTL in Icarus |
+| logic_cases | `logic.cases` | at least 8 | 20 | - | - | logic | RTL in Icarus |
+| reset_unknown | `logic.reset_unknown` | at most 0 | 0 | - | - | logic | RTL in Icarus |
+| route_violations | `flow.route_violations` | at most 0 | not built | - | - | none yet | routed logic |
+| setup_slack | `flow.setup_slack_ns` | at least 0 ns | not built | - | - | none yet | routed logic, slow and fast Liberty |
+| hold_slack | `flow.hold_slack_ns` | at least 0 ns | not built | - | - | none yet | routed logic, slow and fast Liberty |
+| total_power_mw (goal) | power + logic_power | at most 20 mW | not built | - | - | power and the flow | schematic and flow estimate |
 
-1. Taken with the oscillator bench's earlier load models, before the bands were moved down for the
-   real loads and the V-to-I moved to the bias's flat reference (Oscillator, Results, and Design
-   review, C1 and C6). The present cells have no recorded table.
-2. From the pending list. No block description records this run.
-3. The error ends at -14.5 ps over the last 200 ns against a window of +-20 ps (The closed loop,
-   Results).
-4. The loop bench's first form, before the reference path's delay was measured and the pump's
-   dummy node was driven (The closed loop, Results).
-5. The pending list gives 12.58 mW from a 750 ns run of the earlier whole-settling form, which no
-   description records.
-6. Earlier pump and load models, 50 steps a ring cycle, from the step-count comparison made by hand
-   (Ripple bench, Step count). The bench has not run under signoff.
+1. The CI run stopped at ss because the swept errors did not straddle the balance at the lowest
+   pump code. The figure is from `signoff sim signoff/atrova.toml pfdcp --corner ss` on the fixed
+   bench, which sweeps again around the balance (Vector PFD and vector charge pump).
+2. The CI run stopped at tt in the ring-alone operating point of the tuning in place. The figure is
+   from `signoff sim signoff/atrova.toml loop --corner tt` on the fixed deck, which holds the next
+   stages' rails low at the operating point (The closed loop, Design failures).
+3. By hand in two parts at pump code 1, before the filter change (Ripple bench).
+4. The CI run stopped at ss as in note 1 and ran into its 45-minute time-out at ff.
 
 The drawn phase selector's rows are judged on its extracted cell alone in `signoff/selector.toml`.
 The cell is not drawn yet, so that configuration has no figure.
@@ -111,14 +111,14 @@ time):
 
 | Bench | CPU minutes at tt | Budget (minutes) | Run |
 |---|---|---|---|
-| osc | not recorded | 10 | `python3 -m bench.osc --corner tt` |
-| divider | 11.8 | 10 | `python3 -m bench.divider --corner tt` |
-| pfdcp | 10.8 | 5 | `signoff sim signoff/atrova.toml pfdcp --corner tt` |
-| model | 9.3 | 15 | `signoff sim signoff/atrova.toml model --corner tt` |
-| settling | 13.4 | 20 | `python3 -m bench.settling --corner tt` |
-| loop | 48.5, first form without the model | 30 | `python3 -m bench.loop --corner tt --no-model` |
-| ripple | 55.5, earlier design at 50 steps | 35 | `python3 -m bench.ripple --corner tt --steps 50` |
-| logic | 0.6 | 10 | `python3 -m bench.logic` |
+| osc | 16.4 (supply run included) | 10 | CI signoff run |
+| divider | 12.2 | 10 | CI signoff run |
+| pfdcp | 6.5 | 5 | CI signoff run |
+| model | 12.3 | 15 | CI signoff run |
+| settling | 11.9 | 20 | CI signoff run |
+| loop | LOOP_TT_CPU | 30 | `signoff sim signoff/atrova.toml loop --corner tt` (note 2) |
+| ripple | about 50, by hand at pump code 1 | 35 | `python3 -m bench.ripple --corner tt` |
+| logic | under 1 | 10 | `python3 -m bench.logic` |
 | flow | not built | 10 | none |
 
 The signoff run in CI measures every row at tt, ss and ff and leaves its table in
