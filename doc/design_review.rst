@@ -69,9 +69,9 @@ First review
      - major
      - Separate settling, ten-cycle and ripple benches, each printing its own CPU time.
      - ``cpu_s`` of the settling, loop and ripple benches
-     - Open: at tt the settling bench takes about 18 CPU minutes against 20, the loop bench about
-       43 to 46 against 30 and the ripple bench about 50 against 35 (Closed loop, Results; Ripple bench,
-       CPU time).
+     - Open: at tt the settling bench takes 11.9 CPU minutes against 20, the loop bench about
+       36 to 38 against 30 and the ripple bench about 50 against 35 (The closed loop, Results; Ripple
+       bench, CPU time).
    * - R6
      - Words that the divider cannot divide by are accepted.
      - major
@@ -217,11 +217,10 @@ Second round: the loop's sign-off by two runs
      - * ``python3 -m bench.loop --corner CORNER`` (``residual_ppm``, ``correction_pct``,
          ``agreement_pct``)
        * ``python3 -m pytest -q tests/test_loop.py``
-     - Built: the tries in place run 12.5 ns each and reach -84.8, +31.1 and -20.9 ppm at tt, ss and
-       ff, with ``count_errors`` 0, ``correction_pct`` 127.3, 128.3 and 114.2 and ``agreement_pct``
-       12.4, 8.1 and 12.8, at pump code 1 and the filter before R1 went to 4.7 kohm (Closed loop,
-       Results). The benches now run at the logic's table code, and the figures of the present cells
-       come from the configured runs.
+     - Met on the schematic at pump code 0: residual -85.1, +65.0 and +66.1 ppm, ``count_errors`` 0,
+       ``correction_pct`` 114.21, 108.12 and 112.44 and ``agreement_pct`` 14.01, 8.28 and 12.25 at
+       tt, ss and ff (The closed loop, Results; tt from ``signoff sim``, ss and ff from the CI
+       signoff run).
    * - R12
      - A rule on edge times for the ripple run's step count forces about 175 steps a ring cycle.
      - major

@@ -142,11 +142,11 @@ reference runs at the same code. The first table is from the CI signoff run of c
      - 6, 218.3, 755
      - 3, 143.5, 850
    * - Loop: residual (ppm), count_errors, correction_pct
-     - LOOP_TT_ROW1
+     - -85.1, 0, 114.21
      - +65.0, 0, 108.12
      - +66.1, 0, 112.44
    * - Loop: power_mw, agreement_pct, CPU (s)
-     - LOOP_TT_ROW2
+     - 13.321, 14.01, 2263
      - 13.213, 8.28, 2140
      - 14.003, 12.25, 2239
 

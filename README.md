@@ -74,12 +74,12 @@ figures are estimates.
 | ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -60.64 | -66.2 (1) | -57.51 | pfdcp | schematic |
 | lock_tt | `settling.lock_ns` | at most 1000 ns | 452.5 | - | - | settling | schematic, oscillator and divider behavioural |
 | lock | `settling.lock_ns` | at most 1000 ns | 452.5 | 675.9 | 604.4 | settling | schematic, oscillator and divider behavioural |
-| count_tt | `loop.count_errors` | at most 0 | LOOP_TT_COUNT (2) | - | - | loop | schematic |
-| count | `loop.count_errors` | at most 0 | LOOP_TT_COUNT (2) | 0 | 0 | loop | schematic |
-| correction_tt | `loop.correction_pct` | at least 20% | LOOP_TT_CORRECTION (2) | - | - | loop | schematic |
-| correction | `loop.correction_pct` | at least 20% | LOOP_TT_CORRECTION (2) | 108.12 | 112.44 | loop | schematic |
-| power | `loop.power_mw` | at most 20 mW | LOOP_TT_POWER (2) | - | - | loop | schematic |
-| agreement | `loop.agreement_pct` | at most 20% | LOOP_TT_AGREEMENT (2) | 8.28 | 12.25 | loop | model against schematic |
+| count_tt | `loop.count_errors` | at most 0 | 0 (2) | - | - | loop | schematic |
+| count | `loop.count_errors` | at most 0 | 0 (2) | 0 | 0 | loop | schematic |
+| correction_tt | `loop.correction_pct` | at least 20% | 114.21 (2) | - | - | loop | schematic |
+| correction | `loop.correction_pct` | at least 20% | 114.21 (2) | 108.12 | 112.44 | loop | schematic |
+| power | `loop.power_mw` | at most 20 mW | 13.321 (2) | - | - | loop | schematic |
+| agreement | `loop.agreement_pct` | at most 20% | 14.01 (2) | 8.28 | 12.25 | loop | model against schematic |
 | dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 16.67 (3) | not run (4) | time-out (4) | ripple | schematic |
 | divider_miscount | `divider.miscount` | at most 0 | 0 | 0 | 0 | divider | schematic |
 | pump_mismatch (stretch) | `pumps.mismatch_pct` | reported, 30 samples | not built | not built | not built | none yet | schematic, mismatch |
@@ -116,7 +116,7 @@ time):
 | pfdcp | 6.5 | 5 | CI signoff run |
 | model | 12.3 | 15 | CI signoff run |
 | settling | 11.9 | 20 | CI signoff run |
-| loop | LOOP_TT_CPU | 30 | `signoff sim signoff/atrova.toml loop --corner tt` (note 2) |
+| loop | 37.7 | 30 | `signoff sim signoff/atrova.toml loop --corner tt` (note 2) |
 | ripple | about 50, by hand at pump code 1 | 35 | `python3 -m bench.ripple --corner tt` |
 | logic | under 1 | 10 | `python3 -m bench.logic` |
 | flow | not built | 10 | none |
