@@ -75,12 +75,8 @@ def compile_logic(folder, integer, fraction, mode):
     return target
 
 
-def tie_cell(high):
-    return "sg13g2_tiehi" if high else "sg13g2_tielo"
-
-
 def tie(net, high):
-    return f"xtie_{net} {net} vddl 0 {tie_cell(high)}"
+    return f"xtie_{net} {net} vddl 0 {spicerun.tie_cell(high)}"
 
 
 def pump_code(band):
@@ -119,7 +115,7 @@ def pump_state(folder, header, netlist, band, vtune):
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
     code = pump_code(band)
-    values = {"vtune": f"{vtune:.6f}", "code0": tie_cell(code & 1), "code1": tie_cell(code >> 1 & 1)}
+    values = {"vtune": f"{vtune:.6f}", "code0": spicerun.tie_cell(code & 1), "code1": spicerun.tie_cell(code >> 1 & 1)}
     deck = folder / PUMP_DECK.name
     deck.write_text(string.Template(PUMP_DECK.read_text()).substitute(values))
     return pump_lines(spicerun.ngspice(deck, folder, log="pump.log"))

@@ -444,10 +444,6 @@ def mode_balance(feedback, starts, pattern, charges, ring_period, gain):
     return place, place - float(np.mean(charges)) / gain
 
 
-def tie_cell(high):
-    return "sg13g2_tiehi" if high else "sg13g2_tielo"
-
-
 def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=None, code=1):
     """Run the lock deck with the feedback source edges sources (cycle, element) and return its table."""
     folder = Path(folder)
@@ -460,7 +456,7 @@ def lock_run(folder, header, netlist, sources, vtune, tmax=LOCK_TMAX, tpower=Non
     fields = {f"fb{element}": pwl_pulses(sources[:, element]) for element in range(ELEMENTS)}
     fields.update(tref=f"{FIRST_EDGE * 1e9:.4f}n", vtune=f"{vtune:.6f}", tmax=f"{tmax * 1e12:.3f}p",
                   tstop=f"{stop * 1e9:.4f}n", tpower=f"{(tpower or FIRST_EDGE) * 1e9:.4f}n", waves=waves.name,
-                  code0=tie_cell(code & 1), code1=tie_cell(code >> 1 & 1))
+                  code0=spicerun.tie_cell(code & 1), code1=spicerun.tie_cell(code >> 1 & 1))
     deck = folder / LOCK_DECK.name
     deck.write_text(string.Template(LOCK_DECK.read_text()).substitute(fields))
     before = cpu_seconds()

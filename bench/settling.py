@@ -25,10 +25,6 @@ class SettlingError(RuntimeError):
     pass
 
 
-def tie(bit):
-    return "sg13g2_tiehi" if bit else "sg13g2_tielo"
-
-
 def write_deck(folder, curve, delay, edge, vtune, code, tref, hold_end, stop):
     controls, frequencies = curve
     # d_osc extrapolates beyond its table: the end points are repeated a volt out so that a
@@ -47,8 +43,8 @@ def write_deck(folder, curve, delay, edge, vtune, code, tref, hold_end, stop):
         "tref": f"{tref:.6e}",
         "hold_end": f"{hold_end:.6e}",
         "hold_fall": f"{hold_end + 50e-12:.6e}",
-        "code0": tie(code & 1),
-        "code1": tie(code >> 1 & 1),
+        "code0": spicerun.tie_cell(code & 1),
+        "code1": spicerun.tie_cell(code >> 1 & 1),
         "tstep": f"{MAX_STEP_S / 10:.4e}",
         "tstop": f"{stop:.4e}",
         "tmax": f"{MAX_STEP_S:.4e}",

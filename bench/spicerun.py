@@ -122,6 +122,11 @@ def values(text):
     return found
 
 
+def tie_cell(high):
+    """The kit's tie cell for a static logic level."""
+    return "sg13g2_tiehi" if high else "sg13g2_tielo"
+
+
 def signoff_inputs():
     """Header and netlist text of a signoff run and the run's own folder, or None when run by hand.
 
