@@ -36,10 +36,10 @@ C {lab_pin.sym} 580 0 0 0 {name=l14 lab=pmirror}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=pmirror}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=vddh}
 T {10 ua a unit, l = 2 um for low vddh gain} 640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=vddh}
 C {lab_pin.sym} 800 30 0 1 {name=l18 lab=pmirror}
-T {holds vsg against vddh ripple} 840 -60 0 0 0.2 0.2 {}
+T {8.1 pf: holds vsg against vddh ripple at 10 mhz} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M5 l=2u w=6u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l19 lab=vddh}
 C {lab_pin.sym} 980 0 0 0 {name=l20 lab=pmirror}
@@ -55,7 +55,8 @@ C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R1 w=0.5u l=120.4u m=1 b=0 model=rppd bo
 C {lab_pin.sym} 1400 -30 0 1 {name=l27 lab=vmid}
 C {lab_pin.sym} 1400 30 0 1 {name=l28 lab=vss}
 T {64 kohm: 8.75 ua flat gives 0.6 v} 1440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+T {8.1 pf: vmid stays still at 10 mhz} 1640 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -30 0 1 {name=l29 lab=vmid}
 C {lab_pin.sym} 1600 30 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M7 l=2u w=6u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
