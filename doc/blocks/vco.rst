@@ -15,7 +15,7 @@ Each stage has a main pair, driven by the previous stage, and a latch pair, driv
 own outputs. Both share two 680 ohm rppd loads. The total tail current is about 0.6 mA at the
 typical corner and does not move with ``vtune``. A larger latch share holds the outputs in their
 old state for longer and slows the stage. Both tails are cascoded nMOS mirrors referenced to
-``vss``, which keeps the ripple on ``vddh`` off the tail currents. The HBTs are single-emitter
+``vss``, which keeps most of the ripple on ``vddh`` off the tail currents. The HBTs are single-emitter
 devices (Nx = 1), near their peak transit frequency at this current.
 
 The ring is closed with one inversion. ``outp``/``outn`` come from stage 4 and ``outq``/``outqb``
@@ -54,10 +54,10 @@ flat voltage across rppd in the bias block) is mirrored seven times, and the PTA
 slowing when hot. Both shares follow 1/R of rppd, as do the loads, so the swing does not move
 with the resistor corner.
 
-A pMOS mirror on ``vddh`` (L = 2 um, gate held to ``vddh`` by 0.9 pF) copies the reference into
+A pMOS mirror on ``vddh`` (L = 2 um, gate held to ``vddh`` by 8.1 pF) copies the reference into
 the steering pair and into ``vmid``. ``vmid`` is the copy less a matched PTAT sink, so the flat
 share alone flows in a 64 kohm rppd resistor and ``vmid`` is about 0.6 V at every corner and
-supply. It is filtered by 0.9 pF. Side A of the steering pair (gate ``vmid``, 8 units) carries the
+supply. It is filtered by 8.1 pF. Side A of the steering pair (gate ``vmid``, 8 units) carries the
 main share and side B (gate ``vtune``, 2 units) the latch share, and an 18 kohm rppd between the
 two sources sets the gain. The main share enters the pair rather than a mirror of its own,
 because a pMOS from ``vddh`` into the 0.45 V reference node would see 1.44 V at 1.89 V.
@@ -68,6 +68,12 @@ gate ``vcas`` is a diode at the tail's current density plus a copy of the refere
 No amplifier sets ``vmid``, and nothing in the converter is referred to ``vdd``. Every thin-oxide
 device stays within 1.32 V between its terminals at 1.89 V. The steering pair has its bulks tied
 to its own sources for that reason.
+
+The two 8.1 pF capacitors (75 um by 75 um of MIM each) set most of the oscillator's gain from
+``vddh``. At 10 MHz they hold the mirror's source-gate voltage and ``vmid``, so a volt of ripple
+moves ``vmain`` and ``vlatch`` by about 8 mV at tt where 0.9 pF let them move by 16 and 23 mV.
+They carry no DC current and leave the operating point as it was. At power-up ``vmid`` settles
+with 0.5 us (64 kohm and 8.1 pF).
 
 Ports
 -----
@@ -148,10 +154,13 @@ Results
 -------
 
 Every figure below is from the schematic (transistors with estimated wire loads) of the V-to-I
-with 57% PTAT share and 18 kohm. The table and drift figures are from ``signoff sim
-signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc --no-supply``. The
-supply gains are from ``python3 -m bench.osc --corner CORNER --supply-band BAND --supply-vtune
-VTUNE`` at the band and control voltage that the same corner's table gives for 2.43 GHz.
+with 57% PTAT share, 18 kohm and the two 8.1 pF capacitors. The figures are from ``signoff sim
+signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc`` with its supply
+run. The log of the tt run kept only the rows with limits, so the tt half span, step, gain per
+unit, swing, power and ``vmid`` are from the run with 0.9 pF. The capacitors change no operating
+point, and at ss and ff those rows read the same in both runs. The gains from ``vdd`` are from
+hand runs of the supply deck at the point of the corner's table, and the CPU times are the wall
+times of the signoff command on the shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -168,29 +177,29 @@ VTUNE`` at the band and control voltage that the same corner's table gives for 2
      - 1.1648
      - at most 1.8 (range_low)
    * - Highest frequency, band 7 at ``vdd`` - 0.3 V (GHz)
-     - 4.3304
-     - 3.2992
-     - 5.7235
+     - 4.3303
+     - 3.2994
+     - 5.7236
      - at least 3.0 (range_high)
    * - Smallest overlap of adjacent bands (%)
-     - 62.55
-     - 50.91
-     - 70.48
+     - 62.57
+     - 50.90
+     - 70.51
      - at least 8 (band_overlap)
    * - Centre of band 0 (GHz)
      - 1.3368
-     - 1.0926
-     - 1.6828
+     - 1.0927
+     - 1.6829
      - at most 1.91 (band0_centre)
    * - Centre of band 7 (GHz)
-     - 3.6995
-     - 2.9059
-     - 4.7425
+     - 3.6997
+     - 2.9061
+     - 4.7430
      - at least 2.81 (band7_centre)
    * - Drift room (%), with its band
-     - 0.68 (band 5)
-     - 0.41 (band 6)
-     - 5.07 (band 3)
+     - 0.68
+     - 0.40 (band 6)
+     - 5.12 (band 3)
      - at least 0 (drift_room)
    * - Smallest half span of a band (%)
      - 17.88
@@ -223,31 +232,31 @@ VTUNE`` at the band and control voltage that the same corner's table gives for 2
      - 0.6400
      -
    * - Gain from ``vddh`` at 10 MHz, 2.43 GHz (MHz/V)
-     - 111.37 (band 4, 0.6571 V)
-     - 99.49 (band 6, 0.5028 V)
-     - 175.10 (band 3, 0.5859 V)
-     - under 50
+     - 27.94
+     - 96.27
+     - 46.08 (band 3, 0.5858 V)
+     - at most 50 (vco_supply_gain)
    * - Gain from ``vdd`` at 20 MHz, 2.43 GHz (MHz/V)
-     - 108.92
-     - 74.48
-     - 34.31
+     - 95.92 (band 4, 0.6571 V)
+     - 62.91 (band 6, 0.5028 V)
+     - 12.35
      -
-   * - CPU time of the configured bench (s)
-     - 1254
-     - 711
-     - 980
+   * - Time of the configured bench (s)
+     - 996
+     - 844
+     - 1096
      - 600 in the architecture's table
-   * - CPU time of the supply run (s)
-     - 151
-     - 168
-     - 220
+   * - CPU time of the supply run by hand (s)
+     - 122
+     - 123
+     - 162
      -
 
 At every corner the least drift room is in a band chosen at -40 C with both supplies high and run
-at 125 C with both low. The ff run was made while the drift runs still timed each point from 0.8
-of the corner's table. That changes the length of the timing windows, not the frequencies.
+at 125 C with both low.
 
-The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V):
+The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V), from the run with 0.9 pF. The run with
+8.1 pF reads every point that its log kept within 0.3 MHz of it.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +308,7 @@ ss than a ``vdd``/2 reference would give, and the ss figures above include this.
 Open items
 ----------
 
-The configured bench takes 1254 s at tt, 711 s at ss and 980 s at ff against the 10 minutes of
+The configured bench takes 996 s at tt, 844 s at ss and 1096 s at ff against the 10 minutes of
 the architecture's table (the configuration allows 30). A step costs 24 to 35 ms with the real
 loads, against 4.7 ms for the ring alone, each table needs three runs that settle for
 10 ns, and tt has five tables where ss and ff have four.
@@ -307,14 +316,67 @@ loads, against 4.7 ms for the ring alone, each table needs three runs that settl
 The gain per unit of frequency is 0.60 to 0.84 per volt at tt and up to 0.98 at ff, well above the
 0.26 that the architecture plans for. The model's phase margin row depends on it.
 
-The gain from ``vddh`` at 2.43 GHz is 111 MHz/V at tt, 99 MHz/V at ss and 175 MHz/V at ff against
-the 50 MHz/V that the ripple row needs (design review R4). Two hand runs of the tt supply deck
-locate it. With the next stages' rails held quiet the gain is 113 MHz/V, so the loads do not cause
-it. With the V-to-I also on a quiet rail it rises to 263 MHz/V, so it comes from the ring core, and
-the V-to-I takes part of it back. No circuit attempt on the supply gain was made with this V-to-I,
-because any change to the ring or the V-to-I has to be followed by the table and drift runs at
-every corner. The gain from ``vdd`` (34 to 109 MHz/V) reaches the ring through the band switches'
-gates and the next stages' CMOS rail.
+The gain from ``vddh`` at 2.43 GHz is 27.9 MHz/V at tt, 96.3 MHz/V at ss and 46.1 MHz/V at ff
+against the specification's 50 MHz/V (design review R4), so the row is missed at ss. The gain from
+``vdd`` reaches the ring through the band switches' gates and the next stages' CMOS rail.
+
+Hand runs on copies of the supply deck place the gain. Each copy changes one thing in the
+oscillator or its loads, and each is run through ``bench.osc.measure_supply`` at the point of the
+corner's table (tt band 4 at 0.6571 V, ss band 6 at 0.5028 V). They were made with the 0.9 pF
+converter unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 18 18
+
+   * - Deck
+     - tt (MHz/V)
+     - ss (MHz/V)
+   * - As built, 0.9 pF
+     - 113.73
+     - 99.49
+   * - Band switches' sources and bulks moved with ``vddh``
+     - 99.96
+     -
+   * - HBT substrate pins moved with ``vddh``
+     - 117.55
+     -
+   * - Next stages' ground and both rails moved with ``vddh``
+     - 104.17
+     -
+   * - Converter on its own quiet rail
+     - 27.63
+     - 37.15
+   * - Ring tails replaced by their DC currents, converter unused
+     - 40.24
+     - 14.75
+   * - As built, 8.1 pF
+     - 27.79
+     - 96.32
+   * - 8.1 pF, band switches' sources and bulks moved with ``vddh``
+     -
+     - 105.21
+
+With 0.9 pF about 86 MHz/V of the 114 MHz/V at tt came through the converter, and no junction
+capacitance of the core or of the loads carries much of it. An earlier hand run that put the
+converter on a quiet rail read 263 MHz/V. That figure was not reproduced with the present
+converter. An AC run at the ring's balanced operating point (10 MHz, 1 V on ``vddh``, tt) shows
+the path. The mirror gate followed ``vddh`` at 0.98, which left 20 mV/V on the source-gate
+voltage, and ``vmid`` moved by 30 mV/V. ``vmain`` and ``vlatch`` moved by 16 and 23 mV/V, so both
+tails rose and the split moved toward the latch. The PTAT sink's output conductance (1.8 uS at
+12.6 uA, with the mirror gate at 1.16 V) adds about 9% of the reference per volt. A 2 um PTAT sink
+lowered that conductance by only 5% in the same AC run and was not taken further.
+
+At ss the larger capacitors leave the gain near 96 MHz/V. There the ring on ideal tails reads
+14.8 MHz/V and on a quiet converter 37.2 MHz/V, so about 59 MHz/V still comes through the
+converter and about 22 MHz/V from the ring's own tails. ``vmain`` moves by 12.0 mV/V and
+``vlatch`` by 9.5 mV/V. The unit currents rise with ``vddh`` (the main copy's output conductance
+is 5.6 uS at 88.6 uA, with 0.49 V across it at 1.71 V), while the current in the 18 kohm resistor
+is set by ``vmid`` - ``vtune`` (0.12 V at this point) and does not scale with them. The split
+therefore moves toward the main share and the ring runs faster. At tt ``vtune`` sits 28 mV above
+``vmid`` and the effect is small. The ring's own tails respond because the tail mirror has only
+80 mV above its saturation voltage and ``vcas`` follows the tail nodes at 0.09 V/V through the
+cascodes' gate-drain capacitance.
 
 ``vmid`` carries about 9% of the PTAT share, because the PTAT sink's drain sits at 0.6 V and its
 reference's at 1.16 V. This was found from the two resistor values tried. In the hand runs at tt,
@@ -359,6 +421,10 @@ Design failures
        125 C with both low. The step from band 5 to band 6 is the largest (1.20 at -40 C), and
        the hot span above the centre is only 14%.
      - A larger PTAT share and more steering gain, in the attempts below.
+   * - The gain from ``vddh`` was 111 to 175 MHz/V.
+     - The converter's mirror gate and ``vmid`` followed ``vddh`` at 10 MHz through 0.9 pF, so
+       both tails and the split moved with the supply.
+     - 8.1 pF on both (attempt 2 below). The gain is still over the limit at ss.
 
 The attempts on the drift room, each with its figure:
 
@@ -384,6 +450,48 @@ The attempts on the drift room, each with its figure:
      - +0.68% at tt, +0.41% at ss, +5.07% at ff
      - the configured bench
 
+The attempts on the gain from ``vddh``, each with its figure. The hand runs use a copy of the
+supply deck with the changed converter in place of the cell, at the points named above (ff band 3
+at 0.5859 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Change
+     - Gain from ``vddh`` (MHz/V)
+     - Run
+   * - 1
+     - ``vcas`` filter from 0.9 pF to 3.6 pF (50 um by 50 um)
+     - 98.26 at tt
+     - hand run at tt
+   * - 2
+     - Mirror-gate and ``vmid`` capacitors from 0.9 pF to 8.1 pF (the design above)
+     - 27.79 at tt, 96.32 at ss, 47.54 at ff by hand; 27.94 at tt, 96.27 at ss, 46.08 at ff in
+       the configured bench
+     - hand runs, then ``signoff sim signoff/atrova.toml osc --corner CORNER``
+   * - 3
+     - Attempt 2 with the steering pair doubled (side A eight 10 um devices, side B two), which lowers
+       ``srca`` by 87 mV and gives the main copy that much more room
+     - 27.97 at tt, 82.80 at ss
+     - hand runs at tt and ss
+   * - 4
+     - Attempt 3 with ``vcas`` raised by a 60 um rppd in place of 45.5 um (about 80 mV more across
+       the ring's tail mirror) and its filter at 3.6 pF
+     - 8.25 at tt, 68.40 at ss
+     - hand runs at tt and ss
+   * - 5
+     - Attempt 4 with every pMOS of the mirror at W = 12 um, L = 4 um
+     - 63.06 at ss
+     - hand run at ss
+
+Only attempt 2 leaves the operating point as it was, so it is the one in the design. Attempts 3 to
+5 move it. Attempt 3 raises ``vlatch`` by 2.3 mV at ss, and attempt 4 raises the ring's main and
+latch tails by 4.1% and 3.6% at tt. They would need the tail mirrors trimmed back and the table and
+drift runs at every corner before the band table could stand, and none of them reaches 50 MHz/V
+at ss.
+
 Not run
 -------
 
@@ -393,3 +501,7 @@ crossings recorded for the earlier V-to-I no longer apply. The check that every 
 stays within 1.32 V at 1.89 V was not repeated after the V-to-I changed. No mismatch run, no .noise
 run and no phase-noise estimate was made for the oscillator. Start-up was checked only with the
 kick pulse of the benches. The loop, model and ripple benches were not run again with this V-to-I.
+The 8.1 pF capacitors were not tried in the loop, settling, ripple or spur benches, and the
+slower settling of ``vmid`` at power-up was not run. Attempts 3 to 5 were run only at the corners
+in their table, each at the point of the 0.9 pF table, and the AC runs of the converter were made
+on copies of the cells at the ring's balanced operating point.
