@@ -479,8 +479,8 @@ at 0.5859 V).
    * - 4
      - Attempt 3 with ``vcas`` raised by a 60 um rppd in place of 45.5 um (about 80 mV more across
        the ring's tail mirror) and its filter at 3.6 pF
-     - 8.25 at tt, 68.40 at ss
-     - hand runs at tt and ss
+     - 8.25 at tt, 68.40 at ss, 45.60 at ff
+     - hand runs at tt, ss and ff
    * - 5
      - Attempt 4 with every pMOS of the mirror at W = 12 um, L = 4 um
      - 63.06 at ss
