@@ -20,9 +20,14 @@ WRAPPER = ROOT / "model" / "model_logic.sv"
 REFERENCE_PERIOD = 10e-9
 STEPS_PER_CYCLE = 50
 CALIBRATION_S = 160e-9
+LOCK_MARGIN_S = 0.2e-6
+PATTERN_FROM_S = 1e-6
+STEP_FROM, STEP_TO = 24.3, 26.7
 # pumps stay held until this long before the first reference edge
 HOLD_LEAD_S = 2e-9
 MODES = {"sta": lag_domain.STA, "fallback": lag_domain.FALLBACK}
+# boost switch on-resistance as a share of the half of R1 that it shorts, until a fitted one is given
+BOOST_RON_SHARE = 0.05
 
 REQUIRED = ("ring_hz", "kvco_hz_per_v", "vtune_preset_v", "icp_up_a", "icp_dn_a", "pfd_reset_s",
             "static_offset_s", "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "selector_delay_s")
@@ -107,6 +112,9 @@ class Schedule:
     step_at: float = None
     hold_s: float = 20e-9
     hold_pumps: bool = False
+    retarget: bool = True
+    # exact divider ratios before and after the step, in place of the logic and selector
+    ideal_ratios: tuple = None
 
 
 def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
@@ -119,7 +127,11 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
         raise ModelError(f"a reset overlap of {reset * 1e12:.1f} ps is shorter than the model's flops")
     step = 1.0 / (STEPS_PER_CYCLE * frequency)
     step_at = schedule.step_at if schedule.step_at is not None else schedule.stop + 1e-9
-    boost = parameters.get("boost_s", 0.0)
+    boost = parameters.get("boost_s", 0.0) if schedule.retarget else 0.0
+    hold_off = step_at + schedule.hold_s
+    ratios = schedule.ideal_ratios or (0.0, 0.0)
+    if schedule.ideal_ratios and min(ratios) <= 0:
+        raise ModelError("an unquantised divider needs positive ratios")
     hold_end = schedule.stop + 1e-9 if schedule.hold_pumps else schedule.ref_start - HOLD_LEAD_S
     values = {
         "v_low": window[0], "v_high": window[1],
@@ -127,7 +139,9 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
         "fb_low": high_curve[0], "fb_mid": high_curve[1], "fb_high": high_curve[2],
         "kvddh": parameters.get("kvddh_hz_per_v", 0.0),
         "step_at": step_at, "step_done": step_at + 10e-12,
-        "hold_off": step_at + schedule.hold_s, "hold_done": step_at + schedule.hold_s + 10e-12,
+        "hold_off": hold_off, "hold_done": hold_off + 10e-12,
+        "retarget_on": 1.0 if schedule.retarget else 0.0,
+        "ratio_a": ratios[0], "ratio_b": ratios[1],
         # the pfd's reference edge moves by the static offset; a negative offset delays the feedback
         "selector_delay": parameters["selector_delay_s"] + max(-offset, 0.0),
         "ref_delay": max(offset, 1e-12),
@@ -135,13 +149,15 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
         "and_delay": reset - 11e-12,
         "c2": parameters["c2_f"], "r1_half": 0.5 * parameters["r1_ohm"], "c1": parameters["c1_f"],
         "boost_gain": parameters.get("boost_gain", 1.0), "boost_on": 1.0 if boost > 0 else 0.0,
-        "boost_off": step_at + max(boost, 20e-12), "boost_done": step_at + max(boost, 20e-12) + 10e-12,
+        "boost_off": hold_off + max(boost, 20e-12), "boost_done": hold_off + max(boost, 20e-12) + 10e-12,
+        "ron_boost": parameters.get("ron_boost_ohm", BOOST_RON_SHARE * 0.5 * parameters["r1_ohm"]),
         "r3": parameters["r3_ohm"], "c3": parameters["c3_f"],
         "vref_mid": parameters.get("vref_mid_v", 0.5 * vdd),
         "ron_c1": parameters.get("ron_c1_ohm", 100.0), "ron_vctrl": parameters.get("ron_vctrl_ohm", 100.0),
         "v_start": schedule.v_start, "step": step, "stop": schedule.stop, "name": name,
     }
     for element in range(lag_domain.ELEMENTS):
+        values[f"feedback{element}"] = "ifb" if schedule.ideal_ratios else f"fb{element}"
         values[f"up{element}"] = parameters["icp_up_a"][element]
         values[f"dn{element}"] = parameters["icp_dn_a"][element]
     text = {key: value if isinstance(value, str) else f"{value:.12g}" for key, value in values.items()}
@@ -296,18 +312,45 @@ def gain_at(points, window, voltage, delta=1e-3):
     return (curve_value(points, window, voltage + delta) - curve_value(points, window, voltage - delta)) / (2 * delta)
 
 
-def settle_time(data, step_at, frequency, average=16 * REFERENCE_PERIOD, tolerance=1e-4, grid=1e-9):
+def average_error(data, moments, frequency, average):
+    """Output frequency over the `average` before each moment, as a fraction off frequency."""
+    return (cycles_at(data, moments) - cycles_at(data, moments - average)) / average / frequency - 1
+
+
+def lock_shift(edges, step_at, locked_edges, locked_step_at, last=10):
+    """Time to add to a step run's moment to reach the same divider cycle of the locked run.
+
+    Both runs restart the modulator at their step, so the n-th lag edge after the step carries the
+    same ratio in each; the shift is taken from the last lag edges that both runs hold."""
+    ours = np.asarray(edges["lag"]["rise"], dtype=float)
+    theirs = np.asarray(locked_edges["lag"]["rise"], dtype=float)
+    ours, theirs = ours[ours > step_at], theirs[theirs > locked_step_at]
+    common = min(ours.size, theirs.size)
+    if common < last:
+        raise ModelError("the step run or the locked run holds too few lag edges after the step")
+    return float(np.median(theirs[common - last:common] - ours[common - last:common]))
+
+
+def settle_time(data, step_at, frequency, average=16 * REFERENCE_PERIOD, tolerance=1e-4, grid=1e-9,
+                locked=None, shift=0.0):
     """Time from the step until the output frequency, averaged over `average`, stays within tolerance.
 
-    Returns (time, settled); settled is False when the run ends outside the tolerance.
+    With `locked` (a run held in lock at the new word, its modulator restarted like the step's), the
+    error is taken against that run's own average, `shift` seconds later, so that the modulator's
+    pattern, which the locked output carries too, drops out. Returns (time, settled); settled is
+    False when the run ends outside the tolerance.
     """
     time = data["time"]
     moments = np.arange(step_at + average, time[-1], grid)
+    if locked is not None:
+        moments = moments[moments + shift <= locked["time"][-1]]
+        if moments.size and moments[0] + shift - average < locked["time"][0]:
+            raise ModelError("the locked run starts too late for the step run")
     if moments.size < 10:
         raise ModelError("the run ends too soon after the step")
-    counted = cycles_at(data, moments)
-    earlier = cycles_at(data, moments - average)
-    error = (counted - earlier) / average / frequency - 1
+    error = average_error(data, moments, frequency, average)
+    if locked is not None:
+        error = error - average_error(locked, moments + shift, frequency, average)
     outside = np.nonzero(np.abs(error) > tolerance)[0]
     if outside.size == 0:
         return float(moments[0] - step_at), True
@@ -346,32 +389,81 @@ def ring_parameters(parameters, curves):
     return chosen
 
 
-def settle(folder, header, parameters, table, window, start_fcw=24.3, stop_fcw=26.7, mode="sta",
-           run_s=3.2e-6):
+def ideal_start(edges, early_s, after=3 * REFERENCE_PERIOD):
+    """First reference edge that leads the unquantised divider's first edge after `after` by early_s."""
+    rises = np.asarray(edges.get("ifb", {}).get("rise", []), dtype=float)
+    rises = rises[rises > after]
+    if rises.size < 4:
+        raise ModelError("the unquantised divider gave too few edges")
+    if np.ptp(np.diff(rises)) > 1e-3 * REFERENCE_PERIOD:
+        raise ModelError("the unquantised divider's edges are not evenly spaced")
+    return float(rises[0] - early_s)
+
+
+def word_ratio(fcw):
+    return exact_frequency(fcw) / words.REFERENCE_HZ
+
+
+def step_run(folder, name, header, parameters, curves, window, preset, start_fcw, stop_fcw, mode, stop_after,
+             retarget, ideal):
+    """One word step (or, with retarget False, a modulator restart in lock): (data, edges, step_at)."""
+    vdd = header_value(header, "vdd")
+    ratios = (word_ratio(start_fcw), word_ratio(stop_fcw)) if ideal else None
+    chosen = ring_parameters(parameters, curves)
+    if ideal:
+        schedule = Schedule(ref_start=1.0, stop=CALIBRATION_S, v_start=preset, hold_pumps=True,
+                            ideal_ratios=(ratios[0], ratios[0]))
+        simulate(folder, f"{name}_calibration", deck_text(f"{name}_calibration", chosen, (curves[0], curves[0]), window,
+                                                          schedule, vdd, exact_frequency(start_fcw)))
+        _, edges = read_run(folder, f"{name}_calibration")
+        start = ideal_start(edges, chosen["static_offset_s"])
+    else:
+        start, _ = calibrate(folder, header, chosen, start_fcw, mode, chosen["static_offset_s"],
+                             (curves[0], curves[0]), window, preset, name=f"{name}_calibration")
+    step_at = start + 5 * REFERENCE_PERIOD - 0.5e-9
+    schedule = Schedule(ref_start=start, stop=step_at + stop_after, v_start=preset, step_at=step_at,
+                        retarget=retarget, ideal_ratios=ratios)
+    simulate(folder, name, deck_text(name, chosen, curves, window, schedule, vdd, exact_frequency(stop_fcw)))
+    data, edges = read_run(folder, name)
+    return data, edges, step_at
+
+
+def settle(folder, header, parameters, table, window, start_fcw=STEP_FROM, stop_fcw=STEP_TO, mode="sta",
+           run_s=3.2e-6, ideal=False):
     """Word step with the band preset from the table, run with vctrl at each end of its window
-    before the step. Returns the worse settling time, whether both settled, and each run's figures."""
+    before the step. Returns the worse settling time, whether both settled, and each run's figures.
+
+    The settling time is read against a run held in lock at the new word whose modulator restarts at
+    the same point; each run also keeps the time read against the word alone (settle_word_s)."""
     table = np.asarray(table, dtype=float)
     before, after = exact_frequency(start_fcw), exact_frequency(stop_fcw)
     band_before, band_after = band_for(table, before), band_for(table, after)
+
+    # locked run at the new word, longer than the step runs so that a few slipped cycles still align
+    points = list(table[band_after])
+    locked_folder = build(Path(folder) / "locked", header, stop_fcw, mode, step_fcw=stop_fcw)
+    locked, locked_edges, locked_step_at = step_run(
+        locked_folder, "settle_locked", header, parameters, (points, points), window,
+        control_for(points, window, after), stop_fcw, stop_fcw, mode, run_s + LOCK_MARGIN_S, False, ideal)
+    # the locked run's own stray from the word once the restart has passed, which is the pattern's
+    moments = np.arange(locked_step_at + PATTERN_FROM_S, locked_step_at + run_s, 1e-9)
+    locked_stray = float(np.max(np.abs(average_error(locked, moments, after, 16 * REFERENCE_PERIOD))))
+
     folder = build(folder, header, start_fcw, mode, step_fcw=stop_fcw)
-    vdd = header_value(header, "vdd")
     results = []
     for end, preset in (("low", window[0]), ("high", window[1])):
         # the band before the step is scaled so that the starting word sits at this end of the window
         scale = before / curve_value(table[band_before], window, preset)
         curve_a = [value * scale for value in table[band_before]]
-        curves = (curve_a, list(table[band_after]))
-        chosen = ring_parameters(parameters, curves)
-        start, _ = calibrate(folder, header, chosen, start_fcw, mode, chosen["static_offset_s"], (curve_a, curve_a),
-                             window, preset, name=f"settle_{end}_calibration")
-        step_at = start + 5 * REFERENCE_PERIOD - 0.5e-9
-        schedule = Schedule(ref_start=start, stop=step_at + run_s, v_start=preset, step_at=step_at)
-        name = f"settle_{end}"
-        simulate(folder, name, deck_text(name, chosen, curves, window, schedule, vdd, after))
-        data, _ = read_run(folder, name)
-        elapsed, settled = settle_time(data, step_at, after)
-        results.append({"end": end, "settle_s": elapsed, "settled": settled, "band_before": band_before,
-                        "band_after": band_after, "vctrl_final_v": float(data["v(vctrl)"][-1])})
+        data, edges, step_at = step_run(folder, f"settle_{end}", header, parameters, (curve_a, points), window, preset,
+                                        start_fcw, stop_fcw, mode, run_s, True, ideal)
+        shift = lock_shift(edges, step_at, locked_edges, locked_step_at)
+        elapsed, settled = settle_time(data, step_at, after, locked=locked, shift=shift)
+        against_word, settled_word = settle_time(data, step_at, after)
+        results.append({"end": end, "settle_s": elapsed, "settled": settled, "settle_word_s": against_word,
+                        "settled_word": settled_word, "band_before": band_before, "band_after": band_after,
+                        "step_at_s": step_at, "lock_shift_s": shift, "locked_stray_ppm": locked_stray * 1e6,
+                        "vctrl_final_v": float(data["v(vctrl)"][-1])})
     worst = worst_settle(results)
     return worst["settle_s"], all(result["settled"] for result in results), results
 

@@ -8,14 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from bench import osc, pfdcp, sel_measure, spicerun, timing
-from model import behaviour, fit, lag_bench, lag_domain, linear, loop_analysis, noise
+from model import behaviour, boost, fit, lag_bench, lag_domain, linear, loop_analysis, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_WORDS = (18.3, 24.3, 29.9)
 FALLBACK_WORDS = (19.3, 24.3, 27.7)
 SPUR_WORDS = (24.3, 24.01)
 CENTRE_WORD = 24.3
-STEP_WORD = 26.7
+STEP_WORD = behaviour.STEP_TO
 
 
 def point(table, window, fcw):
@@ -92,8 +92,11 @@ def run(header, netlist, folder):
         return fit.with_code(base, gains[codes[behaviour.band_for(table, behaviour.exact_frequency(fcw))]])
 
     bands = margins(base, table, window, codes, gains)
-    # the step runs at the pump code of the band after it, which the logic presets with the band
-    settle_s, settled, settle_runs = behaviour.settle(folder / "settle", header, coded(STEP_WORD), table, window)
+    # the step runs at the pump code of the band after it, which the logic presets with the band,
+    # and at the boost code for the boost's cycles after the hold
+    stepped = boost.boosted(coded(STEP_WORD), gains, ron_ohm=base.get("ron_boost_ohm"))
+    boost_pm, boost_crossover = boost.boost_margin(stepped, table, window)
+    settle_s, settled, settle_runs = behaviour.settle(folder / "settle", header, stepped, table, window)
     spurs = [behaviour.spur_run(folder / "spur", header, coded(fcw), table, window, fcw) for fcw in SPUR_WORDS]
     cases = jitter_cases(base, table, window, ring, devices, codes=codes, gains=gains)
     white = jitter_cases(base, table, window, ring, devices, flicker=False, codes=codes, gains=gains)
@@ -103,9 +106,16 @@ def run(header, netlist, folder):
     fallback = worst_case(cases, "fallback")
     worst_band = min(bands, key=lambda entry: entry[1])
     worst_spur = max(range(len(SPUR_WORDS)), key=lambda index: spurs[index][0])
+    print(f"note: settling boost for {boost.BOOST_CYCLES} reference cycles after the hold at code {boost.BOOST_CODE}, "
+          f"{stepped['boost_gain']:.2f} times the pump current, switch {stepped['ron_boost_ohm']:.0f} ohm across "
+          f"{0.5 * stepped['r1_ohm']:.0f} ohm; phase margin in the boost state (not the row) {boost_pm:.1f} deg at "
+          f"{boost_crossover / 1e6:.2f} MHz")
     for end in settle_runs:
-        print(f"note: settling with vctrl at the window's {end['end']} end: {end['settle_s'] * 1e6:.3f} us, "
+        print(f"note: settling with vctrl at the window's {end['end']} end: {end['settle_s'] * 1e6:.3f} us against "
+              f"the locked run, {end['settle_word_s'] * 1e6:.3f} us against the word, "
               f"band {end['band_before']} to {end['band_after']}{'' if end['settled'] else ', not settled by the end of the run'}")
+    print(f"note: in lock at {STEP_WORD:g} the 16-cycle average strays up to {settle_runs[0]['locked_stray_ppm']:.1f} ppm "
+          "from the word from 1 us after the modulator's restart")
     for entry in bands:
         print(f"note: band {entry[0]}, pump code {codes[entry[0]]}: phase margin {entry[1]:.1f} deg at "
               f"{entry[2] / 1e6:.2f} MHz, gain {entry[3] / 1e6:.0f} MHz/V")
@@ -120,6 +130,7 @@ def run(header, netlist, folder):
           "the _white figures leave the ring's flicker out and bound the estimate from below")
     print(f"settle_us = {settle_s * 1e6:.4f}")
     print(f"settled = {int(settled)}")
+    print(f"settle_word_us = {max(end['settle_word_s'] for end in settle_runs) * 1e6:.4f}")
     print(f"pm_min_deg = {worst_band[1]:.2f}")
     print(f"pm_min_band = {worst_band[0]}")
     print(f"jitter_sta_ps = {cases[sta][3] * 1e12:.3f}")

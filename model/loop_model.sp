@@ -6,9 +6,10 @@ vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 
 * oscillator: band a before the step, band b after it
-nring vtune select outp outn outq outqb cycles vddh 0 ring_model
+nring vtune select outp outn outq outqb cycles divided vddh 0 ring_model
 .model ring_model ring v_low=$v_low v_high=$v_high fa_low=$fa_low fa_mid=$fa_mid fa_high=$fa_high
 + fb_low=$fb_low fb_mid=$fb_mid fb_high=$fb_high kvddh=$kvddh vddh_nominal={vddh}
++ ratio_a=$ratio_a ratio_b=$ratio_b
 vselect select 0 pwl(0 0 $step_at 0 $step_done 1)
 aclock [%vd(outp outn)] [clock] ring_edge
 .model ring_edge adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
@@ -16,6 +17,11 @@ aclock [%vd(outp outn)] [clock] ring_edge
 * divider and lead/lag selection, Verilator
 aselector [clock ratio3 ratio2 ratio1 ratio0 sel3 sel2 sel1 sel0] [lead lag fb3 fb2 fb1 fb0] selector
 .model selector d_cosim simulation="./mmd_selector.so" delay=$selector_delay irreversible=2
+
+* unquantised divider, which feeds the pfds in place of the selector in a diagnostic run
+aideal [divided] [ideal_edge] ring_edge
+aideal_delay ideal_edge ifb ideal_delay
+.model ideal_delay d_buffer rise_delay=$selector_delay fall_delay=$selector_delay
 
 * lag-domain logic, Icarus, with the word taken from the second instance after the step
 vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
@@ -46,10 +52,10 @@ aclear [both hold] clear fast_or
 .model fast_or d_or rise_delay=1p fall_delay=1p
 .ends
 
-xpfd0 ref_pfd fb0 hold up0 dn0 pfd_model
-xpfd1 ref_pfd fb1 hold up1 dn1 pfd_model
-xpfd2 ref_pfd fb2 hold up2 dn2 pfd_model
-xpfd3 ref_pfd fb3 hold up3 dn3 pfd_model
+xpfd0 ref_pfd $feedback0 hold up0 dn0 pfd_model
+xpfd1 ref_pfd $feedback1 hold up1 dn1 pfd_model
+xpfd2 ref_pfd $feedback2 hold up2 dn2 pfd_model
+xpfd3 ref_pfd $feedback3 hold up3 dn3 pfd_model
 
 * four pump elements steering into vctrl
 apump [up0 dn0 up1 dn1 up2 dn2 up3 dn3] [upa0 dna0 upa1 dna1 upa2 dna2 upa3 dna3] pump_switch
@@ -58,17 +64,17 @@ bpump 0 vctrl i=(1+($boost_gain-1)*v(boost))*($up0*v(upa0)-$dn0*v(dna0)+$up1*v(u
 
 * loop filter, and the hold switches that tie C1's node and vctrl to vref_mid at a retarget
 c2 vctrl 0 $c2
-* settling boost: the pump current scaled and half of R1 shorted from the step for boost_s
+* settling boost: the pump current scaled and half of R1 shorted once the hold ends
 r1a vctrl half $r1_half
 r1b half zero $r1_half
-vboost boost 0 pwl(0 0 $step_at 0 $step_done $boost_on $boost_off $boost_on $boost_done 0)
+vboost boost 0 pwl(0 0 $hold_off 0 $hold_done $boost_on $boost_off $boost_on $boost_done 0)
 sboost half zero boost 0 switch_boost
-.model switch_boost sw vt=0.5 vh=0 ron=1 roff=1e12
+.model switch_boost sw vt=0.5 vh=0 ron=$ron_boost roff=1e12
 c1 zero 0 $c1
 r3 vctrl vtune $r3
 c3 vtune 0 $c3
 vmid vref_mid 0 $vref_mid
-vretarget retarget 0 pwl(0 0 $step_at 0 $step_done 1 $hold_off 1 $hold_done 0)
+vretarget retarget 0 pwl(0 0 $step_at 0 $step_done $retarget_on $hold_off $retarget_on $hold_done 0)
 shold1 zero vref_mid retarget 0 switch_c1
 .model switch_c1 sw vt=0.5 vh=0 ron=$ron_c1 roff=1e12
 shold2 vctrl vref_mid retarget 0 switch_vctrl
@@ -84,6 +90,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata $name.txt v(cycles) v(vctrl) v(vtune)
-eprvcd rst_n ref fb0 fb1 fb2 fb3 lead lag > $name.vcd
+eprvcd rst_n ref fb0 fb1 fb2 fb3 lead lag ifb > $name.vcd
 .endc
 .end

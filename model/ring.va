@@ -1,11 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring(vtune, select, outp, outn, outq, outqb, cycles, vddh, vss);
+module ring(vtune, select, outp, outn, outq, outqb, cycles, divided, vddh, vss);
   input vtune, select;
-  output outp, outn, outq, outqb, cycles;
+  output outp, outn, outq, outqb, cycles, divided;
   inout vddh, vss;
-  electrical vtune, select, outp, outn, outq, outqb, cycles, vddh, vss;
+  electrical vtune, select, outp, outn, outq, outqb, cycles, divided, vddh, vss;
 
   // tuning curves of two bands, each through its frequencies at the window's ends and centre
   parameter real v_low = 0.3;
@@ -21,8 +21,11 @@ module ring(vtune, select, outp, outn, outq, outqb, cycles, vddh, vss);
   parameter real swing = 0.35 from (0:inf);
   parameter real sharpness = 2.5 from (0:inf);
   parameter real r_out = 50 from (0:inf);
+  // unquantised divider ratios before and after the step, 0 to leave the divided output low
+  parameter real ratio_a = 0 from [0:inf);
+  parameter real ratio_b = 0 from [0:inf);
 
-  real v, share, fa, fb, frequency, in_phase, quadrature, high;
+  real v, share, fa, fb, frequency, in_phase, quadrature, high, divided_rate, divided_phase;
 
   analog function real curve;
     input v, v_low, v_high, f_low, f_mid, f_high;
@@ -53,6 +56,16 @@ module ring(vtune, select, outp, outn, outq, outqb, cycles, vddh, vss);
 
     // phase in cycles, left unwrapped because idtmod gives wrong results under OpenVAF
     V(cycles, vss) <+ idt(frequency, 0.0);
+
+    if (ratio_a > 0 && ratio_b > 0)
+      divided_rate = frequency * ((1 - share) / ratio_a + share / ratio_b);
+    else
+      divided_rate = 0;
+    divided_phase = idt(divided_rate, 0.0);
+    if (ratio_a > 0 && ratio_b > 0)
+      V(divided, vss) <+ sin(`M_TWO_PI * divided_phase);
+    else
+      V(divided, vss) <+ -1.0;
 
     in_phase = tanh(sharpness * sin(`M_TWO_PI * V(cycles, vss))) / tanh(sharpness);
     quadrature = -tanh(sharpness * cos(`M_TWO_PI * V(cycles, vss))) / tanh(sharpness);
