@@ -141,6 +141,10 @@ def deck_text(name, parameters, curves, window, schedule, vdd, frequency):
         "step_at": step_at, "step_done": step_at + 10e-12,
         "hold_off": hold_off, "hold_done": hold_off + 10e-12,
         "retarget_on": 1.0 if schedule.retarget else 0.0,
+        # the logic's pfd_hold follows hold, so the pfds stay in reset through the retarget's hold too
+        "retarget_hold": (f" {step_at:.12g} 0 {step_at + 10e-12:.12g} {{vdd}} {hold_off:.12g} {{vdd}} "
+                          f"{hold_off + 10e-12:.12g} 0"
+                          if schedule.retarget and schedule.step_at is not None and not schedule.hold_pumps else ""),
         "ratio_a": ratios[0], "ratio_b": ratios[1],
         # the pfd's reference edge moves by the static offset; a negative offset delays the feedback
         "selector_delay": parameters["selector_delay_s"] + max(-offset, 0.0),

@@ -50,7 +50,7 @@ def boost_margin(parameters, table, window, fcw=behaviour.STEP_TO):
 
 
 def error_trace(folder, name, step_at, frequency, locked=None, shift=0.0, average=16 * behaviour.REFERENCE_PERIOD,
-                grid=10e-9):
+                grid=2e-9):
     """Times after the step and the averaged frequency error (ppm) of one step run, against the word
     and, with a locked run, against that run."""
     data, _ = behaviour.read_run(folder, name)

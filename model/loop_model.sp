@@ -28,9 +28,9 @@ vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
 alogic [lag rst_n step] [ratio3 ratio2 ratio1 ratio0 sel3 sel2 sel1 sel0] logic_cosim
 .model logic_cosim d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=200p
 
-* reference, held pumps until it starts, and the word step
+* reference, pfds held until it starts and through a retarget's hold, and the word step
 vref refin 0 pulse(0 {vdd} $ref_start 1p 1p 5n 10n)
-vhold holdin 0 pwl(0 {vdd} $hold_end {vdd} $hold_fall 0)
+vhold holdin 0 pwl(0 {vdd} $hold_end {vdd} $hold_fall 0$retarget_hold)
 vstep stepin 0 pwl(0 0 $step_at 0 $step_done {vdd})
 ainputs [reset refin holdin stepin] [rst_n ref hold step] edge
 .model edge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p

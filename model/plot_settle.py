@@ -3,6 +3,7 @@ traces that ``python3 -m model.boost RECORD --corner CORNER --traces`` writes.""
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -56,7 +57,8 @@ def main(argv=None):
     axes.set_ylabel("16-cycle frequency error (ppm)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"Word step 24.3 to 26.7, vctrl at the window's {args.end} end\n{args.label}, model", fontsize=9)
+    label = textwrap.fill(f"{args.label}, model", 90)
+    axes.set_title(f"Word step 24.3 to 26.7, vctrl at the window's {args.end} end\n{label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output, metadata={"Software": "python3 -m model.plot_settle"})
     print(f"wrote {args.output}")

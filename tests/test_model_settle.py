@@ -148,6 +148,16 @@ def test_the_boost_switch_defaults_to_a_twentieth_of_the_half_it_shorts():
         boost.boosted(PARAMETERS, GAINS, ron_ohm=0.0)
 
 
+def pfd_hold(text):
+    return re.search(r"(?m)^vhold holdin 0 pwl\((.*)\)$", text).group(1).replace("{vdd}", "1.2").split()
+
+
+def test_the_pfds_are_held_through_the_retarget_hold():
+    points = [float(value) for value in pfd_hold(deck(PARAMETERS))]
+    assert points[6:] == pytest.approx([100e-9, 0.0, 100.01e-9, 1.2, 120e-9, 1.2, 120.01e-9, 0.0])
+    assert len(pfd_hold(deck(PARAMETERS, retarget=False))) == 6
+
+
 def test_a_locked_run_has_neither_hold_nor_boost():
     text = deck(boost.boosted(PARAMETERS, GAINS), retarget=False)
     assert all(value == 0.0 for value in source(text, "vretarget")[1::2])
