@@ -24,7 +24,9 @@ Blocks
        two band curves, each quadratic through the band's frequencies at the window's ends and
        centre and straight on at the end slopes outside the window. ``select`` moves from the
        first to the second at a word step. A static gain from ``vddh`` is added. The I and Q
-       outputs are tanh(2.5 sin) and tanh(-2.5 cos) of the phase, 350 mV below ``vddh``.
+       outputs are tanh(2.5 sin) and tanh(-2.5 cos) of the phase, 350 mV below ``vddh``. With
+       ``ratio_a`` and ``ratio_b`` set, ``divided`` is the sine of the phase over an exact,
+       unquantised divider ratio, which moves with ``select``. It is held at -1 V otherwise.
    * - Divider, lead/lag
      - ``model/mmd_selector.v``
      - Counter on the ring's rising edges that reads ``ratio`` on the last count of each cycle.
@@ -39,16 +41,17 @@ Blocks
      - XSPICE
      - Four tri-state PFDs of ``d_dff`` flops reset through a ``d_and``. The gate's delay makes
        the UP and DN overlap equal to the fitted reset overlap. The reference reaches them
-       through a ``d_buffer`` of the static offset.
+       through a ``d_buffer`` of the static offset. They are held in reset until the reference
+       starts and through a retarget's 20 ns hold, as the logic's ``pfd_hold`` follows ``hold``.
    * - Pumps
      - ``dac_bridge`` and a B source
      - Each element's own UP and DN current at the pump code of the band in use, switched with 20 ps
-       edges. An optional boost scales the sum for a set time after the word step.
+       edges. The settling boost scales the sum to the code 3 charge gain while ``boost`` is high.
    * - Filter
      - R, C and ``sw``
      - C2 on ``vctrl``, R1 (in two halves) and C1, R3 and C3 to ``vtune``. The hold switches tie C1's
        node and ``vctrl`` to ``vref_mid`` through their fitted on-resistance for 20 ns after a word
-       step. The boost's switch shorts the half of R1 next to C1.
+       step. The boost's switch (``ron_boost_ohm``) shorts the half of R1 next to C1.
 
 Only one Icarus simulation can run in one ngspice process, so the divider and selector are
 Verilator, and the word step is made inside one Icarus top. Verilator reorders separate ports,
@@ -104,6 +107,12 @@ results for one band and preset control voltage.
    * - ``window_v``
      - Control window (V), optional, 0.3 V to vdd - 0.3 V when absent
      - ``fit_oscillator``
+   * - ``boost_s``, ``boost_gain``
+     - Boost length after the hold (s) and pump current ratio of code 3 to the band's code
+     - ``boost.boosted``
+   * - ``ron_boost_ohm``
+     - Boost switch on-resistance (ohm), 5% of the half of R1 when absent
+     - none yet
 
 The element currents are the DC sweep's at the preset, scaled together so that their sum equals
 the charge gain of the PFD run (``pump_gain_a``), because the switching adds charge to short
@@ -215,9 +224,31 @@ The retarget presets ``cp_code`` with the band, from the logic's ``BAND_CP_CODES
 band, band 0 lowest), which the bench reads from ``rtl/atrova_digital.sv``. The fits give the
 charge gain at code 1, and each other code takes it in the ratio of the DC sweeps' summed element
 currents at the preset (``fit.code_gains``). Every band's margin, every word's jitter and spur, and
-the word step use the code of their own band. The step runs at the code of the band after it for
-the whole run, because the loop is in lock before the step and the code only sets how fast it
-leaves it.
+the word step use the code of their own band. The step runs at the code of the band after it,
+because the loop is in lock before the step and the code only sets how fast it leaves it, and at
+code 3 while the boost is on.
+
+Settling boost
+~~~~~~~~~~~~~~
+
+The retarget's hold ties C1's node and ``vctrl`` to ``vref_mid`` for two reference cycles (20 ns).
+When the hold ends, the logic raises ``boost`` for 50 reference cycles (0.5 us). While it is high
+the pumps run at code 3 and a switch shorts the half of R1 next to C1, so the loop runs with
+
+.. math::
+
+   I_{cp}' = \frac{G_3}{G_c} I_{cp}, \qquad
+   R_1' = \frac{R_1}{2} + \frac{(R_1/2)\, R_{on}}{R_1/2 + R_{on}}
+
+where G_c is the charge gain at the band's own code and R_on the switch's on-resistance. The
+crossover and the filter's zero both rise about twofold, but the ripple pole stays where it is,
+so the boost state has less margin than the plain loop. The model bench prints that margin as a
+note (``boost.boost_margin``, the linearised loop above with I' and R1') and never takes it into
+``pm_min_deg``, which is computed from the plain parameters only. Until the switch's fitted
+on-resistance is given, R_on is 5% of the half of R1, and ``ron_boost_ohm`` overrides it.
+
+In the deck, ``vboost`` rises at the end of the hold and falls 50 reference periods later. It
+scales the pump's B source by G_3/G_c and closes the switch ``sboost`` across ``r1b``.
 
 Jitter estimate
 ---------------
@@ -272,13 +303,27 @@ Runs
 
 ``settle_us``. The word steps from 24.3 to 26.7 in the sta mode. The band before the step is the
 table's choice for 24.3, scaled so that 2.43 GHz falls at one end of the control window, and the
-loop starts in lock there. At the step the band moves to the table's choice for 26.7 (band 4 at
-tt), the hold switches tie C1's node and ``vctrl`` to ``vref_mid`` for 20 ns, and the logic's
-second instance takes over at the next falling edge of ``lag``. The output frequency is the
-ring's cycle count over the last 16 reference cycles, on a 1 ns grid. The settling time runs from
-the step to the first point after which it stays within 100 ppm of the word until the run ends,
-3.2 us after the step. The worse of the two ends is printed, and ``settled`` is 0 if either run
-ends outside.
+loop starts in lock there. At the step the band moves to the table's choice for 26.7 (band 5 at
+tt), the hold switches tie C1's node and ``vctrl`` to ``vref_mid`` for 20 ns, the boost follows
+for 50 reference cycles, and the logic's second instance takes over at the next falling edge of
+``lag``. A third run starts in lock at 26.7 on the same band, and its logic restarts the
+modulator at the same point, with no band change, hold or boost. The output frequency is the
+ring's cycle count over the last 16 reference cycles, on a 1 ns grid. The step run's error is
+taken against the locked run's at the same divider cycle, matched on the last ten ``lag`` edges
+after the step. The settling time runs from the step to the first point after which that error
+stays within 100 ppm until the run ends, 3.2 us after the step. The worse of the two ends is
+printed, and ``settled`` is 0 if either run ends outside. ``settle_word_us`` is the same reading
+against the word alone, and a note gives the largest stray of the locked run's own average from
+the word from 1 us after the restart.
+
+The locked run is there because the modulator's pattern moves the 16-cycle average in lock by
+more than the tolerance at ff (see Problems met). Both runs carry the same pattern, so their
+difference holds the loop's answer to the step. The locked run also carries the restart's own
+short transient (the pattern's phase jumps when the modulator starts afresh), so the difference
+leaves that out too. It decays within 0.5 us at ff, well before any settling time read here.
+``tests/test_model_settle.py`` holds the reading to the known answer of a decaying error under a
+pattern, with the pattern's sign swapped, with the locked run offset by three reference cycles
+either way, and with a locked run too short, which must fail.
 
 ``pm_min_deg``. The linearised loop above, with each band's gain.
 
@@ -357,9 +402,14 @@ record (``model.json``, or the ``fits.json`` that a run writes before its settli
 the band codes (the logic's table when absent) and the filter's parts scaled by the given factors.
 It runs no simulation, so it is how the attempts below were compared before a full run.
 
-``python3 -m model.boost RECORD --corner CORNER`` runs the word step from a record twice, as the
-bench does and with the settling boost (code 3 and R1 halved for 0.5 us after the step), and prints
-both settling times.
+``python3 -m model.boost RECORD --corner CORNER [--variants plain boost ideal ideal_boost] [--ron
+OHM] [--traces]`` runs the word step from a record (``model.json`` or ``fits.json``) in
+``boost/VARIANT`` beside it, and prints each variant's settling time against the locked run and
+against the word. ``plain`` leaves the boost out, ``boost`` runs it as the bench does, and the
+``ideal`` variants feed the PFDs from the ring's unquantised divider in place of the selector, so
+that no modulator pattern reaches the loop. ``--traces`` writes each run's 16-cycle frequency
+error against time (``error_low.txt``, ``error_high.txt``), and ``python3 -m model.plot_settle
+FOLDER OUTPUT --label RUN`` draws them.
 
 ``python3 -m model.ring_flicker --corner tt --record RECORD`` takes the V-to-I's noise through the
 bias lines that it shares with every ring stage (``vmain``, ``vlatch``, ``vcas``). One transient
@@ -371,7 +421,8 @@ correlation between the lines that its devices give. It prints the sta jitter bo
 Results
 -------
 
-Runs ``python3 -m model.bench --corner tt`` (and ``ss``, ``ff``), model. The jitter figures are
+Runs ``signoff sim signoff/atrova.toml model --corner tt`` (and ``ss``, ``ff``), model, with the
+settling boost in the word step and its switch at 5% of the half of R1. The jitter figures are
 estimates. The word, band or offset of each worst case is given in parentheses.
 
 .. list-table::
@@ -383,55 +434,70 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - ss
      - ff
      - Specification
-   * - ``settle_us``, worse end
-     - 1.846 (low end)
-     - 2.295 (high end)
-     - 3.173 (both ends)
+   * - ``settle_us``, worse end, with the boost
+     - 0.668 (high end)
+     - 1.776 (high end)
+     - 1.035 (high end)
      - at most 2
-   * - same, the other end of the window
-     - 1.734
-     - 1.446
-     - 3.173
+   * - same, the other end
+     - 0.645
+     - 1.677
+     - 0.929
+     -
+   * - ``settle_word_us``, against the word alone
+     - 1.345
+     - 1.852
+     - 3.174
+     -
+   * - Locked run's stray from the word (ppm)
+     - 91.9
+     - 67.1
+     - 129.8
      -
    * - Band before and after the step
      - 4 to 5
-     - 6 to 7
+     - 6 to 6
      - 3 to 3
      -
+   * - Boost state's margin (degrees) at its crossover (MHz), not a row
+     - 46.9 at 7.28
+     - 50.3 at 5.69
+     - 45.5 at 8.55
+     -
    * - ``pm_min_deg``
-     - 59.1 (band 2)
-     - 59.2 (band 2)
-     - 59.5 (band 2)
+     - 56.5 (band 0)
+     - 56.9 (band 0)
+     - 56.7 (band 0)
      - at least 55
    * - Crossover of that band (MHz)
-     - 3.70
-     - 3.19
-     - 4.14
+     - 4.19
+     - 3.56
+     - 4.77
      -
    * - ``jitter_sta_ps``, estimate
-     - 11.84 (18.3)
-     - 10.87 (24.3)
-     - 12.24 (18.3)
+     - 11.07 (18.3)
+     - 11.33 (29.9)
+     - 10.67 (18.3)
      - at most 10
    * - same, the ring's flicker left out
-     - 9.02
-     - 7.91
-     - 9.76
+     - 8.51
+     - 7.50
+     - 8.72
      -
    * - ``jitter_fallback_ps``, estimate
-     - 21.16 (19.3)
-     - 16.18 (19.3)
-     - 26.08 (19.3)
+     - 22.79 (19.3)
+     - 16.98 (19.3)
+     - 28.95 (19.3)
      - at most 30
    * - same, the ring's flicker left out
-     - 19.77
-     - 14.49
-     - 24.94
+     - 21.69
+     - 15.35
+     - 28.25
      -
    * - ``frac_spur_dbc``
-     - -31.2 (24.3, 20 MHz)
-     - -34.1 (24.3, 20 MHz)
-     - -27.9 (24.3, 20 MHz)
+     - -30.2 (24.3, 20 MHz)
+     - -33.1 (24.3, 20 MHz)
+     - -26.8 (24.3, 20 MHz)
      - at most -45 (stretch)
    * - Static offset (ps)
      - 165.3
@@ -454,45 +520,46 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 418.1
      -
    * - Ring gain at FCW 24.3 (MHz/V)
-     - 1655 (band 4, 0.664 V)
-     - 1266 (band 6, 0.551 V)
-     - 2053 (band 3, 0.572 V)
+     - 1829 (band 4, 0.658 V)
+     - 1423 (band 6, 0.503 V)
+     - 2314 (band 3, 0.587 V)
      -
    * - R1 (ohm), C1 (pF), C2 (pF)
      - 4687, 93.95, 1.306
-     - 5254, 103.4, 1.437
+     - 5254, 103.36, 1.437
      - 4184, 84.56, 1.176
      -
    * - C1's hold switch (ohm)
-     - 96.0
-     - 143.8
-     - 57.7
+     - 16.2
+     - 24.2
+     - 11.5
      -
    * - Static ring gain from vddh, vdd (MHz/V)
-     - -188, -87
-     - -128, -68
-     - -237, -39
+     - -262, -86
+     - -193, -67
+     - -314, -40
      -
    * - ``fit_cpu_s``, ``noise_cpu_s``
-     - 407, 366
-     - 421, 412
-     - 391, 509
+     - 358, 250
+     - 389, 335
+     - 449, 302
      -
    * - ``cpu_s``
-     - 904
-     - 995
-     - 1074
+     - 762
+     - 914
+     - 932
      - 900 (15 minutes)
 
-At tt and FCW 24.3 in the sta mode the estimate splits into the ring 11.05 ps, quantization 3.34
-ps, filter 1.02 ps, pump 0.82 ps and reference 0.20 ps. In the fallback mode quantization is 13.44
-ps at 24.3 and 18.20 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
+At tt and FCW 24.3 in the sta mode the estimate splits into the ring 9.91 ps, quantization 3.73
+ps, filter 1.08 ps, pump 0.86 ps and reference 0.21 ps. In the fallback mode quantization is 15.03
+ps at 24.3 and 20.65 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
 (``python3 -m model.plot_phase_noise`` from the tt run's record).
 
-An earlier tt run of the same cells, whose tuning table ran fixed 6.5 ns segments at 8 ps steps
-(see the problems below), read 1.696 us, 59.2°, 9.58 ps (sta) and 18.29 ps (fallback) in 1229 CPU
-s. Its table put FCW 24.3 at 0.679 V with 1562 MHz/V, against 0.664 V and 1655 MHz/V from the
-bench's table run, and its ring estimate at 24.3 read 8.63 ps against 11.05 ps. The estimate
+On the cells before the present ring, a tt run whose tuning table ran fixed 6.5 ns segments at 8
+ps steps (see the problems below) read 1.696 us, 59.2°, 9.58 ps (sta) and 18.29 ps (fallback) in
+1229 CPU s. Its table put FCW 24.3 at 0.679 V with 1562 MHz/V, against 0.664 V and 1655 MHz/V from
+the bench's table run on the same cells, and its ring estimate at 24.3 read 8.63 ps against 11.05
+ps. The estimate
 therefore moves by about a quarter with the bias point of the kicked run.
 
 The cells are those of this branch: every band at pump code 0 (15 uA an element), R1 of 2 um by
@@ -568,36 +635,35 @@ A narrower loop lets more of the ring's noise through, and a wider one more of t
 (4.40 ps at 18.3 in the chosen loop), so the sta jitter has its least near the chosen crossover.
 Code 0 leaves room for the settling boost's fourfold current at code 3.
 
+Word step
+~~~~~~~~~
+
+With the boost the word step settles in 0.668 us at tt, 1.776 us at ss and 1.035 us at ff, so the
+row is met at every corner, 11% inside the limit at ss. Without the boost the same records read
+0.786 us at tt, 2.208 us at ss and 1.446 us at ff (``python3 -m model.boost
+build/run/model-X/model.json --corner X --variants plain`` on each corner's record, model), and
+the ss step misses the limit on the loop's own settling. Both figures are read against the locked
+run. At tt from the window's high end the boost lengthens the step from 0.476 to 0.668 us, because
+the return to code 0 and the whole of R1 at the boost's end moves the frequency by a few hundred
+ppm while the loop is still settling (the dip after 0.5 us in the ff plot). Against the word alone, which the earlier runs used, the ff step reads 3.174 us
+with the boost because of the modulator's pattern (see Problems met). ``doc/plots/settle_ff.png``
+shows the error against time at ff.
+
+The boost is not in the cells of this branch. It needs the logic's ``boost`` output, the switch
+across the half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and that port in the
+analog top and in every deck that places the filter. The two halves must go in together, because
+the top code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple
+pole. The boost state's own margin is 45.5° at ff against 55° for the rows. It lasts 0.5 us and
+is not a row, but a fitted switch resistance above 5% of the half of R1 lowers it further.
+
 Rows not met
 ~~~~~~~~~~~~
 
-The word step settles in 1.846 us at tt, 7.7% inside the limit, and in 2.295 us at ss with ``vctrl`` at the window's high end before the step
-(band 6 to 7), over the 2 us limit, and in 1.446 us from the low end. Both runs end on the same
-``vctrl`` (0.513 V), so the difference lies in where the step starts. C1's hold switch reads
-143.8 ohm at ss, so the 20 ns hold leaves about a quarter of C1's offset from ``vref_mid``, and a
-start at the high end leaves C1 the furthest from where band 7 needs it. The settling boost (code 3,
-about 3.8 times the current, with half of R1 shorted for 0.5 us) is the planned answer.
-``python3 -m model.boost build/run/model-ss/model.json --corner ss`` reads 2.295 us without it (the
-bench's own figure again) and 1.786 us with it, 10.7% inside the limit, and 1.047 us from the low
-end (model, 146 CPU s for both).
-
-The boost is not built in the cells. It needs a ``boost`` output of the logic, a switch across the
-half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and that port in the analog top and
-in every bench deck that places the filter. The two halves must go in together, because the top
-code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple pole.
-
-At ff the word step reads 3.173 us from both ends, just inside the 3.2 us run, with 24.3 and 26.7
-in the same band (band 3 spans 1.89 to 3.26 GHz over the window at ff). The 20 MHz tone of the
-modulator's five-cycle pattern after reset reads -27.9 dBc at 24.3 at ff, and a tone of that size
-moves the 16-cycle average frequency by some tens of ppm, near the 100 ppm tolerance. The ff figure
-is therefore likely the pattern's rather than the step's, but the cause was not confirmed, and
-the boost was not run at ff.
-
-The sta jitter estimate is over 10 ps at tt (11.84 ps at 18.3, ring 10.80 ps), ss (10.87 ps at
-24.3, ring 10.56 ps) and ff (12.24 ps at 18.3, ring 10.24 ps and quantization 6.56 ps). Moving the loop
-does not bring it under 10 ps while the margin holds, as these runs of ``python3 -m model.levers
-build/run/model-ss/fits.json`` with the options given show (ss fits of the chosen cells, model,
-estimates):
+The sta jitter estimate is over 10 ps at tt (11.08 ps at 18.3, ring 9.61 ps), ss (11.33 ps at
+29.9, ring 11.13 ps) and ff (10.67 ps at 18.3, ring 7.28 ps and quantization 7.65 ps). Moving the
+loop did not bring it under 10 ps while the margin held, as these runs of ``python3 -m model.levers
+build/run/model-ss/fits.json`` with the options given show (ss fits of the cells before the
+present ring, model, estimates):
 
 .. list-table::
    :header-rows: 1
@@ -628,8 +694,8 @@ estimates):
      - 45.3
      - 10.63
 
-The ring carries 94% of the variance at 24.3, and without the ring stages' flicker the estimate
-reads 7.91 ps. At ff, on its own fits, R1 at 0.8 times reads 62.5° and 12.72 ps, R1 at 0.9 times
+On those fits the ring carried 94% of the variance at 24.3, and without the ring stages' flicker
+the estimate read 7.91 ps. At ff, on its own fits of the same cells, R1 at 0.8 times reads 62.5° and 12.72 ps, R1 at 0.9 times
 with C2 at 0.8 times 62.3° and 12.49 ps, and C2 at 1.5 times 56.6° and 12.07 ps. The narrower
 loop lets more of the ring through and the wider one more of the quantization. The row therefore rests on the ring's flicker, which the estimate takes at its upper
 bound, and a lower figure needs either a tighter treatment of that flicker or a quieter ring.
@@ -639,18 +705,27 @@ after reset: at 24.3 the modulator runs a cycle of five there, and its 20 MHz to
 On the previous cells the same cycles of ``lag_domain.sequence`` through the linearised loop gave
 -34.7 dBc at 20 MHz at tt (model -34.4 dBc), and over 65,536 cycles the sequence leaves that cycle
 and its largest tone through the loop is near -58 dBc, so a longer run would read a lower spur.
-The wider loop of the present cells passes more of the 20 MHz tone (-31.7 dBc at tt).
-
-C1's hold switch reads 143.8 ohm at ss on the previous cells, so Ron C1 is 14.9 ns against the
-10 ns that the filter is drawn for. The word step still settles, but the switch is the filter's
-to widen.
+The wider loop of the present cells passes more of the 20 MHz tone (-30.2 dBc at tt, -33.1 dBc at
+ss and -26.8 dBc at ff).
 
 The jitter rows rest on the ring's flicker at its upper bound. Without that flicker the sta
-estimate reads 9.02 ps at tt.
+estimate reads 8.51 ps at tt, 7.50 ps at ss and 8.72 ps at ff.
 
 Problems met
 ------------
 
+* The word step at ff read 3.173 us from both ends (3.175 us in the CI signoff run), with band 3
+  before and after the step, although the loop had settled long before. A run held in lock at 26.7,
+  whose modulator restarts like the step's, has a 16-cycle average that strays up to 129.8 ppm from
+  the word from 1 us after the restart. The modulator's five-cycle pattern does not fill 16 cycles,
+  and its running sum moves by a quarter step at about cycles 185 and 315 after a restart
+  (``lag_domain.sequence`` at 26.7), where the average jumps. The reading against the word
+  therefore ended on the pattern's last excursion inside the 3.2 us run. With the PFDs fed from an
+  exact divider ratio the same step reads 1.439 us against the word, and the quantised step reads
+  1.446 us against the locked run (``python3 -m model.boost build/run/model-ff/model.json --corner ff
+  --variants plain ideal boost --traces`` on the record of ``signoff sim signoff/atrova.toml model
+  --corner ff``, model, drawn in ``doc/plots/settle_ff.png``). The loop was not at fault, and the
+  settling time is now read against the locked run.
 * Two Icarus instances in one ngspice run fail with "This VVP simulation has already run and can
   not be reused". The divider and selector are Verilator, and the word step's two logic instances
   sit in one Icarus top (``model/model_logic.sv``).
@@ -700,7 +775,10 @@ Problems met
 What was not run
 ----------------
 
-* The settling boost was run in the model at ss only. Its logic and its switch are not built.
+* The boost switch's on-resistance is 5% of the half of R1, not a fitted figure, and the model
+  raises ``boost`` from a source that follows the hold, not from the logic's own output, because the
+  model's Icarus top holds the lag domain only.
+* The unquantised divider was run at ff only.
 * ``model.ring_flicker`` (the V-to-I through the bias lines) was not run on the present cells, so
   the estimate still takes the V-to-I through the held points with the ring's own devices. The
   ring stage's flicker was not checked against a ``.noise`` of one stage at its bias point.
