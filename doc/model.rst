@@ -654,7 +654,10 @@ across the half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and t
 analog top and in every deck that places the filter. The two halves must go in together, because
 the top code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple
 pole. The boost state's own margin is 45.5° at ff against 55° for the rows. It lasts 0.5 us and
-is not a row, but a fitted switch resistance above 5% of the half of R1 lowers it further.
+is not a row, but a fitted switch resistance above 5% of the half of R1 lowers it further. With
+the switch at 525 ohm (20% of the half of R1) the ss step reads 1.888 us, still inside the limit,
+and the boost state's margin 46.8° (``python3 -m model.boost build/run/model-ss/model.json --corner
+ss --variants boost --ron 525``, model, 115 CPU s).
 
 Rows not met
 ~~~~~~~~~~~~
