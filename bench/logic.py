@@ -25,7 +25,7 @@ CASES = [
     "offset_averaging_29.9", "offset_fallback_24.3", "offset_fallback_24.3001",
     "offset_fallback_27.7",
     "refused_words", "override_at_reset", "silent_ring", "band_edges", "supply_ramp",
-    "short_band", "jitter_fallback", "retarget", "mode_change", "top_change", "failing_calibration",
+    "short_band", "jitter_fallback", "retarget", "boost", "mode_change", "top_change", "failing_calibration",
 ]
 FULL_WAIT_CASES = {"supply_ramp"}
 

@@ -20,7 +20,8 @@ module atrova_digital #(
   output logic [2:0]  band,
   output logic [1:0]  cp_code,
   output logic        hold,
-  output logic        pfd_hold
+  output logic        pfd_hold,
+  output logic        boost
 );
 
   // 27.7: from here up a change to averaging restarts the modulator instead of scaling its state
@@ -97,7 +98,7 @@ module atrova_digital #(
     .clear_loss       (clear_loss)
   );
 
-  // retargets
+  // retargets; the restart at a mode change near the top gets no boost
   assign restart_now = mode_written && !mode && {fcw_int, fcw_frac} >= RESTART_WORD;
   assign retarget = word_written || override_written || restart_now;
 
@@ -115,11 +116,13 @@ module atrova_digital #(
     .override_enable  (override_enable),
     .override_band    (override_band),
     .retarget         (retarget),
+    .boost_enable     (word_written || override_written),
     .word_idle        (word_idle),
     .run_request      (run_request),
     .band             (band),
     .cp_code          (cp_code),
     .hold             (hold),
+    .boost            (boost),
     .lock_enable      (lock_enable),
     .table_valid      (table_valid),
     .usable           (usable),

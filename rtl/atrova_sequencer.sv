@@ -14,11 +14,13 @@ module atrova_sequencer #(
   input  logic        override_enable,
   input  logic [2:0]  override_band,
   input  logic        retarget,
+  input  logic        boost_enable,
   input  logic        word_idle,
   output logic        run_request,
   output logic [2:0]  band,
   output logic [1:0]  cp_code,
   output logic        hold,
+  output logic        boost,
   output logic        lock_enable,
   output logic        table_valid,
   output logic [7:0]  usable,
@@ -32,6 +34,8 @@ module atrova_sequencer #(
   localparam int HOLD_CYCLES = 2;
   localparam int RELEASE_CYCLES = 4;
   localparam int RETRIES = 3;
+  localparam int BOOST_CYCLES = 50;
+  localparam logic [1:0] BOOST_CODE = 2'd3;
 
   // a gate counts 16 times the word, so 3.0 GHz is 480
   localparam logic [9:0] TOP_COUNT = 10'd480;
@@ -49,6 +53,8 @@ module atrova_sequencer #(
   logic [9:0]  counts [8];
   logic [1:0]  retries;
   logic [1:0]  hold_timer;
+  logic [5:0]  boost_timer;
+  logic        boost_pending;
   logic [2:0]  nearest;
   logic        near_enough;
   logic [2:0]  chosen;
@@ -96,6 +102,9 @@ module atrova_sequencer #(
       band             <= '0;
       cp_code          <= BAND_CP_CODES[1:0];
       hold             <= 1'b1;
+      boost            <= 1'b0;
+      boost_timer      <= '0;
+      boost_pending    <= 1'b0;
       run_request      <= 1'b0;
       table_valid      <= 1'b0;
       usable           <= '0;
@@ -108,15 +117,19 @@ module atrova_sequencer #(
       override_refused <= 1'b0;
 
       if (!bias_ok) begin
-        state       <= WAIT_BIAS;
-        band        <= '0;
-        hold        <= 1'b1;
-        run_request <= 1'b0;
-        table_valid <= 1'b0;
-        usable      <= '0;
-        cal_done    <= 1'b0;
-        cal_fail    <= 1'b0;
-        retries     <= '0;
+        state         <= WAIT_BIAS;
+        band          <= '0;
+        cp_code       <= BAND_CP_CODES[1:0];
+        hold          <= 1'b1;
+        boost         <= 1'b0;
+        boost_timer   <= '0;
+        boost_pending <= 1'b0;
+        run_request   <= 1'b0;
+        table_valid   <= 1'b0;
+        usable        <= '0;
+        cal_done      <= 1'b0;
+        cal_fail      <= 1'b0;
+        retries       <= '0;
       end else begin
         case (state)
           WAIT_BIAS: begin
@@ -209,14 +222,30 @@ module atrova_sequencer #(
           // retarget: preset band and pump current, then a 20 ns hold
           RUN: begin
             if (retarget) begin
-              band       <= chosen;
-              cp_code    <= BAND_CP_CODES[2 * chosen +: 2];
-              hold       <= 1'b1;
-              hold_timer <= 2'(HOLD_CYCLES - 1);
+              band          <= chosen;
+              cp_code       <= BAND_CP_CODES[2 * chosen +: 2];
+              hold          <= 1'b1;
+              hold_timer    <= 2'(HOLD_CYCLES - 1);
+              boost         <= 1'b0;
+              boost_timer   <= '0;
+              boost_pending <= boost_enable;
             end else if (hold_timer != '0) begin
               hold_timer <= hold_timer - 2'd1;
-            end else begin
-              hold <= 1'b0;
+
+            // settling boost: top pump code and half of R1 shorted from the edge that ends the hold
+            end else if (hold) begin
+              hold          <= 1'b0;
+              boost_pending <= 1'b0;
+              if (boost_pending) begin
+                boost       <= 1'b1;
+                boost_timer <= 6'(BOOST_CYCLES - 1);
+                cp_code     <= BOOST_CODE;
+              end
+            end else if (boost_timer != '0) begin
+              boost_timer <= boost_timer - 6'd1;
+            end else if (boost) begin
+              boost   <= 1'b0;
+              cp_code <= BAND_CP_CODES[2 * band +: 2];
             end
           end
 

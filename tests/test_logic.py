@@ -404,6 +404,41 @@ def test_logic_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     assert "not installed" in capsys.readouterr().err
 
 
+
+def planted_case(folder, module, old, new, case):
+    """One logic bench case on a copy of the logic with one line changed."""
+    sources = []
+    for path in logic.RTL:
+        text = path.read_text()
+        if path.name == module:
+            assert text.count(old) == 1
+            text = text.replace(old, new)
+        (folder / path.name).write_text(text)
+        sources.append(folder / path.name)
+    vvp = logic.compile_bench("tb_digital", sources + [logic.BENCH], folder / "planted.vvp",
+                              {"WAIT_CYCLES": logic.SHORT_WAIT})
+    return logic.parse_case(case, logic.simulate(vvp, [f"+parameters={logic.PARAMETERS}", f"+case={case}"]))
+
+
+RELEASE_LINE = "              state <= RUN;\n"
+BOOST_END = "              cp_code <= BAND_CP_CODES[2 * band +: 2];\n"
+
+
+@pytest.mark.parametrize("module, old, new, case, message", [
+    ("atrova_sequencer.sv", "BOOST_CYCLES = 50", "BOOST_CYCLES = 49", "boost", "lasted 49 reference cycles"),
+    ("atrova_sequencer.sv", "BOOST_CYCLES = 50", "BOOST_CYCLES = 51", "boost", "lasted 51 reference cycles"),
+    ("atrova_sequencer.sv", BOOST_END, "", "boost", "cp_code 3 after the boost"),
+    ("atrova_sequencer.sv", RELEASE_LINE, RELEASE_LINE + "              boost <= 1'b1;\n", "cold_averaging",
+     "boosts at cold start"),
+    ("atrova_digital.sv", "(word_written || override_written)", "(retarget)", "top_change",
+     "boosts at the mode change"),
+])
+def test_boost_case_catches_a_planted_slip(tmp_path, module, old, new, case, message):
+    result = planted_case(tmp_path, module, old, new, case)
+    assert result.failures > 0
+    assert any(message in line for line in result.fails)
+
+
 # lock detector alone, on a sampled ring phase
 LOCK_BENCH = ROOT / "tests" / "rtl" / "tb_lock.sv"
 LOCK_EVENT = re.compile(r"cycle (\d+) (locked|loss_of_lock) ([01])")

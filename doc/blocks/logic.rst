@@ -161,6 +161,23 @@ gain then depends on that ratio alone. At code 1 the ring's present gain of abou
 puts band 0's crossover near 5.8 MHz and its phase margin at 47.9° (Behavioural loop model, Loop
 gain and phase margin).
 
+Settling boost
+~~~~~~~~~~~~~~
+
+A retarget from a word write or an override change ends with a settling boost. ``boost`` rises at the
+reference edge at which ``hold`` falls and stays high for exactly 50 reference cycles (0.5 us). While
+it is high, cp_code is forced to 3 (60 uA an element, about 3.8 times the charge of code 0 in the
+model's pump fits), and the
+filter's switch shorts the half of R1 next to C1, so the crossover and the zero move up together and
+the phase margin holds. At the edge at which ``boost`` falls, cp_code returns to the table's code
+for the band in use. Both outputs are registered on the rising edge of ref, so the code and the
+switch change at the same edge.
+
+A retarget during a boost ends it at once. ``boost`` falls as ``hold`` rises, cp_code takes the new
+band's table code, and a boost of its own follows the new hold. ``boost`` is never asserted at cold
+start, at a plain mode change, or at the near-top mode change that goes through a retarget, because
+those keep the word. A drop of ``bias_ok`` clears it and sets cp_code to band 0's table code.
+
 Mode change
 -----------
 
@@ -419,6 +436,11 @@ Ports of ``atrova_digital``:
      - out
      - 1
      - Holds the four PFDs in reset, so the pumps steer into the dummy node.
+   * - ``boost``
+     - out
+     - 1
+     - Settling boost for 50 reference cycles after a retarget's hold. Closes the filter's switch
+       across the half of R1 next to C1, while cp_code reads 3.
 
 ``hold`` and ``pfd_hold`` are the same signal. The PFDs are held through the retarget's 20 ns pulse
 as well as through the search, so that the pull-in after the pulse starts from cleared PFD states.
@@ -517,19 +539,28 @@ typical one.
        with locked held and loss_of_lock clear.
    * - ``retarget``
      - 24.3 to 26.7 in lock. locked is cleared, the table's band and its cp_code are preset, one
-       hold pulse of 20 ns, then lock again with loss_of_lock clear.
+       hold pulse of 20 ns, one boost of 50 reference cycles with the table's code after it, then
+       lock again with loss_of_lock clear.
+   * - ``boost``
+     - No boost and the table's cp_code through cold start and lock at 24.3. A retarget to 26.7
+       gives one boost that rises at the edge where hold falls, lasts 50 reference cycles with
+       cp_code 3 in every one, and leaves the table's code for the new band. A retarget to 24.3 and,
+       20 cycles into its boost, one back to 26.7 ends that boost as hold rises and gives a third
+       boost of 50 cycles. The loop locks after each.
    * - ``mode_change``
      - Averaging to fallback and back at 24.3. locked is cleared each time, the state is divided
-       and multiplied by four once each, no hold pulse, then lock again.
+       and multiplied by four once each, no hold pulse and no boost, then lock again.
    * - ``top_change``
      - Fallback to averaging at 27.9. One retarget with the modulator restarted, no saturation,
-       then lock again.
+       no boost, then lock again.
    * - ``failing_calibration``
      - Every band scaled so that band 0 stays 5% above FCW 24.3 at the low end of the window. Four
        searches, cal_fail, and the loop released on the nearest band without lock.
 
 Every case also fails on an output that the model reads as unknown, on any search cycle without
-``hold``, ``pfd_hold``, ratio 16 and ``sel`` = 0, and on a saturation error.
+``hold``, ``pfd_hold``, ratio 16 and ``sel`` = 0, on a cycle with ``boost`` high and cp_code other
+than 3 or ``hold`` high, and on a saturation error. The cold cases also fail on any boost. The
+model's loop gain does not follow cp_code, so the boost changes no lock time in this bench.
 
 Lock detector bench
 ~~~~~~~~~~~~~~~~~~~
@@ -577,6 +608,10 @@ Unit tests
        empty output raise an error; a saturation error counts as a failure
    * - the reset test on a copy of the logic with cp_code's reset removed
      - 0 unknown outputs on the logic, exactly cp_code's two bits on the copy
+   * - the logic bench's ``boost`` case on copies with a boost of 49 and of 51 cycles and with
+       cp_code left at 3, ``cold_averaging`` on a copy that boosts at the release, ``top_change``
+       on a copy that boosts at every retarget
+     - each copy fails its case with the matching message
    * - ``bench.logic`` on the case ``retarget``; with a missing, a garbled and a short parameter
        file, and with no tools on the path
      - prints failures = 0, cases = 1 and reset_unknown = 0; exits non-zero in each of the others
@@ -613,19 +648,19 @@ fitted parameter file named in the run. CPU times are user time for the whole co
      - Figures
      - Source
    * - ``python3 -m bench.logic``
-     - failures = 0, cases = 20, reset_unknown = 0, in 52.0 s of CPU time
+     - failures = 0, cases = 21, reset_unknown = 0, in 51.4 s of CPU time
      - model, tt fits
    * - ``python3 -m bench.logic --parameters tests/cases/logic_parameters_ss.txt``
-     - failures = 0, cases = 20, reset_unknown = 0, in 55.9 s
+     - failures = 0, cases = 21, reset_unknown = 0, in 42.4 s
      - model, ss fits
    * - ``python3 -m bench.logic --parameters tests/cases/logic_parameters_ff.txt``
-     - failures = 0, cases = 20, reset_unknown = 0, in 56.2 s
+     - failures = 0, cases = 21, reset_unknown = 0, in 48.2 s
      - model, ff fits
    * - ``python3 -m pytest -q tests/test_logic.py``
-     - 60 passed, 52.8 s of CPU time
+     - 65 passed, 64.6 s of CPU time
      - RTL and model
    * - ``yosys -p "read_slang rtl/*.sv --top atrova_digital; synth -top atrova_digital; stat"``
-     - 4739 generic cells, 475 of them flip-flops
+     - 4770 generic cells, 484 of them flip-flops
      - RTL
 
 The notes that ``python3 -m bench.logic`` printed at the typical fits:
@@ -649,6 +684,8 @@ The notes that ``python3 -m bench.logic`` printed at the typical fits:
      - locked at 34.29 us, as without jitter
    * - ``retarget``
      - locked again at 38.73 us
+   * - ``boost``
+     - locked again at 40.70 us after a boost of 50 cycles
 
 With ``tests/faults/logic_word_check.patch`` applied to a copy of the project, ``python3 -m
 bench.logic`` failed ``refused_words`` alone (30.7 accepted and read back, and saturation errors

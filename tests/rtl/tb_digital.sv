@@ -25,7 +25,7 @@ module tb_digital #(
   logic [3:0]  ratio, sel;
   logic [2:0]  band;
   logic [1:0]  cp_code;
-  logic        hold, pfd_hold;
+  logic        hold, pfd_hold, boost;
 
   atrova_digital #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
     .ref_clk     (ref_clk),
@@ -44,7 +44,8 @@ module tb_digital #(
     .band        (band),
     .cp_code     (cp_code),
     .hold        (hold),
-    .pfd_hold    (pfd_hold)
+    .pfd_hold    (pfd_hold),
+    .boost       (boost)
   );
 
   wire locked = status[0];
@@ -93,15 +94,38 @@ module tb_digital #(
   int    failures = 0;
 
   // monitors
-  real     hold_rose, hold_width, search_started;
+  real     hold_rose, hold_fell, hold_width, search_started;
   int      hold_pulses, locks, unlocks, searches;
   logic [2:0] last_state;
 
   always @(posedge hold) hold_rose = $realtime;
   always @(negedge hold) begin
-    hold_width = $realtime - hold_rose;
+    hold_fell = $realtime;
+    hold_width = hold_fell - hold_rose;
     hold_pulses++;
   end
+
+  // boost pulses, their length in reference cycles, and the pump code and hold while they last
+  real boost_rose;
+  int  boosts, boost_width, boost_ends, boost_wrong_code, boost_in_hold;
+  int  boost_widths [8];
+
+  always @(posedge boost) begin
+    boosts++;
+    boost_rose = $realtime;
+    boost_width = 0;
+  end
+  always @(negedge boost) begin
+    if (boost_ends < 8)
+      boost_widths[boost_ends] = boost_width;
+    boost_ends++;
+  end
+  always @(posedge ref_clk)
+    if (boost === 1'b1) begin
+      boost_width++;
+      boost_wrong_code += cp_code !== 2'd3;
+      boost_in_hold += hold !== 1'b0;
+    end
   int quartered, quadrupled, restarts, search_holds;
 
   always @(negedge lag) begin
@@ -248,7 +272,7 @@ module tb_digital #(
     error = pumped / 4.0;
     pumped = 0.0;
 
-    if ((^{band, hold, pfd_hold}) === 1'bx) begin
+    if ((^{band, cp_code, hold, pfd_hold, boost}) === 1'bx) begin
       unknown_outputs++;
       b = 0;
     end else begin
@@ -443,6 +467,10 @@ module tb_digital #(
     restarts = 0;
     search_holds = 0;
     unknown_outputs = 0;
+    boosts = 0;
+    boost_ends = 0;
+    boost_wrong_code = 0;
+    boost_in_hold = 0;
   endtask
 
   task automatic wait_calibration();
@@ -506,6 +534,25 @@ module tb_digital #(
       fail("loss_of_lock set");
   endtask
 
+  task automatic wait_boost(input int limit);
+    while (boost !== 1'b1 && limit > 0) begin
+      cycles(1);
+      limit--;
+    end
+    if (boost !== 1'b1)
+      fail("no boost");
+  endtask
+
+  // the pulse that ended last, and the table's pump code after it
+  task automatic check_boost_end(input int count);
+    if (boosts != count || boost_ends != count || boost !== 1'b0)
+      fail($sformatf("%0d boosts begun and %0d ended, %0d expected", boosts, boost_ends, count));
+    else if (boost_widths[count - 1] != 50)
+      fail($sformatf("boost %0d lasted %0d reference cycles", count, boost_widths[count - 1]));
+    if (cp_code !== dut.BAND_CP_CODES[2 * band +: 2])
+      fail($sformatf("cp_code %0d after the boost on band %0d", cp_code, band));
+  endtask
+
   task automatic check_unknown();
     if (unknown_outputs != 0)
       fail($sformatf("%0d unknown outputs read by the model", unknown_outputs));
@@ -521,6 +568,8 @@ module tb_digital #(
     if (loss_of_lock)
       fail("loss_of_lock set by the search");
     wait_lock(3000);
+    if (boosts != 0)
+      fail($sformatf("%0d boosts at cold start", boosts));
     $display("note %s: bias_ok at %0.2f us, search from %0.2f us, locked at %0.2f us, %0.6f GHz",
              case_name, bias_rose / 1000.0, search_started / 1000.0, $realtime / 1000.0, frequency);
     check_clean_lock(2000);
@@ -727,9 +776,55 @@ module tb_digital #(
     cycles(3);
     if (hold_pulses != pulses + 1 || hold_width < 19.9 || hold_width > 20.1)
       fail($sformatf("%0d hold pulses, the last %0.2f ns", hold_pulses - pulses, hold_width));
+    cycles(60);
+    check_boost_end(1);
     wait_lock(3000);
     $display("note %s: locked again at %0.2f us, %0.6f GHz", case_name, $realtime / 1000.0, frequency);
     check_clean_lock(1000);
+  endtask
+
+  // 50 reference cycles at code 3 from the edge that ends a retarget's hold, none at cold start, and
+  // a retarget during a boost ends it and starts its own
+  task automatic boost_run();
+    int pulses;
+    nominal_bands();
+    cold_start(24.3, 1'b0, 0.0);
+    wait_lock(3000);
+    check_clean_lock(200);
+    if (boosts != 0 || cp_code !== dut.BAND_CP_CODES[2 * band +: 2])
+      fail($sformatf("%0d boosts and cp_code %0d at cold start", boosts, cp_code));
+
+    pulses = hold_pulses;
+    write_word(26.7);
+    wait_boost(20);
+    if (hold_pulses != pulses + 1 || boost_rose != hold_fell)
+      fail($sformatf("boost rose %0.3f ns after the end of hold pulse %0d", boost_rose - hold_fell,
+                     hold_pulses - pulses));
+    cycles(60);
+    check_boost_end(1);
+    if (band !== 3'(expected_band(26.7)))
+      fail($sformatf("band %0d after the boost, %0d expected", band, expected_band(26.7)));
+    wait_lock(3000);
+    $display("note %s: locked again at %0.2f us after a boost of %0d cycles", case_name, $realtime / 1000.0,
+             boost_widths[0]);
+    check_clean_lock(500);
+
+    write_word(24.3);
+    wait_boost(20);
+    cycles(20);
+    write_word(26.7);
+    for (int limit = 0; limit < 10 && hold !== 1'b1; limit++)
+      cycles(1);
+    #1;
+    if (boost !== 1'b0 || hold !== 1'b1 || boost_ends != 2)
+      fail($sformatf("boost %b and hold %b at a retarget during a boost", boost, hold));
+    else if (boost_widths[1] < 20 || boost_widths[1] > 26)
+      fail($sformatf("the cut boost lasted %0d reference cycles", boost_widths[1]));
+    wait_boost(20);
+    cycles(60);
+    check_boost_end(3);
+    wait_lock(3000);
+    check_clean_lock(500);
   endtask
 
   task automatic mode_change();
@@ -752,6 +847,8 @@ module tb_digital #(
     check_clean_lock(1000);
     if (hold_pulses != pulses)
       fail("a mode change at 24.3 pulsed hold");
+    if (boosts != 0)
+      fail($sformatf("%0d boosts at a mode change", boosts));
     if (quartered != 1 || quadrupled != 1 || restarts != 0)
       fail($sformatf("state scaled %0d, %0d times, restarted %0d times", quartered, quadrupled, restarts));
   endtask
@@ -771,6 +868,8 @@ module tb_digital #(
     check_clean_lock(2000);
     if (restarts != 1 || quadrupled != 0)
       fail($sformatf("restarted %0d times, state scaled %0d times", restarts, quadrupled));
+    if (boosts != 0)
+      fail($sformatf("%0d boosts at the mode change through a retarget", boosts));
   endtask
 
   // a ring far too fast for the word: every band scaled so that band 0 stays 5% above the word at
@@ -843,6 +942,8 @@ module tb_digital #(
       jitter_fallback();
     else if (case_name == "retarget")
       retarget();
+    else if (case_name == "boost")
+      boost_run();
     else if (case_name == "mode_change")
       mode_change();
     else if (case_name == "top_change")
@@ -852,6 +953,8 @@ module tb_digital #(
     else
       $fatal(1, "unknown case %s", case_name);
     check_unknown();
+    if (boost_wrong_code != 0 || boost_in_hold != 0)
+      fail($sformatf("%0d boost cycles off code 3, %0d with hold", boost_wrong_code, boost_in_hold));
     if (search_holds != 0)
       fail($sformatf("%0d search cycles with the loop not held or the divider not at 16", search_holds));
 

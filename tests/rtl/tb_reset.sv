@@ -16,7 +16,7 @@ module tb_reset;
   logic [3:0]  ratio, sel;
   logic [2:0]  band;
   logic [1:0]  cp_code;
-  logic        hold, pfd_hold;
+  logic        hold, pfd_hold, boost;
   logic [3:0]  wrapper_ratio, wrapper_sel;
 
   atrova_digital dut (
@@ -36,7 +36,8 @@ module tb_reset;
     .band        (band),
     .cp_code     (cp_code),
     .hold        (hold),
-    .pfd_hold    (pfd_hold)
+    .pfd_hold    (pfd_hold),
+    .boost       (boost)
   );
 
   atrova_logic wrapper (
@@ -60,7 +61,7 @@ module tb_reset;
   end
 
   logic [21:0] read_back [8];
-  logic [21:0] unknown [17];
+  logic [21:0] unknown [18];
   int          count;
 
   function automatic logic [21:0] unknown_bits(input logic [21:0] value);
@@ -78,8 +79,9 @@ module tb_reset;
     unknown[6] |= unknown_bits(22'(pfd_hold));
     unknown[7] |= unknown_bits(22'(wrapper_ratio));
     unknown[8] |= unknown_bits(22'(wrapper_sel));
+    unknown[9] |= unknown_bits(22'(boost));
     for (int address = 0; address < 8; address++)
-      unknown[9 + address] |= unknown_bits(read_back[address]);
+      unknown[10 + address] |= unknown_bits(read_back[address]);
   endtask
 
   function automatic string output_name(input int index);
@@ -93,7 +95,8 @@ module tb_reset;
       6: return "pfd_hold";
       7: return "wrapper ratio";
       8: return "wrapper sel";
-      default: return $sformatf("cfg_rdata at address %0d", index - 9);
+      9: return "boost";
+      default: return $sformatf("cfg_rdata at address %0d", index - 10);
     endcase
   endfunction
 
