@@ -15,6 +15,8 @@ HOLD_DECK = BENCH / "hold_path.sp"
 EDGE_DECK = BENCH / "first_edge.sp"
 DUMMY_DECK = BENCH / "dummy_dc.sp"
 DRIVER_DECK = BENCH / "hold_path_dc.sp"
+SWITCH_DECK = BENCH / "hold_path_switch.sp"
+BOOST_DECK = BENCH / "hold_path_boost.sp"
 DUMMY_CODES = (0, 1, 3)
 WINDOW = 0.3
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
@@ -32,6 +34,12 @@ SETTLE_MV = 5.0
 # a reference edge moves vctrl for about 2 ns; the step is read over 0.2 ns before to 3 ns after
 STEP_BEFORE = 0.2e-9
 STEP_AFTER = 3e-9
+# the switch deck lifts the middle of R1 by this much above vctrl and C1's node
+SWITCH_STEP = 10e-3
+# boost on and off through the gate ramps of some 15 ns; 150 ns after each edge vctrl is settled
+BOOST_ON = 10e-9
+BOOST_OFF = 160e-9
+BOOST_END = 310e-9
 
 
 class BenchError(ValueError):
@@ -392,9 +400,90 @@ def driver_run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
     return figures, folder
 
 
+def switch_figures(table, supply):
+    """On-resistance of the boost switch over the control window, and the two halves of R1.
+
+    The middle of R1 sits SWITCH_STEP above vctrl and C1's node in two filters, one with boost
+    high and one with it low, so the switch's conductance is the difference of their currents
+    into C1's node.
+    """
+    level = table["v-sweep"]
+    window = (level >= WINDOW - 1e-6) & (level <= supply - WINDOW + 1e-6)
+    if window.sum() < 5:
+        raise BenchError("the switch sweep holds too few points in the control window")
+    half = -table["i(vzerooff)"][window]
+    near_vctrl = -table["i(vvctrloff)"][window]
+    through = -table["i(vzeroon)"][window] - half
+    if np.any(half <= 0) or np.any(near_vctrl <= 0) or np.any(through <= 0):
+        raise BenchError("the boost switch or a half of R1 conducts the wrong way")
+    ron = SWITCH_STEP / through
+    middle = np.argmin(np.abs(level[window] - supply / 2))
+    return {"boost_ron_max_ohm": float(ron.max()), "boost_ron_mid_ohm": float(ron[middle]),
+            "boost_ron_min_ohm": float(ron.min()), "r1_half_c1_ohm": float(np.mean(SWITCH_STEP / half)),
+            "r1_half_vctrl_ohm": float(np.mean(SWITCH_STEP / near_vctrl))}
+
+
+def boost_schedule(start):
+    points = [(0, 0), (BOOST_ON, 0), (BOOST_ON + EDGE, "'vdd'"), (BOOST_OFF, "'vdd'"), (BOOST_OFF + EDGE, 0)]
+    return "\n".join([f"vboostin boostin 0 {pwl(points)}", f".csparam tend={BOOST_END:.4e}",
+                      f".ic v(vctrl)={start:.4f} v(xfilter.zero)={start:.4f} v(xfilter.r1mid)={start:.4f} "
+                      f"v(vtune)={start:.4f}"]) + "\n"
+
+
+def boost_steps(table):
+    """Settled steps, largest excursions and areas of vctrl after boost on and after boost off (mV, mV ns)."""
+    time = table["time"]
+    if time[0] > BOOST_ON - 1e-9 or time[-1] < BOOST_END - 1e-9:
+        raise BenchError("the boost run does not cover its schedule")
+    before = at(table, "v(vctrl)", BOOST_ON - 0.1e-9)
+    during = at(table, "v(vctrl)", BOOST_OFF - 0.1e-9)
+    after = at(table, "v(vctrl)", BOOST_END - 1e-9)
+    figures = {"on_step_mv": 1e3 * (during - before), "off_step_mv": 1e3 * (after - during),
+               "zero_step_mv": 1e3 * (at(table, "v(xfilter.zero)", BOOST_END - 1e-9)
+                                      - at(table, "v(xfilter.zero)", BOOST_ON - 0.1e-9))}
+    for name, start, stop, settled in (("on", BOOST_ON, BOOST_OFF, during), ("off", BOOST_OFF, BOOST_END, after)):
+        window = (time >= start) & (time <= stop)
+        if window.sum() < 3:
+            raise BenchError(f"the boost run holds too few points after boost {name}")
+        moved = table["v(vctrl)"][window] - (before if name == "on" else during)
+        figures[f"{name}_peak_mv"] = 1e3 * worst(moved)
+        figures[f"{name}_area_mv_ns"] = 1e12 * np.trapezoid(table["v(vctrl)"][window] - settled, time[window])
+    return figures
+
+
+def boost_run(corner="tt", temp=None, vdd=None, vddh=None, passives=None):
+    """The boost switch: its on-resistance at DC, then vctrl at boost on and off from three lock points."""
+    header, netlist, base = inputs("hold_path_boost", corner, temp, vdd, vddh, passives)
+    supply = header_supply(header)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    folder = Path(base) / "switch"
+    spicerun.prepare(folder, header, netlist)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    spicerun.ngspice(SWITCH_DECK, folder)
+    figures = switch_figures(read_table(folder / "hold_path_switch.txt",
+                                        ["v-sweep", "i(vzeroon)", "i(vvctrlon)", "i(vzerooff)", "i(vvctrloff)"]),
+                             supply)
+    names = ["time", "v(boost)", "v(vctrl)", "v(xfilter.zero)"]
+    steps = {}
+    for kind, start in (("low", WINDOW_MARGIN), ("mid", supply / 2), ("high", supply - WINDOW_MARGIN)):
+        table = run_deck(BOOST_DECK, Path(base) / kind, header, netlist, "boost_setup.spice", boost_schedule(start),
+                         "hold_path_boost.txt", names)
+        steps[kind] = boost_steps(table)
+        for name, value in steps[kind].items():
+            figures[f"boost_{name}_{kind}"] = value
+    figures["boost_step_mv"] = abs(worst([steps[kind][name] for kind in steps for name in ("on_step_mv", "off_step_mv")]))
+    figures["boost_peak_mv"] = abs(worst([steps[kind][name] for kind in steps for name in ("on_peak_mv", "off_peak_mv")]))
+    figures["boost_area_mv_ns"] = abs(worst([steps[kind][name] for kind in steps
+                                             for name in ("on_area_mv_ns", "off_area_mv_ns")]))
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return figures, base
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="hold-path bench, first-correction, dummy-node and hold-driver studies")
-    parser.add_argument("study", nargs="?", choices=["hold", "edge", "dummy", "drivers"], default="hold")
+    parser = argparse.ArgumentParser(description="hold-path bench, first-correction, dummy-node, hold-driver and "
+                                                 "boost-switch studies")
+    parser.add_argument("study", nargs="?", choices=["hold", "edge", "dummy", "drivers", "boost"], default="hold")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
@@ -410,6 +499,8 @@ def main(argv=None):
             figures, folder = dummy_run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
         elif args.study == "drivers":
             figures, folder = driver_run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
+        elif args.study == "boost":
+            figures, folder = boost_run(args.corner, args.temp, args.vdd, args.vddh, args.passives)
         else:
             figures, folder = edge_run(args.corner, args.seed, args.first_edge_ns * 1e-9, args.temp, args.vdd,
                                        args.vddh, args.passives)

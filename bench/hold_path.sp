@@ -41,7 +41,8 @@ xpfd ref fb0 fb1 fb2 fb3 pfd_hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn
 xcode0 code0 vddl vss sg13g2_tiehi
 xcode1 code1 vddl vss sg13g2_tielo
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp vctrl vdd vss vcp
-xfilter vctrl vtune hold vref_mid vdd vss loop_filter
+xboost boost vddl vss sg13g2_tielo
+xfilter vctrl vtune hold vref_mid vdd vss boost loop_filter
 
 * the V-to-I's input device on vtune
 xvtoi_in vdd vtune vdd vdd sg13_lv_pmos w=10u l=1u

@@ -21,14 +21,14 @@ xcp ibias_cp ibias_cp vss vss sg13_lv_nmos w=2u l=1u
 * held filter, its nodes left to the drivers
 xon on vdd vss sg13g2_tiehi
 vheld vddheld 0 'vdd'
-xheld vctrla vtunea on vref_mid vddheld vss loop_filter
+xheld vctrla vtunea on vref_mid vddheld vss off loop_filter
 
 * released filter with both nodes forced to one voltage, so that R1 carries nothing
 xoff off vdd vss sg13g2_tielo
 vforce force 0 'vdd/2'
 vleakv force vctrlb 0
 vleakz force xfree.zero 0
-xfree vctrlb vtuneb off vref_mid vdd vss loop_filter
+xfree vctrlb vtuneb off vref_mid vdd vss off loop_filter
 
 .control
 set num_threads=1

@@ -30,8 +30,10 @@ vrst rst_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
 vpfdhold pfd_hold_in 0 pwl(0 {vdd} ${hold_end} {vdd} ${hold_fall} 0)
 xpfdhold pfd_hold pfd_hold_in vddl 0 sg13g2_buf_2
 
-xtop ref en hold pfd_hold band0 band1 band2 code0 code1 ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3
+xtop ref en hold pfd_hold boost band0 band1 band2 code0 code1 ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3
 + lag div16 bias_ok clk_out vctrl vtune vddh vdda 0 atrova_analog
+* the ten cycles and the ripple run hold no retarget, so the boost stays off
+xtie_boost boost vddl 0 sg13g2_tielo
 xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddl 0 logic
 
 * tile load

@@ -61,7 +61,8 @@ xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code
 * the meter reads the pump's charge into the filter
 vmeter cpout vctrl 0
 xtie_hold hold vddl vss sg13g2_tielo
-xfilter vctrl vtune hold vref_mid vddc vss loop_filter
+xtie_boost boost vddl vss sg13g2_tielo
+xfilter vctrl vtune hold vref_mid vddc vss boost loop_filter
 
 * the v-to-i is the filter's load, biased by the ring's current and the flat reference
 xvtoi vtune ibias_ring ibias_flat vmain vlatch vcas vddh vss vtoi

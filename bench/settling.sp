@@ -24,7 +24,7 @@ xload4 ibias_buf ibias_buf 0 0 sg13_lv_nmos w=2u l=1u
 * phase detection, pumps and filter
 xpfd ref fb0 fb1 fb2 fb3 pfd_hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 vdda 0 vpfd
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp vctrl vdda 0 vcp
-xfilter vctrl vtune hold vref_mid vdda 0 loop_filter
+xfilter vctrl vtune hold vref_mid vdda 0 boost loop_filter
 xvtune vtune 0 cparasitic c=10f
 
 * oscillator: the tuning curve of the band in use, fitted at this corner
@@ -60,6 +60,7 @@ xtie0 code0 vddl 0 $code0
 xtie1 code1 vddl 0 $code1
 xtien en vddl 0 sg13g2_tiehi
 xtieh hold vddl 0 sg13g2_tielo
+xtieb boost vddl 0 sg13g2_tielo
 vpfdhold pfd_hold_in 0 pwl(0 {vdd} $hold_end {vdd} $hold_fall 0)
 xpfdhold pfd_hold pfd_hold_in vddl 0 sg13g2_buf_2
 

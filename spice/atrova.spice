@@ -1,7 +1,7 @@
 * atrova analog top: every analog block, joined as in the architecture's block diagram
-* the logic sits outside and drives ratio, sel, band, code, hold and pfd_hold
+* the logic sits outside and drives ratio, sel, band, code, hold, pfd_hold and boost
 
-.subckt atrova_analog ref en hold pfd_hold band0 band1 band2 code0 code1
+.subckt atrova_analog ref en hold pfd_hold boost band0 band1 band2 code0 code1
 + ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 lag div16 bias_ok clk_out vctrl vtune
 + vddh vdd vss
 
@@ -11,7 +11,7 @@ xbias vddh vdd vss en ibias_ring ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid
 * phase detection and pumps
 xpfd ref fb0 fb1 fb2 fb3 pfd_hold up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 vdd vss vpfd
 xcp up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0 code1 ibias_cp vctrl vdd vss vcp
-xfilter vctrl vtune hold vref_mid vdd vss loop_filter
+xfilter vctrl vtune hold vref_mid vdd vss boost loop_filter
 
 * oscillator, I to divider and selector, Q to the output buffer
 xvco vtune band0 band1 band2 ibias_ring ibias_flat clkp clkn clkq clkqb vddh vdd vss vco

@@ -257,12 +257,75 @@ def test_runs_delete_stale_tables_before_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(spicerun, "corner_header", lambda *args, **kwargs: ".param vdd=1.2\n")
     monkeypatch.setattr(spicerun, "built_cells", lambda: "")
     folders = {hold_path.driver_run: tmp_path / "build/run/hold_path_dc-tt",
-               hold_path.dummy_run: tmp_path / "build/run/dummy_dc-tt"}
+               hold_path.dummy_run: tmp_path / "build/run/dummy_dc-tt",
+               hold_path.boost_run: tmp_path / "build/run/hold_path_boost-tt/switch"}
     for run, folder in folders.items():
         folder.mkdir(parents=True)
-        for name in ("hold_path_leak.txt", "dummy_dc_c0.txt"):
+        for name in ("hold_path_leak.txt", "dummy_dc_c0.txt", "hold_path_switch.txt"):
             (folder / name).write_text("v-sweep i(vleakz)\n0.3 0\n0.6 0\n0.9 0\n")
         listing.clear()
         with pytest.raises(hold_path.BenchError):
             run("tt")
         assert listing and not [name for name in listing[0] if name.endswith(".txt")]
+
+
+def switch_table(ron, half=2350.0, near_vctrl=2400.0):
+    """Currents into C1's node and vctrl of the switch deck for a switch of ron (ohm) at each level."""
+    level = np.arange(0.3, SUPPLY - 0.3 + 1e-9, 0.05)
+    ron = np.broadcast_to(np.asarray(ron, dtype=float), level.shape)
+    step = hold_path.SWITCH_STEP
+    return {"v-sweep": level, "i(vzeroon)": -step * (1 / half + 1 / ron), "i(vvctrlon)": np.full_like(level, -step / near_vctrl),
+            "i(vzerooff)": np.full_like(level, -step / half), "i(vvctrloff)": np.full_like(level, -step / near_vctrl)}
+
+
+def test_switch_figures_known_answer_and_worst_in_both_orders():
+    level = np.arange(0.3, SUPPLY - 0.3 + 1e-9, 0.05)
+    hump = 20.0 + 60.0 * np.exp(-((level - 0.6) / 0.1) ** 2)
+    for ron in (hump + 40.0 * (level < 0.32), hump + 40.0 * (level > 0.88)):
+        figures = hold_path.switch_figures(switch_table(ron), SUPPLY)
+        assert figures["boost_ron_max_ohm"] == pytest.approx(max(ron), rel=1e-6)
+        assert figures["boost_ron_mid_ohm"] == pytest.approx(80.0, rel=1e-6)
+        assert figures["r1_half_c1_ohm"] == pytest.approx(2350.0)
+        assert figures["r1_half_vctrl_ohm"] == pytest.approx(2400.0)
+
+
+def test_switch_that_conducts_less_when_on_fails():
+    table = switch_table(100.0)
+    table["i(vzeroon)"], table["i(vzerooff)"] = table["i(vzerooff)"], table["i(vzeroon)"]
+    with pytest.raises(hold_path.BenchError):
+        hold_path.switch_figures(table, SUPPLY)
+    short = {name: values[:3] for name, values in switch_table(100.0).items()}
+    with pytest.raises(hold_path.BenchError):
+        hold_path.switch_figures(short, SUPPLY)
+
+
+def boost_table(on_kick, off_kick, net=0.0, tau=10e-9, start=0.6):
+    """vctrl with a decaying kick after each boost edge and a net step left after boost off."""
+    time = np.arange(0, hold_path.BOOST_END + STEP / 2, STEP)
+    vctrl = np.full_like(time, start)
+    for edge, kick in ((hold_path.BOOST_ON, on_kick), (hold_path.BOOST_OFF, off_kick)):
+        after = time >= edge
+        vctrl = vctrl + np.where(after, kick * np.exp(-(time - edge) / tau), 0.0)
+    vctrl = vctrl + np.where(time >= hold_path.BOOST_OFF, net * (1 - np.exp(-(time - hold_path.BOOST_OFF) / tau)), 0.0)
+    boost = np.where((time >= hold_path.BOOST_ON) & (time < hold_path.BOOST_OFF), SUPPLY, 0.0)
+    return {"time": time, "v(boost)": boost, "v(vctrl)": vctrl, "v(xfilter.zero)": np.full_like(time, start)}
+
+
+def test_boost_steps_known_answer_with_both_signs():
+    figures = hold_path.boost_steps(boost_table(3e-3, -2e-3, net=0.5e-3))
+    assert figures["on_peak_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["off_peak_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["on_step_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["off_step_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["on_area_mv_ns"] == pytest.approx(30.0, rel=0.02)
+    assert figures["off_area_mv_ns"] == pytest.approx(-20.0 - 5.0, rel=0.02)
+    figures = hold_path.boost_steps(boost_table(-3e-3, 2e-3))
+    assert figures["on_peak_mv"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["off_peak_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_boost_run_that_stops_early_fails():
+    table = boost_table(1e-3, 1e-3)
+    short = {name: values[table["time"] < hold_path.BOOST_OFF] for name, values in table.items()}
+    with pytest.raises(hold_path.BenchError):
+        hold_path.boost_steps(short)

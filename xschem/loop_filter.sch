@@ -4,9 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {4.7 kohm, zero at 0.36 MHz with c1} -330 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 -160 0 0 {name=R1 w=2e-6 l=36e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -190 0 0 {name=l1 lab=vctrl}
+T {r1 in two halves of 2.35 kohm, 4.7 kohm in all, zero at 0.36 mhz with c1} -330 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 -310 0 0 {name=R1 w=2e-6 l=18e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -340 0 0 {name=l1 lab=vctrl}
+C {lab_pin.sym} -300 -280 0 0 {name=l1201 lab=r1mid}
+T {the half next to c1, shorted by the boost switch} -330 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 -160 0 0 {name=R4 w=2e-6 l=18e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 -190 0 0 {name=l1202 lab=r1mid}
 C {lab_pin.sym} -300 -130 0 0 {name=l2 lab=zero}
 T {94 pf, 25 squares of 50 um} -330 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -20 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=25 spiceprefix=X}
@@ -47,6 +51,7 @@ C {ipin.sym} 500 -120 0 0 {name=p3 lab=hold}
 C {iopin.sym} 500 -80 0 0 {name=p4 lab=vref_mid}
 C {iopin.sym} 500 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 500 0 0 0 {name=p6 lab=vss}
+C {ipin.sym} 500 40 0 0 {name=p7 lab=boost}
 T {hold drivers, off while hold is low} -330 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 520 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 490 0 1 {name=l1001 lab=vdd}
@@ -194,3 +199,68 @@ C {lab_pin.sym} 1920 940 0 1 {name=l1107 lab=vn}
 C {lab_pin.sym} 1880 970 0 0 {name=l1108 lab=holdb}
 C {lab_pin.sym} 1920 1000 0 1 {name=l1109 lab=vss}
 C {lab_pin.sym} 1920 970 0 1 {name=l1110 lab=vss}
+T {boost inverter} -330 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1160 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 1130 0 1 {name=l1210 lab=vdd}
+C {lab_pin.sym} -320 1160 0 0 {name=l1211 lab=boost}
+C {lab_pin.sym} -280 1190 0 1 {name=l1212 lab=boostb}
+C {lab_pin.sym} -280 1160 0 1 {name=l1213 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1160 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1130 0 1 {name=l1214 lab=boostb}
+C {lab_pin.sym} -120 1160 0 0 {name=l1215 lab=boost}
+C {lab_pin.sym} -80 1190 0 1 {name=l1216 lab=vss}
+C {lab_pin.sym} -80 1160 0 1 {name=l1217 lab=vss}
+T {gate ramps of about 12 ns, 3 um p against 0.6 um n so that both gates ramp together and the overlap charges cancel} 70 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1160 0 0 {name=M36 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1130 0 1 {name=l1218 lab=vdd}
+C {lab_pin.sym} 80 1160 0 0 {name=l1219 lab=boostb}
+C {lab_pin.sym} 120 1190 0 1 {name=l1220 lab=ngate}
+C {lab_pin.sym} 120 1160 0 1 {name=l1221 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1160 0 0 {name=M37 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1130 0 1 {name=l1222 lab=ngate}
+C {lab_pin.sym} 280 1160 0 0 {name=l1223 lab=boostb}
+C {lab_pin.sym} 320 1190 0 1 {name=l1224 lab=vss}
+C {lab_pin.sym} 320 1160 0 1 {name=l1225 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1160 0 0 {name=M38 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1130 0 1 {name=l1226 lab=vdd}
+C {lab_pin.sym} 480 1160 0 0 {name=l1227 lab=boost}
+C {lab_pin.sym} 520 1190 0 1 {name=l1228 lab=pgate}
+C {lab_pin.sym} 520 1160 0 1 {name=l1229 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1160 0 0 {name=M39 l=2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1130 0 1 {name=l1230 lab=pgate}
+C {lab_pin.sym} 680 1160 0 0 {name=l1231 lab=boost}
+C {lab_pin.sym} 720 1190 0 1 {name=l1232 lab=vss}
+C {lab_pin.sym} 720 1160 0 1 {name=l1233 lab=vss}
+T {boost switch, 200 um each for under 100 ohm against 2.35 kohm mid window at ss, -40 c and 1.14 v} -330 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1400 0 0 {name=M40 l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 1370 0 1 {name=l1234 lab=r1mid}
+C {lab_pin.sym} -320 1400 0 0 {name=l1235 lab=ngate}
+C {lab_pin.sym} -280 1430 0 1 {name=l1236 lab=zero}
+C {lab_pin.sym} -280 1400 0 1 {name=l1237 lab=vss}
+T {well on c1's node, which takes the body effect off mid window} -130 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=M41 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 1370 0 1 {name=l1238 lab=zero}
+C {lab_pin.sym} -120 1400 0 0 {name=l1239 lab=pgate}
+C {lab_pin.sym} -80 1430 0 1 {name=l1240 lab=r1mid}
+C {lab_pin.sym} -80 1400 0 1 {name=l1241 lab=zero}
+T {dummies, on while the switch is off, half on c1's node and half on the middle, so that each side takes its channel charge back at every voltage of the window} 170 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=M42 l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l1300 lab=zero}
+C {lab_pin.sym} 280 1400 0 0 {name=l1301 lab=pgate}
+C {lab_pin.sym} 320 1430 0 1 {name=l1302 lab=zero}
+C {lab_pin.sym} 320 1400 0 1 {name=l1303 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M43 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 1370 0 1 {name=l1304 lab=zero}
+C {lab_pin.sym} 480 1400 0 0 {name=l1305 lab=ngate}
+C {lab_pin.sym} 520 1430 0 1 {name=l1306 lab=zero}
+C {lab_pin.sym} 520 1400 0 1 {name=l1307 lab=zero}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=M44 l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1370 0 1 {name=l1400 lab=r1mid}
+C {lab_pin.sym} 680 1400 0 0 {name=l1401 lab=pgate}
+C {lab_pin.sym} 720 1430 0 1 {name=l1402 lab=r1mid}
+C {lab_pin.sym} 720 1400 0 1 {name=l1403 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=M45 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 1 {name=l1404 lab=r1mid}
+C {lab_pin.sym} 880 1400 0 0 {name=l1405 lab=ngate}
+C {lab_pin.sym} 920 1430 0 1 {name=l1406 lab=r1mid}
+C {lab_pin.sym} 920 1400 0 1 {name=l1407 lab=zero}
