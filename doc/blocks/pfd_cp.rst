@@ -114,8 +114,10 @@ a transmission gate and pull-up for the pg line.
 Loop filter
 -----------
 
-``loop_filter`` holds R1 (4.7 kohm of rppd, 2 um by 36 um) in series with C1 (94 pF of cap_cmim) from ``vctrl``
-to ground, C2 (1.26 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``.
+``loop_filter`` holds R1 (4.7 kohm of rppd) in series with C1 (94 pF of cap_cmim) from ``vctrl``
+to ground, C2 (1.26 pF) on ``vctrl`` and a third pole of R3 and C3 near 40 MHz towards ``vtune``. R1
+is drawn as two equal halves of 2 um by 18 um, joined at ``r1mid``, so that the boost switch can short
+the half next to C1.
 
 While ``hold`` is high, two drivers hold C1's node (``zero``) and ``vctrl`` at ``vref_mid``. Each is
 a symmetrical OTA in unity gain: an n input pair with ``vref_mid`` on one gate and the driven node on
@@ -142,6 +144,30 @@ but flows through the whole band search. Turning the drivers on and off kicks ``
 input gates for a few nanoseconds (see Hold path). The buffer in the bias recovers well before the
 end of a 20 ns hold.
 
+Boost switch
+~~~~~~~~~~~~
+
+For 0.5 us after a retarget's hold the logic raises ``boost`` and runs the pumps at code 3. A
+transmission gate between ``r1mid`` and C1's node then shorts the half of R1 next to C1, so the zero
+moves up with the crossover and the phase margin holds. The gate is 200 um of nMOS and 200 um of
+pMOS at 0.13 um. The pMOS sits in a well tied to C1's node, because a gate driven from 1.14 V is
+weakest at mid window and the body effect of a well on ``vdd`` there roughly doubles the
+on-resistance at ss and -40 °C. The on-resistance over the control window is at most 79 ohm at ss,
+-40 °C and 1.14 V (3.1% of the 2.57 kohm half) and 14 to 33 ohm at tt, ss and ff.
+
+The switch's channel charge would otherwise move ``vctrl`` at every boost. Dummy devices of the same
+total width, on while the switch is off, sit half on C1's node and half on ``r1mid``, so both nodes
+take back the charge that the switch gives them, at every voltage of the window. The two gates ramp
+over about 12 ns through long-channel inverters (3 um pMOS against 0.6 um nMOS, both 2 um long),
+which keeps the ramps of ``ngate`` and ``pgate`` together, so the overlap charges of the two halves
+cancel. The net step of ``vctrl`` over a boost is under 0.11 mV at every corner, most of it the
+released hold drivers' leakage at ss. During the ramps ``vctrl`` moves by at most 4.0 mV and 55 mV ns,
+about 35 ps of time error at the ring's gain of 0.64·f per volt.
+
+``boost`` is a CMOS input from the logic. Two ramp inverters take it and its inverse from a fast
+inverter inside the cell, all on ``vdd``. Every deck that does no retarget ties ``boost`` low with
+a kit tie cell.
+
 Device count
 ------------
 
@@ -165,8 +191,8 @@ Device count
      - 67
      - two rppd, three cap_cmim, seven wire estimates
    * - ``loop_filter``
-     - 29
-     - three rppd, three cap_cmim, two wire estimates
+     - 41
+     - four rppd, three cap_cmim, two wire estimates
    * - ``vcp`` (five ``cp``, ``cp_amp``)
      - 127
      -
@@ -240,6 +266,37 @@ dnb0 dnb1 dnb2 dnb3 vdd vss``.
 The port order is ``up0 up1 up2 up3 upb0 upb1 upb2 upb3 dn0 dn1 dn2 dn3 dnb0 dnb1 dnb2 dnb3 code0
 code1 ibias_cp vctrl vdd vss``.
 
+``loop_filter``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vctrl``
+     - inout
+     - Pump output and filter node.
+   * - ``vtune``
+     - out
+     - Control voltage to the V-to-I, after R3 and C3.
+   * - ``hold``
+     - in
+     - Active high, CMOS. The drivers hold C1's node and ``vctrl`` at ``vref_mid``.
+   * - ``vref_mid``
+     - in
+     - Centre of the control window from the bias. It sees gates only.
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V and ground.
+   * - ``boost``
+     - in
+     - Active high, CMOS. Shorts the half of R1 next to C1.
+
+The port order is ``vctrl vtune hold vref_mid vdd vss boost``. ``boost`` comes last, after the
+supplies, because the model's filter fit reads the ground from the sixth pin.
+
 The leaf cells have these port orders: ``pfd``: ``ref fb hold up upb dn dnb vdd vss``;
 ``ref_buf``: ``in out vdd vss``; ``cp``: ``up upb dn dnb pg0 pg1 pg2 pcas ng0 ng1 ng2 ncas vctrl
 dummy vdd vss``; ``cp_amp``: ``code0 code1 ibias_cp vctrl dummy rep pg0 pg1 pg2 pcas ng0 ng1 ng2 vdd vss``.
@@ -287,7 +344,7 @@ phase error is always taken at the pins of ``vpfd`` (``fbK`` minus ``ref`` at ``
        the feedback edges from sources. See the next section.
 
 ``python3 -m bench.hold_path STUDY --corner CORNER`` runs the hold-path bench (``hold``, the default)
-or one of three studies (``edge``, ``dummy``, ``drivers``) in ``build/run/``. ``--temp``, ``--vdd``,
+or one of four studies (``edge``, ``dummy``, ``drivers``, ``boost``) in ``build/run/``. ``--temp``, ``--vdd``,
 ``--vddh`` and ``--passives`` (the rppd, MIM and HBT corner) set up the crossings. These decks take ``ibias_cp`` and
 ``vref_mid`` from the real ``ptat_bias``, whose other outputs feed diode-connected loads, and every
 static control, ``hold`` and ``pfd_hold`` come through kit tie cells and buffers. Each run starts the
@@ -322,7 +379,17 @@ pump, its amplifier and the bias from their operating point, with ``pfd_hold`` h
      - Two filters on the real ``vref_mid``. The held one (``hold`` from a tie cell) gives the offsets
        of ``zero`` and ``vctrl`` from ``vref_mid`` and the drivers' supply current. The released one
        has ``zero`` and ``vctrl`` forced together from 0.3 V to ``vdd`` - 0.3 V in 50 mV steps, so R1
-       carries nothing and the current in each source is the leakage of the drivers that are off.
+       carries nothing and the current in each source is the leakage of the drivers and of the boost
+       switch that are off.
+   * - ``bench/hold_path_switch.sp`` and ``bench/hold_path_boost.sp`` (``boost``)
+     - Two released filters on the real bias with ``vctrl`` and ``zero`` forced together from 0.3 V
+       to ``vdd`` - 0.3 V in 25 mV steps and ``r1mid`` 10 mV above them, one with ``boost`` high and
+       one with it low. The difference of their currents into ``zero`` gives the switch's
+       on-resistance, and the low one gives each half of R1. Then three transient runs with the
+       filter preset at 0.35 V, ``vdd``/2 and ``vdd`` - 0.35 V, the pumps on the dummy node
+       (``pfd_hold`` high) and ``boost`` through a kit buffer, high from 10 ns to 160 ns and read to
+       310 ns. Each gives the settled step of ``vctrl`` at boost on and off, its largest excursion
+       and the area of the excursion against the settled value.
 
 Results
 -------
@@ -458,10 +525,11 @@ named, from ``python3 -m bench.pfdcp`` with the deck in brackets. The crossings 
 Hold path
 ~~~~~~~~~
 
-The 20 ns retarget hold presets C1's node and ``vctrl`` to within 2.7 mV of ``vref_mid`` from both
+The 20 ns retarget hold presets C1's node and ``vctrl`` to within 2.8 mV of ``vref_mid`` from both
 ends of the window at tt, ss and ff, and ``vref_mid`` ends every hold within 0.5 mV of where it
-started. The search hold settles in 10 to 15 ns. The first correction after the retarget has the
-right sign in every case. The errors are taken against ``vref_mid`` as it stood before the hold.
+started. The search hold settles in 10 to 14 ns. The first correction after the retarget has the
+right sign in every case. The errors are taken against ``vref_mid`` as it stood before the hold. The
+figures are from the filter with R1 in two halves and the boost switch, with ``boost`` low.
 
 .. list-table::
    :header-rows: 1
@@ -473,44 +541,44 @@ right sign in every case. The errors are taken against ``vref_mid`` as it stood 
      - ff
      - Limit proposed
    * - Search hold: ``vctrl`` / C1's node against ``vref_mid`` at its end (mV)
-     - -1.85 / -0.51
-     - -0.78 / +0.93
-     - -2.96 / -1.70
+     - -1.87 / -0.51
+     - -0.81 / +0.93
+     - -2.98 / -1.70
      - within 5
    * - Search hold: time to stay within 5 mV of ``vref_mid`` from 0.35 V (ns)
-     - 11.4
-     - 14.3
-     - 9.6
+     - 11.6
+     - 13.7
+     - 10.4
      -
    * - Step of ``vctrl`` at the release of the search hold (mV)
-     - +2.06
-     - +1.54
-     - +1.93
+     - +3.35
+     - +2.62
+     - +2.98
      - within 5
    * - Drift of ``vctrl`` a cycle over the ten locked cycles (mV)
-     - +0.11
-     - 0.00
-     - -0.16
+     - +0.08
+     - -0.04
+     - -0.18
      -
    * - Retarget hold from 0.35 V: ``vctrl`` / C1's node against ``vref_mid`` (mV)
-     - -2.30 / -0.19
-     - -2.39 / +1.23
-     - -2.69 / -1.53
+     - -2.29 / -0.22
+     - -2.34 / +1.15
+     - -2.67 / -1.54
      - within 10
    * - Retarget hold from ``vdd`` - 0.35 V: ``vctrl`` / C1's node (mV)
-     - -0.98 / -0.34
-     - +1.27 / +1.30
-     - -2.73 / -1.62
+     - -1.03 / -0.32
+     - +1.15 / +1.37
+     - -2.77 / -1.62
      - within 10
    * - Step of ``vctrl`` at the release of the retarget hold, from 0.35 V / from the top (mV)
-     - +1.54 / +2.71
-     - +0.35 / +2.63
-     - +2.84 / +1.89
+     - +2.30 / +4.64
+     - +0.12 / +4.92
+     - +4.57 / +2.95
      -
    * - Largest excursion of ``vref_mid`` during a hold (mV)
-     - 41.6
-     - 38.7
-     - 46.8
+     - 41.7
+     - 38.9
+     - 46.7
      -
    * - ``vref_mid`` at the end of a hold against its value before (mV, magnitude)
      - 0.28
@@ -518,29 +586,63 @@ right sign in every case. The errors are taken against ``vref_mid`` as it stood 
      - 0.13
      -
    * - First ``vctrl`` step after the retarget, reference 0.5 ns ahead, from 0.35 V / from the top (mV)
-     - +12.3 / +10.9
-     - +9.6 / +12.4
-     - +18.1 / +11.1
+     - +17.8 / +15.1
+     - +15.2 / +19.0
+     - +24.9 / +14.7
      - above 5
    * - Largest gap of the dummy node from ``vctrl`` at an edge with the PFDs running (mV)
-     - 20.2
-     - 25.0
-     - 20.0
+     - 26.9
+     - 23.8
+     - 32.0
      - within 30
    * - Same, at the end of a hold (mV)
-     - 14.1
-     - 33.1
-     - 1.5
+     - 13.4
+     - 30.8
+     - 1.2
      -
    * - CPU time (s)
-     - 178
-     - 163
-     - 174
+     - 105
+     - 106
+     - 132
      - 300 (budget)
 
 The largest excursion of ``vref_mid`` is the kick of the input gates when the drivers turn on. It
 lasts a few nanoseconds, and the drivers are slewing then. The step at the release is the gap
 between the two drivers' offsets, which R1 shares out once both are off.
+
+The same bench on the cells without the split R1 and the boost switch (``python3 -m bench.hold_path
+--corner CORNER`` in a copy of the project at commit 8252cda) gave the figures below where they
+moved by more than 0.3 mV or 0.3 ns. The gate and junction capacitance of the switch and its dummies
+loads C1's node and ``r1mid``, which slows the search hold a little and takes part of the first
+correction's charge into ``r1mid``. Everything else stayed within 0.3 mV. The dummy-node gap at ff
+was already over the proposed 30 mV before the change (32.5 mV), so it is not the switch's doing.
+The figures in the earlier version of this table (20.0 mV there, a first step of +12.3 / +10.9 mV at
+tt) came from an older state of the pump and were out of date.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure, before / after
+     - tt
+     - ss
+     - ff
+   * - Search hold: time to stay within 5 mV (ns)
+     - 10.4 / 11.6
+     - 12.1 / 13.7
+     - 8.9 / 10.4
+   * - Retarget hold from 0.35 V / from the top: ``vctrl`` against ``vref_mid`` (mV)
+     - -2.13 / -1.16, then -2.29 / -1.03
+     - -1.95 / +0.82, then -2.34 / +1.15
+     - -2.61 / -2.82, then -2.67 / -2.77
+   * - First ``vctrl`` step after the retarget, from 0.35 V / from the top (mV)
+     - +18.6 / +15.6, then +17.8 / +15.1
+     - +16.2 / +19.6, then +15.2 / +19.0
+     - +25.8 / +15.3, then +24.9 / +14.7
+   * - Largest dummy-node gap at an edge (mV)
+     - 27.3 / 26.9
+     - 24.3 / 23.8
+     - 32.5 / 32.0
 
 The drivers alone at DC (``python3 -m bench.hold_path drivers --corner CORNER``, schematic):
 
@@ -553,17 +655,17 @@ The drivers alone at DC (``python3 -m bench.hold_path drivers --corner CORNER``,
      - ss
      - ff
    * - Held offset of C1's node / ``vctrl`` from ``vref_mid`` (mV)
-     - -0.51 / -1.85
-     - +0.93 / -0.79
-     - -1.70 / -2.96
+     - -0.51 / -1.87
+     - +0.93 / -0.82
+     - -1.70 / -2.98
    * - Supply current of both drivers while held (mA)
      - 6.04
      - 4.74
      - 7.82
-   * - Largest current of the released drivers into C1's node / ``vctrl``, 0.3 V to ``vdd`` - 0.3 V (nA)
-     - +1.2 / +0.4
-     - -49 / +2.8
-     - +0.4 / +0.1
+   * - Largest current of the released drivers and the open boost switch into C1's node / ``vctrl``, 0.3 V to ``vdd`` - 0.3 V (nA)
+     - +2.2 / +0.8
+     - -49 / +2.9
+     - -4.3 / -1.3
    * - C1's switch / the ``vctrl`` switch as the model fits them (ohm)
      - 16.2 / 293
      - 24.1 / 429
@@ -573,12 +675,81 @@ The drivers alone at DC (``python3 -m bench.hold_path drivers --corner CORNER``,
      - 2.5
      - 1.0
    * - CPU time of the study (s)
-     - 6
-     - 15
-     - 3
+     - 5
+     - 9
+     - 2
+
+Before the boost switch the released filter leaked +1.2 / +0.4 nA at tt, -49 / +2.8 nA at ss and
++0.4 / +0.1 nA at ff. The switch and its dummies add a few nanoamperes, mostly gate tunnelling of the
+dummies, which are on while the switch is off. At ff (-40 °C) that is -4.3 nA, some 0.02 mV over a
+0.5 us boost.
 
 The switch resistances are the model's own filter fit (``fit_filter`` in ``model/fit.py``, called at
 the corner). They are small-signal figures, and a large step is first slewed at up to about 10 mA.
+They were fitted before R1 was split and have not been fitted again.
+
+Boost switch
+~~~~~~~~~~~~
+
+From ``python3 -m bench.hold_path boost --corner CORNER`` (schematic). The last column is the
+crossing that sizes the switch, run with ``--temp -40 --vdd 1.14``. Steps, excursions and areas are
+the worst of the three starts (0.35 V, ``vdd``/2 and ``vdd`` - 0.35 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 °C, 1.14 V
+   * - Switch on-resistance, largest over the window / at ``vdd``/2 (ohm)
+     - 22.7 / 18.3
+     - 33.1 / 28.0
+     - 14.0 / 11.0
+     - 79.2 / 77.0
+   * - Switch on-resistance, least over the window (ohm)
+     - 5.5
+     - 8.2
+     - 4.1
+     - 7.8
+   * - Half of R1 next to C1 / next to ``vctrl`` (ohm)
+     - 2361 / 2361
+     - 2618 / 2643
+     - 2111 / 2111
+     - 2571 / 2571
+   * - Settled step of ``vctrl`` at boost on / off (mV)
+     - -0.029 / +0.026
+     - +0.044 / +0.105
+     - -0.033 / +0.046
+     - -0.021 / +0.021
+   * - Step of C1's node over the whole run, on to off (mV)
+     - -0.008
+     - +0.132
+     - +0.015
+     - -0.001
+   * - Largest excursion of ``vctrl`` after boost on / off (mV)
+     - +1.15 / -1.43
+     - +3.10 / -1.66
+     - -4.05 / -2.30
+     - -2.04 / -1.68
+   * - Largest area of that excursion after boost on / off (mV ns)
+     - +9.3 / -18.4
+     - +54.0 / -55.3
+     - -36.5 / +15.0
+     - -26.3 / -12.9
+   * - CPU time of the study (s)
+     - 68
+     - 69
+     - 62
+     - 75
+
+The half of R1 next to C1 reads 1% low at ss because the released hold drivers' leakage of about
+49 nA at 125 °C adds to its 3.8 uA. The on-resistance is the difference of two filters that leak
+alike, so it is not affected. The same leakage, about 0.15 mV over the 300 ns run, makes most of the
+steps at ss. The model should take the switch as 18, 28 and 11 ohm at tt, ss and ff (the figure at
+``vdd``/2, where a boost starts).
 
 First correction after a hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1019,6 +1190,9 @@ Commands: ``python3 -m bench.hold_path [drivers] --corner CORNER`` with ``--temp
 a header from ``bench.hold_path.with_passives`` through ``$SIGNOFF_HEADER`` into
 ``python3 -m bench.pfdcp pump --corner CORNER``.
 
+The boost study (``python3 -m bench.hold_path boost``) was run at ss, -40 °C and 1.14 V only, where the
+switch is weakest (see Boost switch under Results). It was not run at the other crossings.
+
 The released drivers draw 336 nA out of C1's node at ff, 125 °C and 1.14 V. The pumps (about 134 uA
 at code 1 there) cancel it with some 25 ps of static phase offset. With ss transistors and bcs
 passives the pump's mismatch within the window rises to 2.9%, inside the 5% limit. There the bcs
@@ -1045,6 +1219,20 @@ The drivers' offsets under mismatch were not run. Their input pairs are 84 um an
 0.2 um, so a few millivolts of random offset are to be expected on top of the figures above.
 
 The drivers draw about 6 mA while ``hold`` is high, through the whole band search of about 22 us.
+
+The model's filter fit (``filter_parts`` in ``model/fit.py``) takes R1 as the one resistor from
+``vctrl`` and C1 as the capacitor on its far end. With R1 in two halves it stops with "XC1 sits on
+zero, which is no filter node", so the model bench and the model part of the loop bench stop until
+the fit follows R1 from ``vctrl`` through ``r1mid`` to C1's node and keeps the half next to C1 for
+the boost. ``r1mid`` carries no wire estimate for the same reason, and its own device capacitance
+is far larger.
+
+The boost switch was run in the filter with the bias and the held pumps only. No closed-loop run
+on transistors has used it, because the settling, loop and ripple decks run the lag-domain logic
+alone, do no retarget and tie ``boost`` low.
+
+The switch and its dummies under mismatch were not run. Their charge cancels only as far as the
+pairs match.
 
 Design failures
 ---------------
@@ -1152,6 +1340,54 @@ Design failures
    * - Shortening the output nMOS left C1's node 4.4 mV above ``vref_mid`` at tt (30 mV while a slip had the pull-down mirrors at 10 against 15).
      - The short nMOS mirror's output runs at a different drain voltage than its diode.
      - The pull-down mirrors twice, 2 times and then 8 times with 16 fingers against the 15 of the pull-up.
+   * - A transmission gate of 40 um nMOS and 40 um pMOS read 857 ohm at ``vdd``/2 at ss, -40 °C and 1.14 V, and one of 200 um each 172 ohm (a trial deck of the two devices alone).
+     - At mid window neither half has much gate drive from 1.14 V at -40 °C, and the pMOS's well on ``vdd`` raises its threshold further.
+     - 200 um each, with the pMOS well on C1's node: 80 ohm in the same trial, 79 ohm in the cell.
+   * - Without dummies the switch moved ``vctrl`` by +0.94 mV at boost off from 0.85 V at tt (+0.24 mV from 0.6 V, -0.35 mV from 0.35 V), which is some 600 ppm of the ring's frequency at 0.85 V.
+     - The channel charge of the half that conducts most, the pMOS at the top of the window and the nMOS at the bottom, goes into the filter at boost off and comes out of it at boost on.
+     - Dummies of the switch's width, on while it is off.
+   * - With every dummy on C1's node the net step fell under 0.03 mV, but ``vctrl`` still moved by up to 4.3 mV and 50 mV ns while the gates ramped (tt).
+     - The switch gives part of its charge to ``r1mid``, which reaches ``vctrl`` before C1, and the gate ramps differed: the 0.6 um nMOS pull-downs ramped about 1.45 times as fast as the 2 um pMOS pull-ups.
+     - 3 um pull-ups, so both gates ramp together, and half the dummies on ``r1mid``.
+
+Attempts at the boost switch's effect on ``vctrl``, all at tt (schematic), with the worst of the
+three starts. Attempt 1 was the boost deck run by hand with ``boost`` high from 10 to 110 ns and
+read 59 ns after boost off. The others are ``python3 -m bench.hold_path boost --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 16 16 16
+
+   * - Attempt
+     - Switch
+     - Net step (mV)
+     - Excursion (mV)
+     - Area (mV ns)
+   * - 1
+     - No dummies
+     - +0.94
+     - +4.65
+     - not read
+   * - 2
+     - Dummies all on C1's node, pull-ups of 2 um
+     - 0.024
+     - 4.27
+     - 50.5
+   * - 3
+     - Half the dummies on ``r1mid``, pull-ups of 2 um
+     - 0.037
+     - 6.60
+     - 90.5
+   * - 4
+     - Dummies all on C1's node, pull-ups of 3 um
+     - 0.011
+     - 2.57
+     - 48.8
+   * - 5
+     - Half the dummies on ``r1mid``, pull-ups of 3 um (the cell)
+     - 0.029
+     - 1.43
+     - 18.4
 
 Not run
 -------
@@ -1160,5 +1396,6 @@ No mismatch samples were run, so the rows of the pump bench under mismatch (``pu
 figures from this block yet, and the hold drivers' offsets under mismatch were not run either.
 Noise (.noise) was not run. The spur bench was not run at the crossings, and the PFD bench was not
 run with the passives against the transistors. The first-correction study was run at ss and ff for two of its three starts only. The
-model and the ten-cycle transistor loop were not run with the hold drivers. Nothing here is
-extracted.
+model and the ten-cycle transistor loop were not run with the hold drivers, nor with R1 in two
+halves and the boost switch. The first-correction study and the dummy-node study were not run again
+after the boost switch went in. Nothing here is extracted.
