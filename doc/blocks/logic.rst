@@ -359,6 +359,9 @@ The word and mode are compiled into ``logic.vvp`` as parameters of ``atrova_logi
    iverilog -g2012 -o logic.vvp -s atrova_logic -Patrova_logic.FCW_INT=24 \
        -Patrova_logic.FCW_FRAC=1258291 -Patrova_logic.MODE=0 rtl/*.sv
 
+``atrova_logic`` has no ``band``, ``cp_code``, ``hold`` or ``boost``. The settling, loop and ripple
+decks tie those from kit tie cells, ``boost`` low, because none of them makes a retarget.
+
 Only one Icarus simulation can run in one ngspice process, because libvvp holds one simulation.
 Any other digital model in the same deck must use Verilator.
 
@@ -689,7 +692,8 @@ The notes that ``python3 -m bench.logic`` printed at the typical fits:
 
 With ``tests/faults/logic_word_check.patch`` applied to a copy of the project, ``python3 -m
 bench.logic`` failed ``refused_words`` alone (30.7 accepted and read back, and saturation errors
-at the cycles that asked for 32), and every other case passed.
+at the cycles that asked for 32), and every other case passed. The same check was run again with
+the ``boost`` case in the bench (21 cases), with the same result.
 
 Crossings
 ---------
