@@ -156,9 +156,15 @@ against ``vref_mid`` as it stood before the hold), the search hold's settling ti
 each release, the locked drift a cycle, the first ``vctrl`` step after a retarget, the pull on
 ``vref_mid`` and the dummy node's gap from ``vctrl``. The ``edge`` study prints the step of ``vctrl``
 over four reference edges and the gap at each, and the ``dummy`` study the worst gap of the dummy
-node and the trim replica over the control window. A search hold that is still moving at its end,
-a reference that leads by less than half the 0.5 ns after a retarget, no edge while the PFDs run,
-or a missing or garbled table fails.
+node and the trim replica over the control window. The ``boost`` study reads
+``hold_path_switch.txt`` (currents into C1's node and ``vctrl`` of two filters, ``boost`` high and
+low, with ``r1mid`` 10 mV above both) and ``hold_path_boost.txt`` of its three runs (``low``,
+``mid``, ``high``). It prints the switch's on-resistance over the control window, the two halves of
+R1, and for each run the settled step of ``vctrl`` at boost on and off, the largest excursion after
+each edge (signed) and its area against the settled value, with the worst of each by magnitude. A
+search hold that is still moving at its end, a reference that leads by less than half the 0.5 ns
+after a retarget, no edge while the PFDs run, a switch or half of R1 that conducts the wrong way, a
+boost run that does not cover its schedule, or a missing or garbled table fails.
 
 Bias (``bench/bias.py``)
 ------------------------
