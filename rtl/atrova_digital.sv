@@ -98,7 +98,7 @@ module atrova_digital #(
     .clear_loss       (clear_loss)
   );
 
-  // retargets; the restart at a mode change near the top gets no boost
+  // retargets, of which only word and override writes are followed by a boost
   assign restart_now = mode_written && !mode && {fcw_int, fcw_frac} >= RESTART_WORD;
   assign retarget = word_written || override_written || restart_now;
 

@@ -231,8 +231,7 @@ module atrova_sequencer #(
               boost_pending <= boost_enable;
             end else if (hold_timer != '0) begin
               hold_timer <= hold_timer - 2'd1;
-
-            // settling boost: top pump code and half of R1 shorted from the edge that ends the hold
+            // settling boost from the edge that ends the hold
             end else if (hold) begin
               hold          <= 1'b0;
               boost_pending <= 1'b0;
