@@ -751,6 +751,38 @@ alike, so it is not affected. The same leakage, about 0.15 mV over the 300 ns ru
 steps at ss. The model should take the switch as 18, 28 and 11 ohm at tt, ss and ff (the figure at
 ``vdd``/2, where a boost starts).
 
+The settling bench with ``boost`` tied low (``make settling CORNER=CORNER``, transistors with the
+oscillator and divider behavioural) was run on the new filter. The lock row (at most 1000 ns) is
+still met at every corner, but the lock time rose by about 100 ns at tt and ss:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run, ``lock_ns`` in ns (final error in ps)
+     - tt
+     - ss
+     - ff
+   * - Filter with R1 in two halves and the boost switch
+     - 552.9 (-1.41)
+     - 777.9 (8.37)
+     - 602.8 (3.42)
+   * - CI signoff run of commit e0c7356, before the change
+     - 452.5 (3.97)
+     - 675.9 (3.85)
+     - 604.4 (4.63)
+   * - CPU time of the bench with the new filter (s)
+     - 628
+     - 763
+     - 866
+
+The same bench in a copy of the project at commit 8252cda gave 452.5 ns at tt again. The tt run's
+deck, run again with its filter edited by hand, gave 454.1 ns with R1 split alone, 463.6 ns with the
+switch and its drivers but no dummies, and 552.5 ns without the two dummies on ``r1mid``. With the
+switch in the cell the time error stays near -30 ps from about 100 to 450 ns, where without it it
+recovers from -44 ps by about 350 ns, and the entry into the 20 ps window then moves by some 100 ns.
+``vctrl`` differs between the two runs by 0.1 to 0.4 mV over that stretch. The cause was not found.
+
 First correction after a hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1234,6 +1266,9 @@ alone, do no retarget and tie ``boost`` low.
 The switch and its dummies under mismatch were not run. Their charge cancels only as far as the
 pairs match.
 
+With the switch in the cell, even with ``boost`` low, the settling bench locks about 100 ns later
+at tt and ss (see Boost switch under Results). The row is still met, but the cause is open.
+
 Design failures
 ---------------
 
@@ -1397,5 +1432,6 @@ figures from this block yet, and the hold drivers' offsets under mismatch were n
 Noise (.noise) was not run. The spur bench was not run at the crossings, and the PFD bench was not
 run with the passives against the transistors. The first-correction study was run at ss and ff for two of its three starts only. The
 model and the ten-cycle transistor loop were not run with the hold drivers, nor with R1 in two
-halves and the boost switch. The first-correction study and the dummy-node study were not run again
-after the boost switch went in. Nothing here is extracted.
+halves and the boost switch, and neither were the spur bench and the ripple bench. The
+first-correction study and the dummy-node study were not run again after the boost switch went in.
+Nothing here is extracted.
