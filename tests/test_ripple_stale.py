@@ -46,16 +46,17 @@ def test_spur_pattern_run_deletes_its_waves(tmp_path, seen):
 
 
 def test_ripple_clears_every_step_before_it_runs(tmp_path, seen, monkeypatch):
-    for part, name in (("tune", "ring.txt"), ("offset", "pfdcp_lock.txt"), ("calibration", "edges.txt"),
-                       ("run", "out.txt"), ("pump", "pump.log")):
-        (tmp_path / part).mkdir()
+    for part, name in (("tune", "ring.txt"), ("offset", "pfdcp_lock.txt"), ("tune/calibration4", "edges.txt"),
+                       ("run", "out.txt")):
+        (tmp_path / part).mkdir(parents=True)
         (tmp_path / part / name).write_text(WAVE)
     logic = tmp_path / "logic.vvp"
     logic.write_text("")
 
-    def tune_in_place(folder, *args):
+    def tune(folder, *args):
         assert not (tmp_path / "tune").exists() and not (tmp_path / "run").exists()
-        return 2, 0.55, 1e9, [(2, 0.55, 2.43e9)], 0.0, {}
+        return 2, 0.55, [(2, 0.55, 2.43e9)], {"folder": folder / "calibration4", "setup": "", "start_ic": "",
+                                                "cpu": 0.0}
 
     def reference_start(folder, *args, **kwargs):
         # the ripple run's own folder gets a stale table after the bench has cleared it
@@ -64,14 +65,11 @@ def test_ripple_clears_every_step_before_it_runs(tmp_path, seen, monkeypatch):
         return 30e-9, 0.1e-9
 
     monkeypatch.setattr(loop, "compile_logic", lambda *args: logic)
-    monkeypatch.setattr(loop, "tune_in_place", tune_in_place)
-    monkeypatch.setattr(loop, "pump_state", lambda *args: [])
-    monkeypatch.setattr(loop, "continued", lambda *args: "")
-    monkeypatch.setattr(loop, "reference_start", reference_start)
+    monkeypatch.setattr(ripple, "tune", tune)
+    monkeypatch.setattr(ripple, "reference_start", reference_start)
     monkeypatch.setattr(pfdcp, "static_offset", lambda *args: (150e-12, 0.0))
     with pytest.raises(timing.MeasurementError, match="out.txt"):
         ripple.run(HEADER, "", tmp_path)
     runs = {folder.name: names for folder, names in seen}
-    assert set(runs) == {"calibration", "run"}
-    assert "edges.txt" not in runs["calibration"]
+    assert set(runs) == {"run"}
     assert "out.txt" not in runs["run"]
