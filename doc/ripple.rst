@@ -83,10 +83,41 @@ run would fail instead, because the integrator's frequency error (about 0.2% at 
 edges apart while the loop, in lock, changes nothing peak to peak. The comparison is run at tt
 outside CI, with ``python3 -m bench.ripple --corner tt --steps N``.
 
+On the present design, 25 and 50 steps were compared at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 12 12 12 24
+
+   * - Steps a ring cycle
+     - Band, ``vtune`` (V), residual
+     - ``dj_pp_ps``
+     - First period (ps)
+     - CPU (s)
+     - Run
+   * - 25
+     - 4, 0.65348, +0.0007%
+     - 16.54
+     - 23.87
+     - 1,764
+     - ``signoff sim signoff/atrova.toml ripple --corner tt`` with the bench's step count set to 25
+   * - 50
+     - 4, 0.65544, -0.0047%
+     - 14.39
+     - 19.20
+     - 2,605
+     - ``python3 -m bench.ripple --corner tt --steps 50``
+
+The two figures differ by 2.15 ps, so 25 steps are too few. The time error differs in shape as
+well as in size, since its means over 25 ns windows of the two runs are up to 6 ps apart. The 25-step
+run had the tuning of the committed bench (calibration runs from 0.5%), and the 50-step run that of
+attempt 5 below. A run at 100 steps, which would show whether 50 are enough, was estimated at about
+70 CPU minutes (some 56,000 steps for the ripple run alone) and was not run, so the step count of 50
+rests on the 25-step comparison, which shows that 25 are too few but not that 50 are enough.
+
 On the first cut's pump (no dummy-node buffer), the oscillator bench's earlier load models and the
 loop bench's earlier start, 25 and 50 steps gave 17.10 and 13.04 ps (band 2, residuals -0.0031 and
-+0.0071%). They differ by 4.1 ps, so 25 steps were too few on that design. A run at 100 steps was
-stopped when the loop bench changed.
++0.0071%), 4.1 ps apart.
 
 CPU time
 --------
@@ -124,6 +155,13 @@ are the CPU time that each run printed.
      - 1,171
      - 43.4
      - 41.7
+   * - Attempt 6, tt, 25 steps
+     - 853 (with two calibrations)
+     - 86
+     - 220 (the last)
+     - 825
+     - 29.4
+     - 57.1
 
 Attempts at the budget, each at tt on the schematic:
 
@@ -142,6 +180,12 @@ Attempts at the budget, each at tt on the schematic:
    (``python3 -m bench.ripple --corner tt --steps 50``): 43.4 minutes, 14.39 ps. The tuning took
    22.1 minutes, because the first calibration run missed the word by 0.032% after a short try at
    +0.024% (see the failures below) and had to be repeated.
+
+6. The same with calibration runs from 0.5% off the word and 25 steps a ring cycle, under
+   ``signoff sim signoff/atrova.toml ripple --corner tt``: 29.4 minutes, 16.54 ps, inside the
+   budget. The tuning took 14.2 minutes in four tries (+2.11 and -0.187% in the short tries,
+   +0.014 and +0.0007% in the calibration runs). The figure is 2.15 ps from the 50-step one, so
+   the step count is not usable (design review R12 above).
 
 Not tried: a ripple run whose first period is cut short. In the time error of attempt 4's ripple
 run, every 100 ns window that starts 50 to 75 ns after the ripple's start reads 19.9 ps against
@@ -186,5 +230,5 @@ the word instead of 0.1%, and takes no secant between a short try and a calibrat
 Not run
 -------
 
-The bench has not completed under signoff at any corner, and ss and ff were not run. The step
-count comparison of design review R12 was not run on the present design.
+At 50 steps a ring cycle the bench has not completed under signoff at any corner. ss and ff were
+not run at any step count. The step-count comparison was not run at 100 steps.
