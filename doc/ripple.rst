@@ -42,33 +42,47 @@ Results
 -------
 
 Schematic, FCW 24.3, averaging mode, pump code 0 (the code that the logic's table presets with
-band 4). The run at tt was made by hand with ``python3 -m bench.ripple --corner tt --steps 50``
-(2,605 CPU s).
+band 4), 50 steps a ring cycle. The first column is from ``signoff sim signoff/atrova.toml ripple
+--corner tt`` (2,156 CPU s), the second from ``python3 -m bench.ripple --corner tt --steps 50``
+(2,605 CPU s), which turned to calibration runs at 0.1% off the word instead of 0.5%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 48
+   :widths: 40 30 30
 
    * - Figure
-     - tt, 50 steps a ring cycle
+     - tt, signoff
+     - tt, by hand
    * - ``dj_pp_ps``, second ripple period (limit 20 ps)
+     - 13.66
      - 14.39
    * - First ripple period (ps)
+     - 21.16
      - 19.20
-   * - Band, ``vtune`` (V), residual after five tries in place
+   * - Band, ``vtune`` (V), residual
+     - 4, 0.65536, +0.0023%
      - 4, 0.65544, -0.0047%
+   * - Tries in place
+     - 3
+     - 5
    * - Static offset (ps)
+     - 148.6
      - 148.7
    * - First reference edge (ns)
+     - 19.604
      - 27.019
    * - Power of both analog rails over the run (mW)
+     - 13.312
      - 13.313
    * - Time steps of the ripple run, ms a step
+     - 27,188, 44.9
      - 28,098, 41.7
 
-The tries ran at +2.06, -0.28 and +0.024% (short tries at 0.67982, 0.65202 and 0.65536 V), then
--0.032 and -0.0047% (calibration runs at 0.65510 and 0.65544 V). The first period holds the loop's
-response to the ripple's start, so it reads higher than the second.
+Under signoff the tries ran at +2.06 and -0.28% (short tries at 0.67982 and 0.65202 V) and
++0.0023% (the calibration run at 0.65536 V). By hand they ran at +2.06, -0.28 and +0.024% (short
+tries at 0.67982, 0.65202 and 0.65536 V), then -0.032 and -0.0047% (calibration runs at 0.65510 and
+0.65544 V). The two figures, from two tunings 0.08 mV apart, agree within 0.73 ps. The first period
+holds the loop's response to the ripple's start, so it reads higher than the second.
 
 The earlier figure of 16.67 ps at tt (pump code 1, before the filter change, tuned by the loop
 bench's ``tune_in_place()`` in seven tries) was made by hand in two parts, because the bench
@@ -108,10 +122,10 @@ On the present design, 25 and 50 steps were compared at tt:
      - 2,605
      - ``python3 -m bench.ripple --corner tt --steps 50``
 
-The two figures differ by 2.15 ps, so 25 steps are too few. The time error differs in shape as
+The two figures differ by 2.15 ps, so 25 steps are too few. The 50-step run under signoff, with its
+own tuning, read 13.66 ps, 2.88 ps from the 25-step figure and 0.73 ps from the other 50-step run. The time error differs in shape as
 well as in size, since its means over 25 ns windows of the two runs are up to 6 ps apart. The 25-step
-run had the tuning of the committed bench (calibration runs from 0.5%), and the 50-step run that of
-attempt 5 below. A run at 100 steps, which would show whether 50 are enough, was estimated at about
+run turned to calibration runs at 0.5% off the word, and the 50-step run at 0.1% (attempt 5 below). A run at 100 steps, which would show whether 50 are enough, was estimated at about
 70 CPU minutes (some 56,000 steps for the ripple run alone) and was not run, so the step count of 50
 rests on the 25-step comparison, which shows that 25 are too few but not that 50 are enough.
 
@@ -125,7 +139,7 @@ CPU time
 The budget is 35 CPU minutes a corner, with a time-out of 45 minutes under signoff.
 
 The estimate for each run came from the 200 steps timed before attempt 4 (65 ms a step at 50
-steps), checked against the first short tries of the run itself, which are some 1,560 steps each.
+steps, and 73.7 ms at 25 steps on the earlier design), checked against the first short tries of the run itself, which are some 1,560 steps each.
 At 50 steps a short try took about 148 s, of which some 65 s are the operating point, so 53 ms a
 step, and the ripple run of about 28,000 steps was estimated at 25 CPU minutes. The figures below
 are the CPU time that each run printed.
@@ -162,6 +176,13 @@ are the CPU time that each run printed.
      - 825
      - 29.4
      - 57.1
+   * - Attempt 7, tt, 50 steps
+     - 845 (with one calibration)
+     - 90
+     - 337
+     - 1,221
+     - 35.9
+     - 44.9
 
 Attempts at the budget, each at tt on the schematic:
 
@@ -180,12 +201,15 @@ Attempts at the budget, each at tt on the schematic:
    (``python3 -m bench.ripple --corner tt --steps 50``): 43.4 minutes, 14.39 ps. The tuning took
    22.1 minutes, because the first calibration run missed the word by 0.032% after a short try at
    +0.024% (see the failures below) and had to be repeated.
-
 6. The same with calibration runs from 0.5% off the word and 25 steps a ring cycle, under
    ``signoff sim signoff/atrova.toml ripple --corner tt``: 29.4 minutes, 16.54 ps, inside the
    budget. The tuning took 14.2 minutes in four tries (+2.11 and -0.187% in the short tries,
    +0.014 and +0.0007% in the calibration runs). The figure is 2.15 ps from the 50-step one, so
    the step count is not usable (design review R12 above).
+7. The bench as it now stands, at 50 steps (calibration runs from 0.5%), under ``signoff sim
+   signoff/atrova.toml ripple --corner tt``: 35.9 minutes, 13.66 ps. The tuning took 14.1 minutes
+   in two short tries and one calibration run, and the ripple run 20.4 minutes. This is inside the
+   45-minute time-out and 0.9 minutes over the budget.
 
 Not tried: a ripple run whose first period is cut short. In the time error of attempt 4's ripple
 run, every 100 ns window that starts 50 to 75 ns after the ripple's start reads 19.9 ps against
@@ -230,5 +254,6 @@ the word instead of 0.1%, and takes no secant between a short try and a calibrat
 Not run
 -------
 
-At 50 steps a ring cycle the bench has not completed under signoff at any corner. ss and ff were
-not run at any step count. The step-count comparison was not run at 100 steps.
+The bench with its present tuning was run at tt only, and ss and ff were not run at any step count.
+At ff, where the CI signoff run timed out, the tuning may take more tries than at tt. The step-count
+comparison was not run at 100 steps.
