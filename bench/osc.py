@@ -60,7 +60,7 @@ MIN_CROSSINGS = 5
 # the sweep deck's own options line and the nodes its sources drive are kept out of the seed
 NOMINAL = (27.0, 1.8, 1.2)
 SWEEP_OPTIONS = ".options method=trap rshunt=1e12"
-DRIVEN = {"vddh", "vdd", "vbiash", "vload", "vloadl", "sub!", "tunesrc", "bandsrc0", "bandsrc1", "bandsrc2"}
+DRIVEN = {"vddh", "vdd", "vbiash", "vbiasl", "vload", "vloadl", "sub!", "tunesrc", "bandsrc0", "bandsrc1", "bandsrc2"}
 OP_FAILED = re.compile(r"(?i)op failed|operating point")
 
 # drift runs: temperature, vddh and vdd at the four extremes

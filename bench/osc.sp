@@ -2,6 +2,8 @@ atrova oscillator: eight bands at three control points
 .include header.spice
 * conditions: rewritten by bench/osc.py for the drift runs, after the header so that they win
 .include cells.spice
+.include sg13g2_stdcell.spice
+.include root/spice/bias.spice
 .include root/spice/vco.spice
 .include root/spice/mmd.spice
 .include root/bench/osc_loads.spice
@@ -30,15 +32,13 @@ xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vc
 * start-up kick: an .ic on the ring defeats the operating point
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
-* bias lines as the bias block gives them: 20 uA PTAT on each line and its 1.25 uA flat rail into
-* a diode like its own, both scaled with the corner's rppd sheet resistance as its resistors scale them
+* bias block with its own start-up and enable, on rails of its own so that power counts the
+* oscillator alone; the pump's reference line goes into a diode like the pump's input
 vbiash vbiash 0 {vddh}
-bring vbiash ibias i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-bmmd vbiash ibias_mmd i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-bsel vbiash ibias_sel i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-bbuf vbiash ibias_buf i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-iflat vbiash ibias_flat {1.25u*260/rsh_rppd}
-xflat ibias_flat ibias_flat 0 0 sg13_hv_nmos w=1u l=4u
+vbiasl vbiasl 0 {vdd}
+xbias vbiash vbiasl 0 en ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
+xtien en vbiasl 0 sg13g2_tiehi
+xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=0.5u l=1u
 
 * next stages as in the top, from their own supplies so that power counts the oscillator alone
 * the next stages' rails sit low (vddh 0.45 V down, vdd at zero) until the operating point is

@@ -1,6 +1,8 @@
 atrova oscillator: gains from sines on vddh and vdd at one band and control voltage
 .include header.spice
 .include cells.spice
+.include sg13g2_stdcell.spice
+.include root/spice/bias.spice
 .include root/spice/vco.spice
 .include root/spice/mmd.spice
 .include root/bench/osc_loads.spice
@@ -31,14 +33,11 @@ xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vc
 * start-up kick: an .ic on the ring defeats the operating point
 ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
 
-* bias lines as the bias block gives them: 20 uA PTAT on each line and its 1.25 uA flat rail into
-* a diode like its own, both scaled with the corner's rppd sheet resistance as its resistors scale them
-bring vddh ibias i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-bmmd vddh ibias_mmd i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-bsel vddh ibias_sel i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-bbuf vddh ibias_buf i=20u*(temper+273.15)/300.15*{260/rsh_rppd}
-iflat vddh ibias_flat {1.25u*260/rsh_rppd}
-xflat ibias_flat ibias_flat 0 0 sg13_hv_nmos w=1u l=4u
+* bias block with its own start-up and enable on the rippled rails, as in the top; the pump's
+* reference line goes into a diode like the pump's input
+xbias vddh vdd 0 en ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
+xtien en vdd 0 sg13g2_tiehi
+xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=0.5u l=1u
 
 * next stages as in the top
 * the next stages' rails sit low (vddh 0.45 V down, vdd at zero) until the operating point is

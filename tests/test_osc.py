@@ -498,3 +498,13 @@ def test_corner_conditions_read_the_header():
     assert osc.corner_conditions(header) == pytest.approx((125.0, 1.71, 1.14))
     with pytest.raises(osc.OscillatorError, match="temperature"):
         osc.corner_conditions(".param vdd=1.14\n.param vddh=1.71\n")
+
+
+@pytest.mark.parametrize("deck", [osc.SWEEP, osc.STEPS, osc.SUPPLY])
+def test_decks_take_the_bias_lines_from_the_bias_block(deck):
+    lines = [line.split() for line in deck.read_text().lower().splitlines() if line.strip() and line[0] not in "*."]
+    bias = [line for line in lines if line[-1] == "ptat_bias"]
+    assert len(bias) == 1
+    assert {"ibias", "ibias_mmd", "ibias_sel", "ibias_buf", "ibias_flat"} <= set(bias[0])
+    driving = [line for line in lines if line[0][0] in "bgi" and any("ibias" in node for node in line[1:3])]
+    assert driving == []
