@@ -115,13 +115,16 @@ Testbenches
 -----------
 
 ``python3 -m bench.osc --corner CORNER`` runs the decks below and prints the figures. The
-configuration's ``osc`` bench runs it with ``--no-supply``. In every deck the ring drives its real
+configuration's ``osc`` bench runs the same command, supply run included. In every deck the ring drives its real
 next stages from ``bench/osc_loads.spice``: the divider's two CML cells with their level
 shifters (dividing by two), the phase selector on I, and the output buffer with its 100 fF tile
 load on Q. The loads have their own supply, so ``power_mw`` is the oscillator's alone. ``vtune``
 is driven through 5 kohm, the filter's output resistance, and the band bits through 50 ohm with
-100 ps edges. The bias lines are current sources scaled with the corner's rppd sheet resistance
-as the bias block scales them, and the flat rail feeds a diode like the bias block's own. Every
+100 ps edges. The bias lines come from the bias block (``ptat_bias``), placed as in the analog
+top with its own start-up and enabled by a kit tie cell. In the table and schedule decks it has
+rails of its own at ``vddh`` and ``vdd``, so ``power_mw`` still counts the oscillator alone. In the
+supply deck it sits on the rippled rails, as in the product. The pump's reference line ends in a
+diode-connected lv nMOS (0.5 um by 1 um) like the pump's input. Every
 deck starts the ring with a 200 uA, 300 ps current pulse into stage 1, because an ``.ic`` on the
 ring makes the operating point fail.
 
@@ -147,11 +150,11 @@ after the self-heating has settled. ``supply_gain_mhz_v`` is the gain from ``vdd
 Results
 -------
 
-Every figure below is from the schematic (transistors with estimated wire loads) of the V-to-I
-with 57% PTAT share and 18 kohm. The table and drift figures are from ``signoff sim
-signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc --no-supply``. The
-supply gains are from ``python3 -m bench.osc --corner CORNER --supply-band BAND --supply-vtune
-VTUNE`` at the band and control voltage that the same corner's table gives for 2.43 GHz.
+Every figure below is from the schematic (transistors with estimated wire loads), with the bias
+lines from the bias block. They are from ``signoff sim signoff/atrova.toml osc --corner CORNER``
+with ``bias_core``, ``bias_detect`` and ``bias_vmid`` added to the bench's cells, which runs
+``python3 -m bench.osc`` with the supply run at the band and control voltage that the same
+table gives for 2.43 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -163,89 +166,97 @@ VTUNE`` at the band and control voltage that the same corner's table gives for 2
      - ff
      - Limit
    * - Lowest frequency, band 0 at 0.3 V (GHz)
-     - 1.0162
-     - 0.9022
-     - 1.1648
+     - 1.0172
+     - 0.9052
+     - 1.1654
      - at most 1.8 (range_low)
    * - Highest frequency, band 7 at ``vdd`` - 0.3 V (GHz)
-     - 4.3304
-     - 3.2992
-     - 5.7235
+     - 4.3327
+     - 3.2936
+     - 5.7256
      - at least 3.0 (range_high)
    * - Smallest overlap of adjacent bands (%)
-     - 62.55
-     - 50.91
-     - 70.48
+     - 62.54
+     - 51.17
+     - 70.61
      - at least 8 (band_overlap)
    * - Centre of band 0 (GHz)
-     - 1.3368
-     - 1.0926
-     - 1.6828
+     - 1.3384
+     - 1.1007
+     - 1.6836
      - at most 1.91 (band0_centre)
    * - Centre of band 7 (GHz)
-     - 3.6995
-     - 2.9059
-     - 4.7425
+     - 3.7018
+     - 2.9109
+     - 4.7453
      - at least 2.81 (band7_centre)
    * - Drift room (%), with its band
-     - 0.68 (band 5)
-     - 0.41 (band 6)
-     - 5.07 (band 3)
+     - 1.11 (band 5)
+     - 0.87 (band 6)
+     - 5.58 (band 3)
      - at least 0 (drift_room)
    * - Smallest half span of a band (%)
-     - 17.88
-     - 13.39
-     - 22.37
+     - 17.87
+     - 13.20
+     - 22.36
      -
    * - Largest step between band centres
-     - 1.1919
-     - 1.1784
-     - 1.1994
+     - 1.1918
+     - 1.1786
+     - 1.1995
      -
    * - Gain per unit of frequency, least and greatest band (1/V)
-     - 0.5962, 0.8385
-     - 0.4958, 0.6683
-     - 0.6779, 0.9847
+     - 0.5958, 0.8380
+     - 0.4889, 0.6669
+     - 0.6776, 0.9841
      - at least 0.26 at ss
    * - Single-ended swing, I and Q, all bands (mV)
-     - 253 to 385
-     - 315 to 444
-     - 216 to 352
+     - 253 to 384
+     - 311 to 438
+     - 216 to 353
      -
    * - Power from ``vddh`` and ``vdd``, worst point of the table (mW)
-     - 4.531
-     - 4.540
-     - 4.778
+     - 4.527
+     - 4.486
+     - 4.780
      - 7.0 at tt
    * - ``vmid`` (V)
-     - 0.6287
-     - 0.6224
-     - 0.6400
+     - 0.6275
+     - 0.6140
+     - 0.6397
      -
    * - Gain from ``vddh`` at 10 MHz, 2.43 GHz (MHz/V)
-     - 111.37 (band 4, 0.6571 V)
-     - 99.49 (band 6, 0.5028 V)
-     - 175.10 (band 3, 0.5859 V)
-     - under 50
+     - 101.72 (band 4, 0.6559 V)
+     - 126.76 (band 6, 0.4989 V)
+     - 158.87 (band 3, 0.5856 V)
+     - at most 50 (vco_supply_gain)
    * - Gain from ``vdd`` at 20 MHz, 2.43 GHz (MHz/V)
-     - 108.92
-     - 74.48
-     - 34.31
+     - 115.95
+     - 66.01
+     - 46.64
      -
-   * - CPU time of the configured bench (s)
-     - 1254
-     - 711
-     - 980
+   * - CPU time of the bench (s)
+     - 1366
+     - 986
+     - 1170
      - 600 in the architecture's table
-   * - CPU time of the supply run (s)
-     - 151
-     - 168
-     - 220
+   * - CPU time of the supply run's transient (s)
+     - 162
+     - 149
+     - 218
      -
 
 At every corner the least drift room is in a band chosen at -40 C with both supplies high and run
-at 125 C with both low. The ff run was made while the drift runs still timed each point from 0.8
-of the corner's table. That changes the length of the timing windows, not the frequencies.
+at 125 C with both low.
+
+With the behavioural bias sources that the decks used before, the CI signoff run read the same
+table rows within 0.8% (band 0 at 0.3 V: 1.016, 0.902 and 1.165 GHz), a drift room of 0.68%,
+0.40% and 5.12%, and a gain from ``vddh`` of 113.8, 99.6 and 179.9 MHz/V at tt, ss and ff. The
+drift room most likely grows because the bias block's flat rail follows 1/R of rppd over
+temperature (2.67% from -40 to 125 C at tt in the bias description, Results), where the
+behavioural source was constant. The gain from ``vddh`` now includes the bias block's own
+response to the ripple, which lowers it at tt and ff and raises it at ss. Neither change was
+split further by a run.
 
 The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V):
 
@@ -258,37 +269,37 @@ The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V):
      - 0.6 V
      - 0.9 V
    * - 0
-     - 1.0162
-     - 1.3368
-     - 1.6887
+     - 1.0172
+     - 1.3384
+     - 1.6902
    * - 1
-     - 1.1675
-     - 1.5256
-     - 1.9173
+     - 1.1685
+     - 1.5272
+     - 1.9189
    * - 2
-     - 1.3350
-     - 1.7496
-     - 2.1980
+     - 1.3365
+     - 1.7513
+     - 2.1998
    * - 3
-     - 1.5406
-     - 2.0008
-     - 2.4909
+     - 1.5424
+     - 2.0026
+     - 2.4927
    * - 4
-     - 1.7872
-     - 2.3247
-     - 2.8782
+     - 1.7891
+     - 2.3268
+     - 2.8802
    * - 5
-     - 2.0896
-     - 2.6755
-     - 3.2579
+     - 2.0910
+     - 2.6777
+     - 3.2599
    * - 6
-     - 2.5058
-     - 3.1889
-     - 3.8348
+     - 2.5077
+     - 3.1912
+     - 3.8370
    * - 7
-     - 3.0071
-     - 3.6995
-     - 4.3304
+     - 3.0094
+     - 3.7018
+     - 4.3327
 
 The V-to-I has no amplifier, so the 32 mV by which the earlier amplifier missed ``vmid`` (design
 review D6) has no counterpart. ``vmid`` is the gate of side A itself, and the table runs above print
@@ -299,21 +310,22 @@ ss than a ``vdd``/2 reference would give, and the ss figures above include this.
 Open items
 ----------
 
-The configured bench takes 1254 s at tt, 711 s at ss and 980 s at ff against the 10 minutes of
-the architecture's table (the configuration allows 30). A step costs 24 to 35 ms with the real
-loads, against 4.7 ms for the ring alone, each table needs three runs that settle for
-10 ns, and tt has five tables where ss and ff have four.
+The bench takes 1366 s at tt, 986 s at ss and 1170 s at ff with the bias block, supply run
+included, against the 10 minutes of the architecture's table (the configuration allows 40). A
+step costs 20 to 32 ms with the real loads and the bias block, against 4.7 ms for the ring alone,
+each table needs three runs that settle for 10 ns, and tt has five tables where ss and ff have
+four.
 
 The gain per unit of frequency is 0.60 to 0.84 per volt at tt and up to 0.98 at ff, well above the
 0.26 that the architecture plans for. The model's phase margin row depends on it.
 
-The gain from ``vddh`` at 2.43 GHz is 111 MHz/V at tt, 99 MHz/V at ss and 175 MHz/V at ff against
-the 50 MHz/V that the ripple row needs (design review R4). Two hand runs of the tt supply deck
-locate it. With the next stages' rails held quiet the gain is 113 MHz/V, so the loads do not cause
+The gain from ``vddh`` at 2.43 GHz is 102 MHz/V at tt, 127 MHz/V at ss and 159 MHz/V at ff with
+the bias block on the rippled rails, against the 50 MHz/V that the ripple row needs (design review
+R4). Two hand runs of the tt supply deck, made with the behavioural bias sources, locate it. With the next stages' rails held quiet the gain is 113 MHz/V, so the loads do not cause
 it. With the V-to-I also on a quiet rail it rises to 263 MHz/V, so it comes from the ring core, and
 the V-to-I takes part of it back. No circuit attempt on the supply gain was made with this V-to-I,
 because any change to the ring or the V-to-I has to be followed by the table and drift runs at
-every corner. The gain from ``vdd`` (34 to 109 MHz/V) reaches the ring through the band switches'
+every corner. The gain from ``vdd`` (47 to 116 MHz/V) reaches the ring through the band switches'
 gates and the next stages' CMOS rail.
 
 ``vmid`` carries about 9% of the PTAT share, because the PTAT sink's drain sits at 0.6 V and its
