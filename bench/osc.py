@@ -41,10 +41,11 @@ TUNE_RUNS = 6
 TUNE_PROBE = 0.02
 
 # a table takes one run for each control point, with the bands swept at a fixed control voltage.
-# The HBTs' self-heating (about 5 ns) moves the frequency after the start and after a step of
-# vtune, which shifts the latch share: band 7 at the window's centre reads 1.8% slow 2 ns after
-# the start and 0.12% after 10 ns. Each point is timed over MEASURE_PERIODS of a guessed frequency,
-# which for a corner's own table is a slow guess and for a drift run that corner's table.
+# The frequency creeps for some 10 ns after the start and longer after a step of vtune: band 7 at
+# 0.3 V rises 0.6% from 1 to 11 ns, and at the window's centre it is still 0.17% low 13 ns after a
+# step from 0.3 V. Setting the HBTs' thermal nodes to their running values leaves the creep as it
+# is, so it is electrical. Each point is timed over MEASURE_PERIODS of a guessed frequency, which
+# for a corner's own table is a slow guess and for a drift run that corner's table.
 START_SETTLE = 10e-9
 BAND_SETTLE = 0.4e-9
 MEASURE_PERIODS = 2.4
@@ -59,7 +60,7 @@ MIN_CROSSINGS = 5
 # a table run that finds no operating point is run again from one found at other conditions;
 # the sweep deck's own options line and the nodes its sources drive are kept out of the seed
 NOMINAL = (27.0, 1.8, 1.2)
-SWEEP_OPTIONS = ".options method=trap rshunt=1e12"
+SWEEP_OPTIONS = ".options method=trap rshunt=1e12 klu"
 DRIVEN = {"vddh", "vdd", "vbiash", "vbiasl", "vload", "vloadl", "sub!", "tunesrc", "bandsrc0", "bandsrc1", "bandsrc2"}
 OP_FAILED = re.compile(r"(?i)op failed|operating point")
 

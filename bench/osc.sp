@@ -49,7 +49,9 @@ vloadl vloadl 0 pwl(0 0 0.2n 0 1.2n {vdd})
 xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
 * a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
-.options method=trap rshunt=1e12
+* KLU is chosen over the default Sparse 1.3 because it reads the same frequency to seven digits
+* in some 20% less CPU time
+.options method=trap rshunt=1e12 klu
 .control
 set num_threads=1
 tran 8p 100n 0 8p

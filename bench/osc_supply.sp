@@ -13,8 +13,8 @@ vsub sub! 0 0
 * read by bench/osc.py, which sets band and control to the word's operating point; the ring runs
 * quiet from start to onset, then both rails carry a sine, vdd at twice the frequency of vddh so
 * that one fit separates them
-* the quiet cycles start at 14 ns because the HBTs' self-heating still moves the frequency by
-* tenths of a percent in the first 10 ns, and the fit takes its mean from them
+* the quiet cycles start at 14 ns because the ring's frequency still creeps by tenths of a
+* percent in the first 10 ns, and the fit takes its mean from them
 .param start=14n onset=18n skip=5n stop=78n ripple=10meg amplitude=50m
 .param band=3 control={vdd/2}
 
@@ -48,7 +48,9 @@ bloadl vloadl 0 v=v(vdd)*min(max(time-0.2n,0)/1n,1)
 xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
 * a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
-.options method=trap rshunt=1e12
+* KLU is chosen over the default Sparse 1.3 because it reads the same frequency to seven digits
+* in some 20% less CPU time
+.options method=trap rshunt=1e12 klu
 .control
 set num_threads=1
 tran 10p 78.05n 0 10p

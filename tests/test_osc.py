@@ -508,3 +508,13 @@ def test_decks_take_the_bias_lines_from_the_bias_block(deck):
     assert {"ibias", "ibias_mmd", "ibias_sel", "ibias_buf", "ibias_flat"} <= set(bias[0])
     driving = [line for line in lines if line[0][0] in "bgi" and any("ibias" in node for node in line[1:3])]
     assert driving == []
+
+
+def test_a_seeded_table_deck_keeps_the_deck_options():
+    own = [line for line in osc.SWEEP.read_text().splitlines() if line.startswith(".options")]
+    assert own == [osc.SWEEP_OPTIONS]
+    windows = np.array([[0.0, 10e-9, 12e-9]])
+    text = osc.table_deck([(3, 0.6)], windows, osc.TABLE_STEP, seed={"outp": 1.6, "xvco.vmain": 0.7})
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [osc.SWEEP_OPTIONS]
+    assert ".nodeset v(outp)=1.6 v(xvco.vmain)=0.7" in text

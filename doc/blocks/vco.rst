@@ -144,7 +144,7 @@ the band and the pairs.
 ``bench/osc_supply.sp`` holds the band and control voltage that give 2.43 GHz (FCW 24.3), puts
 a 50 mV, 10 MHz sine on ``vddh`` and a 50 mV, 20 MHz sine on ``vdd``, and fits every cycle's
 frequency to both sines and a constant. The quiet cycles that fix the constant start at 14 ns,
-after the self-heating has settled. ``supply_gain_mhz_v`` is the gain from ``vddh`` at
+after the first 10 ns in which the frequency still creeps. ``supply_gain_mhz_v`` is the gain from ``vddh`` at
 10 MHz and ``vdd_gain_mhz_v`` the gain from ``vdd`` at 20 MHz.
 
 Results
@@ -310,11 +310,61 @@ ss than a ``vdd``/2 reference would give, and the ss figures above include this.
 Open items
 ----------
 
-The bench takes 1366 s at tt, 986 s at ss and 1170 s at ff with the bias block, supply run
-included, against the 10 minutes of the architecture's table (the configuration allows 40). A
-step costs 20 to 32 ms with the real loads and the bias block, against 4.7 ms for the ring alone,
-each table needs three runs that settle for 10 ns, and tt has five tables where ss and ff have
-four.
+The bench takes 1366 s at tt, 986 s at ss and 1170 s at ff with the bias block and Sparse 1.3,
+supply run included, against the 10 minutes of the architecture's table (the configuration allows
+40). A step costs 20 to 32 ms with the real loads and the bias block, against 4.7 ms for the ring
+alone. Each table needs three runs that settle for 10 ns, tt has five tables where ss and ff have
+four, and the supply run is 78 ns at 12 ps. The attempts below were made to bring the bench under
+600 s without changing what it measures. A row counts as unchanged when it stays within the
+spread that the full run itself leaves: 0.1% for a frequency, 0.1 point for the drift room and
+the overlap, and 2% for a supply gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Attempt
+     - Result
+     - Run (schematic)
+   * - 1
+     - One run a table, with 3 ns of settling after each step of ``vtune`` in place of three
+       runs that settle for 10 ns each
+     - Not taken. Band 7 at 0.6 V read 3.6441 GHz 3 ns after a step from 0.3 V, 3.6891 GHz after
+       6 ns and 3.6954 GHz after 13 ns, against 3.7018 GHz from the bench's own run at 0.6 V. One
+       run would need 10 ns or more after each step, which is what separate runs cost.
+     - the table deck at tt by hand, band 7 for 12 ns at 0.3 V and 15 ns at 0.6 V
+   * - 2
+     - A shorter start, with an ``.ic`` on the 111 HBT thermal nodes set to their values at the
+       end of a 12 ns run
+     - Not taken. Band 7 at 0.3 V still rose from 2.9892 to 3.0066 GHz between 0.5 and 11.5 ns,
+       against 2.9888 to 3.0063 GHz without the ``.ic``, so the start transient is not
+       self-heating and the 10 ns cannot be cut this way.
+     - the table deck at tt by hand, band 7 at 0.3 V for 12 ns, twice
+   * - 3
+     - KLU in place of Sparse 1.3 in the table and supply decks
+     - Taken. 1170 s at tt (1366 s before), every printed figure equal to the last digit. 600
+       steps of the table deck took 17.6 to 22.3 s against 23.0 to 23.8 s, with the same
+       frequency to seven digits.
+     - ``signoff sim signoff/atrova.toml osc --corner tt`` with the bias cells added
+   * - 4
+     - The loop deck's Newton tolerances (abstol 1e-11, vntol 1e-5) with KLU
+     - Not taken. 600 steps took 16.6 s against 17.8 s with KLU alone (3.93 against 3.98
+       iterations a step), too little to bring the bench near 600 s.
+     - the table deck at tt by hand, band 3 at 0.6 V for 6 ns
+   * - 5
+     - A supply run of 68.5 ns in place of 78 ns, the ripple fit over 0.455 of the 10 MHz period
+     - Not taken. The transient took 131 s (5730 steps) against 142 s (6521 steps) with KLU,
+       but the gain from ``vddh`` read 94.81 against 101.72 MHz/V (6.8% low) and the gain from
+       ``vdd`` 107.82 against 115.95 MHz/V.
+     - ``python3 -m bench.osc --corner tt --supply-band 4 --supply-vtune 0.6559`` with the
+       shorter stop and KLU
+
+Attempt 5 also shows that the supply gains depend on the fit window by several percent, most
+likely because the frequency still creeps during the run. The creep of attempts 1 and 2 comes from some node with
+a time constant of several nanoseconds that was not found. With KLU the bench is still about
+twice the architecture's budget at tt. What is left is the number of simulated nanoseconds, which
+the settling and the measured periods fix.
 
 The gain per unit of frequency is 0.60 to 0.84 per volt at tt and up to 0.98 at ff, well above the
 0.26 that the architecture plans for. The model's phase margin row depends on it.
