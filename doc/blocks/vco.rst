@@ -455,3 +455,8 @@ crossings recorded for the earlier V-to-I no longer apply. The check that every 
 stays within 1.32 V at 1.89 V was not repeated after the V-to-I changed. No mismatch run, no .noise
 run and no phase-noise estimate was made for the oscillator. Start-up was checked only with the
 kick pulse of the benches. The loop, model and ripple benches were not run again with this V-to-I.
+
+Attempts 1, 2, 4 and 5 were run at tt only. The schedule deck (``bench/osc_steps.sp``), which
+the loop, divider, spur and model benches use to place the ring, now carries the bias block too,
+but none of those benches was run again with it, and that deck keeps Sparse 1.3. The node that
+carries the start transient was not looked for.
