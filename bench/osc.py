@@ -44,7 +44,7 @@ TUNE_PROBE = 0.02
 # The frequency creeps for some 10 ns after the start and longer after a step of vtune: band 7 at
 # 0.3 V rises 0.6% from 1 to 11 ns, and at the window's centre it is still 0.17% low 13 ns after a
 # step from 0.3 V. Setting the HBTs' thermal nodes to their running values leaves the creep as it
-# is, so it is electrical. Each point is timed over MEASURE_PERIODS of a guessed frequency, which
+# is, so it is not thermal. Each point is timed over MEASURE_PERIODS of a guessed frequency, which
 # for a corner's own table is a slow guess and for a drift run that corner's table.
 START_SETTLE = 10e-9
 BAND_SETTLE = 0.4e-9
