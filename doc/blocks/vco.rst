@@ -235,15 +235,15 @@ table gives for 2.43 GHz.
      - 66.01
      - 46.64
      -
-   * - CPU time of the bench (s)
-     - 1366
-     - 986
+   * - CPU time of the bench with KLU (s)
      - 1170
+     - 882
+     - 979
      - 600 in the architecture's table
-   * - CPU time of the supply run's transient (s)
-     - 162
-     - 149
-     - 218
+   * - CPU time of the supply run's transient with KLU (s)
+     - 142
+     - 145
+     - 209
      -
 
 At every corner the least drift room is in a band chosen at -40 C with both supplies high and run
@@ -343,10 +343,12 @@ the overlap, and 2% for a supply gain.
      - the table deck at tt by hand, band 7 at 0.3 V for 12 ns, twice
    * - 3
      - KLU in place of Sparse 1.3 in the table and supply decks
-     - Taken. 1170 s at tt (1366 s before), every printed figure equal to the last digit. 600
-       steps of the table deck took 17.6 to 22.3 s against 23.0 to 23.8 s, with the same
-       frequency to seven digits.
-     - ``signoff sim signoff/atrova.toml osc --corner tt`` with the bias cells added
+     - Taken. 1170 s at tt, 882 s at ss and 979 s at ff (1366, 986 and 1170 s before). Every
+       printed figure is equal to the last digit, except the gain of band 7 at ff (3215.5 against
+       3215.4 MHz/V). 600 steps of the table deck took 17.6 to 22.3 s against 23.0 to 23.8 s, with
+       the same frequency to seven digits.
+     - ``signoff sim signoff/atrova.toml osc --corner CORNER`` with the bias cells added, at tt,
+       ss and ff
    * - 4
      - The loop deck's Newton tolerances (abstol 1e-11, vntol 1e-5) with KLU
      - Not taken. 600 steps took 16.6 s against 17.8 s with KLU alone (3.93 against 3.98
@@ -362,8 +364,8 @@ the overlap, and 2% for a supply gain.
 
 Attempt 5 also shows that the supply gains depend on the fit window by several percent, most
 likely because the frequency still creeps during the run. The creep of attempts 1 and 2 comes from some node with
-a time constant of several nanoseconds that was not found. With KLU the bench is still about
-twice the architecture's budget at tt. What is left is the number of simulated nanoseconds, which
+a time constant of several nanoseconds that was not found. With KLU the bench is still 1.5 to
+2 times the architecture's budget. What is left is the number of simulated nanoseconds, which
 the settling and the measured periods fix.
 
 The gain per unit of frequency is 0.60 to 0.84 per volt at tt and up to 0.98 at ff, well above the
