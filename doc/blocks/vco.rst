@@ -121,13 +121,16 @@ Testbenches
 -----------
 
 ``python3 -m bench.osc --corner CORNER`` runs the decks below and prints the figures. The
-configuration's ``osc`` bench runs it with ``--no-supply``. In every deck the ring drives its real
+configuration's ``osc`` bench runs the same command, supply run included. In every deck the ring drives its real
 next stages from ``bench/osc_loads.spice``: the divider's two CML cells with their level
 shifters (dividing by two), the phase selector on I, and the output buffer with its 100 fF tile
 load on Q. The loads have their own supply, so ``power_mw`` is the oscillator's alone. ``vtune``
 is driven through 5 kohm, the filter's output resistance, and the band bits through 50 ohm with
-100 ps edges. The bias lines are current sources scaled with the corner's rppd sheet resistance
-as the bias block scales them, and the flat rail feeds a diode like the bias block's own. Every
+100 ps edges. The bias lines come from the bias block (``ptat_bias``), placed as in the analog
+top with its own start-up and enabled by a kit tie cell. In the table and schedule decks it has
+rails of its own at ``vddh`` and ``vdd``, so ``power_mw`` still counts the oscillator alone. In the
+supply deck it sits on the rippled rails, as in the product. The pump's reference line ends in a
+diode-connected lv nMOS (0.5 um by 1 um) like the pump's input. Every
 deck starts the ring with a 200 uA, 300 ps current pulse into stage 1, because an ``.ic`` on the
 ring makes the operating point fail.
 
@@ -147,20 +150,18 @@ the band and the pairs.
 ``bench/osc_supply.sp`` holds the band and control voltage that give 2.43 GHz (FCW 24.3), puts
 a 50 mV, 10 MHz sine on ``vddh`` and a 50 mV, 20 MHz sine on ``vdd``, and fits every cycle's
 frequency to both sines and a constant. The quiet cycles that fix the constant start at 14 ns,
-after the self-heating has settled. ``supply_gain_mhz_v`` is the gain from ``vddh`` at
+after the first 10 ns in which the frequency still creeps. ``supply_gain_mhz_v`` is the gain from ``vddh`` at
 10 MHz and ``vdd_gain_mhz_v`` the gain from ``vdd`` at 20 MHz.
 
 Results
 -------
 
-Every figure below is from the schematic (transistors with estimated wire loads) of the V-to-I
-with 57% PTAT share, 18 kohm and the two 8.1 pF capacitors. The figures are from ``signoff sim
-signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc`` with its supply
-run. The log of the tt run kept only the rows with limits, so the tt half span, step, gain per
-unit, swing, power and ``vmid`` are from the run with 0.9 pF. The capacitors change no operating
-point, and at ss and ff those rows read the same in both runs. The gains from ``vdd`` are from
-hand runs of the supply deck at the point of the corner's table, and the CPU times are the wall
-times of the signoff command on the shared machine.
+Every figure below is from the schematic (transistors with estimated wire loads), with the bias
+lines from the bias block and the V-to-I with 0.9 pF filter capacitors. They are from ``signoff
+sim signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc`` with the supply
+run at the band and control voltage that the same table gives for 2.43 GHz. The 8.1 pF V-to-I
+read the same table within 0.01% with the behavioural bias sources, and its gains from ``vddh``
+are given under Open items.
 
 .. list-table::
    :header-rows: 1
@@ -172,88 +173,97 @@ times of the signoff command on the shared machine.
      - ff
      - Limit
    * - Lowest frequency, band 0 at 0.3 V (GHz)
-     - 1.0162
-     - 0.9022
-     - 1.1648
+     - 1.0172
+     - 0.9052
+     - 1.1654
      - at most 1.8 (range_low)
    * - Highest frequency, band 7 at ``vdd`` - 0.3 V (GHz)
-     - 4.3303
-     - 3.2994
-     - 5.7236
+     - 4.3327
+     - 3.2936
+     - 5.7256
      - at least 3.0 (range_high)
    * - Smallest overlap of adjacent bands (%)
-     - 62.57
-     - 50.90
-     - 70.51
+     - 62.54
+     - 51.17
+     - 70.61
      - at least 8 (band_overlap)
    * - Centre of band 0 (GHz)
-     - 1.3368
-     - 1.0927
-     - 1.6829
+     - 1.3384
+     - 1.1007
+     - 1.6836
      - at most 1.91 (band0_centre)
    * - Centre of band 7 (GHz)
-     - 3.6997
-     - 2.9061
-     - 4.7430
+     - 3.7018
+     - 2.9109
+     - 4.7453
      - at least 2.81 (band7_centre)
    * - Drift room (%), with its band
-     - 0.68
-     - 0.40 (band 6)
-     - 5.12 (band 3)
+     - 1.11 (band 5)
+     - 0.87 (band 6)
+     - 5.58 (band 3)
      - at least 0 (drift_room)
    * - Smallest half span of a band (%)
-     - 17.88
-     - 13.39
-     - 22.37
+     - 17.87
+     - 13.20
+     - 22.36
      -
    * - Largest step between band centres
-     - 1.1919
-     - 1.1784
-     - 1.1994
+     - 1.1918
+     - 1.1786
+     - 1.1995
      -
    * - Gain per unit of frequency, least and greatest band (1/V)
-     - 0.5962, 0.8385
-     - 0.4958, 0.6683
-     - 0.6779, 0.9847
+     - 0.5958, 0.8380
+     - 0.4889, 0.6669
+     - 0.6776, 0.9841
      - at least 0.26 at ss
    * - Single-ended swing, I and Q, all bands (mV)
-     - 253 to 385
-     - 315 to 444
-     - 216 to 352
+     - 253 to 384
+     - 311 to 438
+     - 216 to 353
      -
    * - Power from ``vddh`` and ``vdd``, worst point of the table (mW)
-     - 4.531
-     - 4.540
-     - 4.778
+     - 4.527
+     - 4.486
+     - 4.780
      - 7.0 at tt
    * - ``vmid`` (V)
-     - 0.6287
-     - 0.6224
-     - 0.6400
+     - 0.6275
+     - 0.6140
+     - 0.6397
      -
    * - Gain from ``vddh`` at 10 MHz, 2.43 GHz (MHz/V)
-     - 27.94
-     - 96.27
-     - 46.08 (band 3, 0.5858 V)
+     - 101.72 (band 4, 0.6559 V)
+     - 126.76 (band 6, 0.4989 V)
+     - 158.87 (band 3, 0.5856 V)
      - at most 50 (vco_supply_gain)
    * - Gain from ``vdd`` at 20 MHz, 2.43 GHz (MHz/V)
-     - 95.92 (band 4, 0.6571 V)
-     - 62.91 (band 6, 0.5028 V)
-     - 12.35
+     - 115.95
+     - 66.01
+     - 46.64
      -
-   * - Time of the configured bench (s)
-     - 996
-     - 844
-     - 1096
+   * - CPU time of the bench with KLU (s)
+     - 1170
+     - 882
+     - 979
      - 600 in the architecture's table
-   * - CPU time of the supply run by hand (s)
-     - 122
-     - 123
-     - 162
+   * - CPU time of the supply run's transient with KLU (s)
+     - 142
+     - 145
+     - 209
      -
 
 At every corner the least drift room is in a band chosen at -40 C with both supplies high and run
 at 125 C with both low.
+
+With the behavioural bias sources that the decks used before, the CI signoff run read the same
+table rows within 0.8% (band 0 at 0.3 V: 1.016, 0.902 and 1.165 GHz), a drift room of 0.68%,
+0.40% and 5.12%, and a gain from ``vddh`` of 113.8, 99.6 and 179.9 MHz/V at tt, ss and ff. The
+drift room most likely grows because the bias block's flat rail follows 1/R of rppd over
+temperature (2.67% from -40 to 125 C at tt in the bias description, Results), where the
+behavioural source was constant. The gain from ``vddh`` now includes the bias block's own
+response to the ripple, which lowers it at tt and ff and raises it at ss. Neither change was
+split further by a run.
 
 The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V), from the run with 0.9 pF. The run with
 8.1 pF reads every point that its log kept within 0.3 MHz of it.
@@ -267,37 +277,37 @@ The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V), from the run with 0.9 pF.
      - 0.6 V
      - 0.9 V
    * - 0
-     - 1.0162
-     - 1.3368
-     - 1.6887
+     - 1.0172
+     - 1.3384
+     - 1.6902
    * - 1
-     - 1.1675
-     - 1.5256
-     - 1.9173
+     - 1.1685
+     - 1.5272
+     - 1.9189
    * - 2
-     - 1.3350
-     - 1.7496
-     - 2.1980
+     - 1.3365
+     - 1.7513
+     - 2.1998
    * - 3
-     - 1.5406
-     - 2.0008
-     - 2.4909
+     - 1.5424
+     - 2.0026
+     - 2.4927
    * - 4
-     - 1.7872
-     - 2.3247
-     - 2.8782
+     - 1.7891
+     - 2.3268
+     - 2.8802
    * - 5
-     - 2.0896
-     - 2.6755
-     - 3.2579
+     - 2.0910
+     - 2.6777
+     - 3.2599
    * - 6
-     - 2.5058
-     - 3.1889
-     - 3.8348
+     - 2.5077
+     - 3.1912
+     - 3.8370
    * - 7
-     - 3.0071
-     - 3.6995
-     - 4.3304
+     - 3.0094
+     - 3.7018
+     - 4.3327
 
 The V-to-I has no amplifier, so the 32 mV by which the earlier amplifier missed ``vmid`` (design
 review D6) has no counterpart. ``vmid`` is the gate of side A itself, and the table runs above print
@@ -308,10 +318,63 @@ ss than a ``vdd``/2 reference would give, and the ss figures above include this.
 Open items
 ----------
 
-The configured bench takes 996 s at tt, 844 s at ss and 1096 s at ff against the 10 minutes of
-the architecture's table (the configuration allows 30). A step costs 24 to 35 ms with the real
-loads, against 4.7 ms for the ring alone, each table needs three runs that settle for
-10 ns, and tt has five tables where ss and ff have four.
+The bench takes 1366 s at tt, 986 s at ss and 1170 s at ff with the bias block and Sparse 1.3,
+supply run included, against the 10 minutes of the architecture's table (the configuration allows
+40). A step costs 20 to 32 ms with the real loads and the bias block, against 4.7 ms for the ring
+alone. Each table needs three runs that settle for 10 ns, tt has five tables where ss and ff have
+four, and the supply run is 78 ns at 12 ps. The attempts below were made to bring the bench under
+600 s without changing what it measures. A row counts as unchanged when it stays within the
+spread that the full run itself leaves: 0.1% for a frequency, 0.1 point for the drift room and
+the overlap, and 2% for a supply gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Attempt
+     - Result
+     - Run (schematic)
+   * - 1
+     - One run a table, with 3 ns of settling after each step of ``vtune`` in place of three
+       runs that settle for 10 ns each
+     - Not taken. Band 7 at 0.6 V read 3.6441 GHz 3 ns after a step from 0.3 V, 3.6891 GHz after
+       6 ns and 3.6954 GHz after 13 ns, against 3.7018 GHz from the bench's own run at 0.6 V. One
+       run would need 10 ns or more after each step, which is what separate runs cost.
+     - the table deck at tt by hand, band 7 for 12 ns at 0.3 V and 15 ns at 0.6 V
+   * - 2
+     - A shorter start, with an ``.ic`` on the 111 HBT thermal nodes set to their values at the
+       end of a 12 ns run
+     - Not taken. Band 7 at 0.3 V still rose from 2.9892 to 3.0066 GHz between 0.5 and 11.5 ns,
+       against 2.9888 to 3.0063 GHz without the ``.ic``, so the start transient is not
+       self-heating and the 10 ns cannot be cut this way.
+     - the table deck at tt by hand, band 7 at 0.3 V for 12 ns, twice
+   * - 3
+     - KLU in place of Sparse 1.3 in the table and supply decks
+     - Taken. 1170 s at tt, 882 s at ss and 979 s at ff (1366, 986 and 1170 s before). Every
+       printed figure is equal to the last digit, except the gain of band 7 at ff (3215.5 against
+       3215.4 MHz/V). 600 steps of the table deck took 17.6 to 22.3 s against 23.0 to 23.8 s, with
+       the same frequency to seven digits.
+     - ``signoff sim signoff/atrova.toml osc --corner CORNER`` with the bias cells added, at tt,
+       ss and ff
+   * - 4
+     - The loop deck's Newton tolerances (abstol 1e-11, vntol 1e-5) with KLU
+     - Not taken. 600 steps took 16.6 s against 17.8 s with KLU alone (3.93 against 3.98
+       iterations a step), too little to bring the bench near 600 s.
+     - the table deck at tt by hand, band 3 at 0.6 V for 6 ns
+   * - 5
+     - A supply run of 68.5 ns in place of 78 ns, the ripple fit over 0.455 of the 10 MHz period
+     - Not taken. The transient took 131 s (5730 steps) against 142 s (6521 steps) with KLU,
+       but the gain from ``vddh`` read 94.81 against 101.72 MHz/V (6.8% low) and the gain from
+       ``vdd`` 107.82 against 115.95 MHz/V.
+     - ``python3 -m bench.osc --corner tt --supply-band 4 --supply-vtune 0.6559`` with the
+       shorter stop and KLU
+
+Attempt 5 also shows that the supply gains depend on the fit window by several percent, most
+likely because the frequency still creeps during the run. The creep of attempts 1 and 2 comes from some node with
+a time constant of several nanoseconds that was not found. With KLU the bench is still 1.5 to
+2 times the architecture's budget. What is left is the number of simulated nanoseconds, which
+the settling and the measured periods fix.
 
 The gain per unit of frequency is 0.60 to 0.84 per volt at tt and up to 0.98 at ff, well above the
 0.26 that the architecture plans for. The model's phase margin row depends on it.
@@ -505,3 +568,8 @@ The 8.1 pF capacitors were not tried in the loop, settling, ripple or spur bench
 slower settling of ``vmid`` at power-up was not run. Attempts 3 to 5 were run only at the corners
 in their table, each at the point of the 0.9 pF table, and the AC runs of the converter were made
 on copies of the cells at the ring's balanced operating point.
+
+Attempts 1, 2, 4 and 5 were run at tt only. The schedule deck (``bench/osc_steps.sp``), which
+the loop, divider, spur and model benches use to place the ring, now carries the bias block too,
+but none of those benches was run again with it, and that deck keeps Sparse 1.3. The node that
+carries the start transient was not looked for.
