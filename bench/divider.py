@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import osc, spicerun
+from bench import osc, osc_points, spicerun
 from bench.timing import MeasurementError, crossings
 
 DECK = Path(__file__).with_name("divider.sp")
@@ -25,7 +25,7 @@ RATIOS = [16, 16, 31, 16, 17, 30, 18, 29, 19, 28, 20, 27, 21, 26, 22, 25, 23, 24
 # pointer step from 0 to 3 occurs
 POINTERS = [0, 0, 1, 3, 0, 2, 2, 3, 1, 0, 3, 3, 0, 1, 2, 0, 0, 3]
 WARM_UP = 2
-STEPS_PER_CYCLE = 32
+STEPS_PER_CYCLE = 16
 # the first modulus edge comes 10 to 15 ns after the supplies ramp at the corners, 27 ns at ss, -40 C
 # and low supply
 START_S = 15e-9
@@ -261,12 +261,12 @@ def jumps(ratios):
     return {(first, second) for first, second in zip(ratios[:-1], ratios[1:])}
 
 
-def run_deck(folder, header, netlist, frequency, ratios, pointers, bias, start=START_S):
+def run_deck(folder, header, netlist, frequency, ratios, pointers, bias, start=START_S, steps=STEPS_PER_CYCLE):
     folder = Path(folder)
     spicerun.prepare(folder, header, netlist)
     compile_sequence(folder, ratios, pointers)
     stop = (sum(ratios) + 8) / frequency + start
-    step = 1.0 / (STEPS_PER_CYCLE * frequency)
+    step = 1.0 / (steps * frequency)
     values = {"freq": f"{frequency:.6e}", "step": f"{step:.4e}", "stop": f"{stop:.4e}",
               "bias": f"{bias:.4e}"}
     deck = folder / DECK.name
@@ -305,16 +305,24 @@ def usable_band(centres):
 
 
 def top_of_band(header, netlist, folder):
-    """Band and top frequency of the highest band the search uses: the first centre above 3.0 GHz."""
+    """Band and top frequency of the highest band the search uses: the first centre above 3.0 GHz.
+
+    The centres come from the oscillator bench's own table run at the window's centre. The top is
+    a run of that band alone at the top of the window, at the finer step of the loop runs, whose
+    operating point starts from the first run's.
+    """
     vlow, vhigh = osc.window_of(header)
     middle = 0.5 * (vlow + vhigh)
-    centres = osc.measure_points(header, netlist, Path(folder) / "centres", [(band, middle) for band in range(osc.BANDS)],
-                                 osc.TABLE_SEGMENT, osc.TABLE_SETTLE, osc.TABLE_STEP)
+    guess = osc.slow_guess()
+    points = [(band, middle) for band in range(osc.BANDS)]
+    centres, text = osc_points.run(header, netlist, Path(folder) / "centres", points,
+                                   osc.table_windows(points, guess[:, 1]), osc.TABLE_STEP)
     band = usable_band(centres)
     step = 1.0 / (osc.LOOP_STEPS * centres[band] * 1.1)
-    top = osc.measure_points(header, netlist, Path(folder) / "top", [(band, vhigh)], osc.POINT_SEGMENT,
-                             osc.POINT_SETTLE, step)[0]
-    return band, float(top), centres
+    points = [(band, vhigh)]
+    top, _text = osc_points.run(header, netlist, Path(folder) / "top", points, osc.table_windows(points, guess[:, 2]),
+                                step, osc_points.initial_solution(text, osc.DRIVEN))
+    return band, float(top[0]), centres
 
 
 def main(argv=None):
@@ -326,6 +334,7 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, nargs="+", help="clock frequencies in GHz instead of 3.0 and the top band's")
     parser.add_argument("--start-ns", type=float, default=START_S * 1e9,
                         help="time allowed for the first modulus edge, longer at a slow and cold crossing")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps a clock period")
     args = parser.parse_args(argv)
     try:
         inputs = spicerun.signoff_inputs()
@@ -347,13 +356,14 @@ def main(argv=None):
             print(f"top_band = {band}")
             print(f"top_band_centre_ghz = {centres[band] / 1e9:.4f}")
             print(f"top_ghz = {top / 1e9:.4f}")
+            print(f"cpu_s_band = {cpu_seconds() - start:.1f}")
             frequencies = {"3g": FULL_SCALE_HZ, "top": top}
         bias = bias_current(header)
         print(f"ibias_ua = {bias * 1e6:.2f}")
         total = 0
         for tag, frequency in frequencies.items():
             wave, text, cpu = run_deck(folder / f"run-{tag}", header, netlist, frequency, RATIOS, POINTERS, bias,
-                                       args.start_ns * 1e-9)
+                                       args.start_ns * 1e-9, args.steps)
             figures, miscounts, asked = analyse(wave, vdd)
             for line in miscounts:
                 print(f"note: {tag}: {line}")
@@ -365,7 +375,8 @@ def main(argv=None):
             print(f"cpu_s_{tag} = {cpu:.1f}")
         print(f"miscount = {total}")
         print(f"cpu_s = {cpu_seconds() - start:.1f}")
-    except (spicerun.SimulationError, MeasurementError, osc.OscillatorError, DividerError) as error:
+    except (spicerun.SimulationError, MeasurementError, osc.OscillatorError, osc_points.PointError,
+            DividerError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
     return 0

@@ -70,6 +70,8 @@ xdiv div16b div16 vddb 0 sg13g2_inv_1
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddb 0 logic
 
+* the first step is kept short: with the print step equal to the maximum step, the clock driver's
+* first step at 16 steps a period failed (timestep too small)
 .options method=trap rshunt=1e12
 .control
 set num_threads=1
@@ -77,7 +79,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran $step $stop 0 $step uic
+tran 1p $stop 0 $step uic
 rusage traniter tranpoints
 wrdata divider_wave.txt v(clkp) v(clkn) v(modp) v(modn) v(lead) v(lag) v(fb0) v(fb1) v(fb2) v(fb3) v(sel0) v(sel1) v(sel2) v(sel3) v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(div16)
 .endc
