@@ -308,20 +308,18 @@ def top_of_band(header, netlist, folder):
     """Band and top frequency of the highest band the search uses: the first centre above 3.0 GHz.
 
     The centres come from the oscillator bench's own table run at the window's centre. The top is
-    a run of that band alone at the top of the window, at the finer step of the loop runs, whose
-    operating point starts from the first run's.
+    a run of that band alone at the top of the window, at the finer step of the loop runs.
     """
     vlow, vhigh = osc.window_of(header)
     middle = 0.5 * (vlow + vhigh)
     guess = osc.slow_guess()
     points = [(band, middle) for band in range(osc.BANDS)]
-    centres, text = osc_points.run(header, netlist, Path(folder) / "centres", points,
-                                   osc.table_windows(points, guess[:, 1]), osc.TABLE_STEP)
+    centres = osc_points.run(header, netlist, Path(folder) / "centres", points,
+                             osc.table_windows(points, guess[:, 1]), osc.TABLE_STEP)
     band = usable_band(centres)
     step = 1.0 / (osc.LOOP_STEPS * centres[band] * 1.1)
     points = [(band, vhigh)]
-    top, _text = osc_points.run(header, netlist, Path(folder) / "top", points, osc.table_windows(points, guess[:, 2]),
-                                step, osc_points.initial_solution(text, osc.DRIVEN))
+    top = osc_points.run(header, netlist, Path(folder) / "top", points, osc.table_windows(points, guess[:, 2]), step)
     return band, float(top[0]), centres
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import fcw, osc, spicerun, timing
+from bench import fcw, osc, osc_points, spicerun, timing
 from model import lag_domain
 
 BENCH = Path(__file__).resolve().parent
@@ -48,8 +48,25 @@ HARMONICS = 5
 # mode's 100 MHz tone moves about 0.2 dB a ps off balance, the fallback's about 0.05 dB
 TOLERANCE = {"sta": 5e-12, "fallback": 10e-12}
 
+# tuning: a table run of the band centres picks the band, then two points in it, either side of
+# the estimated control voltage, give vtune and the gain. The relative gain only places the two
+# points (the corners run 0.6 to 0.9 per volt at 2.43 GHz).
+GAIN_GUESS = 0.7
+POINT_SPAN = 0.03
+CENTRE_START = 3e-9
+# each point has a run of its own, timed at the same moment after the start: vtune behind the
+# deck's 5 kohm settles with a time constant of about 1.5 ns after a step, and the self-heating
+# moves the ring by some 0.02% a ns for over 10 ns after the start, the same at both points, so
+# that it drops out of the gain
+POINT_START = 3e-9
+POINT_MEASURE = 2e-9
+
 
 class BenchError(ValueError):
+    pass
+
+
+class OutsideWindow(BenchError):
     pass
 
 
@@ -567,13 +584,68 @@ def static_offset(header, netlist, folder, vtune, word=WORD, mode="sta", code=1)
     return found[mode]["offset"], cpu_seconds() - before
 
 
+def point_controls(target, centre, window, span=POINT_SPAN, relative_gain=GAIN_GUESS):
+    """Two control voltages either side of where a band's centre and a guessed gain put the target."""
+    vlow, vhigh = window
+    middle = 0.5 * (vlow + vhigh)
+    if not (target > 0 and centre > 0 and vhigh - vlow > 2 * span):
+        raise BenchError("no target, centre or control window to place the tuning points")
+    estimate = middle + np.log(target / centre) / relative_gain
+    estimate = min(max(estimate, vlow + span), vhigh - span)
+    return estimate - span, estimate + span
+
+
+def two_point(target, controls, found, window, reach=2.0):
+    """Control voltage and gain (Hz/V) from two measured points, which must rise and lie close to
+    the target: an extrapolation beyond reach times their spacing is refused."""
+    (first, second), (low, high) = controls, found
+    if not second > first:
+        raise BenchError("the tuning points are not in order")
+    if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+        raise BenchError(f"the frequency does not rise from {first:.4f} to {second:.4f} V")
+    gain = (high - low) / (second - first)
+    vtune = first + (target - low) / gain
+    if not window[0] <= vtune <= window[1]:
+        raise OutsideWindow(f"{target / 1e9:.4f} GHz needs {vtune:.4f} V, outside the window")
+    if abs(vtune - 0.5 * (first + second)) > reach * (second - first):
+        raise OutsideWindow(f"{target / 1e9:.4f} GHz lies {vtune:.4f} V, too far from the points to extrapolate")
+    return vtune, gain
+
+
+def spur_tuning(target, header, netlist, folder):
+    """Band, vtune and gain (Hz/V) that put the ring on target, the band centres and the two points.
+
+    The centres come from one table run, started 3 ns before its first band because only the band
+    nearest the target is used. Each point of the chosen band is a run of its own.
+    """
+    folder = Path(folder)
+    window = osc.window_of(header)
+    middle = 0.5 * (window[0] + window[1])
+    step = 1.0 / (osc.LOOP_STEPS * target)
+    points = [(band, middle) for band in range(osc.BANDS)]
+    windows = osc.table_windows(points, osc.slow_guess()[:, 1], start=CENTRE_START)
+    centres = osc_points.run(header, netlist, folder / "centres", points, windows, osc.TABLE_STEP)
+    schedule = [(0.0, POINT_START, POINT_START + POINT_MEASURE)]
+    for band in np.argsort(np.abs(np.log(target / centres)))[:2]:
+        band = int(band)
+        controls = point_controls(target, centres[band], window)
+        found = [osc_points.run(header, netlist, folder / f"band{band}_{index}", [(band, control)], schedule,
+                                step)[0] for index, control in enumerate(controls)]
+        try:
+            vtune, gain = two_point(target, controls, found, window)
+        except OutsideWindow:
+            continue
+        return band, vtune, gain, centres, list(zip(controls, found))
+    raise BenchError(f"neither band nearest {target / 1e9:.4f} GHz reaches it")
+
+
 def spur_bench(header, netlist, folder, word=WORD):
     """Reference spur of both modes and the static phase offset at one corner; prints its figures."""
     folder = Path(folder)
     _integer, _fraction, exact = fcw.fields(word, "sta")
     frequency = exact * fcw.REFERENCE_HZ
     before = cpu_seconds()
-    band, vtune, kvco = osc.tune(frequency, header, netlist, folder / "tune")
+    band, vtune, kvco, centres, tuned = spur_tuning(frequency, header, netlist, folder / "tune")
     tune_cpu = cpu_seconds() - before
     from model import fit
 
@@ -590,6 +662,10 @@ def spur_bench(header, netlist, folder, word=WORD):
     print(f"pump_code = {code}")
     print(f"vtune_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"band_centre_ghz = {centres[band] / 1e9:.4f}")
+    for index, (control, measured) in enumerate(tuned):
+        print(f"tune_point{index}_v = {control:.4f}")
+        print(f"tune_point{index}_ghz = {measured / 1e9:.5f}")
     print(f"ref_spur_dbc = {worst_dbc:.2f}")
     print(f"note: the worst spur is {worst_name[9:-4].replace('_h', ', harmonic ')}")
     for mode, found in modes.items():
@@ -699,7 +775,7 @@ def main(argv=None):
                 continue
             figures, folder = run(kind, args.corner, args.temp, args.vdd)
         except (BenchError, spicerun.SimulationError, osc.OscillatorError, timing.MeasurementError,
-                fcw.WordError) as error:
+                fcw.WordError, osc_points.PointError) as error:
             print(f"{kind}: {error}", file=sys.stderr)
             status = 1
             continue

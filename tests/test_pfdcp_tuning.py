@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from bench import pfdcp
+
+WINDOW = (0.3, 0.9)
+def test_two_point_gain_and_control():
+    # 1.7 GHz/V through 2.40 GHz at 0.57 V
+    controls = (0.57, 0.63)
+    found = (2.40e9, 2.40e9 + 1.7e9 * 0.06)
+    vtune, gain = pfdcp.two_point(2.43e9, controls, found, WINDOW)
+    assert gain == pytest.approx(1.7e9, rel=1e-9)
+    assert vtune == pytest.approx(0.57 + 0.03e9 / 1.7e9, abs=1e-9)
+
+
+def test_two_point_refuses_a_falling_or_flat_curve():
+    with pytest.raises(pfdcp.BenchError, match="does not rise"):
+        pfdcp.two_point(2.43e9, (0.57, 0.63), (2.5e9, 2.4e9), WINDOW)
+    with pytest.raises(pfdcp.BenchError, match="does not rise"):
+        pfdcp.two_point(2.43e9, (0.57, 0.63), (2.4e9, 2.4e9), WINDOW)
+    with pytest.raises(pfdcp.BenchError, match="not in order"):
+        pfdcp.two_point(2.43e9, (0.63, 0.57), (2.4e9, 2.5e9), WINDOW)
+
+
+def test_two_point_refuses_a_far_target():
+    with pytest.raises(pfdcp.OutsideWindow, match="outside the window"):
+        pfdcp.two_point(3.5e9, (0.57, 0.63), (2.40e9, 2.50e9), WINDOW)
+    with pytest.raises(pfdcp.OutsideWindow, match="too far"):
+        pfdcp.two_point(2.55e9, (0.57, 0.63), (2.40e9, 2.41e9), (0.0, 10.0))
+
+
+@pytest.mark.parametrize("centre, side", [(2.30e9, 1), (2.56e9, -1)])
+def test_points_straddle_the_estimate_on_the_right_side(centre, side):
+    first, second = pfdcp.point_controls(2.43e9, centre, WINDOW)
+    assert second - first == pytest.approx(2 * pfdcp.POINT_SPAN)
+    middle = 0.5 * (first + second)
+    assert np.sign(middle - 0.6) == side
+    assert abs(middle - 0.6) == pytest.approx(abs(np.log(2.43e9 / centre)) / pfdcp.GAIN_GUESS, rel=1e-9)
+
+
+def test_points_stay_inside_the_window():
+    first, second = pfdcp.point_controls(2.43e9, 1.5e9, WINDOW)
+    assert second == pytest.approx(WINDOW[1])
+    with pytest.raises(pfdcp.BenchError, match="no target"):
+        pfdcp.point_controls(2.43e9, 0.0, WINDOW)
