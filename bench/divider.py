@@ -29,6 +29,9 @@ STEPS_PER_CYCLE = 16
 # the first modulus edge comes 10 to 15 ns after the supplies ramp at the corners, 27 ns at ss, -40 C
 # and low supply
 START_S = 15e-9
+# no time step is longer than this: at 21 ps (16 steps a period at 3.0 GHz) Newton stopped the
+# run in the selector's npn13G2 at ss, at 0.8 to 20 ns, and 16.7 ps ran through
+MAX_STEP = 16.7e-12
 FULL_SCALE_HZ = 3.0e9
 # ibias_ring of the bias block's schematic at -40, 27 and 125 C (bias_dc.sp), in uA
 BIAS_UA = {"tt": {-40.0: 15.54, 27.0: 20.01, 125.0: 26.41},
@@ -266,7 +269,7 @@ def run_deck(folder, header, netlist, frequency, ratios, pointers, bias, start=S
     spicerun.prepare(folder, header, netlist)
     compile_sequence(folder, ratios, pointers)
     stop = (sum(ratios) + 8) / frequency + start
-    step = 1.0 / (steps * frequency)
+    step = min(1.0 / (steps * frequency), MAX_STEP)
     values = {"freq": f"{frequency:.6e}", "step": f"{step:.4e}", "stop": f"{stop:.4e}",
               "bias": f"{bias:.4e}"}
     deck = folder / DECK.name

@@ -70,8 +70,7 @@ xdiv div16b div16 vddb 0 sg13g2_inv_1
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddb 0 logic
 
-* the first step is kept short: with the print step equal to the maximum step, the clock driver's
-* first step at 16 steps a period failed (timestep too small)
+* the print step of 1 ps keeps the first step short: at 21 ps it stopped the run (timestep too small)
 .options method=trap rshunt=1e12
 .control
 set num_threads=1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -189,3 +191,23 @@ def test_the_bias_stand_in_follows_process_and_temperature():
     assert divider.bias_current(header.replace("-40", "125")) == pytest.approx(23.91e-6, rel=1e-6)
     with pytest.raises(divider.DividerError):
         divider.bias_current(".lib /x/cornerMOSlv.lib mos_nokit\n.temp 27\n")
+
+
+def test_no_step_is_longer_than_the_cap(tmp_path, monkeypatch):
+    written = {}
+
+    def prepare(folder, header, netlist):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+
+    def ngspice(deck, folder):
+        written["deck"] = Path(deck).read_text()
+        raise divider.spicerun.SimulationError("stand-in")
+
+    monkeypatch.setattr(divider.spicerun, "prepare", prepare)
+    monkeypatch.setattr(divider.spicerun, "ngspice", ngspice)
+    monkeypatch.setattr(divider, "compile_sequence", lambda *args: None)
+    for frequency, step in ((3.0e9, 16.7e-12), (4.3e9, 1 / (16 * 4.3e9))):
+        with pytest.raises(divider.spicerun.SimulationError):
+            divider.run_deck(tmp_path, "", "", frequency, divider.RATIOS, divider.POINTERS, 20e-6)
+        line = next(line for line in written["deck"].splitlines() if line.startswith("tran "))
+        assert float(line.split()[4]) == pytest.approx(step, rel=1e-3)
