@@ -58,7 +58,7 @@ CENTRE_START = 3e-9
 # deck's 5 kohm settles with a time constant of about 1.5 ns after a step, and the self-heating
 # moves the ring by some 0.02% a ns for over 10 ns after the start, the same at both points, so
 # that it drops out of the gain
-POINT_START = 3e-9
+POINT_START = 2e-9
 POINT_MEASURE = 2e-9
 
 
@@ -639,6 +639,51 @@ def spur_tuning(target, header, netlist, folder):
     raise BenchError(f"neither band nearest {target / 1e9:.4f} GHz reaches it")
 
 
+def mode_spurs(mode, amplitudes, kvco):
+    """FM sidebands (dBc) of a mode's tones on vtune at the reference and its harmonics."""
+    return {f"ref_spur_{mode}_h{harmonic}_dbc": fm_spur_dbc(amplitude, kvco, harmonic * fcw.REFERENCE_HZ)
+            for harmonic, amplitude in enumerate(amplitudes, 1)}
+
+
+def needs_repeat(mode, found, others, kvco):
+    """Whether a pattern run off its balance must be run again there for the worst spur.
+
+    Off balance a mode's tones read high, so a run whose spurs all lie below the worst of the
+    other modes' final runs cannot set the worst and is kept.
+    """
+    if abs(found["offset"] - found["place"]) <= TOLERANCE[mode]:
+        return False
+    if not others:
+        return True
+    highest = max(mode_spurs(mode, found["tones"], kvco).values())
+    return bool(highest >= max(max(mode_spurs(name, other["tones"], kvco).values()) for name, other in others.items()))
+
+
+def spur_runs(folder, header, netlist, vtune, word, kvco, code=1):
+    """The sweep, then the averaging mode at the sweep's balance and the fallback mode at the
+    averaging mode's balance.
+
+    The fallback mode is run again at its own balance when the first run is more than 10 ps from
+    it, because its tone sets the spur. The averaging mode is run again at its balance only if it
+    could set the spur. Its balance, the static offset, is read from a run off balance as well, as
+    the ripple bench reads it.
+    """
+    folder = Path(folder)
+    _integer, _fraction, exact = fcw.fields(word, "sta")
+    ring_period = 1 / (exact * fcw.REFERENCE_HZ)
+    sweep = sweep_run(folder / "sweep", header, netlist, vtune, code)
+    averaging = mode_in_lock(folder / "sta", header, netlist, vtune, word, "sta", ring_period, sweep,
+                             sweep["balance"], repeat=False, code=code)
+    fallback = mode_in_lock(folder / "fallback", header, netlist, vtune, word, "fallback", ring_period, sweep,
+                            averaging["offset"], code=code)
+    if needs_repeat("sta", averaging, {"fallback": fallback}, kvco):
+        again = mode_in_lock(folder / "sta" / "again", header, netlist, vtune, word, "sta", ring_period, sweep,
+                             averaging["offset"], repeat=False, code=code)
+        again.update(runs=2, cpu=averaging["cpu"] + again["cpu"])
+        averaging = again
+    return sweep, {"fallback": fallback, "sta": averaging}
+
+
 def spur_bench(header, netlist, folder, word=WORD):
     """Reference spur of both modes and the static phase offset at one corner; prints its figures."""
     folder = Path(folder)
@@ -650,12 +695,11 @@ def spur_bench(header, netlist, folder, word=WORD):
     from model import fit
 
     code = fit.band_codes()[band]
-    sweep, modes = balance_runs(folder, header, netlist, vtune, word, ("fallback", "sta"), code=code)
+    sweep, modes = spur_runs(folder, header, netlist, vtune, word, kvco, code)
 
     spurs = {}
     for mode, found in modes.items():
-        for harmonic, amplitude in enumerate(found["tones"], 1):
-            spurs[f"ref_spur_{mode}_h{harmonic}_dbc"] = fm_spur_dbc(amplitude, kvco, harmonic * fcw.REFERENCE_HZ)
+        spurs.update(mode_spurs(mode, found["tones"], kvco))
     worst_name, worst_dbc = worst_spur(spurs)
 
     print(f"band = {band}")

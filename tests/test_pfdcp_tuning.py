@@ -43,3 +43,30 @@ def test_points_stay_inside_the_window():
     assert second == pytest.approx(WINDOW[1])
     with pytest.raises(pfdcp.BenchError, match="no target"):
         pfdcp.point_controls(2.43e9, 0.0, WINDOW)
+
+
+def mode(offset_ps, place_ps, tone_uv):
+    return {"offset": offset_ps * 1e-12, "place": place_ps * 1e-12, "tones": np.array([tone_uv, tone_uv / 4]) * 1e-6}
+
+
+def test_a_run_on_its_balance_is_kept():
+    assert not pfdcp.needs_repeat("sta", mode(141.3, 144.0, 500), {"fallback": mode(146.8, 146.0, 60)}, 2e9)
+
+
+@pytest.mark.parametrize("averaging, fallback, expected", [(20, 60, False), (60, 20, True)])
+def test_an_averaging_run_off_balance_is_repeated_only_if_it_could_be_worst(averaging, fallback, expected):
+    found = mode(141.3, 157.9, averaging)
+    assert pfdcp.needs_repeat("sta", found, {"fallback": mode(146.8, 146.0, fallback)}, 2e9) is expected
+
+
+def test_a_mode_alone_off_balance_is_repeated():
+    assert pfdcp.needs_repeat("fallback", mode(146.8, 157.9, 60), {}, 2e9)
+    assert not pfdcp.needs_repeat("fallback", mode(146.8, 150.0, 60), {}, 2e9)
+
+
+def test_mode_spurs_follow_the_harmonic():
+    spurs = pfdcp.mode_spurs("sta", [100e-6, 100e-6], 2e9)
+    assert spurs["ref_spur_sta_h1_dbc"] == pytest.approx(20 * np.log10(2e9 * 100e-6 / 2 / 100e6))
+    assert spurs["ref_spur_sta_h1_dbc"] - spurs["ref_spur_sta_h2_dbc"] == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.mode_spurs("sta", [0.0], 2e9)
