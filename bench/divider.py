@@ -33,6 +33,8 @@ START_S = 15e-9
 # run in the selector's npn13G2 at ss, at 0.8 to 20 ns, and 16.7 ps ran through
 MAX_STEP = 16.7e-12
 FULL_SCALE_HZ = 3.0e9
+# the centres' run starts 3 ns before band 0, whose centre is far below 3.0 GHz at every corner
+CENTRE_START = 3e-9
 # ibias_ring of the bias block's schematic at -40, 27 and 125 C (bias_dc.sp), in uA
 BIAS_UA = {"tt": {-40.0: 15.54, 27.0: 20.01, 125.0: 26.41},
            "ss": {-40.0: 14.10, 27.0: 18.14, 125.0: 23.91},
@@ -310,7 +312,7 @@ def usable_band(centres):
 def top_of_band(header, netlist, folder):
     """Band and top frequency of the highest band the search uses: the first centre above 3.0 GHz.
 
-    The centres come from the oscillator bench's own table run at the window's centre. The top is
+    The centres come from a table run of the oscillator bench's deck at the window's centre. The top is
     a run of that band alone at the top of the window, at the finer step of the loop runs.
     """
     vlow, vhigh = osc.window_of(header)
@@ -318,7 +320,7 @@ def top_of_band(header, netlist, folder):
     guess = osc.slow_guess()
     points = [(band, middle) for band in range(osc.BANDS)]
     centres = osc_points.run(header, netlist, Path(folder) / "centres", points,
-                             osc.table_windows(points, guess[:, 1]), osc.TABLE_STEP)
+                             osc.table_windows(points, guess[:, 1], start=CENTRE_START), osc.TABLE_STEP)
     band = usable_band(centres)
     step = 1.0 / (osc.LOOP_STEPS * centres[band] * 1.1)
     points = [(band, vhigh)]

@@ -167,9 +167,15 @@ Divider and selector bench
 ``bench/divider.py`` (``python3 -m bench.divider --corner C``) runs the whole divider and the phase
 selector on transistors at 3.0 GHz and at the top of the highest usable band. That band is the first
 whose centre is above 3.0 GHz, because the band search stops there, or band 7 if no centre is above
-3.0 GHz. The script finds the band and its top (the top of the control window) with the oscillator
-bench's ``measure_points``, in the same command. ``--freq`` replaces the two frequencies, and
-``--temp``, ``--vdd`` and ``--vddh`` set a crossing. The deck ``bench/divider.sp`` contains:
+3.0 GHz. The script finds the band and its top (the top of the control window) in the same command,
+with two runs of the oscillator bench's table deck (``bench/osc.sp``, through ``bench/osc_points.py``).
+The first times the eight band centres at the window's centre with 10 ps steps, as the oscillator
+bench's table does, 0.4 ns after each band step and over 2.4 periods of a slow guess. It starts
+3 ns before band 0, whose centre lies far below 3.0 GHz at every corner, where the oscillator bench
+waits 10 ns. The second runs the chosen band alone at the top of the window, timed 10 ns after its
+start at 55 steps a period of the band's centre. ``--freq``
+replaces the two frequencies, ``--steps`` sets the time steps a clock period, and ``--temp``,
+``--vdd`` and ``--vddh`` set a crossing. The deck ``bench/divider.sp`` contains:
 
 * a ring-like clock: a sine pair through 50 ohm into an npn13G2 pair with the ring's 680 ohm rppd
   loads and 15 fF of wire, which squares it to edges like the ring's;
@@ -194,8 +200,9 @@ cycle is counted from one rising edge of ``lead`` to the next and must hold as m
 lead edge, exactly ``sel`` periods after it once the median lead-to-fb delay is taken off, and
 nowhere else. A select that moves while ``lead`` or ``lag`` is high is a miscount too. ``miscount``
 is the number of such faults at both frequencies, and it must be 0. The run fails if the counted
-cycles miss a ratio or one of the two jumps. The run uses trapezoidal integration at 32 steps a ring
-period. ``tests/test_divider.py`` checks the measurement.
+cycles miss a ratio or one of the two jumps. The run uses trapezoidal integration at 16 steps a ring
+period and no step longer than 16.7 ps, so the 3.0 GHz run takes 20 steps a period. The first step
+is 1 ps (see CPU time below). ``tests/test_divider.py`` checks the measurement.
 
 Divider alone
 ~~~~~~~~~~~~~
@@ -347,6 +354,112 @@ node above a thin-oxide switch or mirror such a path, the ratio gate's emitter n
 Before they were added the switch gates reached 1.43 V and the emitter nodes 1.76 V at ff and
 125 °C.
 
+CPU time of the bench
+~~~~~~~~~~~~~~~~~~~~~
+
+The budget is 10 CPU minutes a corner. The two divider runs cover some 416 ring periods each (the
+sixteen ratios, two start-up cycles and 8 periods of margin) plus 15 ns for the first modulus edge,
+so their cost is set by the steps a period. The attempts, each with ``miscount`` at 0:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 24 20
+
+   * - No.
+     - Attempt
+     - Run
+     - CPU time (s)
+   * - 1
+     - 40 steps a period, band search by ``measure_points`` (an earlier cut of the bench)
+     - by hand, tt
+     - about 720
+   * - 2
+     - 32 steps a period, band search by ``measure_points``: the eight centres on 6.5 ns segments
+       and a 13 ns point at the top
+     - by hand, tt, ss, ff; CI signoff run, tt, ss, ff
+     - 971, 938, 1187; 735, 733, 945
+   * - 3
+     - 16 steps a period, first step as long as the others
+     - ``--freq 3.0 3.788 --steps 16``, tt
+     - stopped on its first step (timestep too small)
+   * - 4
+     - 16 steps a period with a first step of 1 ps, the 3.0 GHz deck of attempt 3 alone
+     - ngspice by hand, tt
+     - 185
+   * - 5
+     - 16 steps a period, band search from two table-deck runs (see Testbenches)
+     - ``python3 -m bench.divider --corner tt``
+     - 427 (band search 99, 3.0 GHz run 172, top run 157)
+   * - 6
+     - The same under the sign-off command
+     - ``signoff sim``, ff, ss
+     - 543 at ff (band search 110, runs 222 and 212); ss stopped in its 3.0 GHz run at 0.85 ns
+       (timestep too small in the selector's npn13G2 ``xqkbn``)
+   * - 7
+     - Steps held to 10 ps up to 2 ns by a pace source whose corners are breakpoints
+     - ``signoff sim``, ss
+     - stopped at 2.5 ns, as in attempt 6
+   * - 8
+     - The same up to 6 ns, a 30 ns copy of the ss deck; then ``xtrtol=1`` in place of 7
+     - ngspice by hand, ss
+     - stopped at 20 ns; stopped at 1.35 ns
+   * - 9
+     - 20 steps a period (16.7 ps), a 60 ns copy of the ss deck
+     - ngspice by hand, ss
+     - ran through, 65 s
+   * - 10
+     - 16 steps a period and no step longer than 16.7 ps, so 20 steps at 3.0 GHz and 16 at the top
+       at tt and ff
+     - ``signoff sim``, ss, ff
+     - 447 at ss (band search 100, runs 187 and 160); 605 at ff (band search 123, runs 248 and
+       235)
+   * - 11
+     - The centres' run started 3 ns before band 0 instead of 10 ns
+     - ``signoff sim``, tt, ff
+     - TT11, FF11
+
+The step count was judged on the timing figures of the same 3.0 GHz run at 32 and 16 steps a
+period (``python3 -m bench.divider --corner tt --freq 3.0 --steps N``, schematic):
+
+.. list-table:: Timing at 32 and 16 steps a period, tt, 3.0 GHz, schematic
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 32 steps
+     - 16 steps
+   * - ``miscount``
+     - 0
+     - 0
+   * - ``modulus_setup_ps`` / ``modulus_hold_ps``
+     - 92.9 / 223.0
+     - 94.0 / 221.6
+   * - ``ratio_change_periods``
+     - 3.644
+     - 3.667
+   * - ``select_after_lag_ps``
+     - 293.8
+     - 293.8
+   * - ``lead_to_fb_ps``
+     - 55.9
+     - 55.3
+   * - Time points / Newton iterations
+     - 14,891 / 60,666
+     - 7,522 / 37,442
+   * - CPU time (s)
+     - 232
+     - 172
+
+The divider's own edges move by less than 1.5 ps. The ratio pins move by 7.6 ps (0.023 periods),
+which is within the one time step of jitter that the logic's analog-digital bridge adds to the
+``lag`` edge (21 ps at 16 steps). The ratio path has at least 150 ps of margin at the top of band 7
+at ss (see Results). Halving the steps saves only about a third of the run's CPU time, because
+Newton needs about five iterations a step at 16 steps against four at 32.
+
+The table-deck band search times the top 10 ns after the start, as the oscillator bench does,
+where ``measure_points`` began at 3 ns while the ring was still warming up. At tt it reads
+3.841 GHz against 3.788 GHz before, so the top run now clocks the divider 1.4% faster.
+
 Crossings
 ---------
 
@@ -404,10 +517,9 @@ saturation. The tails are now twice as wide for the same current.
 Open items
 ----------
 
-The bench takes 971, 938 and 1187 CPU seconds at tt, ss and ff, on a machine shared with other
-simulations, against a budget of 600. About a quarter is the band search and the rest the two runs
-of some 15,000 time steps each at 32 steps a ring period, about 24 ms a step at ss. An earlier cut
-of the bench at 40 steps a period took 12 minutes at tt, and fewer than 32 steps were not tried.
+The bench's CPU time is close to its budget of 600 s at ff (see CPU time of the bench), and CPU
+time on the shared machine varies by some 10 to 20% from run to run. ss was not run again with the
+centres' run started at 3 ns, which changes only the reading of band 0.
 
 The divider draws 5.01 mW at tt and 3.0 GHz (``python3 -m bench.mmd spot --corner tt --freq 3e9``,
 schematic, 263 CPU seconds), against its share of 4.0 mW in the plan's power budget. The two ratio
@@ -480,10 +592,21 @@ Design failures
      - The ratio written from ``lag`` reached cell 2 4.34 ring periods after ``modp``, after cell 2
        had sampled ``ratio1`` in its swallow latch.
      - Ratio gate: the ratio bit is taken at the prescaler master, half an input period later.
+   * - The divider and selector bench at 16 steps a period stopped at 21 ps (timestep too small in
+       the clock driver's npn13G2).
+     - The deck set the print step equal to the maximum step, and ngspice sizes its first steps
+       from it. A first step that long from the ``uic`` start, with the supplies and tails ramping
+       from zero, did not converge.
+     - Print step of 1 ps, maximum step unchanged.
+   * - With that fixed, the 3.0 GHz run at ss stopped at 0.85 ns (timestep too small in the
+       selector's ``xqkbn``), and again at 2.5 and 20 ns with shorter steps at the start only.
+     - Steps of 21 ps. The log reports a NaN in the npn13G2's temperature limiting function, and
+       the run went through at 16.7 ps.
+     - No step longer than 16.7 ps (attempts 6 to 10 under CPU time).
 
-The attempts at the last failure, each run at ss with ``python3 -m bench.divider`` or with the
-converter deck ``bench/sel_tran.sp`` driven by one-period modulus pulses at 3.6 GHz (a copy that
-is not kept):
+The attempts at the miscounts at the top of band 7, each run at ss with ``python3 -m bench.divider``
+or with the converter deck ``bench/sel_tran.sp`` driven by one-period modulus pulses at 3.6 GHz (a
+copy that is not kept):
 
 .. list-table::
    :header-rows: 1
