@@ -70,3 +70,27 @@ def test_mode_spurs_follow_the_harmonic():
     assert spurs["ref_spur_sta_h1_dbc"] - spurs["ref_spur_sta_h2_dbc"] == pytest.approx(6.0206, abs=1e-3)
     with pytest.raises(pfdcp.BenchError):
         pfdcp.mode_spurs("sta", [0.0], 2e9)
+
+
+@pytest.mark.parametrize("averaging_uv, repeated", [(20, False), (200, True)])
+def test_spur_runs_repeat_the_averaging_mode_only_when_it_could_be_worst(monkeypatch, tmp_path, averaging_uv,
+                                                                          repeated):
+    calls = []
+
+    def sweep_run(folder, header, netlist, vtune, code):
+        return {"balance": 157.9e-12, "fb_delay": 150e-12, "gain": 70e-6}
+
+    def mode_in_lock(folder, header, netlist, vtune, word, name, ring_period, sweep, place, repeat=True, code=1):
+        calls.append((name, round(place * 1e12, 1), repeat))
+        if name == "fallback":
+            return dict(mode(146.4, place * 1e12, 100), runs=1, cpu=1.0)
+        return dict(mode(141.0, place * 1e12, averaging_uv), runs=1, cpu=1.0)
+
+    monkeypatch.setattr(pfdcp, "sweep_run", sweep_run)
+    monkeypatch.setattr(pfdcp, "mode_in_lock", mode_in_lock)
+    _sweep, modes = pfdcp.spur_runs(tmp_path, "", "", 0.6, 24.3, 2e9)
+    assert calls[:2] == [("sta", 157.9, False), ("fallback", 141.0, True)]
+    assert (len(calls) == 3) is repeated
+    assert modes["sta"]["runs"] == (2 if repeated else 1)
+    if repeated:
+        assert calls[2] == ("sta", 141.0, False)
