@@ -228,7 +228,60 @@ Results
 
 All figures are from the schematic with estimated wire loads, without mismatch.
 
-.. list-table:: Divider and selector bench, ``python3 -m bench.divider --corner C``, schematic
+.. list-table:: Divider and selector bench, ``signoff sim signoff/atrova.toml divider --corner C``, schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - highest usable band (centre, GHz)
+     - 6 (3.189)
+     - 7 (2.910)
+     - 5 (3.406)
+   * - top of that band (GHz)
+     - 3.841
+     - 3.290
+     - 4.335
+   * - ``miscount`` at 3.0 GHz / at the top
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ``modulus_setup_ps``, 3.0 GHz / top
+     - 93 / 59
+     - 80 / 66
+     - 112 / 58
+   * - ``ratio_change_periods``, 3.0 GHz / top
+     - 3.68 / 4.29
+     - 4.12 / 4.36
+     - 3.38 / 4.21
+   * - ``select_after_lag_ps``, 3.0 GHz / top
+     - 295 / 296
+     - 317 / 318
+     - 285 / 282
+   * - ``lead_to_fb_ps``, lead-selected, 3.0 GHz
+     - 56
+     - 84
+     - 38
+   * - CPU time (s): band search, 3.0 GHz run, top run
+     - 79, 188, 139
+     - 100, 187, 160
+     - 92, 230, 220
+   * - CPU time of the bench (s)
+     - 406
+     - 447
+     - 542
+
+The ss column is from attempt 10 under CPU time of the bench, whose centres' run still started
+10 ns before band 0. The others are from attempt 11. The top at ss, 3.290 GHz, is the frequency
+at which the ratio came too late before the ratio gate (see Design failures), and the ratio now
+acts 4.36 periods after ``modp`` there without a miscount.
+
+The figures before the changes under CPU time of the bench, at 32 steps a period with the top
+timed by ``measure_points``:
+
+.. list-table:: Divider and selector bench at 32 steps a period, ``python3 -m bench.divider --corner C``, schematic
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -416,7 +469,8 @@ so their cost is set by the steps a period. The attempts, each with ``miscount``
    * - 11
      - The centres' run started 3 ns before band 0 instead of 10 ns
      - ``signoff sim``, tt, ff
-     - TT11, FF11
+     - 406 at tt (band search 79, runs 188 and 139); 542 at ff (band search 92, runs 230
+       and 220)
 
 The step count was judged on the timing figures of the same 3.0 GHz run at 32 and 16 steps a
 period (``python3 -m bench.divider --corner tt --freq 3.0 --steps N``, schematic):
@@ -453,8 +507,9 @@ period (``python3 -m bench.divider --corner tt --freq 3.0 --steps N``, schematic
 The divider's own edges move by less than 1.5 ps. The ratio pins move by 7.6 ps (0.023 periods),
 which is within the one time step of jitter that the logic's analog-digital bridge adds to the
 ``lag`` edge (21 ps at 16 steps). The ratio path has at least 150 ps of margin at the top of band 7
-at ss (see Results). Halving the steps saves only about a third of the run's CPU time, because
-Newton needs about five iterations a step at 16 steps against four at 32.
+at ss (see Results). Halving the steps saved only about a quarter of the run's CPU time, because
+Newton needs about five iterations a step at 16 steps against four at 32. The 3.0 GHz run now
+takes 20 steps a period (attempt 10), between the two columns.
 
 The table-deck band search times the top 10 ns after the start, as the oscillator bench does,
 where ``measure_points`` began at 3 ns while the ring was still warming up. At tt it reads
