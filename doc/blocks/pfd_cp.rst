@@ -682,10 +682,10 @@ The transient decks spend about 12 ms of CPU time per time step on 400 devices, 
      - 204
      - 165
      - 176
-   * - ``spur`` (s), under ``signoff sim``
-     - 649
-     - 628
-     - 858
+   * - ``spur`` (s), under ``signoff sim`` (attempts 10 and 11 under CPU time of the spur bench)
+     - 244
+     - 294
+     - 301
      - not run
      - not run
 
@@ -698,28 +698,42 @@ PTAT bias (``ptat_bias``, which gives ``ibias_cp`` and ``vref_mid``) and the V-t
 load, all on transistors. The reference and the four feedback edges come from sources as in the
 other decks, the feedback through the kit mux. The filter nodes start at the control voltage that
 puts the ring on 2.43 GHz, and a 0 V meter between the pump and the filter reads the pump's charge.
-The band, that control voltage and the oscillator gain come from the oscillator bench's own tuning
-(``osc.tune``), run at the same corner in the same command. The bench makes four runs:
+The band, that control voltage and the oscillator gain are measured at the same corner in the same
+command, on the oscillator bench's table deck (``bench/osc.sp``). The bench makes these runs:
 
-1. The tuning of the oscillator bench.
+1. The tuning, in three short oscillator runs. The first times the eight band centres at the
+   window's centre as the oscillator bench's table does (10 ps steps, 0.4 ns after each band step,
+   2.4 periods of a slow guess), started 3 ns before the first band. The band nearest 2.43 GHz is
+   used. Its centre and a relative gain of 0.7 per volt place two control voltages 60 mV apart
+   around the estimated ``vtune``, and each is a run of its own at 50 steps a ring period, timed
+   from 2 to 4 ns after its start. The gain is the slope between the two points and ``vtune`` the
+   point on that line at 2.43 GHz. The ring is still warming up then by some 0.02% a nanosecond,
+   equally in both runs, so this drops out of the gain and moves ``vtune`` by about 1 mV. The next
+   band is tried if ``vtune`` falls outside the window, and an extrapolation beyond twice the
+   points' spacing is refused.
 2. A sweep of nine cycles with the four feedback edges together. One cycle settles, six put the
    edges 80, 40 and 20 ps either side of a guessed balance, and two put them 1.5 ns late and
    1.5 ns early. The net charge of the six cycles is fitted against the error, which gives a first
    balance and the charge gain. The long cycles give the up and dn currents, from the mean current
    while one side alone is on.
-3. The fallback mode's pattern. The feedback edges are placed as the logic's modulator puts them in
-   lock at FCW 24.3 (its outputs from the 20th on), around the sweep's balance. All four elements
-   move together by whole ring periods, and the pattern repeats every 20 cycles, so two cycles
-   settle, 20 are measured and one more gives the drift.
-4. The averaging mode's pattern, started from the fallback mode's balance. Each element is lead or
-   one ring period later as the DWA pointer asks, and the mean edge moves by quarter periods. The
-   element pattern repeats every 10 cycles, so two settle, 10 are measured and one more follows.
+3. The averaging mode's pattern, around the sweep's balance. The feedback edges are placed as the
+   logic's modulator and DWA pointer put them in lock at FCW 24.3 (its outputs from the 20th on).
+   Each element is lead or one ring period later as the DWA pointer asks, and the mean edge moves
+   by quarter periods. The element pattern repeats every 10 cycles, so two cycles settle, 10 are
+   measured and one more gives the drift.
+4. The fallback mode's pattern, around the averaging mode's balance. All four elements move
+   together by whole ring periods, and the pattern repeats every 20 cycles, so two settle, 20 are
+   measured and one more follows.
 
 Each pattern run yields its mode's balance: the place of the mean feedback edge (with the
 modulator's pattern removed, as the loop's calibration removes it) less the run's mean net charge a
-cycle divided by the sweep's gain. A run that sits more than 5 ps (averaging) or 10 ps (fallback)
-from that balance is repeated there once. The averaging mode's 100 MHz tone moves about 0.2 dB a ps
-off balance and the fallback mode's about 0.05 dB, and off balance both read high.
+cycle divided by the sweep's gain. The averaging mode's 100 MHz tone moves about 0.2 dB a ps off
+balance and the fallback mode's about 0.05 dB, and off balance both read high. A fallback run more
+than 10 ps from its balance is therefore repeated there once. An averaging run more than 5 ps from
+its balance is repeated there only if one of its spurs reaches the fallback mode's worst, since
+otherwise it cannot set ``ref_spur_dbc``. Without the repeat its balance, the static offset, is read
+from the first run, as the ripple bench reads it (``static_offset``), and its printed spurs are upper
+bounds.
 
 The spur is read from ``vtune`` over the measured cycles. The drift is taken out as the change of
 the one-cycle mean from the first measured cycle to the cycle after the last, and the tones at
@@ -752,11 +766,77 @@ That figure was not compared with this bench's.
 Results
 ~~~~~~~
 
-Schematic, from ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` with the bench entry of
-the configuration, FCW 24.3, code 1. The PFD is the 50-MOS cell, the pump has the dummy-node buffer
-and the replica trim, the V-to-I takes the bias's flat reference (``ibias_flat``), and the
-oscillator bench loads the ring with its real next stages. The oscillator gain is the slope between
-the oscillator bench's last two points in the band, at 2.43 GHz.
+Schematic, from ``signoff sim signoff/atrova.toml pfdcp --corner CORNER`` with the present bench
+(attempt 10 under CPU time), FCW 24.3, at the pump code of the band (0 at every corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, ``vtune`` (V), oscillator gain (MHz/V)
+     - 4, 0.662, 1869
+     - 6, 0.507, 1445
+     - 3, 0.594, 2357
+   * - ``ref_spur_dbc``, worst of both modes (limit -35 dBc)
+     - -61.16
+     - -66.37
+     - -57.31
+   * - Fallback mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc)
+     - 93.6, -61.16
+     - 66.5, -66.37
+     - 115.7, -57.31
+   * - Averaging mode: tone at 100 MHz on ``vtune`` (uV), spur (dBc), from one run off its balance
+     - 51.3, -66.38
+     - 26.3, -74.43
+     - 97.9, -58.76
+   * - ``static_offset_ps``, averaging mode
+     - 147.7
+     - 224.8
+     - 141.0
+   * - Static offset, fallback mode (ps)
+     - 149.6
+     - 224.2
+     - 146.4
+   * - Sweep balance, four edges together (ps)
+     - 156.9
+     - 230.7
+     - 157.9
+   * - Distance of the fallback / averaging run from its balance (ps)
+     - 1.5 / -9.5
+     - -0.4 / -5.7
+     - 5.6 / -17.3
+   * - Charge gain over +-80 ps, four elements (uA)
+     - 71.9
+     - 69.9
+     - 71.4
+   * - Up / dn current of one element (uA)
+     - 11.66 / 11.74
+     - 11.72 / 10.42
+     - 12.79 / 12.12
+   * - Power of the four PFDs and ``ref_buf`` / of the pump, averaging mode (mW)
+     - 0.121 / 0.308
+     - 0.108 / 0.246
+     - 0.137 / 0.360
+   * - CPU time: tuning, sweep, averaging, fallback, whole bench (s)
+     - 63, 37, 59, 86, 244
+     - 70, 68, 58, 98, 294
+     - 96, 40, 60, 105, 301
+
+The ff column is from attempt 9's tuning, with the points timed 3 to 5 ns after their start. The
+averaging mode ran once at every corner, so its spur is an upper bound (it reads high off balance),
+and it lies 1.5 to 8 dB under the fallback mode's. The spur is within 0.6 dB of the CI signoff run
+at code 0 (-60.64, -66.2 and -57.51 dBc) and the static offset within 1 ps (148.3, 225.4 and
+141.6 ps).
+
+The earlier figures below are from the same command before the bench had its own tuning, at code 1.
+The PFD is the 50-MOS cell, the pump has the dummy-node buffer and the replica trim, the V-to-I
+takes the bias's flat reference (``ibias_flat``), and the oscillator bench loads the ring with its
+real next stages. The oscillator gain was the slope between the oscillator bench's last two points
+in the band, at 2.43 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -895,47 +975,109 @@ Failures met
      - The spur bench takes the code of its band from the logic's table and prints it
        (``pump_code``). The CI signoff run gave -60.64, -66.2 and -57.51 dBc at tt, ss (fixed run
        above) and ff at code 0.
+   * - The bench's own tuning read the gain 10% low at ss (1301 against 1446 MHz/V), and the spur
+       0.9 dB low.
+     - The second point was timed 3 ns after a step of ``vtune``, which settles behind the deck's
+       5 kohm with a time constant of about 1.5 ns.
+     - Each point is a run of its own, and both are timed at the same moment after the start.
+   * - At ff both pattern runs were repeated, which cost 137 s.
+     - The fallback mode's balance lay 11.1 ps from the sweep's and the averaging mode's 5.5 ps from
+       the fallback mode's, each beyond its tolerance.
+     - The averaging mode runs first and is repeated only if it could set the spur. The fallback
+       mode then starts at the averaging mode's balance.
 
 CPU time of the spur bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The budget is 5 CPU minutes a corner. Every attempt below is with the 78-MOS PFD, whose 312 MOS are
-some 55% of the deck's devices.
+The budget is 5 CPU minutes a corner. Attempts 1 to 4 are with the 78-MOS PFD, whose 312 MOS are
+some 55% of the deck's devices. The CI signoff run that followed attempt 6, at pump code 0, took
+388, 529 and 633 s at tt, ss and ff with -60.64, -66.2 and -57.51 dBc, 4 to 6 minutes of it in the
+oscillator bench's tuning.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 6 46 24 24
 
-   * - Attempt
+   * - No.
+     - Attempt
      - Run
      - CPU time (s)
-   * - Steps of up to 10 ps, as in the older decks: 11 cycles of the sweep alone
+   * - 1
+     - Steps of up to 10 ps, as in the older decks: 11 cycles of the sweep alone
      - by hand, tt
      - 224 (about 1,000 for the bench)
-   * - ``trtol=1`` and 200 ps steps, both modes repeated whenever 2 ps from balance, three settling
+   * - 2
+     - ``trtol=1`` and 200 ps steps, both modes repeated whenever 2 ps from balance, three settling
        cycles
      - by hand, tt
      - 608
-   * - The same with two settling cycles and a 5 ps tolerance
+   * - 3
+     - The same with two settling cycles and a 5 ps tolerance
      - ``signoff sim``, tt, ss, ff
      - 551, 397, 413
-   * - The fallback mode first and the averaging mode from its balance, 10 ps tolerance for the
+   * - 4
+     - The fallback mode first and the averaging mode from its balance, 10 ps tolerance for the
        fallback mode
      - ``signoff sim``, tt, ss, ff
      - 347, 309, 394
-   * - The same, with the pump's dummy-node buffer and the oscillator bench's real loads, whose
+   * - 5
+     - The same, with the pump's dummy-node buffer and the oscillator bench's real loads, whose
        tuning alone takes 339, 369 and 532 s
      - ``signoff sim``, tt, ss, ff
      - 649, 628, 858
-   * - The 50-MOS PFD and the V-to-I with its flat reference, whose tuning takes 350, 359 and
+   * - 6
+     - The 50-MOS PFD and the V-to-I with its flat reference, whose tuning takes 350, 359 and
        444 s
      - ``signoff sim``, tt, ss, ff
      - 597, 708, 676
+   * - 7
+     - The bench's own tuning: one table run of the centres and one run of two points in the
+       band, the second 3 ns after a step of ``vtune``. The pattern runs start their operating
+       point from the sweep's (nodesets). -67.08 dBc, with a gain of 1301 MHz/V against 1446.
+     - ``python3 -m bench.pfdcp spur --corner ss``
+     - 339 (tuning 108, sweep 84, fallback 90, averaging 57)
+   * - 8
+     - Each point a run of its own, timed 6 to 8 ns after its start, no nodesets. -66.21 dBc, a
+       gain of 1447.9 MHz/V and a static offset of 225.7 ps.
+     - ``python3 -m bench.pfdcp spur --corner ss``
+     - 295 (tuning 100, sweep 68, fallback 75, averaging 52)
+   * - 9
+     - The points timed 3 to 5 ns after their start. -57.52 dBc and a static offset of 141.3 ps
+       (-57.51 dBc and 141.6 ps in the CI signoff run). Both modes ran twice, because the
+       fallback mode's balance lay 11.1 ps from the sweep's and the averaging mode's 5.5 ps from
+       the fallback mode's.
+     - ``signoff sim``, ff
+     - 377 (tuning 69, sweep 33, fallback 170, averaging 106)
+   * - 10
+     - The averaging mode first, at the sweep's balance, and the fallback mode at the averaging
+       mode's balance. The averaging mode is run again only if it could set the spur (see
+       Reference spur and static offset). -57.31 dBc, no pattern run repeated.
+     - ``signoff sim``, ff
+     - 301 (tuning 96, sweep 40, averaging 60, fallback 105)
+   * - 11
+     - The points timed 2 to 4 ns after their start. -61.16 and -66.37 dBc.
+     - ``signoff sim``, tt, ss
+     - 244 (tuning 63, sweep 37, averaging 59, fallback 86); 294 (tuning 70, sweep 68, averaging 58, fallback 98)
 
-The bench's own runs now take 3.9 to 5.8 minutes and the oscillator bench's tuning about 6 minutes,
-so the bench cannot meet 5 minutes while it measures the gain itself. At ss the fallback mode's
-first run sat more than 10 ps from its balance and was run again, which cost 110 s. The bench entry
-asks for a 20-minute time-out, and the whole command took 10.4, 11.9 and 11.4 minutes at tt, ss and ff.
+In attempt 7 the second point was still settling: ``vtune`` sits behind the deck's 5 kohm and
+follows a step with a time constant of about 1.5 ns, so the point read low and the gain 10% low,
+which put the spur 0.9 dB under the signoff run's. The operating point of the lock deck takes about
+6 s (an ``op`` of the sweep deck alone, by hand), so the nodesets saved nothing and were dropped.
+Attempt 8 gave the same spur as the CI signoff run at ss (-66.20 dBc) within 0.01 dB and the same
+gain as the oscillator bench's tuning (1446.4 MHz/V) within 0.1%. In both points' runs the ring
+warms up by about 0.55 MHz a nanosecond from 2 to 8 ns after the start, and their difference stays
+within 0.3 MHz of 86.8 MHz over that time, which is why attempt 9 times them earlier. Its tuning
+took 69 s at ff against about 400 s for the oscillator bench's, but the two repeated pattern runs
+cost 137 s. The same tuning took 96 s in attempt 10, which shows how far the CPU time of one
+command moves with the machine's load. ff was not run again after attempt 10.
+
+CPU time varies with the load of the shared machine. The sweep deck of attempt 7 took 84 s in the
+bench and 33.5 s when it was run again by hand with the same deck a few minutes later.
+
+The bench now takes 244 and 294 s at tt and ss (attempt 11) and took 301 s at ff (attempt 10), 1 s
+over the budget in a run whose tuning alone took 27 s more than the same tuning in attempt 9. The
+lock runs take 150 to 205 s of it, the fallback mode's 23 cycles the most. ff was not run with
+attempt 11, whose change shortens each tuning point by 1 ns.
 
 Crossings
 ---------
