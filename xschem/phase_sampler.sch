@@ -19,69 +19,99 @@ C {opin.sym} -600 40 0 0 {name=p12 lab=phase2}
 C {opin.sym} -600 80 0 0 {name=p13 lab=phase3}
 C {iopin.sym} -600 120 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -600 160 0 0 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mc1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=ref}
-C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=clkb}
-C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -600 0 0 {name=Mc1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=clkb}
-C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=ref}
-C {lab_pin.sym} 220 -570 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 220 -600 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=Mc2p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -630 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=clkb}
-C {lab_pin.sym} 420 -570 0 1 {name=l11 lab=clk}
-C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=Mc2n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -630 0 1 {name=l13 lab=clk}
-C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=clkb}
-C {lab_pin.sym} 620 -570 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=Cref model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Md1p l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -930 0 1 {name=ld1pa lab=vdd}
+C {lab_pin.sym} -20 -900 0 0 {name=ld1pb lab=ref}
+C {lab_pin.sym} 20 -870 0 1 {name=ld1pc lab=dly1}
+C {lab_pin.sym} 20 -900 0 1 {name=ld1pd lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -900 0 0 {name=Md1n l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -930 0 1 {name=ld1na lab=dly1}
+C {lab_pin.sym} 180 -900 0 0 {name=ld1nb lab=ref}
+C {lab_pin.sym} 220 -870 0 1 {name=ld1nc lab=vss}
+C {lab_pin.sym} 220 -900 0 1 {name=ld1nd lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=Md2p l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -930 0 1 {name=ld2pa lab=vdd}
+C {lab_pin.sym} 380 -900 0 0 {name=ld2pb lab=dly1}
+C {lab_pin.sym} 420 -870 0 1 {name=ld2pc lab=dly2}
+C {lab_pin.sym} 420 -900 0 1 {name=ld2pd lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -900 0 0 {name=Md2n l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -930 0 1 {name=ld2na lab=dly2}
+C {lab_pin.sym} 580 -900 0 0 {name=ld2nb lab=dly1}
+C {lab_pin.sym} 620 -870 0 1 {name=ld2nc lab=vss}
+C {lab_pin.sym} 620 -900 0 1 {name=ld2nd lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=Md3p l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -930 0 1 {name=ld3pa lab=vdd}
+C {lab_pin.sym} 780 -900 0 0 {name=ld3pb lab=dly2}
+C {lab_pin.sym} 820 -870 0 1 {name=ld3pc lab=refd}
+C {lab_pin.sym} 820 -900 0 1 {name=ld3pd lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -900 0 0 {name=Md3n l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -930 0 1 {name=ld3na lab=refd}
+C {lab_pin.sym} 980 -900 0 0 {name=ld3nb lab=dly2}
+C {lab_pin.sym} 1020 -870 0 1 {name=ld3nc lab=vss}
+C {lab_pin.sym} 1020 -900 0 1 {name=ld3nd lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -900 0 0 {name=Mg1p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -930 0 1 {name=lg1pa lab=vdd}
+C {lab_pin.sym} 1180 -900 0 0 {name=lg1pb lab=ref}
+C {lab_pin.sym} 1220 -870 0 1 {name=lg1pc lab=clkb}
+C {lab_pin.sym} 1220 -900 0 1 {name=lg1pd lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -900 0 0 {name=Mg2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -930 0 1 {name=lg2pa lab=vdd}
+C {lab_pin.sym} 1380 -900 0 0 {name=lg2pb lab=refd}
+C {lab_pin.sym} 1420 -870 0 1 {name=lg2pc lab=clkb}
+C {lab_pin.sym} 1420 -900 0 1 {name=lg2pd lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -900 0 0 {name=Mg1n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -930 0 1 {name=lg1na lab=clkb}
+C {lab_pin.sym} 1580 -900 0 0 {name=lg1nb lab=ref}
+C {lab_pin.sym} 1620 -870 0 1 {name=lg1nc lab=gmid}
+C {lab_pin.sym} 1620 -900 0 1 {name=lg1nd lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -900 0 0 {name=Mg2n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -930 0 1 {name=lg2na lab=gmid}
+C {lab_pin.sym} 1780 -900 0 0 {name=lg2nb lab=refd}
+C {lab_pin.sym} 1820 -870 0 1 {name=lg2nc lab=vss}
+C {lab_pin.sym} 1820 -900 0 1 {name=lg2nd lab=vss}
+T {pulse: clkb is low from the rising edge of ref until refd falls} 0 -1020 0 0 0.2 0.2 {}
+T {the comparators reset for the rest of the cycle, so the ring sees the reset load whatever the level of ref} 0 -990 0 0 0.2 0.2 {}
+T {0.7u delay inverters: 0.7 to 1.5 ns of pulse over the corners, longer than the settling} 0 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=Cref model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 -630 0 1 {name=l17 lab=ref}
 C {lab_pin.sym} 800 -570 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -600 0 0 {name=Cclk model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -630 0 1 {name=l19 lab=clk}
-C {lab_pin.sym} 1000 -570 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -600 0 0 {name=Cclkb model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 -600 0 0 {name=Cclkb model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1200 -630 0 1 {name=l21 lab=clkb}
 C {lab_pin.sym} 1200 -570 0 1 {name=l22 lab=vss}
-T {one stage from ref to clkb: the latch tails are on before the first stages start} 0 -720 0 0 0.2 0.2 {}
-T {4u/2u drive the four latch tails and the clk inverter} 0 -690 0 0 0.2 0.2 {}
-T {wire estimates} 800 -720 0 0 0.2 0.2 {}
+T {clkb falls one gate ahead of every clk, so the latch tails are on before the first stages start} 0 -720 0 0 0.2 0.2 {}
+T {the nand drives the four latch tails and the four local clk inverters} 0 -690 0 0 0.2 0.2 {}
+T {wire estimates: ref and clkb run to the four slices around the ring} 800 -720 0 0 0.2 0.2 {}
 T {slice 0 gives ring_phase[0], and slices 1 to 3 repeat it} 0 -120 0 0 0.2 0.2 {}
 T {first stage: the 1u tail lets the pair integrate for about 100 ps} 0 -80 0 0 0.2 0.2 {}
 T {thick oxide pair: its gates sit at the ring's 1.6 v common mode above a 1.2 v cell} 200 -80 0 0 0.2 0.2 {}
-T {0.5u/0.45u: 1 ff of gate and half the kickback of 1u} 200 -50 0 0 0.2 0.2 {}
+T {minimum width: every femtofarad on the ring moves band 7 by about 1.8%} 200 -50 0 0 0.2 0.2 {}
 T {precharge of the first stage} 600 -80 0 0 0.2 0.2 {}
 T {latch on its own pmos tail, so regeneration does not pass through the pair} 1000 -80 0 0 0.2 0.2 {}
 T {4u pmos, 2u nmos and a 4u tail: regeneration at ss, 125 c and 1.14 v} 1000 -50 0 0 0.2 0.2 {}
 T {switches hold both outputs low until the first stage falls} 1800 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mt0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 lab=tail0}
-C {lab_pin.sym} -20 0 0 0 {name=l24 lab=clk}
+C {lab_pin.sym} -20 0 0 0 {name=l24 lab=clk0}
 C {lab_pin.sym} 20 30 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mip0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mip0 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l27 lab=fp0}
 C {lab_pin.sym} 180 0 0 0 {name=l28 lab=in0p}
 C {lab_pin.sym} 220 30 0 1 {name=l29 lab=tail0}
 C {lab_pin.sym} 220 0 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Min0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Min0 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=fn0}
 C {lab_pin.sym} 380 0 0 0 {name=l32 lab=in0n}
 C {lab_pin.sym} 420 30 0 1 {name=l33 lab=tail0}
 C {lab_pin.sym} 420 0 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mrp0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l36 lab=clk}
+C {lab_pin.sym} 580 0 0 0 {name=l36 lab=clk0}
 C {lab_pin.sym} 620 30 0 1 {name=l37 lab=fp0}
 C {lab_pin.sym} 620 0 0 1 {name=l38 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mrn0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l40 lab=clk}
+C {lab_pin.sym} 780 0 0 0 {name=l40 lab=clk0}
 C {lab_pin.sym} 820 30 0 1 {name=l41 lab=fn0}
 C {lab_pin.sym} 820 0 0 1 {name=l42 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mu0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -181,11 +211,11 @@ C {lab_pin.sym} 2220 220 0 1 {name=l115 lab=mb0}
 C {lab_pin.sym} 2180 250 0 0 {name=l116 lab=phase0}
 C {lab_pin.sym} 2220 280 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 2220 250 0 1 {name=l118 lab=vss}
-T {wire estimates: 5 ff from the ring, 10 ff to the logic} 1600 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=Cip0 model=cparasitic C=5f spiceprefix=X}
+T {wire estimates: each slice sits under its stage's output route, 10 ff to the logic} 1600 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 250 0 0 {name=Cip0 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2400 220 0 1 {name=l119 lab=in0p}
 C {lab_pin.sym} 2400 280 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=Cin0 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 250 0 0 {name=Cin0 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2600 220 0 1 {name=l121 lab=in0n}
 C {lab_pin.sym} 2600 280 0 1 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 250 0 0 {name=Cph0 model=cparasitic C=10f spiceprefix=X}
@@ -193,27 +223,27 @@ C {lab_pin.sym} 2800 220 0 1 {name=l123 lab=phase0}
 C {lab_pin.sym} 2800 280 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mt1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l125 lab=tail1}
-C {lab_pin.sym} -20 600 0 0 {name=l126 lab=clk}
+C {lab_pin.sym} -20 600 0 0 {name=l126 lab=clk1}
 C {lab_pin.sym} 20 630 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mip1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 600 0 0 {name=Mip1 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l129 lab=fp1}
 C {lab_pin.sym} 180 600 0 0 {name=l130 lab=in1p}
 C {lab_pin.sym} 220 630 0 1 {name=l131 lab=tail1}
 C {lab_pin.sym} 220 600 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Min1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=Min1 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l133 lab=fn1}
 C {lab_pin.sym} 380 600 0 0 {name=l134 lab=in1n}
 C {lab_pin.sym} 420 630 0 1 {name=l135 lab=tail1}
 C {lab_pin.sym} 420 600 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mrp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 580 600 0 0 {name=l138 lab=clk}
+C {lab_pin.sym} 580 600 0 0 {name=l138 lab=clk1}
 C {lab_pin.sym} 620 630 0 1 {name=l139 lab=fp1}
 C {lab_pin.sym} 620 600 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Mrn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 780 600 0 0 {name=l142 lab=clk}
+C {lab_pin.sym} 780 600 0 0 {name=l142 lab=clk1}
 C {lab_pin.sym} 820 630 0 1 {name=l143 lab=fn1}
 C {lab_pin.sym} 820 600 0 1 {name=l144 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Mu1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -311,10 +341,10 @@ C {lab_pin.sym} 2220 820 0 1 {name=l217 lab=mb1}
 C {lab_pin.sym} 2180 850 0 0 {name=l218 lab=phase1}
 C {lab_pin.sym} 2220 880 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 2220 850 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 850 0 0 {name=Cip1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 850 0 0 {name=Cip1 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2400 820 0 1 {name=l221 lab=in1p}
 C {lab_pin.sym} 2400 880 0 1 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 850 0 0 {name=Cin1 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 850 0 0 {name=Cin1 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2600 820 0 1 {name=l223 lab=in1n}
 C {lab_pin.sym} 2600 880 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 850 0 0 {name=Cph1 model=cparasitic C=10f spiceprefix=X}
@@ -322,27 +352,27 @@ C {lab_pin.sym} 2800 820 0 1 {name=l225 lab=phase1}
 C {lab_pin.sym} 2800 880 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mt2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l227 lab=tail2}
-C {lab_pin.sym} -20 1200 0 0 {name=l228 lab=clk}
+C {lab_pin.sym} -20 1200 0 0 {name=l228 lab=clk2}
 C {lab_pin.sym} 20 1230 0 1 {name=l229 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l230 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mip2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=Mip2 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l231 lab=fp2}
 C {lab_pin.sym} 180 1200 0 0 {name=l232 lab=in2p}
 C {lab_pin.sym} 220 1230 0 1 {name=l233 lab=tail2}
 C {lab_pin.sym} 220 1200 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=Min2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=Min2 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l235 lab=fn2}
 C {lab_pin.sym} 380 1200 0 0 {name=l236 lab=in2n}
 C {lab_pin.sym} 420 1230 0 1 {name=l237 lab=tail2}
 C {lab_pin.sym} 420 1200 0 1 {name=l238 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=Mrp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l239 lab=vdd}
-C {lab_pin.sym} 580 1200 0 0 {name=l240 lab=clk}
+C {lab_pin.sym} 580 1200 0 0 {name=l240 lab=clk2}
 C {lab_pin.sym} 620 1230 0 1 {name=l241 lab=fp2}
 C {lab_pin.sym} 620 1200 0 1 {name=l242 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=Mrn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l243 lab=vdd}
-C {lab_pin.sym} 780 1200 0 0 {name=l244 lab=clk}
+C {lab_pin.sym} 780 1200 0 0 {name=l244 lab=clk2}
 C {lab_pin.sym} 820 1230 0 1 {name=l245 lab=fn2}
 C {lab_pin.sym} 820 1200 0 1 {name=l246 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1200 0 0 {name=Mu2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -440,10 +470,10 @@ C {lab_pin.sym} 2220 1420 0 1 {name=l319 lab=mb2}
 C {lab_pin.sym} 2180 1450 0 0 {name=l320 lab=phase2}
 C {lab_pin.sym} 2220 1480 0 1 {name=l321 lab=vss}
 C {lab_pin.sym} 2220 1450 0 1 {name=l322 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1450 0 0 {name=Cip2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 1450 0 0 {name=Cip2 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2400 1420 0 1 {name=l323 lab=in2p}
 C {lab_pin.sym} 2400 1480 0 1 {name=l324 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 1450 0 0 {name=Cin2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 1450 0 0 {name=Cin2 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2600 1420 0 1 {name=l325 lab=in2n}
 C {lab_pin.sym} 2600 1480 0 1 {name=l326 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 1450 0 0 {name=Cph2 model=cparasitic C=10f spiceprefix=X}
@@ -451,27 +481,27 @@ C {lab_pin.sym} 2800 1420 0 1 {name=l327 lab=phase2}
 C {lab_pin.sym} 2800 1480 0 1 {name=l328 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mt3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l329 lab=tail3}
-C {lab_pin.sym} -20 1800 0 0 {name=l330 lab=clk}
+C {lab_pin.sym} -20 1800 0 0 {name=l330 lab=clk3}
 C {lab_pin.sym} 20 1830 0 1 {name=l331 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mip3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1800 0 0 {name=Mip3 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l333 lab=fp3}
 C {lab_pin.sym} 180 1800 0 0 {name=l334 lab=in3p}
 C {lab_pin.sym} 220 1830 0 1 {name=l335 lab=tail3}
 C {lab_pin.sym} 220 1800 0 1 {name=l336 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=Min3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=Min3 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l337 lab=fn3}
 C {lab_pin.sym} 380 1800 0 0 {name=l338 lab=in3n}
 C {lab_pin.sym} 420 1830 0 1 {name=l339 lab=tail3}
 C {lab_pin.sym} 420 1800 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=Mrp3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l341 lab=vdd}
-C {lab_pin.sym} 580 1800 0 0 {name=l342 lab=clk}
+C {lab_pin.sym} 580 1800 0 0 {name=l342 lab=clk3}
 C {lab_pin.sym} 620 1830 0 1 {name=l343 lab=fp3}
 C {lab_pin.sym} 620 1800 0 1 {name=l344 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=Mrn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l345 lab=vdd}
-C {lab_pin.sym} 780 1800 0 0 {name=l346 lab=clk}
+C {lab_pin.sym} 780 1800 0 0 {name=l346 lab=clk3}
 C {lab_pin.sym} 820 1830 0 1 {name=l347 lab=fn3}
 C {lab_pin.sym} 820 1800 0 1 {name=l348 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 0 0 {name=Mu3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -569,12 +599,65 @@ C {lab_pin.sym} 2220 2020 0 1 {name=l421 lab=mb3}
 C {lab_pin.sym} 2180 2050 0 0 {name=l422 lab=phase3}
 C {lab_pin.sym} 2220 2080 0 1 {name=l423 lab=vss}
 C {lab_pin.sym} 2220 2050 0 1 {name=l424 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2050 0 0 {name=Cip3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2400 2050 0 0 {name=Cip3 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2400 2020 0 1 {name=l425 lab=in3p}
 C {lab_pin.sym} 2400 2080 0 1 {name=l426 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 2050 0 0 {name=Cin3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2600 2050 0 0 {name=Cin3 model=cparasitic C=0.2f spiceprefix=X}
 C {lab_pin.sym} 2600 2020 0 1 {name=l427 lab=in3n}
 C {lab_pin.sym} 2600 2080 0 1 {name=l428 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 2050 0 0 {name=Cph3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2800 2020 0 1 {name=l429 lab=phase3}
 C {lab_pin.sym} 2800 2080 0 1 {name=l430 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 400 0 0 {name=Mep0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 370 0 1 {name=llp0a lab=vdd}
+C {lab_pin.sym} -220 400 0 0 {name=llp0b lab=clkb}
+C {lab_pin.sym} -180 430 0 1 {name=llp0c lab=clk0}
+C {lab_pin.sym} -180 400 0 1 {name=llp0d lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Men0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=lln0a lab=clk0}
+C {lab_pin.sym} -20 400 0 0 {name=lln0b lab=clkb}
+C {lab_pin.sym} 20 430 0 1 {name=lln0c lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=lln0d lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=Cclk0 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 370 0 1 {name=lcl0a lab=clk0}
+C {lab_pin.sym} 200 430 0 1 {name=lcl0b lab=vss}
+T {local clk inverter: clkb is the long wire to the slices, clk stays short} -200 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1000 0 0 {name=Mep1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 970 0 1 {name=llp1a lab=vdd}
+C {lab_pin.sym} -220 1000 0 0 {name=llp1b lab=clkb}
+C {lab_pin.sym} -180 1030 0 1 {name=llp1c lab=clk1}
+C {lab_pin.sym} -180 1000 0 1 {name=llp1d lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Men1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=lln1a lab=clk1}
+C {lab_pin.sym} -20 1000 0 0 {name=lln1b lab=clkb}
+C {lab_pin.sym} 20 1030 0 1 {name=lln1c lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=lln1d lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=Cclk1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 970 0 1 {name=lcl1a lab=clk1}
+C {lab_pin.sym} 200 1030 0 1 {name=lcl1b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1600 0 0 {name=Mep2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 1570 0 1 {name=llp2a lab=vdd}
+C {lab_pin.sym} -220 1600 0 0 {name=llp2b lab=clkb}
+C {lab_pin.sym} -180 1630 0 1 {name=llp2c lab=clk2}
+C {lab_pin.sym} -180 1600 0 1 {name=llp2d lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Men2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=lln2a lab=clk2}
+C {lab_pin.sym} -20 1600 0 0 {name=lln2b lab=clkb}
+C {lab_pin.sym} 20 1630 0 1 {name=lln2c lab=vss}
+C {lab_pin.sym} 20 1600 0 1 {name=lln2d lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=Cclk2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 1570 0 1 {name=lcl2a lab=clk2}
+C {lab_pin.sym} 200 1630 0 1 {name=lcl2b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 2200 0 0 {name=Mep3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 2170 0 1 {name=llp3a lab=vdd}
+C {lab_pin.sym} -220 2200 0 0 {name=llp3b lab=clkb}
+C {lab_pin.sym} -180 2230 0 1 {name=llp3c lab=clk3}
+C {lab_pin.sym} -180 2200 0 1 {name=llp3d lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=Men3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=lln3a lab=clk3}
+C {lab_pin.sym} -20 2200 0 0 {name=lln3b lab=clkb}
+C {lab_pin.sym} 20 2230 0 1 {name=lln3c lab=vss}
+C {lab_pin.sym} 20 2200 0 1 {name=lln3d lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 2200 0 0 {name=Cclk3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 2170 0 1 {name=lcl3a lab=clk3}
+C {lab_pin.sym} 200 2230 0 1 {name=lcl3b lab=vss}
