@@ -48,9 +48,10 @@ SNAPSHOT_S = 3e-9
 PUMP_OWN = ("xtop.xbias.", "xtop.xpfd.", "xtop.xcp.", "xtop.xfilter.", "xtop.ibias_cp", "xtop.vref_mid",
             "xtop.bias_ok") + tuple(f"xtop.{kind}{index}" for kind in ("up", "upb", "dn", "dnb") for index in range(4))
 OWN_START = ("xtop.xvco.", "xtop.ibias_") + PUMP_OWN
-NOT_SEEDED = {"vctrl", "vtune", "xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb",
-              "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n", "pfd_hold_in",
-              "band0", "band1", "band2", "code0", "code1", "en", "hold", "pfd_hold"}
+RING_OUTPUTS = {f"xtop.{name}" for name in ("clkp", "clkn", "clkq", "clkqb", "a1p", "a1n", "a3p", "a3n")}
+NOT_SEEDED = RING_OUTPUTS | {"vctrl", "vtune", "vddh", "vdda", "vddl", "sub!", "refsrc", "ref", "rst_n",
+                             "pfd_hold_in", "band0", "band1", "band2", "code0", "code1", "en", "hold",
+                             "pfd_hold"}
 # the ring in its place: a short run with the PFDs held reads its frequency, because the
 # oscillator bench's load models put it about 2% off what the divider, selector and buffer do.
 # The divider pulls the ring by some 0.2 ps once a cycle, so a try reads the frequency over at
@@ -90,7 +91,7 @@ def setup_text(band, vtune):
     lines += [tie(f"code{bit}", pump_code(band) >> bit & 1) for bit in range(2)]
     lines += [tie("en", True), tie("hold", False)]
     lines += [f".ic v(vctrl)={vtune:.6f} v(vtune)={vtune:.6f} v(xtop.xfilter.zero)={vtune:.6f}"]
-    lines += [osc.kick_ic("xtop.xvco")]
+    lines += [osc.kick_ic("xtop")]
     return "\n".join(lines) + "\n"
 
 
@@ -160,7 +161,7 @@ def raw_last_point(path):
 
 
 PRESET = {"vctrl", "vtune", "xtop.xfilter.zero"}
-SOURCES = NOT_SEEDED - PRESET - {"xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb"}
+SOURCES = NOT_SEEDED - PRESET - RING_OUTPUTS
 
 
 def continued(state, pump):

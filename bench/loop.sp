@@ -31,8 +31,15 @@ vpfdhold pfd_hold_in 0 pwl(0 {vdd} ${hold_end} {vdd} ${hold_fall} 0)
 xpfdhold pfd_hold pfd_hold_in vddl 0 sg13g2_buf_2
 
 xtop ref en hold pfd_hold band0 band1 band2 code0 code1 ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3
-+ lag div16 bias_ok clk_out vctrl vtune vddh vdda 0 atrova_analog
++ lag div16 bias_ok clk_out vctrl vtune ring_phase0 ring_phase1 ring_phase2 ring_phase3 vddh vdda 0 atrova_analog
 xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddl 0 logic
+
+* the lock detector's flops on ring_phase, taken at the falling edge of ref
+xrefn refn ref vddl 0 sg13g2_inv_1
+xphase0 phase_q0 refn ring_phase0 vddl vddl 0 sg13g2_dfrbpq_1
+xphase1 phase_q1 refn ring_phase1 vddl vddl 0 sg13g2_dfrbpq_1
+xphase2 phase_q2 refn ring_phase2 vddl vddl 0 sg13g2_dfrbpq_1
+xphase3 phase_q3 refn ring_phase3 vddl vddl 0 sg13g2_dfrbpq_1
 
 * tile load
 xload clk_out 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1

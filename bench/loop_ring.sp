@@ -23,9 +23,9 @@ rband0 bandsrc0 band0 50
 rband1 bandsrc1 band1 50
 rband2 bandsrc2 band2 50
 
-xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vco
+xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb a1p a1n a3p a3n vddh vdd 0 vco
 * start-up kick: an .ic on the ring defeats the operating point
-ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
+ikick 0 a1p pulse(0 200u 0 50p 50p 200p 1)
 
 * next stages as in the top, from their own supplies so that power counts the oscillator alone
 * the next stages' rails sit low until the operating point is found: fully powered, their
@@ -36,7 +36,7 @@ vloadl vloadl 0 pwl(0 0 0.2n 0 1.2n {vdd})
 xbias vddh vdd 0 vdd ibias ibias_mmd ibias_sel ibias_buf ibias_cp vref_mid bias_ok ibias_flat ptat_bias
 xcpload ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=1u
 ${bias}
-xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
+xloads outp outn outq outqb a1p a1n a3p a3n ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
 * a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
 .options method=trap rshunt=1e12

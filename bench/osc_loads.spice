@@ -1,7 +1,8 @@
 * the ring's next stages as in the analog top: the divider's two CML cells with their level
-* shifters, the phase selector, and the output buffer with the tile's clock load
+* shifters, the phase selector, the phase sampler on all four stages, and the output buffer with
+* the tile's clock load
 
-.subckt osc_loads clkp clkn clkq clkqb ibias_mmd ibias_sel ibias_buf vddh vdd vss
+.subckt osc_loads clkp clkn clkq clkqb a1p a1n a3p a3n ibias_mmd ibias_sel ibias_buf vddh vdd vss
 
 * divider, dividing by two in both cells
 * the CMOS cells are left out: their latches under a static clock leave the operating point
@@ -17,6 +18,10 @@ xclk3 clk3 vss cparasitic c=5f
 
 * selector, every element on lead
 xsel clkp clkn modp modn vss vss vss vss fb0 fb1 fb2 fb3 lead lag ibias_sel vddh vdd vss phase_selector
+
+* sampler, idle: its comparators evaluate only in a short pulse after each rising edge of ref, so
+* either level of ref leaves them in reset
+xsampler clkp clkn a1n a1p clkqb clkq a3n a3p vss phase0 phase1 phase2 phase3 vdd vss phase_sampler
 
 * buffer into the tile
 xbuf clkq clkqb clk_out ibias_buf vddh vdd vss outbuf

@@ -23,9 +23,9 @@ rband0 bandsrc0 band0 50
 rband1 bandsrc1 band1 50
 rband2 bandsrc2 band2 50
 
-xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb vddh vdd 0 vco
+xvco vtune band0 band1 band2 ibias ibias_flat outp outn outq outqb a1p a1n a3p a3n vddh vdd 0 vco
 * start-up kick: an .ic on the ring defeats the operating point
-ikick 0 xvco.a1p pulse(0 200u 0 50p 50p 200p 1)
+ikick 0 a1p pulse(0 200u 0 50p 50p 200p 1)
 
 * bias lines as the bias block gives them: 20 uA PTAT on each line and its 1.25 uA flat rail into
 * a diode like its own, both scaled with the corner's rppd sheet resistance as its resistors scale them
@@ -43,7 +43,7 @@ xflat ibias_flat ibias_flat 0 0 sg13_hv_nmos w=1u l=4u
 * forward-biases their input transistors
 vload vload 0 pwl(0 {vddh-0.45} 0.2n {vddh-0.45} 1.2n {vddh})
 vloadl vloadl 0 pwl(0 0 0.2n 0 1.2n {vdd})
-xloads outp outn outq outqb ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
+xloads outp outn outq outqb a1p a1n a3p a3n ibias_mmd ibias_sel ibias_buf vload vloadl 0 osc_loads
 
 * a 1 Tohm shunt on every node gives the unpowered next stages' nets a DC path
 .options method=trap rshunt=1e12

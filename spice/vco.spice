@@ -1,6 +1,6 @@
 * oscillator: v-to-i, band decoder and four cml stages
 
-.subckt vco vtune band0 band1 band2 ibias_ring ibias_flat outp outn outq outqb vddh vdd vss
+.subckt vco vtune band0 band1 band2 ibias_ring ibias_flat outp outn outq outqb a1p a1n a3p a3n vddh vdd vss
 xvtoi vtune ibias_ring ibias_flat vmain vlatch vcas vddh vss vtoi
 xdecoder band0 band1 band2 unit1 unit2 unit3 unit4 unit5 unit6 unit7 vdd vss band_decoder
 
