@@ -19,7 +19,7 @@ C {opin.sym} -600 40 0 0 {name=p12 lab=phase2}
 C {opin.sym} -600 80 0 0 {name=p13 lab=phase3}
 C {iopin.sym} -600 120 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -600 160 0 0 {name=p15 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Md1p l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=Md1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 1 {name=ld1pa lab=vdd}
 C {lab_pin.sym} -20 -900 0 0 {name=ld1pb lab=ref}
 C {lab_pin.sym} 20 -870 0 1 {name=ld1pc lab=dly1}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 420 -930 0 1 {name=ld2pa lab=vdd}
 C {lab_pin.sym} 380 -900 0 0 {name=ld2pb lab=dly1}
 C {lab_pin.sym} 420 -870 0 1 {name=ld2pc lab=dly2}
 C {lab_pin.sym} 420 -900 0 1 {name=ld2pd lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -900 0 0 {name=Md2n l=0.7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -900 0 0 {name=Md2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -930 0 1 {name=ld2na lab=dly2}
 C {lab_pin.sym} 580 -900 0 0 {name=ld2nb lab=dly1}
 C {lab_pin.sym} 620 -870 0 1 {name=ld2nc lab=vss}
 C {lab_pin.sym} 620 -900 0 1 {name=ld2nd lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=Md3p l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=Md3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -930 0 1 {name=ld3pa lab=vdd}
 C {lab_pin.sym} 780 -900 0 0 {name=ld3pb lab=dly2}
 C {lab_pin.sym} 820 -870 0 1 {name=ld3pc lab=refd}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 1820 -870 0 1 {name=lg2nc lab=vss}
 C {lab_pin.sym} 1820 -900 0 1 {name=lg2nd lab=vss}
 T {pulse: clkb is low from the rising edge of ref until refd falls} 0 -1020 0 0 0.2 0.2 {}
 T {the comparators reset for the rest of the cycle, so the ring sees the reset load whatever the level of ref} 0 -990 0 0 0.2 0.2 {}
-T {0.7u delay inverters: 0.7 to 1.5 ns of pulse over the corners, longer than the settling} 0 -960 0 0 0.2 0.2 {}
+T {0.7u devices set the pulse, 0.7 to 1.5 ns over the corners, and short ones bring refd back high well before the next edge} 0 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 -600 0 0 {name=Cref model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 -630 0 1 {name=l17 lab=ref}
 C {lab_pin.sym} 800 -570 0 1 {name=l18 lab=vss}
