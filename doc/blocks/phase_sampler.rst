@@ -340,8 +340,8 @@ Each attempt was measured in hand runs of a copy of ``bench/osc_steps.sp`` (sche
 band at ``vtune`` = ``vdd``/2, with the frequency taken over the last 10 ns of 13 ns. Each shift is
 against the same deck with the cell left out of ``bench/osc_loads.spice``, at the same corner. In
 these runs ref is tied low (reset) unless the row says high. The sensitivity row puts a bare
-``cap_cpara`` of 1 fF on each of the eight ring outputs. ``code_errors`` is from
-``python3 -m bench.sampler``.
+``cap_cpara`` of 1 fF on each of the eight ring outputs. The copy of the deck was not kept.
+``code_errors`` is from ``python3 -m bench.sampler``.
 
 .. list-table:: Shift of the band centres with the cell on the ring
    :header-rows: 1
@@ -361,7 +361,7 @@ these runs ref is tied low (reset) unless the row says high. The sensitivity row
      - 0.5/0.45 pair, 5 fF input wire, clock buffer of two inverters (the first cut)
      - -5.94% at tt
      - -4.13%, -9.23% at tt
-     - 0 at tt, ss and ff
+     - 0 at tt, ss and ff (earlier runs)
    * - 2
      - 0.15/0.45 pair, no input wire estimate
      - -0.30% at tt, -0.48% with ref high
