@@ -385,7 +385,7 @@ these runs ref is tied low (reset) unless the row says high. The sensitivity row
    * - 6
      - As 5 with a fast return of the delay chain (the cell as it stands)
      - as 3 (same reset load)
-     - -0.37%, -0.81% at tt (run on attempt 5); not run at ss; not run at ff (oscillator bench against the CI run)
+     - -0.37%, -0.81% at tt (run on attempt 5); -0.01%, -0.74% at ss; not run at ff (oscillator bench against the CI run)
      - 0 at tt, ss and ff
 
 Attempts 3 to 6 present the same devices to the ring in reset, so the reset figures of attempt 3
@@ -408,39 +408,39 @@ chain and presents the same load with ref held low.
      - ff
    * - ``osc.band0_centre_ghz``
      - 1.3321 (1.337, -0.37%)
-     - not run (1.093)
+     - 1.0929 (1.093, -0.01%)
      - not run (1.683)
    * - ``osc.band7_centre_ghz``
      - 3.6699 (3.700, -0.81%)
-     - not run (2.906)
+     - 2.8844 (2.906, -0.74%)
      - not run (4.743)
    * - ``osc.f_min_ghz``
      - 1.0126 (1.016, -0.33%)
-     - not run (0.902)
+     - 0.8992 (0.902, -0.31%)
      - not run (1.165)
    * - ``osc.f_max_ghz``
      - 4.2986 (4.330, -0.73%)
-     - not run (3.299)
+     - 3.2714 (3.299, -0.84%)
      - not run (5.724)
    * - ``osc.overlap_min_pct``
      - 62.71 (62.57)
-     - not run (50.90)
+     - 50.69 (50.90)
      - not run (70.51)
    * - ``osc.drift_room_pct``
      - 0.78 (0.68)
-     - not run (0.40)
+     - 0.48 (0.40)
      - not run (5.12)
    * - ``osc.supply_gain_mhz_v``
      - 113.95 (113.8)
-     - not run (99.6)
+     - 98.43 (99.6)
      - not run (179.9)
    * - Band centres (GHz), bands 0 to 7
      - 1.332, 1.520, 1.742, 1.991, 2.311, 2.658, 3.164, 3.670
-     - not run
+     - 1.093, 1.238, 1.413, 1.611, 1.861, 2.129, 2.508, 2.884
      - not run
    * - ``osc.cpu_s``
      - 1297
-     - not run
+     - 1163
      - not run
 
 Crossings
