@@ -385,7 +385,7 @@ these runs ref is tied low (reset) unless the row says high. The sensitivity row
    * - 6
      - As 5 with a fast return of the delay chain (the cell as it stands)
      - as 3 (same reset load)
-     - -0.37%, -0.81% at tt (run on attempt 5); -0.01%, -0.74% at ss; not run at ff (oscillator bench against the CI run)
+     - -0.37%, -0.81% at tt (run on attempt 5); -0.01%, -0.74% at ss; -0.40%, -0.84% at ff (oscillator bench against the CI run)
      - 0 at tt, ss and ff
 
 Attempts 3 to 6 present the same devices to the ring in reset, so the reset figures of attempt 3
@@ -409,39 +409,43 @@ chain and presents the same load with ref held low.
    * - ``osc.band0_centre_ghz``
      - 1.3321 (1.337, -0.37%)
      - 1.0929 (1.093, -0.01%)
-     - not run (1.683)
+     - 1.6762 (1.683, -0.40%)
    * - ``osc.band7_centre_ghz``
      - 3.6699 (3.700, -0.81%)
      - 2.8844 (2.906, -0.74%)
-     - not run (4.743)
+     - 4.7031 (4.743, -0.84%)
    * - ``osc.f_min_ghz``
      - 1.0126 (1.016, -0.33%)
      - 0.8992 (0.902, -0.31%)
-     - not run (1.165)
+     - 1.1603 (1.165, -0.40%)
    * - ``osc.f_max_ghz``
      - 4.2986 (4.330, -0.73%)
      - 3.2714 (3.299, -0.84%)
-     - not run (5.724)
+     - 5.6806 (5.724, -0.76%)
    * - ``osc.overlap_min_pct``
      - 62.71 (62.57)
      - 50.69 (50.90)
-     - not run (70.51)
+     - 70.66 (70.51)
    * - ``osc.drift_room_pct``
      - 0.78 (0.68)
      - 0.48 (0.40)
-     - not run (5.12)
+     - 5.16 (5.12)
    * - ``osc.supply_gain_mhz_v``
      - 113.95 (113.8)
      - 98.43 (99.6)
-     - not run (179.9)
+     - 181.16 (179.9)
    * - Band centres (GHz), bands 0 to 7
      - 1.332, 1.520, 1.742, 1.991, 2.311, 2.658, 3.164, 3.670
      - 1.093, 1.238, 1.413, 1.611, 1.861, 2.129, 2.508, 2.884
-     - not run
+     - 1.676, 1.913, 2.200, 2.516, 2.936, 3.384, 4.054, 4.703
    * - ``osc.cpu_s``
      - 1297
      - 1163
-     - not run
+     - 1313
+
+With the cell on the ring every band 0 and band 7 centre moved by less than 1% at tt, ss and ff,
+and every oscillator row met before is still met. The supply gain row was missed before and is
+missed by about the same amount.
 
 Crossings
 ---------
@@ -463,6 +467,9 @@ Open items
 * In the transistor loop bench the outputs drive four kit flops clocked at the falling edge of ref,
   but the logic in that bench is the lag domain alone, so no transistor run checks the lock detector
   on the cell's codes.
+* The cell's 114 transistors raise the oscillator bench's CPU time to 1163 to 1313 s a corner
+  (``osc.cpu_s`` above), against 728 to 984 s in the CI run before it, and add to the transistor
+  loop and ripple decks, which were not run with it.
 * The oscillator benches hold the cell in reset, so the kickback of the pulse onto the ring's own
   edges has not been simulated. The cell's bench drives the inputs from ideal sines.
 
