@@ -458,9 +458,9 @@ Open items
 ----------
 
 * The comparators evaluate for about a tenth of each reference cycle, and during the pulse the ring
-  runs slower by about 0.2% at 2.43 GHz (attempt 2, ref high against low, band 3). That moves the
-  ring's phase by about 1.8 ps once a reference cycle at 2.43 GHz, which the loop sees as a fixed
-  frequency offset plus a pattern at 100 MHz. The reference spur and the loop with the cell in place
+  runs slower by about 0.2% at 2.43 GHz (attempt 2, ref high against low, band 3). With the 0.81 ns
+  pulse at tt that is an estimated 1.6 ps of ring phase once a reference cycle, which the loop sees
+  as a fixed frequency offset plus a pattern at 100 MHz. The reference spur and the loop with the cell in place
   have not been run.
 * The 0.2 fF input stub holds only if each slice is placed under its stage's output route. Neither
   the ring nor the cell is drawn, so no figure here comes from an extracted layout.
