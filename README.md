@@ -38,7 +38,7 @@ Blocks
 | Oscillator | vtoi, ring_stage, band_decoder | `spice/vco.spice` | osc | `make osc CORNER=tt` | `doc/blocks/vco.rst` |
 | Divider | div23_cml, div23_cmos, ls_cml2cmos, ls_cmos2cml | `spice/mmd.spice` | mmd, divider | `make divider CORNER=tt` | `doc/blocks/mmd.rst` |
 | Phase selector | phase_selector | none (one flat cell) | selector, sweep, divider | `make selector CORNER=tt` | `doc/blocks/phase_selector.rst` |
-| Phase sampler (lock detector input, not yet on the ring) | phase_sampler | none (one flat cell) | sampler | `make sampler CORNER=tt` | `doc/blocks/phase_sampler.rst` |
+| Phase sampler (lock detector input, on the ring) | phase_sampler | none (one flat cell) | sampler, osc | `make sampler CORNER=tt` | `doc/blocks/phase_sampler.rst` |
 | Output buffer | outbuf | none | outbuf | `make outbuf CORNER=tt` | `doc/blocks/outbuf.rst` |
 | Logic | `rtl/*.sv` | `spice/logic.spice` (d_cosim) | logic, reset test | `make logic` | `doc/blocks/logic.rst` |
 | Loop | every block | `spice/atrova.spice` | settling, loop, ripple | `make loop CORNER=tt`, `make ripple CORNER=tt` | `doc/loop.rst`, `doc/ripple.rst` |
