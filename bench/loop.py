@@ -33,6 +33,9 @@ CALIBRATION_S = 38e-9
 CALIBRATION_CYCLES = 3
 # the first reference edge comes at the first divider cycle after this, once the logic runs
 FIRST_CYCLE_S = 18e-9
+# the ten cycles start one divider cycle earlier: every run carries on from a ring already running
+# at its preset, so the logic's first whole cycle after reset can take the reference
+RUN_FIRST_CYCLE_S = 8e-9
 # the free run's edges over this span before the first reference edge anchor the ideal clock
 ANCHOR_S = 8e-9
 PROBES = ["rst_n", "lag", "xtop.lead", "xtop.fb0", "xtop.fb1", "xtop.fb2", "xtop.fb3", "xtop.xpfd.refd"]
@@ -59,6 +62,15 @@ RING_RUN_S = 12.5e-9
 RING_SETTLED_S = 1.5e-9
 RING_TOLERANCE = 1e-4
 RING_RUNS = 6
+# the first try only finds the ring's offset in place (about 2% at every corner), so it is short
+RING_FIRST_S = 6.5e-9
+# the gain in place is taken from two tries at least this far apart in frequency, so that the
+# drift of some 0.01 to 0.02% from one try to the next moves it by a few percent at most
+GAIN_SPAN = 2e-3
+# once the gain in place is known, a ring this close to the word is corrected by the calibration
+# run itself, whose reading over 36 ns then gives the residual
+CALIBRATION_RANGE = 1e-2
+CALIBRATION_RUNS = 3
 
 
 def compile_logic(folder, integer, fraction, mode):
@@ -241,7 +253,8 @@ meas tran idd_h avg i(vddh) from=$tpower to=$tstop
 meas tran idd_a avg i(vdda) from=$tpower to=$tstop
 meas tran vdd_h avg v(vddh) from=$tpower to=$tstop
 meas tran vdd_a avg v(vdda) from=$tpower to=$tstop
-wrdata $waves $probes"""
+wrdata $waves $probes
+$ring"""
 
 
 def simulate(folder, header, netlist, logic, setup, start, **values):
@@ -252,10 +265,12 @@ def simulate(folder, header, netlist, logic, setup, start, **values):
     (folder / "start_ic.spice").write_text(start)
     (folder / values["waves"]).unlink(missing_ok=True)
     (folder / "state.raw").unlink(missing_ok=True)
+    (folder / "ring.txt").unlink(missing_ok=True)
     keep = values.pop("keep_state", False)
     values["state"] = "set filetype=binary\nwrite state.raw\nset filetype=ascii" if keep else ""
+    values["ring"] = "wrdata ring.txt v(xtop.clkp) v(xtop.clkn)" if values.pop("ring", False) else ""
     control = string.Template(RUN_CONTROL).substitute(
-        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes", "state")})
+        {key: values.pop(key) for key in ("tmax", "tstop", "tpower", "waves", "probes", "state", "ring")})
     deck = write_deck(folder, control=control, **values)
     before = cpu_seconds()
     text = spicerun.ngspice(deck, folder)
@@ -310,7 +325,7 @@ def whole_cycles(edges, stop, frequency):
     return edges
 
 
-def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION_S):
+def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION_S, after=FIRST_CYCLE_S):
     """First edge of the reference source that puts the loop 0.5 ns from its balance, and the
     reference path's delay to the PFD inputs.
 
@@ -323,7 +338,7 @@ def reference_start(folder, word, mode, frequency, vdd, offset, stop=CALIBRATION
     # the ring is tuned to within RING_TOLERANCE, so its edges may walk that far off the pattern
     spread = max(0.05 / frequency, RING_TOLERANCE * stop)
     meeting, _spread = loop_analysis.calibrate(edges, float(word), averaging, 1.0 / frequency, PHASE_ERROR_S,
-                                               CALIBRATION_CYCLES, spread, FIRST_CYCLE_S)
+                                               CALIBRATION_CYCLES, spread, after)
     delay = reference_delay(edges["refd"]["rise"], CALIBRATION_REFERENCE_S)
     return meeting - offset, delay
 
@@ -336,7 +351,7 @@ def ring_frequency(time, positive, negative, start):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=None):
+def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=None, stop=RING_RUN_S):
     """Frequency of the ring with every block around it, from a short run with the PFDs held, and
     that run's last point. The first run starts from the composed state, later ones carry on from
     the previous run's last point."""
@@ -346,7 +361,7 @@ def ring_in_place(folder, header, netlist, logic, band, vtune, step, previous=No
     else:
         start_ic = continued(previous, pump_state(Path(folder) / "pump", header, netlist, band, vtune))
     _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=1, hold_end=1, hold_fall=1.1,
-                      tmax=f"{step:.4e}", tstop=f"{RING_RUN_S:.4e}", tpower=f"{RING_RUN_S / 2:.4e}",
+                      tmax=f"{step:.4e}", tstop=f"{stop:.4e}", tpower=f"{stop / 2:.4e}",
                       waves="ring.txt", probes="v(xtop.clkp) v(xtop.clkn)", keep_state=True)
     time, (positive, negative) = timing.read_columns(Path(folder) / "ring.txt", 2)
     return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, raw_last_point(Path(folder) / "state.raw")
@@ -384,21 +399,45 @@ def curve_point(controls, frequencies, target):
     return float(np.interp(target, frequencies, controls)), float(slope)
 
 
-def tune_in_place(folder, header, netlist, logic, frequency, step):
-    """Band and control voltage that put the ring on frequency inside the whole deck.
+def in_place_gain(log, frequency):
+    """The ring's gain in place (Hz/V) from the two tries of the last try's band that lie furthest
+    apart in frequency, or None while no two lie GAIN_SPAN apart."""
+    band = log[-1][0]
+    tried = [(vtune, found) for tried_band, vtune, found in log if tried_band == band]
+    pairs = [(first, second) for index, first in enumerate(tried) for second in tried[index + 1:]]
+    if not pairs:
+        return None
+    (v0, f0), (v1, f1) = max(pairs, key=lambda pair: abs(pair[1][1] - pair[0][1]))
+    if abs(f1 - f0) < GAIN_SPAN * frequency:
+        return None
+    if v1 == v0 or not (f1 - f0) / (v1 - v0) > 0:
+        raise spicerun.SimulationError(f"the ring in place does not rise with vtune ({f0 / 1e9:.6f} GHz at "
+                                       f"{v0:.5f} V, {f1 / 1e9:.6f} GHz at {v1:.5f} V)")
+    return (f1 - f0) / (v1 - v0)
 
-    The oscillator bench's curve of the nearest band is taken as the shape, scaled by what the ring
-    runs at in place;
-    the control voltage is then corrected along the bench's gain until within RING_TOLERANCE. The
-    gain is not taken from the tries themselves, because the ring still drifts by some 0.02% from one
-    short run to the next.
-    Returns the band, control voltage and gain, the tries, their CPU time and the last try's last
-    point, from which the loop runs carry on.
+
+def next_control(log, kvco, frequency):
+    """Control voltage of the next try: a step along the gain in place once two tries give it, else
+    along the oscillator bench's curve. A ring within RING_TOLERANCE keeps its control voltage."""
+    _band, vtune, found = log[-1]
+    if abs(found / frequency - 1) <= RING_TOLERANCE:
+        return vtune
+    gain = in_place_gain(log, frequency)
+    return vtune + (frequency - found) / (kvco if gain is None else gain)
+
+
+def first_try(folder, header, netlist, logic, frequency, step):
+    """The band whose centre is nearest the word, the control voltage that its curve on the
+    oscillator bench gives, and a short first try in place there.
+
+    The curve is taken again for a word scaled by the try's error when the ring runs more than 5%
+    off in place. Returns the band, control voltage, the curve's gain, the tries, their CPU time and
+    the last try's last point.
     """
     folder = Path(folder)
     band, controls, frequencies = band_curve(header, netlist, folder / "tune0", frequency, 3)
     vtune, kvco = curve_point(controls, frequencies, frequency)
-    found, cpu, state = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step)
+    found, cpu, state = ring_in_place(folder / "ring0", header, netlist, logic, band, vtune, step, stop=RING_FIRST_S)
     log = [(band, vtune, found)]
     if abs(found / frequency - 1) > 0.05:
         scale = found / frequency
@@ -409,17 +448,86 @@ def tune_in_place(folder, header, netlist, logic, frequency, step):
                                            state if band == log[-1][0] else None)
         cpu += more
         log.append((band, vtune, found))
+    return band, vtune, kvco, log, cpu, state
+
+
+def tune_in_place(folder, header, netlist, logic, frequency, step):
+    """Band and control voltage that put the ring within RING_TOLERANCE of the word inside the whole
+    deck, by short tries in place.
+
+    After the first try the control voltage is corrected along the oscillator bench's curve, and
+    from then on along the gain in place that the tries themselves give (``in_place_gain``).
+    Returns the band, control voltage, the curve's gain, the tries, their CPU time and the last
+    try's last point, from which the loop runs carry on.
+    """
+    folder = Path(folder)
+    band, vtune, kvco, log, cpu, state = first_try(folder, header, netlist, logic, frequency, step)
     for index in range(2, 2 + RING_RUNS):
-        if abs(found / frequency - 1) <= RING_TOLERANCE:
+        if abs(log[-1][2] / frequency - 1) <= RING_TOLERANCE:
             break
-        vtune += (frequency - found) / kvco
+        vtune = next_control(log, kvco, frequency)
         found, more, state = ring_in_place(folder / f"ring{index}", header, netlist, logic, band, vtune, step,
                                            state)
         cpu += more
         log.append((band, vtune, found))
-    if abs(found / frequency - 1) > RING_TOLERANCE:
-        raise spicerun.SimulationError(f"the ring stays {100 * (found / frequency - 1):.3f}% off in place")
+    if abs(log[-1][2] / frequency - 1) > RING_TOLERANCE:
+        raise spicerun.SimulationError(f"the ring stays {100 * (log[-1][2] / frequency - 1):.3f}% off in place")
     return band, vtune, kvco, log, cpu, state
+
+
+def calibration_run(folder, header, netlist, logic, band, vtune, step, state):
+    """The calibration run at vtune, carried on from `state` with the PFDs held and the reference
+    running from CALIBRATION_REFERENCE_S. Returns the ring's frequency over the run, its CPU time,
+    and the setup and starting state, which the ten cycles repeat."""
+    folder = Path(folder)
+    setup = setup_text(band, vtune)
+    start_ic = continued(state, pump_state(folder / "pump", header, netlist, band, vtune))
+    probes = " ".join(f"v({probe})" for probe in PROBES)
+    _, cpu = simulate(folder, header, netlist, logic, setup, start_ic, tref=CALIBRATION_REFERENCE_S, hold_end=1,
+                      hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
+                      tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes, ring=True)
+    time, (positive, negative) = timing.read_columns(folder / "ring.txt", 2)
+    return ring_frequency(time, positive, negative, RING_SETTLED_S), cpu, setup, start_ic
+
+
+def tune_and_calibrate(folder, header, netlist, logic, frequency, step):
+    """Tries in place, then calibration runs until the ring's frequency over a calibration run is
+    within RING_TOLERANCE of the word.
+
+    Once the gain in place is known and the ring is within CALIBRATION_RANGE, the next correction is
+    made by a calibration run. Every calibration run carries on from the last short try, so a run
+    that misses is repeated at a corrected control voltage from the same point. Returns the band,
+    control voltage, the curve's gain, the readings with their kinds, the CPU time of the tries and
+    of the calibration runs, the accepted calibration's folder, and the setup and starting state.
+    """
+    folder = Path(folder)
+    band, vtune, kvco, log, tune_cpu, state = first_try(folder / "tune", header, netlist, logic, frequency, step)
+    kinds = ["try"] * len(log)
+    tries, calibrations, calibration_cpu = len(log), 0, 0.0
+    while True:
+        error = log[-1][2] / frequency - 1
+        vtune = next_control(log, kvco, frequency)
+        if abs(error) <= RING_TOLERANCE or (abs(error) <= CALIBRATION_RANGE and in_place_gain(log, frequency)):
+            if calibrations == CALIBRATION_RUNS:
+                raise spicerun.SimulationError(f"the ring stays {100 * error:.4f}% off over {calibrations} "
+                                               "calibration runs")
+            place = folder / ("calibration" if calibrations == 0 else f"calibration{calibrations}")
+            found, cpu, setup, start_ic = calibration_run(place, header, netlist, logic, band, vtune, step, state)
+            calibrations += 1
+            calibration_cpu += cpu
+            log.append((band, vtune, found))
+            kinds.append("calibration")
+            if abs(found / frequency - 1) <= RING_TOLERANCE:
+                return band, vtune, kvco, log, kinds, tune_cpu, calibration_cpu, place, setup, start_ic
+        else:
+            if tries == 1 + RING_RUNS:
+                raise spicerun.SimulationError(f"the ring stays {100 * error:.3f}% off in place")
+            found, cpu, state = ring_in_place(folder / "tune" / f"ring{tries + 1}", header, netlist, logic, band,
+                                              vtune, step, state)
+            tries += 1
+            tune_cpu += cpu
+            log.append((band, vtune, found))
+            kinds.append("try")
 
 
 def effort(text):
@@ -537,20 +645,13 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     logic = compile_logic(folder, integer, fraction, mode)
     step = 1.0 / (frequency * STEPS_PER_CYCLE)
     before = cpu_seconds()
-    band, vtune, kvco, tuning, tune_cpu, state = tune_in_place(folder / "tune", header, netlist, logic,
-                                                               frequency, step)
+    band, vtune, kvco, tuning, kinds, tune_cpu, calibration_cpu, place, setup, start_ic = tune_and_calibrate(
+        folder, header, netlist, logic, frequency, step)
     pfd = dict(fit.fit_pfd(header, netlist, folder / "fit_pfd", pump_code(band)), pump_code=pump_code(band))
     offset = pfd["static_offset_s"]
     residual = tuning[-1][2] / frequency - 1
-    setup = setup_text(band, vtune)
-    start_ic = continued(state, pump_state(folder / "pump", header, netlist, band, vtune))
-
-    # free run with the pumps held, no reference
     probes = " ".join(f"v({probe})" for probe in PROBES)
-    _, calibration_cpu = simulate(folder / "calibration", header, netlist, logic, setup, start_ic,
-                                  tref=CALIBRATION_REFERENCE_S, hold_end=1, hold_fall=1.1, tmax=f"{step:.4e}", tstop=f"{CALIBRATION_S:.4e}",
-                                  tpower=f"{CALIBRATION_S / 2:.4e}", waves="edges.txt", probes=probes)
-    start, delay = reference_start(folder / "calibration", word, mode, frequency, vdd, offset)
+    start, delay = reference_start(place, word, mode, frequency, vdd, offset, after=RUN_FIRST_CYCLE_S)
 
     stop = RUN_S if full else start + (CYCLES + 0.3) * REFERENCE_S
     text, loop_cpu = simulate(folder / "run", header, netlist, logic, setup, start_ic, tref=f"{start:.6e}",
@@ -564,8 +665,10 @@ def run(header, netlist, folder, word=24.3, mode="sta", vdd=1.2, model=True, ful
     errors, cycles = count_errors(run_edges, 1.0 / frequency, word, mode, start, stop)
     correction = correction_pct(output, error, start)
 
-    for tried_band, tried_vtune, ran_at in tuning:
-        print(f"note: in place, band {tried_band} at vtune {tried_vtune:.4f} V ran at {ran_at / 1e9:.6f} GHz")
+    for kind, (tried_band, tried_vtune, ran_at) in zip(kinds, tuning):
+        print(f"note: in place ({kind}), band {tried_band} at vtune {tried_vtune:.5f} V ran at {ran_at / 1e9:.6f} GHz")
+    print(f"tries_in_place = {kinds.count('try')}")
+    print(f"calibration_runs = {kinds.count('calibration')}")
     print(f"band = {band}")
     print(f"pump_code = {pump_code(band)}")
     print(f"vtune_preset_v = {vtune:.4f}")

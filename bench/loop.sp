@@ -38,7 +38,9 @@ xlogic lag rst_n ratio0 ratio1 ratio2 ratio3 sel0 sel1 sel2 sel3 vddl 0 logic
 xload clk_out 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
 * a 1 Tohm shunt on every node lets the divider latches find an operating point
-.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12
+* with every net held by .ic the plain newton start does not converge, and each of its iterations
+* pays for the held nets, so the operating point goes straight to coarse gmin steps
+.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12 noopiter gminfactor=100
 
 .control
 set num_threads=1

@@ -79,13 +79,20 @@ edges, and the output drives a 100 fF cap_cmim.
 
 1. The oscillator bench's schedule deck gives the band centres and a three-point curve of the
    nearest band, and the control voltage for the word is read from that curve.
-2. Short runs of 5 ns with the PFDs held read the ring's frequency in place, after 1.5 ns. When the
-   first try is more than 5% off, the curve is taken again for the word scaled by that error. The
-   control voltage is then corrected along the curve's gain until the ring is within 0.01% of the
-   word (design review R11), in at most five more tries. ``residual_ppm`` is the last try's error.
-3. A calibration run of 38 ns with the PFDs held and the reference running from 5 ns places the
-   reference (above). The first reference edge comes at the first divider cycle after 18 ns, once
-   the logic runs, and three divider cycles or more are checked against the logic's pattern.
+2. A first try of 6.5 ns with the PFDs held reads the ring's frequency in place after 1.5 ns. It
+   finds the ring about 2% fast of the curve at every corner, which is all it must show, so it is
+   short. When it is more than 5% off, the curve is taken again for the word scaled by that error.
+   A second try of 12.5 ns follows at the control voltage that the curve's gain gives. From then on
+   every step uses the gain in place, taken from the two tries furthest apart in frequency (at
+   least 0.2% of the word), because the ring in place has 14 to 22% more gain than the curve's
+   chord.
+3. Once that gain is known and the ring is within 1% of the word, the next correction is made by
+   the calibration run itself: 38 ns with the PFDs held and the reference running from 5 ns. The
+   ring's frequency over that run after 1.5 ns must be within 0.01% of the word (design review
+   R11), and ``residual_ppm`` is that reading. A calibration run that misses is made again at the
+   corrected control voltage, from the same try's last point, at most three times in all. The
+   calibration places the reference (above). The first reference edge comes at the first divider
+   cycle after 8 ns, and three divider cycles or more are checked against the logic's pattern.
 4. The loop run releases the PFDs 2 ns before the first reference edge and runs ten reference
    cycles. It prints ``count_errors`` (divider cycles whose length in ring periods differs from
    what the logic asked, and element edges that are missing, doubled or on the wrong side of
@@ -111,11 +118,17 @@ clock from the ring's), so the first try in place starts from a composed state:
 * the ring's stages and clock nets from the operating point, with a 200 uA kick to start the ring.
 
 These are ``.ic`` without ``uic``, so ngspice holds the named nets for the operating point and
-solves every device-internal net. That operating point needs dynamic gmin stepping and costs about
-110 s at tt. Every later run (the other tries, the calibration and the loop run) carries on from the
-last point of the try before it. The deck has no inductor, so its node voltages are its whole
+solves every device-internal net. Every later run (the second try, the calibration and the loop
+run) carries on from the last point of the try before it. The deck has no inductor, so its node voltages are its whole
 state. The bias, PFDs, pumps and filter take their own operating point at the new preset, because
 the pump's amplifier and dummy node hold the old control voltage. Such a start costs a few seconds.
+
+ngspice holds each net given by ``.ic`` with a large conductance, and at every load of the operating
+point it searches the matrix for each held net, about 930 of them among some 4,300 nodes. An
+iteration of the operating point therefore costs about 0.3 s, twenty times a transient one. The
+plain Newton start does not converge with every net held (a try with ``itl1=1000`` was stopped
+after 108 CPU s), so the deck sets ``noopiter`` and goes straight to dynamic gmin stepping with
+``gminfactor=100`` (see CPU time).
 
 Results
 -------
@@ -217,6 +230,33 @@ worktree during the run and changed ``model/loop_model.sp`` under the bench's al
 folder, as in the table. At 2554 CPU s the tt command runs over the architecture's 30 minutes and
 inside the configuration's 45.
 
+CPU time
+~~~~~~~~
+
+The architecture gives the loop bench 30 CPU minutes a corner (1,800 s). The CI signoff run of
+commit e0c7356 took 2,263, 2,140 and 2,239 s at tt, ss and ff: five tries in place (693 to 738 s),
+the calibration (275 to 307 s), the ten cycles (710 to 911 s) and the model (108 to 144 s), with
+about 80 s of operating point in every simulation of the whole deck. The attempts below were made
+at tt on the schematic.
+
+1. Fewer held nets. The operating point of the fifth try of that run was timed alone (its deck by
+   hand, 25 ps of transient) with the nets of the PFDs, pumps, filter, output buffer and ring
+   stages left to the operating point, 616 held nets instead of 932. It took 634 iterations and
+   117 s against 255 iterations and 66 to 77 s with every net held, so this was dropped.
+2. Operating point options. The same deck with ``noopiter`` took 154 iterations and 48 s, and with
+   ``noopiter gminfactor=100`` it took 141 iterations and 33 s (``gminfactor=1000``: 36 s). After
+   the 25 ps every node voltage, device-internal nets included, matched the run with ngspice's
+   defaults within 1 pV. The loop deck now carries both options.
+3. Fewer tries and a shorter run. With attempt 2, the first try cut to 6.5 ns, the gain in place
+   for every step after the second try, the calibration run as the last correction and the first
+   reference edge at the first divider cycle after 8 ns instead of 18 ns,
+   ``signoff sim signoff/atrova.toml loop --corner tt`` took 1,688 CPU s: two tries (202 s), two
+   calibration runs (477 s), the ten cycles (623 s for 14,203 steps), the model (110 s) and about
+   276 s for the band curve, the composed start, the PFD fit and the pump operating points. Every
+   row was met: count_errors 0 over 11 divider cycles, correction_pct 112.00, power_mw 13.321 and
+   agreement_pct 15.04, with residual_ppm -35.2. The first calibration run read -287.9 ppm and
+   missed (Design failures), so the second one cost 238 s that a hit would save.
+
 Whole transistor settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -252,6 +292,13 @@ Open items
 
 Design failures
 ---------------
+
+* **Calibration run drifting after a new preset.** In attempt 3 (CPU time) the first calibration
+  run, made at 3.9 mV above the second try's control voltage, read the ring at -71, -342 and
+  -425 ppm over its three thirds, and the second one, from the same try, at +182, -64 and -208 ppm.
+  The V-to-I's nets were carried on from the try at the old preset, and its cascode bias ``vcas``
+  (R3 and C3, about 22 ns) was still walking from the first try's start, by 2.7 mV over the 12.5 ns
+  of the second try. The five tries of the earlier tuning had left it some 60 ns to settle.
 
 * **Ring alone without an operating point at tt.** In the CI signoff run the loop and ripple
   benches stopped at tt in the first try's ring-alone deck (``bench/loop_ring.sp``) with "Transient
