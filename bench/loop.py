@@ -29,7 +29,9 @@ RUN_S = 1.5e-6
 LOCK_WINDOW_S = 20e-12
 TAIL_S = 200e-9
 REFERENCE_S = 10e-9
-CALIBRATION_S = 38e-9
+# the logic checks a divider cycle only from the first lag edge after its reset, so a ring whose
+# lead edge falls just before the reset ends leaves two checked cycles in 38 ns
+CALIBRATION_S = 48e-9
 CALIBRATION_CYCLES = 3
 # the first reference edge comes at the first divider cycle after this, once the logic runs
 FIRST_CYCLE_S = 18e-9
@@ -68,7 +70,9 @@ RING_FIRST_S = 6.5e-9
 # drift of some 0.01 to 0.02% from one try to the next moves it by a few percent at most
 GAIN_SPAN = 2e-3
 # once the gain in place is known, a ring this close to the word is corrected by the calibration
-# run itself, whose reading over 36 ns then gives the residual
+# run itself, whose reading over 36 ns then gives the residual. The try before it must have come
+# by a step of no more than this too: after the second try's step of 2.5% at tt the ring still
+# walked by 800 ppm over the try, so its reading put the calibration 490 ppm off.
 CALIBRATION_RANGE = 1e-2
 CALIBRATION_RUNS = 3
 
@@ -173,6 +177,8 @@ def raw_last_point(path):
 
 PRESET = {"vctrl", "vtune", "xtop.xfilter.zero"}
 SOURCES = NOT_SEEDED - PRESET - {"xtop.clkp", "xtop.clkn", "xtop.clkq", "xtop.clkqb"}
+# the V-to-I and its outputs to the ring's tails, which the whole deck's operating point sets
+VTOI_OWN = ("xtop.xvco.xvtoi.", "xtop.xvco.vmain", "xtop.xvco.vlatch", "xtop.xvco.vcas")
 
 
 def continued(state, pump):
@@ -180,10 +186,14 @@ def continued(state, pump):
 
     Nothing in the deck is an inductor, so the node voltages are its whole state. The bias, PFDs,
     pumps and filter take `pump`, their own operating point at the new preset, because the pump's
-    amplifier and dummy node hold the old control voltage and would pull the new one away.
+    amplifier and dummy node hold the old control voltage and would pull the new one away. The
+    V-to-I is left to the deck's own operating point at the new preset: carried on, its cascode
+    bias (vcas, 22 ns through R3 and C3) walks for tens of nanoseconds and moves the ring by some
+    0.04% over a calibration run.
     """
     lines = [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())
-             if "#" not in name and name not in PRESET and name not in SOURCES and not name.startswith(PUMP_OWN)]
+             if "#" not in name and name not in PRESET and name not in SOURCES
+             and not name.startswith(PUMP_OWN + VTOI_OWN)]
     if not any(name.startswith("xtop.xvco.") for name in state):
         raise spicerun.SimulationError("the state to carry on from holds no oscillator nets")
     return "\n".join(lines + list(pump)) + "\n"
@@ -494,11 +504,12 @@ def tune_and_calibrate(folder, header, netlist, logic, frequency, step):
     """Tries in place, then calibration runs until the ring's frequency over a calibration run is
     within RING_TOLERANCE of the word.
 
-    Once the gain in place is known and the ring is within CALIBRATION_RANGE, the next correction is
-    made by a calibration run. Every calibration run carries on from the last short try, so a run
-    that misses is repeated at a corrected control voltage from the same point. Returns the band,
-    control voltage, the curve's gain, the readings with their kinds, the CPU time of the tries and
-    of the calibration runs, the accepted calibration's folder, and the setup and starting state.
+    Once the gain in place is known and the ring is within CALIBRATION_RANGE, reached by a step no
+    larger than that, the next correction is made by a calibration run. Every calibration run
+    carries on from the last short try, so a run that misses is repeated at a corrected control
+    voltage from the same point. Returns the band, control voltage, the curve's gain, the readings
+    with their kinds, the CPU time of the tries and of the calibration runs, the accepted
+    calibration's folder, and the setup and starting state.
     """
     folder = Path(folder)
     band, vtune, kvco, log, tune_cpu, state = first_try(folder / "tune", header, netlist, logic, frequency, step)
@@ -507,7 +518,8 @@ def tune_and_calibrate(folder, header, netlist, logic, frequency, step):
     while True:
         error = log[-1][2] / frequency - 1
         vtune = next_control(log, kvco, frequency)
-        if abs(error) <= RING_TOLERANCE or (abs(error) <= CALIBRATION_RANGE and in_place_gain(log, frequency)):
+        steady = len(log) > 1 and abs(log[-1][2] - log[-2][2]) <= CALIBRATION_RANGE * frequency
+        if abs(error) <= RING_TOLERANCE or (steady and abs(error) <= CALIBRATION_RANGE and in_place_gain(log, frequency)):
             if calibrations == CALIBRATION_RUNS:
                 raise spicerun.SimulationError(f"the ring stays {100 * error:.4f}% off over {calibrations} "
                                                "calibration runs")

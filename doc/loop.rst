@@ -86,13 +86,16 @@ edges, and the output drives a 100 fF cap_cmim.
    every step uses the gain in place, taken from the two tries furthest apart in frequency (at
    least 0.2% of the word), because the ring in place has 14 to 22% more gain than the curve's
    chord.
-3. Once that gain is known and the ring is within 1% of the word, the next correction is made by
-   the calibration run itself: 38 ns with the PFDs held and the reference running from 5 ns. The
-   ring's frequency over that run after 1.5 ns must be within 0.01% of the word (design review
-   R11), and ``residual_ppm`` is that reading. A calibration run that misses is made again at the
-   corrected control voltage, from the same try's last point, at most three times in all. The
-   calibration places the reference (above). The first reference edge comes at the first divider
-   cycle after 8 ns, and three divider cycles or more are checked against the logic's pattern.
+3. Once that gain is known and the ring is within 1% of the word, reached by a step of no more than
+   1%, the next correction is made by the calibration run itself. A try that follows a larger step
+   is not trusted for it, because after the second try's step of 2.5% at tt the ring still walked by
+   800 ppm over the try. The calibration run is 48 ns with the PFDs held and the reference running
+   from 5 ns. The ring's frequency over that run after 1.5 ns must be within 0.01% of the word
+   (design review R11), and ``residual_ppm`` is that reading. A calibration run that misses is made
+   again at the corrected control voltage, from the same try's last point, at most three times in
+   all. The calibration places the reference (above). The first reference edge comes at the first
+   divider cycle after 8 ns, and three divider cycles or more are checked against the logic's
+   pattern.
 4. The loop run releases the PFDs 2 ns before the first reference edge and runs ten reference
    cycles. It prints ``count_errors`` (divider cycles whose length in ring periods differs from
    what the logic asked, and element edges that are missing, doubled or on the wrong side of
@@ -118,10 +121,14 @@ clock from the ring's), so the first try in place starts from a composed state:
 * the ring's stages and clock nets from the operating point, with a 200 uA kick to start the ring.
 
 These are ``.ic`` without ``uic``, so ngspice holds the named nets for the operating point and
-solves every device-internal net. Every later run (the second try, the calibration and the loop
-run) carries on from the last point of the try before it. The deck has no inductor, so its node voltages are its whole
-state. The bias, PFDs, pumps and filter take their own operating point at the new preset, because
-the pump's amplifier and dummy node hold the old control voltage. Such a start costs a few seconds.
+solves every device-internal net. Every later run (the other tries, the calibration and the loop
+run) carries on from the last point of the try before it. The deck has no inductor, so its node
+voltages are its whole state. The bias, PFDs, pumps and filter take their own operating point at the
+new preset, because the pump's amplifier and dummy node hold the old control voltage. Such a start
+costs a few seconds. The V-to-I and its outputs to the ring's tails (``vmain``, ``vlatch``,
+``vcas``) are not carried on either. The whole deck's operating point sets them at the new preset,
+so that the cascode bias ``vcas`` does not walk through R3 and C3 (about 22 ns) during the
+calibration and the ten cycles.
 
 ngspice holds each net given by ``.ic`` with a large conductance, and at every load of the operating
 point it searches the matrix for each held net, about 930 of them among some 4,300 nodes. An
@@ -166,6 +173,28 @@ reference runs at the same code. The first table is from the CI signoff run of c
 At tt the CI run stopped in the ring-alone operating point of the first try in place (see Design
 failures), so the tt column comes from ``signoff sim signoff/atrova.toml loop --corner tt`` on the
 fixed deck. The earlier runs below were made at pump code 1 with the filter before the change.
+
+The loop bench as it now stands (CPU time, attempt 6) gave the figures below at tt, from
+``signoff sim signoff/atrova.toml loop --corner tt``, schematic, FCW 24.3 in the averaging mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - tt
+   * - Tries in place, calibration runs, residual (ppm)
+     - 3, 1, -73.4 (band 4, vtune 0.6558 V)
+   * - count_errors, cycles checked
+     - 0, 11
+   * - correction_pct (error at reference edges 0 to 10 by twos, ps)
+     - 115.13 (499.8, 399.4, 218.2, 55.6, -30.6, -75.6)
+   * - agreement_pct (model at the same edges, ps)
+     - 14.06 (500.0, 344.9, 148.0, 42.9, -19.4, -40.3)
+   * - power_mw
+     - 13.321
+   * - CPU (s): tries, calibration, ten cycles, model, whole command
+     - 334, 282, 668, 114, 1,675
 
 Earlier runs, from the schematic (xschem cells on transistors with estimated wire loads), FCW 24.3
 in the averaging mode, pump code 1. The cells were netlisted from commit 06644e6, with the
@@ -256,6 +285,27 @@ at tt on the schematic.
    row was met: count_errors 0 over 11 divider cycles, correction_pct 112.00, power_mw 13.321 and
    agreement_pct 15.04, with residual_ppm -35.2. The first calibration run read -287.9 ppm and
    missed (Design failures), so the second one cost 238 s that a hit would save.
+4. The V-to-I from the operating point. With the V-to-I and its outputs left to the whole deck's
+   operating point at each new preset (Design failures), the same command was stopped by hand
+   after about 11 minutes, in its second calibration run, to make way for attempt 5. The
+   calibration runs no longer walked (the first read -528, -444, -512 and -454 ppm over its four
+   quarters), but the first one still missed at -488.3 ppm. The second try, which came by a step of
+   2.5%, read -3168, -3724, -3866 and -3940 ppm over its quarters, so its mean put the step to the
+   calibration 490 ppm short. No rows came from this attempt.
+5. A steady try before the calibration. The calibration now follows only a try that came by a step
+   of 1% or less, so a third short try is made after the second one at tt. In
+   ``signoff sim signoff/atrova.toml loop --corner tt`` the third try read -662, -496, -481 and
+   -473 ppm over its quarters, and the first calibration run hit at -77.6 ppm (-82, -113, -35 and
+   -79 ppm over its quarters). The command then stopped after 856 s, in the reference placement,
+   with "calibration run holds too few divider cycles" (Design failures), so it gave no rows.
+6. A 48 ns calibration run. With the calibration run lengthened (Design failures),
+   ``signoff sim signoff/atrova.toml loop --corner tt`` took 1,675 CPU s: three tries (334 s), one
+   calibration run (282 s, -73.4 ppm), the ten cycles (668 s for 15,092 steps, the first reference
+   edge at 19.37 ns for this ring phase), the model (114 s) and about 277 s for the rest. Every row
+   was met (Results). This is the bench as it stands. ss and ff were not run with it (Not run). Their
+   200-step timings from the CI run's fifth tries with the new options gave 37 and 51 ms a step
+   and operating points of 33 and 7 s, which put ss near 1,500 s and ff near 1,800 s, so ff may
+   still be over the limit.
 
 Whole transistor settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,12 +343,23 @@ Open items
 Design failures
 ---------------
 
+* **Two checked divider cycles in the calibration.** In attempt 5 (CPU time) the calibration run
+  started with the divider's lead edge at 0.05 ns, just before the logic's reset ends at 2 ns. The
+  logic checks a divider cycle only from the first lag edge after its reset, so the lead edges at
+  9.96, 19.84 and 29.72 ns gave two checked cycles, and the next one came after the run's 38 ns.
+  The earlier tuning had met the same ring phase only by chance, as the ripple bench did. Fix: the
+  calibration run is 48 ns, which holds three checked cycles at any phase.
+
 * **Calibration run drifting after a new preset.** In attempt 3 (CPU time) the first calibration
   run, made at 3.9 mV above the second try's control voltage, read the ring at -71, -342 and
   -425 ppm over its three thirds, and the second one, from the same try, at +182, -64 and -208 ppm.
   The V-to-I's nets were carried on from the try at the old preset, and its cascode bias ``vcas``
   (R3 and C3, about 22 ns) was still walking from the first try's start, by 2.7 mV over the 12.5 ns
-  of the second try. The five tries of the earlier tuning had left it some 60 ns to settle.
+  of the second try. The five tries of the earlier tuning had left it some 60 ns to settle. Fix:
+  the V-to-I and its outputs take the whole deck's operating point at each new preset. A 25 ns
+  run from the same try at the same preset then read -627, -627, -654 and -652 ppm over its four
+  quarters, with ``vcas`` within 1.4 mV (by hand in a copy of the calibration's folder, ``ngspice
+  -b loop.sp``, 155 CPU s).
 
 * **Ring alone without an operating point at tt.** In the CI signoff run the loop and ripple
   benches stopped at tt in the first try's ring-alone deck (``bench/loop_ring.sp``) with "Transient
@@ -349,6 +410,8 @@ Design failures
 
 Not run
 -------
+
+* The loop bench as it now stands (CPU time, attempt 6) at ss and ff.
 
 * The whole transistor settling after the tuning fix, at any corner.
 * The fallback mode and words other than 24.3.

@@ -245,6 +245,13 @@ def test_a_run_carries_on_from_every_net_but_the_preset_and_the_sources():
         ".ic v(xtop.clkp)=1.6", ".ic v(xtop.xvco.a1p)=1.7", ".ic v(xtop.xfilter.holdb)=1.1"]
 
 
+def test_a_run_leaves_the_v_to_i_to_its_operating_point():
+    state = {"xtop.xvco.a1p": 1.7, "xtop.xvco.vcas": 0.73, "xtop.xvco.vmain": 0.44, "xtop.xvco.vlatch": 0.45,
+             "xtop.xvco.xvtoi.vmid": 0.63, "xtop.xvco.unit3": 1.2, "xtop.xvco.xs1.tail": 0.3}
+    assert loop.continued(state, []).split("\n")[:-1] == [
+        ".ic v(xtop.xvco.a1p)=1.7", ".ic v(xtop.xvco.unit3)=1.2", ".ic v(xtop.xvco.xs1.tail)=0.3"]
+
+
 def test_a_state_without_the_oscillator_fails():
     with pytest.raises(loop.spicerun.SimulationError):
         loop.continued({"vctrl": 0.5, "xtop.xsel.q": 0.2}, [])

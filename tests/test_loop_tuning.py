@@ -76,29 +76,40 @@ def test_next_control_keeps_a_ring_within_tolerance():
     assert loop.next_control([(4, 0.6512, 2.43e9 * (1 - 0.9e-4))], 1.8e9, WORD) == 0.6512
 
 
-def test_tuning_lands_in_one_short_try_and_one_calibration(ring, tmp_path):
+def test_tuning_lands_in_short_tries_and_one_calibration(ring, tmp_path):
     model = ring()
     band, vtune, kvco, log, kinds, tune_cpu, calibration_cpu, place, setup, start = loop.tune_and_calibrate(
         tmp_path, "", "", None, WORD, 1e-12)
     assert band == 4 and kvco == pytest.approx(CURVE_GAIN)
-    assert kinds == ["try", "try", "calibration"]
-    assert [run[4] for run in model.runs] == [loop.RING_FIRST_S, loop.RING_RUN_S, loop.CALIBRATION_S]
+    # the second try comes by a step of 2.3%, so a third one follows before the calibration
+    assert kinds == ["try", "try", "try", "calibration"]
+    assert [run[4] for run in model.runs] == [loop.RING_FIRST_S, loop.RING_RUN_S, loop.RING_RUN_S,
+                                              loop.CALIBRATION_S]
     assert abs(log[-1][2] / WORD - 1) <= loop.RING_TOLERANCE
     # the ring's own line, reached by the step along the gain in place
     assert vtune == pytest.approx(0.65 - 0.02 / (1.15 * CURVE_GAIN / WORD), abs=1e-7)
     assert place == tmp_path / "calibration" and start == "start calibration"
     # the calibration carries on from the last short try
+    assert model.runs[-1][3] == {"after": "ring3"}
+    assert (tune_cpu, calibration_cpu) == (3.0, 10.0)
+
+
+def test_a_try_reached_by_a_small_step_goes_to_the_calibration(ring, tmp_path):
+    # a first try 0.6% off leaves 0.15% after a step of 0.75%, so the second try is trusted
+    model = ring(offset=0.006, slope=1.25)
+    *_, kinds, _tune, _calibration, _place, _setup, _start = loop.tune_and_calibrate(
+        tmp_path, "", "", None, WORD, 1e-12)
+    assert kinds == ["try", "try", "calibration"]
     assert model.runs[-1][3] == {"after": "ring2"}
-    assert (tune_cpu, calibration_cpu) == (2.0, 10.0)
 
 
 def test_a_missed_calibration_is_repeated_from_the_last_try(ring, tmp_path):
     model = ring(drift=1.5e-4)
     *_, log, kinds, _tune, calibration_cpu, place, _setup, _start = loop.tune_and_calibrate(
         tmp_path, "", "", None, WORD, 1e-12)
-    assert kinds == ["try", "try", "calibration", "calibration"]
+    assert kinds == ["try", "try", "try", "calibration", "calibration"]
     assert place == tmp_path / "calibration1" and calibration_cpu == 20.0
-    assert model.runs[-1][3] == model.runs[-2][3] == {"after": "ring2"}
+    assert model.runs[-1][3] == model.runs[-2][3] == {"after": "ring3"}
     assert log[-1][1] < log[-2][1]
     assert abs(log[-1][2] / WORD - 1) <= loop.RING_TOLERANCE
 
