@@ -306,6 +306,13 @@ at tt on the schematic.
    200-step timings from the CI run's fifth tries with the new options gave 37 and 51 ms a step
    and operating points of 33 and 7 s, which put ss near 1,500 s and ff near 1,800 s, so ff may
    still be over the limit.
+7. The same bench at ss (``signoff sim signoff/atrova.toml loop --corner ss``). The tries read
+   +17585, -4103 and -611 ppm, the last after a step of 0.35%, but the first calibration run from
+   it read +234.1 ppm and missed, so a second calibration run followed and hit at +23.1 ppm. The
+   command was stopped by hand in its ten cycles, unfinished, so it gave no rows and no CPU time. A try after a
+   step of 0.35% is therefore not steady to 0.01% at ss either, and each miss costs a calibration
+   run. Reading the tries over their second half only, or a fourth short try before the calibration,
+   are the next things to try.
 
 Whole transistor settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -411,7 +418,7 @@ Design failures
 Not run
 -------
 
-* The loop bench as it now stands (CPU time, attempt 6) at ss and ff.
+* The loop bench as it now stands (CPU time, attempt 6) at ff, and to its end at ss (attempt 7).
 
 * The whole transistor settling after the tuning fix, at any corner.
 * The fallback mode and words other than 24.3.
