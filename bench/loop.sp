@@ -47,7 +47,9 @@ xphase3 phase_q3 refn ring_phase3 vddl vddl 0 sg13g2_dfrbpq_1
 xload clk_out 0 cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
 * a 1 Tohm shunt on every node lets the divider latches find an operating point
-.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12
+* with every net held by .ic the plain newton start does not converge, and each of its iterations
+* pays for the held nets, so the operating point goes straight to coarse gmin steps
+.options method=trap reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12 noopiter gminfactor=100
 
 .control
 set num_threads=1
