@@ -62,6 +62,17 @@ def worst_case(cases, mode):
     return max(chosen, key=lambda case: cases[case][3])
 
 
+def boost_half(parameters, tolerance=0.02):
+    """The fitted boost switch, and R1's piece next to C1 within tolerance of the half that the model shorts."""
+    if "ron_boost_ohm" not in parameters or "r1_c1_ohm" not in parameters:
+        raise fit.FitError("the filter fit gave no boost switch")
+    half = 0.5 * parameters["r1_ohm"]
+    if abs(parameters["r1_c1_ohm"] - half) > tolerance * half:
+        raise fit.FitError(f"R1's piece next to C1 is {parameters['r1_c1_ohm']:.0f} ohm, but the model's boost "
+                           f"shorts half of R1 ({half:.0f} ohm)")
+    return parameters["ron_boost_ohm"]
+
+
 def run(header, netlist, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,6 +89,7 @@ def run(header, netlist, folder):
     selector = fit.fit_selector(header, netlist, folder / "selector")
     loop_filter = fit.fit_filter(header, netlist, folder / "filter")
     base = fit.parameters(pump, pfd, loop_filter, selector, ring_hz, gain, control, supply=supply, window=window)
+    boost_half(base)
     fitted_cpu = behaviour.cpu_seconds() - start
 
     devices = noise.device_estimate(header, netlist, folder / "devices", control)
@@ -94,7 +106,7 @@ def run(header, netlist, folder):
     bands = margins(base, table, window, codes, gains)
     # the step runs at the pump code of the band after it, which the logic presets with the band,
     # and at the boost code for the boost's cycles after the hold
-    stepped = boost.boosted(coded(STEP_WORD), gains, ron_ohm=base.get("ron_boost_ohm"))
+    stepped = boost.boosted(coded(STEP_WORD), gains, ron_ohm=base["ron_boost_ohm"])
     boost_pm, boost_crossover = boost.boost_margin(stepped, table, window)
     settle_s, settled, settle_runs = behaviour.settle(folder / "settle", header, stepped, table, window)
     spurs = [behaviour.spur_run(folder / "spur", header, coded(fcw), table, window, fcw) for fcw in SPUR_WORDS]
@@ -141,6 +153,8 @@ def run(header, netlist, folder):
     print(f"jitter_fallback_white_ps = {white[worst_case(white, 'fallback')][3] * 1e12:.3f}")
     print(f"frac_spur_dbc = {spurs[worst_spur][0]:.2f}")
     print(f"frac_spur_offset_mhz = {spurs[worst_spur][1] / 1e6:.3f}")
+    print(f"ron_boost_ohm = {stepped['ron_boost_ohm']:.2f}")
+    print(f"r1_c1_ohm = {base['r1_c1_ohm']:.1f}")
     print(f"static_offset_ps = {base['static_offset_s'] * 1e12:.1f}")
     print(f"pump_gain_ua = {base['pump_gain_a'] * 1e6:.2f}")
     print(f"pump_gain_step_ua = {coded(STEP_WORD)['pump_gain_a'] * 1e6:.2f}")

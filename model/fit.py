@@ -24,6 +24,8 @@ PFD_SCHEDULE_PS = (100, 100, 300, -100, 200, 0, 100)
 PFD_SETTLE = 2
 PULSE_START = 2e-9
 SELECTOR_EVENTS = 4
+# middle of R1 against its ends in the boost switch's fit (V)
+BOOST_STEP = 10e-3
 
 
 class FitError(RuntimeError):
@@ -261,7 +263,7 @@ def instance(line):
 
 
 def filter_parts(netlist):
-    """Resistors and capacitors of the loop filter by role, and its hold switches' nodes."""
+    """Resistors and capacitors of the loop filter by role, R1's pieces in order from vctrl, and C1's node."""
     pins, lines = subcircuit(netlist, "loop_filter")
     if pins[:4] != ["vctrl", "vtune", "hold", "vref_mid"]:
         raise FitError(f"loop_filter's pins are {pins}, not vctrl vtune hold vref_mid first")
@@ -276,11 +278,21 @@ def filter_parts(netlist):
             capacitors.append((name, nodes[:2], line))
     ground = pins[5] if len(pins) > 5 else "vss"
     series = [part for part in resistors if set(part[1]) == {"vctrl", "vtune"}]
-    zero = [part for part in resistors if "vctrl" in part[1] and "vtune" not in part[1]]
-    if len(series) != 1 or len(zero) != 1:
-        raise FitError("loop_filter needs one resistor from vctrl to vtune and one from vctrl to C1")
-    node = [net for net in zero[0][1] if net != "vctrl"][0]
-    roles = {"r1": [zero[0]], "r3": [series[0]], "c1": [], "c2": [], "c3": []}
+    if len(series) != 1:
+        raise FitError("loop_filter needs one resistor from vctrl to vtune")
+    loaded = {net for part in capacitors for net in part[1]} - {ground}
+
+    # R1 runs from vctrl through bare nodes until the first node with a capacitor, which is C1's
+    chain, node = [], "vctrl"
+    while True:
+        onward = [part for part in resistors if node in part[1] and part is not series[0] and part not in chain]
+        if len(onward) != 1:
+            raise FitError(f"loop_filter needs one resistor on from {node} towards C1, not {len(onward)}")
+        chain.append(onward[0])
+        node = [net for net in onward[0][1] if net != node][0]
+        if node in loaded or node in ("vtune", ground):
+            break
+    roles = {"r1": chain, "r3": series, "c1": [], "c2": [], "c3": []}
     for part in capacitors:
         ends = set(part[1])
         if ground not in ends:
@@ -295,11 +307,22 @@ def filter_parts(netlist):
     return roles, node
 
 
-def filter_deck(netlist, vdd):
-    """One deck that measures every filter part alone (R from a DC current, C from an AC current)
-    and the hold switches' on-resistance in the whole cell."""
+def boost_nodes(roles, node):
+    """Both ends of the piece of R1 next to C1, which the boost switch shorts."""
+    if len(roles["r1"]) < 2:
+        raise FitError("R1 is one piece, so the cell has no node for a boost switch")
+    ends = roles["r1"][-1][1]
+    return [net for net in ends if net != node][0], node
+
+
+def filter_deck(netlist, vdd, step=BOOST_STEP):
+    """One deck that measures every filter part alone (R from a DC current, C from an AC current),
+    the hold switches' on-resistance in the whole cell, and the boost switch in two more cells."""
     roles, node = filter_parts(netlist)
     pins, _ = subcircuit(netlist, "loop_filter")
+    if "boost" not in pins:
+        raise FitError(f"loop_filter's pins are {pins}, with no boost")
+    middle, _ = boost_nodes(roles, node)
     lines, measures = [], []
     for role, parts in roles.items():
         for index, (name, nodes, line) in enumerate(parts):
@@ -310,16 +333,31 @@ def filter_deck(netlist, vdd):
             lines.append(f"vsense_{net} drive_{net} {net} 0")
             measures.append(net)
 
-    # the cell with hold asserted; currents into vctrl and into C1's node give the switches
-    outside = {"vctrl": "cell_vctrl", "vtune": "cell_vtune", "hold": "cell_hold", "vref_mid": "cell_mid"}
-    nets = [outside.get(pin, "cell_vdd" if pin == "vdd" else "0") for pin in pins]
+    # the cell with hold asserted and boost low, as the logic drives them; currents into vctrl
+    # and into C1's node give the hold switches
+    outside = {"vctrl": "cell_vctrl", "vtune": "cell_vtune", "hold": "cell_hold", "vref_mid": "cell_mid",
+               "vdd": "cell_vdd", "boost": "0"}
+    nets = [outside.get(pin, "0") for pin in pins]
     lines += [" ".join(["xcell"] + nets + ["loop_filter"]), f"vcell_vdd cell_vdd 0 {vdd:g}",
               f"vcell_hold cell_hold 0 {vdd:g}", f"vcell_mid cell_mid 0 {vdd / 2:g}",
               "icell_a 0 cell_vctrl dc 0", f"icell_b 0 xcell.{node} dc 0"]
-    deck = ["loop filter parts alone and the hold switches", ".include header.spice", ".include cells.spice",
-            ".global sub!", "vsub sub! 0 0"] + lines + [".control", "set num_threads=1", "op"]
+
+    # boost cells, hold low: vctrl and C1's node sit half a step below vdd/2 and R1's middle half
+    # a step above, so the switch's current is the difference of C1's source between the two
+    low, high = vdd / 2 - step / 2, vdd / 2 + step / 2
+    for state, level in (("on", "cell_vdd"), ("off", "0")):
+        outside = {"vctrl": f"{state}_vctrl", "vtune": f"{state}_vtune", "hold": "0", "vref_mid": "cell_mid",
+                   "vdd": "cell_vdd", "boost": level}
+        nets = [outside.get(pin, "0") for pin in pins]
+        lines += [" ".join([f"xboost_{state}"] + nets + ["loop_filter"]),
+                  f"v{state}_vctrl {state}_vctrl 0 {low:.6g}", f"v{state}_c1 xboost_{state}.{node} 0 {low:.6g}",
+                  f"v{state}_middle xboost_{state}.{middle} 0 {high:.6g}"]
+    deck = ["loop filter parts alone, the hold switches and the boost switch", ".include header.spice",
+            ".include cells.spice", ".global sub!", "vsub sub! 0 0"] + lines + [".control", "set num_threads=1", "op"]
     deck += [f"let i_{net} = i(vsense_{net})" for net in measures if net.startswith("r")]
     deck += [f"print i_{net}" for net in measures if net.startswith("r")]
+    deck += [f"let boost_{state}_{end} = i(v{state}_{end})" for state in ("on", "off") for end in ("c1", "vctrl")]
+    deck += ["print " + " ".join(f"boost_{state}_{end}" for state in ("on", "off") for end in ("c1", "vctrl"))]
     for run, change in enumerate(("", "alter icell_a dc = 1e-6", "alter icell_a dc = 0\nalter icell_b dc = 1e-6")):
         if change:
             deck += [change, "op"]
@@ -342,9 +380,24 @@ def switches(impedance):
     return 1 / to_vctrl, 1 / to_c1
 
 
+def boost_switch(printed, step=BOOST_STEP):
+    """On-resistance of the boost switch and both pieces of R1 in the cell (ohm), from the boost cells' currents."""
+    names = [f"boost_{state}_{end}" for state in ("on", "off") for end in ("c1", "vctrl")]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise FitError(f"the boost cells printed no {', '.join(missing)}")
+    on_c1, on_vctrl, off_c1, off_vctrl = (printed[name] for name in names)
+    if not all(np.isfinite([on_c1, on_vctrl, off_c1, off_vctrl])):
+        raise FitError("the boost cells printed values that are not numbers")
+    through = on_c1 - off_c1
+    if off_c1 <= 0 or off_vctrl <= 0 or on_vctrl <= 0 or through <= 0:
+        raise FitError("the boost switch or a piece of R1 conducts the wrong way, or boost does not close it")
+    return {"ron_boost_ohm": step / through, "r1_c1_ohm": step / off_c1, "r1_vctrl_ohm": step / off_vctrl}
+
+
 def fit_filter(header, netlist, folder):
     """R1, C1, C2, R3 and C3 of the loop filter at the corner, each part simulated with the kit's
-    models, and the on-resistance of both hold switches."""
+    models, the on-resistance of both hold switches and of the boost switch at vdd/2."""
     folder = fresh(folder, header, netlist, [])
     text, roles = filter_deck(netlist, header_value(header, "vdd"))
     deck = folder / "filter_fit.sp"
@@ -373,6 +426,9 @@ def fit_filter(header, netlist, folder):
     a0, b0, a1, b1, a2, b2 = (printed[name] for name in held)
     result["ron_vctrl_ohm"], result["ron_c1_ohm"] = switches([[(a1 - a0) * 1e6, (a2 - a0) * 1e6],
                                                               [(b1 - b0) * 1e6, (b2 - b0) * 1e6]])
+    cell = boost_switch(printed)
+    result["ron_boost_ohm"] = cell["ron_boost_ohm"]
+    result["r1_c1_ohm"] = cell["r1_c1_ohm"]
     return result
 
 

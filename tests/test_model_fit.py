@@ -2,9 +2,26 @@ import numpy as np
 import pytest
 
 from bench import pfdcp
-from model import fit
+from model import bench, fit
 
 FILTER = """** sch_path: loop_filter.sch
+.subckt loop_filter vctrl vtune hold vref_mid vdd vss boost
+XR1 vctrl r1mid sub! rppd w=2e-6 l=18e-6 m=1 b=0
+XR4 r1mid zero sub! rppd w=2e-6 l=18e-6 m=1 b=0
+XC1 zero vss cap_cmim w=50e-6 l=50e-6 m=25
+XC2 vctrl vss cap_cmim w=29e-6 l=29e-6 m=1
+XR3 vctrl vtune sub! rppd w=1e-6 l=19.2e-6 m=1 b=0
+XC3 vtune vss cap_cmim w=23e-6 l=23e-6 m=1
+XC4 vctrl vss cparasitic C=40f
+XC5 vtune vss cparasitic C=20f
+XR2 rtop nref sub! rppd w=1e-6 l=56e-6 m=1 b=0
+XM15 zero za vdd vdd sg13_lv_pmos w=225u l=0.2u ng=45 m=1
+XM40 r1mid ngate zero vss sg13_lv_nmos w=200u l=0.13u ng=20 m=1
+XM41 zero pgate r1mid zero sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+.ends
+"""
+
+SINGLE_FILTER = """** sch_path: loop_filter.sch
 .subckt loop_filter vctrl vtune hold vref_mid vdd vss
 XR1 vctrl zero sub! rppd w=2e-6 l=30e-6 m=1 b=0
 XC1 zero vss cap_cmim w=50e-6 l=50e-6 m=25
@@ -65,16 +82,100 @@ def test_switch_resistances_from_the_held_cell():
 def test_filter_parts_by_role():
     roles, node = fit.filter_parts(FILTER)
     assert node == "zero"
+    assert [name for name, _, _ in roles["r1"]] == ["XR1", "XR4"]
     assert [name for name, _, _ in roles["c2"]] == ["XC2", "XC4"]
     assert [name for name, _, _ in roles["r3"]] == ["XR3"]
+    assert fit.boost_nodes(roles, node) == ("r1mid", "zero")
+
+
+def test_filter_parts_of_the_single_r1_cell():
+    roles, node = fit.filter_parts(SINGLE_FILTER)
+    assert node == "zero"
+    assert [name for name, _, _ in roles["r1"]] == ["XR1"]
+    with pytest.raises(fit.FitError, match="one piece"):
+        fit.boost_nodes(roles, node)
+    with pytest.raises(fit.FitError, match="no boost"):
+        fit.filter_deck(SINGLE_FILTER, 1.2)
+
+
+def test_a_chain_of_three_pieces_in_any_order():
+    text = FILTER.replace("XR4 r1mid zero", "XR4 r1low zero").replace(
+        "XR3 vctrl vtune", "XR5 r1low r1mid sub! rppd w=2e-6 l=6e-6 m=1 b=0\nXR3 vctrl vtune")
+    roles, node = fit.filter_parts(text)
+    assert node == "zero"
+    assert [name for name, _, _ in roles["r1"]] == ["XR1", "XR5", "XR4"]
+    assert fit.boost_nodes(roles, node) == ("r1low", "zero")
+    assert fit.sheet_values(text)["r1_ohm"] == pytest.approx(260.0 * 21)
+
+
+def test_a_capacitor_on_the_middle_of_r1_fails():
+    with pytest.raises(fit.FitError, match="XC1 sits on zero"):
+        fit.filter_parts(FILTER.replace("XC5 vtune", "XC6 r1mid vss cparasitic C=10f\nXC5 vtune"))
+
+
+def test_a_broken_or_branching_chain_fails():
+    with pytest.raises(fit.FitError, match="towards C1"):
+        fit.filter_parts(FILTER.replace("XR4 r1mid zero", "XR4 r1other zero"))
+    with pytest.raises(fit.FitError, match="towards C1"):
+        fit.filter_parts(FILTER.replace("XR2 rtop nref", "XR2 r1mid nref"))
+
+
+def test_the_deck_ties_hold_and_boost_in_every_cell():
+    text, _ = fit.filter_deck(FILTER, 1.2)
+    cells = {line.split()[0]: line.split()[1:-1] for line in text.splitlines() if line.startswith("xcell")
+             or line.startswith("xboost")}
+    assert cells["xcell"][2] == "cell_hold" and cells["xcell"][6] == "0"
+    assert cells["xboost_on"][2] == "0" and cells["xboost_on"][6] == "cell_vdd"
+    assert cells["xboost_off"][2] == "0" and cells["xboost_off"][6] == "0"
+    assert "von_middle xboost_on.r1mid 0 0.605" in text
+    assert "von_c1 xboost_on.zero 0 0.595" in text
+
+
+def boost_currents(ron, near_c1=2361.0, near_vctrl=2361.0, step=fit.BOOST_STEP):
+    return {"boost_on_c1": step / near_c1 + step / ron, "boost_on_vctrl": step / near_vctrl,
+            "boost_off_c1": step / near_c1, "boost_off_vctrl": step / near_vctrl}
+
+
+def test_boost_switch_known_answer():
+    found = fit.boost_switch(boost_currents(18.3, near_c1=2300.0, near_vctrl=2400.0))
+    assert found["ron_boost_ohm"] == pytest.approx(18.3)
+    assert found["r1_c1_ohm"] == pytest.approx(2300.0)
+    assert found["r1_vctrl_ohm"] == pytest.approx(2400.0)
+
+
+def test_boost_switch_swapped_states_fail():
+    printed = boost_currents(18.3)
+    swapped = dict(printed, boost_on_c1=printed["boost_off_c1"], boost_off_c1=printed["boost_on_c1"])
+    with pytest.raises(fit.FitError, match="wrong way"):
+        fit.boost_switch(swapped)
+
+
+def test_boost_switch_missing_or_garbled_fails():
+    printed = boost_currents(18.3)
+    del printed["boost_off_c1"]
+    with pytest.raises(fit.FitError, match="boost_off_c1"):
+        fit.boost_switch(printed)
+    with pytest.raises(fit.FitError, match="not numbers"):
+        fit.boost_switch(dict(boost_currents(18.3), boost_on_c1=float("nan")))
+
+
+def test_the_bench_takes_the_fitted_switch_only_across_half_of_r1():
+    parameters = {"r1_ohm": 4722.0, "r1_c1_ohm": 2361.0, "ron_boost_ohm": 17.9}
+    assert bench.boost_half(parameters) == pytest.approx(17.9)
+    for piece in (2000.0, 2700.0):
+        with pytest.raises(fit.FitError, match="half of R1"):
+            bench.boost_half(dict(parameters, r1_c1_ohm=piece))
+    with pytest.raises(fit.FitError, match="no boost switch"):
+        bench.boost_half({"r1_ohm": 4722.0, "r1_c1_ohm": 2361.0})
 
 
 def test_sheet_values_of_the_drawn_filter():
     values = fit.sheet_values(FILTER)
-    assert values["r1_ohm"] == pytest.approx(3900.0)
+    assert values["r1_ohm"] == pytest.approx(260.0 * 18)
     assert values["c1_f"] == pytest.approx(93.75e-12)
-    assert values["c2_f"] == pytest.approx(3.0375e-12 + 40e-15)
+    assert values["c2_f"] == pytest.approx(1.5e-3 * 29 * 29 * 1e-12 + 40e-15)
     assert fit.sheet_values(FILTER, "wcs")["r3_ohm"] == pytest.approx(286 * 19.2)
+    assert fit.sheet_values(SINGLE_FILTER)["r1_ohm"] == pytest.approx(3900.0)
 
 
 def test_a_filter_without_its_series_resistor_fails():
