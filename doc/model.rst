@@ -111,8 +111,11 @@ results for one band and preset control voltage.
      - Boost length after the hold (s) and pump current ratio of code 3 to the band's code
      - ``boost.boosted``
    * - ``ron_boost_ohm``
-     - Boost switch on-resistance (ohm), 5% of the half of R1 when absent
-     - none yet
+     - Boost switch on-resistance at vdd/2 (ohm)
+     - ``fit_filter``
+   * - ``r1_c1_ohm``
+     - The piece of R1 next to C1, in the cell with boost low (ohm)
+     - ``fit_filter``
 
 The element currents are the DC sweep's at the preset, scaled together so that their sum equals
 the charge gain of the PFD run (``pump_gain_a``), because the switching adds charge to short
@@ -155,8 +158,9 @@ before it runs. The loop bench can call them in its own command.
      - ``clk_to_fb`` of ``sel_measure.selector_figures``
      - 94
    * - ``fit_filter``
-     - each part alone, and the cell with hold asserted
-     - R from a DC current, C from an AC current at 1 MHz, switches from the 2 x 2 impedance
+     - each part alone, the cell with hold asserted, and two cells with boost high and low
+     - R from a DC current, C from an AC current at 1 MHz, hold switches from the 2 x 2 impedance,
+       boost switch from a DC current
      - 1
    * - ``fit_divider``
      - ``bench/mmd.sp`` at ratio 16
@@ -174,6 +178,27 @@ reference buffer's delay (design review D3). The filter's parts are simulated on
 kit's models at the corner, which holds the rppd's head and temperature terms. Against the
 drawn sizes at the nominal sheet values (260 ohm/sq, 1.5 fF/um2) they read R1 3912 ohm for 3900
 and C1 93.95 pF for 93.75 pF at tt.
+
+R1 is taken from the netlist as the chain of rppd resistors from ``vctrl`` through nodes that carry
+no capacitor up to the first node that carries one, which is C1's node. Its pieces are summed
+into ``r1_ohm``, and the last piece is the one that the boost switch shorts. A capacitor on the
+middle of R1 therefore stops the fit, because C1 would then sit on no filter node.
+
+The boost switch is fitted in the cell itself, with its own gate drive. Two copies of the cell
+run with hold low, one with ``boost`` high and one with it low. In both, ``vctrl`` and C1's node
+are held at vdd/2 - ΔV/2 and R1's middle node at vdd/2 + ΔV/2, with ΔV = 10 mV. The piece next to
+C1 and the off switch carry the same current in both copies, so
+
+.. math::
+
+   R_{on} = \frac{\Delta V}{I_{C1,on} - I_{C1,off}}, \qquad R_{1c} = \frac{\Delta V}{I_{C1,off}}
+
+where I_C1 is the current into C1's node. The bench stops if R_1c is more than 2% away from half
+of R1, because the model's boost shorts exactly that half. At vdd/2 the fit reads 17.91 ohm at
+tt, 26.88 ohm at ss and 10.99 ohm at ff, against 18.3, 28.0 and 11.0 ohm from a hand study of the
+switch's transistors, and R_1c reads 2361, 2618 and 2111 ohm for a half of R1 of 2361, 2643 and
+2111 ohm (``fit.fit_filter`` called at each corner from a session script on this branch's cells,
+schematic).
 
 Linearised loop
 ---------------
@@ -244,8 +269,10 @@ where G_c is the charge gain at the band's own code and R_on the switch's on-res
 crossover and the filter's zero both rise about twofold, but the ripple pole stays where it is,
 so the boost state has less margin than the plain loop. The model bench prints that margin as a
 note (``boost.boost_margin``, the linearised loop above with I' and R1') and never takes it into
-``pm_min_deg``, which is computed from the plain parameters only. Until the switch's fitted
-on-resistance is given, R_on is 5% of the half of R1, and ``ron_boost_ohm`` overrides it.
+``pm_min_deg``, which is computed from the plain parameters only. The model bench takes R_on
+from the filter fit (``ron_boost_ohm``), and a fit without it stops the bench. ``boost.boosted``
+called without an on-resistance takes 5% of the half of R1, and so does ``python3 -m model.boost``
+without ``--ron``, even on a record that holds the fitted figure.
 
 In the deck, ``vboost`` rises at the end of the hold and falls 50 reference periods later. It
 scales the pump's B source by G_3/G_c and closes the switch ``sboost`` across ``r1b``.
@@ -729,6 +756,11 @@ Problems met
   --variants plain ideal boost --traces`` on the record of ``signoff sim signoff/atrova.toml model
   --corner ff``, model, drawn in ``doc/plots/settle_ff.png``). The loop was not at fault, and the
   settling time is now read against the locked run.
+* Once R1 was split in two halves around ``r1mid``, the filter fit stopped with "XC1 sits on zero,
+  which is no filter node", and with it the model bench and the model part of the loop bench. The
+  fit took R1 as one resistor from ``vctrl`` and so found ``r1mid`` as C1's node. It now follows
+  the chain of resistors to the first node with a capacitor, and the held cell's ``boost`` pin is
+  tied low.
 * Two Icarus instances in one ngspice run fail with "This VVP simulation has already run and can
   not be reused". The divider and selector are Verilator, and the word step's two logic instances
   sit in one Icarus top (``model/model_logic.sv``).
@@ -778,9 +810,9 @@ Problems met
 What was not run
 ----------------
 
-* The boost switch's on-resistance is 5% of the half of R1, not a fitted figure, and the model
-  raises ``boost`` from a source that follows the hold, not from the logic's own output, because the
-  model's Icarus top holds the lag domain only.
+* The boost switch is fitted at vdd/2 only, and the model takes that one figure over the whole
+  control window. The model raises ``boost`` from a source that follows the hold, not from the
+  logic's own output, because the model's Icarus top holds the lag domain only.
 * The unquantised divider was run at ff only.
 * ``model.ring_flicker`` (the V-to-I through the bias lines) was not run on the present cells, so
   the estimate still takes the V-to-I through the held points with the ring's own devices. The
