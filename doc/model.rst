@@ -197,8 +197,8 @@ where I_C1 is the current into C1's node. The bench stops if R_1c is more than 2
 of R1, because the model's boost shorts exactly that half. At vdd/2 the fit reads 17.91 ohm at
 tt, 26.88 ohm at ss and 10.99 ohm at ff, against 18.3, 28.0 and 11.0 ohm from a hand study of the
 switch's transistors, and R_1c reads 2361, 2618 and 2111 ohm for a half of R1 of 2361, 2643 and
-2111 ohm (``fit.fit_filter`` called at each corner from a session script on this branch's cells,
-schematic).
+2111 ohm (``signoff sim signoff/atrova.toml model --corner X`` at tt, ss and ff, schematic cells,
+and the same figures from ``fit.fit_filter`` called alone).
 
 Linearised loop
 ---------------
@@ -448,9 +448,10 @@ correlation between the lines that its devices give. It prints the sta jitter bo
 Results
 -------
 
-Runs ``signoff sim signoff/atrova.toml model --corner tt`` (and ``ss``, ``ff``), model, with the
-settling boost in the word step and its switch at 5% of the half of R1. The jitter figures are
-estimates. The word, band or offset of each worst case is given in parentheses.
+Runs ``signoff sim signoff/atrova.toml model --corner tt`` (and ``ss``, ``ff``), model, on the
+cells with R1 in two halves and the boost switch, whose on-resistance the filter fit takes from
+the cell at the corner. The three corners ran at once, one ngspice process each. The jitter
+figures are estimates. The word, band or offset of each worst case is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -462,69 +463,74 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - ff
      - Specification
    * - ``settle_us``, worse end, with the boost
-     - 0.668 (high end)
-     - 1.776 (high end)
-     - 1.035 (high end)
+     - 0.663 (high end)
+     - 1.725 (high end)
+     - 0.979 (high end)
      - at most 2
    * - same, the other end
-     - 0.645
-     - 1.677
-     - 0.929
+     - 0.644
+     - 1.710
+     - 0.895
      -
    * - ``settle_word_us``, against the word alone
-     - 1.345
-     - 1.852
+     - 1.046
+     - 1.850
      - 3.174
      -
    * - Locked run's stray from the word (ppm)
-     - 91.9
-     - 67.1
-     - 129.8
+     - 92.2
+     - 66.4
+     - 129.6
      -
    * - Band before and after the step
      - 4 to 5
      - 6 to 6
      - 3 to 3
      -
+   * - ``ron_boost_ohm``, fitted at vdd/2
+     - 17.91
+     - 26.88
+     - 10.99
+     -
    * - Boost state's margin (degrees) at its crossover (MHz), not a row
-     - 46.9 at 7.28
-     - 50.3 at 5.69
-     - 45.5 at 8.55
+     - 47.9 at 7.09
+     - 51.1 at 5.55
+     - 46.6 at 8.32
      -
    * - ``pm_min_deg``
-     - 56.5 (band 0)
-     - 56.9 (band 0)
-     - 56.7 (band 0)
+     - 56.28 (band 0)
+     - 56.68 (band 0)
+     - 56.46 (band 0)
      - at least 55
    * - Crossover of that band (MHz)
-     - 4.19
-     - 3.56
-     - 4.77
+     - 4.21
+     - 3.58
+     - 4.80
      -
    * - ``jitter_sta_ps``, estimate
-     - 11.07 (18.3)
-     - 11.33 (29.9)
-     - 10.67 (18.3)
+     - 10.68 (18.3)
+     - 11.07 (29.9)
+     - 10.29 (18.3)
      - at most 10
    * - same, the ring's flicker left out
-     - 8.51
-     - 7.50
-     - 8.72
+     - 8.16
+     - 7.21
+     - 8.53
      -
    * - ``jitter_fallback_ps``, estimate
-     - 22.79 (19.3)
-     - 16.98 (19.3)
+     - 22.69 (19.3)
+     - 16.87 (19.3)
      - 28.95 (19.3)
      - at most 30
    * - same, the ring's flicker left out
-     - 21.69
-     - 15.35
-     - 28.25
+     - 21.64
+     - 15.24
+     - 28.33
      -
    * - ``frac_spur_dbc``
-     - -30.2 (24.3, 20 MHz)
-     - -33.1 (24.3, 20 MHz)
-     - -26.8 (24.3, 20 MHz)
+     - -30.21 (24.3, 20 MHz)
+     - -33.10 (24.3, 20 MHz)
+     - -26.77 (24.3, 20 MHz)
      - at most -45 (stretch)
    * - Static offset (ps)
      - 165.3
@@ -552,35 +558,46 @@ estimates. The word, band or offset of each worst case is given in parentheses.
      - 2314 (band 3, 0.587 V)
      -
    * - R1 (ohm), C1 (pF), C2 (pF)
-     - 4687, 93.95, 1.306
-     - 5254, 103.36, 1.437
-     - 4184, 84.56, 1.176
+     - 4722, 93.95, 1.306
+     - 5286, 103.36, 1.437
+     - 4221, 84.56, 1.176
+     -
+   * - R1's piece next to C1 in the cell (ohm)
+     - 2361.2
+     - 2617.7
+     - 2110.7
      -
    * - C1's hold switch (ohm)
-     - 16.2
+     - 16.1
      - 24.2
      - 11.5
      -
    * - Static ring gain from vddh, vdd (MHz/V)
      - -262, -86
      - -193, -67
-     - -314, -40
+     - -314, -41
      -
    * - ``fit_cpu_s``, ``noise_cpu_s``
-     - 358, 250
-     - 389, 335
-     - 449, 302
+     - 364, 290
+     - 383, 304
+     - 430, 282
      -
    * - ``cpu_s``
-     - 762
-     - 914
-     - 932
+     - 826
+     - 867
+     - 889
      - 900 (15 minutes)
 
-At tt and FCW 24.3 in the sta mode the estimate splits into the ring 9.91 ps, quantization 3.73
-ps, filter 1.08 ps, pump 0.86 ps and reference 0.21 ps. In the fallback mode quantization is 15.03
-ps at 24.3 and 20.65 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
-(``python3 -m model.plot_phase_noise`` from the tt run's record).
+At tt and FCW 24.3 in the sta mode the estimate splits into the ring 9.44 ps, quantization 3.75
+ps, filter 1.08 ps, pump 0.87 ps and reference 0.21 ps. In the fallback mode quantization is 15.09
+ps at 24.3 and 20.74 ps at 19.3. ``doc/plots/phase_noise_tt.png`` shows the sources at tt and 24.3
+from an earlier run on the single R1 (``python3 -m model.plot_phase_noise`` from that run's
+record), and was not drawn again.
+
+Against the previous runs on the single R1 with the switch at 5% of the half of R1, the split
+R1 reads 0.6% to 0.9% higher, probably from the second pair of rppd heads. The band 0 margin
+fell by about 0.2° and the sta estimate by 0.26 to 0.39 ps. The step with the fitted switch
+(0.76% to 1.02% of the half) settles 5 ns faster at tt, 51 ns at ss and 56 ns at ff.
 
 On the cells before the present ring, a tt run whose tuning table ran fixed 6.5 ns segments at 8
 ps steps (see the problems below) read 1.696 us, 59.2°, 9.58 ps (sta) and 18.29 ps (fallback) in
@@ -589,8 +606,8 @@ the bench's table run on the same cells, and its ring estimate at 24.3 read 8.63
 ps. The estimate
 therefore moves by about a quarter with the bias point of the kicked run.
 
-The cells are those of this branch: every band at pump code 0 (15 uA an element), R1 of 2 um by
-36 um (4.7 kohm) and C2 of 29 um by 29 um (1.26 pF).
+The cells are those of this branch: every band at pump code 0 (15 uA an element), R1 of two
+halves of 2 um by 18 um (4.7 kohm together) and C2 of 29 um by 29 um (1.26 pF).
 
 Loop gain and phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -665,32 +682,33 @@ Code 0 leaves room for the settling boost's fourfold current at code 3.
 Word step
 ~~~~~~~~~
 
-With the boost the word step settles in 0.668 us at tt, 1.776 us at ss and 1.035 us at ff, so the
-row is met at every corner, 11% inside the limit at ss. Without the boost the same records read
-0.786 us at tt, 2.208 us at ss and 1.446 us at ff (``python3 -m model.boost
-build/run/model-X/model.json --corner X --variants plain`` on each corner's record, model), and
-the ss step misses the limit on the loop's own settling. Both figures are read against the locked
-run. At tt from the window's high end the boost lengthens the step from 0.476 to 0.668 us, because
+With the boost and its fitted switch the word step settles in 0.663 us at tt, 1.725 us at ss and
+0.979 us at ff, so the row is met at every corner, 14% inside the limit at ss. Without the boost
+the records of the single R1 read 0.786 us at tt, 2.208 us at ss and 1.446 us at ff (``python3
+-m model.boost build/run/model-X/model.json --corner X --variants plain`` on each corner's record,
+model), and the ss step misses the limit on the loop's own settling. The plain step was not run
+again on the split R1. Both figures are read against the locked
+run. At tt from the window's high end the boost lengthened the step from 0.476 to 0.668 us on the
+single R1 with the switch at 5% of the half, because
 the return to code 0 and the whole of R1 at the boost's end moves the frequency by a few hundred
 ppm while the loop is still settling (the dip after 0.5 us in the ff plot). Against the word alone, which the earlier runs used, the ff step reads 3.174 us
 with the boost because of the modulator's pattern (see Problems met). ``doc/plots/settle_ff.png``
 shows the error against time at ff.
 
-The boost is not in the cells of this branch. It needs the logic's ``boost`` output, the switch
-across the half of R1 next to C1 with a ``boost`` port on ``loop_filter``, and that port in the
-analog top and in every deck that places the filter. The two halves must go in together, because
+The cells carry the boost: the logic's ``boost`` output, and the switch across the half of R1
+next to C1 on the ``boost`` port of ``loop_filter``. The two halves must go in together, because
 the top code with the whole of R1 would raise the crossover about 3.8 times, well past the ripple
-pole. The boost state's own margin is 45.5° at ff against 55° for the rows. It lasts 0.5 us and
-is not a row, but a fitted switch resistance above 5% of the half of R1 lowers it further. With
-the switch at 525 ohm (20% of the half of R1) the ss step reads 1.888 us, still inside the limit,
-and the boost state's margin 46.8° (``python3 -m model.boost build/run/model-ss/model.json --corner
-ss --variants boost --ron 525``, model, 115 CPU s).
+pole. The boost state's own margin is 46.6° at ff with the fitted switch (11 ohm), against 55° for
+the rows. It lasts 0.5 us and is not a row. A larger switch resistance lowers it. With the switch
+at 525 ohm (20% of the half of R1) the ss step on the single R1 read 1.888 us, still inside the
+limit, and the boost state's margin 46.8° (``python3 -m model.boost build/run/model-ss/model.json
+--corner ss --variants boost --ron 525``, model, 115 CPU s).
 
 Rows not met
 ~~~~~~~~~~~~
 
-The sta jitter estimate is over 10 ps at tt (11.08 ps at 18.3, ring 9.61 ps), ss (11.33 ps at
-29.9, ring 11.13 ps) and ff (10.67 ps at 18.3, ring 7.28 ps and quantization 7.65 ps). Moving the
+The sta jitter estimate is over 10 ps at tt (10.68 ps at 18.3, ring 9.14 ps), ss (11.07 ps at
+29.9, ring 10.85 ps) and ff (10.29 ps at 18.3, ring 6.67 ps and quantization 7.69 ps). Moving the
 loop did not bring it under 10 ps while the margin held, as these runs of ``python3 -m model.levers
 build/run/model-ss/fits.json`` with the options given show (ss fits of the cells before the
 present ring, model, estimates):
@@ -739,7 +757,7 @@ The wider loop of the present cells passes more of the 20 MHz tone (-30.2 dBc at
 ss and -26.8 dBc at ff).
 
 The jitter rows rest on the ring's flicker at its upper bound. Without that flicker the sta
-estimate reads 8.51 ps at tt, 7.50 ps at ss and 8.72 ps at ff.
+estimate reads 8.16 ps at tt, 7.21 ps at ss and 8.53 ps at ff.
 
 Problems met
 ------------
