@@ -333,8 +333,8 @@ def filter_deck(netlist, vdd, step=BOOST_STEP):
             lines.append(f"vsense_{net} drive_{net} {net} 0")
             measures.append(net)
 
-    # the cell with hold asserted and boost low, as the logic drives them; currents into vctrl
-    # and into C1's node give the hold switches
+    # the cell held with boost low, as the logic drives it. Currents into vctrl and into C1's node
+    # give the hold switches.
     outside = {"vctrl": "cell_vctrl", "vtune": "cell_vtune", "hold": "cell_hold", "vref_mid": "cell_mid",
                "vdd": "cell_vdd", "boost": "0"}
     nets = [outside.get(pin, "0") for pin in pins]
@@ -342,8 +342,8 @@ def filter_deck(netlist, vdd, step=BOOST_STEP):
               f"vcell_hold cell_hold 0 {vdd:g}", f"vcell_mid cell_mid 0 {vdd / 2:g}",
               "icell_a 0 cell_vctrl dc 0", f"icell_b 0 xcell.{node} dc 0"]
 
-    # boost cells, hold low: vctrl and C1's node sit half a step below vdd/2 and R1's middle half
-    # a step above, so the switch's current is the difference of C1's source between the two
+    # boost cells with hold low. vctrl and C1's node sit half a step below vdd/2 and R1's middle
+    # half a step above, so the switch's current is the difference of C1's sources in the two.
     low, high = vdd / 2 - step / 2, vdd / 2 + step / 2
     for state, level in (("on", "cell_vdd"), ("off", "0")):
         outside = {"vctrl": f"{state}_vctrl", "vtune": f"{state}_vtune", "hold": "0", "vref_mid": "cell_mid",
