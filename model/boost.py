@@ -81,7 +81,9 @@ def main(argv=None):
         # the step runs at the code of the band after it, as in the bench
         after = behaviour.band_for(table, behaviour.exact_frequency(behaviour.STEP_TO))
         parameters = fit.with_code(record["parameters"], gains[record.get("codes", fit.band_codes())[after]])
-        chosen = boosted(parameters, gains, ron_ohm=args.ron)
+        # a record from a fit of the switch carries its on-resistance
+        ron = args.ron if args.ron is not None else record["parameters"].get("ron_boost_ohm")
+        chosen = boosted(parameters, gains, ron_ohm=ron)
         margin, crossover = boost_margin(chosen, table, window)
         folder = record_path.parent / "boost"
         results = {}
