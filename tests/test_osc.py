@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -518,3 +519,36 @@ def test_a_seeded_table_deck_keeps_the_deck_options():
     options = [line for line in text.splitlines() if line.startswith(".options")]
     assert options == [osc.SWEEP_OPTIONS]
     assert ".nodeset v(outp)=1.6 v(xvco.vmain)=0.7" in text
+
+
+def drift_stubs(monkeypatch, failing):
+    """measure_drift with its operating point and tables stubbed; tables fail where failing says."""
+    calls = []
+
+    def table(header, netlist, folder, conditions, step, bands, guess, seed=None):
+        calls.append((Path(folder).name, seed is not None))
+        if failing(Path(folder).name, seed is not None):
+            raise osc.spicerun.SimulationError("ngspice failed: timestep too small")
+        return np.full((osc.BANDS, 3), conditions[0]), None, None, None, None
+
+    monkeypatch.setattr(osc, "operating_point", lambda *args, **kwargs: {"a": 1.0})
+    monkeypatch.setattr(osc, "measure_table", table)
+    monkeypatch.setattr(osc, "corner_conditions", lambda header: (27.0, 1.8, 1.2))
+    return calls
+
+
+def test_drift_runs_a_pair_again_unseeded_when_its_seeded_run_fails(monkeypatch, tmp_path):
+    calls = drift_stubs(monkeypatch, lambda name, seeded: name == "t-40-h1.89-v1.26" and seeded)
+    tuning = np.tile(np.linspace(1.0e9, 4.0e9, osc.BANDS)[:, None], (1, 3))
+    tables = osc.measure_drift("", "", tmp_path, tuning)
+    assert len(tables) == 4
+    assert ("t-40-h1.89-v1.26-unseeded", False) in calls
+    assert [seeded for name, seeded in calls if name != "t-40-h1.89-v1.26-unseeded"] == [True] * 4
+    assert tables[1][0, 0] == -40.0
+
+
+def test_drift_fails_when_the_unseeded_run_fails_too(monkeypatch, tmp_path):
+    drift_stubs(monkeypatch, lambda name, seeded: name.startswith("t125-h1.71"))
+    tuning = np.tile(np.linspace(1.0e9, 4.0e9, osc.BANDS)[:, None], (1, 3))
+    with pytest.raises(osc.spicerun.SimulationError):
+        osc.measure_drift("", "", tmp_path, tuning)
