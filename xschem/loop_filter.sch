@@ -231,35 +231,35 @@ C {lab_pin.sym} 720 1130 0 1 {name=l1230 lab=pgate}
 C {lab_pin.sym} 680 1160 0 0 {name=l1231 lab=boost}
 C {lab_pin.sym} 720 1190 0 1 {name=l1232 lab=vss}
 C {lab_pin.sym} 720 1160 0 1 {name=l1233 lab=vss}
-T {boost switch, 140 um each for 113 ohm at ss, -40 c and 1.14 v, under 5% of the half of r1. no wider, because its capacitance loads c1's node and r1mid even while it is off} -330 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 1400 0 0 {name=M40 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boost switch, 200 um each for under 100 ohm against 2.35 kohm mid window at ss, -40 c and 1.14 v} -330 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1400 0 0 {name=M40 l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 1370 0 1 {name=l1234 lab=r1mid}
 C {lab_pin.sym} -320 1400 0 0 {name=l1235 lab=ngate}
 C {lab_pin.sym} -280 1430 0 1 {name=l1236 lab=zero}
 C {lab_pin.sym} -280 1400 0 1 {name=l1237 lab=vss}
 T {well on c1's node, which takes the body effect off mid window} -130 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=M41 l=0.13u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1400 0 0 {name=M41 l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1370 0 1 {name=l1238 lab=zero}
 C {lab_pin.sym} -120 1400 0 0 {name=l1239 lab=pgate}
 C {lab_pin.sym} -80 1430 0 1 {name=l1240 lab=r1mid}
 C {lab_pin.sym} -80 1400 0 1 {name=l1241 lab=zero}
-T {dummies of 70 um, half the switch's width on each side, on while the switch is off, so that c1's node and r1mid take their channel charge back at every voltage of the window} 170 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=M42 l=0.13u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummies, on while the switch is off, half on c1's node and half on the middle, so that each side takes its channel charge back at every voltage of the window} 170 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=M42 l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l1300 lab=zero}
 C {lab_pin.sym} 280 1400 0 0 {name=l1301 lab=pgate}
 C {lab_pin.sym} 320 1430 0 1 {name=l1302 lab=zero}
 C {lab_pin.sym} 320 1400 0 1 {name=l1303 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M43 l=0.13u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M43 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l1304 lab=zero}
 C {lab_pin.sym} 480 1400 0 0 {name=l1305 lab=ngate}
 C {lab_pin.sym} 520 1430 0 1 {name=l1306 lab=zero}
 C {lab_pin.sym} 520 1400 0 1 {name=l1307 lab=zero}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=M44 l=0.13u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=M44 l=0.13u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1370 0 1 {name=l1400 lab=r1mid}
 C {lab_pin.sym} 680 1400 0 0 {name=l1401 lab=pgate}
 C {lab_pin.sym} 720 1430 0 1 {name=l1402 lab=r1mid}
 C {lab_pin.sym} 720 1400 0 1 {name=l1403 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=M45 l=0.13u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1400 0 0 {name=M45 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l1404 lab=r1mid}
 C {lab_pin.sym} 880 1400 0 0 {name=l1405 lab=ngate}
 C {lab_pin.sym} 920 1430 0 1 {name=l1406 lab=r1mid}
