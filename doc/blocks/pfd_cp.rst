@@ -153,7 +153,9 @@ moves up with the crossover and the phase margin holds. The gate is 200 um of nM
 pMOS at 0.13 um. The pMOS sits in a well tied to C1's node, because a gate driven from 1.14 V is
 weakest at mid window and the body effect of a well on ``vdd`` there roughly doubles the
 on-resistance at ss and -40 °C. The on-resistance over the control window is at most 79 ohm at ss,
--40 °C and 1.14 V (3.1% of the 2.57 kohm half) and 14 to 33 ohm at tt, ss and ff.
+-40 °C and 1.14 V (3.1% of the 2.57 kohm half) and 14 to 33 ohm at tt, ss and ff. With its dummies
+the switch adds about 1 pF to C1 even while ``boost`` is low, which delays the settling run's entry
+into the lock window (see Settling with the switch under Results).
 
 The switch's channel charge would otherwise move ``vctrl`` at every boost. Dummy devices of the same
 total width, on while the switch is off, sit half on C1's node and half on ``r1mid``, so both nodes
@@ -751,37 +753,163 @@ alike, so it is not affected. The same leakage, about 0.15 mV over the 300 ns ru
 steps at ss. The model should take the switch as 18, 28 and 11 ohm at tt, ss and ff (the figure at
 ``vdd``/2, where a boost starts).
 
-The settling bench with ``boost`` tied low (``make settling CORNER=CORNER``, transistors with the
-oscillator and divider behavioural) was run on the new filter. The lock row (at most 1000 ns) is
-still met at every corner, but the lock time rose by about 100 ns at tt and ss:
+Settling with the switch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling bench ties ``boost`` low (transistors with the oscillator and divider behavioural). Its
+lock row is at most 1000 ns. The attempts below were made to bring the lock time back to where it
+stood before the switch. Attempt 2 was run with ``signoff sim signoff/atrova.toml settling --corner
+CORNER`` on a later tree, whose oscillator fit presets ``vtune`` 4.4 mV lower at tt and 3.2 mV lower
+at ss than attempt 1's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 8 38 18 18 18
 
-   * - Run, ``lock_ns`` in ns (final error in ps)
+   * - Attempt
+     - Filter, ``lock_ns`` in ns (final error in ps)
      - tt
      - ss
      - ff
-   * - Filter with R1 in two halves and the boost switch
-     - 552.9 (-1.41)
-     - 777.9 (8.37)
-     - 602.8 (3.42)
-   * - CI signoff run of commit e0c7356, before the change
+   * -
+     - Before the boost switch (CI signoff run of commit e0c7356)
      - 452.5 (3.97)
      - 675.9 (3.85)
      - 604.4 (4.63)
-   * - CPU time of the bench with the new filter (s)
-     - 628
-     - 763
-     - 866
+   * - 1
+     - R1 in two halves, 200 um switch, 100 um dummies (``make settling CORNER=CORNER``, the cell)
+     - 552.9 (-1.41)
+     - 777.9 (8.37)
+     - 602.8 (3.42)
+   * - 2
+     - 140 um switch, 70 um dummies
+     - 552.1 (8.02)
+     - no lock (+17.4)
+     - FFLOCK
+   * -
+     - CPU time of attempt 2 (s)
+     - 735
+     - 766
+     - FFCPU
 
-The same bench in a copy of the project at commit 8252cda gave 452.5 ns at tt again. The tt run's
-deck, run again with its filter edited by hand, gave 454.1 ns with R1 split alone, 463.6 ns with the
-switch and its drivers but no dummies, and 552.5 ns without the two dummies on ``r1mid``. With the
-switch in the cell the time error stays near -30 ps from about 100 to 450 ns, where without it it
-recovers from -44 ps by about 350 ns, and the entry into the 20 ps window then moves by some 100 ns.
-``vctrl`` differs between the two runs by 0.1 to 0.4 mV over that stretch. The cause was not found.
+At ss attempt 2 did not settle. Its error entered the window near 450 ns but rose to +20 to +27 ps
+after 1000 ns, and the bench stopped with "the loop never settles". Its deck, run by hand on the
+200 um cell (``ngspice -b settling.sp``, same reference start), locked at 778.3 ns (351 s of CPU),
+so the 140 um switch was not kept. At ss both cells end some 10 to 20 ps above zero, near the edge
+of the window, where the hold drivers' leakage of about 49 nA out of C1's node at 125 °C has to be
+balanced by the pumps.
+
+After the loop's undershoot the time error stays at -25 to -30 ps for some 300 ns, just outside the
+20 ps lock window, and it wanders by a few picoseconds with the modulator's pattern. The moment at
+which it enters the window for good is therefore sensitive to small changes of the filter, and a
+lock time that moves by 100 ns is not by itself a sign of a fault.
+
+The tt deck of attempt 1 (reference start 29.52 ns) was stopped at 600 ns and run by hand on edited
+copies of the filter. The time error was read from its edges with the bench's own trace
+(``anchored_trace`` in ``bench/loop.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Filter in the tt deck, time error (ps) at
+     - 150 ns
+     - 250 ns
+     - 350 ns
+     - 450 ns
+     - 550 ns
+   * - 200 um switch and all dummies
+     - -27.6
+     - -28.3
+     - -27.7
+     - -27.3
+     - -16.3
+   * - The same without the two dummies on C1's node
+     - -27.2
+     - -29.3
+     - -27.0
+     - -26.7
+     - -16.5
+   * - The nMOS half alone (switch and dummies)
+     - -27.2
+     - -42.7
+     - -24.1
+     - -27.1
+     - -12.5
+   * - No switch and no dummies
+     - -21.0
+     - -41.8
+     - -19.7
+     - -9.2
+     - -5.2
+   * - No switch, 1 pF of ``cap_cpara`` on C1's node
+     - -20.5
+     - -31.5
+     - -26.6
+     - -24.9
+     - -14.0
+   * - 140 um switch and 70 um dummies
+     - -28.2
+     - -30.5
+     - -26.7
+     - -19.7
+     - -4.6
+
+Each hand run took 123 to 143 s of CPU. A capacitor of 1 pF on C1's node with no switch brings the
+slow tail back, so the switch acts through its capacitance and not through leakage, its well tie or
+its gates. An AC run of the filter alone (``hold`` and ``boost`` low, a unit AC current into
+``vctrl``) agrees. Against the filter with no switch, the 200 um switch lowers the impedance by
+1.08% at 10 kHz, which is 1.05 pF more on C1, and adds up to 1.4° of phase lag between 5 and 20 MHz
+through its capacitance on ``r1mid``. The 140 um switch gives 0.77% and 1.0°, and the 1 pF capacitor
+1.03% and no lag.
+
+The released filter with the switch leaks a few nanoamperes at tt (see the drivers study above),
+which the pumps cancel with well under 1 ps of offset. The pMOS well on C1's node also carries a
+junction to the substrate in layout, which the schematic's device models do not hold. It will add to
+C1's node once the cell is drawn.
+
+The boost study on the 140 um switch (``python3 -m bench.hold_path boost --corner CORNER``,
+schematic) met the needs of the model and of the boost at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Figure, 140 um switch
+     - tt
+     - ss
+     - ff
+     - ss, -40 °C, 1.14 V
+   * - Switch on-resistance, largest over the window / at ``vdd``/2 (ohm)
+     - 32.5 / 26.1
+     - 47.3 / 40.0
+     - 20.0 / 15.7
+     - 113.1 / 110.0
+   * - Settled step of ``vctrl`` at boost on / off (mV)
+     - -0.028 / +0.025
+     - +0.046 / +0.103
+     - -0.032 / +0.039
+     - -0.021 / +0.021
+   * - Largest excursion of ``vctrl`` after boost on / off (mV)
+     - +1.41 / -1.35
+     - +2.56 / -1.52
+     - -3.35 / -1.95
+     - -1.75 / -1.51
+   * - Largest area of that excursion after boost on / off (mV ns)
+     - +6.2 / -17.1
+     - +35.1 / -45.8
+     - -24.8 / +9.6
+     - -18.3 / -13.0
+   * - Leakage of the released filter into C1's node / ``vctrl`` (nA, drivers study)
+     - +1.9 / +0.7
+     - -49 / +2.9
+     - -3.1 / -0.9
+     - not run
+   * - CPU time of the boost study (s)
+     - 76
+     - 83
+     - 68
+     - 85
 
 First correction after a hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1267,7 +1395,12 @@ The switch and its dummies under mismatch were not run. Their charge cancels onl
 pairs match.
 
 With the switch in the cell, even with ``boost`` low, the settling bench locks about 100 ns later
-at tt and ss (see Boost switch under Results). The row is still met, but the cause is open.
+at tt and ss than before the switch. The switch acts through the capacitance that it and its
+dummies add to C1 (see Settling with the switch under Results). A narrower switch (140 um, 113 ohm
+at ss, -40 °C and 1.14 V) did not restore the lock time at tt and did not settle at ss, so the
+200 um cell stays. Trimming C1 by the switch's capacitance, or a lock reading less sensitive to the
+slow tail, was not tried. At ss the error ends 10 to 20 ps above zero with either cell, close to the
+window's edge.
 
 Design failures
 ---------------
@@ -1378,6 +1511,9 @@ Design failures
    * - A transmission gate of 40 um nMOS and 40 um pMOS read 857 ohm at ``vdd``/2 at ss, -40 °C and 1.14 V, and one of 200 um each 172 ohm (a trial deck of the two devices alone).
      - At mid window neither half has much gate drive from 1.14 V at -40 °C, and the pMOS's well on ``vdd`` raises its threshold further.
      - 200 um each, with the pMOS well on C1's node: 80 ohm in the same trial, 79 ohm in the cell.
+   * - With the switch in the cell and ``boost`` low, the settling run locked 100 ns later at tt and ss (552.9 and 777.9 ns against 452.5 and 675.9).
+     - The switch and its dummies add about 1 pF to C1. The time error sits just outside the lock window for some 300 ns after the undershoot, so a change of 1% in C1 moves its entry into the window.
+     - Not fixed. A 140 um switch with 70 um dummies gave 552.1 ns at tt and did not settle at ss (see Settling with the switch).
    * - Without dummies the switch moved ``vctrl`` by +0.94 mV at boost off from 0.85 V at tt (+0.24 mV from 0.6 V, -0.35 mV from 0.35 V), which is some 600 ppm of the ring's frequency at 0.85 V.
      - The channel charge of the half that conducts most, the pMOS at the top of the window and the nMOS at the bottom, goes into the filter at boost off and comes out of it at boost on.
      - Dummies of the switch's width, on while it is off.
@@ -1423,6 +1559,11 @@ read 59 ns after boost off. The others are ``python3 -m bench.hold_path boost --
      - 0.029
      - 1.43
      - 18.4
+   * - 6
+     - The same at 140 um with 70 um dummies, not kept
+     - 0.028
+     - 1.41
+     - 17.1
 
 Not run
 -------
@@ -1434,4 +1575,5 @@ run with the passives against the transistors. The first-correction study was ru
 model and the ten-cycle transistor loop were not run with the hold drivers, nor with R1 in two
 halves and the boost switch, and neither were the spur bench and the ripple bench. The
 first-correction study and the dummy-node study were not run again after the boost switch went in.
-Nothing here is extracted.
+On the later tree of attempt 2 the 200 um cell was not run through the settling bench. Its ss deck
+was run by hand on it (778.3 ns), and tt and ff were not. Nothing here is extracted.
