@@ -785,17 +785,18 @@ at ss than attempt 1's.
      - 140 um switch, 70 um dummies
      - 552.1 (8.02)
      - no lock (+17.4)
-     - FFLOCK
+     - 802.8 (1.23)
    * -
      - CPU time of attempt 2 (s)
      - 735
      - 766
-     - FFCPU
+     - 896
 
 At ss attempt 2 did not settle. Its error entered the window near 450 ns but rose to +20 to +27 ps
 after 1000 ns, and the bench stopped with "the loop never settles". Its deck, run by hand on the
-200 um cell (``ngspice -b settling.sp``, same reference start), locked at 778.3 ns (351 s of CPU),
-so the 140 um switch was not kept. At ss both cells end some 10 to 20 ps above zero, near the edge
+200 um cell (``ngspice -b settling.sp``, same reference start), locked at 778.3 ns (351 s of CPU).
+At ff attempt 2 locked 200 ns later than attempt 1, although its error stays within a few
+picoseconds of attempt 1's from 250 ns on. The 140 um switch was therefore not kept. At ss both cells end some 10 to 20 ps above zero, near the edge
 of the window, where the hold drivers' leakage of about 49 nA out of C1's node at 125 °C has to be
 balanced by the pumps.
 
@@ -1397,8 +1398,8 @@ pairs match.
 With the switch in the cell, even with ``boost`` low, the settling bench locks about 100 ns later
 at tt and ss than before the switch. The switch acts through the capacitance that it and its
 dummies add to C1 (see Settling with the switch under Results). A narrower switch (140 um, 113 ohm
-at ss, -40 °C and 1.14 V) did not restore the lock time at tt and did not settle at ss, so the
-200 um cell stays. Trimming C1 by the switch's capacitance, or a lock reading less sensitive to the
+at ss, -40 °C and 1.14 V) did not restore the lock time at tt, did not settle at ss and locked
+200 ns later at ff, so the 200 um cell stays. Trimming C1 by the switch's capacitance, or a lock reading less sensitive to the
 slow tail, was not tried. At ss the error ends 10 to 20 ps above zero with either cell, close to the
 window's edge.
 
@@ -1513,7 +1514,7 @@ Design failures
      - 200 um each, with the pMOS well on C1's node: 80 ohm in the same trial, 79 ohm in the cell.
    * - With the switch in the cell and ``boost`` low, the settling run locked 100 ns later at tt and ss (552.9 and 777.9 ns against 452.5 and 675.9).
      - The switch and its dummies add about 1 pF to C1. The time error sits just outside the lock window for some 300 ns after the undershoot, so a change of 1% in C1 moves its entry into the window.
-     - Not fixed. A 140 um switch with 70 um dummies gave 552.1 ns at tt and did not settle at ss (see Settling with the switch).
+     - Not fixed. A 140 um switch with 70 um dummies gave 552.1 ns at tt, did not settle at ss and gave 802.8 ns at ff (see Settling with the switch).
    * - Without dummies the switch moved ``vctrl`` by +0.94 mV at boost off from 0.85 V at tt (+0.24 mV from 0.6 V, -0.35 mV from 0.35 V), which is some 600 ppm of the ring's frequency at 0.85 V.
      - The channel charge of the half that conducts most, the pMOS at the top of the window and the nMOS at the bottom, goes into the filter at boost off and comes out of it at boost on.
      - Dummies of the switch's width, on while it is off.
