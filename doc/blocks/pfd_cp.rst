@@ -795,10 +795,16 @@ at ss than attempt 1's.
 At ss attempt 2 did not settle. Its error entered the window near 450 ns but rose to +20 to +27 ps
 after 1000 ns, and the bench stopped with "the loop never settles". Its deck, run by hand on the
 200 um cell (``ngspice -b settling.sp``, same reference start), locked at 778.3 ns (351 s of CPU).
-At ff attempt 2 locked 200 ns later than attempt 1, although its error stays within a few
-picoseconds of attempt 1's from 250 ns on. The 140 um switch was therefore not kept. At ss both cells end some 10 to 20 ps above zero, near the edge
-of the window, where the hold drivers' leakage of about 49 nA out of C1's node at 125 °C has to be
-balanced by the pumps.
+At ff attempt 2 locked 200 ns later than attempt 1, although its error stays within about 10 ps of
+attempt 1's from 250 ns on. The 140 um switch was therefore not kept. At ss both cells end some 10
+to 20 ps above zero, near the edge of the window, where the hold drivers' leakage of about 49 nA
+out of C1's node at 125 °C has to be balanced by the pumps.
+
+The tt deck of attempt 2, stopped at 600 ns and run by hand with no switch and no dummies in the
+filter (140 s of CPU), gave -23.8 ps at 450 ns and -19.6 ps at 500 ns. On the later tree the filter
+without the switch has the same slow tail at tt, so there the switch no longer sets the lock time.
+The same deck with the 200 um cell and each square of C1 cut to 49.72 um, which takes the switch's
+1.05 pF back out of C1 (136 s of CPU), gave -24.1 ps at 450 ns and -21.1 ps at 500 ns, no better.
 
 After the loop's undershoot the time error stays at -25 to -30 ps for some 300 ns, just outside the
 20 ps lock window, and it wanders by a few picoseconds with the modulator's pattern. The moment at
@@ -1399,8 +1405,9 @@ With the switch in the cell, even with ``boost`` low, the settling bench locks a
 at tt and ss than before the switch. The switch acts through the capacitance that it and its
 dummies add to C1 (see Settling with the switch under Results). A narrower switch (140 um, 113 ohm
 at ss, -40 °C and 1.14 V) did not restore the lock time at tt, did not settle at ss and locked
-200 ns later at ff, so the 200 um cell stays. Trimming C1 by the switch's capacitance, or a lock reading less sensitive to the
-slow tail, was not tried. At ss the error ends 10 to 20 ps above zero with either cell, close to the
+200 ns later at ff, so the 200 um cell stays. On the later tree the filter without the switch has the same slow tail at tt
+in a hand run. Trimming C1 by the switch's capacitance was tried in one hand run only (see Settling
+with the switch). At ss the error ends 10 to 20 ps above zero with either cell, close to the
 window's edge.
 
 Design failures
