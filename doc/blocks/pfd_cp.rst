@@ -154,8 +154,8 @@ pMOS at 0.13 um. The pMOS sits in a well tied to C1's node, because a gate drive
 weakest at mid window and the body effect of a well on ``vdd`` there roughly doubles the
 on-resistance at ss and -40 °C. The on-resistance over the control window is at most 79 ohm at ss,
 -40 °C and 1.14 V (3.1% of the 2.57 kohm half) and 14 to 33 ohm at tt, ss and ff. With its dummies
-the switch adds about 1 pF to C1 even while ``boost`` is low, which delays the settling run's entry
-into the lock window (see Settling with the switch under Results).
+the switch adds about 1 pF to C1 even while ``boost`` is low, which delayed the settling run's entry
+into the lock window at tt on the tree of its first run (see Settling with the switch under Results).
 
 The switch's channel charge would otherwise move ``vctrl`` at every boost. Dummy devices of the same
 total width, on while the switch is off, sit half on C1's node and half on ``r1mid``, so both nodes
@@ -1402,13 +1402,12 @@ The switch and its dummies under mismatch were not run. Their charge cancels onl
 pairs match.
 
 With the switch in the cell, even with ``boost`` low, the settling bench locks about 100 ns later
-at tt and ss than before the switch. The switch acts through the capacitance that it and its
-dummies add to C1 (see Settling with the switch under Results). A narrower switch (140 um, 113 ohm
-at ss, -40 °C and 1.14 V) did not restore the lock time at tt, did not settle at ss and locked
-200 ns later at ff, so the 200 um cell stays. On the later tree the filter without the switch has the same slow tail at tt
-in a hand run. Trimming C1 by the switch's capacitance was tried in one hand run only (see Settling
-with the switch). At ss the error ends 10 to 20 ps above zero with either cell, close to the
-window's edge.
+at tt and ss than before the switch. On the tree of that run the switch acted through the
+capacitance that it and its dummies add to C1 (see Settling with the switch under Results). A
+narrower switch (140 um, 113 ohm at ss, -40 °C and 1.14 V) did not restore the lock time at tt, did
+not settle at ss and locked 200 ns later at ff, so the 200 um cell stays. On the later tree the
+filter without the switch, and the 200 um cell with C1 trimmed, have the same slow tail at tt in
+hand runs. At ss the error ends 10 to 20 ps above zero with either cell, close to the window's edge.
 
 Design failures
 ---------------
@@ -1520,7 +1519,7 @@ Design failures
      - At mid window neither half has much gate drive from 1.14 V at -40 °C, and the pMOS's well on ``vdd`` raises its threshold further.
      - 200 um each, with the pMOS well on C1's node: 80 ohm in the same trial, 79 ohm in the cell.
    * - With the switch in the cell and ``boost`` low, the settling run locked 100 ns later at tt and ss (552.9 and 777.9 ns against 452.5 and 675.9).
-     - The switch and its dummies add about 1 pF to C1. The time error sits just outside the lock window for some 300 ns after the undershoot, so a change of 1% in C1 moves its entry into the window.
+     - The switch and its dummies add about 1 pF to C1, and 1 pF on C1's node alone gave the same tail in a hand run. The time error sits just outside the lock window for some 300 ns after the undershoot, so a change of 1% in C1 can move its entry into the window.
      - Not fixed. A 140 um switch with 70 um dummies gave 552.1 ns at tt, did not settle at ss and gave 802.8 ns at ff (see Settling with the switch).
    * - Without dummies the switch moved ``vctrl`` by +0.94 mV at boost off from 0.85 V at tt (+0.24 mV from 0.6 V, -0.35 mV from 0.35 V), which is some 600 ppm of the ring's frequency at 0.85 V.
      - The channel charge of the half that conducts most, the pMOS at the top of the window and the nMOS at the bottom, goes into the filter at boost off and comes out of it at boost on.
