@@ -156,12 +156,12 @@ after the first 10 ns in which the frequency still creeps. ``supply_gain_mhz_v``
 Results
 -------
 
-Every figure below is from the schematic (transistors with estimated wire loads), with the bias
-lines from the bias block and the V-to-I with 0.9 pF filter capacitors. They are from ``signoff
-sim signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m bench.osc`` with the supply
-run at the band and control voltage that the same table gives for 2.43 GHz. The 8.1 pF V-to-I
-read the same table within 0.01% with the behavioural bias sources, and its gains from ``vddh``
-are given under Open items.
+Every figure below is from the schematic (transistors with estimated wire loads) of the whole
+oscillator as it is placed in the top: the bias block on the bias lines, the V-to-I with its two
+8.1 pF filter capacitors, and the phase sampler with the divider, selector and buffer as loads.
+They are from ``signoff sim signoff/atrova.toml osc --corner CORNER``, which runs ``python3 -m
+bench.osc`` with the supply run at the band and control voltage that the same table gives for
+2.43 GHz. The tt and ff runs shared the machine with two others, so their CPU times are high.
 
 .. list-table::
    :header-rows: 1
@@ -173,100 +173,119 @@ are given under Open items.
      - ff
      - Limit
    * - Lowest frequency, band 0 at 0.3 V (GHz)
-     - 1.0172
-     - 0.9052
-     - 1.1654
+     - 1.0137
+     - 0.9023
+     - 1.1610
      - at most 1.8 (range_low)
    * - Highest frequency, band 7 at ``vdd`` - 0.3 V (GHz)
-     - 4.3327
-     - 3.2936
-     - 5.7256
+     - 4.3001
+     - 3.2801
+     - 5.6829
      - at least 3.0 (range_high)
    * - Smallest overlap of adjacent bands (%)
-     - 62.54
-     - 51.17
-     - 70.61
+     - 62.72
+     - 50.97
+     - 70.59
      - at least 8 (band_overlap)
    * - Centre of band 0 (GHz)
-     - 1.3384
-     - 1.1007
-     - 1.6836
+     - 1.3337
+     - 1.0903
+     - 1.6768
      - at most 1.91 (band0_centre)
    * - Centre of band 7 (GHz)
-     - 3.7018
-     - 2.9109
-     - 4.7453
+     - 3.6717
+     - 2.8898
+     - 4.7044
      - at least 2.81 (band7_centre)
    * - Drift room (%), with its band
-     - 1.11 (band 5)
-     - 0.87 (band 6)
-     - 5.58 (band 3)
+     - 1.22 (band 5)
+     - 0.94 (band 6)
+     - 5.63 (band 3)
      - at least 0 (drift_room)
    * - Smallest half span of a band (%)
-     - 17.87
-     - 13.20
-     - 22.36
+     - 17.93
+     - 13.35
+     - 22.50
      -
    * - Largest step between band centres
-     - 1.1918
-     - 1.1786
-     - 1.1995
+     - 1.1906
+     - 1.1776
+     - 1.1982
      -
    * - Gain per unit of frequency, least and greatest band (1/V)
-     - 0.5958, 0.8380
-     - 0.4889, 0.6669
-     - 0.6776, 0.9841
+     - 0.5976, 0.8378
+     - 0.4946, 0.6708
+     - 0.6818, 0.9842
      - at least 0.26 at ss
    * - Single-ended swing, I and Q, all bands (mV)
-     - 253 to 384
-     - 311 to 438
-     - 216 to 353
+     - 255 to 385
+     - 311 to 437
+     - 216 to 352
      -
    * - Power from ``vddh`` and ``vdd``, worst point of the table (mW)
-     - 4.527
+     - 4.528
      - 4.486
      - 4.780
      - 7.0 at tt
    * - ``vmid`` (V)
-     - 0.6275
+     - 0.6274
      - 0.6140
-     - 0.6397
+     - 0.6396
      -
    * - Gain from ``vddh`` at 10 MHz, 2.43 GHz (MHz/V)
-     - 101.72 (band 4, 0.6559 V)
-     - 126.76 (band 6, 0.4989 V)
-     - 158.87 (band 3, 0.5856 V)
+     - 20.52 (band 4, 0.6641 V)
+     - 105.40 (band 6, 0.5109 V)
+     - 24.16 (band 3, 0.5916 V)
      - at most 50 (vco_supply_gain)
    * - Gain from ``vdd`` at 20 MHz, 2.43 GHz (MHz/V)
-     - 115.95
-     - 66.01
-     - 46.64
+     - 92.18
+     - 53.26
+     - 9.86
      -
-   * - CPU time of the bench with KLU (s)
-     - 1170
-     - 882
-     - 979
+   * - CPU time of the bench (s)
+     - 1502
+     - 1238
+     - 1351
      - 600 in the architecture's table
-   * - CPU time of the supply run's transient with KLU (s)
-     - 142
-     - 145
-     - 209
-     -
 
 At every corner the least drift room is in a band chosen at -40 C with both supplies high and run
 at 125 C with both low.
 
-With the behavioural bias sources that the decks used before, the CI signoff run read the same
-table rows within 0.8% (band 0 at 0.3 V: 1.016, 0.902 and 1.165 GHz), a drift room of 0.68%,
-0.40% and 5.12%, and a gain from ``vddh`` of 113.8, 99.6 and 179.9 MHz/V at tt, ss and ff. The
-drift room most likely grows because the bias block's flat rail follows 1/R of rppd over
-temperature (2.67% from -40 to 125 C at tt in the bias description, Results), where the
-behavioural source was constant. The gain from ``vddh`` now includes the bias block's own
-response to the ripple, which lowers it at tt and ff and raises it at ss. Neither change was
-split further by a run.
+The gain from ``vddh`` changed with each step that led to the present oscillator. The table
+gives it at tt, ss and ff (MHz/V, schematic, ``signoff sim`` of the osc bench unless noted).
 
-The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V), from the run with 0.9 pF. The run with
-8.1 pF reads every point that its log kept within 0.3 MHz of it.
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Oscillator
+     - tt
+     - ss
+     - ff
+   * - Behavioural bias sources, 0.9 pF V-to-I (CI signoff run)
+     - 113.8
+     - 99.6
+     - 179.9
+   * - Behavioural bias sources, 8.1 pF V-to-I
+     - 27.94
+     - 96.27
+     - 46.08
+   * - Bias block, 0.9 pF V-to-I
+     - 101.72
+     - 126.76
+     - 158.87
+   * - Bias block, 8.1 pF V-to-I, phase sampler on the ring (the table above)
+     - 20.52
+     - 105.40
+     - 24.16
+
+The drift room most likely grows with the bias block because its flat rail follows 1/R of rppd
+over temperature (2.67% from -40 to 125 C at tt in the bias description, Results), where the
+behavioural source was constant. This was not split further by a run.
+
+The band table at tt (GHz, at 0.3 V, 0.6 V and 0.9 V), from the run with the bias block and the
+0.9 pF V-to-I. The run with 8.1 pF reads every point that its log kept within 0.3 MHz of it, and
+the phase sampler on the ring lowers band 0 by 0.4% and band 7 by 0.8% (Phase sampler, Results).
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +481,15 @@ Design failures
    * - What failed
      - Cause
      - Fix
+   * - With the bias block, the 8.1 pF V-to-I and the phase sampler together, the osc bench at ss
+       stopped in its drift run at -40 C, 1.89 V and 1.26 V ("Transient op failed, timestep too
+       small" in a ring stage's HBT).
+     - Each drift pair's operating point starts from node voltages of the corner's own operating
+       point at 1.71 V and 1.14 V, and with KLU those led the first Newton steps astray. The same
+       deck solved without the seed, and without KLU.
+     - A pair whose seeded run fails is run again from no seed in a folder of its own, and a
+       failure of that run stops the bench. The ss bench then passed with the pair run unseeded
+       (``signoff sim signoff/atrova.toml osc --corner ss``).
    * - After the merge of the flat reference, the report printed figures from a table holding a
        NaN, printed its band lines before it failed on a table of the wrong shape, and read 133%
        for a band inside its neighbour's span.
