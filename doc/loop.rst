@@ -350,6 +350,21 @@ Open items
 Design failures
 ---------------
 
+* **Lock at ff after the oscillator changes.** In the CI signoff run of commit 02f7eda the settling
+  run read ``lock_ns`` 502.3, 773.0 and 1201.9 ns at tt, ss and ff, so the ff figure misses the
+  specification's 1000 ns. The loop itself settles: the ff time error reaches -16 ps by 0.35 us and
+  then wanders between -17 and +18 ps about a mean of +4.7 ps, and it leaves the 20 ps window for
+  the last time at 1.2 us (sampled from the run's own edges). The same bench read 604.4 ns in the
+  CI run of e0c7356 and 602.8 ns with the boost switch alone, so the change came with the
+  oscillator fits of the bias block, the 8.1 pF V-to-I and the phase sampler on the ring (band 3,
+  2342 MHz/V). The cause of the larger wander was not looked for, and no fix has been tried.
+* **Loop bench time-out in CI.** In the same CI run the loop bench ran into its 45-minute time-out
+  at tt and ss with eight benches sharing the machine. At tt its tries in place took 13 minutes and
+  two calibration runs another 17, because the first calibration missed, and the ten cycles were
+  still running at the time-out. The bench prints its figures only at its end, so nothing of the
+  run was kept. The 1675 CPU s of the tuning's attempt 6 were measured with the machine shared by
+  fewer runs.
+
 * **Two checked divider cycles in the calibration.** In attempt 5 (CPU time) the calibration run
   started with the divider's lead edge at 0.05 ns, just before the logic's reset ends at 2 ns. The
   logic checks a divider cycle only from the first lag edge after its reset, so the lead edges at

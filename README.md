@@ -53,57 +53,63 @@ Results
 
 The table holds every row of `signoff/atrova.limits.toml` and the project's own rows of
 `signoff/atrova.toml`. Unless a note says otherwise, each figure comes from the CI signoff run
-(`signoff run signoff/atrova.toml`, `make test` in `.ci/run`) of commit e0c7356, whose benches
+(`signoff run signoff/atrova.toml`, `make test` in `.ci/run`) of commit 02f7eda, whose benches
 measure the schematic at tt, ss and ff; `signoff sim signoff/atrova.toml BENCH --corner CORNER`
-reproduces one bench at one corner. A dash marks a corner that the row does not cover. Jitter
-figures are estimates.
+reproduces one bench at one corner. That run ended in SIGNOFF FAIL on rows that were not in the
+pending list then: lock at ff, the model's rows and the loop's rows at tt and ss, whose benches ran
+into their time-outs. Each stands in `signoff/pending` with its reason. A dash
+marks a corner that the row does not cover. Jitter figures are estimates.
 
 | Row | Figure | Limit | tt | ss | ff | Bench | Level |
 |---|---|---|---|---|---|---|---|
-| range_low | `osc.f_min_ghz` | at most 1.8 GHz | 1.016 | 0.902 | 1.165 | osc | schematic |
-| range_high | `osc.f_max_ghz` | at least 3.0 GHz | 4.330 | 3.299 | 5.724 | osc | schematic |
-| band_overlap | `osc.overlap_min_pct` | at least 8% | 62.57 | 50.90 | 70.51 | osc | schematic |
-| band0_centre | `osc.band0_centre_ghz` | at most 1.91 GHz | 1.337 | 1.093 | 1.683 | osc | schematic |
-| band7_centre | `osc.band7_centre_ghz` | at least 2.81 GHz | 3.700 | 2.906 | 4.743 | osc | schematic |
-| drift_room | `osc.drift_room_pct` | at least 0% | 0.68 | 0.40 | 5.12 | osc | schematic |
-| vco_supply_gain | `osc.supply_gain_mhz_v` | at most 50 MHz/V | 113.8 (not met) | 99.6 (not met) | 179.9 (not met) | osc | schematic |
-| jitter_sta | `model.jitter_sta_ps` | at most 10 ps | 11.08 (not met) | 11.33 (not met) | 10.67 (not met) | model | model estimate |
-| jitter_fallback | `model.jitter_fallback_ps` | at most 30 ps | 22.79 | 16.98 | 28.95 | model | model estimate |
-| settle | `model.settle_us` | at most 2 us | 1.034 | 2.258 (not met) | 3.175 (not met) | model | model |
-| phase_margin | `model.pm_min_deg` | at least 55° | 56.48 | 56.85 | 56.70 | model | model |
-| frac_spur (stretch) | `model.frac_spur_dbc` | at most -45 dBc | -30.24 | -33.12 | -26.84 | model | model |
-| ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -60.64 | -66.2 (1) | -57.51 | pfdcp | schematic |
-| lock_tt | `settling.lock_ns` | at most 1000 ns | 452.5 | - | - | settling | schematic, oscillator and divider behavioural |
-| lock | `settling.lock_ns` | at most 1000 ns | 452.5 | 675.9 | 604.4 | settling | schematic, oscillator and divider behavioural |
+| range_low | `osc.f_min_ghz` | at most 1.8 GHz | 1.014 | 0.902 | 1.161 | osc | schematic |
+| range_high | `osc.f_max_ghz` | at least 3.0 GHz | 4.300 | 3.280 | 5.683 | osc | schematic |
+| band_overlap | `osc.overlap_min_pct` | at least 8% | 62.72 | 50.97 | 70.59 | osc | schematic |
+| band0_centre | `osc.band0_centre_ghz` | at most 1.91 GHz | 1.334 | 1.090 | 1.677 | osc | schematic |
+| band7_centre | `osc.band7_centre_ghz` | at least 2.81 GHz | 3.672 | 2.890 | 4.704 | osc | schematic |
+| drift_room | `osc.drift_room_pct` | at least 0% | 1.22 | 0.94 | 5.63 | osc | schematic |
+| vco_supply_gain | `osc.supply_gain_mhz_v` | at most 50 MHz/V | 20.52 | 105.40 (not met) | 24.16 | osc | schematic |
+| jitter_sta | `model.jitter_sta_ps` | at most 10 ps | 10.68 (1, not met) | 11.07 (1, not met) | 10.29 (1, not met) | model | model estimate |
+| jitter_fallback | `model.jitter_fallback_ps` | at most 30 ps | 22.69 (1) | 16.87 (1) | 28.95 (1) | model | model estimate |
+| settle | `model.settle_us` | at most 2 us | 0.663 (1) | 1.725 (1) | 0.979 (1) | model | model |
+| phase_margin | `model.pm_min_deg` | at least 55° | 56.28 (1) | 56.68 (1) | 56.46 (1) | model | model |
+| frac_spur (stretch) | `model.frac_spur_dbc` | at most -45 dBc | -30.21 (1) | -33.10 (1) | -26.77 (1) | model | model |
+| ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -61.60 | -66.67 | -57.79 | pfdcp | schematic |
+| lock_tt | `settling.lock_ns` | at most 1000 ns | 502.3 | - | - | settling | schematic, oscillator and divider behavioural |
+| lock | `settling.lock_ns` | at most 1000 ns | 502.3 | 773.0 | 1201.9 (not met) | settling | schematic, oscillator and divider behavioural |
 | count_tt | `loop.count_errors` | at most 0 | 0 (2) | - | - | loop | schematic |
-| count | `loop.count_errors` | at most 0 | 0 (2) | 0 | 0 | loop | schematic |
-| correction_tt | `loop.correction_pct` | at least 20% | 114.21 (2) | - | - | loop | schematic |
-| correction | `loop.correction_pct` | at least 20% | 114.21 (2) | 108.12 | 112.44 | loop | schematic |
-| power | `loop.power_mw` | at most 20 mW | 13.321 (2) | - | - | loop | schematic |
-| agreement | `loop.agreement_pct` | at most 20% | 14.01 (2) | 8.28 | 12.25 | loop | model against schematic |
-| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 16.67 (3) | not run (4) | time-out (4) | ripple | schematic |
+| count | `loop.count_errors` | at most 0 | 0 (2) | 0 (2) | not run (2) | loop | schematic |
+| correction_tt | `loop.correction_pct` | at least 20% | 114.77 (2) | - | - | loop | schematic |
+| correction | `loop.correction_pct` | at least 20% | 114.77 (2) | 106.12 (2) | not run (2) | loop | schematic |
+| power | `loop.power_mw` | at most 20 mW | 13.388 (2) | - | - | loop | schematic |
+| agreement | `loop.agreement_pct` | at most 20% | 14.06 (3) | not run (2) | not run (2) | loop | model against schematic |
+| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 13.66 (4) | time-out (4) | time-out (4) | ripple | schematic |
 | divider_miscount | `divider.miscount` | at most 0 | 0 | 0 | 0 | divider | schematic |
 | pump_mismatch (stretch) | `pumps.mismatch_pct` | reported, 30 samples | not built | not built | not built | none yet | schematic, mismatch |
 | pump_error_no_dwa (stretch) | `pumps.inband_error_no_dwa_dbc` | reported, 30 samples | not built | not built | not built | none yet | model on measured elements |
 | pump_error_dwa (stretch) | `pumps.inband_error_dwa_dbc` | reported, 30 samples | not built | not built | not built | none yet | model on measured elements |
 | logic_power (stretch) | `flow.power_mw` | reported | not built | - | - | none yet | flow estimate |
 | logic_failures | `logic.failures` | at most 0 | 0 | - | - | logic | RTL in Icarus |
-| logic_cases | `logic.cases` | at least 8 | 20 | - | - | logic | RTL in Icarus |
+| logic_cases | `logic.cases` | at least 8 | 21 | - | - | logic | RTL in Icarus |
 | reset_unknown | `logic.reset_unknown` | at most 0 | 0 | - | - | logic | RTL in Icarus |
 | route_violations | `flow.route_violations` | at most 0 | not built | - | - | none yet | routed logic |
 | setup_slack | `flow.setup_slack_ns` | at least 0 ns | not built | - | - | none yet | routed logic, slow and fast Liberty |
 | hold_slack | `flow.hold_slack_ns` | at least 0 ns | not built | - | - | none yet | routed logic, slow and fast Liberty |
 | total_power_mw (goal) | power + logic_power | at most 20 mW | not built | - | - | power and the flow | schematic and flow estimate |
 
-1. The CI run stopped at ss because the swept errors did not straddle the balance at the lowest
-   pump code. The figure is from `signoff sim signoff/atrova.toml pfdcp --corner ss` on the fixed
-   bench, which sweeps again around the balance (Vector PFD and vector charge pump).
-2. The CI run stopped at tt in the ring-alone operating point of the tuning in place. The figure is
-   from `signoff sim signoff/atrova.toml loop --corner tt` on the fixed deck, which holds the next
-   stages' rails low at the operating point (The closed loop, Design failures).
-3. By hand in two parts at pump code 1, before the filter change (Ripple bench).
-4. The CI run stopped at ss as in note 1 and ran into its 45-minute time-out at ff.
-
+1. The model bench ran into its 20-minute time-out at every corner in the CI run, on a machine
+   that three further loop runs were sharing. The figures are from `signoff sim
+   signoff/atrova.toml model --corner CORNER` with the settling boost built and its switch fitted,
+   on the cells before the phase sampler was put on the ring (Behavioural loop model).
+2. The loop bench ran into its 45-minute time-out at tt and ss in the CI run, with eight benches
+   sharing the machine, and printed nothing. The figures are from `signoff sim
+   signoff/atrova.toml loop --corner tt,ss` on commit 909e144, whose cells are those of the CI
+   run. That run reached neither the model part nor the ff corner before its own time-out.
+3. From `signoff sim signoff/atrova.toml loop --corner tt` on the cells before the phase sampler
+   was put on the ring, in 1675 CPU s (The closed loop, CPU time).
+4. From `signoff sim signoff/atrova.toml ripple --corner tt` before the loop bench's cheaper
+   operating point and the phase sampler were merged (Ripple bench). The CI run reached its
+   time-out.
 The drawn phase selector's rows are judged on its extracted cell alone in `signoff/selector.toml`.
 The cell is not drawn yet, so that configuration has no figure.
 
@@ -112,13 +118,13 @@ time):
 
 | Bench | CPU minutes at tt | Budget (minutes) | Run |
 |---|---|---|---|
-| osc | 16.4 (supply run included) | 10 | CI signoff run |
-| divider | 12.2 | 10 | CI signoff run |
-| pfdcp | 6.5 | 5 | CI signoff run |
-| model | 12.3 | 15 | CI signoff run |
-| settling | 11.9 | 20 | CI signoff run |
-| loop | 37.7 | 30 | `signoff sim signoff/atrova.toml loop --corner tt` (note 2) |
-| ripple | about 50, by hand at pump code 1 | 35 | `python3 -m bench.ripple --corner tt` |
+| osc | 25.3 (supply run included) | 10 | CI signoff run |
+| divider | 8.7 | 10 | CI signoff run |
+| pfdcp | 4.0 | 5 | CI signoff run |
+| model | 13.8 | 15 | `signoff sim signoff/atrova.toml model --corner tt` (note 1) |
+| settling | 16.5 | 20 | CI signoff run |
+| loop | 27.9 | 30 | `signoff sim signoff/atrova.toml loop --corner tt` (note 3) |
+| ripple | 35.9 | 35 | `signoff sim signoff/atrova.toml ripple --corner tt` (note 4) |
 | logic | under 1 | 10 | `python3 -m bench.logic` |
 | flow | not built | 10 | none |
 
