@@ -52,26 +52,29 @@ First review
      - ``lock_ns`` from the output's time error against an ideal clock anchored to the reference,
        in a 1.5 us settling run.
      - ``python3 -m bench.settling --corner CORNER`` (``lock_ns``)
-     - Open: at tt the settling run never settles, -14.5 ps over its last 200 ns against a window
-       of +-20 ps (The closed loop, Results). Not run at ss and ff.
+     - Open at ff: the settling run reads 502.3, 773.0 and 1201.9 ns at tt, ss and ff in the CI
+       signoff run of 02f7eda, so ff misses the 1000 ns. The ff time error wanders by about
+       +-17 ps after 0.35 us (The closed loop, Design failures).
    * - R4
      - Ripple at a supply gain of 150 MHz/V pushes the deterministic jitter past 20 ps.
      - major
      - Supply gain under 50 MHz/V at 10 MHz, and a ripple run started in lock.
      - ``python3 -m bench.osc --corner CORNER`` (``supply_gain_mhz_v``), ``python3 -m bench.ripple
        --corner CORNER`` (``dj_pp_ps``)
-     - Open: the ring's gain from vddh is 111, 99 and 175 MHz/V at tt, ss and ff with the flat
-       V-to-I reference (Oscillator, Open items), and the configured osc bench prints it in row
-       vco_supply_gain. ``dj_pp_ps`` is 16.67 ps at tt from a hand run in two parts (Ripple bench), and
-       the bench does not finish inside its 45-minute time-out.
+     - Open at ss: with 8.1 pF filters on the V-to-I's mirror gate and ``vmid`` the ring's gain from
+       ``vddh`` is 20.52, 105.40 and 24.16 MHz/V at tt, ss and ff in the CI signoff run of 02f7eda,
+       with the bias block and the phase sampler in the bench (Oscillator, Results; five attempts
+       under Open items). ``dj_pp_ps`` is 13.66 ps at tt from ``signoff sim`` (Ripple bench), and
+       the bench reached its 45-minute time-out in CI.
    * - R5
      - One run for settling and ripple does not fit the CPU time.
      - major
      - Separate settling, ten-cycle and ripple benches, each printing its own CPU time.
      - ``cpu_s`` of the settling, loop and ripple benches
-     - Open: at tt the settling bench takes 11.9 CPU minutes against 20, the loop bench about
-       36 to 38 against 30 and the ripple bench about 50 against 35 (The closed loop, Results; Ripple
-       bench, CPU time).
+     - Open: at tt the settling bench takes 16.5 CPU minutes against 20 in the CI signoff run of
+       02f7eda, the loop bench 27.9 against 30 and the ripple bench 35.9 against 35 in ``signoff
+       sim`` runs, but the loop and ripple benches ran into their 45-minute time-outs in CI with
+       eight benches sharing the machine (The closed loop, Design failures; Ripple bench).
    * - R6
      - Words that the divider cannot divide by are accepted.
      - major
@@ -120,94 +123,11 @@ First review
        10%.
      - * ``python3 -m model.bench --corner CORNER`` (``settle_us``)
        * ``python3 -m bench.hold_path --corner CORNER``
-     - ``settle_us`` is 1.735, 1.974 and 1.183 us (model), so ss keeps 1.3% of margin and the
-       boost is not built. The 20 ns hold leaves ``vctrl`` 207 to 261 mV short of the window's
-       centre from 0.35 V (Vector PFD and vector charge pump, Hold path). Open.
-
-Second reading
---------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 24 7 24 18 22
-
-   * - Case
-     - Failing case
-     - Grade
-     - Fix
-     - Covered by
-     - Status
-   * - C1
-     - A band calibrated cold at low supply runs out of control range when the tile warms at high
-       supply, and a lost lock starts no new search.
-     - major
-     - Bands wide enough for half a step plus the drift, judged on the band the search would
-       choose for every word over the four pairs of temperature and supply extremes.
-     - ``python3 -m bench.osc --corner CORNER`` (row drift_room)
-     - Met on the schematic: the least drift room is +0.68% at tt (band 5), +0.41% at ss (band 6)
-       and +5.07% at ff (band 3) with the V-to-I's 57% PTAT share (Oscillator, Results).
-   * - C2
-     - The band search counts bands above 4 GHz on fast parts, beyond the divider's speed.
-     - major
-     - The search runs upwards from band 0, stops after the first centre above 3.0 GHz and marks
-       the bands above it unusable. The divider and selector are benched at the top of that band.
-     - * ``python3 -m bench.logic``, cases ``cold_averaging`` and ``cold_fallback``
-       * ``python3 -m bench.divider --corner CORNER``
-     - Met: the rule is in the sequencer and both cold cases pass (Logic, Start-up and band search),
-       and with the ratio gate the divider and selector count every ratio at 3.0 GHz and at the top of
-       the highest usable band at tt, ss and ff (Multi-modulus divider, Results). The row
-       divider_miscount runs under signoff.
-   * - C3
-     - bias_ok at half current lets the search calibrate during a slow ``vddh`` ramp.
-     - major
-     - bias_ok only with ``vddh`` above about 1.65 V and the core settled, and a wait of 150 us
-       before the search.
-     - * ``python3 -m bench.bias start --corner CORNER``
-       * ``python3 -m bench.logic``, case ``supply_ramp``
-     - Met: bias_ok rises at a ``vddh`` of 1.656 to 1.671 V at tt, ss, ff, -40 and 125 °C (Bias,
-       Results), and the search starts 150 us after both supplies are good (Logic, Logic bench).
-       At the crossings the trip is 1.701 V slow and cold and 1.649 V fast and hot at low supply,
-       both listed in the bias description.
-   * - C4
-     - locked stays high while the frequency is still wrong after a retarget, or while the count
-       slips.
-     - major
-     - locked cleared at every retarget, mode change and search, and set only after 2 us in which
-       the lag edge stayed within two ring periods of its place.
-     - ``python3 -m bench.logic``, cases ``retarget``, ``mode_change`` and ``short_band``
-     - Met in the RTL with the phase sampler modelled: locked is set only after 200 cycles in the
-       two-period window with a net walk under a quarter period, and ``retarget``, ``mode_change`` and
-       ``short_band`` pass (Logic, Lock detection). Open: the sampler cell (Phase sampler) is not yet on
-       the ring or in the top.
-   * - C5
-     - The pumps pull ``vctrl`` off ``vref_mid`` during calibration.
-     - major
-     - The PFDs held in reset with the pumps on the dummy node during the search (``pfd_hold``),
-       and a transistor bench of the hold path from the real ``vref_mid``.
-     - ``python3 -m bench.hold_path --corner CORNER``
-     - Met on the schematic: at the end of the search hold ``vctrl`` and C1's node read 0.0 mV
-       from ``vref_mid`` at tt, ss and ff, and the release steps ``vctrl`` by at most 0.37 mV (Vector PFD and vector charge pump, Hold path).
-   * - C6
-     - Cold start reports cal_fail for legal words at the ends of the range.
-     - minor
-     - Band 0's centre at most 1.91 GHz and band 7's at least 2.81 GHz at every corner.
-     - ``python3 -m bench.osc --corner CORNER`` (rows band0_centre, band7_centre)
-     - Met on the schematic: band 0's centre is 1.337, 1.093 and 1.683 GHz and band 7's 3.700,
-       2.906 and 4.743 GHz at tt, ss and ff (Oscillator, Results).
-
-Second round: the loop's sign-off by two runs
----------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 24 7 24 18 22
-
-   * - Case
-     - Failing case
-     - Grade
-     - Fix
-     - Covered by
-     - Status
+     - Built: the logic asserts ``boost`` for 50 reference cycles after a retarget's hold with
+       ``cp_code`` 3, and a switch of 17.9, 26.9 and 11.0 ohm (fitted at tt, ss and ff) shorts the
+       half of R1 next to C1. ``settle_us`` is 0.663, 1.725 and 0.979 us with it (model, ``signoff
+       sim`` before the phase sampler was merged), read against a run locked at the new word. The
+       CI run's model bench ran into its time-out. Open until CI measures it.
    * - R11
      - The ten-cycle rows fail a correct design when the ring starts slightly off the word: at a
        residual of 0.18% the agreement gap is 20.3%.
@@ -227,8 +147,9 @@ Second round: the loop's sign-off by two runs
      - Judge the step count on ``dj_pp`` itself at n and 2n steps, each with its own tuning in
        place, once outside CI, over the second of two ripple periods.
      - ``python3 -m bench.ripple --corner tt --steps N``
-     - Open: 25 and 50 steps gave 17.10 and 13.04 ps on the earlier pump and loads, 4.1 ps apart.
-       The comparison at n and 2n on the present cells has not been run (Ripple bench, Step count).
+     - Open: on the present cells 25 and 50 steps a ring cycle gave 16.54 and 13.66 ps at tt, 2.9 ps
+       apart, each with its own tuning, so 50 steps stay. The pair 50 and 100 was not run, so the
+       1 ps agreement is not shown (Ripple bench).
    * - R13
      - Cold start calibrates at low ``vdd`` when ``vddh`` comes up first, which builds a table
        about 2.6% low.
@@ -252,7 +173,9 @@ Second round: the loop's sign-off by two runs
      - Built in the RTL: the lock detector reads the ring's phase at each reference edge from a
        phase sampler, and ``short_band`` passes with locked low and loss_of_lock clear; two attempts are
        recorded (Logic, Lock detection). The sampler cell passes its own bench at tt, ss and ff (Phase
-       sampler). Open: the sampler is not yet on the ring or in the top, so the logic bench models it.
+       sampler). The sampler is on the ring and in the analog top, and moves band 0 and band 7 by at
+       most 0.84%. Open: no transistor run reads its codes through the lock detector, and the logic
+       bench models it.
    * - R15
      - No loop run exercises the divider's other ratios or 3.0 GHz.
      - major
