@@ -220,8 +220,8 @@ Review of the first transistor loop
      - ``vmid`` and the reference current from the bias's flat reference.
      - ``python3 -m bench.osc --corner CORNER`` (``vdd_gain_mhz_v``)
      - Fixed for ``vmid``: the V-to-I takes its reference and ``vmid`` from the bias's flat rail. The
-       ring's gain from ``vdd`` is 108.9, 74.5 and 34.3 MHz/V at tt, ss and ff, read at 20 MHz
-       (Oscillator, Results). The gain from ``vddh`` stays open (R4).
+       ring's gain from ``vdd`` is 92.18, 53.26 and 9.86 MHz/V at tt, ss and ff, read at 20 MHz in the
+       CI signoff run of 02f7eda (Oscillator, Results). The gain from ``vddh`` stays open at ss (R4).
    * - D3
      - About 100 ps of static phase offset sits in the reference path, 65 to 160 ps by corner.
      - major
