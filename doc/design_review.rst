@@ -73,7 +73,7 @@ First review
      - ``cpu_s`` of the settling, loop and ripple benches
      - Open: at tt the settling bench takes 16.5 CPU minutes against 20 in the CI signoff run of
        02f7eda, the loop bench 27.9 against 30 and the ripple bench 35.9 against 35 in ``signoff
-       sim`` runs, but the loop and ripple benches ran into their 45-minute time-outs in CI with
+       sim`` runs, but the loop and ripple benches ran into their 45-minute time-outs at every corner in CI with
        eight benches sharing the machine (The closed loop, Design failures; Ripple bench).
    * - R6
      - Words that the divider cannot divide by are accepted.

@@ -359,7 +359,7 @@ Design failures
   oscillator fits of the bias block, the 8.1 pF V-to-I and the phase sampler on the ring (band 3,
   2342 MHz/V). The cause of the larger wander was not looked for, and no fix has been tried.
 * **Loop bench time-out in CI.** In the same CI run the loop bench ran into its 45-minute time-out
-  at tt and ss with eight benches sharing the machine. At tt its tries in place took 13 minutes and
+  at tt, ss and ff with eight benches sharing the machine. At tt its tries in place took 13 minutes and
   two calibration runs another 17, because the first calibration missed, and the ten cycles were
   still running at the time-out. The bench prints its figures only at its end, so nothing of the
   run was kept. The 1675 CPU s of the tuning's attempt 6 were measured with the machine shared by

@@ -56,7 +56,7 @@ The table holds every row of `signoff/atrova.limits.toml` and the project's own 
 (`signoff run signoff/atrova.toml`, `make test` in `.ci/run`) of commit 02f7eda, whose benches
 measure the schematic at tt, ss and ff; `signoff sim signoff/atrova.toml BENCH --corner CORNER`
 reproduces one bench at one corner. That run ended in SIGNOFF FAIL on rows that were not in the
-pending list then: lock at ff, the model's rows and the loop's rows at tt and ss, whose benches ran
+pending list then: lock at ff, the model's rows and the loop's rows, whose benches ran
 into their time-outs. Each stands in `signoff/pending` with its reason. A dash
 marks a corner that the row does not cover. Jitter figures are estimates.
 
@@ -101,7 +101,7 @@ marks a corner that the row does not cover. Jitter figures are estimates.
    that three further loop runs were sharing. The figures are from `signoff sim
    signoff/atrova.toml model --corner CORNER` with the settling boost built and its switch fitted,
    on the cells before the phase sampler was put on the ring (Behavioural loop model).
-2. The loop bench ran into its 45-minute time-out at tt and ss in the CI run, with eight benches
+2. The loop bench ran into its 45-minute time-out at tt, ss and ff in the CI run, with eight benches
    sharing the machine, and printed nothing. The figures are from `signoff sim
    signoff/atrova.toml loop --corner tt,ss` on commit 909e144, whose cells are those of the CI
    run. That run reached neither the model part nor the ff corner before its own time-out.
