@@ -254,6 +254,8 @@ the word instead of 0.1%, and takes no secant between a short try and a calibrat
 Not run
 -------
 
-The bench with its present tuning was run at tt only, and ss and ff were not run at any step count.
-At ff, where the CI signoff run timed out, the tuning may take more tries than at tt. The step-count
+The bench with its present tuning was run at tt only by hand, and ss and ff were not run at any
+step count. In the CI signoff run of commit 02f7eda, with the loop bench's cheaper operating point
+and the phase sampler merged, the bench ran into its 45-minute time-out at tt and ss during the
+ripple run itself, with eight benches sharing the machine, and printed no figure. The step-count
 comparison was not run at 100 steps.
