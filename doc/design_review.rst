@@ -128,6 +128,91 @@ First review
        half of R1 next to C1. ``settle_us`` is 0.663, 1.725 and 0.979 us with it (model, ``signoff
        sim`` before the phase sampler was merged), read against a run locked at the new word. The
        CI run's model bench ran into its time-out. Open until CI measures it.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Grade
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - A band calibrated cold at low supply runs out of control range when the tile warms at high
+       supply, and a lost lock starts no new search.
+     - major
+     - Bands wide enough for half a step plus the drift, judged on the band the search would
+       choose for every word over the four pairs of temperature and supply extremes.
+     - ``python3 -m bench.osc --corner CORNER`` (row drift_room)
+     - Met on the schematic: the least drift room is +1.22% at tt (band 5), +0.94% at ss (band 6)
+       and +5.63% at ff (band 3) in the CI signoff run of 02f7eda (Oscillator, Results).
+   * - C2
+     - The band search counts bands above 4 GHz on fast parts, beyond the divider's speed.
+     - major
+     - The search runs upwards from band 0, stops after the first centre above 3.0 GHz and marks
+       the bands above it unusable. The divider and selector are benched at the top of that band.
+     - * ``python3 -m bench.logic``, cases ``cold_averaging`` and ``cold_fallback``
+       * ``python3 -m bench.divider --corner CORNER``
+     - Met: the rule is in the sequencer and both cold cases pass (Logic, Start-up and band search),
+       and with the ratio gate the divider and selector count every ratio at 3.0 GHz and at the top of
+       the highest usable band at tt, ss and ff (Multi-modulus divider, Results). The row
+       divider_miscount runs under signoff.
+   * - C3
+     - bias_ok at half current lets the search calibrate during a slow ``vddh`` ramp.
+     - major
+     - bias_ok only with ``vddh`` above about 1.65 V and the core settled, and a wait of 150 us
+       before the search.
+     - * ``python3 -m bench.bias start --corner CORNER``
+       * ``python3 -m bench.logic``, case ``supply_ramp``
+     - Met: bias_ok rises at a ``vddh`` of 1.656 to 1.671 V at tt, ss, ff, -40 and 125 °C (Bias,
+       Results), and the search starts 150 us after both supplies are good (Logic, Logic bench).
+       At the crossings the trip is 1.701 V slow and cold and 1.649 V fast and hot at low supply,
+       both listed in the bias description.
+   * - C4
+     - locked stays high while the frequency is still wrong after a retarget, or while the count
+       slips.
+     - major
+     - locked cleared at every retarget, mode change and search, and set only after 2 us in which
+       the lag edge stayed within two ring periods of its place.
+     - ``python3 -m bench.logic``, cases ``retarget``, ``mode_change`` and ``short_band``
+     - Met in the RTL with the phase sampler modelled: locked is set only after 200 cycles in the
+       two-period window with a net walk under a quarter period, and ``retarget``, ``mode_change`` and
+       ``short_band`` pass (Logic, Lock detection). The sampler cell is on the ring and in the top
+       (Phase sampler). Open: no transistor run reads its codes through the lock detector.
+   * - C5
+     - The pumps pull ``vctrl`` off ``vref_mid`` during calibration.
+     - major
+     - The PFDs held in reset with the pumps on the dummy node during the search (``pfd_hold``),
+       and a transistor bench of the hold path from the real ``vref_mid``.
+     - ``python3 -m bench.hold_path --corner CORNER``
+     - Met on the schematic: at the end of the search hold ``vctrl`` and C1's node read 0.0 mV
+       from ``vref_mid`` at tt, ss and ff, and the release steps ``vctrl`` by at most 0.37 mV (Vector PFD and vector charge pump, Hold path).
+   * - C6
+     - Cold start reports cal_fail for legal words at the ends of the range.
+     - minor
+     - Band 0's centre at most 1.91 GHz and band 7's at least 2.81 GHz at every corner.
+     - ``python3 -m bench.osc --corner CORNER`` (rows band0_centre, band7_centre)
+     - Met on the schematic: band 0's centre is 1.334, 1.090 and 1.677 GHz and band 7's 3.672,
+       2.890 and 4.704 GHz at tt, ss and ff in the CI signoff run of 02f7eda (Oscillator, Results).
+
+Second round: the loop's sign-off by two runs
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Grade
+     - Fix
+     - Covered by
+     - Status
    * - R11
      - The ten-cycle rows fail a correct design when the ring starts slightly off the word: at a
        residual of 0.18% the agreement gap is 20.3%.
