@@ -32,10 +32,9 @@ First review
      - Eight bands in equal ratios of about 1.125, from seven graded capacitor units under a
        thermometer decoder, each band at least +-7% wide.
      - ``python3 -m bench.osc --corner CORNER`` (rows range_low, range_high, band_overlap)
-     - Met on the schematic with the bench's earlier load models: lowest 1.330, 1.086 and
-       1.653 GHz, highest 4.404, 3.268 and 5.834 GHz, smallest overlap 24.4% (Oscillator,
-       Results). Open: the present cells (real loads, bands moved down, V-to-I on the flat
-       reference) have no recorded table.
+     - Met on the schematic with the real loads, the bias block and the phase sampler: lowest
+       1.014, 0.902 and 1.161 GHz, highest 4.300, 3.280 and 5.683 GHz, smallest overlap 50.97% at
+       tt, ss and ff in the CI signoff run of 02f7eda (Oscillator, Results).
    * - R2
      - A lock counter whose window closes where the lag edges fall counts 0 or 2 edges in
        ordinary lock.
