@@ -119,7 +119,7 @@ time):
 | Bench | CPU minutes at tt | Budget (minutes) | Run |
 |---|---|---|---|
 | osc | 25.3 (supply run included) | 10 | CI signoff run |
-| divider | 8.7 | 10 | CI signoff run |
+| divider | 8.7 (12.5 at ff) | 10 | CI signoff run |
 | pfdcp | 4.0 | 5 | CI signoff run |
 | model | 13.8 | 15 | `signoff sim signoff/atrova.toml model --corner tt` (note 1) |
 | settling | 16.5 | 20 | CI signoff run |
