@@ -540,9 +540,12 @@ def measure_drift(header, netlist, folder, tuning, step=TABLE_STEP):
         name = f"t{pair[0]:g}-h{pair[1]:g}-v{pair[2]:g}"
         try:
             found, *_rest = measure_table(header, netlist, Path(folder) / name, pair, step, bands, tuning, seed)
-        except spicerun.SimulationError:
+        except spicerun.SimulationError as error:
             # the corner's node voltages can lead the first Newton steps astray at another supply and
             # temperature (ss at -40 C and 1.89 V with KLU), so that pair runs again from no seed
+            if not OP_FAILED.search(str(error)):
+                raise
+            print(f"note: {error}; run again from no seed at {describe(pair)}")
             found, *_rest = measure_table(header, netlist, Path(folder) / f"{name}-unseeded", pair, step, bands,
                                           tuning)
         tables.append(found)

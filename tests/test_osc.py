@@ -521,14 +521,14 @@ def test_a_seeded_table_deck_keeps_the_deck_options():
     assert ".nodeset v(outp)=1.6 v(xvco.vmain)=0.7" in text
 
 
-def drift_stubs(monkeypatch, failing):
+def drift_stubs(monkeypatch, failing, message="ngspice failed: Transient op failed, timestep too small"):
     """measure_drift with its operating point and tables stubbed; tables fail where failing says."""
     calls = []
 
     def table(header, netlist, folder, conditions, step, bands, guess, seed=None):
         calls.append((Path(folder).name, seed is not None))
         if failing(Path(folder).name, seed is not None):
-            raise osc.spicerun.SimulationError("ngspice failed: timestep too small")
+            raise osc.spicerun.SimulationError(message)
         return np.full((osc.BANDS, 3), conditions[0]), None, None, None, None
 
     monkeypatch.setattr(osc, "operating_point", lambda *args, **kwargs: {"a": 1.0})
@@ -552,3 +552,12 @@ def test_drift_fails_when_the_unseeded_run_fails_too(monkeypatch, tmp_path):
     tuning = np.tile(np.linspace(1.0e9, 4.0e9, osc.BANDS)[:, None], (1, 3))
     with pytest.raises(osc.spicerun.SimulationError):
         osc.measure_drift("", "", tmp_path, tuning)
+
+
+def test_drift_does_not_rerun_a_pair_whose_run_failed_past_its_operating_point(monkeypatch, tmp_path):
+    calls = drift_stubs(monkeypatch, lambda name, seeded: name == "t-40-h1.89-v1.26",
+                        message="ngspice failed: the run ends before its last segment")
+    tuning = np.tile(np.linspace(1.0e9, 4.0e9, osc.BANDS)[:, None], (1, 3))
+    with pytest.raises(osc.spicerun.SimulationError):
+        osc.measure_drift("", "", tmp_path, tuning)
+    assert not any(name.endswith("-unseeded") for name, _seeded in calls)
