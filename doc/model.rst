@@ -847,4 +847,5 @@ What was not run
 * The element currents are taken at the preset control voltage for the whole run, so the pumps'
   change over the window (up to 6.7% at 0.2 V from the rail at tt) is left out of the word step.
 * The spur is read 0.6 to 2.6 us after the modulator leaves reset, and no longer run was made.
-* No crossing of the corners and no mismatch sample was run.
+* No mismatch sample was run. At -40 °C the phase margin fails 55° at ss in every band, at tt in
+  bands 0 to 5, and at ff with 1.14/1.71 V in band 0.

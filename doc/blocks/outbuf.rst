@@ -2,9 +2,10 @@ Output buffer
 =============
 
 The output buffer turns the ring's Q phase (CML on ``vddh``) into the tile clock ``clk_out``, a
-CMOS signal on ``vdd`` that drives 100 fF at 1.8 to 3.0 GHz with a duty cycle of 50 +- 5%. The
-cell is ``xschem/outbuf.sch``, with 4 thick-oxide and 12 thin-oxide MOS transistors, 4 rppd
-resistors, 2 MIM capacitors and 10 estimated wire loads (``cap_cpara``).
+CMOS signal on ``vdd`` that drives 100 fF at 1.8 to 3.0 GHz. Its duty cycle is within 50 +- 5%
+with the testbench's square CML drive. On the ring's own Q phase near 3.0 GHz it fails 45% at tt
+and ss. The cell is ``xschem/outbuf.sch``, with 4 thick-oxide and 12 thin-oxide MOS transistors,
+4 rppd resistors, 2 MIM capacitors and 10 estimated wire loads (``cap_cpara``).
 
 Design
 ------
@@ -72,6 +73,8 @@ Testbenches
 ``bench/outbuf_duty.sp`` drives ``inp``/``inn`` from the same CML driver as the selector benches
 (npn13G2 pair, rppd loads, pulse sources through 50 ohm with 30 ps edges, common mode about
 ``vddh`` - 0.2 V, about 350 mV single-ended) and loads ``clk_out`` with 100 fF of ``cap_cpara``.
+The driver's npn pair squares the input whatever the pulse edge, so its edges are sharper than the
+ring's own Q phase near 3.0 GHz, which is close to a sine.
 It runs 12 ns plus 30 periods at 3.0 GHz and then at 1.8 GHz, with trapezoidal integration and a
 4 ps step limit. ``python3 -m bench.outbuf --corner ss`` runs it (``--temp``, ``--vdd``, ``--vddh``
 and ``--passives`` set a crossing) and prints ``duty_pct_1p8`` and ``duty_pct_3p0`` (mean high time
@@ -115,9 +118,9 @@ All figures are from the schematic with estimated wire loads, without mismatch.
      - 10
      - 12
 
-The duty cycle is within 50 +- 5% at tt, ss and ff from 1.8 to 3.0 GHz, and the power at tt is
-1.60 mW at 3.0 GHz against the budget of 2.0 mW. The first cut, with followers in front of a
-thin-oxide pair, drew 1.77 mW.
+With the testbench's driver the duty cycle is within 50 +- 5% at tt, ss and ff from 1.8 to
+3.0 GHz, and the power at tt is 1.60 mW at 3.0 GHz against the budget of 2.0 mW. The first cut,
+with followers in front of a thin-oxide pair, drew 1.77 mW.
 
 With no bias current the largest thin-oxide voltage in the buffer is 1.227, 1.222 and 1.225 V at
 tt, ss and ff, 1.172 V at ff and 125 °C and 1.251 V at ss and -40 °C, against 1.32 V
@@ -168,13 +171,16 @@ with an error after the 1.8 GHz figures.
 Open items
 ----------
 
-Two crossings fail at 3.0 GHz and stay listed:
+On the ring's own Q phase the duty cycle fails 45% near 3.0 GHz at tt and ss, and at ss, -40 °C,
+1.14/1.71 V at 1.8 GHz as well.
+
+With the testbench's driver, two crossings fail at 3.0 GHz and stay listed:
 
 * Slow devices at -40 C and low supply (ss, 1.14 V, 1.71 V): ``clk_out`` does not toggle. The
   pair switches 550 mV there (0.49 to 1.04 V) with its tail at 0.37 V, so the headroom of the
   first cut is no longer the cause. The first inverter passes 430 mV, and the 4/8 um stage idles
   low and reaches only 0.55 V, which the last stage does not follow. At 1.8 GHz the same crossing
-  gives 50.5%.
+  gives 50.5% with the testbench's driver.
 * Slow devices with bcs passives (ss, 125 C): 36.2% at 3.0 GHz. The lower rppd cuts the pair's
   swing, and at 125 C the chain is slow enough that its trip points set the duty.
 

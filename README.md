@@ -72,7 +72,7 @@ marks a corner that the row does not cover. Jitter figures are estimates.
 | jitter_sta | `model.jitter_sta_ps` | at most 10 ps | 10.68 (1, not met) | 11.07 (1, not met) | 10.29 (1, not met) | model | model estimate |
 | jitter_fallback | `model.jitter_fallback_ps` | at most 30 ps | 22.69 (1) | 16.87 (1) | 28.95 (1) | model | model estimate |
 | settle | `model.settle_us` | at most 2 us | 0.663 (1) | 1.725 (1) | 0.979 (1) | model | model |
-| phase_margin | `model.pm_min_deg` | at least 55° | 56.28 (1) | 56.68 (1) | 56.46 (1) | model | model |
+| phase_margin | `model.pm_min_deg` | at least 55° | 56.28 (1, 5) | 56.68 (1, 5) | 56.46 (1, 5) | model | model |
 | frac_spur (stretch) | `model.frac_spur_dbc` | at most -45 dBc | -30.21 (1) | -33.10 (1) | -26.77 (1) | model | model |
 | ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -61.60 | -66.67 | -57.79 | pfdcp | schematic |
 | lock_tt | `settling.lock_ns` | at most 1000 ns | 502.3 | - | - | settling | schematic, oscillator and divider behavioural |
@@ -110,6 +110,8 @@ marks a corner that the row does not cover. Jitter figures are estimates.
 4. From `signoff sim signoff/atrova.toml ripple --corner tt` before the loop bench's cheaper
    operating point and the phase sampler were merged (Ripple bench). The CI run reached its
    time-out.
+5. The row fails 55° at -40 °C at ss and tt, so it is pending. The three figures are at the
+   locked corners only.
 The drawn phase selector's rows are judged on its extracted cell alone in `signoff/selector.toml`.
 The cell is not drawn yet, so that configuration has no figure.
 
