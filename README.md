@@ -72,18 +72,18 @@ marks a corner that the row does not cover. Jitter figures are estimates.
 | jitter_sta | `model.jitter_sta_ps` | at most 10 ps | 10.68 (1, not met) | 11.07 (1, not met) | 10.29 (1, not met) | model | model estimate |
 | jitter_fallback | `model.jitter_fallback_ps` | at most 30 ps | 22.69 (1) | 16.87 (1) | 28.95 (1) | model | model estimate |
 | settle | `model.settle_us` | at most 2 us | 0.663 (1) | 1.725 (1) | 0.979 (1) | model | model |
-| phase_margin | `model.pm_min_deg` | at least 55° | 56.28 (1, 5) | 56.68 (1, 5) | 56.46 (1, 5) | model | model |
+| phase_margin | `model.pm_min_deg` | at least 55° | 56.28 (1, 4) | 56.68 (1, 4) | 56.46 (1, 4) | model | model |
 | frac_spur (stretch) | `model.frac_spur_dbc` | at most -45 dBc | -30.21 (1) | -33.10 (1) | -26.77 (1) | model | model |
 | ref_spur | `pfdcp.ref_spur_dbc` | at most -35 dBc | -61.60 | -66.67 | -57.79 | pfdcp | schematic |
 | lock_tt | `settling.lock_ns` | at most 1000 ns | 502.3 | - | - | settling | schematic, oscillator and divider behavioural |
 | lock | `settling.lock_ns` | at most 1000 ns | 502.3 | 773.0 | 1201.9 (not met) | settling | schematic, oscillator and divider behavioural |
 | count_tt | `loop.count_errors` | at most 0 | 0 (2) | - | - | loop | schematic |
-| count | `loop.count_errors` | at most 0 | 0 (2) | 0 (2) | not run (2) | loop | schematic |
+| count | `loop.count_errors` | at most 0 | 0 (2) | 0 (2) | time-out (2) | loop | schematic |
 | correction_tt | `loop.correction_pct` | at least 20% | 114.77 (2) | - | - | loop | schematic |
-| correction | `loop.correction_pct` | at least 20% | 114.77 (2) | 106.12 (2) | not run (2) | loop | schematic |
+| correction | `loop.correction_pct` | at least 20% | 114.77 (2) | 106.12 (2) | time-out (2) | loop | schematic |
 | power | `loop.power_mw` | at most 20 mW | 13.388 (2) | - | - | loop | schematic |
-| agreement | `loop.agreement_pct` | at most 20% | 14.06 (3) | not run (2) | not run (2) | loop | model against schematic |
-| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 13.66 (4) | time-out (4) | time-out (4) | ripple | schematic |
+| agreement | `loop.agreement_pct` | at most 20% | 14.37 (2) | 12.43 (2) | time-out (2) | loop | model against schematic |
+| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 13.66 (3) | time-out (3) | time-out (3) | ripple | schematic |
 | divider_miscount | `divider.miscount` | at most 0 | 0 | 0 | 0 | divider | schematic |
 | pump_mismatch (stretch) | `pumps.mismatch_pct` | reported, 30 samples | not built | not built | not built | none yet | schematic, mismatch |
 | pump_error_no_dwa (stretch) | `pumps.inband_error_no_dwa_dbc` | reported, 30 samples | not built | not built | not built | none yet | model on measured elements |
@@ -101,16 +101,13 @@ marks a corner that the row does not cover. Jitter figures are estimates.
    that three further loop runs were sharing. The figures are from `signoff sim
    signoff/atrova.toml model --corner CORNER` with the settling boost built and its switch fitted,
    on the cells before the phase sampler was put on the ring (Behavioural loop model).
-2. The loop bench ran into its 45-minute time-out at tt, ss and ff in the CI run, with eight benches
-   sharing the machine, and printed nothing. The figures are from `signoff sim
-   signoff/atrova.toml loop --corner tt,ss` on commit 909e144, whose cells are those of the CI
-   run. That run reached neither the model part nor the ff corner before its own time-out.
-3. From `signoff sim signoff/atrova.toml loop --corner tt` on the cells before the phase sampler
-   was put on the ring, in 1675 CPU s (The closed loop, CPU time).
-4. From `signoff sim signoff/atrova.toml ripple --corner tt` before the loop bench's cheaper
+2. From the CI signoff run of 6c3698a (`.ci/run` on a fresh clone), whose cells are those of
+   02f7eda. The loop bench finished at tt and ss in 2529 and 2463 CPU s and ran into its
+   45-minute time-out at ff, which has no figure.
+3. From `signoff sim signoff/atrova.toml ripple --corner tt` before the loop bench's cheaper
    operating point and the phase sampler were merged (Ripple bench). The CI run reached its
    time-out.
-5. The row fails 55° at -40 °C at ss and tt, so it is pending. The three figures are at the
+4. The row fails 55° at -40 °C at ss and tt, so it is pending. The three figures are at the
    locked corners only.
 The drawn phase selector's rows are judged on its extracted cell alone in `signoff/selector.toml`.
 The cell is not drawn yet, so that configuration has no figure.
@@ -125,8 +122,8 @@ time):
 | pfdcp | 4.0 | 5 | CI signoff run |
 | model | 13.8 | 15 | `signoff sim signoff/atrova.toml model --corner tt` (note 1) |
 | settling | 16.5 | 20 | CI signoff run |
-| loop | 27.9 | 30 | `signoff sim signoff/atrova.toml loop --corner tt` (note 3) |
-| ripple | 35.9 | 35 | `signoff sim signoff/atrova.toml ripple --corner tt` (note 4) |
+| loop | 42.2 (41.1 at ss) | 30 | CI signoff run of 6c3698a (note 2) |
+| ripple | 35.9 | 35 | `signoff sim signoff/atrova.toml ripple --corner tt` (note 3) |
 | logic | under 1 | 10 | `python3 -m bench.logic` |
 | flow | not built | 10 | none |
 
