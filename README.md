@@ -103,7 +103,8 @@ marks a corner that the row does not cover. Jitter figures are estimates.
    on the cells before the phase sampler was put on the ring (Behavioural loop model).
 2. From the CI signoff run of 6c3698a (`.ci/run` on a fresh clone), whose cells are those of
    02f7eda. The loop bench finished at tt and ss in 2529 and 2463 CPU s and ran into its
-   45-minute time-out at ff, which has no figure.
+   45-minute time-out at ff, which has no figure. In the CI signoff run of e0d889e, on the same
+   cells, it ran into the time-out at tt, ss and ff, so every loop row stays pending.
 3. From `signoff sim signoff/atrova.toml ripple --corner tt` before the loop bench's cheaper
    operating point and the phase sampler were merged (Ripple bench). The CI run reached its
    time-out.
