@@ -333,8 +333,8 @@ Review of the first transistor loop
      - A thick-oxide nMOS pair driven by the ring's own levels, with no follower shift.
      - ``python3 -m bench.outbuf --corner ss --temp -40 --vdd 1.14 --vddh 1.71``
      - The headroom is mended: the pair switches 550 mV with its tail at 0.37 V. Open:
-       ``clk_out`` makes no edge at 3.0 GHz at that crossing, and ss with bcs passives gives a duty cycle
-       of 36.2%. Nine attempts are recorded (Output buffer, Open items).
+       ``clk_out`` makes no edge at 3.0 GHz at that crossing, and on the ring's own Q phase none at
+       FCW 24.3 either, and ss with bcs passives gives a duty cycle of 36.2%. Nine attempts are recorded (Output buffer, Open items).
    * - D6
      - The V-to-I amplifier misses ``vmid`` by 32 mV, because its mirror load runs with unequal
        drain voltages.

@@ -3,8 +3,9 @@ Output buffer
 
 The output buffer turns the ring's Q phase (CML on ``vddh``) into the tile clock ``clk_out``, a
 CMOS signal on ``vdd`` that drives 100 fF at 1.8 to 3.0 GHz. Its duty cycle is within 50 +- 5%
-with the testbench's square CML drive. On the ring's own Q phase near 3.0 GHz it fails 45% at tt
-and ss. The cell is ``xschem/outbuf.sch``, with 4 thick-oxide and 12 thin-oxide MOS transistors,
+with the testbench's square CML drive. On the ring's own Q phase it fails 45% at tt near 3.0 GHz
+and at ss above FCW 24.3, and at ss near 3.0 GHz the high level of ``clk_out`` stays well below
+``vdd``. The cell is ``xschem/outbuf.sch``, with 4 thick-oxide and 12 thin-oxide MOS transistors,
 4 rppd resistors, 2 MIM capacitors and 10 estimated wire loads (``cap_cpara``).
 
 Design
@@ -171,8 +172,10 @@ with an error after the 1.8 GHz figures.
 Open items
 ----------
 
-On the ring's own Q phase the duty cycle fails 45% near 3.0 GHz at tt and ss, and at ss, -40 °C,
-1.14/1.71 V at 1.8 GHz as well.
+On the ring's own Q phase the duty cycle fails 45% at tt near 3.0 GHz and at ss above FCW 24.3, and
+at ss near 3.0 GHz the high level of ``clk_out`` stays well below ``vdd``. At ss, -40 °C, 1.14/1.71 V
+the ring's Q phase is smaller than the testbench's drive. There the duty cycle fails 45% at 1.8 GHz,
+and ``clk_out`` makes no edge at FCW 24.3 or near 3.0 GHz.
 
 With the testbench's driver, two crossings fail at 3.0 GHz and stay listed:
 
