@@ -63,17 +63,18 @@ First review
      - Open at ss: with 8.1 pF filters on the V-to-I's mirror gate and ``vmid`` the ring's gain from
        ``vddh`` is 20.52, 105.40 and 24.16 MHz/V at tt, ss and ff in the CI signoff run of 02f7eda,
        with the bias block and the phase sampler in the bench (Oscillator, Results; five attempts
-       under Open items). ``dj_pp_ps`` is 13.66 ps at tt from ``signoff sim`` (Ripple bench), and
-       the bench reached its 45-minute time-out in CI.
+       under Open items). ``dj_pp_ps`` is 14.40, 26.59 and 20.54 ps at tt, ss and ff in the CI
+       signoff run of 074b0e9, so the ripple row fails at ss and ff (Ripple bench).
    * - R5
      - One run for settling and ripple does not fit the CPU time.
      - major
      - Separate settling, ten-cycle and ripple benches, each printing its own CPU time.
      - ``cpu_s`` of the settling, loop and ripple benches
-     - Open: at tt the settling bench takes 16.5 CPU minutes against 20 in the CI signoff run of
-       02f7eda, the loop bench 27.9 against 30 and the ripple bench 35.9 against 35 in ``signoff
-       sim`` runs, but the loop and ripple benches ran into their 45-minute time-outs at every corner in CI with
-       eight benches sharing the machine (The closed loop, Design failures; Ripple bench).
+     - Open: in the CI signoff run of 074b0e9 the settling bench takes 7.3, 7.0 and 8.9 CPU minutes
+       at tt, ss and ff against 20, the loop bench 24.8, 25.4 and 31.1 against 30 and the ripple
+       bench 31.4, 31.9 and 38.8 against 35, so ff misses both. In the CI signoff run of 02f7eda,
+       on the same cells, the loop and ripple benches ran into their 45-minute time-outs, and in
+       that of e0d889e the loop bench did (The closed loop, Design failures; Ripple bench).
    * - R6
      - Words that the divider cannot divide by are accepted.
      - major

@@ -196,6 +196,42 @@ The loop bench as it now stands (CPU time, attempt 6) gave the figures below at 
    * - CPU (s): tries, calibration, ten cycles, model, whole command
      - 334, 282, 668, 114, 1,675
 
+In the CI signoff run of commit 074b0e9 (``.ci/run`` on a fresh clone, cells as in 02f7eda, with
+the phase sampler on the ring) the same bench ran to its end at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, residual (ppm)
+     - 4, -45.3
+     - 6, -19.8
+     - 3, -60.6
+   * - count_errors, cycles checked
+     - 0, 11
+     - 0, 11
+     - 0, 11
+   * - correction_pct
+     - 114.77
+     - 106.12
+     - 110.19
+   * - agreement_pct
+     - 14.37
+     - 12.43
+     - 15.43
+   * - power_mw
+     - 13.388
+     - 13.271
+     - 14.077
+   * - CPU (s): tries, calibration, ten cycles, model, whole command
+     - 234, 444, 538, 65, 1,488
+     - 254, 463, 519, 92, 1,525
+     - 214, 576, 747, 64, 1,868 (over 1,800)
+
 Earlier runs, from the schematic (xschem cells on transistors with estimated wire loads), FCW 24.3
 in the averaging mode, pump code 1. The cells were netlisted from commit 06644e6, with the
 oscillator's flat V-to-I reference and the loop filter as it stood before R1 went to 4.7 kohm, C2 to
@@ -302,7 +338,7 @@ at tt on the schematic.
    ``signoff sim signoff/atrova.toml loop --corner tt`` took 1,675 CPU s: three tries (334 s), one
    calibration run (282 s, -73.4 ppm), the ten cycles (668 s for 15,092 steps, the first reference
    edge at 19.37 ns for this ring phase), the model (114 s) and about 277 s for the rest. Every row
-   was met (Results). This is the bench as it stands. ss and ff were not run with it (Not run). Their
+   was met (Results). This is the bench as it stands. ss and ff were not run with it in this attempt (the CI signoff run of 074b0e9 ran them, Results). Their
    200-step timings from the CI run's fifth tries with the new options gave 37 and 51 ms a step
    and operating points of 33 and 7 s, which put ss near 1,500 s and ff near 1,800 s, so ff may
    still be over the limit.
@@ -363,7 +399,10 @@ Design failures
   two calibration runs another 17, because the first calibration missed, and the ten cycles were
   still running at the time-out. The bench prints its figures only at its end, so nothing of the
   run was kept. The 1675 CPU s of the tuning's attempt 6 were measured with the machine shared by
-  fewer runs.
+  fewer runs. In the CI signoff run of 6c3698a the bench finished at tt and ss (2529 and 2463 CPU s)
+  and timed out at ff, in that of e0d889e it timed out at tt, ss and ff, and in that of 074b0e9 it
+  finished at every corner (1488, 1525 and 1868 CPU s), all on the same cells. No fix is made: the
+  bench's CPU time at ff is over the architecture's 30 minutes in the one run that finished it.
 
 * **Two checked divider cycles in the calibration.** In attempt 5 (CPU time) the calibration run
   started with the divider's lead edge at 0.05 ns, just before the logic's reset ends at 2 ns. The
@@ -432,8 +471,6 @@ Design failures
 
 Not run
 -------
-
-* The loop bench as it now stands (CPU time, attempt 6) at ff, and to its end at ss (attempt 7).
 
 * The whole transistor settling after the tuning fix, at any corner.
 * The fallback mode and words other than 24.3.

@@ -84,6 +84,47 @@ tries at 0.67982, 0.65202 and 0.65536 V), then -0.032 and -0.0047% (calibration 
 0.65544 V). The two figures, from two tunings 0.08 mV apart, agree within 0.73 ps. The first period
 holds the loop's response to the ripple's start, so it reads higher than the second.
 
+The CI signoff run of commit 074b0e9 (``.ci/run`` on a fresh clone, the bench as it now stands,
+50 steps a ring cycle) ran the bench to its end at tt, ss and ff. It misses the row at ss and ff
+(Failures met).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``dj_pp_ps``, second ripple period (limit 20 ps)
+     - 14.40
+     - 26.59 (not met)
+     - 20.54 (not met)
+   * - First ripple period (ps)
+     - 14.80
+     - 22.97
+     - 20.54
+   * - Band, ``vtune`` (V), residual
+     - 4, 0.66390, -0.0058%
+     - 6, 0.51214, -0.0035%
+     - 3, 0.59447, -0.0088%
+   * - Tries in place
+     - 4
+     - 4
+     - 4
+   * - Static offset (ps)
+     - 147.4
+     - 223.9
+     - 141.2
+   * - Power of both analog rails over the run (mW)
+     - 13.374
+     - 13.263
+     - 14.063
+   * - Time steps of the ripple run, ms a step
+     - 27,194, 37.5
+     - 27,221, 34.1
+     - 28,010, 42.5
+
 The earlier figure of 16.67 ps at tt (pump code 1, before the filter change, tuned by the loop
 bench's ``tune_in_place()`` in seven tries) was made by hand in two parts, because the bench
 stopped twice on the way (see the failures below).
@@ -183,6 +224,13 @@ are the CPU time that each run printed.
      - 1,221
      - 35.9
      - 44.9
+   * - CI signoff run of 074b0e9, tt / ss / ff, 50 steps
+     - 807 / 871 / 1,076 (with one calibration)
+     - 58 / 115 / 63
+     - 233 / 235 / 333
+     - 1,019 / 928 / 1,191
+     - 31.4 / 31.9 / 38.8 (not met)
+     - 37.5 / 34.1 / 42.5
 
 Attempts at the budget, each at tt on the schematic:
 
@@ -219,6 +267,12 @@ period would raise the figure, not save time on the same figure.
 Failures met
 ------------
 
+In the CI signoff run of commit 074b0e9 the bench read ``dj_pp_ps`` 26.59 ps at ss and 20.54 ps at
+ff against 20 ps (14.40 at tt). The cause is not looked into yet, and no fix is made. At ss the
+ring's gain from ``vddh`` is 105.40 MHz/V in the same run, against the 50 MHz/V that design review
+R4 sets so that the ripple row can be met; at ff it is 24.16 MHz/V, so the gain alone does not
+account for ff.
+
 The first 50-step run at tt on the earlier design read ``dj_pp_ps`` = 556 ps (798 ps over the first
 period). Within 20 ns of the release ``vctrl`` fell by 34 mV although the loop started at its
 balance, the output fell 790 ps behind, and the loop was still pulling it back at the end of the
@@ -254,8 +308,4 @@ the word instead of 0.1%, and takes no secant between a short try and a calibrat
 Not run
 -------
 
-The bench with its present tuning was run at tt only by hand, and ss and ff were not run at any
-step count. In the CI signoff run of commit 02f7eda, with the loop bench's cheaper operating point
-and the phase sampler merged, the bench ran into its 45-minute time-out at tt and ss during the
-ripple run itself, with eight benches sharing the machine, and printed no figure. The step-count
-comparison was not run at 100 steps.
+The step-count comparison was not run at 100 steps.

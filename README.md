@@ -78,12 +78,12 @@ marks a corner that the row does not cover. Jitter figures are estimates.
 | lock_tt | `settling.lock_ns` | at most 1000 ns | 502.3 | - | - | settling | schematic, oscillator and divider behavioural |
 | lock | `settling.lock_ns` | at most 1000 ns | 502.3 | 773.0 | 1201.9 (not met) | settling | schematic, oscillator and divider behavioural |
 | count_tt | `loop.count_errors` | at most 0 | 0 (2) | - | - | loop | schematic |
-| count | `loop.count_errors` | at most 0 | 0 (2) | 0 (2) | time-out (2) | loop | schematic |
+| count | `loop.count_errors` | at most 0 | 0 (2) | 0 (2) | 0 (2) | loop | schematic |
 | correction_tt | `loop.correction_pct` | at least 20% | 114.77 (2) | - | - | loop | schematic |
-| correction | `loop.correction_pct` | at least 20% | 114.77 (2) | 106.12 (2) | time-out (2) | loop | schematic |
+| correction | `loop.correction_pct` | at least 20% | 114.77 (2) | 106.12 (2) | 110.19 (2) | loop | schematic |
 | power | `loop.power_mw` | at most 20 mW | 13.388 (2) | - | - | loop | schematic |
-| agreement | `loop.agreement_pct` | at most 20% | 14.37 (2) | 12.43 (2) | time-out (2) | loop | model against schematic |
-| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 13.66 (3) | time-out (3) | time-out (3) | ripple | schematic |
+| agreement | `loop.agreement_pct` | at most 20% | 14.37 (2) | 12.43 (2) | 15.43 (2) | loop | model against schematic |
+| dj_ripple | `ripple.dj_pp_ps` | at most 20 ps | 14.40 (3) | 26.59 (3, not met) | 20.54 (3, not met) | ripple | schematic |
 | divider_miscount | `divider.miscount` | at most 0 | 0 | 0 | 0 | divider | schematic |
 | pump_mismatch (stretch) | `pumps.mismatch_pct` | reported, 30 samples | not built | not built | not built | none yet | schematic, mismatch |
 | pump_error_no_dwa (stretch) | `pumps.inband_error_no_dwa_dbc` | reported, 30 samples | not built | not built | not built | none yet | model on measured elements |
@@ -97,17 +97,18 @@ marks a corner that the row does not cover. Jitter figures are estimates.
 | hold_slack | `flow.hold_slack_ns` | at least 0 ns | not built | - | - | none yet | routed logic, slow and fast Liberty |
 | total_power_mw (goal) | power + logic_power | at most 20 mW | not built | - | - | power and the flow | schematic and flow estimate |
 
-1. The model bench ran into its 20-minute time-out at every corner in the CI run, on a machine
-   that three further loop runs were sharing. The figures are from `signoff sim
+1. The model bench ran into its 20-minute time-out at every corner in the CI signoff run of
+   02f7eda, on a machine that three further loop runs were sharing, and again in that of 074b0e9
+   with no other run on the machine. The figures are from `signoff sim
    signoff/atrova.toml model --corner CORNER` with the settling boost built and its switch fitted,
    on the cells before the phase sampler was put on the ring (Behavioural loop model).
-2. From the CI signoff run of 6c3698a (`.ci/run` on a fresh clone), whose cells are those of
-   02f7eda. The loop bench finished at tt and ss in 2529 and 2463 CPU s and ran into its
-   45-minute time-out at ff, which has no figure. In the CI signoff run of e0d889e, on the same
-   cells, it ran into the time-out at tt, ss and ff, so every loop row stays pending.
-3. From `signoff sim signoff/atrova.toml ripple --corner tt` before the loop bench's cheaper
-   operating point and the phase sampler were merged (Ripple bench). The CI run reached its
-   time-out.
+2. From the CI signoff run of 074b0e9 (`.ci/run` on a fresh clone), whose cells are those of
+   02f7eda. The loop bench finished at tt, ss and ff in 1488, 1525 and 1868 CPU s. In the CI
+   signoff run of 6c3698a, on the same cells, it read the same figures at tt and ss and ran into
+   its 45-minute time-out at ff, and in that of e0d889e it ran into the time-out at tt, ss and ff,
+   so every loop row stays pending.
+3. From the CI signoff run of 074b0e9, whose cells are those of 02f7eda (Ripple bench). The row
+   fails at ss and ff. In the CI signoff run of 02f7eda the bench ran into its 45-minute time-out.
 4. The row fails 55° at -40 °C at ss and tt, so it is pending. The three figures are at the
    locked corners only.
 The drawn phase selector's rows are judged on its extracted cell alone in `signoff/selector.toml`.
@@ -118,15 +119,19 @@ time):
 
 | Bench | CPU minutes at tt | Budget (minutes) | Run |
 |---|---|---|---|
-| osc | 25.3 (supply run included) | 10 | CI signoff run |
-| divider | 8.7 (12.5 at ff) | 10 | CI signoff run |
-| pfdcp | 4.0 | 5 | CI signoff run |
+| osc | 11.5 (supply run included) | 10 | CI signoff run of 074b0e9 |
+| divider | 4.3 (6.1 at ff) | 10 | CI signoff run of 074b0e9 |
+| pfdcp | 2.3 | 5 | CI signoff run of 074b0e9 |
 | model | 13.8 | 15 | `signoff sim signoff/atrova.toml model --corner tt` (note 1) |
-| settling | 16.5 | 20 | CI signoff run |
-| loop | 42.2 (41.1 at ss) | 30 | CI signoff run of 6c3698a (note 2) |
-| ripple | 35.9 | 35 | `signoff sim signoff/atrova.toml ripple --corner tt` (note 3) |
+| settling | 7.3 (8.9 at ff) | 20 | CI signoff run of 074b0e9 |
+| loop | 24.8 (31.1 at ff) | 30 | CI signoff run of 074b0e9 (note 2) |
+| ripple | 31.4 (38.8 at ff) | 35 | CI signoff run of 074b0e9 (note 3) |
 | logic | under 1 | 10 | `python3 -m bench.logic` |
 | flow | not built | 10 | none |
+
+Earlier CI signoff runs on the same cells took up to twice these times (02f7eda, with three further
+loop runs sharing the machine: osc 25.3, divider 8.7, pfdcp 4.0 and settling 16.5 minutes at tt),
+so the budget rows in `signoff/pending` cite more than one run.
 
 The signoff run in CI measures every row at tt, ss and ff and leaves its table in
 `build/signoff/atrova/spec/`. Rows that are not met yet, and parts that are not built, stand in
